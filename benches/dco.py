@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+COARSE_BITS = 7
+COARSE_CODES = 2 ** COARSE_BITS
+FINE_UNITS = 48
+FINE_PER_COARSE = 1.5 / FINE_UNITS     # fine unit in coarse LSBs, used only to size the windows
+
+SETTLE_PERIODS = 2
+MEASURE_PERIODS = 2
+STARTUP = 4e-9
+SLACK = 1.1
+JOBS = 2
+EDGE = 10e-12
+BAND_LOW, BAND_HIGH = 3.0e9, 5.0e9
+TARGET = 4.0e9
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+
+
+# CORNER
+
+def supply_voltage(header):
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    for line in Path(header).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            return float(words[2])
+    raise spicerun.SimulationError(f"no supply voltage in {header}")
+
+
+# DECK
+
+def port_levels(coarse_code, fine_count):
+    """Port bits for a frequency-increasing code: a high port connects its capacitor."""
+    coarse = [1 - ((coarse_code >> bit) & 1) for bit in range(COARSE_BITS)]
+    fine = [0 if unit < fine_count else 1 for unit in range(FINE_UNITS)]
+    return coarse, fine
+
+
+def pwl(levels, starts, vdd):
+    """A piecewise-linear source text that holds each level from its start time."""
+    pairs = [(0.0, levels[0] * vdd)]
+    for level, previous, start in zip(levels[1:], levels[:-1], starts[1:]):
+        if level != previous:
+            pairs.append((start, previous * vdd))
+            pairs.append((start + EDGE, level * vdd))
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs) + ")"
+
+
+def build_deck(header, netlist, points, starts, stop, vdd, name):
+    netlist_text = Path(netlist).read_text().lower()
+    if ".subckt dco " not in netlist_text:
+        raise spicerun.SimulationError(f"{netlist} holds no dco")
+    use_inverters = (CIRCUITS / "code_inv.sp").is_file()
+    lines = ["* dco tuning points",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}"]
+
+    # leaf cells that the configuration did not hand over
+    for cell in ("bias", "code_inv") if use_inverters else ("bias",):
+        if f".subckt {cell} " not in netlist_text:
+            lines.append(f".include {CIRCUITS / (cell + '.sp')}")
+    lines += [
+        ".options method=trap",
+        f"vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.5",
+        f"vlogic logic 0 {vdd}",
+        f"venable enable_source 0 {vdd}",
+        "renable enable_source enable 1k",
+        "xbias vdd 0 enable vbn vbp bias",
+    ]
+
+    # code drive
+    # Ports that hold the same level at every point of a deck share one driver. The levels are
+    # static while a point is measured, and the shared drivers keep the device count down.
+    coarse_ports = [f"c{bit}" for bit in range(COARSE_BITS - 1, -1, -1)]
+    fine_ports = [f"f{unit}" for unit in range(FINE_UNITS - 1, -1, -1)]
+    levels = [port_levels(*point) for point in points]
+    sequences = {f"c{bit}": tuple(coarse[bit] for coarse, _ in levels) for bit in range(COARSE_BITS)}
+    sequences.update({f"f{unit}": tuple(fine[unit] for _, fine in levels) for unit in range(FINE_UNITS)})
+    groups = {}
+    for port in coarse_ports + fine_ports:
+        groups.setdefault(sequences[port], f"code{len(groups)}")
+    nets = [groups[sequences[port]] for port in coarse_ports + fine_ports]
+    lines.append("xdco vdd 0 enable vbn vbp " + " ".join(nets) + " out dco")
+    for sequence, net in groups.items():
+        lines += drive(net, list(sequence), starts, vdd, use_inverters)
+
+    # stand-in loads for the div2 clock input and the clock mux input
+    lines += [
+        f"vload load_supply 0 {vdd}",
+        "Nloadp1 div2_in out load_supply load_supply pmos_rvt nfin=4",
+        "Nloadn1 div2_in out 0 0 nmos_rvt nfin=4",
+        "Nloadp2 mux_in out load_supply load_supply pmos_rvt nfin=2",
+        "Nloadn2 mux_in out 0 0 nmos_rvt nfin=2",
+        "cout out 0 2f",
+        "cdiv2 div2_in 0 1f",
+        "cmux mux_in 0 1f",
+    ]
+
+    # start from a defined ring state, with the bias solved at the operating point
+    lines += [
+        f".ic v(xdco.ring1)={vdd} v(xdco.ring2)=0 v(xdco.ring3)={vdd}",
+        ".save v(out) i(vsupply)",
+        ".control",
+        f"tran 1p {stop:.6g} 0 1p",
+        f"wrdata {name}.data v(out) i(vsupply)",
+        "echo deck done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def drive(net, levels, starts, vdd, use_inverters):
+    if use_inverters:
+        # the logic word is the inverse of the port bit
+        word = [1 - level for level in levels]
+        return [f"vword_{net} word_source_{net} 0 {pwl(word, starts, vdd)}",
+                f"rword_{net} word_source_{net} word_{net} 1k",
+                f"xinv_{net} logic 0 word_{net} {net} code_inv"]
+    return [f"vport_{net} port_source_{net} 0 {pwl(levels, starts, vdd)}",
+            f"rport_{net} port_source_{net} {net} 1k"]
+
+
+# TIMING
+
+def weight(point):
+    coarse_code, fine_count = point
+    return (COARSE_CODES - 1 - coarse_code) + (FINE_UNITS - fine_count) * FINE_PER_COARSE
+
+
+def predictor(calibration):
+    """Period against switched capacitance, piecewise straight through the calibration points."""
+    weights = np.array([weight(point) for point in calibration])
+    periods = np.array([1.0 / frequency for frequency in calibration.values()])
+    order = np.argsort(weights)
+    weights, periods = weights[order], periods[order]
+    if weights.size < 2:
+        raise ValueError("the period model needs two calibration points")
+    slope = (periods[-1] - periods[0]) / (weights[-1] - weights[0])
+
+    def period_of(point):
+        # extrapolate along the end-to-end slope outside the calibrated span
+        w = weight(point)
+        if w < weights[0]:
+            return periods[0] + slope * (w - weights[0])
+        if w > weights[-1]:
+            return periods[-1] + slope * (w - weights[-1])
+        return float(np.interp(w, weights, periods))
+    return period_of
+
+
+def settling(previous, point):
+    """Periods to wait after a code change.
+
+    Plates of capacitors that have just been disconnected pump down over several
+    periods, so the wait grows with the largest coarse bit that changed above bit 2.
+    """
+    changed = previous[0] ^ point[0]
+    return SETTLE_PERIODS + max(0, changed.bit_length() - 3)
+
+
+def schedule(points, period_of, measure_periods):
+    """Start of each point and the window its frequency is taken from.
+
+    Each window holds measure_periods + 1 rising edges at any phase.
+    """
+    starts, windows = [], []
+    time = 0.0
+    for index, point in enumerate(points):
+        period = period_of(point)
+        if index == 0:
+            settle = STARTUP + SETTLE_PERIODS * period
+        else:
+            settle = settling(points[index - 1], point) * period
+        length = settle + (measure_periods + 1) * SLACK * period
+        starts.append(time)
+        windows.append((time + settle, time + length))
+        time += length
+    return starts, windows, time
+
+
+def sweep_order():
+    """Both fine ends of every band, with one driver changing from each point to the next."""
+    points = []
+    for index in range(COARSE_CODES):
+        code = index ^ (index >> 1)
+        ends = (0, FINE_UNITS) if index % 2 == 0 else (FINE_UNITS, 0)
+        points += [(code, count) for count in ends]
+    return points
+
+
+# RUNS
+
+def run_deck(header, netlist, folder, name, points, period_of, vdd, measure_periods=MEASURE_PERIODS):
+    starts, windows, stop = schedule(points, period_of, measure_periods)
+    deck = build_deck(header, netlist, points, starts, stop, vdd, name)
+    spicerun.run(deck, folder, name)
+    wave = spicerun.read_wrdata(Path(folder) / f"{name}.data", ["out", "supply"])
+
+    # ngspice can print two samples at one time stamp at a source breakpoint
+    unique = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    wave = {key: values[unique] for key, values in wave.items()}
+    results = []
+    for point, (begin, end) in zip(points, windows):
+        inside = (wave["time"] >= begin) & (wave["time"] <= end)
+        time, out = wave["time"][inside], wave["out"][inside]
+        rising = measure.edges(time, out, vdd / 2, "rise")
+        if rising.size < measure_periods + 1:
+            raise measure.MeasurementError(f"{name}: {rising.size} rising edges at point {point}")
+        # every point is timed over the same number of periods after its settling time
+        last = rising[measure_periods] + 0.5 * (rising[1] - rising[0])
+        keep = time <= last
+        frequency = measure.frequency(time[keep], out[keep], vdd / 2, skip=0)
+        power = measure.average_power(wave["time"], vdd, wave["supply"], rising[0],
+                                      rising[measure_periods])
+        results.append((point, frequency, power))
+    return results
+
+
+def run_points(header, netlist, folder, points, period_of, vdd, tag, measure_periods=MEASURE_PERIODS):
+    # split at equal simulated time
+    starts, _, total = schedule(points, period_of, measure_periods)
+    share = np.minimum((np.array(starts) / total * JOBS).astype(int), JOBS - 1)
+    groups = [[point for point, job in zip(points, share) if job == index] for index in range(JOBS)]
+    groups = [group for group in groups if group]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = [pool.submit(run_deck, header, netlist, folder, f"{tag}{index}", group, period_of, vdd,
+                            measure_periods)
+                for index, group in enumerate(groups)]
+        results = []
+        for job in jobs:
+            results += job.result()
+    return results
+
+
+def calibrate(header, netlist, folder, vdd):
+    # The guesses leave three whole periods down to 5 GHz at the top, 1.8 GHz in the
+    # middle and 1.1 GHz at the bottom.
+    top, middle, bottom = (COARSE_CODES - 1, FINE_UNITS), (COARSE_CODES // 2, 0), (0, 0)
+    guesses = {top: 0.2e-9, middle: 0.55e-9, bottom: 0.9e-9}
+    results = run_deck(header, netlist, folder, "calibration", [top, middle, bottom], guesses.get, vdd)
+    return {point: frequency for point, frequency, _ in results}
+
+
+def tuning_points(header, netlist, folder, points):
+    """Frequencies in Hz of (coarse code, fine count) pairs, both frequency-increasing."""
+    for coarse_code, fine_count in points:
+        if not (0 <= coarse_code < COARSE_CODES and 0 <= fine_count <= FINE_UNITS):
+            raise ValueError(f"code ({coarse_code}, {fine_count}) is out of range")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = supply_voltage(header)
+    period_of = predictor(calibrate(header, netlist, folder, vdd))
+    results = run_points(header, netlist, folder, list(points), period_of, vdd, "points")
+    return [frequency for _, frequency, _ in results]
+
+
+# FIGURES
+
+def overlaps(low, high):
+    """Overlap of each band with the next, as a share of the narrower fine range, for bands near 3-5 GHz."""
+    shares = []
+    for code in range(COARSE_CODES - 1):
+        reach = [(low[index] <= BAND_HIGH and high[index] >= BAND_LOW) for index in (code, code + 1)]
+        if not any(reach):
+            continue
+        narrower = min(high[code] - low[code], high[code + 1] - low[code + 1])
+        if narrower <= 0:
+            raise measure.MeasurementError(f"band {code} or {code + 1} has no fine range")
+        shares.append(100 * (high[code] - low[code + 1]) / narrower)
+    if not shares:
+        raise measure.MeasurementError("no band reaches into 3.0-5.0 GHz")
+    return shares
+
+
+def target_band(low, high):
+    inside = [code for code in range(COARSE_CODES) if low[code] <= TARGET <= high[code]]
+    if not inside:
+        raise measure.MeasurementError("no band holds 4 GHz")
+    return min(inside, key=lambda code: abs(0.5 * (low[code] + high[code]) - TARGET))
+
+
+def plot(path, low, high):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    codes = np.arange(COARSE_CODES)
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    axes.fill_between(codes, np.array(low) / 1e9, np.array(high) / 1e9, step="mid", alpha=0.35,
+                      label="fine range")
+    axes.plot(codes, np.array(low) / 1e9, lw=0.8, label="fine count 0")
+    axes.plot(codes, np.array(high) / 1e9, lw=0.8, label="fine count 48")
+    axes.axhspan(BAND_LOW / 1e9, BAND_HIGH / 1e9, color="0.85", zorder=0)
+    axes.set_xlabel("coarse code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_xlim(0, COARSE_CODES - 1)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    header, netlist = spicerun.corner_files()
+    folder = spicerun.run_folder("dco")
+    vdd = supply_voltage(header)
+
+    # sweep of both fine ends of every band
+    period_of = predictor(calibrate(header, netlist, folder, vdd))
+    points = sweep_order()
+    sweep = {point: frequency for point, frequency, _ in
+             run_points(header, netlist, folder, points, period_of, vdd, "sweep")}
+    low = [sweep[(code, 0)] for code in range(COARSE_CODES)]
+    high = [sweep[(code, FINE_UNITS)] for code in range(COARSE_CODES)]
+
+    steps = [100 * (frequencies[code + 1] - frequencies[code]) / frequencies[code]
+             for frequencies in (low, high) for code in range(COARSE_CODES - 1)]
+    ranges = [100 * (high[code] - low[code]) / low[code] for code in range(COARSE_CODES)]
+    shares = overlaps(low, high)
+
+    # fine gain and power in the band that holds 4 GHz
+    band = target_band(low, high)
+    local = predictor({(band, 0): low[band], (band, FINE_UNITS): high[band]})
+    target = [(band, 0), (band, FINE_UNITS // 2), (band, FINE_UNITS)]
+    results = run_deck(header, netlist, folder, "target", target, local, vdd, measure_periods=6)
+    fine = {point[1]: frequency for point, frequency, _ in results}
+    power = {point[1]: watts for point, _, watts in results}[FINE_UNITS // 2]
+
+    print("band  fine 0 (GHz)  fine 48 (GHz)")
+    for code in range(COARSE_CODES):
+        print(f"{code:4d}  {low[code] / 1e9:12.4f}  {high[code] / 1e9:13.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "f_low_ghz": min(low + high) / 1e9,
+        "f_high_ghz": max(low + high) / 1e9,
+        "overlap_min_pct": min(shares),
+        "coarse_step_max_pct": max(steps),
+        "fine_range_min_pct": min(ranges),
+        "coarse_code_at_4ghz": band,
+        "f_fine0_ghz_at_4ghz": fine[0] / 1e9,
+        "f_fine24_ghz_at_4ghz": fine[FINE_UNITS // 2] / 1e9,
+        "f_fine48_ghz_at_4ghz": fine[FINE_UNITS] / 1e9,
+        "fine_unit_mhz_at_4ghz": (fine[FINE_UNITS] - fine[0]) / FINE_UNITS / 1e6,
+        "power_mw_at_4ghz": power * 1e3,
+        "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if os.environ.get("DCO_PLOT"):
+        plot(os.environ["DCO_PLOT"], low, high)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

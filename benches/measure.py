@@ -1,0 +1,114 @@
+"""Edge, period, phase and power measurements on sampled waveforms."""
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be 1-D arrays of one length")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two samples")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasurementError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase")
+    return time, value
+
+
+def edges(time, value, level, direction="rise"):
+    """Times where value crosses level, interpolated linearly between samples."""
+    time, value = _checked(time, value)
+    above = value >= level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasurementError(f"direction must be rise or fall, not {direction!r}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edge_times):
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size < 2:
+        raise MeasurementError("a period needs two edges")
+    return np.diff(edge_times)
+
+
+def frequency(time, value, level, skip=2):
+    """Mean frequency over whole rising-edge periods after the first skip edges."""
+    rising = edges(time, value, level, "rise")[skip:]
+    if rising.size < 3:
+        raise MeasurementError(f"only {rising.size} rising edges after skipping {skip}")
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def phase_errors(reference_edges, feedback_edges, window):
+    """Feedback minus reference time for each reference edge.
+
+    Each reference edge is paired with the nearest feedback edge within
+    +-window; a reference edge with none there is an error, since a
+    missed or doubled divider edge must never pass as a small phase.
+    Positive means the feedback edge is late.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size == 0 or feedback_edges.size == 0:
+        raise MeasurementError("no edges to pair")
+    errors = []
+    for edge in reference_edges:
+        offset = feedback_edges - edge
+        nearest = offset[np.argmin(np.abs(offset))]
+        if abs(nearest) > window:
+            raise MeasurementError(f"no feedback edge within {window:g} s of {edge:g} s")
+        errors.append(nearest)
+    return np.array(errors)
+
+
+def average_power(time, supply_voltage, supply_current, start, stop):
+    """Mean power drawn from a supply over [start, stop].
+
+    supply_current follows ngspice's sign for a voltage source, negative
+    when the source delivers current, so delivered power comes out positive.
+    """
+    time, current = _checked(time, supply_current)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, current)
+    energy = -supply_voltage * np.trapezoid(samples, grid)
+    return energy / (stop - start)
+
+
+def worst(values, key=abs):
+    """The value of largest key, whatever the order it arrives in."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values")
+    return max(values, key=key)
+
+
+def settling(phase_error_s, decoded_lsb, window=32, band_lsb=3):
+    """Lock flag and static phase error of a settling run.
+
+    Locked means every one of the last window decoded phases lies within
+    +-band_lsb, as the lock detector will judge it. The static phase error
+    is the mean reference-to-feedback offset over the same cycles, in s.
+    """
+    phase_error_s = np.asarray(phase_error_s, dtype=float)
+    decoded_lsb = np.asarray(decoded_lsb, dtype=float)
+    if phase_error_s.size < window or decoded_lsb.size < window:
+        raise MeasurementError(f"a settling run needs {window} cycles, got "
+                               f"{phase_error_s.size} edges and {decoded_lsb.size} decoded phases")
+    if not np.all(np.isfinite(phase_error_s)) or not np.all(np.isfinite(decoded_lsb)):
+        raise MeasurementError("phase record holds NaN or infinity")
+    locked = bool(np.all(np.abs(decoded_lsb[-window:]) <= band_lsb))
+    return locked, float(np.mean(phase_error_s[-window:]))

@@ -1,0 +1,93 @@
+"""Run ngspice decks for the command benches and read their results."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+SPICEINIT = f"""set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {OSDI}
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_files():
+    """Header and netlist that signoff hands a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return header, netlist
+
+
+def run_folder(name):
+    """A fresh folder under the bench's own run folder."""
+    base = Path(os.environ.get("SIGNOFF_DIR", "build/runs"))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def run(deck_text, folder, name="deck", timeout=None):
+    """Run one deck in batch mode and return its log.
+
+    An ASAP7 run can abort and still exit 0, so the log must show the
+    end of the control section, which every deck marks with 'deck done'.
+    """
+    folder = Path(folder)
+    if not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck} exited {result.returncode}, see {log}")
+    if "deck done" not in text:
+        raise SimulationError(f"{deck} did not reach its end, see {log}")
+    for pattern in (r"^Error", r"timestep too small", r"doAnalyses: .*failed",
+                    r"simulation\(s\) aborted", r"no such vector", r"measure .* failed"):
+        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+            raise SimulationError(f"{deck}: '{pattern}' in {log}")
+    return text
+
+
+def measures(log_text):
+    """Values printed as 'name = number' by .meas or print."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns written by 'wrdata' (time and value pairs) as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns

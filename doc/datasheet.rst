@@ -1,0 +1,306 @@
+Ellteeay datasheet
+==================
+
+Ellteeay multiplies a 250 MHz reference by N = 12 to 20 (even) for a 3.0 to
+5.0 GHz core clock. This sheet holds the figures of the first loop. Every
+figure is from a schematic simulation in ngspice with the kit's BSIM-CMG
+models and single wire loads (0.15 fF on every local net), and names the
+bench that made it. Nothing is extracted, and no figure comes from the loop
+model, which is not built yet. The corners are typical (TT, 0.70 V, 25 C),
+slow (SS, 0.665 V, 125 C, R and C +15 %) and fast (FF, 0.735 V, -40 C, R and
+C -15 %).
+
+Unless a line says otherwise, the block figures below were taken while the
+blocks were designed, with ``signoff sim`` on the bench named, at the state
+of the circuits that is committed. The CI run gives the same benches again
+at every landing. Where CI runs a shortened bench, the section says so.
+
+Blocks and ports
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports
+     - devices
+   * - bias
+     - vdd vss en vbn vbp
+     - 19
+   * - dco
+     - vdd vss en vbn vbp c[6:0] f[47:0] out
+     - 97
+   * - div2
+     - vdd vss clk q
+     - 11
+   * - divider
+     - vdd vss clk m[3:0] rst_n out s[4:0]
+     - 294
+   * - sa_flop
+     - vdd vss clk d db q
+     - 22
+   * - tdc_coarse
+     - vdd vss start stop cal q[11:0] res_lead res_lag
+     - about 690 with its 12 flops
+   * - tda
+     - vdd vss in_lead in_lag g[3:0] out_lead out_lag
+     - 340
+   * - tdc_fine
+     - vdd vss start stop q[9:0]
+     - about 350 with its 10 flops
+   * - tdc
+     - vdd vss start stop cal g[3:0] qc[11:0] qf[9:0]
+     - assembly
+   * - clk_mux
+     - vdd vss clk_dco clk_ref sel lor rst_n out
+     - 148
+   * - clk_driver
+     - vdd vss in out
+     - 8
+   * - ref_buf
+     - vdd vss in out
+     - 4
+   * - code_inv
+     - vdd vss in out
+     - 2
+   * - pll_core
+     - vdd vss ref_in clk_out en, logic codes, logic controls, clk_ref clk_div qc qf s
+     - assembly
+
+A high DCO port connects its capacitor, so a high port lowers the
+frequency. Every logic output reaches the core through a ``code_inv``
+inverter inside ``pll_core``, so the logic's coarse and fine words rise with
+frequency. Ratio, gain and control bits pass two inverters and keep their
+polarity. The TDA gain code is a thermometer of four one-fin legs on top of
+six fixed fins (codes 6 to 10).
+
+``pll_core`` has ports for the logic that the plan's table does not list
+(en, sel, lor, the two resets, clk_div and the divider state), because the
+logic of this first loop has no lor detector or sequencer yet and the
+benches drive those pins. The logic's co-simulation wrapper has one 25-bit
+input vector and three output vectors of 24, 24 and 25 bits rather than one
+of each, because ngspice's Icarus bridge holds each port in one 32-bit word.
+
+Oscillator and bias
+-------------------
+
+Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical
+     - slow
+     - fast
+   * - lowest frequency, GHz
+     - at most 3.0
+     - 1.777
+     - 1.097
+     - 2.886
+   * - highest frequency, GHz
+     - at least 5.0
+     - 7.617
+     - 5.187
+     - 10.74
+   * - least band overlap, %
+     - at least 25
+     - 30.33
+     - 31.96
+     - 32.42
+   * - largest coarse step, %
+     - plan 1.8
+     - 2.298
+     - 2.569
+     - 1.908
+   * - band holding 4 GHz
+     -
+     - 91
+     - 117
+     - 47
+   * - fine unit at 4 GHz, MHz
+     - plan 1.4
+     - 1.696
+     - 2.788
+     - 1.024
+   * - DCO and bias power at 4 GHz, mW
+     - plan 1.5
+     - 0.549
+     - 0.364
+     - 0.838
+
+The corner spread of the ring is -32 % to +61 % of its typical frequency, so
+the range at typical is wider than the plan's and the coarse step is over
+the plan's 1.8 %. The overlap holds because the fine range is 1.5 coarse
+steps at every code. The fine gain at 4 GHz varies 2.7 to 1 over the
+corners, which the gain ramp must absorb. The bias starts on a 1 us supply
+ramp at all three corners, carries 22.4, 25.6 and 20.9 uA in its core and
+draws 46 uW at typical. Phase noise is not simulated yet.
+
+Dividers, mux and driver
+------------------------
+
+Benches ``divider`` and ``clock_path``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - divider count errors, M = 6 to 10
+     - 0
+     - 0
+     - 0
+   * - reload errors, m changed at every phase
+     - 0
+     - 0
+     - 0
+   * - div2 highest input tried, GHz
+     - 23.7
+     - 23.6
+     - 23.7
+   * - counter highest input, GHz
+     - 11.7 (sweep end)
+     - 8.42 (failure point)
+     - 11.7 (sweep end)
+   * - DCO edge to divider output, ps
+     - 41.7
+     - 61.1
+     - 29.5
+   * - div2 and divider power at 4 GHz, mW
+     - 0.0092
+     - 0.0082
+     - 0.0107
+   * - shortest output phase through switches, ps
+     - 94.5
+     - 94.4
+     - 95.0
+   * - duty-cycle distortion at 5 GHz, %
+     - 1.17
+     - 1.34
+     - 0.75
+   * - mux and driver power at 4 GHz, mW
+     - 0.062
+     - 0.060
+     - 0.064
+
+The divider is a 5-bit Johnson counter. For odd M the step from the last
+state back to the first changes two bits, which the phase extender must
+decode (second review case S6). The oscillator reaches 10.74 GHz at the
+fast corner, so div2 must toggle at 12.9 GHz and the counter at 6.45 GHz,
+and both do. The shortest phase is set by the 5 GHz clock itself. No sel
+switch and no stopped reference, low or high, gave a shorter one.
+
+Time amplifier
+--------------
+
+Bench ``tda``: gain is the slope of output against input difference over 2
+to 14 ps, non-linearity is the largest departure up to 17 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - typical gain, offset ps, NL %
+     - slow
+     - fast
+   * - 6
+     - 7.11, -3.6, 3.0
+     - 7.10, 2.2, 2.7
+     - 6.86, -0.7, 1.0
+   * - 7
+     - 7.64, -1.1, -1.8
+     - 8.07, -3.5, 2.5
+     - 7.33, 1.4, 2.0
+   * - 8
+     - 7.86, 1.4, 1.3
+     - 8.79, -3.7, 2.4
+     - 7.92, 0.9, -1.2
+   * - 9
+     - 8.08, 2.8, 2.9
+     - 8.95, -0.6, -3.2
+     - 8.33, 0.7, 1.2
+   * - 10
+     - 8.53, 1.7, 1.9
+     - 8.81, 3.3, -2.2
+     - 8.64, -1.8, 1.6
+
+Both chains share one enable, unlike the reference design ("A high precision
+time-difference amplifier based on tri-state inverter", section 3), because
+tying off the lag chain gave a gain of 4 to 5 at small inputs. The steps
+between codes are uneven (0.2 to 0.5 at typical) and not monotonic at slow
+between codes 9 and 10, and code 10 reaches only 8.5 to 8.6, so a seed
+about 7 % low at the fast corner cannot be trimmed to 8. The lag latency is
+263, 380 and 190 ps.
+
+Time-to-digital converter
+-------------------------
+
+The coarse stage is 9.1 ps at typical and 12.2 ps at slow (limit 14 ps), and
+the flop decides a 1 ps input in about 42 ps at slow against a 40 ps target.
+These come from hand benches of the coarse block and one flop, not from
+bench ``tdc``. In the whole chain at typical, 0 ps reads phase 0, and +3 ps
+reads 4 LSB against an ideal 2.6, because the coarse boundary sits near
++3 ps. The stop path needs about 1.5 ps less delay and the lag path about
+1 ps more, which is not done yet.
+
+Bench ``tdc`` holds the gain trim and the mismatch transfer over 20 seeds,
+but one conversion of the whole converter costs about 5 CPU minutes, so a
+seed needs about 10 CPU hours. CI runs it with ``--short``: the nominal
+stage and three conversions at -3, 0 and +3 ps, untrimmed at code 8 with no
+mismatch. The fine step and boundary DNL after trim under mismatch are not
+measured yet.
+
+Logic
+-----
+
+``pll_ctrl`` samples the TDC on the falling edge of the reference, decodes
+the phase as 8 n + m - 52 fine LSBs, and applies the filter's codes on the
+next rising edge, so the loop carries two cycles of delay. The filter is
+alpha + rho / (1 - 1/z) with alpha in 1/64 and rho in 1/4096, and a
+first-order delta-sigma modulator dithers the word's top four fractional
+bits onto the 48-unit thermometer.
+
+The gains come from the measured loop gain K = N df / (f^2 LSB). For the
+typical fit (1.69 MHz a unit at 4 GHz, 1.5 ps LSB) K is 1.14, which gives
+alpha 10/64 and rho 16/4096. For the nominal K of 0.933 the codes 12/64 and
+20/4096 give 11.47 MHz and 0.97 dB in the sampled loop with its delay
+(``tb/loop_gains.py``, a calculation, not a model run).
+
+Icarus benches (``make -C tb test``): the decoder over all 143 codes with
+bubbles and saturation, the filter's arithmetic, sign, freeze, clamps and
+delta-sigma average over all 16 fractions, the reset test with no unknown
+output, and a behavioural closed loop at N = 16 from a 20 ps error. Yosys
+synthesises ``pll_ctrl`` to 1363 generic cells with 106 flops and no
+warning.
+
+Closed loop
+-----------
+
+The settling run (bench ``loop``) holds the transistor TDC, bias, clock mux,
+driver, reference buffer, code drivers and the co-simulated logic, with the
+oscillator and dividers replaced by a phase integrator fitted to the
+transistor oscillator at the bench's corner. The fit measures the three
+bands around the one the DCO bench's calibration predicts at fine counts 0,
+24 and 48, and keeps a quadratic in the fine count. The run starts from the
+preset codes with a 20 ps phase error at the TDC inputs.
+
+LOOP_RESULTS
+
+Runs and CPU time
+-----------------
+
+CPU_TABLE
+
+Not measured yet
+----------------
+
+- Phase noise and jitter, the loop model, calibration, lock detection and
+  the registers.
+- The mux bench with the co-simulated loss-of-reference detector.
+- Mismatch on any block but the TDC bench's seeds, which have not run.
+- The crossings (slow and cold, fast and hot at 0.665 V, passives against
+  transistors) and the margin table with doubled wire loads.

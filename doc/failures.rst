@@ -1,0 +1,183 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first loop, with its cause and
+the fix. Figures are from schematic simulations at the corner named.
+
+Simulator
+---------
+
+Operating point does not converge
+   Decks holding the divider, the TDC or the whole core found no operating
+   point with the supply on, whatever the gmin, source stepping or rshunt
+   setting. Latches and sense amplifiers have no unique DC state. Fix: every
+   bench ramps the supply from 0 V and starts the transient without an
+   operating point (``uic``).
+
+Timestep too small at large steps
+   With BSIM-CMG through OSDI, a run whose maximum step is 6 ps or more
+   stops with "timestep too small" as soon as an edge runs down an inverter
+   chain, and the whole loop stopped at 4 ps. Tighter tolerances, gear
+   integration, KLU and rshunt did not help. A plain 2-stage chain does not
+   show it. Fix: maximum steps of 2 ps in the closed-loop decks, 1 ps in the
+   TDC and TDA benches and 3 to 5 ps in the divider, clock path and DCO
+   benches, with one rerun at 0.6 times the step where a bench stalls.
+
+Simulation cost
+   One BSIM-CMG evaluation costs about 10 us, and the TDC decks need about 6
+   Newton iterations a time point. The whole TDC holds about 1,400 devices,
+   so one conversion costs about 5 CPU minutes and one reference cycle of
+   the loop with the transistor TDC about 3 minutes. The plan assumed 1 to
+   1.7 minutes a cycle for the whole transistor loop. The TDC trim over 20
+   seeds and the 100-cycle settling run do not fit the CI budget, and CI
+   runs shortened versions (see the datasheet).
+
+Icarus bridge port width
+   A d_cosim port wider than 32 bits came through scrambled and stalled the
+   run, because the Icarus shim holds each port in one 32-bit word. Fix: the
+   wrapper has one 25-bit input vector and three output vectors of 24, 24
+   and 25 bits.
+
+Code bridges with large steps
+   A co-simulation deck with dac_bridge outputs stopped with "timestep too
+   small" when the print step was larger than the maximum step. Fix: the
+   decks give the same value for both.
+
+Oscillator and bias
+-------------------
+
+Range at the corners
+   Sized for 2.1 to 6.8 GHz at typical, the ring reached only 4.58 GHz at
+   the slow top and started at 3.36 GHz at the fast bottom. The corner spread
+   is -32 % to +61 %, not the +-25 % the plan assumed (supply alone moves the
+   frequency by +-8.6 %). Fix: 1.78 to 7.62 GHz at typical, which raises the
+   largest coarse step to 2.3 % and the fine unit at 4 GHz to 1.7 MHz.
+
+Slow start
+   The ring did not start within 3 ns of en, because one small pmos charged
+   0.2 pF of bias decoupling. Fix: a wider transmission gate and 0.1 pF.
+
+False overlap minimum
+   The first point of each deck ran 0.27 % fast while the bias settled, which
+   read as a 27.9 % overlap. Fix: 4 ns of settling at the start of each deck.
+
+Creep after a coarse change
+   A just-disconnected capacitor plate finds its resting voltage over about
+   10 periods, so the frequency creeps by 0.1 to 0.15 %. The bench waits
+   longer after changes of the high coarse bits. The loop will see this creep
+   after band changes.
+
+Dividers, mux and driver
+------------------------
+
+Reset glitch
+   The first divider flop pulsed q to 0.55 V on every clock while in reset.
+   Fix: the master input is gated by rst_n.
+
+Mux clear polarity
+   The reference-side clear was inverted, so the mux followed the reference
+   during reset. Fix: polarity corrected.
+
+Johnson lock-up
+   Listing all states on the gate equations showed invalid states that never
+   leave. Fix: a correction term returns the counter to its cycle within 4
+   clocks.
+
+fmax readout
+   Judging whole output periods placed the failure anywhere in a band several
+   GHz wide (6.24 against 8.45 GHz for the same divider). Fix: the divider is
+   judged clock by clock from its state bits.
+
+Sources on gates
+   A source wired straight to a gate stalled runs. Fix: every bench source
+   has 100 ohm (clocks) or 1 kohm (controls) and pad capacitance.
+
+TDC
+---
+
+StrongARM flop hung near threshold
+   At the slow corner the StrongARM flop took 100 to 170 ps for inputs under
+   0.5 ps, because the line keeps moving after the clock and the winning
+   branch turned off. A regeneration pair on the tail then decided from
+   leftover charge. Fix: a double-tail sense amplifier.
+
+Slow output latch
+   NAND and NOR output latches took 29 ps from decision to q at slow. Fix:
+   set and reset pull-downs on a cross-coupled pair with an output inverter.
+
+Residue grew faster than the input
+   The residue grew 6 to 15 % faster than the input within a stage, because
+   the flop load changed when the clock fired. Fix: each tap reaches its flop
+   through an inverter, and the precharge is timed from the buffered start.
+
+Residue depended on the previous selection
+   Charge sharing out of unselected domino branches moved the lead edge by
+   1.6 ps. Fix: select device on top and branch nodes precharged.
+
+Lead edge late with the residue 6 stages on
+   A flop within 0.5 ps of its threshold delayed the lead edge by up to 1 ps.
+   Fix: the residue is taken 7 stages after the decided tap.
+
+Coarse stage too slow at slow
+   3/3 and 5/5-fin buffers gave 14.4 to 14.8 ps at slow against 14. Fix:
+   7/7-fin buffers, 12.2 ps at slow.
+
+Singular dummy loads
+   Dummy devices with drain, source and bulk on ground made the matrix
+   singular. Fix: dummy inverters.
+
+Whole-chain centring (open)
+   The coarse boundary sits near +3 ps and the residue at a stage start near
+   0 ps, against +1 ps intended. The stop path needs about 1.5 ps less delay
+   and the lag path about 1 ps more. Not done yet.
+
+Time amplifier
+--------------
+
+Gain with the lag chain tied off
+   Tying off the lag chain's wide legs as in the reference design gave a gain
+   of 4 to 5 below 10 ps of input or an offset of 50 to 100 ps. Fix: both
+   chains share the enable, so the fixed fast stretch cancels.
+
+Separate wide legs
+   Each wide leg's stack node carries a wire load, which slowed the unit-only
+   stages and gave gain 9.7 at code 8. Enables at the output side gave 4.4.
+   Fix: the wide legs share one 7-fin input device with the enables at the
+   rails.
+
+Slow enable recovery
+   The enable took 200 to 300 ps to return high, which gave a 5 ps error at
+   the short bench period. Fix: stronger pull-ups, error under 0.8 ps.
+
+Gain ripple
+   A 1.3 ps skew between en and enb gave a +-25 % local gain ripple. Sizing
+   the generator brought the skew within 0.4 ps at typical and the ripple to
+   about +-15 %. About +-8 % remains with ideal enables (open).
+
+Logic
+-----
+
+Loop gains from the continuous-time formula
+   alpha and rho from the continuous-time type-II formulas gave 19.6 MHz in
+   the sampled loop, because the two-cycle delay raises the bandwidth by
+   about half at these gains. Fix: the gains are found by bisection on the
+   sampled response with the delay, 11.47 MHz and 0.97 dB for the nominal
+   loop gain.
+
+Reset test read every output as unknown
+   Icarus does not treat a declaration initialiser as a reset edge. Fix: the
+   bench drives rst_n from unknown to 0, as at power-up. The RTL is
+   unchanged.
+
+Bridge node order
+   The first co-simulation never clocked, because the node list was given
+   least significant bit first. The shim takes the most significant first.
+
+Closed loop
+-----------
+
+Floating divider clock in the fitted loop
+   With the oscillator and dividers replaced by the fitted model, the div2
+   output net kept only its wire load and the matrix was singular. Fix: the
+   model ties the nets that only the replaced blocks drove to ground through
+   1 Mohm.

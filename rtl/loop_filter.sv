@@ -1,0 +1,98 @@
+// Proportional-integral loop filter with delta-sigma dither and fine-bank encoding.
+module loop_filter (
+  input  logic              clk_ref,
+  input  logic              rst_n,
+  input  logic signed [7:0] phase,     // fine LSBs, sampled on the falling edge
+  input  logic [7:0]        alpha,     // 6 fractional bits
+  input  logic [7:0]        rho,       // 12 fractional bits
+  input  logic              load,
+  input  logic [9:0]        preset,    // 4 fractional bits
+  input  logic              freeze,
+  output logic [17:0]       word,      // 12 fractional bits
+  output logic [5:0]        count,
+  output logic [47:0]       fine
+);
+
+  localparam int FRAC  = 12;
+  localparam int WIDTH = 24;
+  localparam logic signed [WIDTH-1:0] WORD_MAX = WIDTH'(48 << FRAC);
+
+  logic [17:0] integral;
+  logic [3:0]  dither;
+
+  // CLAMP
+
+  function automatic logic [17:0] limit(input logic signed [WIDTH-1:0] value);
+    if (value < 0)
+      return '0;
+    else if (value > WORD_MAX)
+      return 18'(WORD_MAX);
+    else
+      return 18'(value);
+  endfunction
+
+  // PROPORTIONAL AND INTEGRAL PATHS
+
+  // The word takes the integral after this cycle's update, which makes the
+  // filter alpha + rho / (1 - 1/z).
+  logic signed [WIDTH-1:0] proportional, step, integral_sum, word_sum;
+  logic [17:0]             integral_next, word_next, word_applied, preset_word;
+
+  assign proportional  = WIDTH'($signed({1'b0, alpha}) * phase) <<< (FRAC - 6);
+  assign step          = WIDTH'($signed({1'b0, rho}) * phase);
+  assign integral_sum  = $signed({6'd0, integral}) + step;
+  assign integral_next = limit(integral_sum);
+  assign word_sum      = $signed({6'd0, integral_next}) + proportional;
+  assign word_next     = limit(word_sum);
+  assign preset_word   = limit(WIDTH'({preset, 8'd0}));
+
+  always_comb begin
+    if (load)
+      word_applied = preset_word;
+    else if (freeze)
+      word_applied = word;
+    else
+      word_applied = word_next;
+  end
+
+  // DELTA-SIGMA ON THE TOP FRACTIONAL BITS
+
+  logic [4:0] dither_sum;
+  logic [5:0] count_next;
+
+  assign dither_sum = {1'b0, dither} + {1'b0, word_applied[FRAC-1 -: 4]};
+  assign count_next = word_applied[17:FRAC] + 6'(dither_sum[4]);
+
+  // THERMOMETER
+
+  function automatic logic [47:0] thermometer(input logic [5:0] units);
+    logic [47:0] bits;
+    for (int i = 0; i < 48; i++)
+      bits[i] = (6'(i) < units);
+    return bits;
+  endfunction
+
+  // REGISTERS
+
+  // Codes change on the rising edge that follows the falling-edge sample,
+  // so the whole path from the phase register to here has half a cycle.
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      integral <= '0;
+      word     <= '0;
+      dither   <= '0;
+      count    <= '0;
+      fine     <= '0;
+    end else begin
+      if (load)
+        integral <= preset_word;
+      else if (!freeze)
+        integral <= integral_next;
+      word   <= word_applied;
+      dither <= dither_sum[3:0];
+      count  <= count_next;
+      fine   <= thermometer(count_next);
+    end
+  end
+
+endmodule

@@ -1,0 +1,32 @@
+IVERILOG ?= iverilog
+VVP      ?= vvp
+YOSYS    ?= yosys
+PYTHON   ?= python3
+BUILD    := ../build/tb
+FLAGS    := -g2012 -Wall -Wno-timescale
+
+RTL     := $(sort $(wildcard ../rtl/*.sv))
+MODELS  := dco_model.sv divider_model.sv tdc_model.sv
+BENCHES := tb_tdc_decode tb_loop_filter tb_reset tb_loop
+
+.PHONY: build test synth clean
+
+build: $(BENCHES:%=$(BUILD)/%.vvp)
+
+# Each bench compiles with every RTL file and the behavioural models,
+# bench first so that the models and the RTL take its timescale.
+$(BUILD)/%.vvp: %.sv $(RTL) $(MODELS) | $(BUILD)
+	$(IVERILOG) $(FLAGS) -s $* -o $@ $< $(MODELS) $(RTL)
+
+$(BUILD):
+	mkdir -p $@
+
+test: build
+	$(PYTHON) run.py
+
+synth: | $(BUILD)
+	$(YOSYS) -p 'read_slang $(RTL); synth -top pll_ctrl; stat' > $(BUILD)/synth.log 2>&1
+	! grep -E -i '^(warning|error)' $(BUILD)/synth.log
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,115 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def square(freq, duty=0.5, stop=10e-9, step=1e-12, delay=0.0, low=0.0, high=0.7):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * freq) % 1.0
+    value = np.where(phase < duty, high, low)
+    return time, value
+
+
+def test_edges_rise_and_fall_are_not_swapped():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.edges(time, value, 0.5, "rise") == pytest.approx([0.5])
+    assert measure.edges(time, value, 0.5, "fall") == pytest.approx([2.5])
+
+
+def test_frequency_of_known_clock():
+    time, value = square(4e9)
+    assert measure.frequency(time, value, 0.35) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_frequency_catches_a_factor_of_two():
+    time, value = square(2e9)
+    assert measure.frequency(time, value, 0.35) != pytest.approx(4e9, rel=0.1)
+
+
+def test_phase_error_sign_late_feedback_is_positive():
+    reference = np.array([4e-9, 8e-9, 12e-9])
+    feedback = reference + 20e-12
+    assert measure.phase_errors(reference, feedback, 1e-9) == pytest.approx([20e-12] * 3)
+    assert measure.phase_errors(feedback, reference, 1e-9) == pytest.approx([-20e-12] * 3)
+
+
+def test_phase_error_missing_feedback_edge_fails():
+    reference = np.array([4e-9, 8e-9, 12e-9])
+    feedback = np.array([4e-9, 12e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors(reference, feedback, 1e-9)
+
+
+def test_power_of_known_current():
+    time = np.linspace(0, 1e-9, 101)
+    current = np.full_like(time, -1e-3)
+    assert measure.average_power(time, 0.7, current, 0.2e-9, 0.8e-9) == pytest.approx(0.7e-3)
+    assert measure.average_power(time, 0.7, -current, 0.2e-9, 0.8e-9) == pytest.approx(-0.7e-3)
+
+
+def test_power_window_outside_run_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power(time, 0.7, np.zeros(11), 0.5e-9, 2e-9)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([0.5, -2.0, 1.0]) == -2.0
+    assert measure.worst([1.0, -2.0, 0.5]) == -2.0
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0], [0.0, float("nan")]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+])
+def test_garbled_waveform_fails(time, value):
+    with pytest.raises(measure.MeasurementError):
+        measure.edges(time, value, 0.5)
+
+
+def test_no_edges_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 0.5)
+
+
+def test_settling_locked_run_and_its_offset():
+    errors = np.concatenate((np.linspace(20e-12, 0, 68), np.full(32, 2e-12)))
+    decoded = np.concatenate((np.full(68, 12), np.tile([1, -1, 2, 0], 8)))
+    locked, static = measure.settling(errors, decoded)
+    assert locked
+    assert static == pytest.approx(2e-12)
+
+
+def test_settling_sign_follows_feedback():
+    errors = np.full(40, -3e-12)
+    locked, static = measure.settling(errors, np.zeros(40))
+    assert static == pytest.approx(-3e-12)
+
+
+def test_settling_one_cycle_out_of_band_is_unlocked():
+    decoded = np.zeros(100)
+    decoded[-5] = 4
+    assert not measure.settling(np.zeros(100), decoded)[0]
+    decoded = np.zeros(100)
+    decoded[-32] = -4
+    assert not measure.settling(np.zeros(100), decoded)[0]
+    decoded[-32] = 0
+    decoded[-33] = -40
+    assert measure.settling(np.zeros(100), decoded)[0]
+
+
+def test_settling_short_or_garbled_record_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(np.zeros(31), np.zeros(100))
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(np.zeros(100), np.zeros(10))
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(np.full(40, np.nan), np.zeros(40))
