@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/ellteeay.toml
-SIM := build/signoff/ellteeay.sim
+SIM := build/signoff/ellteeay-long.sim
 
-.PHONY: all build rtl test loop loop-full tdc-full plots clean
+.PHONY: all build rtl test loop agreement loop-full tdc-full plots clean
 
 all: build loop plots
 
@@ -15,15 +15,20 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
-# CI runs shortened versions of these three, see the datasheet
+# Runs too long for CI (runs/long.toml), see the datasheet
+LONG := runs/long.toml
+
 loop:
-	ELLTEEAY_LOOP_CYCLES=100 signoff sim $(CONFIG) loop --corner typical
+	signoff sim $(LONG) loop --corner typical
+
+agreement:
+	signoff sim $(LONG) agreement --corner typical
 
 loop-full:
-	signoff sim $(CONFIG) loop_full --corner typical
+	signoff sim $(LONG) loop_full --corner typical
 
 tdc-full:
-	signoff sim $(CONFIG) tdc_full --corner typical
+	signoff sim $(LONG) tdc_full --corner typical
 
 plots:
 	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/typical/loop doc/img/lock_transient.png

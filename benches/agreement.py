@@ -64,7 +64,6 @@ def main():
     parser.add_argument("--initial-error", type=float, default=0.0, help="s, feedback late")
     parser.add_argument("--no-step", action="store_true")
     args = parser.parse_args()
-    args.cycles = loop.cycle_count(args, "ELLTEEAY_AGREEMENT_CYCLES")
 
     header, netlist = spicerun.corner_files()
     vdd = dco.supply_voltage(header)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Settling run at N = 16 from preset codes with a 20 ps phase error."""
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -158,16 +157,11 @@ def report(errors, decoded, count, cycles):
     print(f"phase_spread_ps = {np.std(errors[-WINDOW:]) * 1e12:.4f}")
 
 
-def cycle_count(args, variable):
-    """Cycles to run: the command line, unless the environment asks for a longer run."""
-    return int(os.environ.get(variable, args.cycles))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args()
-    cycles = cycle_count(args, "ELLTEEAY_LOOP_CYCLES")
+    cycles = args.cycles
 
     header, netlist = spicerun.corner_files()
     vdd = dco.supply_voltage(header)

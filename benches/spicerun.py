@@ -87,6 +87,9 @@ def read_wrdata(path, names):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    # ngspice can write one time point twice at a source breakpoint; keep the later
+    repeated = np.concatenate((data[1:, 0] == data[:-1, 0], [False]))
+    data = data[~repeated]
     columns = {"time": data[:, 0]}
     for index, name in enumerate(names):
         columns[name] = data[:, 2 * index + 1]

@@ -29,7 +29,7 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
        2 ns clear of the reload, and the stored codes follow on the next
        rising edge. The residual error is at most about 200 ps and the
        wide-range detector pulls it in.
-     - divider bench (reload at every phase of the count, built);
+     - divider bench, m changed at every phase of the count (run in CI);
        model relock over all 20 changes of N (not built)
    * - R2
      - With the stop delayed 6 stages, zero phase error sat on a coarse tap
@@ -38,8 +38,9 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - major
      - Stop delayed 6.5 stages, so lock sits mid-stage and the amplifier
        works mid-range.
-     - tdc bench, sweep of +-3 ps around zero (built); loop bench static
-       phase error (built)
+     - tdc bench: the full sweep of +-3 ps is in ``make tdc-full`` (not
+       run yet), CI converts -3, 0 and +3 ps; loop bench static phase error
+       (100 cycles in ``make loop``, not run yet)
    * - R3
      - Outside the TDC range the detector gave only a sign, so acquisition
        was bang-bang over 96 % of the period and band search needed 350 to
@@ -62,7 +63,7 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - major
      - Range of 2.15 to 6.7 GHz at typical, 7-bit coarse bank, dividers
        fast enough for the highest DCO frequency at the fast corner.
-     - dco bench at three corners (built); crossings (not run yet)
+     - dco bench at three corners (run in CI); crossings (not run yet)
    * - R6
      - The fine step sat exactly at the 2 ps limit at the slow corner and
        trim read one absolute conversion, so gain and offset together.
@@ -70,7 +71,8 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Coarse stage at most 14 ps at slow on the worst seed, and trim reads
        a one-stage minus a zero-stage residue through the same path over 4
        tap pairs.
-     - tdc bench, 20 seeds, each seed's code and gain printed (built)
+     - tdc bench, 20 seeds, each seed's code and gain printed
+       (``make tdc-full``, not run yet: about 10 CPU hours a seed)
    * - R7
      - Zeta 1.1 with the loop's two-cycle delay peaked 1.3 dB, and the gain
        ramp froze the dithered code rather than the filter word.
@@ -79,7 +81,7 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
        delta-sigma running, slope difference taken, calibrated gain within
        +-10 %.
      - model bandwidth and peaking (not built); loop filter bench, all 16
-       delta-sigma fractions (built)
+       delta-sigma fractions (run in make test)
    * - R8
      - A reference lost while on bypass stopped the output at the dead
        reference's level, since the reference-side enable clears only on a
@@ -87,8 +89,8 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - major
      - lor from the divider clock domain clears the reference side of the
        mux asynchronously and the DCO side enables on its own edge.
-     - clock path bench with the reference stopped low and high (built);
-       mux bench with the co-simulated detector (not built)
+     - clock path bench with the reference stopped low and high (run in
+       CI); mux bench with the co-simulated detector (not built)
    * - R9
      - The jitter budget undercounted fine-bank quantisation (0.8 ps, not
        0.3 ps, for a 3 MHz unit).
@@ -102,14 +104,16 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Settling run with behavioural DCO and dividers fitted at the corner,
        a short whole transistor run started in lock, and the whole
        transistor settling run as a make target.
-     - loop and agreement benches, ``make loop-full`` (built)
+     - loop and agreement benches (shortened in CI), ``make loop-full``
+       (not run yet). The estimate was low: one loop cycle with the
+       transistor TDC costs about 3 CPU minutes, see the failure notes
    * - R11
      - Transistor runs shorter than the loop's slow pole (about 28 cycles)
        average a transient whose sign follows the preset.
      - major
      - The settling run lasts 100 cycles and averages the last 32.
-     - loop bench (built); fitted alpha and rho in the agreement bench (not
-       built)
+     - loop bench at 100 cycles in ``make loop`` (not run yet, CI runs 3);
+       fitted alpha and rho in the agreement bench (not built)
    * - S1
      - Temperature or supply drift after calibration pushes the fine word to
        an end of its range and nothing moves the coarse code, so lock is
@@ -159,4 +163,5 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - The odd-M sequences are fixed in the divider, and phase_ext must
        decode each half-changed pattern as a neighbouring count, with every
        such pattern in the logic bench.
-     - divider sequence (built); phase_ext decode (not built)
+     - divider sequence (built, two-bit step documented in the netlist);
+       phase_ext decode (not built)

@@ -113,3 +113,22 @@ def test_settling_short_or_garbled_record_fails():
         measure.settling(np.zeros(100), np.zeros(10))
     with pytest.raises(measure.MeasurementError):
         measure.settling(np.full(40, np.nan), np.zeros(40))
+
+
+def test_wrdata_repeated_time_point_is_dropped(tmp_path):
+    import spicerun
+    path = tmp_path / "wave.data"
+    path.write_text("0 0 0 1\n1e-12 0.1 1e-12 1\n1e-12 0.2 1e-12 1\n2e-12 0.3 2e-12 1\n")
+    columns = spicerun.read_wrdata(path, ["a", "b"])
+    assert list(columns["time"]) == [0, 1e-12, 2e-12]
+    assert list(columns["a"]) == [0, 0.2, 0.3]
+
+
+def test_wrdata_wrong_columns_or_missing_file_fail(tmp_path):
+    import spicerun
+    path = tmp_path / "wave.data"
+    path.write_text("0 0 0 1\n1e-12 0.1 1e-12 1\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_wrdata(path, ["a", "b", "c"])
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_wrdata(tmp_path / "none.data", ["a"])
