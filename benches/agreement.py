@@ -9,7 +9,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
-import dco  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import pll_deck  # noqa: E402
@@ -34,9 +33,8 @@ def line_up(header, netlist, fit, logic, vdd, folder, initial_error):
     take in the real run up to its first cycle, and the feedback edge there
     is measured against the reference.
     """
-    deck, start_edge = loop.build(header, netlist, fit, logic, vdd, behavioural=False,
-                                  cycles=ALIGN_CYCLES, hold=True, tdc=False)
-    spicerun.run(deck, folder, "line_up")
+    start_edge = loop.run_deck(folder, "line_up", header=header, netlist=netlist, fit=fit, logic=logic,
+                               vdd=vdd, behavioural=False, cycles=ALIGN_CYCLES, hold=True, tdc=False)
     edges = spicerun.read_wrdata(Path(folder) / "edges.data", ["ref", "feedback"])
     reference = measure.edges(edges["time"], edges["ref"], vdd / 2, "rise")
     feedback = measure.edges(edges["time"], edges["feedback"], vdd / 2, "rise")
@@ -66,7 +64,7 @@ def main():
     args = parser.parse_args()
 
     header, netlist = spicerun.corner_files()
-    vdd = dco.supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
     fit = pll_deck.fit_oscillator(header, netlist, spicerun.run_folder("fit"))
     gain, codes, settings = loop.settings(fit)
     settings = integer_preset(settings)
@@ -78,10 +76,9 @@ def main():
     shift = line_up(header, netlist, fit, logic, vdd, folder, args.initial_error)
     print(f"reference moved by {shift * 1e12:.2f} ps to start in lock")
     step_cycle = None if args.no_step else STEP_CYCLE
-    deck, start_edge = loop.build(header, netlist, fit, logic, vdd, behavioural=False, cycles=args.cycles,
-                                  shift=shift, step_cycle=step_cycle, step=STEP)
-    deck = deck.replace("wrdata power.data i(Vsupply)", "wrdata power.data i(Vsupply)\nwrdata clock.data v(clk_dco)")
-    spicerun.run(deck, folder, "loop")
+    start_edge = loop.run_deck(folder, "loop", header=header, netlist=netlist, fit=fit, logic=logic, vdd=vdd,
+                               behavioural=False, cycles=args.cycles, shift=shift, step_cycle=step_cycle,
+                               step=STEP, probe_oscillator=True)
     reference, errors, decoded, count = loop.cycle_record(folder, vdd, start_edge, args.cycles)
     loop.write_record(folder, reference, errors, decoded, count)
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from divider import (BenchError, clock_source, edges_pwl, increasing,  # noqa: E402
-                     level_pwl, retried, supply_pwl, vdd_level)
+                     level_pwl, retried, supply_pwl)
 
 CELLS = ("ref_buf", "code_inv", "clk_mux", "clk_driver")
 REF_PERIOD = 4e-9
@@ -206,7 +206,7 @@ def main():
     absent = [cell for cell in CELLS if f".subckt {cell} " not in text]
     if absent:
         raise BenchError(f"netlist lacks {', '.join(absent)}; list them in the bench's cell")
-    vdd = vdd_level()
+    vdd = spicerun.supply_voltage(header)
     jobs = (run_loss, run_switch, run_power)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(job, header, netlist, vdd) for job in jobs]

@@ -29,18 +29,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 
 
-# CORNER
-
-def supply_voltage(header):
-    if "SIGNOFF_VDD" in os.environ:
-        return float(os.environ["SIGNOFF_VDD"])
-    for line in Path(header).read_text().splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) >= 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise spicerun.SimulationError(f"no supply voltage in {header}")
-
-
 # DECK
 
 def port_levels(coarse_code, fine_count):
@@ -264,7 +252,7 @@ def tuning_points(header, netlist, folder, points):
             raise ValueError(f"code ({coarse_code}, {fine_count}) is out of range")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
     period_of = predictor(calibrate(header, netlist, folder, vdd))
     results = run_points(header, netlist, folder, list(points), period_of, vdd, "points")
     return [frequency for _, frequency, _ in results]
@@ -319,7 +307,7 @@ def plot(path, low, high):
 def main():
     header, netlist = spicerun.corner_files()
     folder = spicerun.run_folder("dco")
-    vdd = supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
 
     # sweep of both fine ends of every band
     period_of = predictor(calibrate(header, netlist, folder, vdd))

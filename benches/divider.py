@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """div2 and divider bench: counts, reload of M, speed, delay and power."""
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -191,13 +190,6 @@ def increasing(wave):
 
 
 # ANALYSIS
-
-def vdd_level():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_VDD is not set; run through signoff") from None
-
 
 def rising(wave, name, vdd):
     return measure.edges(wave["time"], wave[name], vdd / 2, "rise")
@@ -483,7 +475,7 @@ def main():
     absent = [cell for cell in CELLS if f".subckt {cell} " not in text]
     if absent:
         raise BenchError(f"netlist lacks {', '.join(absent)}; list them in the bench's cell")
-    vdd = vdd_level()
+    vdd = spicerun.supply_voltage(header)
     # the longest deck first, so the two threads finish together
     jobs = (run_reload, run_count, run_sweep)
     with ThreadPoolExecutor(max_workers=2) as pool:

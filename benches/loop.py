@@ -10,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 import cosim  # noqa: E402
-import dco  # noqa: E402
 import loop_gains  # noqa: E402
 import measure  # noqa: E402
 import pll_deck  # noqa: E402
@@ -49,20 +48,23 @@ def settings(fit):
 
 
 def build(header, netlist, fit, logic, vdd, behavioural=True, cycles=CYCLES,
-          initial_error=INITIAL_ERROR, shift=0.0, step_cycle=None, step=0.0, hold=False, tdc=True):
+          initial_error=INITIAL_ERROR, shift=0.0, step_cycle=None, step=0.0, hold=False, tdc=True,
+          max_step=MAX_STEP, probe_oscillator=False):
     """Closed-loop deck; returns it with the time of the loop's first reference edge.
 
-    From the edge before the loop's first cycle on, the reference moves by
-    shift, which lines a transistor run up with its own feedback edge. From
+    From the loop's first cycle on, the reference moves by shift, which
+    lines a transistor run up with its own feedback edge. The edges before
+    it, which load the preset codes, stay where the line-up run had them. From
     loop cycle step_cycle on it moves by step as well. hold keeps the filter
     frozen for the whole run. Without tdc the converter is cut down to its
     input devices (pll_deck.core_text).
     """
     start_edge = FIRST_EDGE + START_CYCLE * pll_deck.REFERENCE_PERIOD + shift
-    start_time = start_edge - 1e-9
+    # after the previous edge's falling-edge sample, before this edge's own
+    start_time = start_edge + 1e-9
 
     def offset(edge):
-        moved = shift if edge >= START_CYCLE - 1 else 0.0
+        moved = shift if edge >= START_CYCLE else 0.0
         if step_cycle is not None and edge >= START_CYCLE + step_cycle:
             moved += step
         return moved
@@ -99,11 +101,12 @@ def build(header, netlist, fit, logic, vdd, behavioural=True, cycles=CYCLES,
                          probes=probes),
         pll_deck.logic_drive(),
         ".options method=trap",
-        ".save v(clk_ref) v(clk_div) v(clk_dco) i(Vsupply) " + " ".join(f"v(d2a_{name})" for name in probes),
+        ".save v(clk_ref) v(clk_div) v(xcore.clk_dco) i(Vsupply) " + " ".join(f"v(d2a_{name})" for name in probes),
         ".control",
-        f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
+        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e} uic",
         "wrdata edges.data v(clk_ref) v(clk_div)",
         "wrdata power.data i(Vsupply)",
+        "wrdata clock.data v(xcore.clk_dco)" if probe_oscillator else "",
         "let count = (" + " + ".join(f"v(d2a_fine{i})" for i in range(48)) + f") / {vdd}",
         "let word = (" + " + ".join(f"{2 ** i} * v(d2a_phase{i})" for i in range(8)) + f") / {vdd}",
         "linearize count word",
@@ -113,6 +116,25 @@ def build(header, netlist, fit, logic, vdd, behavioural=True, cycles=CYCLES,
         ".end",
     ]
     return "\n".join(lines) + "\n", start_edge
+
+
+def run_deck(folder, name, **deck):
+    """Build and run a closed-loop deck, once more at 0.6 times the step if it stalls.
+
+    Returns the time of the loop's first reference edge.
+    """
+    text, start_edge = build(**deck)
+    try:
+        spicerun.run(text, folder, name)
+    except spicerun.SimulationError as error:
+        if "timestep too small" not in str(error):
+            raise
+        step = 0.6 * deck.get("max_step", MAX_STEP)
+        print(f"{name}: stalled at a {deck.get('max_step', MAX_STEP) * 1e12:g} ps step, "
+              f"rerun at {step * 1e12:g} ps")
+        text, start_edge = build(**{**deck, "max_step": step})
+        spicerun.run(text, folder, name)
+    return start_edge
 
 
 def cycle_record(folder, vdd, start_edge, cycles):
@@ -164,7 +186,7 @@ def main():
     cycles = args.cycles
 
     header, netlist = spicerun.corner_files()
-    vdd = dco.supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
     fit = pll_deck.fit_oscillator(header, netlist, spicerun.run_folder("fit"))
     gain, codes, logic_settings = settings(fit)
     folder = spicerun.run_folder("loop")
@@ -177,8 +199,8 @@ def main():
     print(f"loop gain {gain:.4f} LSB a unit a cycle, alpha code {codes['alpha_code']}, "
           f"rho code {codes['rho_code']}, preset {logic_settings['FINE_PRESET'] / 16:.4f} units")
 
-    deck, start_edge = build(header, netlist, fit, logic, vdd, cycles=cycles)
-    spicerun.run(deck, folder, "loop")
+    start_edge = run_deck(folder, "loop", header=header, netlist=netlist, fit=fit, logic=logic,
+                          vdd=vdd, cycles=cycles)
     reference, errors, decoded, count = cycle_record(folder, vdd, start_edge, cycles)
     write_record(folder, reference, errors, decoded, count)
     report(errors, decoded, count, cycles)

@@ -171,10 +171,11 @@ def fit_oscillator(header, netlist, folder, target=4e9):
     """
     import numpy as np
     import dco
+    import spicerun
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = dco.supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
     period_of = dco.predictor(dco.calibrate(header, netlist, folder, vdd))
     predicted = min(range(dco.COARSE_CODES), key=lambda code: abs(1 / period_of((code, 24)) - target))
     bands = [code for code in (predicted - 1, predicted, predicted + 1) if 0 <= code < dco.COARSE_CODES]

@@ -32,6 +32,15 @@ def corner_files():
     return header, netlist
 
 
+def supply_voltage(header):
+    """The corner's supply, from the .param line of signoff's header."""
+    for line in Path(header).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            return float(words[2])
+    raise SimulationError(f"no supply voltage in {header}")
+
+
 def run_folder(name):
     """A fresh folder under the bench's own run folder."""
     base = Path(os.environ.get("SIGNOFF_DIR", "build/runs"))

@@ -35,16 +35,6 @@ GROUPS = ((6, 8), (9, 10, 7))
 JOBS = 2
 
 
-# CORNER
-
-def supply_voltage(header):
-    for line in Path(header).read_text().splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) >= 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise spicerun.SimulationError(f"no supply voltage in {header}")
-
-
 # SCHEDULE
 
 def schedule(codes, spaced):
@@ -204,7 +194,7 @@ def transfer(points):
 
 def main():
     header, netlist = spicerun.corner_files()
-    vdd = supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
     folder = spicerun.run_folder("tda")
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(run_group, header, netlist, folder, codes, codes[-1] == NOMINAL_CODE, vdd,

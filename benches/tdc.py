@@ -245,9 +245,7 @@ class Converter:
         self.flat, self.shifts = mismatch_tdc(cells, seed)
         self.support = code_inv_text(netlist_text)
         self.header = header
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not np.isfinite(self.vdd):
-            raise BenchError("SIGNOFF_VDD is not set")
+        self.vdd = spicerun.supply_voltage(header)
         self.folder = folder
         self.runs = 0
         self.conversions = 0

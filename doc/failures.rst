@@ -17,11 +17,12 @@ Operating point does not converge
 Timestep too small at large steps
    With BSIM-CMG through OSDI, a run whose maximum step is 6 ps or more
    stops with "timestep too small" as soon as an edge runs down an inverter
-   chain, and the whole loop stopped at 4 ps. Tighter tolerances, gear
+   chain, and the whole loop stopped at 4 ps. The settling run stopped once
+   at 2 ps too (fast corner, 10.15 ns). Tighter tolerances, gear
    integration, KLU and rshunt did not help. A plain 2-stage chain does not
    show it. Fix: maximum steps of 2 ps in the closed-loop decks, 1 ps in the
    TDC and TDA benches and 3 to 5 ps in the divider, clock path and DCO
-   benches, with one rerun at 0.6 times the step where a bench stalls.
+   benches, and a deck that stalls is run once more at 0.6 times its step.
 
 Simulation cost
    One BSIM-CMG evaluation costs about 10 us, and the TDC decks need about 6

@@ -132,3 +132,13 @@ def test_wrdata_wrong_columns_or_missing_file_fail(tmp_path):
         spicerun.read_wrdata(path, ["a", "b", "c"])
     with pytest.raises(spicerun.SimulationError):
         spicerun.read_wrdata(tmp_path / "none.data", ["a"])
+
+
+def test_supply_voltage_read_from_header(tmp_path):
+    import spicerun
+    header = tmp_path / "header.spice"
+    header.write_text(".include models.pm\n.temp 125\n.param vdd=0.665\n.param cspread=1.15\n")
+    assert spicerun.supply_voltage(header) == pytest.approx(0.665)
+    header.write_text(".temp 125\n.param cspread=1.15\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.supply_voltage(header)
