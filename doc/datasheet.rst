@@ -288,12 +288,90 @@ bands around the one the DCO bench's calibration predicts at fine counts 0,
 24 and 48, and keeps a quadratic in the fine count. The run starts from the
 preset codes with a 20 ps phase error at the TDC inputs.
 
-LOOP_RESULTS
+The full settling run takes about 7 CPU minutes a reference cycle, so 100
+cycles (``make loop``) take about 12 CPU hours a corner and have not been
+run. CI runs the same deck for the start and the first loop cycle only,
+which shows the deck, the fit, the co-simulated logic and the TDC working
+together and prints the phase error at the TDC inputs and the logic's
+decoded phase, but gives no lock figure. Lock and the static phase error
+are therefore not shown yet at any corner.
+
+The loop gains come from the fitted fine gain at each corner and the
+design LSB of 1.5 ps: K = 1.14 (typical), 1.83 (slow) and 0.69 (fast), giving
+alpha and rho codes of 10 and 16, 6 and 10, and 16 and 27. The TDC's real
+stage is 9.0, 12.4 and 6.7 ps at the three corners (CI, ``tdc --short``),
+so its fine LSB is 1.12, 1.55 and 0.84 ps untrimmed, and the real loop gain
+differs from the design one by that ratio until trim and the gain ramp
+exist.
+
+The whole transistor loop started in lock (``make agreement``) ran once at
+typical during design, 5 cycles with a 20 ps step at cycle 2, for 37
+minutes of wall time. It did not work: the TDC read saturated (+52 LSB)
+from the first cycle while the phase at its inputs was -10.6 ps, and the
+fine word ran up to 41 units. That run also moved the reference edge that
+loads the preset codes, so the line-up was wrong, which has since been
+fixed. The probe of the oscillator clock was missing, so the divider count
+check did not run. The supply power over the run was 0.64 mW, for the
+whole core without the logic. None of these is a figure of the limits
+table, and lock_transistors and power stand on the pending list.
 
 Runs and CPU time
 -----------------
 
-CPU_TABLE
+The table gives the CPU time of each bench a corner, single-threaded ngspice,
+from the CI run of this landing (dco and tda print their own) or, where a
+bench prints none, the wall time of that run on 8 shared cores. The DCO and
+divider benches run two ngspice processes at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typical
+     - slow
+     - fast
+     - what it runs
+   * - dco
+     - 31.7 min CPU
+     - 52.3 min CPU
+     - 21.8 min CPU
+     - 256 tuning points and the 4 GHz band
+   * - tdc (``--short``)
+     - about 47 min wall
+     - about 48 min wall
+     - about 48 min wall
+     - stage and three conversions, nominal devices
+   * - tda
+     - 5.6 min CPU
+     - 5.7 min CPU
+     - 5.4 min CPU
+     - 5 codes, 9 inputs each
+   * - divider
+     - about 4 min wall
+     - about 7 min wall
+     - about 10 min wall
+     - counts, reloads, speed sweep
+   * - clock_path
+     - about 2 min wall
+     - about 4 min wall
+     - about 4 min wall
+     - switches, stopped reference, power
+   * - loop (``--cycles 1``)
+     - about 40 min wall
+     - about 40 min wall
+     - about 40 min wall
+     - fit, start and the first cycle
+   * - logic
+     - under 1 s
+     - no corner
+     - no corner
+     - Icarus reset test
+
+The whole CI run, with ``make test``, took about 55 minutes of wall time on
+8 cores, against the 30 minutes the plan aimed at. The long runs are
+estimated from the cost per cycle or conversion: ``make loop`` about 12 CPU
+hours, ``make agreement`` about 1 hour, ``make loop-full`` over 15 CPU
+hours and ``make tdc-full`` about 200 CPU hours a corner.
 
 Not measured yet
 ----------------

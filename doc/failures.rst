@@ -27,11 +27,13 @@ Timestep too small at large steps
 Simulation cost
    One BSIM-CMG evaluation costs about 10 us, and the TDC decks need about 6
    Newton iterations a time point. The whole TDC holds about 1,400 devices,
-   so one conversion costs about 5 CPU minutes and one reference cycle of
-   the loop with the transistor TDC about 3 minutes. The plan assumed 1 to
-   1.7 minutes a cycle for the whole transistor loop. The TDC trim over 20
-   seeds and the 100-cycle settling run do not fit the CI budget, and CI
-   runs shortened versions (see the datasheet).
+   so one conversion costs about 5 CPU minutes, and one reference cycle of
+   the settling run with the transistor TDC costs about 7 CPU minutes at a
+   2 ps step. The plan assumed 1 to 1.7 minutes a cycle for the whole
+   transistor loop. The TDC trim over 20 seeds and the 100-cycle settling
+   run do not fit the CI budget, so CI runs shortened versions and the full
+   runs are make targets (see the datasheet). The converter must get
+   lighter before the loop rows can run in CI.
 
 Icarus bridge port width
    A d_cosim port wider than 32 bits came through scrambled and stalled the
