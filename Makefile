@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ellteeay.toml
 SIM := build/signoff/ellteeay-long.sim
 
-.PHONY: all build rtl test loop agreement loop-full tdc-full plots behavioural-plot clean
+.PHONY: all build rtl test loop loop-start agreement loop-full tdc-full plots behavioural-plot clean
 
 all: build loop plots
 
@@ -20,6 +20,9 @@ LONG := runs/long.toml
 
 loop:
 	signoff sim $(LONG) loop --corner typical
+
+loop-start:
+	signoff sim $(LONG) loop_start --corner typical
 
 agreement:
 	signoff sim $(LONG) agreement --corner typical

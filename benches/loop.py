@@ -24,8 +24,9 @@ WINDOW = 32
 SUPPLY_RAMP = 200e-12
 MAX_STEP = 2e-12             # 4 ps and above stall in the whole loop (see failures)
 
-# The whole transistor loop took 0 minutes a cycle (make loop-full), so 100
-# cycles exceed the 30 minutes a corner at which the run is split.
+# Eight reference cycles of the whole transistor loop took 37 minutes of
+# wall time at typical (make agreement), so 100 cycles far exceed the 30
+# minutes a corner at which the run is split.
 SPLIT_REASON = "the whole transistor loop is over 30 minutes a corner for 100 cycles"
 
 FIRST_EDGE = 2e-9
@@ -171,7 +172,7 @@ def report(errors, decoded, count, cycles):
     print(f"initial_error_ps = {errors[0] * 1e12:.4f}")
     if cycles < CYCLES:
         # A shortened run cannot show settling, so it gives no lock figure.
-        print(f"settling run cut to {cycles} of {CYCLES} cycles: lock and static phase error are not judged")
+        print(f"run of {cycles} of the {CYCLES} settling cycles: lock and static phase error are not judged")
         return
     locked, static = measure.settling(errors, decoded, WINDOW)
     print(f"locked = {int(locked)}")

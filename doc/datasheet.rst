@@ -290,11 +290,10 @@ preset codes with a 20 ps phase error at the TDC inputs.
 
 The full settling run takes about 7 CPU minutes a reference cycle, so 100
 cycles (``make loop``) take about 12 CPU hours a corner and have not been
-run. CI runs the same deck for the start and the first loop cycle only,
-which shows the deck, the fit, the co-simulated logic and the TDC working
-together and prints the phase error at the TDC inputs and the logic's
-decoded phase, but gives no lock figure. Lock and the static phase error
-are therefore not shown yet at any corner.
+run. The settling run is not in CI. ``make loop-start`` runs the same deck
+for the fit, the start and the first loop cycle, which shows the deck, the
+co-simulated logic and the TDC working together, but gives no lock figure.
+Lock and the static phase error are therefore not shown yet at any corner.
 
 The loop gains come from the fitted fine gain at each corner and the
 design LSB of 1.5 ps: K = 1.14 (typical), 1.83 (slow) and 0.69 (fast), giving
@@ -356,21 +355,15 @@ divider benches run two ngspice processes at once.
      - about 4 min wall
      - about 4 min wall
      - switches, stopped reference, power
-   * - loop (``--cycles 1``)
-     - about 40 min wall
-     - about 40 min wall
-     - about 40 min wall
-     - fit, start and the first cycle
    * - logic
      - under 1 s
      - no corner
      - no corner
      - Icarus reset test
 
-The whole CI run, with ``make test``, took about 55 minutes of wall time on
-8 cores, against the 30 minutes the plan aimed at. The long runs are
-estimated from the cost per cycle or conversion: ``make loop`` about 12 CPU
-hours, ``make agreement`` about 1 hour, ``make loop-full`` over 15 CPU
+CI_TIME The long runs are estimated from the cost per cycle or
+conversion: ``make loop-start`` about 40 minutes of wall time a corner,
+``make loop`` about 12 CPU hours, ``make agreement`` about 1 hour, ``make loop-full`` over 15 CPU
 hours and ``make tdc-full`` about 200 CPU hours a corner.
 
 Not measured yet

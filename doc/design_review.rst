@@ -104,15 +104,15 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Settling run with behavioural DCO and dividers fitted at the corner,
        a short whole transistor run started in lock, and the whole
        transistor settling run as a make target.
-     - loop and agreement benches (shortened in CI), ``make loop-full``
-       (not run yet). The estimate was low: one loop cycle with the
+     - loop and agreement benches (``make loop``, ``make agreement``, not in
+       CI), ``make loop-full`` (not run yet). The estimate was low: one loop cycle with the
        transistor TDC costs about 7 CPU minutes, see the failure notes
    * - R11
      - Transistor runs shorter than the loop's slow pole (about 28 cycles)
        average a transient whose sign follows the preset.
      - major
      - The settling run lasts 100 cycles and averages the last 32.
-     - loop bench at 100 cycles in ``make loop`` (not run yet, CI runs the first cycle);
+     - loop bench at 100 cycles in ``make loop`` (not run yet, not in CI);
        fitted alpha and rho in the agreement bench (not built)
    * - S1
      - Temperature or supply drift after calibration pushes the fine word to

@@ -31,7 +31,7 @@ Simulation cost
    the settling run with the transistor TDC costs about 7 CPU minutes at a
    2 ps step. The plan assumed 1 to 1.7 minutes a cycle for the whole
    transistor loop. The TDC trim over 20 seeds and the 100-cycle settling
-   run do not fit the CI budget, so CI runs shortened versions and the full
+   run do not fit the CI budget, so CI runs a shortened TDC bench and the full
    runs are make targets (see the datasheet). The converter must get
    lighter before the loop rows can run in CI.
 

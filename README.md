@@ -45,8 +45,8 @@ figure comes from the loop model, which is not built yet. The datasheet
 | power at 4 GHz | at most 32 mW | not measured | | | `make agreement` |
 
 The settling run and the whole transistor run cost several CPU minutes a
-reference cycle, so CI runs shortened versions and the full runs are make
-targets (see the datasheet).
+reference cycle, so they are make targets outside CI, and CI runs a
+shortened TDC bench (see the datasheet).
 
 ## Use
 
