@@ -239,20 +239,44 @@ about 7 % low at the fast corner cannot be trimmed to 8. The lag latency is
 Time-to-digital converter
 -------------------------
 
-The coarse stage is 9.1 ps at typical and 12.2 ps at slow (limit 14 ps), and
-the flop decides a 1 ps input in about 42 ps at slow against a 40 ps target.
-These come from hand benches of the coarse block and one flop, not from
-bench ``tdc``. In the whole chain at typical, 0 ps reads phase 0, and +3 ps
-reads 4 LSB against an ideal 2.6, because the coarse boundary sits near
-+3 ps. The stop path needs about 1.5 ps less delay and the lag path about
-1 ps more, which is not done yet.
+Bench ``tdc --short`` (CI) measures the coarse stage in the whole converter
+as 8.96, 12.36 and 6.74 ps at typical, slow and fast (limit 14 ps at slow on
+the worst seed; no mismatch here), and converts -3, 0 and +3 ps untrimmed at
+gain code 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - typical
+     - slow
+     - fast
+   * - -3 ps
+     - -3 LSB
+     - -2 LSB
+     - -4 LSB
+   * - 0 ps
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+   * - +3 ps
+     - +4 LSB
+     - +2 LSB
+     - +4 LSB
+   * - largest code error
+     - 1.32 LSB
+     - 0.06 LSB
+     - 0.44 LSB
+
+At typical the +3 ps point reads 1.3 LSB high because the coarse boundary
+sits near +3 ps. The stop path needs about 1.5 ps less delay and the lag
+path about 1 ps more, which is not done yet. A hand bench of one flop
+decides a 1 ps input in about 42 ps at slow against a 40 ps target.
 
 Bench ``tdc`` holds the gain trim and the mismatch transfer over 20 seeds,
 but one conversion of the whole converter costs about 5 CPU minutes, so a
-seed needs about 10 CPU hours. CI runs it with ``--short``: the nominal
-stage and three conversions at -3, 0 and +3 ps, untrimmed at code 8 with no
-mismatch. The fine step and boundary DNL after trim under mismatch are not
-measured yet.
+seed needs about 10 CPU hours. CI runs it with ``--short``, as above. The
+fine step and boundary DNL after trim under mismatch are not measured yet.
 
 Logic
 -----
@@ -291,9 +315,15 @@ preset codes with a 20 ps phase error at the TDC inputs.
 The full settling run takes about 7 CPU minutes a reference cycle, so 100
 cycles (``make loop``) take about 12 CPU hours a corner and have not been
 run. The settling run is not in CI. ``make loop-start`` runs the same deck
-for the fit, the start and the first loop cycle, which shows the deck, the
-co-simulated logic and the TDC working together, but gives no lock figure.
-Lock and the static phase error are therefore not shown yet at any corner.
+for the fit, the start and the first loop cycle, and gives no lock figure.
+During design the deck ran 5 loop cycles at typical with a stand-in of gain
+1 in place of the TDA (not committed). The feedback edges before the start
+landed 20.0 ps late at the TDC inputs, the fine count moved up from 33 to 34
+and the error fell from 19.8 ps to 16.4 ps over four cycles, so the loop
+corrects with the right sign. The
+runs with the real TDA were stopped to free the machine for CI, and one at
+the fast corner stalled before the rerun at a smaller step was added. Lock
+and the static phase error are therefore not shown yet at any corner.
 
 The loop gains come from the fitted fine gain at each corner and the
 design LSB of 1.5 ps: K = 1.14 (typical), 1.83 (slow) and 0.69 (fast), giving
@@ -304,8 +334,8 @@ differs from the design one by that ratio until trim and the gain ramp
 exist.
 
 The whole transistor loop started in lock (``make agreement``) ran once at
-typical during design, 5 cycles with a 20 ps step at cycle 2, for 37
-minutes of wall time. It did not work: the TDC read saturated (+52 LSB)
+typical during design, 3 start cycles and 5 loop cycles with a 20 ps step
+at cycle 2, for 37 minutes of wall time. It did not work: the TDC read saturated (+52 LSB)
 from the first cycle while the phase at its inputs was -10.6 ps, and the
 fine word ran up to 41 units. That run also moved the reference edge that
 loads the preset codes, so the line-up was wrong, which has since been

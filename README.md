@@ -37,10 +37,10 @@ figure comes from the loop model, which is not built yet. The datasheet
 | lowest DCO frequency | at most 3.0 GHz | 1.78 GHz | 1.10 GHz | 2.89 GHz | bench `dco` |
 | highest DCO frequency | at least 5.0 GHz | 7.62 GHz | 5.19 GHz | 10.74 GHz | bench `dco` |
 | least band overlap | at least 25 % | 30.3 % | 32.0 % | 32.4 % | bench `dco` |
-| TDA gain at code 8 | trimmed to 7.5 to 8.5 | 7.86 | 8.79 | 7.92 | bench `tda` |
-| coarse TDC stage | at most 14 ps at slow | 9.1 ps | 12.2 ps | not run | hand bench of `tdc_coarse` |
+| TDA gain at code 8 | plan: 7.5 to 8.5 after trim | 7.86 | 8.79 | 7.92 | bench `tda` |
+| coarse TDC stage | plan: at most 14 ps at slow | 9.0 ps | 12.4 ps | 6.7 ps | bench `tdc --short` |
 | fine step, boundary DNL | 2 ps, 1 LSB | not measured | not measured | not measured | `make tdc-full`, not run |
-| shortest clock phase through switches | at least 80 ps | 94.5 ps | 94.4 ps | 95.0 ps | bench `clock_path` |
+| shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.5 ps | 94.4 ps | 95.0 ps | bench `clock_path` |
 | settling run, static phase error | lock, 5 ps | not shown | not shown | not shown | `make loop`, not run |
 | power at 4 GHz | at most 32 mW | not measured | | | `make agreement` |
 
@@ -56,10 +56,11 @@ CPU hours) and plots the lock transient into `doc/img/lock_transient.png`.
 `make test` runs the unit tests and the logic benches, then the whole
 sign-off, `signoff run signoff/ellteeay.toml`.
 
-`make agreement` runs the whole transistor loop started in lock,
-`make loop-full` the whole transistor settling run and `make tdc-full` the
-TDC trim and transfer over 20 mismatch seeds. Each takes hours, and none is
-part of CI.
+`make loop-start` runs the settling deck for its start and first cycle,
+`make agreement` the whole transistor loop started in lock, `make loop-full`
+the whole transistor settling run and `make tdc-full` the TDC trim and
+transfer over 20 mismatch seeds. Each takes from 40 minutes to many hours,
+and none is part of CI.
 
 The project needs the `signoff` command, ngspice with the OSDI BSIM-CMG
 model and its Icarus bridge, Icarus Verilog, Yosys and the ASAP7 kit under
