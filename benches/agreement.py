@@ -51,9 +51,7 @@ def line_up(header, netlist, fit, logic, vdd, folder, initial_error):
 def divider_counts(folder, vdd, feedback_edges):
     """Oscillator rising edges between successive feedback edges."""
     waves = spicerun.read_wrdata(Path(folder) / "clock.data", ["dco"])
-    oscillator = measure.edges(waves["time"], waves["dco"], vdd / 2, "rise")
-    return [int(np.count_nonzero((oscillator > first) & (oscillator <= second)))
-            for first, second in zip(feedback_edges[:-1], feedback_edges[1:])]
+    return measure.counts_between(measure.edges(waves["time"], waves["dco"], vdd / 2, "rise"), feedback_edges)
 
 
 def main():

@@ -112,3 +112,13 @@ def settling(phase_error_s, decoded_lsb, window=32, band_lsb=3):
         raise MeasurementError("phase record holds NaN or infinity")
     locked = bool(np.all(np.abs(decoded_lsb[-window:]) <= band_lsb))
     return locked, float(np.mean(phase_error_s[-window:]))
+
+
+def counts_between(clock_edges, marker_edges):
+    """Clock edges after each marker edge, up to and including the next one."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    marker_edges = np.asarray(marker_edges, dtype=float)
+    if clock_edges.size == 0 or marker_edges.size < 2:
+        raise MeasurementError("counting needs clock edges and two marker edges")
+    return [int(np.count_nonzero((clock_edges > first) & (clock_edges <= second)))
+            for first, second in zip(marker_edges[:-1], marker_edges[1:])]

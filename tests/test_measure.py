@@ -142,3 +142,18 @@ def test_supply_voltage_read_from_header(tmp_path):
     header.write_text(".temp 125\n.param cspread=1.15\n")
     with pytest.raises(spicerun.SimulationError):
         spicerun.supply_voltage(header)
+
+
+def test_counts_between_known_ratio_and_a_missed_edge():
+    clock = np.arange(1, 65) * 250e-12
+    feedback = np.array([0.1e-9, 4.1e-9, 8.1e-9, 12.1e-9])
+    assert measure.counts_between(clock, feedback) == [16, 16, 16]
+    assert measure.counts_between(np.delete(clock, 20), feedback) == [16, 15, 16]
+    assert measure.counts_between(clock, feedback[::2]) == [32]
+
+
+def test_counts_between_needs_two_markers():
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between(np.arange(10.0), [1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between([], [1.0, 2.0])
