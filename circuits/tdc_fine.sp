@@ -1,132 +1,132 @@
 .subckt tdc_fine vdd vss start stop q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 * START LINE
 Nminp mi start vdd vdd pmos_rvt nfin=7 $ same input buffer as the stop side
-Nminn mi start vss vss nmos_rvt nfin=7
-Ntinp e0 mi vdd vdd pmos_rvt nfin=7
-Ntinn e0 mi vss vss nmos_rvt nfin=7
+Nminn mi start vss vss nmos_rvt nfin=7 $ same input buffer as the stop side
+Ntinp e0 mi vdd vdd pmos_rvt nfin=7 $ same as the line stages
+Ntinn e0 mi vss vss nmos_rvt nfin=7 $ same as the line stages
 Nme1p em1 e0 vdd vdd pmos_rvt nfin=7 $ the extra buffers set the fine zero
-Nme1n em1 e0 vss vss nmos_rvt nfin=7
-Nte1p e1 em1 vdd vdd pmos_rvt nfin=7
-Nte1n e1 em1 vss vss nmos_rvt nfin=7
-Nme2p em2 e1 vdd vdd pmos_rvt nfin=7
-Nme2n em2 e1 vss vss nmos_rvt nfin=7
-Nte2p e2 em2 vdd vdd pmos_rvt nfin=7
-Nte2n e2 em2 vss vss nmos_rvt nfin=7
-Nme3p em3 e2 vdd vdd pmos_rvt nfin=7
-Nme3n em3 e2 vss vss nmos_rvt nfin=7
-Nte3p e3 em3 vdd vdd pmos_rvt nfin=7
-Nte3n e3 em3 vss vss nmos_rvt nfin=7
-Nme4p em4 e3 vdd vdd pmos_rvt nfin=7
-Nme4n em4 e3 vss vss nmos_rvt nfin=7
-Nte4p e4 em4 vdd vdd pmos_rvt nfin=7
-Nte4n e4 em4 vss vss nmos_rvt nfin=7
+Nme1n em1 e0 vss vss nmos_rvt nfin=7 $ the extra buffers set the fine zero
+Nte1p e1 em1 vdd vdd pmos_rvt nfin=7 $ extra start buffer that sets the fine zero
+Nte1n e1 em1 vss vss nmos_rvt nfin=7 $ extra start buffer that sets the fine zero
+Nme2p em2 e1 vdd vdd pmos_rvt nfin=7 $ the extra buffers set the fine zero
+Nme2n em2 e1 vss vss nmos_rvt nfin=7 $ the extra buffers set the fine zero
+Nte2p e2 em2 vdd vdd pmos_rvt nfin=7 $ extra start buffer that sets the fine zero
+Nte2n e2 em2 vss vss nmos_rvt nfin=7 $ extra start buffer that sets the fine zero
+Nme3p em3 e2 vdd vdd pmos_rvt nfin=7 $ the extra buffers set the fine zero
+Nme3n em3 e2 vss vss nmos_rvt nfin=7 $ the extra buffers set the fine zero
+Nte3p e3 em3 vdd vdd pmos_rvt nfin=7 $ extra start buffer that sets the fine zero
+Nte3n e3 em3 vss vss nmos_rvt nfin=7 $ extra start buffer that sets the fine zero
+Nme4p em4 e3 vdd vdd pmos_rvt nfin=7 $ the extra buffers set the fine zero
+Nme4n em4 e3 vss vss nmos_rvt nfin=7 $ the extra buffers set the fine zero
+Nte4p e4 em4 vdd vdd pmos_rvt nfin=7 $ extra start buffer that sets the fine zero
+Nte4n e4 em4 vss vss nmos_rvt nfin=7 $ extra start buffer that sets the fine zero
 * tap 0 is e4
 Nm1p m1 e4 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
-Nm1n m1 e4 vss vss nmos_rvt nfin=7
-Nt1p t1 m1 vdd vdd pmos_rvt nfin=7
-Nt1n t1 m1 vss vss nmos_rvt nfin=7
-Nm2p m2 t1 vdd vdd pmos_rvt nfin=7
-Nm2n m2 t1 vss vss nmos_rvt nfin=7
-Nt2p t2 m2 vdd vdd pmos_rvt nfin=7
-Nt2n t2 m2 vss vss nmos_rvt nfin=7
-Nm3p m3 t2 vdd vdd pmos_rvt nfin=7
-Nm3n m3 t2 vss vss nmos_rvt nfin=7
-Nt3p t3 m3 vdd vdd pmos_rvt nfin=7
-Nt3n t3 m3 vss vss nmos_rvt nfin=7
-Nm4p m4 t3 vdd vdd pmos_rvt nfin=7
-Nm4n m4 t3 vss vss nmos_rvt nfin=7
-Nt4p t4 m4 vdd vdd pmos_rvt nfin=7
-Nt4n t4 m4 vss vss nmos_rvt nfin=7
-Nm5p m5 t4 vdd vdd pmos_rvt nfin=7
-Nm5n m5 t4 vss vss nmos_rvt nfin=7
-Nt5p t5 m5 vdd vdd pmos_rvt nfin=7
-Nt5n t5 m5 vss vss nmos_rvt nfin=7
-Nm6p m6 t5 vdd vdd pmos_rvt nfin=7
-Nm6n m6 t5 vss vss nmos_rvt nfin=7
-Nt6p t6 m6 vdd vdd pmos_rvt nfin=7
-Nt6n t6 m6 vss vss nmos_rvt nfin=7
-Nm7p m7 t6 vdd vdd pmos_rvt nfin=7
-Nm7n m7 t6 vss vss nmos_rvt nfin=7
-Nt7p t7 m7 vdd vdd pmos_rvt nfin=7
-Nt7n t7 m7 vss vss nmos_rvt nfin=7
-Nm8p m8 t7 vdd vdd pmos_rvt nfin=7
-Nm8n m8 t7 vss vss nmos_rvt nfin=7
-Nt8p t8 m8 vdd vdd pmos_rvt nfin=7
-Nt8n t8 m8 vss vss nmos_rvt nfin=7
-Nm9p m9 t8 vdd vdd pmos_rvt nfin=7
-Nm9n m9 t8 vss vss nmos_rvt nfin=7
-Nt9p t9 m9 vdd vdd pmos_rvt nfin=7
-Nt9n t9 m9 vss vss nmos_rvt nfin=7
-Nm10p m10 t9 vdd vdd pmos_rvt nfin=7
-Nm10n m10 t9 vss vss nmos_rvt nfin=7
-Nt10p t10 m10 vdd vdd pmos_rvt nfin=7
-Nt10n t10 m10 vss vss nmos_rvt nfin=7
+Nm1n m1 e4 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt1p t1 m1 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt1n t1 m1 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm2p m2 t1 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm2n m2 t1 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt2p t2 m2 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt2n t2 m2 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm3p m3 t2 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm3n m3 t2 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt3p t3 m3 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt3n t3 m3 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm4p m4 t3 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm4n m4 t3 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt4p t4 m4 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt4n t4 m4 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm5p m5 t4 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm5n m5 t4 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt5p t5 m5 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt5n t5 m5 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm6p m6 t5 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm6n m6 t5 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt6p t6 m6 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt6n t6 m6 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm7p m7 t6 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm7n m7 t6 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt7p t7 m7 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt7n t7 m7 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm8p m8 t7 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm8n m8 t7 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt8p t8 m8 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt8n t8 m8 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm9p m9 t8 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm9n m9 t8 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt9p t9 m9 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt9n t9 m9 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nm10p m10 t9 vdd vdd pmos_rvt nfin=7 $ the coarse line's buffer
+Nm10n m10 t9 vss vss nmos_rvt nfin=7 $ the coarse line's buffer
+Nt10p t10 m10 vdd vdd pmos_rvt nfin=7 $ second half of the 7-fin line stage
+Nt10n t10 m10 vss vss nmos_rvt nfin=7 $ second half of the 7-fin line stage
 Nendp tend t10 vdd vdd pmos_rvt nfin=7 $ loads the last tap like the others
-Nendn tend t10 vss vss nmos_rvt nfin=7
+Nendn tend t10 vss vss nmos_rvt nfin=7 $ loads the last tap like the others
 
 * SAMPLING FLOPS
 * Flop inverters and an inverter standing for the coarse line's three mux gates give
 * each tap the coarse line's load, so both lines have the same stage.
 Nid1p di1 m1 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
-Nid1n di1 m1 vss vss nmos_rvt nfin=2
-Nib1p dbi1 t1 vdd vdd pmos_rvt nfin=2
-Nib1n dbi1 t1 vss vss nmos_rvt nfin=2
-Ndg1p dg1 t1 vdd vdd pmos_rvt nfin=3
-Ndg1n dg1 t1 vss vss nmos_rvt nfin=3
-Nid2p di2 m2 vdd vdd pmos_rvt nfin=2
-Nid2n di2 m2 vss vss nmos_rvt nfin=2
-Nib2p dbi2 t2 vdd vdd pmos_rvt nfin=2
-Nib2n dbi2 t2 vss vss nmos_rvt nfin=2
-Ndg2p dg2 t2 vdd vdd pmos_rvt nfin=3
-Ndg2n dg2 t2 vss vss nmos_rvt nfin=3
-Nid3p di3 m3 vdd vdd pmos_rvt nfin=2
-Nid3n di3 m3 vss vss nmos_rvt nfin=2
-Nib3p dbi3 t3 vdd vdd pmos_rvt nfin=2
-Nib3n dbi3 t3 vss vss nmos_rvt nfin=2
-Ndg3p dg3 t3 vdd vdd pmos_rvt nfin=3
-Ndg3n dg3 t3 vss vss nmos_rvt nfin=3
-Nid4p di4 m4 vdd vdd pmos_rvt nfin=2
-Nid4n di4 m4 vss vss nmos_rvt nfin=2
-Nib4p dbi4 t4 vdd vdd pmos_rvt nfin=2
-Nib4n dbi4 t4 vss vss nmos_rvt nfin=2
-Ndg4p dg4 t4 vdd vdd pmos_rvt nfin=3
-Ndg4n dg4 t4 vss vss nmos_rvt nfin=3
-Nid5p di5 m5 vdd vdd pmos_rvt nfin=2
-Nid5n di5 m5 vss vss nmos_rvt nfin=2
-Nib5p dbi5 t5 vdd vdd pmos_rvt nfin=2
-Nib5n dbi5 t5 vss vss nmos_rvt nfin=2
-Ndg5p dg5 t5 vdd vdd pmos_rvt nfin=3
-Ndg5n dg5 t5 vss vss nmos_rvt nfin=3
-Nid6p di6 m6 vdd vdd pmos_rvt nfin=2
-Nid6n di6 m6 vss vss nmos_rvt nfin=2
-Nib6p dbi6 t6 vdd vdd pmos_rvt nfin=2
-Nib6n dbi6 t6 vss vss nmos_rvt nfin=2
-Ndg6p dg6 t6 vdd vdd pmos_rvt nfin=3
-Ndg6n dg6 t6 vss vss nmos_rvt nfin=3
-Nid7p di7 m7 vdd vdd pmos_rvt nfin=2
-Nid7n di7 m7 vss vss nmos_rvt nfin=2
-Nib7p dbi7 t7 vdd vdd pmos_rvt nfin=2
-Nib7n dbi7 t7 vss vss nmos_rvt nfin=2
-Ndg7p dg7 t7 vdd vdd pmos_rvt nfin=3
-Ndg7n dg7 t7 vss vss nmos_rvt nfin=3
-Nid8p di8 m8 vdd vdd pmos_rvt nfin=2
-Nid8n di8 m8 vss vss nmos_rvt nfin=2
-Nib8p dbi8 t8 vdd vdd pmos_rvt nfin=2
-Nib8n dbi8 t8 vss vss nmos_rvt nfin=2
-Ndg8p dg8 t8 vdd vdd pmos_rvt nfin=3
-Ndg8n dg8 t8 vss vss nmos_rvt nfin=3
-Nid9p di9 m9 vdd vdd pmos_rvt nfin=2
-Nid9n di9 m9 vss vss nmos_rvt nfin=2
-Nib9p dbi9 t9 vdd vdd pmos_rvt nfin=2
-Nib9n dbi9 t9 vss vss nmos_rvt nfin=2
-Ndg9p dg9 t9 vdd vdd pmos_rvt nfin=3
-Ndg9n dg9 t9 vss vss nmos_rvt nfin=3
-Nid10p di10 m10 vdd vdd pmos_rvt nfin=2
-Nid10n di10 m10 vss vss nmos_rvt nfin=2
-Nib10p dbi10 t10 vdd vdd pmos_rvt nfin=2
-Nib10n dbi10 t10 vss vss nmos_rvt nfin=2
-Ndg10p dg10 t10 vdd vdd pmos_rvt nfin=3
-Ndg10n dg10 t10 vss vss nmos_rvt nfin=3
+Nid1n di1 m1 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib1p dbi1 t1 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib1n dbi1 t1 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg1p dg1 t1 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg1n dg1 t1 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid2p di2 m2 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid2n di2 m2 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib2p dbi2 t2 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib2n dbi2 t2 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg2p dg2 t2 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg2n dg2 t2 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid3p di3 m3 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid3n di3 m3 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib3p dbi3 t3 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib3n dbi3 t3 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg3p dg3 t3 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg3n dg3 t3 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid4p di4 m4 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid4n di4 m4 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib4p dbi4 t4 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib4n dbi4 t4 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg4p dg4 t4 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg4n dg4 t4 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid5p di5 m5 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid5n di5 m5 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib5p dbi5 t5 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib5n dbi5 t5 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg5p dg5 t5 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg5n dg5 t5 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid6p di6 m6 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid6n di6 m6 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib6p dbi6 t6 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib6n dbi6 t6 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg6p dg6 t6 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg6n dg6 t6 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid7p di7 m7 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid7n di7 m7 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib7p dbi7 t7 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib7n dbi7 t7 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg7p dg7 t7 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg7n dg7 t7 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid8p di8 m8 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid8n di8 m8 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib8p dbi8 t8 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib8n dbi8 t8 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg8p dg8 t8 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg8n dg8 t8 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid9p di9 m9 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid9n di9 m9 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib9p dbi9 t9 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib9n dbi9 t9 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg9p dg9 t9 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg9n dg9 t9 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Nid10p di10 m10 vdd vdd pmos_rvt nfin=2 $ as in the coarse line
+Nid10n di10 m10 vss vss nmos_rvt nfin=2 $ as in the coarse line
+Nib10p dbi10 t10 vdd vdd pmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Nib10n dbi10 t10 vss vss nmos_rvt nfin=2 $ tap-to-flop inverter, small load on the line
+Ndg10p dg10 t10 vdd vdd pmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
+Ndg10n dg10 t10 vss vss nmos_rvt nfin=3 $ dummy load equal to the mux gates a tap lacks
 Xf0 vdd vss clk di1 dbi1 q0 sa_flop
 Xf1 vdd vss clk di2 dbi2 q1 sa_flop
 Xf2 vdd vss clk di3 dbi3 q2 sa_flop
@@ -140,13 +140,13 @@ Xf9 vdd vss clk di10 dbi10 q9 sa_flop
 
 * STOP PATH AND FLOP CLOCK
 Nmsinp smi stop vdd vdd pmos_rvt nfin=7 $ same input buffer as the start side
-Nmsinn smi stop vss vss nmos_rvt nfin=7
-Ntsinp s0 smi vdd vdd pmos_rvt nfin=7
-Ntsinn s0 smi vss vss nmos_rvt nfin=7
+Nmsinn smi stop vss vss nmos_rvt nfin=7 $ same input buffer as the start side
+Ntsinp s0 smi vdd vdd pmos_rvt nfin=7 $ same input buffer as the start side
+Ntsinn s0 smi vss vss nmos_rvt nfin=7 $ same input buffer as the start side
 Nckap cka s0 vdd vdd pmos_rvt nfin=4 $ places the first threshold half a step in
-Nckan cka s0 vss vss nmos_rvt nfin=3
+Nckan cka s0 vss vss nmos_rvt nfin=3 $ places the first threshold half a step in
 Nckp clk cka vdd vdd pmos_rvt nfin=20 $ 10 flop clocks
-Nckn clk cka vss vss nmos_rvt nfin=17
+Nckn clk cka vss vss nmos_rvt nfin=17 $ 10 flop clocks
 
 * WIRE LOADS
 Cwmi mi vss {cwire*cspread}
