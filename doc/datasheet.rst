@@ -391,7 +391,9 @@ divider benches run two ngspice processes at once.
      - no corner
      - Icarus reset test
 
-CI_TIME The long runs are estimated from the cost per cycle or
+A whole CI run on a fresh clone took about 50 minutes of wall time on 8
+cores, the TDC bench being the longest, against the 30 minutes the plan
+aimed at. The long runs are estimated from the cost per cycle or
 conversion: ``make loop-start`` about 40 minutes of wall time a corner,
 ``make loop`` about 12 CPU hours, ``make agreement`` about 1 hour, ``make loop-full`` over 15 CPU
 hours and ``make tdc-full`` about 200 CPU hours a corner.
