@@ -391,7 +391,7 @@ divider benches run two ngspice processes at once.
      - no corner
      - Icarus reset test
 
-A whole CI run on a fresh clone took about 50 minutes of wall time on 8
+A whole CI run on a fresh clone took 44 minutes of wall time on 8
 cores, the TDC bench being the longest, against the 30 minutes the plan
 aimed at. The long runs are estimated from the cost per cycle or
 conversion: ``make loop-start`` about 40 minutes of wall time a corner,
