@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,7 @@ import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+TESTBENCH = Path(__file__).resolve().parent / "tda.sp"
 
 CODES = (6, 7, 8, 9, 10)
 STEPS = tuple(step * 1e-12 for step in (0, 2.5, 5, 7.5, 10, 12.5, 15, 17.5, 20))
@@ -21,9 +23,13 @@ LINEAR_RANGE = 17e-12        # 1.25 coarse stages at slow
 NOMINAL_CODE = 8
 
 START = 0.2e-9
-PERIOD = 0.5e-9
-HOLD = 0.42e-9               # inputs stay high past the lag chain's latency at slow
+PERIOD = 0.75e-9
+HOLD = 0.6e-9                # inputs stay high past the lag chain's latency at slow
 EDGE = 10e-12
+
+# Edges take the steps that truncation-error control gives them, and the idle
+# time runs at this cap.
+MAX_STEP = 20e-12
 
 # One conversion pair with the system's spacing, to show that the short bench
 # period and the real idle time give the same result.
@@ -91,49 +97,25 @@ def code_words(conversions, vdd):
     return words
 
 
-def build_deck(header, netlist, conversions, stop, vdd, name):
+def build_deck(header, netlist, conversions, stop, vdd, name, max_step=MAX_STEP):
     netlist_text = Path(netlist).read_text().lower()
     if ".subckt tda " not in netlist_text:
         raise spicerun.SimulationError(f"{netlist} holds no tda")
+    if not TESTBENCH.is_file():
+        raise spicerun.SimulationError(f"{TESTBENCH} is missing")
     lines = [f"* tda transfer, {name}",
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}"]
     if ".subckt code_inv " not in netlist_text:
         lines.append(f".include {CIRCUITS / 'code_inv.sp'}")
+    lines.append(f".include {TESTBENCH}")
 
-    # supply ramps so the operating point starts from all nodes at zero
-    lines += [".options method=trap klu",
-              f"vsupply vdd 0 pwl(0 0 100p {vdd})",
-              "vground vss 0 0"]
-
-    # gain code through the logic's inverters
     for bit, word in enumerate(code_words(conversions, vdd)):
-        lines += [f"vword{bit} word_source{bit} 0 {word}",
-                  f"rword{bit} word_source{bit} word{bit} 1k",
-                  f"xword{bit} vdd vss word{bit} g{bit} code_inv"]
-
-    # residue edges through a buffer like the coarse line's multiplexer output
+        lines.append(f"vword{bit} word_source{bit} 0 {word}")
     for side, lag in (("lead", False), ("lag", True)):
-        lines += [f"v{side} source_{side} 0 {input_pulses(conversions, lag, vdd)}",
-                  f"Nb1{side}p mid_{side} source_{side} vdd vdd pmos_rvt nfin=2",
-                  f"Nb1{side}n mid_{side} source_{side} vss vss nmos_rvt nfin=2",
-                  f"Nb2{side}p in_{side} mid_{side} vdd vdd pmos_rvt nfin=4",
-                  f"Nb2{side}n in_{side} mid_{side} vss vss nmos_rvt nfin=3",
-                  f"Cwmid_{side} mid_{side} vss {{cwire*cspread}}",
-                  f"Cwin_{side} in_{side} vss {{cwire*cspread}}"]
+        lines.append(f"v{side} source_{side} 0 {input_pulses(conversions, lag, vdd)}")
 
-    lines.append("xtda vdd vss in_lead in_lag g3 g2 g1 g0 out_lead out_lag tda")
-
-    # fine line buffer input and a flop clock on each output
-    for side in ("lead", "lag"):
-        lines += [f"Nl{side}p load_{side} out_{side} vdd vdd pmos_rvt nfin=3",
-                  f"Nl{side}n load_{side} out_{side} vss vss nmos_rvt nfin=3",
-                  f"Cclock_{side} out_{side} vss {{0.5f*cspread}}",
-                  f"Cwload_{side} load_{side} vss {{cwire*cspread}}"]
-
-    # a 0.97 ps cap keeps whole steps from landing a hair short of a source corner,
-    # which stopped a run with 'timestep too small' at 1 ps
-    lines += [f".tran 1p {stop:.6e} 0 0.97p",
+    lines += [f".tran 1p {stop:.6e} 0 {max_step:.3e}",
               ".control",
               "run",
               f"wrdata {name}.data v(in_lead) v(in_lag) v(out_lead) v(out_lag)",
@@ -152,9 +134,9 @@ def one_edge(edges, begin, end, what):
     return inside[0]
 
 
-def run_group(header, netlist, folder, codes, spaced, vdd, name):
+def run_group(header, netlist, folder, codes, spaced, vdd, name, max_step=MAX_STEP):
     conversions, stop = schedule(codes, spaced)
-    deck = build_deck(header, netlist, conversions, stop, vdd, name)
+    deck = build_deck(header, netlist, conversions, stop, vdd, name, max_step)
     spicerun.run(deck, folder, name)
     wave = spicerun.read_wrdata(Path(folder) / f"{name}.data", ["in_lead", "in_lag", "out_lead", "out_lag"])
     rising = {net: measure.edges(wave["time"], wave[net], vdd / 2, "rise")
@@ -193,12 +175,17 @@ def transfer(points):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--max-step", type=float, default=MAX_STEP,
+                        help="largest time step in seconds; a much smaller one gives the reference run")
+    arguments = parser.parse_args()
+
     header, netlist = spicerun.corner_files()
     vdd = spicerun.supply_voltage(header)
     folder = spicerun.run_folder("tda")
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(run_group, header, netlist, folder, codes, codes[-1] == NOMINAL_CODE, vdd,
-                            f"codes{index}")
+                            f"codes{index}", arguments.max_step)
                 for index, codes in enumerate(GROUPS)]
         points = [point for job in jobs for point in job.result()]
 
@@ -224,7 +211,7 @@ def main():
     print(f"spaced_shift_ps = {measure.worst(shifts) * 1e12:.3f}")
     print(f"latency_lag_ps = {max(point['latency'] for point in nominal) * 1e12:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
