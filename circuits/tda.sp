@@ -1,17 +1,16 @@
 .subckt tda vdd vss in_lead in_lag g3 g2 g1 g0 out_lead out_lag
-* Rising edges in, rising edges out, out_lag later than out_lead by the gain times the input.
 * Both chains run on their wide cells until en falls, a fixed time after in_lag rises,
 * so the common fast stretch cancels and only the lead's extra wide time is amplified.
 
 * GAIN CODE
-Ngb0p gb0 g0 vdd vdd pmos_rvt nfin=1 $ static, minimum
-Ngb0n gb0 g0 vss vss nmos_rvt nfin=1 $ static, minimum
-Ngb1p gb1 g1 vdd vdd pmos_rvt nfin=1 $ static, minimum
-Ngb1n gb1 g1 vss vss nmos_rvt nfin=1 $ static, minimum
-Ngb2p gb2 g2 vdd vdd pmos_rvt nfin=1 $ static, minimum
-Ngb2n gb2 g2 vss vss nmos_rvt nfin=1 $ static, minimum
-Ngb3p gb3 g3 vdd vdd pmos_rvt nfin=1 $ static, minimum
-Ngb3n gb3 g3 vss vss nmos_rvt nfin=1 $ static, minimum
+Ncode0p gb0 g0 vdd vdd pmos_rvt nfin=1 $ static, minimum
+Ncode0n gb0 g0 vss vss nmos_rvt nfin=1 $ static, minimum
+Ncode1p gb1 g1 vdd vdd pmos_rvt nfin=1 $ static, minimum
+Ncode1n gb1 g1 vss vss nmos_rvt nfin=1 $ static, minimum
+Ncode2p gb2 g2 vdd vdd pmos_rvt nfin=1 $ static, minimum
+Ncode2n gb2 g2 vss vss nmos_rvt nfin=1 $ static, minimum
+Ncode3p gb3 g3 vdd vdd pmos_rvt nfin=1 $ static, minimum
+Ncode3n gb3 g3 vss vss nmos_rvt nfin=1 $ static, minimum
 
 * ENABLE GENERATOR
 * x and y switch together, x through an inverter and y through an always-on
@@ -29,37 +28,38 @@ Ngep en gen_x vdd vdd pmos_rvt nfin=8 $ shared pull-up, en rises between convers
 Ngen en gen_x vss vss nmos_rvt nfin=8 $ 20 fixed enable fins fall in about 4 ps
 Ngbn enb gen_y vss vss nmos_rvt nfin=8 $ shared pull-down, enb falls between conversions, not timed
 Ngbp enb gen_y vdd vdd pmos_rvt nfin=12 $ 20 fixed enable fins rise in about 4 ps, a p fin drives less
-Nge0s en0 gb0 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
-Nge0f en0 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
-Nge0h en0 gb0 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
-Ngb0s enb0 g0 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
-Ngb0r enb0 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
-Ngb0h enb0 g0 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
-Nge1s en1 gb1 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
-Nge1f en1 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
-Nge1h en1 gb1 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
-Ngb1s enb1 g1 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
-Ngb1r enb1 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
-Ngb1h enb1 g1 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
-Nge2s en2 gb2 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
-Nge2f en2 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
-Nge2h en2 gb2 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
-Ngb2s enb2 g2 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
-Ngb2r enb2 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
-Ngb2h enb2 g2 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
-Nge3s en3 gb3 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
-Nge3f en3 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
-Nge3h en3 gb3 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
-Ngb3s enb3 g3 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
-Ngb3r enb3 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
-Ngb3h enb3 g3 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlen0s en0 gb0 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
+Nlen0f en0 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
+Nlen0h en0 gb0 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlenb0s enb0 g0 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
+Nlenb0r enb0 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
+Nlenb0h enb0 g0 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlen1s en1 gb1 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
+Nlen1f en1 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
+Nlen1h en1 gb1 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlenb1s enb1 g1 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
+Nlenb1r enb1 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
+Nlenb1h enb1 g1 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlen2s en2 gb2 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
+Nlen2f en2 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
+Nlen2h en2 gb2 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlenb2s enb2 g2 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
+Nlenb2r enb2 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
+Nlenb2h enb2 g2 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlen3s en3 gb3 en vdd pmos_rvt nfin=2 $ passes the shared pull-up to an enabled leg
+Nlen3f en3 gen_x vss vss nmos_rvt nfin=2 $ 4 leg fins, the fan-out of the fixed en device
+Nlen3h en3 gb3 vss vss nmos_rvt nfin=1 $ holds a disabled leg off, static
+Nlenb3s enb3 g3 enb vss nmos_rvt nfin=2 $ passes the shared pull-down to an enabled leg
+Nlenb3r enb3 gen_y vdd vdd pmos_rvt nfin=3 $ 4 leg fins, the fan-out of the fixed enb device
+Nlenb3h enb3 g3 vdd vdd pmos_rvt nfin=1 $ holds a disabled leg off, static
 
 * LEAD CHAIN
-* Two slope-restoring inverters, then two tri-state cells whose enable devices
-* sit at the rails, then a light inverter so that the last cell's load scales
-* with its drive, then the output driver.
-Na1p a1 in_lead vdd vdd pmos_rvt nfin=3 $ input load of the residue buffer, as before
-Na1n a1 in_lead vss vss nmos_rvt nfin=3 $ input load of the residue buffer, as before
+* Two slope-restoring inverters, two tri-state cells, a light inverter and the driver.
+* The enable devices sit at the rails. Next to the output they swung their shared
+* node with the output in wide mode only, and the gain dipped by a fifth where
+* the lead edge passed from one cell to the next.
+Na1p a1 in_lead vdd vdd pmos_rvt nfin=3 $ with the 6-fin generator input or its dummy, 9 fins on each input
+Na1n a1 in_lead vss vss nmos_rvt nfin=3 $ with the 6-fin generator input or its dummy, 9 fins on each input
 Na2p a2 a1 vdd vdd pmos_rvt nfin=6 $ sharp edge into 30 fins of cell input
 Na2n a2 a1 vss vss nmos_rvt nfin=6 $ sharp edge into 30 fins of cell input
 Nac1up a3 a2 ac1_pu vdd pmos_rvt nfin=1 $ unit cell
@@ -102,8 +102,8 @@ Na6p out_lead a5 vdd vdd pmos_rvt nfin=4 $ drives the fine line and a flop clock
 Na6n out_lead a5 vss vss nmos_rvt nfin=4 $ drives the fine line and a flop clock
 
 * LAG CHAIN
-Nb1p b1 in_lag vdd vdd pmos_rvt nfin=3 $ input load of the residue buffer, as before
-Nb1n b1 in_lag vss vss nmos_rvt nfin=3 $ input load of the residue buffer, as before
+Nb1p b1 in_lag vdd vdd pmos_rvt nfin=3 $ with the 6-fin generator input or its dummy, 9 fins on each input
+Nb1n b1 in_lag vss vss nmos_rvt nfin=3 $ with the 6-fin generator input or its dummy, 9 fins on each input
 Nb2p b2 b1 vdd vdd pmos_rvt nfin=6 $ sharp edge into 30 fins of cell input
 Nb2n b2 b1 vss vss nmos_rvt nfin=6 $ sharp edge into 30 fins of cell input
 Nbc1up b3 b2 bc1_pu vdd pmos_rvt nfin=1 $ unit cell
