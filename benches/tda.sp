@@ -1,6 +1,8 @@
 * tda testbench circuit, included by benches/tda.py after the corner files
-* Edges within the transition are resolved only when the truncation-error control
-* acts on charges near a node's own, so chgtol and trtol are tightened here.
+
+* trtol=1 keeps a 14 ps step from straddling the output inverter's snap at the end
+* of a slow unit-cell ramp. With the default of 7 the run stopped there with
+* 'timestep too small', at chgtol=1e-17 and at 1e-18 alike.
 .options method=trap chgtol=1e-17 trtol=1
 
 vsupply vdd 0 {vdd}
