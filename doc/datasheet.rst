@@ -198,43 +198,60 @@ Time amplifier
 --------------
 
 Bench ``tda``: gain is the slope of output against input difference over 2
-to 14 ps, non-linearity is the largest departure up to 17 ps.
+to 14 ps, non-linearity is the largest departure up to 17 ps. The figures
+are from ``signoff sim`` on the schematic at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - code
-     - typical gain, offset ps, NL %
+     - typical
      - slow
      - fast
    * - 6
-     - 7.11, -3.6, 3.0
-     - 7.10, 2.2, 2.7
-     - 6.86, -0.7, 1.0
+     - 6.74
+     - 6.84
+     - 6.98
    * - 7
-     - 7.64, -1.1, -1.8
-     - 8.07, -3.5, 2.5
-     - 7.33, 1.4, 2.0
+     - 7.71
+     - 7.61
+     - 7.78
    * - 8
-     - 7.86, 1.4, 1.3
-     - 8.79, -3.7, 2.4
-     - 7.92, 0.9, -1.2
+     - 8.56
+     - 8.37
+     - 8.39
    * - 9
-     - 8.08, 2.8, 2.9
-     - 8.95, -0.6, -3.2
-     - 8.33, 0.7, 1.2
+     - 9.29
+     - 9.06
+     - 8.88
    * - 10
-     - 8.53, 1.7, 1.9
-     - 8.81, 3.3, -2.2
-     - 8.64, -1.8, 1.6
+     - 9.89
+     - 9.67
+     - 9.29
+   * - non-linearity at code 8, %
+     - 2.17
+     - 1.96
+     - -3.43
+   * - lag latency, ps
+     - 318
+     - 509
+     - 199
 
-Both chains share one enable, unlike the reference design ("A high precision
-time-difference amplifier based on tri-state inverter", section 3), because
-tying off the lag chain gave a gain of 4 to 5 at small inputs. The steps
-between codes are uneven (0.2 to 0.5 at typical) and not monotonic at slow
-between codes 9 and 10, and code 10 reaches only 8.5 to 8.6, so a seed
-about 7 % low at the fast corner cannot be trimmed to 8. The lag latency is
-263, 380 and 190 ps.
+The amplifier has 124 devices. Each chain holds two slope-restoring
+inverters, two switched tri-state cells and an output driver, and one
+symmetric transmission-gate generator serves both chains. The wide side of
+each cell shares one 14-fin input device, above its largest enable sum of 9
+fins, so the gain follows the fin count (first-loop finding F7). Codes 6 to
+10 bracket 8 at every corner, and a seed 7 % low at the fast corner still
+reaches 8.64 at code 10. The step between codes narrows to 0.41 between
+codes 9 and 10 at the fast corner.
+
+The bench runs with ``chgtol=1e-17``, trap, a 20 ps maximum step and
+``trtol=1``. Against a 1 ps reference run at typical every gain agreed
+within 0.006 and every offset within 0.05 ps, at 1.67 against 2.53 CPU
+minutes. Six mismatch seeds at typical, run by hand outside the bench, gave
+gains at code 8 of 7.96 to 8.90 and output offsets of -14.9 to +17.3 ps,
+about one fine LSB, which the guard taps of the fine line must absorb.
 
 Time-to-digital converter
 -------------------------

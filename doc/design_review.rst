@@ -165,3 +165,126 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
        such pattern in the logic bench.
      - divider sequence (built, two-bit step documented in the netlist);
        phase_ext decode (not built)
+
+Review of the first loop on transistors
+---------------------------------------
+
+The landed circuits, logic, benches and documents were read again as a PLL
+designer would read them, with small DCO decks at typical and slow, and the
+simulation cost was measured on copies of the landed decks at typical. The
+revised plan was then read against the specification. The cases are
+numbered F1 to F12. F1 to F3 and F12 belong to the oscillator and F8 and F9
+to the control logic, and each of those is carried by the work on that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The ring follows its supply. At typical, code 91, 0.700 to 0.690 V
+       moved it from 3.985 to 3.879 GHz (10.7 MHz/mV) and 25 to 45 C cost
+       41 MHz, so the whole fine bank spans 7.7 mV or 40 C and the word can
+       clamp after 1.3 mV of drift.
+     - critical
+     - Coarse tracking in lock, both sensitivities measured at the 4 GHz
+       code, the starving level chosen with the corners and crossings in
+       view.
+     - oscillator work: dco bench sensitivities and model drift ramps
+       (not built)
+   * - F2
+     - Each fine unit is about the size of its plate's wire and junction
+       load, so doubled wires cut the fine range at code 91 from 81.9 to
+       55.5 MHz and opened a 1.9 MHz gap between bands 91 and 92.
+     - critical
+     - Switched unit capacitor several times its parasitics, fine range at
+       least 1.5 coarse steps at every corner with doubled wires.
+     - oscillator work: dco bench with doubled wires (not run)
+   * - F3
+     - The slow top is 5.190 GHz (3.7 % margin), 4.988 GHz with doubled
+       wires, and the fast bottom 2.886 GHz (3.8 %).
+     - major
+     - 10 % to spare at both ends at every corner, single and doubled
+       wires.
+     - oscillator work: dco bench at the corners, crossings and doubled
+       wires (not run)
+   * - F4
+     - The coarse decision is timed by the stop path and the residue by the
+       lag line, so the boundary sat near +3 ps and the residue zero near
+       0 ps, 2.7 LSB apart, and +3 ps read as +4 LSB.
+     - major
+     - Residue zero one fine LSB inside the stage at every corner, the
+       guard taps taking the rest.
+     - tdc bench: zero points at -3, 0 and +3 ps and the transfer around
+       zero and a coarse boundary, nominal and seeded, in CI at three
+       corners
+   * - F5
+     - The settling run's gains assumed a 1.5 ps LSB, while stage over gain
+       gave 1.14, 1.41 and 0.85 ps at the three corners, so the bandwidth
+       came out at 17.8, 12.2 and 27.8 MHz.
+     - major
+     - Loop gains from the LSB and oscillator gain measured in the same run
+       until the gain ramp sets them.
+     - loop bench, which prints the measured LSB, gains, bandwidth and
+       peaking at every corner in CI
+   * - F6
+     - Simulation cost blocked every loop row: about 12 us a device and
+       iteration, the default chgtol stalling any step over 4 ps, a 1 ps
+       PWL grid, a 1,375-device TDC and a 4 GHz clock in the settling deck.
+     - critical
+     - chgtol set per deck and no grid, the TDC at most 700 devices, a
+       settling deck of the loop's own blocks with no fast clock, a CPU
+       budget a bench and corner.
+     - CPU time of every bench in the datasheet, CI time in each closing
+       note
+   * - F7
+     - The TDA's wide legs shared one 7-fin input device in series with
+       5 + n enable fins, so codes 6 to 10 gave 7.1 to 8.5 at typical and a
+       seed 7 % low at fast could not be trimmed to 8.
+     - major
+     - Shared input device sized above the largest enable sum.
+     - tda bench, gain of every code at three corners in CI; tdc bench, the
+       trim code of every seed
+   * - F8
+     - Coarse tracking left the other ratios' stored codes behind, so a
+       later write of N started clamped and relock kept the output on
+       bypass for good.
+     - critical
+     - Each tracking step shifts every stored band, relock tracks while
+       clamped and falls back to a one-ratio band search.
+     - logic work: model and logic bench (not built)
+   * - F9
+     - A tracking step that misses the true coarse step by one fine unit
+       gives a 14 ps phase hit, by seven units loss of lock.
+     - major
+     - Each code pair's own step measured at band search and re-learned
+       after each step, code and integrator moved on one edge.
+     - logic work: model and logic bench (not built)
+   * - F10
+     - The loop's slow mode lasts about 32 cycles, so a window of cycles 32
+       to 47 still held -0.7 to -1.4 ps of transient with its sign set by
+       the start.
+     - major
+     - Preset integrator offset against the coming correction, so only the
+       fast mode is excited, 40 cycles with the last 16 averaged.
+     - loop bench, which prints the offset and the window mean that the
+       sampled loop predicts
+   * - F11
+     - 420 core-minutes of benches cannot finish in 45 minutes on 8 cores,
+       and each fault reruns its row at three corners.
+     - major
+     - CI held under 80 minutes, measured, with faults aimed at benches of
+       10 minutes or less.
+     - CI time in the datasheet and each closing note
+   * - F12
+     - Starving from the beta multiplier's current trades supply
+       sensitivity for a spread of about 0.60 to 2.02 of typical over the
+       crossings.
+     - major
+     - Starving level chosen with the range at every corner and crossing
+       in view, both sensitivities reported, coarse tracking for drift.
+     - oscillator work: dco bench at the corners and crossings (not run)

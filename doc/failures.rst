@@ -157,6 +157,35 @@ Gain ripple
    the generator brought the skew within 0.4 ps at typical and the ripple to
    about +-15 %. About +-8 % remains with ideal enables (open).
 
+Gain codes that did not reach 6 to 10
+   The wide legs shared one 7-fin input device in series with 5 + n enable
+   fins, so the input device limited the current and codes 6 to 10 gave
+   only 7.1 to 8.5 at typical, not monotonic at slow. Fix: a 14-fin shared
+   input device, above the largest enable sum of 9 fins, which gives 6.7 to
+   9.9 at typical.
+
+Shared footer acting as a rail
+   In the lighter amplifier the gain legs first sat on one footer node shared
+   by every cell of a chain. Its junction capacitance held it like a rail,
+   and codes 6 to 10 moved the gain only from 6.4 to 6.9. Fix: each cell has
+   its own legs, gated once in the enable generator.
+
+Gain dip between cells
+   With the enables next to the output, the shared node swung with the
+   output in wide mode only, and the gain dipped by about a fifth where the
+   lead edge passed from one cell to the next. Fix: enables at the rails.
+
+Skewed enables at slow
+   With 6 to 15 ps edges and enb about 4 ps off en, the incremental gain
+   swung from 3.6 to 11 at the slow corner. Fix: larger drivers, the p driver
+   1.5 times the n, which leaves 1.7 ps of skew.
+
+Stall at the end of a slow unit-cell ramp
+   With chgtol=1e-17, trap, a 20 ps cap and the default trtol of 7, the TDA
+   deck stopped with "timestep too small" at 0.55 ns and 8.0 ns, and also at
+   chgtol=1e-18. A 14 ps step straddled the output inverter's snap at the
+   end of a slow ramp. Fix: trtol=1, which matches a 1 ps reference run.
+
 Logic
 -----
 
