@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole transistor loop started in lock at N = 16, with a 20 ps reference step."""
+"""Whole transistor loop at N = 16, started in lock with a reference step, or its settling run."""
 import argparse
 import resource
 import sys
@@ -8,113 +8,489 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 import cosim  # noqa: E402
-import loop  # noqa: E402
+import loop_gains  # noqa: E402
 import measure  # noqa: E402
 import pll_deck  # noqa: E402
 import spicerun  # noqa: E402
 
-CYCLES = 16
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+DECK = BENCHES / "agreement.sp"
+BIAS_DECK = BENCHES / "agreement_bias.sp"
+START_DECK = BENCHES / "agreement_start.sp"
+
+RATIO = 16
+PERIOD = 1 / 250e6
+CYCLES = 12
 STEP_CYCLE = 2
-STEP = 20e-12                  # reference moves late, so the feedback reads early
-ALIGN_CYCLES = 1
+STEP = 20e-12                  # reference late, so the feedback reads early
+SETTLE_CYCLES = 40
+SETTLE_ERROR = 15e-12          # feedback late at the first loop edge
+WINDOW = 16
+LOCK_BAND = 3
+DESIGN_LSB = 1.5e-12
+TDA_GAIN = 0b0011              # nominal gain 8, untrimmed
+MAX_STEP = 2e-12
+EDGE = 15e-12
+
+# RESET BURST
+# The logic loads its codes on the third reference edge after reset, and holds
+# every code at 0 until then, which connects the whole capacitor banks. Three
+# edges 60 ps apart bring the codes out about 0.2 ns after the start, before the
+# ring's first rising edge, and leave the TDC 2 ns to reset before the first loop edge.
+RESET_RELEASE = 10e-12
+BURST = (40e-12, 100e-12, 160e-12)
+BURST_HIGH = 30e-12
+LINE_UP_STOP = 3.0e-9
+LINE_UP_MEASURE = 1.2e-9       # oscillator frequency from here to the end
+
+# Divider state s0..s3 at the start, three counts before the rising edge of
+# the feedback clock. s4 stays 0 for M = 8.
+INITIAL_STATE = (0, 1, 1, 1, 0)
+
+SAMPLE_DELAY = 3.5e-9          # decoded phase and codes are settled by then
+FINE_UNITS = 48
+PHASE_BITS = [f"phase{bit}" for bit in range(8)]
 
 
-def integer_preset(settings):
-    """Whole fine units, so the held word does not dither while the run lines up."""
-    return {**settings, "FINE_PRESET": 16 * int(round(settings["FINE_PRESET"] / 16))}
+class DeckError(RuntimeError):
+    pass
 
 
-def line_up(header, netlist, fit, logic, vdd, folder, initial_error):
-    """Reference shift that puts the loop's first feedback edge initial_error late.
+# SETTINGS
 
-    The same deck runs with the filter held and the TDC cut down to its
-    input devices, so the oscillator and dividers follow the path they will
-    take in the real run up to its first cycle, and the feedback edge there
-    is measured against the reference.
+def logic_settings(fit, count):
+    """Compiled logic parameters for a preset of count fine units, and the loop gain."""
+    gain = loop_gains.loop_gain(RATIO, fit["fine_step"], fit["f_nominal"], DESIGN_LSB)
+    codes = loop_gains.gains(gain)
+    if not 0 <= count < FINE_UNITS:
+        raise ValueError(f"preset of {count:.2f} units is outside the fine bank")
+    return gain, {
+        "COARSE_PRESET": fit["coarse_code"],
+        "FINE_PRESET": int(round(count * 16)),
+        "ALPHA": codes["alpha_code"],
+        "RHO": codes["rho_code"],
+        "RATIO": RATIO // 2,
+        "TDA_GAIN": TDA_GAIN,
+    }
+
+
+def held_count(settings):
+    """Fine count from the preset load to the first loop edge: the dither has not carried yet."""
+    return settings["FINE_PRESET"] // 16
+
+
+def retimed_feedback(first_feedback, code_time, frequency, held_before, held_after, fine_step):
+    """First feedback edge once the count held from code_time moves from held_before to held_after."""
+    after = frequency + (held_after - held_before) * fine_step
+    if after <= 0 or first_feedback <= code_time:
+        raise measure.MeasurementError("no oscillator time between the code load and the first feedback edge")
+    return first_feedback + (first_feedback - code_time) * (frequency / after - 1)
+
+
+def preset_offset(initial_error, alpha, rho, fine_step, frequency, ratio=RATIO):
+    """Fine units that start the integrator on the loop's fast mode.
+
+    Only the fast mode is excited when the integrator already holds rho over
+    alpha of the starting error as phase a cycle, in the direction that makes
+    the feedback later. A late start (positive error) therefore gives a
+    negative offset, a slower oscillator.
     """
-    start_edge = loop.run_deck(folder, "line_up", header=header, netlist=netlist, fit=fit, logic=logic,
-                               vdd=vdd, behavioural=False, cycles=ALIGN_CYCLES, hold=True, tdc=False)
-    edges = spicerun.read_wrdata(Path(folder) / "edges.data", ["ref", "feedback"])
-    reference = measure.edges(edges["time"], edges["ref"], vdd / 2, "rise")
-    feedback = measure.edges(edges["time"], edges["feedback"], vdd / 2, "rise")
-    first = reference[np.argmin(np.abs(reference - start_edge))]
-    later = feedback[feedback > first - pll_deck.REFERENCE_PERIOD / 2]
-    if later.size == 0:
-        raise measure.MeasurementError("no feedback edge near the loop's first cycle")
-    offset = later[0] - first
-    shift = (offset - initial_error + pll_deck.REFERENCE_PERIOD / 2) % pll_deck.REFERENCE_PERIOD \
-        - pll_deck.REFERENCE_PERIOD / 2
-    return shift
+    if alpha <= 0 or fine_step <= 0:
+        raise ValueError("alpha and the fine step must be positive")
+    drift = rho / alpha * initial_error
+    return -drift * frequency ** 2 / (ratio * fine_step)
 
 
-def divider_counts(folder, vdd, feedback_edges):
-    """Oscillator rising edges between successive feedback edges."""
-    waves = spicerun.read_wrdata(Path(folder) / "clock.data", ["dco"])
-    return measure.counts_between(measure.edges(waves["time"], waves["dco"], vdd / 2, "rise"), feedback_edges)
+# DECK
 
+def fill(template, values):
+    text = template
+    for key, value in values.items():
+        if f"@{key}@" not in text:
+            raise DeckError(f"deck has no field {key}")
+        text = text.replace(f"@{key}@", value)
+    left = [word for word in text.split() if word.startswith("@") and word.endswith("@")]
+    if left:
+        raise DeckError(f"unfilled fields in deck: {', '.join(sorted(set(left)))}")
+    return text
+
+
+def bias_point(header, netlist, folder):
+    """Bias node voltages at the corner, from the bias cell's own operating point."""
+    text = fill(BIAS_DECK.read_text(), {"HEADER": str(Path(header).resolve()),
+                                        "NETLIST": str(Path(netlist).resolve())})
+    values = spicerun.measures(run(text, folder, "bias"))
+    names = ("vbn", "vbp", "enb", "core_n", "core_p", "source", "sense", "start", "gate_en")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DeckError(f"bias operating point lacks {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def start_vbp(header, netlist, folder, vdd, bias, max_step, tolerance=2e-3):
+    """Initial vbp that lands on the bias point once the ring has started.
+
+    The devices' internal drain nodes start at 0 V whatever the initial
+    conditions say, so the starving sources charge through the 384-fin
+    gates in the first picoseconds and kick vbp up by 0.1 to 0.2 V, which
+    its one-fin diode takes 5 ns to remove. Starting vbp low by the kick
+    cancels it. The kick is found on the bias and ring alone, by secant steps.
+    """
+    def settled(start):
+        conditions = initial_conditions(vdd, bias, start).split()
+        kept = [item for item in conditions
+                if item.startswith(("v(vdd)", "v(xcore.vbn)", "v(xcore.vbp)", "v(xcore.xbias.", "v(xcore.xdco."))]
+        text = fill(START_DECK.read_text(), {
+            "HEADER": str(Path(header).resolve()), "NETLIST": str(Path(netlist).resolve()),
+            "INITIAL": "\n".join(".ic " + " ".join(kept[index:index + 6]) for index in range(0, len(kept), 6)),
+            "STEP": f"{max_step:.3e}"})
+        values = spicerun.measures(run(text, folder, "start"))
+        if "vbp_start" not in values:
+            raise DeckError("ring start deck gave no vbp")
+        return values["vbp_start"]
+
+    target = bias["vbp"]
+    trials = [target, target - 0.1]
+    results = [settled(start) for start in trials]
+    for _ in range(4):
+        if abs(results[-1] - target) < tolerance:
+            return trials[-1]
+        slope = (results[-1] - results[-2]) / (trials[-1] - trials[-2])
+        if slope <= 0:
+            raise DeckError("vbp after the ring start does not follow its initial value")
+        trials.append(trials[-1] - (results[-1] - target) / slope)
+        results.append(settled(trials[-1]))
+    if abs(results[-1] - target) >= tolerance:
+        raise DeckError(f"vbp lands {(results[-1] - target) * 1e3:.1f} mV off its bias point after the ring start")
+    return trials[-1]
+
+
+def next_state(state):
+    """Johnson count for M = 8: s0 takes not s3 while a one may enter, the rest shift."""
+    s0, s1, s2, s3, _ = state
+    enter = (not s3) and (s0 or (not s1 and not s2))
+    return (int(enter), s0, s1, s2, 0)
+
+
+def initial_conditions(vdd, bias, vbp_start=None):
+    """Node voltages at time zero: supply, buffers, bias, ring, div2 and divider.
+
+    Every other node starts at 0 V and settles within tens of picoseconds,
+    long before the first loop edge. The logic holds its reset at the start,
+    so every code port is low and its driver output high. vbp_start, when
+    given, replaces the bias point's vbp (see start_vbp).
+    """
+    high, low = f"{vdd:.4g}", "0"
+    nodes = {"vdd": high, "en": high, "sel": high, "lor": low, "mux_rst_n": high, "div_rst_n": high,
+             "rst_n": low, "freeze": high}
+
+    # CONTROL AND CODE BUFFERS
+    for name, level in (("en", 1), ("sel", 1), ("lor", 0), ("mux_rst_n", 1), ("div_rst_n", 1), ("cal", 0)):
+        nodes[f"xcore.{name}_b"] = low if level else high
+    nodes.update({"xcore.en_core": high, "xcore.sel_core": high, "xcore.lor_core": low,
+                  "xcore.mux_rst": high, "xcore.div_rst": high, "xcore.cal_core": low})
+    for bit in range(4):
+        nodes[f"xcore.ratio{bit}_b"] = high
+        nodes[f"xcore.m{bit}"] = low
+        nodes[f"xcore.gain{bit}_b"] = high
+        nodes[f"xcore.g{bit}"] = low
+    for bit in range(7):
+        nodes[f"xcore.c{bit}"] = high
+    for unit in range(FINE_UNITS):
+        nodes[f"xcore.f{unit}"] = high
+
+    # BIAS
+    nodes["xcore.vbn"] = f"{bias['vbn']:.5g}"
+    nodes["xcore.vbp"] = f"{bias['vbp'] if vbp_start is None else vbp_start:.5g}"
+    for name in ("enb", "core_n", "core_p", "source", "sense", "start", "gate_en"):
+        nodes[f"xcore.xbias.{name}"] = f"{bias[name]:.5g}"
+
+    # RING
+    # ring3 high makes the first stage fall at once; the clock output follows ring3
+    nodes.update({"xcore.xdco.enb": low, "xcore.xdco.gate1": f"{bias['vbn']:.5g}",
+                  "xcore.xdco.ring1": high, "xcore.xdco.ring2": low, "xcore.xdco.ring3": high,
+                  "xcore.xdco.tap": low, "xcore.clk_dco": high})
+    for stage in (1, 2, 3):
+        nodes.update({f"xcore.xdco.top{stage}": high, f"xcore.xdco.upper{stage}": high,
+                      f"xcore.xdco.lower{stage}": low, f"xcore.xdco.bottom{stage}": low})
+
+    # DIV2
+    # Clock high with fb high: the divided clock is low and rises on the next oscillator edge.
+    nodes.update({"xcore.xdiv2.fb": high, "xcore.xdiv2.a": low, "xcore.xdiv2.b": low,
+                  "xcore.clk_half": low})
+
+    # DIVIDER
+    # Counter clock low, so the masters follow d and the slaves hold the state.
+    state = INITIAL_STATE
+    following = next_state(state)
+    nodes.update({"xcore.xdivider.rst": low, "xcore.xdivider.ckb": high, "xcore.xdivider.ck": low})
+    for bit in range(5):
+        nodes[f"s{bit}"] = high if state[bit] else low
+        nodes[f"xcore.xdivider.s{bit}b"] = low if state[bit] else high
+        nodes[f"xcore.xdivider.f{bit}_x"] = low if following[bit] else high
+        nodes[f"xcore.xdivider.f{bit}_y"] = high if following[bit] else low
+    nodes.update({"clk_div": high if state[0] else low, "xcore.xdivider.outb": low if state[0] else high,
+                  "xcore.xdivider.fo_x": low if following[0] else high,
+                  "xcore.xdivider.fo_y": high if following[0] else low})
+    # ratio latches hold M = 8 (m3 high, m1 and m0 low) and are closed outside state 10000
+    nodes.update({"xcore.xdivider.ml3": high, "xcore.xdivider.ml3b": low,
+                  "xcore.xdivider.ml1": low, "xcore.xdivider.ml1b": high,
+                  "xcore.xdivider.ml0": low, "xcore.xdivider.ml0b": high,
+                  "xcore.xdivider.start": low, "xcore.xdivider.tcb": high, "xcore.xdivider.tc": low,
+                  "xcore.xdivider.sel8": high, "xcore.xdivider.en4b": high, "xcore.xdivider.en3": high,
+                  "xcore.xdivider.en4": low})
+    for code in (6, 7, 9, 10):
+        nodes[f"xcore.xdivider.sel{code}"] = low
+
+    items = [f"v({node})={value}" for node, value in nodes.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6))
+
+
+def reference_source(vdd, pulses):
+    """Reference pulses through the bench's 50 ohm, as (rise, width) pairs at mid-swing."""
+    points = [(0.0, 0.0)]
+    for rise, width in pulses:
+        fall = rise + width
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise DeckError("reference edges overlap")
+    return "Vref ref_src 0 pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def reference_pulses(loop_rises=()):
+    """The reset burst, then one pulse of half a period for each loop edge."""
+    return [(rise, BURST_HIGH) for rise in BURST] + [(rise, PERIOD / 2) for rise in loop_rises]
+
+
+def build(header, netlist, logic, vdd, bias, vbp_start, pulses, freeze_release, stop, max_step):
+    reset = (f"Vrst_n rst_n_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {vdd:.4g})")
+    freeze = (f"Vfreeze freeze_src 0 pwl(0 {vdd:.4g} {freeze_release:.6e} {vdd:.4g} "
+              f"{freeze_release + 20e-12:.6e} 0)")
+    probes = cosim.CODES + PHASE_BITS
+    inputs = {"clk_ref": "clk_ref", "rst_n": "rst_n", "freeze": "freeze",
+              **{f"qc{bit}": f"qc{bit}" for bit in range(12)}, **{f"qf{bit}": f"qf{bit}" for bit in range(10)}}
+    return fill(DECK.read_text(), {
+        "HEADER": str(Path(header).resolve()),
+        "NETLIST": str(Path(netlist).resolve()),
+        "TDC": str(ROOT / "circuits" / "tdc.sp"),
+        "CORE": str(ROOT / "circuits" / "pll_core.sp"),
+        "RESET": reset,
+        "FREEZE": freeze,
+        "REFERENCE": reference_source(vdd, pulses),
+        "LOGIC": cosim.logic_deck(logic, inputs=inputs, probes=probes).rstrip("\n"),
+        "INITIAL": initial_conditions(vdd, bias, vbp_start),
+        "STEP": f"{max_step:.3e}",
+        "STOP": f"{stop:.6e}",
+        "VDD": f"{vdd:.6g}",
+    })
+
+
+def run(text, folder, name):
+    """Run a deck; an initial condition on a node that does not exist is a broken deck."""
+    log = spicerun.run(text, folder, name)
+    if "IC on non-existent node" in log:
+        raise DeckError(f"{name}: initial condition on a missing node, see {Path(folder) / (name + '.log')}")
+    return log
+
+
+# MEASUREMENTS
+
+def rising(folder, file, names, column, vdd):
+    waves = spicerun.read_wrdata(Path(folder) / file, names)
+    return measure.edges(waves["time"], waves[column], vdd / 2, "rise")
+
+
+def line_up(folder, vdd):
+    """First feedback edge, reference buffer delay, code load time and oscillator frequency."""
+    columns = ["ref_in", "ref", "feedback"]
+    source = rising(folder, "edges.data", columns, "ref_in", vdd)
+    buffered = rising(folder, "edges.data", columns, "ref", vdd)
+    feedback = rising(folder, "edges.data", columns, "feedback", vdd)
+    if source.size != len(BURST) or buffered.size != len(BURST):
+        raise measure.MeasurementError(f"{source.size} reference edges in the line-up run, expected {len(BURST)}")
+    feedback = feedback[feedback > BURST[-1] + BURST_HIGH]
+    if feedback.size == 0:
+        raise measure.MeasurementError(f"no feedback edge before {LINE_UP_STOP * 1e9:g} ns in the line-up run")
+    words = spicerun.read_wrdata(Path(folder) / "words.data", ["count", "word"])
+    loaded = np.nonzero(words["count"] > 0.5)[0]
+    if loaded.size == 0:
+        raise measure.MeasurementError("the logic loaded no fine count in the line-up run")
+    clock = spicerun.read_wrdata(Path(folder) / "clock.data", ["dco", "out"])
+    window = clock["time"] >= LINE_UP_MEASURE
+    frequency = measure.frequency(clock["time"][window], clock["dco"][window], vdd / 2, skip=0)
+    return {"feedback": feedback[0], "buffer": buffered[-1] - source[-1], "code_time": words["time"][loaded[0]],
+            "frequency": frequency}
+
+
+def count_errors(counts, intervals, ratio=RATIO):
+    """Intervals whose clock count is not the ratio, plus any interval missing from the record."""
+    counts = list(counts)
+    return sum(1 for value in counts if value != ratio) + max(0, intervals - len(counts))
+
+
+def step_response(errors, decoded, fine_counts, step_cycle, step):
+    """Sign and shrink checks of the loop's answer to a reference step.
+
+    A reference step later by step moves the feedback edge early by as much,
+    so the decoded phase of that cycle takes the sign opposite to the step
+    and the fine count must fall below every count before the step, within
+    three cycles. The error must end smaller than it was at the step.
+    """
+    errors = np.asarray(errors, dtype=float)
+    decoded = np.asarray(decoded, dtype=float)
+    fine_counts = np.asarray(fine_counts, dtype=float)
+    if not 1 <= step_cycle < errors.size - 2 or decoded.size != errors.size or fine_counts.size != errors.size:
+        raise measure.MeasurementError("step response needs the same cycles in every record, two after the step")
+    if step == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("no step or a broken phase record")
+    direction = -np.sign(step)
+    jumped = np.sign(errors[step_cycle] - errors[step_cycle - 1]) == direction
+    read = np.sign(decoded[step_cycle]) == direction
+    before = fine_counts[:step_cycle + 1]
+    after = fine_counts[step_cycle + 1:step_cycle + 4]
+    if direction < 0:
+        corrected = np.min(after) < np.min(before)
+    else:
+        corrected = np.max(after) > np.max(before)
+    shrunk = abs(errors[-1]) < abs(errors[step_cycle])
+    return bool(jumped and read and corrected), bool(shrunk)
+
+
+def record(folder, vdd, first_edge, cycles):
+    """Phase at the TDC inputs, decoded phase and fine count for each loop cycle."""
+    columns = ["ref_in", "ref", "feedback"]
+    reference = rising(folder, "edges.data", columns, "ref", vdd)
+    feedback = rising(folder, "edges.data", columns, "feedback", vdd)
+    reference = reference[reference > first_edge - PERIOD / 4][:cycles]
+    if reference.size < cycles:
+        raise measure.MeasurementError(f"{reference.size} loop reference edges, expected {cycles}")
+    errors = measure.phase_errors(reference, feedback, PERIOD / 4)
+    words = spicerun.read_wrdata(Path(folder) / "words.data", ["count", "word"])
+    sample = reference + SAMPLE_DELAY
+    if sample[-1] > words["time"][-1]:
+        raise measure.MeasurementError("the run ends before the last cycle's decoded phase")
+    fine_counts = np.rint(np.interp(sample, words["time"], words["count"]))
+    raw = np.rint(np.interp(sample, words["time"], words["word"])).astype(int)
+    if np.any((raw < 0) | (raw > 255)):
+        raise measure.MeasurementError("decoded phase bits are not rail to rail")
+    decoded = np.where(raw > 127, raw - 256, raw)
+    return reference, errors, decoded, fine_counts
+
+
+def write_table(folder, reference, errors, decoded, fine_counts):
+    print("cycle  phase (ps)  decoded (LSB)  fine count")
+    with open(Path(folder) / "cycles.csv", "w") as out:
+        out.write("cycle,time_ns,phase_ps,decoded_lsb,fine_count\n")
+        for cycle, (time, error, lsb, units) in enumerate(zip(reference, errors, decoded, fine_counts)):
+            out.write(f"{cycle},{time * 1e9:.4f},{error * 1e12:.4f},{lsb},{int(units)}\n")
+            print(f"{cycle:5d}  {error * 1e12:10.3f}  {lsb:13d}  {int(units):10d}")
+
+
+# RUN
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--initial-error", type=float, default=0.0, help="s, feedback late")
-    parser.add_argument("--no-step", action="store_true")
+    parser.add_argument("--cycles", type=int, help=f"loop cycles ({CYCLES}, or {SETTLE_CYCLES} with --settle)")
+    parser.add_argument("--settle", action="store_true", help="settling run from a phase error, no step")
+    parser.add_argument("--initial-error", type=float, help="s, feedback late at the first loop edge")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="s, transient step cap")
     args = parser.parse_args()
+    cycles = args.cycles or (SETTLE_CYCLES if args.settle else CYCLES)
+    initial_error = args.initial_error if args.initial_error is not None else (SETTLE_ERROR if args.settle else 0.0)
+    if cycles < (WINDOW if args.settle else STEP_CYCLE + 3):
+        raise ValueError(f"{cycles} cycles are too few for this run")
 
     header, netlist = spicerun.corner_files()
     vdd = spicerun.supply_voltage(header)
     fit = pll_deck.fit_oscillator(header, netlist, spicerun.run_folder("fit"))
-    gain, codes, settings = loop.settings(fit)
-    settings = integer_preset(settings)
+    gain, settings = logic_settings(fit, fit["count_at_target"])
+    print(f"fit: coarse code {fit['coarse_code']}, fine counts {fit['counts']} give "
+          + ", ".join(f"{value / 1e9:.5f}" for value in fit["frequencies"]) + " GHz, "
+          f"{fit['count_at_target']:.3f} units for 4 GHz, {fit['fine_step'] / 1e6:.3f} MHz a unit")
+    print(f"logic: alpha code {settings['ALPHA']}, rho code {settings['RHO']}, "
+          f"loop gain {gain:.4f} LSB a unit a cycle from the design LSB")
+
     folder = spicerun.run_folder("agreement")
+    bias = bias_point(header, netlist, folder)
+    vbp_start = start_vbp(header, netlist, folder, vdd, bias, args.max_step)
+    print(f"bias: vbn {bias['vbn']:.4f} V, vbp {bias['vbp']:.4f} V, vbp starts at {vbp_start:.4f} V "
+          "against the ring start's kick")
+
+    # LINE-UP
+    # The same deck up to the first feedback edge and a little beyond, with the
+    # reset burst alone: nothing before that edge depends on the loop's
+    # reference edges. It also gives the oscillator frequency in this deck,
+    # whose loads differ from the fit's.
+    line_folder = spicerun.run_folder("line_up")
+    logic = cosim.compile_logic(line_folder / "logic", **settings)
+    text = build(header, netlist, logic, vdd, bias, vbp_start, reference_pulses(), LINE_UP_STOP + 1e-9, LINE_UP_STOP,
+                 args.max_step)
+    run(text, line_folder, "line_up")
+    line = line_up(line_folder, vdd)
+    before = held_count(settings)
+    count = before + (fit["f_nominal"] - line["frequency"]) / fit["fine_step"]
+    offset = 0.0
+    if args.settle:
+        offset = preset_offset(initial_error, settings["ALPHA"] / loop_gains.ALPHA_SCALE,
+                               settings["RHO"] / loop_gains.RHO_SCALE, fit["fine_step"], fit["f_nominal"])
+    gain, settings = logic_settings(fit, count + offset)
+    first_feedback = retimed_feedback(line["feedback"], line["code_time"], line["frequency"], before,
+                                      held_count(settings), fit["fine_step"])
+    first_edge = first_feedback - initial_error - line["buffer"]
+    print(f"line-up: {line['frequency'] / 1e9:.6f} GHz at {before} units, first feedback edge at "
+          f"{line['feedback'] * 1e9:.5f} ns, reference buffer {line['buffer'] * 1e12:.2f} ps")
+    print(f"loop start: preset {settings['FINE_PRESET'] / 16:.4f} units (4 GHz at {count:.3f}, offset "
+          f"{offset:+.3f}), first feedback edge expected at {first_feedback * 1e9:.5f} ns, first loop edge at "
+          f"the source {first_edge * 1e9:.5f} ns")
+
+    # LOOP
     logic = cosim.compile_logic(folder / "logic", **settings)
-    print(f"whole transistor loop: coarse code {fit['coarse_code']}, preset {settings['FINE_PRESET'] // 16} "
-          f"units, alpha code {settings['ALPHA']}, rho code {settings['RHO']}, loop gain {gain:.4f}")
+    step = 0.0 if args.settle else STEP
+    rises = [first_edge + cycle * PERIOD + (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles)]
+    stop = rises[-1] + SAMPLE_DELAY + 0.1e-9
+    text = build(header, netlist, logic, vdd, bias, vbp_start, reference_pulses(rises), first_edge + 1e-9, stop,
+                 args.max_step)
+    run(text, folder, "loop")
 
-    shift = line_up(header, netlist, fit, logic, vdd, folder, args.initial_error)
-    print(f"reference moved by {shift * 1e12:.2f} ps to start in lock")
-    step_cycle = None if args.no_step else STEP_CYCLE
-    start_edge = loop.run_deck(folder, "loop", header=header, netlist=netlist, fit=fit, logic=logic, vdd=vdd,
-                               behavioural=False, cycles=args.cycles, shift=shift, step_cycle=step_cycle,
-                               step=STEP, probe_oscillator=True)
-    reference, errors, decoded, count = loop.cycle_record(folder, vdd, start_edge, args.cycles)
-    loop.write_record(folder, reference, errors, decoded, count)
+    reference, errors, decoded, fine_counts = record(folder, vdd, first_edge + line["buffer"], cycles)
+    write_table(folder, reference, errors, decoded, fine_counts)
+    feedback = reference + errors
+    columns = ["dco", "out"]
+    oscillator = measure.counts_between(rising(folder, "clock.data", columns, "dco", vdd), feedback)
+    output = measure.counts_between(rising(folder, "clock.data", columns, "out", vdd), feedback)
+    print("oscillator edges between feedback edges: " + " ".join(str(value) for value in oscillator))
+    print("output clock edges between feedback edges: " + " ".join(str(value) for value in output))
+    errors_counted = count_errors(oscillator, cycles - 1) + count_errors(output, cycles - 1)
 
-    edges = spicerun.read_wrdata(Path(folder) / "edges.data", ["ref", "feedback"])
-    feedback = measure.edges(edges["time"], edges["feedback"], vdd / 2, "rise")
-    feedback = feedback[(feedback > reference[0] - pll_deck.REFERENCE_PERIOD / 2)
-                        & (feedback < reference[-1] + pll_deck.REFERENCE_PERIOD / 2)]
-    counts = divider_counts(folder, vdd, feedback)
-
-    loop.report(errors, decoded, count, args.cycles)
-    print("oscillator edges between feedback edges: " + " ".join(str(value) for value in counts))
-
-    count_ok = len(counts) == args.cycles - 1 and all(value == loop.RATIO for value in counts)
     supply = spicerun.read_wrdata(Path(folder) / "power.data", ["current"])
     power = measure.average_power(supply["time"], vdd, supply["current"], reference[0], reference[-1])
-    if args.no_step:
-        correction_ok = count_ok
+
+    print(f"initial_error_ps = {errors[0] * 1e12:.4f}")
+    print(f"count_errors = {errors_counted}")
+    if args.settle:
+        locked, static = measure.settling(errors, decoded, WINDOW, LOCK_BAND)
+        print(f"locked = {int(locked and errors_counted == 0)}")
+        print(f"static_phase_error_ps = {abs(static) * 1e12:.4f}")
     else:
-        before = count[STEP_CYCLE]
-        after = count[STEP_CYCLE + 3:]
-        # the step makes the feedback early, so the word must fall and the error shrink
-        sign_ok = decoded[STEP_CYCLE + 1] < 0 and np.min(after) < before
-        shrink_ok = abs(errors[-1]) < abs(errors[STEP_CYCLE + 1])
-        correction_ok = count_ok and sign_ok and shrink_ok
-        print(f"step read as {decoded[STEP_CYCLE + 1]} LSB, fine count {int(before)} before, "
-              f"lowest {int(np.min(after))} after, error {errors[STEP_CYCLE + 1] * 1e12:.2f} ps then "
-              f"{errors[-1] * 1e12:.2f} ps")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"divider_count_ok = {int(count_ok)}")
-    print(f"correction_ok = {int(correction_ok)}")
+        sign_ok, shrink_ok = step_response(errors, decoded, fine_counts, STEP_CYCLE, STEP)
+        print(f"step read as {decoded[STEP_CYCLE]} LSB, phase {errors[STEP_CYCLE] * 1e12:.2f} ps at the step "
+              f"and {errors[-1] * 1e12:.2f} ps at the end, right sign {int(sign_ok)}, shrinks {int(shrink_ok)}")
+        print(f"correction_ok = {int(errors_counted == 0 and sign_ok and shrink_ok)}")
+    # whole core from the supply: reference buffer, bias, DCO, dividers, TDC, mux, driver into 20 fF and
+    # code drivers; the co-simulated logic draws nothing
     print(f"power_mw = {power * 1e3:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasurementError, cosim.CosimError,
+    except (spicerun.SimulationError, measure.MeasurementError, cosim.CosimError, DeckError,
             OSError, ValueError) as error:
         print(f"agreement bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,165 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import agreement  # noqa: E402
+import measure  # noqa: E402
+
+PS = 1e-12
+
+
+# COUNT CHECK
+
+def test_counts_of_sixteen_pass():
+    assert agreement.count_errors([16] * 11, 11) == 0
+
+
+def test_half_or_double_count_fails():
+    assert agreement.count_errors([16, 8, 16], 3) == 1
+    assert agreement.count_errors([32, 16, 16], 3) == 1
+
+
+def test_missing_interval_counts_as_error():
+    assert agreement.count_errors([16] * 9, 11) == 2
+    assert agreement.count_errors([], 11) == 11
+
+
+def test_counts_from_clock_edges():
+    clock = np.arange(0, 40e-9, 0.25e-9) + 0.1e-9
+    feedback = np.arange(0, 5) * 4e-9 + 0.05e-9
+    counts = measure.counts_between(clock, feedback)
+    assert agreement.count_errors(counts, 4) == 0
+    counts = measure.counts_between(clock[::2], feedback)
+    assert agreement.count_errors(counts, 4) == 4
+
+
+# STEP SIGN CHECK
+
+def late_step_record():
+    """A late reference step read early, the count falling and the error decaying."""
+    errors = np.array([0.5, -0.3, -19.6, -14.0, -9.0, -5.5, -3.0, -1.5, -0.8, -0.4, -0.2, -0.1]) * PS
+    decoded = np.array([0, 0, -13, -9, -6, -4, -2, -1, -1, 0, 0, 0])
+    counts = np.array([30, 31, 30, 27, 27, 28, 29, 29, 30, 30, 30, 30])
+    return errors, decoded, counts
+
+
+def test_right_sign_and_shrink_pass():
+    assert agreement.step_response(*late_step_record(), 2, 20 * PS) == (True, True)
+
+
+def test_count_moving_the_wrong_way_fails():
+    errors, decoded, counts = late_step_record()
+    wrong = np.array([30, 31, 30, 33, 34, 34, 33, 33, 32, 32, 31, 31])
+    assert agreement.step_response(errors, decoded, wrong, 2, 20 * PS)[0] is False
+
+
+def test_step_of_the_other_sign_reverses_the_check():
+    errors, decoded, counts = late_step_record()
+    assert agreement.step_response(-errors, -decoded, 60 - counts, 2, -20 * PS) == (True, True)
+    assert agreement.step_response(errors, decoded, counts, 2, -20 * PS)[0] is False
+
+
+def test_decoded_sign_swapped_fails():
+    errors, decoded, counts = late_step_record()
+    assert agreement.step_response(errors, -decoded, counts, 2, 20 * PS)[0] is False
+
+
+def test_growing_error_fails_shrink():
+    errors, decoded, counts = late_step_record()
+    errors[-1] = -25 * PS
+    assert agreement.step_response(errors, decoded, counts, 2, 20 * PS)[1] is False
+
+
+def test_short_or_mismatched_record_fails():
+    errors, decoded, counts = late_step_record()
+    with pytest.raises(measure.MeasurementError):
+        agreement.step_response(errors[:4], decoded[:4], counts[:4], 2, 20 * PS)
+    with pytest.raises(measure.MeasurementError):
+        agreement.step_response(errors, decoded[:-1], counts, 2, 20 * PS)
+    with pytest.raises(measure.MeasurementError):
+        agreement.step_response(errors, decoded, counts, 2, 0.0)
+
+
+# POWER AVERAGE
+
+def test_power_over_the_loop_window():
+    time = np.linspace(0, 50e-9, 5001)
+    current = np.where(time < 10e-9, -10e-3, -1e-3)
+    assert measure.average_power(time, 0.7, current, 10e-9, 50e-9) == pytest.approx(0.7e-3, rel=1e-3)
+    assert measure.average_power(time, 0.7, current, 0.0, 10e-9) == pytest.approx(7e-3, rel=2e-2)
+
+
+# PRESET OFFSET
+
+def test_preset_offset_sign_and_size():
+    # rho / alpha = 0.025, 15 ps start: 0.375 ps a cycle, 1.7 MHz a unit at 4 GHz and N = 16
+    offset = agreement.preset_offset(15 * PS, 0.16, 0.004, 1.7e6, 4e9)
+    assert offset == pytest.approx(-0.375e-12 * 16e18 / (16 * 1.7e6), rel=1e-9)
+    assert offset < 0
+    assert agreement.preset_offset(-15 * PS, 0.16, 0.004, 1.7e6, 4e9) == pytest.approx(-offset)
+
+
+# DECK
+
+def test_divider_sequence_for_eight():
+    state = (1, 0, 0, 0, 0)
+    seen = [state]
+    for _ in range(8):
+        state = agreement.next_state(state)
+        seen.append(state)
+    assert seen[8] == seen[0]
+    assert len(set(seen[:8])) == 8
+    assert [bits[0] for bits in seen[:8]] == [1, 1, 1, 1, 0, 0, 0, 0]
+
+
+def test_initial_state_reaches_the_feedback_edge_in_four_counts():
+    state = agreement.INITIAL_STATE
+    for count in range(1, 9):
+        state = agreement.next_state(state)
+        if state[0]:
+            break
+    assert count == 4
+
+
+def test_unfilled_field_fails():
+    with pytest.raises(agreement.DeckError):
+        agreement.fill("tran @STEP@ @STOP@", {"STEP": "2p"})
+    with pytest.raises(agreement.DeckError):
+        agreement.fill("tran @STEP@", {"STEP": "2p", "STOP": "1n"})
+
+
+def test_reference_pulses_in_order():
+    pulses = agreement.reference_pulses([2e-9, 6e-9])
+    assert [width for _, width in pulses] == [agreement.BURST_HIGH] * 3 + [2e-9, 2e-9]
+    text = agreement.reference_source(0.7, pulses)
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    rises = [time for time, level, before in zip(times[1:], levels[1:], levels[:-1]) if level > before]
+    assert len(rises) == 5
+    with pytest.raises(agreement.DeckError):
+        agreement.reference_source(0.7, [(1e-9, 2e-9), (2e-9, 2e-9)])
+
+
+# LINE-UP
+
+def test_more_units_bring_the_first_feedback_edge_earlier():
+    # one unit of 1.7 MHz on 4 GHz, held for 1.8 ns: 0.765 ps earlier
+    edge = agreement.retimed_feedback(2.0e-9, 0.2e-9, 4e9, 32, 33, 1.7e6)
+    assert edge - 2.0e-9 == pytest.approx(-1.8e-9 * 1.7e6 / (4e9 + 1.7e6), rel=1e-6)
+    later = agreement.retimed_feedback(2.0e-9, 0.2e-9, 4e9, 32, 30, 1.7e6)
+    assert later - 2.0e-9 == pytest.approx(1.8e-9 * 3.4e6 / (4e9 - 3.4e6), rel=1e-6)
+    assert agreement.retimed_feedback(2.0e-9, 0.2e-9, 4e9, 32, 32, 1.7e6) == 2.0e-9
+
+
+def test_feedback_before_the_code_load_fails():
+    with pytest.raises(measure.MeasurementError):
+        agreement.retimed_feedback(0.1e-9, 0.2e-9, 4e9, 32, 33, 1.7e6)
+
+
+def test_held_count_drops_the_fraction():
+    assert agreement.held_count({"FINE_PRESET": 32 * 16 + 15}) == 32
+    assert agreement.held_count({"FINE_PRESET": 33 * 16}) == 33
