@@ -39,18 +39,24 @@ EDGE = 15e-12
 # The logic loads its codes on the third reference edge after reset, and holds
 # every code at 0 until then, which connects the whole capacitor banks. Three
 # edges 60 ps apart bring the codes out about 0.2 ns after the start, before the
-# ring's first rising edge, and leave the TDC 2 ns to reset before the first loop edge.
+# ring's first rising edge, and leave the TDC 1.3 ns to reset before the warm-up edge.
 RESET_RELEASE = 10e-12
 BURST = (40e-12, 100e-12, 160e-12)
 BURST_HIGH = 30e-12
-LINE_UP_STOP = 3.0e-9
+LINE_UP_STOP = 2.6e-9
 LINE_UP_MEASURE = 1.2e-9       # oscillator frequency from here to the end
 
-# Divider state s0..s3 at the start, three counts before the rising edge of
+# Divider state s0..s4 at the start, three counts before the rising edge of
 # the feedback clock. s4 stays 0 for M = 8.
-INITIAL_STATE = (0, 1, 1, 1, 0)
+INITIAL_STATE = (0, 0, 1, 1, 0)
 
-SAMPLE_DELAY = 3.5e-9          # decoded phase and codes are settled by then
+SAMPLE_DELAY = 2.5e-9          # phase register loads on the falling edge, 2 ns after the reference
+
+# The first conversion after the start read +14 LSB at -0.6 ps, where the
+# next read +5 at +0.8 ps, because the TDC's residue path had never run. One
+# warm-up edge, with the filter still frozen, converts once before the loop's
+# first edge, and its reading is never used.
+WARM_UP = 1
 FINE_UNITS = 48
 PHASE_BITS = [f"phase{bit}" for bit in range(8)]
 
@@ -440,17 +446,19 @@ def main():
     gain, settings = logic_settings(fit, count + offset)
     first_feedback = retimed_feedback(line["feedback"], line["code_time"], line["frequency"], before,
                                       held_count(settings), fit["fine_step"])
-    first_edge = first_feedback - initial_error - line["buffer"]
+    warm_up = first_feedback - initial_error - line["buffer"]
+    first_edge = warm_up + WARM_UP * PERIOD
     print(f"line-up: {line['frequency'] / 1e9:.6f} GHz at {before} units, first feedback edge at "
           f"{line['feedback'] * 1e9:.5f} ns, reference buffer {line['buffer'] * 1e12:.2f} ps")
     print(f"loop start: preset {settings['FINE_PRESET'] / 16:.4f} units (4 GHz at {count:.3f}, offset "
-          f"{offset:+.3f}), first feedback edge expected at {first_feedback * 1e9:.5f} ns, first loop edge at "
-          f"the source {first_edge * 1e9:.5f} ns")
+          f"{offset:+.3f}), first feedback edge expected at {first_feedback * 1e9:.5f} ns, warm-up edge at "
+          f"the source {warm_up * 1e9:.5f} ns, first loop edge {first_edge * 1e9:.5f} ns")
 
     # LOOP
     logic = cosim.compile_logic(folder / "logic", **settings)
     step = 0.0 if args.settle else STEP
-    rises = [first_edge + cycle * PERIOD + (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles)]
+    rises = [warm_up + cycle * PERIOD for cycle in range(WARM_UP)]
+    rises += [first_edge + cycle * PERIOD + (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles)]
     stop = rises[-1] + SAMPLE_DELAY + 0.1e-9
     text = build(header, netlist, logic, vdd, bias, vbp_start, reference_pulses(rises), first_edge + 1e-9, stop,
                  args.max_step)

@@ -115,13 +115,13 @@ def test_divider_sequence_for_eight():
     assert [bits[0] for bits in seen[:8]] == [1, 1, 1, 1, 0, 0, 0, 0]
 
 
-def test_initial_state_reaches_the_feedback_edge_in_four_counts():
+def test_initial_state_reaches_the_feedback_edge_in_three_counts():
     state = agreement.INITIAL_STATE
     for count in range(1, 9):
         state = agreement.next_state(state)
         if state[0]:
             break
-    assert count == 4
+    assert count == 3
 
 
 def test_unfilled_field_fails():
