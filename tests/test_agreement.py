@@ -163,3 +163,88 @@ def test_feedback_before_the_code_load_fails():
 def test_held_count_drops_the_fraction():
     assert agreement.held_count({"FINE_PRESET": 32 * 16 + 15}) == 32
     assert agreement.held_count({"FINE_PRESET": 33 * 16}) == 33
+
+
+# RECORDS FROM RUN FILES
+
+def square(time, rises, width, high=0.7):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value[(time >= rise) & (time < rise + width)] = high
+    return value
+
+
+def write_columns(path, time, columns):
+    data = np.column_stack([item for column in columns for item in (time, column)])
+    np.savetxt(path, data)
+
+
+def line_up_files(folder, feedback_edge=1.5e-9, frequency=4e9, delay=15e-12):
+    time = np.arange(0, 2.6e-9, 1e-12)
+    source = square(time, agreement.BURST, agreement.BURST_HIGH)
+    buffered = square(time, [rise + delay for rise in agreement.BURST], agreement.BURST_HIGH)
+    feedback = square(time, [feedback_edge], 1e-9)
+    write_columns(folder / "edges.data", time, [source, buffered, feedback])
+    count = np.where(time > 0.2e-9, 28 * 0.7, 0.0) / 0.7
+    write_columns(folder / "words.data", time, [count, np.zeros_like(time)])
+    dco = square(time, np.arange(0.3e-9, 2.6e-9, 1 / frequency), 0.5 / frequency)
+    write_columns(folder / "clock.data", time, [dco, dco])
+
+
+def test_line_up_reads_edge_delay_and_frequency(tmp_path):
+    line_up_files(tmp_path)
+    line = agreement.line_up(tmp_path, 0.7)
+    assert line["feedback"] == pytest.approx(1.5e-9, abs=1e-12)
+    assert line["buffer"] == pytest.approx(15e-12, abs=1e-12)
+    assert line["code_time"] == pytest.approx(0.2e-9, abs=2e-12)
+    assert line["frequency"] == pytest.approx(4e9, rel=1e-3)
+
+
+def test_line_up_with_a_missing_file_fails(tmp_path):
+    line_up_files(tmp_path)
+    (tmp_path / "clock.data").unlink()
+    with pytest.raises(agreement.spicerun.SimulationError):
+        agreement.line_up(tmp_path, 0.7)
+
+
+def test_line_up_without_a_feedback_edge_fails(tmp_path):
+    line_up_files(tmp_path, feedback_edge=3e-9)
+    with pytest.raises(measure.MeasurementError):
+        agreement.line_up(tmp_path, 0.7)
+
+
+def test_line_up_with_garbled_columns_fails(tmp_path):
+    line_up_files(tmp_path)
+    time = np.arange(0, 1e-9, 1e-12)
+    np.savetxt(tmp_path / "edges.data", np.column_stack([time, time, time]))
+    with pytest.raises(agreement.spicerun.SimulationError):
+        agreement.line_up(tmp_path, 0.7)
+
+
+def record_files(folder, offsets, words, counts, first=5.5e-9):
+    time = np.arange(0, first + len(offsets) * 4e-9 + 3e-9, 1e-12)
+    rises = first + np.arange(len(offsets)) * 4e-9
+    reference = square(time, rises, 2e-9)
+    feedback = square(time, rises + np.asarray(offsets), 2e-9)
+    write_columns(folder / "edges.data", time, [reference, reference, feedback])
+    word = np.zeros_like(time)
+    count = np.zeros_like(time)
+    for rise, value, units in zip(rises, words, counts):
+        word[time >= rise + 2e-9] = value
+        count[time >= rise] = units
+    write_columns(folder / "words.data", time, [count, word])
+
+
+def test_record_pairs_edges_and_decodes_signed_phase(tmp_path):
+    offsets = [2e-12, -3e-12, -20e-12, 5e-12]
+    record_files(tmp_path, offsets, [2, 253, 241, 4], [28, 29, 27, 26])
+    reference, errors, decoded, counts = agreement.record(tmp_path, 0.7, 5.5e-9, 4)
+    assert errors == pytest.approx(offsets, abs=1.1e-12)
+    assert list(decoded) == [2, -3, -15, 4]
+    assert list(counts) == [28, 29, 27, 26]
+
+
+def test_record_of_a_short_run_fails(tmp_path):
+    record_files(tmp_path, [0.0, 0.0], [0, 0], [28, 28])
+    with pytest.raises(measure.MeasurementError):
+        agreement.record(tmp_path, 0.7, 5.5e-9, 4)
