@@ -488,8 +488,8 @@ def main():
         print(f"step read as {decoded[STEP_CYCLE]} LSB, phase {errors[STEP_CYCLE] * 1e12:.2f} ps at the step "
               f"and {errors[-1] * 1e12:.2f} ps at the end, right sign {int(sign_ok)}, shrinks {int(shrink_ok)}")
         print(f"correction_ok = {int(errors_counted == 0 and sign_ok and shrink_ok)}")
-    # whole core from the supply: reference buffer, bias, DCO, dividers, TDC, mux, driver into 20 fF and
-    # code drivers; the co-simulated logic draws nothing
+    print(f"supply power from loop cycle 0 to {cycles - 1}: reference buffer, bias, DCO, div2, divider, TDC, "
+          "mux, driver into 20 fF and the code drivers; the co-simulated logic draws none")
     print(f"power_mw = {power * 1e3:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.3f}")
