@@ -1,5 +1,5 @@
-"""TDC transfer under device mismatch, after gain trim."""
-import os
+#!/usr/bin/env python3
+import argparse
 import resource
 import sys
 from pathlib import Path
@@ -11,24 +11,36 @@ import spicerun  # noqa: E402
 from measure import edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+DRIVERS = Path(__file__).resolve().parent / "tdc_drivers.sp"
 
 SEEDS = tuple(range(1, 21))
+CI_SEEDS = 1
 SIGMA_ONE_FIN = 0.015  # V, delvtrand of a one-fin device
-PERIOD = 4e-9
+
+PERIOD = 4e-9  # the reference period, start and stop high for half of it
+HIGH = PERIOD / 2
+FIRST = 1e-9
 EDGE = 12e-12
 VALID_AFTER = 1.2e-9  # result read this long after the later edge
+RAMP = 100e-12
+RAMP_STEP = 2e-12
+MAX_STEP = 50e-12
+CHGTOL = 1e-17
+
 FINE_PER_STAGE = 8
 ZERO_OFFSET = 52  # phase = 8 n + m - 52
-GAIN_PORTS = {6: "0000", 7: "0001", 8: "0011", 9: "0111", 10: "1111"}  # g3..g0 at the block
-TRIM_PAIRS = ((3, 4), (5, 6), (7, 8), (9, 10))  # odd n gives one stage, even n zero
-SEARCH_RESOLUTION = 0.1e-12
-BOUNDARY_CODES = 2  # codes either side of a coarse boundary that are resolved
-HIGH = PERIOD / 2  # start and stop stay high this long
-RISE_WINDOW = 0.8e-9  # 1 ps steps from each rising start edge to this after the later edge
-FALL_WINDOW = 0.6e-9  # and likewise around the falling edges
-RAMP = 200e-12
 COARSE_BITS = 12
 FINE_BITS = 10
+NOMINAL_GAIN = 8
+GAIN_WORDS = {6: "0000", 7: "0001", 8: "0011", 9: "0111", 10: "1111"}  # g3..g0
+TRIM_PAIRS = ((3, 4), (5, 6), (7, 8), (9, 10))  # odd n gives one stage, even n zero
+ZERO_POINTS = (-3e-12, 0.0, 3e-12)
+MID_BOUNDARY = 3  # above the stage that holds zero, so about +2.5 stages
+RESOLUTION = 1 / 8  # LSB, width of a code edge's final bracket
+SIDE_WINDOW = 4  # LSB either side of a coarse boundary searched for its neighbour edges
+SEARCH_ROUNDS = 7  # a grid round, three halvings to RESOLUTION and three to spare
+STAGE_TAPS = ("xtdc.xcoarse.t1", "xtdc.xcoarse.t13")
+STAGE_TAP_SPAN = 12
 
 
 class BenchError(RuntimeError):
@@ -67,11 +79,8 @@ def subcircuits(text):
     return cells
 
 
-def flatten(cells, cell, nets, prefix, elements, keep=()):
-    """Devices and capacitors of cell with every net and name made global.
-
-    Instances of the cells in keep stay hierarchical and get no mismatch.
-    """
+def flatten(cells, cell, nets, prefix, elements):
+    """Devices and capacitors of cell with every net and name made global."""
     if cell not in cells:
         raise BenchError(f"subcircuit {cell} is not in the netlist")
     mapping = dict(zip(cells[cell]["ports"], nets))
@@ -85,10 +94,7 @@ def flatten(cells, cell, nets, prefix, elements, keep=()):
         name = f"{prefix}{words[0].lower()}"
         if kind == "x":
             pins = [word for word in words[1:] if "=" not in word]
-            if pins[-1].lower() in keep:
-                elements.append(("x", name, [net(pin) for pin in pins[:-1]], pins[-1].lower(), []))
-            else:
-                flatten(cells, pins[-1].lower(), [net(pin) for pin in pins[:-1]], f"{name}.", elements, keep)
+            flatten(cells, pins[-1].lower(), [net(pin) for pin in pins[:-1]], f"{name}.", elements)
         elif kind == "n":
             elements.append(("n", name, [net(pin) for pin in words[1:5]], words[5], words[6:]))
         elif kind == "c":
@@ -106,33 +112,31 @@ def fins(parameters):
     raise BenchError(f"device without nfin: {parameters}")
 
 
-def mismatch_tdc(cells, seed, keep=()):
+def mismatch_tdc(cells, seed):
     """tdc flattened into one subcircuit, each device with its own delvtrand.
 
-    ngspice evaluates agauss once per expanded instance but draws it from
-    the header's fixed seed, so the values are drawn here instead, in
-    netlist order, from a generator seeded per bench seed. Seed None gives
-    the design without mismatch.
+    ngspice draws agauss from the header's one seed, so the offsets are drawn
+    here, in netlist order, from a generator seeded by the bench seed. Seed
+    None gives the design without mismatch.
     """
     ports = cells["tdc"]["ports"]
-    elements = flatten(cells, "tdc", ports, "", [], keep)
+    elements = flatten(cells, "tdc", ports, "", [])
     rng = np.random.default_rng(seed) if seed is not None else None
     lines = [f".subckt tdc_mismatch {' '.join(ports)}"]
-    shifts = []
+    devices = 0
     for kind, name, pins, model, parameters in elements:
+        flat = name.replace(".", "_")
         if kind == "n":
-            words = ["n" + name.replace(".", "_"), *pins, model, *parameters]
+            words = ["n" + flat, *pins, model, *parameters]
             if rng is not None:
                 shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(fins(parameters)))
-                shifts.append(shift)
                 words.append(f"delvtrand={shift:.6e}")
             lines.append(" ".join(words))
-        elif kind == "x":
-            lines.append(" ".join(["x" + name.replace(".", "_"), *pins, model]))
+            devices += 1
         else:
-            lines.append(" ".join(["c" + name.replace(".", "_"), *pins, *model]))
+            lines.append(" ".join(["c" + flat, *pins, *model]))
     lines.append(".ends")
-    return "\n".join(lines) + "\n", np.array(shifts)
+    return "\n".join(lines) + "\n", devices
 
 
 # DECK
@@ -145,16 +149,14 @@ def pwl(points):
     return "\n".join(chunks)
 
 
-def edge_points(times, width, level):
-    """A pulse of the given width at each time, with EDGE transitions."""
+def pulse_points(times, level):
     points = [(0.0, 0.0)]
     for time in times:
-        points += [(time, 0.0), (time + EDGE, level), (time + width, level), (time + width + EDGE, 0.0)]
+        points += [(time, 0.0), (time + EDGE, level), (time + HIGH, level), (time + HIGH + EDGE, 0.0)]
     return points
 
 
 def level_points(changes, first):
-    """Piecewise-constant levels that move with EDGE ramps at the given times."""
     points = [(0.0, first)]
     current = first
     for time, value in changes:
@@ -164,110 +166,100 @@ def level_points(changes, first):
     return points
 
 
-def grid_points(windows):
-    """Corners every picosecond inside each window, which cap the time step there."""
-    points = [(0.0, 0.0)]
-    last = 0
-    for begin, end in windows:
-        for tick in range(int(round(begin * 1e12)), int(round(end * 1e12))):
-            if tick > last:
-                points.append((tick * 1e-12, 1e-3 * (tick % 2)))
-                last = tick
-    return points
+def ramp_points(vdd):
+    """Supply ramp with a corner every RAMP_STEP, which caps the time step there."""
+    count = int(round(RAMP / RAMP_STEP))
+    return [(index * RAMP_STEP, vdd * index / count) for index in range(count + 1)]
 
 
-def deck_text(header, support, flat, conversions, data_name, vdd, probes=()):
-    """Conversions are (dt, cal, gain) with dt = stop minus start."""
-    first = 1.0e-9
-    starts = [first + index * PERIOD for index in range(len(conversions))]
+def logic_word(calibrate, gain, vdd):
+    """Source levels for cal and g3..g0; the code inverters give the ports their complement."""
+    if gain not in GAIN_WORDS:
+        raise BenchError(f"gain code {gain} is not one of {sorted(GAIN_WORDS)}")
+    ports = {"cal": bool(calibrate)}
+    ports.update({f"g{3 - index}": bit == "1" for index, bit in enumerate(GAIN_WORDS[gain])})
+    return {name: 0.0 if high else vdd for name, high in ports.items()}
+
+
+def deck_text(header, netlist, flat, conversions, data_name, vdd, probes=()):
+    """Conversions are (dt, cal, gain) with dt = stop minus start, one a period."""
+    starts = [FIRST + index * PERIOD for index in range(len(conversions))]
     stops = [start + dt for start, (dt, _, _) in zip(starts, conversions)]
-    settle = [start + max(dt, 0.0) for start, (dt, _, _) in zip(starts, conversions)]
-    end = starts[-1] + PERIOD
+    # the deck ends once the last result is read, so its reset is never simulated
+    end = max(starts[-1], stops[-1]) + VALID_AFTER + 0.1e-9
 
-    # cal and gain bits pass the logic's inverter, so the sources carry the complement
     change = [start - 0.4 * PERIOD for start in starts]
-    cal_changes = [(time, 0.0 if cal else vdd) for time, (_, cal, _) in zip(change, conversions)]
-    sources = {"cal": level_points(cal_changes, cal_changes[0][1])}
-    for bit in range(4):
-        values = [0.0 if GAIN_PORTS[gain][3 - bit] == "1" else vdd for _, _, gain in conversions]
-        sources[f"g{bit}"] = level_points(list(zip(change, values)), values[0])
-    windows = [(0.0, first - 20e-12)]
-    for start, later in zip(starts, settle):
-        windows += [(start - 20e-12, later + RISE_WINDOW),
-                    (start + HIGH - 20e-12, later + HIGH + FALL_WINDOW)]
+    words = [logic_word(calibrate, gain, vdd) for _, calibrate, gain in conversions]
+    sources = {name: level_points([(time, word[name]) for time, word in zip(change, words)], words[0][name])
+               for name in words[0]}
 
-    coarse = [f"qc{k}" for k in range(COARSE_BITS - 1, -1, -1)]
-    fine = [f"qf{k}" for k in range(FINE_BITS - 1, -1, -1)]
-    # the supply ramps up from zero, because the operating point with the supply on does
-    # not converge (latches, domino nodes and floating stack nodes)
-    lines = ["* tdc transfer", f".include {header}", support, flat, ".options rshunt=1e11",
-             f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})"]
+    coarse = [f"qc{k}" for k in range(COARSE_BITS)]
+    fine = [f"qf{k}" for k in range(FINE_BITS)]
+    lines = ["* tdc conversions", f".include {header}", f".include {netlist}", flat,
+             f".include {DRIVERS}", f".options chgtol={CHGTOL:g} rshunt=1e11"]
 
-    lines += ["", "* START AND STOP DRIVERS"]
+    # the operating point with the supply on does not converge (latches and
+    # floating stack nodes), so the supply ramps up from zero
+    lines += ["", "* SOURCES", "Vdd vdd 0 pwl(\n+ " + pwl(ramp_points(vdd)) + " )"]
     for name, times in (("start", starts), ("stop", stops)):
-        lines += [
-            f"V{name} {name}_src 0 pwl(\n+ " + pwl(edge_points(times, HIGH, vdd)) + " )",
-            f"Nd{name}1p {name}_mid {name}_src vdd vdd pmos_rvt nfin=2",
-            f"Nd{name}1n {name}_mid {name}_src 0 0 nmos_rvt nfin=2",
-            f"Nd{name}2p {name} {name}_mid vdd vdd pmos_rvt nfin=2",
-            f"Nd{name}2n {name} {name}_mid 0 0 nmos_rvt nfin=2",
-            f"Cw{name}_mid {name}_mid 0 {{cwire*cspread}}",
-            f"Cw{name} {name} 0 {{cwire*cspread}}",
-        ]
-
-    lines += ["", "* LOGIC BITS"]
+        lines.append(f"V{name} {name}_src 0 pwl(\n+ " + pwl(pulse_points(times, vdd)) + " )")
     for name, points in sources.items():
-        lines += [f"V{name} {name}_logic 0 pwl(\n+ " + pwl(points) + " )",
-                  f"X{name} vdd 0 {name}_logic {name} code_inv"]
+        lines.append(f"V{name} {name}_logic 0 pwl(\n+ " + pwl(points) + " )")
 
-    lines += ["", "* TDC AND OUTPUT LOADS"]
-    lines.append(f"Xtdc vdd 0 start stop cal g3 g2 g1 g0 {' '.join(coarse + fine)} tdc_mismatch")
-    lines += [f"Xload_{name} vdd 0 {name} {name}_in code_inv" for name in coarse + fine]
-
-    lines += ["", "* STEP LIMIT", "Vgrid grid 0 pwl(\n+ " + pwl(grid_points(windows)) + " )",
-              "Rgrid grid 0 1k"]
     outputs = " ".join(f"v({name})" for name in coarse + fine + list(probes))
-    # outside the windows nothing switches, and steps of a few picoseconds while a wave
-    # runs down the lines lose convergence
-    lines += ["", f".tran 1p {end:.6e} 0 20p", ".control", "run", "rusage traniter tranpoints",
-              f"wrdata {data_name} {outputs}", "echo deck done", ".endc", ".end"]
-    return "\n".join(lines) + "\n", settle
+    lines += ["", f".tran 1p {end:.6e} 0 {MAX_STEP:.3e}", ".control", "run",
+              "rusage traniter tranpoints", f"wrdata {data_name} {outputs}", "echo deck done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", [max(start, stop) for start, stop in zip(starts, stops)]
 
 
 # CONVERSIONS
 
+def thermometer(bits):
+    """Ones count, which reads a thermometer with one bubble as its nearest code."""
+    return int(sum(bits))
+
+
+def phase(n, m):
+    return FINE_PER_STAGE * n + m - ZERO_OFFSET
+
+
 class Converter:
-    def __init__(self, header, netlist_text, seed, folder):
-        cells = subcircuits(netlist_text + "\n" + (ROOT / "circuits" / "tdc.sp").read_text())
+    def __init__(self, header, netlist, seed, folder):
+        tdc_text = (ROOT / "circuits" / "tdc.sp").read_text()
+        cells = subcircuits(Path(netlist).read_text() + "\n" + tdc_text)
         for needed in ("tdc", "tdc_coarse", "tdc_fine", "tda", "sa_flop", "code_inv"):
             if needed not in cells:
                 raise BenchError(f"subcircuit {needed} is missing from the netlist")
-        self.flat, self.shifts = mismatch_tdc(cells, seed)
-        self.support = code_inv_text(netlist_text)
-        self.header = header
+        self.flat, self.devices = mismatch_tdc(cells, seed)
+        self.header, self.netlist = header, netlist
         self.vdd = spicerun.supply_voltage(header)
-        self.folder = folder
-        self.runs = 0
+        self.folder = Path(folder)
+        self.decks = 0
         self.conversions = 0
+        self.last = None
 
     def codes(self, conversions, probes=()):
-        """(n, m) for each conversion, read VALID_AFTER after its later edge."""
+        """(n, m) for each conversion, read VALID_AFTER after its later edge.
+
+        One leading conversion sets the flops' latches, so the first counted one
+        sees the same history as every later one.
+        """
         if not conversions:
             return []
-        name = f"run{self.runs:03d}"
-        self.runs += 1
+        name = f"deck{self.decks:02d}"
+        self.decks += 1
         data_name = f"{name}.txt"
-        # one leading conversion sets the flop latches, so the first real one has a history
-        warm = [(conversions[0][0], conversions[0][1], conversions[0][2])]
-        text, settle = deck_text(self.header, self.support, self.flat, warm + list(conversions),
-                                 data_name, self.vdd, probes)
+        warm = [tuple(conversions[0])]
+        text, later = deck_text(self.header, self.netlist, self.flat, warm + list(conversions),
+                                data_name, self.vdd, probes)
         spicerun.run(text, self.folder, name)
         names = [f"qc{k}" for k in range(COARSE_BITS)] + [f"qf{k}" for k in range(FINE_BITS)]
-        data = spicerun.read_wrdata(Path(self.folder) / data_name, names + list(probes))
-        self.last = (data, settle)
+        data = spicerun.read_wrdata(self.folder / data_name, names + list(probes))
+        self.last = (data, later)
         results = []
-        for later in settle[1:]:
-            when = later + VALID_AFTER
+        for edge in later[1:]:
+            when = edge + VALID_AFTER
             if when > data["time"][-1]:
                 raise BenchError(f"{name} ended before {when:g} s")
             bits = {}
@@ -276,219 +268,374 @@ class Converter:
                 if 0.2 * self.vdd < value < 0.8 * self.vdd:
                     raise BenchError(f"{name}: {bit_name} at {value:.3f} V when read at {when:g} s")
                 bits[bit_name] = value > self.vdd / 2
-            coarse = [bits[f"qc{k}"] for k in range(COARSE_BITS)]
-            fine = [bits[f"qf{k}"] for k in range(FINE_BITS)]
-            results.append((thermometer(coarse), thermometer(fine)))
+            results.append((thermometer(bits[f"qc{k}"] for k in range(COARSE_BITS)),
+                            thermometer(bits[f"qf{k}"] for k in range(FINE_BITS))))
         self.conversions += len(conversions)
         return results
 
 
-def thermometer(bits):
-    """Ones count, which reads a thermometer with one bubble as its nearest code."""
-    return int(sum(bits))
-
-
-def code_inv_text(netlist_text):
-    lines, inside = [], False
-    for line in netlist_text.splitlines():
-        words = [word.lower() for word in line.split()]
-        if words[:2] == [".subckt", "code_inv"]:
-            inside = True
-        if inside:
-            lines.append(line)
-            if words and words[0].startswith(".ends"):
-                break
-    if not lines:
-        raise BenchError("code_inv is missing from the netlist")
-    return "\n".join(lines) + "\n"
-
-
-def phase(n, m):
-    return FINE_PER_STAGE * n + m - ZERO_OFFSET
+def tap_stage(data, later, vdd):
+    """Coarse stage from two start-line taps in the last conversion of a deck."""
+    crossings = []
+    for tap in STAGE_TAPS:
+        found = edges(data["time"], data[tap], vdd / 2, "rise")
+        found = found[(found > later[-1] - HIGH) & (found < later[-1] + HIGH)]
+        if found.size == 0:
+            raise BenchError(f"{tap} has no rising edge in the last conversion")
+        crossings.append(found[0])
+    return (crossings[1] - crossings[0]) / STAGE_TAP_SPAN
 
 
 # GAIN TRIM
 
-def trim_conversions(stage, gain):
+def trim_inputs(stage, zero_code):
     """Mid-stage inputs for each tap pair, so the coarse decision is never marginal."""
-    return [((n - 6) * stage, True, gain) for pair in TRIM_PAIRS for n in pair]
+    return [(n - zero_code) * stage for pair in TRIM_PAIRS for n in pair]
 
 
-def trim_reading(converter, stage, gain):
-    """Fine steps in one coarse stage: one-stage minus zero-stage residue, averaged over the pairs."""
-    conversions = trim_conversions(stage, gain)
-    codes = converter.codes(conversions)
+def trim_reading(codes):
+    """Fine steps in one coarse stage, the one-stage minus the zero-stage residue
+    summed over the tap pairs and divided by their number."""
     expected = [n for pair in TRIM_PAIRS for n in pair]
+    if len(codes) != len(expected):
+        raise BenchError(f"trim needs {len(expected)} conversions, got {len(codes)}")
     total = 0
     for want, (n, m) in zip(expected, codes):
         if n != want:
-            raise BenchError(f"trim conversion for tap pair at n = {want} read n = {n}")
+            raise BenchError(f"trim conversion for tap {want} decided tap {n}")
         total += m if want % 2 else -m
     return total / len(TRIM_PAIRS)
 
 
-def gain_trim(converter, stage):
-    """Reads the nominal code, walks to the pair that brackets 8 steps and keeps the nearer."""
-    readings = {8: trim_reading(converter, stage, 8)}
-    step = 1 if readings[8] < FINE_PER_STAGE else -1
-    code = 8
-    while 6 <= code + step <= 10:
-        previous = readings[code]
-        code += step
-        readings[code] = trim_reading(converter, stage, code)
-        if (previous - FINE_PER_STAGE) * (readings[code] - FINE_PER_STAGE) <= 0:
-            break
-    chosen = min(readings, key=lambda key: (abs(readings[key] - FINE_PER_STAGE), key))
-    return chosen, readings
+def next_trim_code(readings):
+    """Gain code to read next, or None once two read codes bracket 8 steps or none is left."""
+    if any(value == FINE_PER_STAGE for value in readings.values()):
+        return None
+    low = [code for code, value in readings.items() if value < FINE_PER_STAGE]
+    high = [code for code, value in readings.items() if value > FINE_PER_STAGE]
+    if low and high:
+        return None
+    code = max(low) + 1 if low else min(high) - 1
+    return code if code in GAIN_WORDS else None
 
 
-# TRANSFER
+def chosen_trim_code(readings):
+    """The code nearest 8 steps of the two that bracket it, the lower one on a tie."""
+    exact = [code for code, value in readings.items() if value == FINE_PER_STAGE]
+    if exact:
+        return min(exact)
+    low = [code for code, value in readings.items() if value < FINE_PER_STAGE]
+    high = [code for code, value in readings.items() if value > FINE_PER_STAGE]
+    if not low or not high:
+        text = ", ".join(f"code {code}: {value:.2f}" for code, value in sorted(readings.items()))
+        raise BenchError(f"no two gain codes bracket {FINE_PER_STAGE} fine steps ({text})")
+    pair = (max(low), min(high))
+    return min(pair, key=lambda code: (abs(readings[code] - FINE_PER_STAGE), code))
 
-def search(converter, gain, ranges, stage):
-    """Codes on a one-step grid over each range, refined by bisection near coarse boundaries."""
-    step = stage / FINE_PER_STAGE
-    grid = np.concatenate([np.arange(low, high + step / 2, step) for low, high in ranges])
-    points = dict(zip(grid, converter.codes([(dt, False, gain) for dt in grid])))
-    for _ in range(12):
-        keys = sorted(points)
-        coarse = [(keys[index], keys[index + 1]) for index in range(len(keys) - 1)
-                  if points[keys[index]][0] != points[keys[index + 1]][0]]
+
+# CODE EDGES
+
+def crossing(values, threshold, low, high):
+    """Bracket of the first input in [low, high] whose value reaches threshold.
+
+    values maps input to value. Returns (below, above): above is the least
+    input in the window that reaches threshold and below the greatest input
+    under it that does not; either is None when no sample shows it.
+    """
+    inside = sorted(time for time in values if low <= time <= high)
+    above = next((time for time in inside if values[time] >= threshold), None)
+    under = [time for time in inside if values[time] < threshold and (above is None or time < above)]
+    return (under[-1] if under else None), above
+
+
+def next_probe(bracket, step, resolution, low, high):
+    """Input to convert next for one edge, or None once its bracket is within resolution.
+
+    A missing side is looked for one step outward, never past the window.
+    """
+    below, above = bracket
+    if below is None and above is None:
+        raise BenchError("no sample inside the edge's window")
+    if below is None:
+        probe = above - step
+        if probe < low - 1e-18:
+            raise BenchError(f"no input from {low * 1e12:.2f} ps up reads below the edge")
+        return max(probe, low)
+    if above is None:
+        probe = below + step
+        if probe > high + 1e-18:
+            raise BenchError(f"no input up to {high * 1e12:.2f} ps reaches the edge")
+        return min(probe, high)
+    if above - below > resolution:
+        return 0.5 * (below + above)
+    return None
+
+
+def edge_time(bracket):
+    below, above = bracket
+    if below is None or above is None:
+        raise BenchError("edge is not bracketed")
+    return 0.5 * (below + above)
+
+
+# TRANSFER FIGURES
+
+def fine_step(first_edge, first_code, last_edge, last_code):
+    """Mean code width between the edges where two codes begin."""
+    if last_code <= first_code:
+        raise BenchError(f"code {last_code} does not follow code {first_code} inside the stage")
+    width = (last_edge - first_edge) / (last_code - first_code)
+    if width <= 0:
+        raise BenchError("code edges inside the stage run backwards")
+    return width
+
+
+def boundary_dnl(start_before, boundary, end_after, code_before, code_after, lsb):
+    """DNL of the codes either side of a coarse boundary, and -1 for each code it skips.
+
+    start_before is where code_before begins, end_after where code_after ends.
+    One code on both sides is a single code that spans the boundary.
+    """
+    if lsb <= 0:
+        raise BenchError("fine step must be positive")
+    if code_after < code_before:
+        raise BenchError(f"code falls from {code_before} to {code_after} across the coarse boundary")
+    if not start_before <= boundary <= end_after:
+        raise BenchError("code edges around the coarse boundary are out of order")
+    if code_after == code_before:
+        return [(end_after - start_before) / lsb - 1.0]
+    missing = [-1.0] * (code_after - code_before - 1)
+    return [(boundary - start_before) / lsb - 1.0, *missing, (end_after - boundary) / lsb - 1.0]
+
+
+def largest_magnitude(values):
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite values to take the largest of")
+    return float(np.max(np.abs(values)))
+
+
+def zero_point_error(inputs, codes, lsb):
+    """Largest distance of a code from the ideal code interval of its input, in LSB."""
+    if lsb <= 0 or len(inputs) != len(codes) or not codes:
+        raise BenchError("zero points need one code for each input and a positive LSB")
+    errors = [abs(code + 0.5 - dt / lsb) - 0.5 for dt, code in zip(inputs, codes)]
+    return max(max(errors), 0.0)
+
+
+# SEARCH
+
+class Transfer:
+    """Code edges around three coarse boundaries of one converter at one gain code."""
+
+    def __init__(self, stage, zero_code, hints=None):
+        self.stage, self.zero_code = stage, zero_code
+        self.hints = hints or {}  # expected boundary for each coarse threshold
+        self.gain, self.lsb = None, stage / FINE_PER_STAGE
+        self.coarse = {}  # coarse code of every input converted, at any gain and cal
+        self.by_gain = {}  # (n, m) of the inputs converted with cal low, for each gain code
+        self.thresholds = (zero_code, zero_code + 1, zero_code + MID_BOUNDARY)
+
+    def add(self, conversions, codes):
+        for (dt, calibrate, gain), (n, m) in zip(conversions, codes):
+            self.coarse[dt] = n
+            if not calibrate:
+                self.by_gain.setdefault(gain, {})[dt] = (n, m)
+
+    @property
+    def codes(self):
+        return self.by_gain.get(self.gain, {})
+
+    def window(self, threshold):
+        centre = (threshold - self.zero_code - 0.5) * self.stage
+        return centre - self.stage, centre + self.stage
+
+    def boundary_probes(self):
+        """Next input for each coarse boundary, bisected on codes at any gain.
+
+        A boundary with no code in its window yet is first tried where the
+        hints put it, or else in the middle of the window.
+        """
         probes = []
-        for low, high in zip(keys, keys[1:]):
-            near = any(low >= begin - BOUNDARY_CODES * step and high <= end + BOUNDARY_CODES * step
-                       for begin, end in coarse)
-            if near and phase(*points[low]) != phase(*points[high]) and high - low > SEARCH_RESOLUTION:
-                probes.append(0.5 * (low + high))
-        if not probes:
-            return points
-        points.update(zip(probes, converter.codes([(dt, False, gain) for dt in probes])))
-    raise BenchError("bisection did not reach its resolution in 12 rounds")
-
-
-def transfer_figures(points, ranges):
-    """Fine step of every whole coarse stage and the DNL of the codes at each coarse boundary."""
-    keys = np.array(sorted(points))
-    codes = np.array([phase(*points[key]) for key in keys])
-    coarse = np.array([points[key][0] for key in keys])
-    steps, dnl = [], []
-    for low, high in ranges:
-        inside = (keys >= low - 1e-15) & (keys <= high + 1e-15)
-        times, code, stage_code = keys[inside], codes[inside], coarse[inside]
-        changes = [index for index in range(len(times) - 1) if code[index] != code[index + 1]]
-        edge = {index: 0.5 * (times[index] + times[index + 1]) for index in changes}
-        resolved = {index for index in changes
-                    if times[index + 1] - times[index] <= SEARCH_RESOLUTION * 1.001}
-        bounds = [index for index in range(len(times) - 1) if stage_code[index] != stage_code[index + 1]]
-        regions = []
-        for first, last in zip(bounds, bounds[1:]):
-            fine = [index for index in changes if first < index < last]
-            if len(fine) < 2 or fine[0] not in resolved or fine[-1] not in resolved:
-                raise BenchError(f"coarse stage {stage_code[first + 1]} has unresolved end transitions")
-            count = code[fine[-1]] - code[fine[0]]
-            if count < 1:
-                raise BenchError(f"coarse stage {stage_code[first + 1]} spans no fine step")
-            lsb = (edge[fine[-1]] - edge[fine[0]]) / count
-            regions.append(lsb)
-            steps.append(lsb)
-        if not regions:
-            raise BenchError(f"no whole coarse stage inside {low:g} to {high:g} s")
-        lsb = float(np.mean(regions))
-        margin = BOUNDARY_CODES * lsb
-        for index in bounds:
-            if times[index] - times[0] < margin or times[-1] - times[index + 1] < margin:
+        for threshold in self.thresholds:
+            low, high = self.window(threshold)
+            bracket = crossing(self.coarse, threshold, low, high)
+            if bracket == (None, None):
+                if threshold in self.hints:
+                    probes += [self.hints[threshold] - self.lsb, self.hints[threshold] + self.lsb]
+                else:
+                    probes.append(0.5 * (low + high))
                 continue
-            for value in {code[index], code[index + 1]}:
-                runs = []
-                for start in range(len(times)):
-                    if code[start] == value and (start == 0 or code[start - 1] != value):
-                        stop = start
-                        while stop + 1 < len(times) and code[stop + 1] == value:
-                            stop += 1
-                        if start == 0 or stop == len(times) - 1:
-                            raise BenchError(f"code {value} at a coarse boundary runs off the sweep")
-                        if start - 1 not in resolved or stop not in resolved:
-                            raise BenchError(f"code {value} at a coarse boundary is not resolved")
-                        runs.append(edge[stop] - edge[start - 1])
-                dnl.append(sum(runs) / lsb - 1)
-    return steps, dnl
+            probe = next_probe(bracket, 0.5 * self.stage, RESOLUTION * self.lsb, low, high)
+            if probe is not None:
+                probes.append(probe)
+        return probes
+
+    def edges(self, threshold):
+        """Brackets of a boundary, of the edge where the code before it begins and of
+        the edge where the code after it ends, all at this gain code."""
+        low, high = self.window(threshold)
+        codes = self.codes
+        boundary = crossing({time: code[0] for time, code in codes.items()}, threshold, low, high)
+        if None in boundary:
+            return boundary, None, None, None
+        before, after = phase(*codes[boundary[0]]), phase(*codes[boundary[1]])
+        phases = {time: phase(*code) for time, code in codes.items()}
+        margin = SIDE_WINDOW * self.lsb
+        start = (crossing(phases, before, boundary[0] - margin, boundary[0]),
+                 boundary[0] - margin, boundary[0])
+        end = (crossing(phases, after + 1, boundary[1], boundary[1] + margin),
+               boundary[1], boundary[1] + margin)
+        return boundary, start, end, (before, after)
+
+    def transfer_probes(self):
+        probes = []
+        resolution = RESOLUTION * self.lsb
+        for threshold in self.thresholds:
+            boundary, start, end, _ = self.edges(threshold)
+            low, high = self.window(threshold)
+            if start is None:
+                # first round at this gain: a grid about one LSB apart over the bracket
+                below, above = crossing(self.coarse, threshold, low, high)
+                if below is None or above is None:
+                    raise BenchError(f"coarse boundary {threshold - 1}|{threshold} is not bracketed")
+                count = max(int(np.ceil((above - below) / self.lsb)), 1)
+                probes += [below + index * (above - below) / count for index in range(count + 1)]
+                probes += [below - self.lsb, above + self.lsb]
+                continue
+            for bracket, side_low, side_high in ((boundary, low, high), start, end):
+                probe = next_probe(bracket, self.lsb, resolution, side_low, side_high)
+                if probe is not None:
+                    probes.append(probe)
+        return sorted(set(probes) - set(self.codes))
+
+    def figures(self):
+        """Stage, fine step, boundary DNL and the edges they came from."""
+        found = {}
+        for threshold in self.thresholds:
+            boundary, start, end, codes = self.edges(threshold)
+            if start is None:
+                raise BenchError(f"coarse boundary {threshold - 1}|{threshold} has no code at gain {self.gain}")
+            found[threshold] = (edge_time(boundary), edge_time(start[0]), edge_time(end[0]), codes)
+        lower, upper = found[self.thresholds[0]], found[self.thresholds[1]]
+        stage = upper[0] - lower[0]
+        lsb = fine_step(lower[2], lower[3][1] + 1, upper[1], upper[3][0])
+        dnl = []
+        for boundary, start, end, (before, after) in found.values():
+            dnl += boundary_dnl(start, boundary, end, before, after, lsb)
+        return stage, lsb, dnl, found
 
 
 # MAIN
 
-def stage_estimate(converter, gain):
-    """Coarse stage from the start line's taps 1 and 13 in one conversion at zero input."""
-    taps = ("xtdc.xcoarse.t1", "xtdc.xcoarse.t13")
-    converter.codes([(0.0, False, gain)], taps)
-    data, settle = converter.last
-    begin = settle[-1]
-    crossings = []
-    for tap in taps:
-        found = edges(data["time"], data[tap], converter.vdd / 2, "rise")
-        found = found[(found > begin) & (found < begin + PERIOD / 2)]
-        if found.size == 0:
-            raise BenchError(f"{tap} has no rising edge in the stage conversion")
-        crossings.append(found[0])
-    return (crossings[1] - crossings[0]) / 12
+def trim(converter, transfer, label):
+    """Reads gain codes from 8 towards the pair that brackets 8 steps and keeps the nearer.
 
-
-def short_run(header, netlist_text):
-    """Nominal stage and three conversions around zero, all that fits a CI run.
-
-    One conversion of the whole converter costs about five CPU minutes, so
-    trim and the mismatch transfer (about 130 conversions a seed) are left to
-    the full run and give no figure here.
+    Each deck also bisects the coarse boundaries once, since the coarse
+    decision does not depend on the gain code or cal.
     """
-    nominal = Converter(header, netlist_text, None, spicerun.run_folder("nominal"))
-    stage = stage_estimate(nominal, 8)
-    lsb = stage / 8
-    zero = [-3.0e-12, 0.0, 3.0e-12]
-    codes = nominal.codes([(dt, False, 8) for dt in zero])
-    for dt, (n, m) in zip(zero, codes):
-        print(f"input {dt * 1e12:+.1f} ps: coarse {n}, fine {m}, phase {phase(n, m)} LSB")
-    error = max(abs(phase(n, m) + 0.5 - dt / lsb) - 0.5 for dt, (n, m) in zip(zero, codes))
-    print(f"stage_ps = {stage * 1e12:.4f}")
-    print(f"zero_points_max_code_error_lsb = {max(error, 0.0):.3f}")
-    print("short run: untrimmed gain code 8, no mismatch; trim, transfer, fine step and boundary DNL not run")
+    inputs = trim_inputs(transfer.stage, transfer.zero_code)
+    readings, gain = {}, NOMINAL_GAIN
+    while gain is not None:
+        conversions = [(dt, True, gain) for dt in inputs]
+        conversions += [(dt, False, gain) for dt in transfer.boundary_probes()]
+        codes = converter.codes(conversions)
+        transfer.add(conversions, codes)
+        readings[gain] = trim_reading(codes[:len(inputs)])
+        print(f"{label}: gain code {gain} reads {readings[gain]:.2f} fine steps a stage")
+        sys.stdout.flush()
+        gain = next_trim_code(readings)
+    gain = chosen_trim_code(readings)
+    transfer.gain, transfer.lsb = gain, transfer.stage / readings[gain]
+    return gain
+
+
+def search(converter, transfer):
+    """Bisection rounds, one deck each, until every edge is within RESOLUTION LSB."""
+    for _ in range(SEARCH_ROUNDS):
+        probes = transfer.transfer_probes()
+        if not probes:
+            return transfer.figures()
+        conversions = [(dt, False, transfer.gain) for dt in probes]
+        transfer.add(conversions, converter.codes(conversions))
+    if transfer.transfer_probes():
+        raise BenchError(f"code edges not within {RESOLUTION:g} LSB after {SEARCH_ROUNDS} rounds")
+    return transfer.figures()
+
+
+def measure_converter(converter, transfer, label, results):
+    gain = trim(converter, transfer, label)
+    print(f"{label}_trim_code = {gain}")
+    sys.stdout.flush()
+    converter_stage, lsb, dnl, found = search(converter, transfer)
+    results["stage"].append(converter_stage)
+    results["step"].append(lsb)
+    results["dnl"].append(largest_magnitude(dnl))
+    results["boundaries"] = results.get("boundaries") or {key: value[0] for key, value in found.items()}
+    print(f"{label}_gain = {converter_stage / lsb:.3f}")
+    print(f"{label}: stage {converter_stage * 1e12:.3f} ps, fine step {lsb * 1e12:.4f} ps, "
+          "boundary DNL " + " ".join(f"{value:+.3f}" for value in dnl))
+    for threshold, (boundary, start, end, (before, after)) in found.items():
+        print(f"{label}: boundary {threshold - 1}|{threshold} at {boundary * 1e12:.3f} ps, "
+              f"code {before} from {start * 1e12:.3f} ps, code {after} to {end * 1e12:.3f} ps")
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=CI_SEEDS, help="mismatch seeds after the nominal")
+    parser.add_argument("--short", action="store_true", help="zero points and stage only")
+    arguments = parser.parse_args()
+    count = arguments.seeds
+    if not 0 <= count <= len(SEEDS):
+        raise BenchError(f"--seeds takes 0 to {len(SEEDS)}")
     header, netlist = spicerun.corner_files()
-    netlist_text = netlist.read_text()
-    if "--short" in sys.argv[1:]:
-        short_run(header, netlist_text)
-        return
-    seeds = SEEDS[:int(os.environ.get("TDC_SEEDS", len(SEEDS)))]
 
-    # NOMINAL DESIGN
-    nominal = Converter(header, netlist_text, None, spicerun.run_folder("nominal"))
-    stage = stage_estimate(nominal, 8)
-    gain, readings = gain_trim(nominal, stage)
-    print(f"nominal: stage {stage * 1e12:.2f} ps, gain code {gain}, fine steps per stage "
-          + ", ".join(f"{key}: {value:.2f}" for key, value in sorted(readings.items())))
-    zero = np.arange(-3.0e-12, 3.0e-12 + 1e-15, 0.25e-12)
-    lsb = stage / readings[gain]
-    codes = nominal.codes([(dt, False, gain) for dt in zero])
-    error = max(abs(phase(n, m) + 0.5 - dt / lsb) - 0.5 for dt, (n, m) in zip(zero, codes))
-    print(f"zero_sweep_max_code_error_lsb = {max(error, 0.0):.3f}")
+    # ZERO POINTS AND STAGE
+    nominal = Converter(header, netlist, None, spicerun.run_folder("nominal"))
+    print(f"converter devices: {nominal.devices}")
+    codes = nominal.codes([(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS], STAGE_TAPS)
+    stage = tap_stage(*nominal.last, nominal.vdd)
+    zero_code = codes[ZERO_POINTS.index(0.0)][0]
+    for dt, (n, m) in zip(ZERO_POINTS, codes):
+        print(f"zero point {dt * 1e12:+.1f} ps: coarse {n}, fine {m}, code {phase(n, m)}")
+    error = zero_point_error(ZERO_POINTS, [phase(*code) for code in codes], stage / FINE_PER_STAGE)
+    print(f"line stage from taps {stage * 1e12:.3f} ps, coarse code {zero_code} at zero")
+    print(f"zero_points_max_code_error_lsb = {error:.3f}")
     sys.stdout.flush()
+    if arguments.short:
+        print(f"stage_ps = {stage * 1e12:.4f}")
+        print("short run: nominal devices at gain code 8, trim and transfer not run")
+        print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+        return
+    first = Transfer(stage, zero_code)
+    zero = [(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS]
+    first.add(zero, codes)
 
-    # MISMATCH SEEDS
-    worst_step, worst_dnl = 0.0, 0.0
-    for seed in seeds:
-        converter = Converter(header, netlist_text, seed, spicerun.run_folder(f"seed{seed:02d}"))
-        gain, readings = gain_trim(converter, stage)
-        ranges = [(-stage, stage), (1.4 * stage, 3.6 * stage)]
-        steps, dnl = transfer_figures(search(converter, gain, ranges, stage), ranges)
-        worst_step = max(worst_step, max(steps))
-        worst_dnl = max(worst_dnl, max(abs(value) for value in dnl))
-        print(f"seed {seed}: gain code {gain}, gain {readings[gain]:.2f} fine steps per stage, "
-              f"fine step {max(steps) * 1e12:.3f} ps, boundary DNL {max(abs(v) for v in dnl):.3f} LSB, "
-              f"{converter.conversions} conversions")
+    # TRIM AND TRANSFER
+    results = {"stage": [], "step": [], "dnl": []}
+    failures = []
+    for seed in (None,) + SEEDS[:count]:
+        label = "nominal" if seed is None else f"seed_{seed}"
+        converter = nominal if seed is None else Converter(header, netlist, seed, spicerun.run_folder(label))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        transfer = first if seed is None else Transfer(stage, zero_code, results.get("boundaries"))
+        try:
+            measure_converter(converter, transfer, label, results)
+        except (BenchError, spicerun.SimulationError) as error:
+            failures.append(f"{label}: {error}")
+            print(f"{label} failed: {error}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        print(f"{label}: {converter.conversions} conversions in {converter.decks} decks, "
+              f"{used / 60:.2f} CPU minutes, {used / max(converter.conversions, 1):.1f} CPU s a conversion")
         sys.stdout.flush()
-    print(f"fine_step_ps = {worst_step * 1e12:.4f}")
-    print(f"boundary_dnl_lsb = {worst_dnl:.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"ngspice CPU {used / 60:.1f} min for {len(seeds)} seeds")
+
+    if results["stage"]:
+        print(f"stage_ps = {max(results['stage']) * 1e12:.4f}")
+        print(f"fine_step_ps = {max(results['step']) * 1e12:.4f}")
+        print(f"boundary_dnl_lsb = {max(results['dnl']):.4f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":
