@@ -26,6 +26,7 @@ RAMP = 100e-12
 RAMP_STEP = 2e-12
 MAX_STEP = 50e-12
 CHGTOL = 1e-17
+TRTOL = 1  # 7 and 3 stall at the end of a slow ramp in the amplifier
 
 FINE_PER_STAGE = 8
 ZERO_OFFSET = 52  # phase = 8 n + m - 52
@@ -196,7 +197,7 @@ def deck_text(header, netlist, flat, conversions, data_name, vdd, probes=()):
     coarse = [f"qc{k}" for k in range(COARSE_BITS)]
     fine = [f"qf{k}" for k in range(FINE_BITS)]
     lines = ["* tdc conversions", f".include {header}", f".include {netlist}", flat,
-             f".include {DRIVERS}", f".options chgtol={CHGTOL:g} rshunt=1e11"]
+             f".include {DRIVERS}", f".options chgtol={CHGTOL:g} trtol={TRTOL:g} rshunt=1e11"]
 
     # the operating point with the supply on does not converge (latches and
     # floating stack nodes), so the supply ramps up from zero
