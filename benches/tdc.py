@@ -24,9 +24,13 @@ EDGE = 12e-12
 VALID_AFTER = 1.2e-9  # result read this long after the later edge
 RAMP = 100e-12
 RAMP_STEP = 2e-12
-MAX_STEP = 50e-12
+
+# Against a run capped at 1 ps these gave the same codes, the stage within 0.2 fs
+# and the residues within 8 fs. A 50 ps cap left one residue 34 fs off, and trtol
+# 7 or 3 stalls at the end of a slow ramp in the amplifier.
+MAX_STEP = 20e-12
 CHGTOL = 1e-17
-TRTOL = 1  # 7 and 3 stall at the end of a slow ramp in the amplifier
+TRTOL = 1
 
 FINE_PER_STAGE = 8
 ZERO_OFFSET = 52  # phase = 8 n + m - 52
@@ -584,6 +588,7 @@ def measure_converter(converter, transfer, label, results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=CI_SEEDS, help="mismatch seeds after the nominal")
+    # one converter's trim and transfer cost over 1.5 CPU hours, so CI runs --short
     parser.add_argument("--short", action="store_true", help="zero points and stage only")
     arguments = parser.parse_args()
     count = arguments.seeds
