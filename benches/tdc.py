@@ -588,7 +588,7 @@ def measure_converter(converter, transfer, label, results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=CI_SEEDS, help="mismatch seeds after the nominal")
-    # one converter's trim and transfer cost over 1.5 CPU hours, so CI runs --short
+    # one converter's trim and transfer cost about 1.5 CPU hours at typical, so CI runs --short
     parser.add_argument("--short", action="store_true", help="zero points and stage only")
     arguments = parser.parse_args()
     count = arguments.seeds
