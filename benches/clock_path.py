@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Clock mux and driver bench: switches, loss of reference, duty cycle and power."""
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -223,6 +224,8 @@ def main():
     shortest = float(np.min(np.concatenate(widths)))
     figures["min_phase_ps"] = 0.0 if runts else 1e12 * shortest
     figures["runt_pulses"] = runts
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

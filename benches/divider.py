@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """div2 and divider bench: counts, reload of M, speed, delay and power."""
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -488,6 +489,8 @@ def main():
         count_errors += result.pop("count_errors", 0)
         figures.update(result)
     figures["divider_count_errors"] = count_errors
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
