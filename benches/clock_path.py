@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from divider import (BenchError, clock_source, edges_pwl, increasing,  # noqa: E402
-                     level_pwl, retried, supply_pwl)
+                     level_pwl, supply_pwl)
 
 CELLS = ("ref_buf", "code_inv", "clk_mux", "clk_driver")
 REF_PERIOD = 4e-9
@@ -46,8 +46,8 @@ x{name}b vdd 0 {name}_b {name} code_inv"""
 def deck(name, header, netlist, frequency, reference, sel, lor, stop, max_step):
     data = f"{name}.dat"
     folder = spicerun.run_folder(name)
-    retried(lambda step: (netlist_text(name, header, netlist, frequency, reference, sel, lor,
-                                       stop, step), None), folder, name, max_step)
+    spicerun.run(netlist_text(name, header, netlist, frequency, reference, sel, lor, stop, max_step),
+                 folder, name)
     return increasing(spicerun.read_wrdata(folder / data,
                                            ["clk_dco", "clk_ref", "clk_out", "vdut", "idut"]))
 

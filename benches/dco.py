@@ -21,6 +21,10 @@ MEASURE_PERIODS = 2
 STARTUP = 4e-9
 SLACK = 1.1
 JOBS = 2
+DECK_POINTS = 32
+POINTS_PER_PERIOD = 100
+CHARGE_TOLERANCE = 1e-17
+CALIBRATION_STEP = 1e-12
 EDGE = 10e-12
 BAND_LOW, BAND_HIGH = 3.0e9, 5.0e9
 TARGET = 4.0e9
@@ -48,7 +52,7 @@ def pwl(levels, starts, vdd):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs) + ")"
 
 
-def build_deck(header, netlist, points, starts, stop, vdd, name):
+def build_deck(header, netlist, points, starts, stop, vdd, name, max_step):
     netlist_text = Path(netlist).read_text().lower()
     if ".subckt dco " not in netlist_text:
         raise spicerun.SimulationError(f"{netlist} holds no dco")
@@ -61,8 +65,10 @@ def build_deck(header, netlist, points, starts, stop, vdd, name):
     for cell in ("bias", "code_inv") if use_inverters else ("bias",):
         if f".subckt {cell} " not in netlist_text:
             lines.append(f".include {CIRCUITS / (cell + '.sp')}")
+    # The kit's default chgtol leaves the truncation error control idle, so steps would
+    # run at the maximum straight through the ring's edges.
     lines += [
-        ".options method=trap",
+        f".options method=trap chgtol={CHARGE_TOLERANCE:g}",
         f"vsupply supply 0 {vdd}",
         "rsupply supply vdd 0.5",
         f"vlogic logic 0 {vdd}",
@@ -104,7 +110,7 @@ def build_deck(header, netlist, points, starts, stop, vdd, name):
         f".ic v(xdco.ring1)={vdd} v(xdco.ring2)=0 v(xdco.ring3)={vdd}",
         ".save v(out) i(vsupply)",
         ".control",
-        f"tran 1p {stop:.6g} 0 1p",
+        f"tran 1p {stop:.6g} 0 {max_step:.3g}",
         f"wrdata {name}.data v(out) i(vsupply)",
         "echo deck done",
         ".endc",
@@ -192,14 +198,41 @@ def sweep_order():
     return points
 
 
+def max_step(points, period_of):
+    """Largest time step that keeps POINTS_PER_PERIOD points in the deck's shortest period."""
+    shortest = min(period_of(point) for point in points)
+    if not shortest > 0:
+        raise ValueError(f"predicted period {shortest:g} s is not positive")
+    return shortest / POINTS_PER_PERIOD
+
+
+def deck_groups(points, starts, total):
+    """Runs of consecutive points of about equal simulated time, at least JOBS of them.
+
+    Each deck gets its own step, so a deck of low bands is not held to the
+    step of the top band.
+    """
+    count = int(np.clip(len(points) // DECK_POINTS, JOBS, 4 * JOBS))
+    share = np.minimum((np.array(starts) / total * count).astype(int), count - 1)
+    groups = [[point for point, deck in zip(points, share) if deck == index] for index in range(count)]
+    return [group for group in groups if group]
+
+
 # RUNS
 
-def run_deck(header, netlist, folder, name, points, period_of, vdd, measure_periods=MEASURE_PERIODS):
+def run_deck(header, netlist, folder, name, points, period_of, vdd, measure_periods=MEASURE_PERIODS,
+             step=None):
     starts, windows, stop = schedule(points, period_of, measure_periods)
-    deck = build_deck(header, netlist, points, starts, stop, vdd, name)
+    if step is None:
+        step = max_step(points, period_of)
+    deck = build_deck(header, netlist, points, starts, stop, vdd, name, step)
     spicerun.run(deck, folder, name)
     wave = spicerun.read_wrdata(Path(folder) / f"{name}.data", ["out", "supply"])
+    return point_results(wave, points, windows, vdd, measure_periods, name)
 
+
+def point_results(wave, points, windows, vdd, measure_periods, name):
+    """Frequency and supply power of each point over its window."""
     # ngspice can print two samples at one time stamp at a source breakpoint
     unique = np.concatenate(([True], np.diff(wave["time"]) > 0))
     wave = {key: values[unique] for key, values in wave.items()}
@@ -207,6 +240,8 @@ def run_deck(header, netlist, folder, name, points, period_of, vdd, measure_peri
     for point, (begin, end) in zip(points, windows):
         inside = (wave["time"] >= begin) & (wave["time"] <= end)
         time, out = wave["time"][inside], wave["out"][inside]
+        if time.size < 2:
+            raise measure.MeasurementError(f"{name}: no samples in the window of point {point}")
         rising = measure.edges(time, out, vdd / 2, "rise")
         if rising.size < measure_periods + 1:
             raise measure.MeasurementError(f"{name}: {rising.size} rising edges at point {point}")
@@ -221,11 +256,8 @@ def run_deck(header, netlist, folder, name, points, period_of, vdd, measure_peri
 
 
 def run_points(header, netlist, folder, points, period_of, vdd, tag, measure_periods=MEASURE_PERIODS):
-    # split at equal simulated time
     starts, _, total = schedule(points, period_of, measure_periods)
-    share = np.minimum((np.array(starts) / total * JOBS).astype(int), JOBS - 1)
-    groups = [[point for point, job in zip(points, share) if job == index] for index in range(JOBS)]
-    groups = [group for group in groups if group]
+    groups = deck_groups(points, starts, total)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(run_deck, header, netlist, folder, f"{tag}{index}", group, period_of, vdd,
                             measure_periods)
@@ -241,7 +273,9 @@ def calibrate(header, netlist, folder, vdd):
     # middle and 1.1 GHz at the bottom.
     top, middle, bottom = (COARSE_CODES - 1, FINE_UNITS), (COARSE_CODES // 2, 0), (0, 0)
     guesses = {top: 0.2e-9, middle: 0.55e-9, bottom: 0.9e-9}
-    results = run_deck(header, netlist, folder, "calibration", [top, middle, bottom], guesses.get, vdd)
+    # The top guess allows a top as slow as 5 GHz, so the step is sized for a 10 GHz top instead.
+    results = run_deck(header, netlist, folder, "calibration", [top, middle, bottom], guesses.get, vdd,
+                       step=CALIBRATION_STEP)
     return {point: frequency for point, frequency, _ in results}
 
 

@@ -154,32 +154,10 @@ echo deck done
 def simulate(name, header, netlist, clock, schedule, initial_m, stop, max_step, release):
     folder = spicerun.run_folder(name)
     data = f"{name}.dat"
-
-    def build(step):
-        return deck(f"divider bench {name}", header, netlist, clock, schedule,
-                    initial_m, stop, step, data, release)
-
-    names = retried(build, folder, name, max_step)
+    text, names = deck(f"divider bench {name}", header, netlist, clock, schedule,
+                       initial_m, stop, max_step, data, release)
+    spicerun.run(text, folder, name)
     return increasing(spicerun.read_wrdata(folder / data, names))
-
-
-def retried(build, folder, name, max_step):
-    """Runs a deck, and once more at 0.6 times the step if the first run stalls.
-
-    The kit's BSIM-CMG sometimes stalls Newton at one bias point, and a
-    different step sequence passes it by.
-    """
-    text, names = build(max_step)
-    try:
-        spicerun.run(text, folder, name)
-    except spicerun.SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        print(f"{name}: stalled at a {max_step * 1e12:g} ps step, rerun at {0.6 * max_step * 1e12:g} ps")
-        text, names = build(0.6 * max_step)
-        spicerun.run(text, folder, name)
-    return names
 
 
 def increasing(wave):

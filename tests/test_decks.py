@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import dco  # noqa: E402
+import measure  # noqa: E402
+
+
+def stepped_clock(segments, step=1e-12, vdd=0.7):
+    """A sine clock holding each (duration, frequency) in turn, with a steady 1 mA drawn."""
+    time = np.arange(0.0, sum(duration for duration, _ in segments), step)
+    frequency = np.zeros_like(time)
+    start = 0.0
+    for duration, value in segments:
+        frequency[(time >= start) & (time < start + duration)] = value
+        start += duration
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+    return {"time": time, "out": vdd / 2 * (1 + np.sin(2 * np.pi * phase)),
+            "supply": np.full_like(time, -1e-3)}
+
+
+# DCO POINTS
+
+def test_point_results_known_frequencies_in_order():
+    wave = stepped_clock([(3e-9, 4e9), (3e-9, 2e9)])
+    windows = [(0.5e-9, 2.9e-9), (3.5e-9, 5.9e-9)]
+    results = dco.point_results(wave, [(1, 0), (0, 0)], windows, 0.7, 2, "test")
+    assert [point for point, _, _ in results] == [(1, 0), (0, 0)]
+    assert results[0][1] == pytest.approx(4e9, rel=1e-4)
+    assert results[1][1] == pytest.approx(2e9, rel=1e-4)
+    assert results[0][2] == pytest.approx(0.7e-3)
+
+
+def test_point_results_window_without_enough_edges_fails():
+    wave = stepped_clock([(3e-9, 4e9)])
+    with pytest.raises(measure.MeasurementError):
+        dco.point_results(wave, [(0, 0)], [(0.5e-9, 0.9e-9)], 0.7, 2, "test")
+    with pytest.raises(measure.MeasurementError):
+        dco.point_results(wave, [(0, 0)], [(4e-9, 5e-9)], 0.7, 2, "test")
+
+
+def test_max_step_follows_the_shortest_period():
+    periods = {(0, 0): 500e-12, (127, 48): 125e-12}
+    assert dco.max_step(list(periods), periods.get) == pytest.approx(125e-12 / dco.POINTS_PER_PERIOD)
+    assert dco.max_step([(0, 0)], periods.get) == pytest.approx(500e-12 / dco.POINTS_PER_PERIOD)
+    with pytest.raises(ValueError):
+        dco.max_step([(0, 0)], lambda point: -1e-12)
+
+
+def test_deck_groups_keep_order_and_every_point_once():
+    points = dco.sweep_order()
+    starts = [index * 1e-9 for index in range(len(points))]
+    groups = dco.deck_groups(points, starts, len(points) * 1e-9)
+    assert len(groups) == 8
+    assert [point for group in groups for point in group] == points
+    few = dco.deck_groups(points[:3], starts[:3], 3e-9)
+    assert [point for group in few for point in group] == points[:3]
+    assert len(few) <= dco.JOBS
