@@ -18,6 +18,7 @@ REF_PERIOD = 4e-9
 REF_START = 0.3e-9
 DCO_START = 0.25e-9
 RESET_RELEASE = 1.0e-9
+MAX_STEP = 3e-12  # 67 points a 5 GHz period
 
 
 # STIMULUS
@@ -83,7 +84,8 @@ xmux vdut 0 clk_dco clk_ref sel lor rst_n mux_out clk_mux
 xdriver vdut 0 mux_out clk_out clk_driver
 Cload clk_out 0 {{20f*cspread}}
 
-.options method=trap
+* The kit's default chgtol leaves the step control idle.
+.options method=trap chgtol=1e-17
 .tran 1p {stop:.6e} 0 {max_step:.6e}
 .control
 run
@@ -146,7 +148,7 @@ def run_switch(header, netlist, vdd):
         cycle = np.floor((base - DCO_START) / dco_period)
         changes.append((DCO_START + (cycle + fraction) * dco_period, value))
     wave = deck("switch", header, netlist, frequency, reference_edges(stop),
-                changes, [], stop, 4e-12)
+                changes, [], stop, MAX_STEP)
     widths, runts = phases(wave, vdd, RESET_RELEASE)
     window = (16e-9, 19.3e-9)
     distortion = abs(duty(wave, "clk_out", vdd, *window) - duty(wave, "clk_dco", vdd, *window))
@@ -171,7 +173,7 @@ def run_loss(header, netlist, vdd):
         lor += [(last + 1.5 * REF_PERIOD, "{vdd}"), (end + 2e-9, "0")]
     sel = [(46.1e-9, "{vdd}")]
     wave = deck("loss", header, netlist, frequency, reference, sel, lor,
-                stop, 4e-12)
+                stop, MAX_STEP)
     widths, runts = phases(wave, vdd, RESET_RELEASE)
 
     # the first two stalls must hold clk_out on the stopped reference, low then high
@@ -192,7 +194,7 @@ def run_power(header, netlist, vdd):
     """On the DCO at 4 GHz with 20 fF."""
     stop = 4e-9
     wave = deck("power", header, netlist, 4e9, reference_edges(stop),
-                [(0.5e-9, "{vdd}")], [], stop, 3e-12)
+                [(0.5e-9, "{vdd}")], [], stop, MAX_STEP)
     rise = measure.edges(wave["time"], wave["clk_out"], vdd / 2, "rise")
     rise = rise[rise > 2e-9]
     if rise.size < 5:
