@@ -139,7 +139,8 @@ Cstop2 stop2 0 {{cwire*cspread}}
 Croute out 0 {{1f*cspread}}
 {state_loads}
 
-.options method=trap
+* The kit's default chgtol leaves the step control idle.
+.options method=trap chgtol=1e-17
 .tran 1p {stop:.6e} 0 {max_step:.6e}
 .control
 run
