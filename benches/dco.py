@@ -206,16 +206,15 @@ def max_step(points, period_of):
     return shortest / POINTS_PER_PERIOD
 
 
-def deck_groups(points, starts, total):
-    """Runs of consecutive points of about equal simulated time, at least JOBS of them.
+def deck_groups(points):
+    """Runs of consecutive points, at least JOBS of them and about DECK_POINTS long.
 
     Each deck gets its own step, so a deck of low bands is not held to the
-    step of the top band.
+    step of the top band. A run of 32 sweep points holds 16 neighbouring bands.
     """
     count = int(np.clip(len(points) // DECK_POINTS, JOBS, 4 * JOBS))
-    share = np.minimum((np.array(starts) / total * count).astype(int), count - 1)
-    groups = [[point for point, deck in zip(points, share) if deck == index] for index in range(count)]
-    return [group for group in groups if group]
+    bounds = np.linspace(0, len(points), count + 1).round().astype(int)
+    return [points[begin:end] for begin, end in zip(bounds[:-1], bounds[1:]) if end > begin]
 
 
 # RUNS
@@ -256,8 +255,7 @@ def point_results(wave, points, windows, vdd, measure_periods, name):
 
 
 def run_points(header, netlist, folder, points, period_of, vdd, tag, measure_periods=MEASURE_PERIODS):
-    starts, _, total = schedule(points, period_of, measure_periods)
-    groups = deck_groups(points, starts, total)
+    groups = deck_groups(list(points))
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(run_deck, header, netlist, folder, f"{tag}{index}", group, period_of, vdd,
                             measure_periods)

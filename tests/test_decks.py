@@ -52,10 +52,15 @@ def test_max_step_follows_the_shortest_period():
 
 def test_deck_groups_keep_order_and_every_point_once():
     points = dco.sweep_order()
-    starts = [index * 1e-9 for index in range(len(points))]
-    groups = dco.deck_groups(points, starts, len(points) * 1e-9)
+    groups = dco.deck_groups(points)
     assert len(groups) == 8
     assert [point for group in groups for point in group] == points
-    few = dco.deck_groups(points[:3], starts[:3], 3e-9)
+    few = dco.deck_groups(points[:3])
     assert [point for group in few for point in group] == points[:3]
-    assert len(few) <= dco.JOBS
+    assert len(few) == dco.JOBS
+
+
+def test_sweep_decks_hold_neighbouring_bands():
+    for group in dco.deck_groups(dco.sweep_order()):
+        codes = sorted({code for code, _ in group})
+        assert codes == list(range(codes[0], codes[0] + 16))
