@@ -22,9 +22,9 @@ STARTUP = 4e-9
 SLACK = 1.1
 JOBS = 2
 DECK_POINTS = 32
-POINTS_PER_PERIOD = 100
+POINTS_PER_PERIOD = 70
 CHARGE_TOLERANCE = 1e-17
-CALIBRATION_STEP = 1e-12
+CALIBRATION_STEP = 2e-12
 EDGE = 10e-12
 BAND_LOW, BAND_HIGH = 3.0e9, 5.0e9
 TARGET = 4.0e9
@@ -271,7 +271,7 @@ def calibrate(header, netlist, folder, vdd):
     # middle and 1.1 GHz at the bottom.
     top, middle, bottom = (COARSE_CODES - 1, FINE_UNITS), (COARSE_CODES // 2, 0), (0, 0)
     guesses = {top: 0.2e-9, middle: 0.55e-9, bottom: 0.9e-9}
-    # The top guess allows a top as slow as 5 GHz, so the step is sized for a 10 GHz top instead.
+    # The top guess allows a top as slow as 5 GHz, so the step is sized for a 7 GHz top instead.
     results = run_deck(header, netlist, folder, "calibration", [top, middle, bottom], guesses.get, vdd,
                        step=CALIBRATION_STEP)
     return {point: frequency for point, frequency, _ in results}
