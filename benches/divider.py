@@ -343,7 +343,8 @@ def run_count(header, netlist, vdd):
 
 def run_reload(header, netlist, vdd):
     """Counts of 7, 9 and 8, then m moved between 6 and 10 at every phase, all at 10.6 GHz."""
-    run = Run("reload", header, netlist, vdd, 10.6e9, 5e-12)
+    # A 5 ps step stalled this deck at the fast corner ('timestep too small' at clk_pad).
+    run = Run("reload", header, netlist, vdd, 10.6e9, 3e-12)
     release, first = run.first_count(run.grid())
     fixed = [(9, 1, 1), (8, 1, 1), (6, 1, 0)]
     moves = fixed + reload_moves()
