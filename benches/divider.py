@@ -314,9 +314,12 @@ def missing(found, expected, label):
     return abs(len(found) - len(expected))
 
 
+# Every deck runs at a 3 ps step, because 5 ps stalled the count and reload decks at
+# the fast corner ('timestep too small' at clk_pad).
+
 def run_count(header, netlist, vdd):
     """N = 16 at 4 GHz: counts, clock-to-out delay and power."""
-    run = Run("count", header, netlist, vdd, 4e9, 5e-12)
+    run = Run("count", header, netlist, vdd, 4e9, 3e-12)
     release, first = run.first_count(run.grid())
     schedule, expected, end = plan(first, run.period, 8, [], tail=2)
     stop = end + 0.3e-9
@@ -343,7 +346,6 @@ def run_count(header, netlist, vdd):
 
 def run_reload(header, netlist, vdd):
     """Counts of 7, 9 and 8, then m moved between 6 and 10 at every phase, all at 10.6 GHz."""
-    # A 5 ps step stalled this deck at the fast corner ('timestep too small' at clk_pad).
     run = Run("reload", header, netlist, vdd, 10.6e9, 3e-12)
     release, first = run.first_count(run.grid())
     fixed = [(9, 1, 1), (8, 1, 1), (6, 1, 0)]
