@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Clock mux and driver bench: switches, loss of reference, duty cycle and power."""
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,13 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from divider import (BenchError, clock_source, edges_pwl, increasing,  # noqa: E402
-                     level_pwl, retried, supply_pwl)
+                     level_pwl, supply_pwl)
 
 CELLS = ("ref_buf", "code_inv", "clk_mux", "clk_driver")
 REF_PERIOD = 4e-9
 REF_START = 0.3e-9
 DCO_START = 0.25e-9
 RESET_RELEASE = 1.0e-9
+MAX_STEP = 3e-12  # 67 points a 5 GHz period
 
 
 # STIMULUS
@@ -45,8 +47,8 @@ x{name}b vdd 0 {name}_b {name} code_inv"""
 def deck(name, header, netlist, frequency, reference, sel, lor, stop, max_step):
     data = f"{name}.dat"
     folder = spicerun.run_folder(name)
-    retried(lambda step: (netlist_text(name, header, netlist, frequency, reference, sel, lor,
-                                       stop, step), None), folder, name, max_step)
+    spicerun.run(netlist_text(name, header, netlist, frequency, reference, sel, lor, stop, max_step),
+                 folder, name)
     return increasing(spicerun.read_wrdata(folder / data,
                                            ["clk_dco", "clk_ref", "clk_out", "vdut", "idut"]))
 
@@ -82,7 +84,8 @@ xmux vdut 0 clk_dco clk_ref sel lor rst_n mux_out clk_mux
 xdriver vdut 0 mux_out clk_out clk_driver
 Cload clk_out 0 {{20f*cspread}}
 
-.options method=trap
+* The kit's default chgtol leaves the step control idle.
+.options method=trap chgtol=1e-17
 .tran 1p {stop:.6e} 0 {max_step:.6e}
 .control
 run
@@ -145,7 +148,7 @@ def run_switch(header, netlist, vdd):
         cycle = np.floor((base - DCO_START) / dco_period)
         changes.append((DCO_START + (cycle + fraction) * dco_period, value))
     wave = deck("switch", header, netlist, frequency, reference_edges(stop),
-                changes, [], stop, 4e-12)
+                changes, [], stop, MAX_STEP)
     widths, runts = phases(wave, vdd, RESET_RELEASE)
     window = (16e-9, 19.3e-9)
     distortion = abs(duty(wave, "clk_out", vdd, *window) - duty(wave, "clk_dco", vdd, *window))
@@ -170,7 +173,7 @@ def run_loss(header, netlist, vdd):
         lor += [(last + 1.5 * REF_PERIOD, "{vdd}"), (end + 2e-9, "0")]
     sel = [(46.1e-9, "{vdd}")]
     wave = deck("loss", header, netlist, frequency, reference, sel, lor,
-                stop, 4e-12)
+                stop, MAX_STEP)
     widths, runts = phases(wave, vdd, RESET_RELEASE)
 
     # the first two stalls must hold clk_out on the stopped reference, low then high
@@ -191,7 +194,7 @@ def run_power(header, netlist, vdd):
     """On the DCO at 4 GHz with 20 fF."""
     stop = 4e-9
     wave = deck("power", header, netlist, 4e9, reference_edges(stop),
-                [(0.5e-9, "{vdd}")], [], stop, 3e-12)
+                [(0.5e-9, "{vdd}")], [], stop, MAX_STEP)
     rise = measure.edges(wave["time"], wave["clk_out"], vdd / 2, "rise")
     rise = rise[rise > 2e-9]
     if rise.size < 5:
@@ -223,6 +226,8 @@ def main():
     shortest = float(np.min(np.concatenate(widths)))
     figures["min_phase_ps"] = 0.0 if runts else 1e12 * shortest
     figures["runt_pulses"] = runts
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """div2 and divider bench: counts, reload of M, speed, delay and power."""
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -138,7 +139,8 @@ Cstop2 stop2 0 {{cwire*cspread}}
 Croute out 0 {{1f*cspread}}
 {state_loads}
 
-.options method=trap
+* The kit's default chgtol leaves the step control idle.
+.options method=trap chgtol=1e-17
 .tran 1p {stop:.6e} 0 {max_step:.6e}
 .control
 run
@@ -153,32 +155,10 @@ echo deck done
 def simulate(name, header, netlist, clock, schedule, initial_m, stop, max_step, release):
     folder = spicerun.run_folder(name)
     data = f"{name}.dat"
-
-    def build(step):
-        return deck(f"divider bench {name}", header, netlist, clock, schedule,
-                    initial_m, stop, step, data, release)
-
-    names = retried(build, folder, name, max_step)
+    text, names = deck(f"divider bench {name}", header, netlist, clock, schedule,
+                       initial_m, stop, max_step, data, release)
+    spicerun.run(text, folder, name)
     return increasing(spicerun.read_wrdata(folder / data, names))
-
-
-def retried(build, folder, name, max_step):
-    """Runs a deck, and once more at 0.6 times the step if the first run stalls.
-
-    The kit's BSIM-CMG sometimes stalls Newton at one bias point, and a
-    different step sequence passes it by.
-    """
-    text, names = build(max_step)
-    try:
-        spicerun.run(text, folder, name)
-    except spicerun.SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        print(f"{name}: stalled at a {max_step * 1e12:g} ps step, rerun at {0.6 * max_step * 1e12:g} ps")
-        text, names = build(0.6 * max_step)
-        spicerun.run(text, folder, name)
-    return names
 
 
 def increasing(wave):
@@ -334,9 +314,12 @@ def missing(found, expected, label):
     return abs(len(found) - len(expected))
 
 
+# Every deck runs at a 3 ps step, because 5 ps stalled the count and reload decks at
+# the fast corner ('timestep too small' at clk_pad).
+
 def run_count(header, netlist, vdd):
     """N = 16 at 4 GHz: counts, clock-to-out delay and power."""
-    run = Run("count", header, netlist, vdd, 4e9, 5e-12)
+    run = Run("count", header, netlist, vdd, 4e9, 3e-12)
     release, first = run.first_count(run.grid())
     schedule, expected, end = plan(first, run.period, 8, [], tail=2)
     stop = end + 0.3e-9
@@ -363,7 +346,7 @@ def run_count(header, netlist, vdd):
 
 def run_reload(header, netlist, vdd):
     """Counts of 7, 9 and 8, then m moved between 6 and 10 at every phase, all at 10.6 GHz."""
-    run = Run("reload", header, netlist, vdd, 10.6e9, 5e-12)
+    run = Run("reload", header, netlist, vdd, 10.6e9, 3e-12)
     release, first = run.first_count(run.grid())
     fixed = [(9, 1, 1), (8, 1, 1), (6, 1, 0)]
     moves = fixed + reload_moves()
@@ -488,6 +471,8 @@ def main():
         count_errors += result.pop("count_errors", 0)
         figures.update(result)
     figures["divider_count_errors"] = count_errors
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
