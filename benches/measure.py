@@ -114,6 +114,62 @@ def settling(phase_error_s, decoded_lsb, window=32, band_lsb=3):
     return locked, float(np.mean(phase_error_s[-window:]))
 
 
+def settled_cycle(decoded_lsb, band_lsb=3):
+    """First cycle from which every decoded phase stays within +-band_lsb, or None."""
+    decoded_lsb = np.asarray(decoded_lsb, dtype=float)
+    if decoded_lsb.size == 0 or not np.all(np.isfinite(decoded_lsb)):
+        raise MeasurementError("no decoded phases, or NaN among them")
+    outside = np.nonzero(np.abs(decoded_lsb) > band_lsb)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == decoded_lsb.size - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def first_crossing(time, value, level, after, before):
+    """First crossing of level in (after, before), either way; returns its time and 'rise' or 'fall'."""
+    time, value = _checked(time, value)
+    found = []
+    for direction in ("rise", "fall"):
+        crossings = edges(time, value, level, direction)
+        crossings = crossings[(crossings > after) & (crossings < before)]
+        if crossings.size:
+            found.append((crossings[0], direction))
+    if not found:
+        raise MeasurementError(f"no crossing of {level:g} between {after:g} and {before:g} s")
+    return min(found)
+
+
+def fine_lsb(first_tap, last_tap, stages, inputs, outputs):
+    """Coarse stage, amplifier gain and fine LSB in input time from edge times.
+
+    The stage is the delay from first_tap to last_tap over stages. inputs
+    and outputs hold (lead, lag) edge times of the amplifier in two or more
+    conversions, and the gain is the slope of the output difference against
+    the input difference, which drops the amplifier's own offset.
+    """
+    if stages <= 0:
+        raise MeasurementError("the stage count must be positive")
+    stage = (last_tap - first_tap) / stages
+    if not stage > 0:
+        raise MeasurementError(f"the last tap is not later than the first ({stage:g} s a stage)")
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 2 or inputs.shape[1] != 2 or inputs.shape != outputs.shape or inputs.shape[0] < 2:
+        raise MeasurementError("inputs and outputs must be two or more (lead, lag) pairs each")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise MeasurementError("edge times hold NaN or infinity")
+    difference_in = inputs[:, 1] - inputs[:, 0]
+    difference_out = outputs[:, 1] - outputs[:, 0]
+    if np.ptp(difference_in) < 0.2 * stage:
+        raise MeasurementError("the conversions differ by under a fifth of a stage at the amplifier input")
+    gain = np.polyfit(difference_in, difference_out, 1)[0]
+    if not gain > 0:
+        raise MeasurementError(f"amplifier gain {gain:g} is not positive")
+    return stage, gain, stage / gain
+
+
 def counts_between(clock_edges, marker_edges):
     """Clock edges after each marker edge, up to and including the next one."""
     clock_edges = np.asarray(clock_edges, dtype=float)

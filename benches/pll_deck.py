@@ -1,4 +1,4 @@
-"""Closed-loop decks around pll_core, with the transistor or the fitted oscillator."""
+"""Sources, logic nets and the oscillator fit for decks around pll_core."""
 import re
 from pathlib import Path
 
@@ -6,91 +6,6 @@ ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 FINE_UNITS = 48
-
-FINE_PORTS = " ".join(f"f{i}" for i in range(47, -1, -1))
-BEHAVIOURAL_BLOCKS = ("xdco", "xdiv2", "xdivider")
-
-
-def behavioural_oscillator(fit, ratio, start_time, theta0, edge=10e-12):
-    """Oscillator and dividers as a phase integrator fitted to the transistors.
-
-    The fine count is read from the code drivers' outputs (a high port
-    connects a unit, so it slows the ring). Frequency is the fitted
-    quadratic in the logic's fine count; the deviation from nominal is
-    integrated to phase in cycles, which keeps the run's rounding far
-    below a femtosecond over 100 reference cycles. The integrator starts at
-    start_time, when the logic has loaded its preset codes, so the loop
-    starts from those codes with the phase set by theta0 (in divider
-    cycles). The divider edge is the oscillator phase crossing a multiple
-    of the ratio. The dividers' delay only moves that edge by a fixed time,
-    which the preset phase already sets, so it is not modelled.
-    """
-    f_nominal = fit["f_nominal"]
-    count = "+".join(f"v(f{i})" for i in range(FINE_UNITS))
-    a0, a1, a2 = fit["coefficients"]
-    dco_slope = 1 / (2 * 3.141592653589793 * f_nominal * edge)
-    div_slope = dco_slope * ratio
-    lines = [
-        f".subckt dco_divider_model vdd vss {FINE_PORTS} clk out",
-        f"Bunits units vss v = 48 - ({count}) / {{vdd}}",
-        f"Bdeviation vss dphi i = (time > {start_time:.6e}) * "
-        f"({a0:.9e} + {a1:.9e} * v(units) + {a2:.9e} * v(units) * v(units) - {f_nominal:.9e})",
-        "Cphase dphi vss 1",
-        "Rphase dphi vss 1e15",
-        f"Bclock clkraw vss v = {{vdd}} / 2 * (1 + tanh({dco_slope:.6e} * "
-        f"sin(2 * pi * ({f_nominal:.9e} * time + v(dphi)))))",
-        f"Bdivided outraw vss v = {{vdd}} / 2 * (1 + tanh({div_slope:.6e} * "
-        f"sin(2 * pi * (({f_nominal:.9e} * time + v(dphi)) / {ratio} + {theta0:.9f}))))",
-        "xclkbuf vdd vss clkraw clk ref_buf",
-        "xoutbuf vdd vss outraw out ref_buf",
-    ]
-    # switch gate load of each fine unit
-    lines += [f"Cgate{i} f{i} vss {{0.1f*cspread}}" for i in range(FINE_UNITS)]
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
-def tdc_input_load():
-    """The TDC's input devices alone, loading start and stop as the whole TDC does."""
-    lines = [".subckt tdc_input_load vdd vss start stop"]
-    for line in (ROOT / "circuits" / "tdc_coarse.sp").read_text().splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0][0] in "Nn" and words[2] in ("start", "stop"):
-            lines.append(f"{words[0]} {words[1]}_load {' '.join(words[2:])}")
-            lines.append(f"Cw{words[0]} {words[1]}_load vss {{cwire*cspread}}")
-    if len(lines) < 3:
-        raise ValueError("tdc_coarse.sp has no device on start or stop")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
-def core_text(behavioural, tdc=True):
-    """pll_core as written, or with the oscillator and dividers replaced.
-
-    Without tdc the converter is cut down to its input devices and its
-    outputs are tied low, which keeps the clock and divider loads of the
-    full core for a run that only lines up the feedback edge.
-    """
-    text = (ROOT / "circuits" / "pll_core.sp").read_text()
-    logical = re.sub(r"\n\+", " ", text)
-    replaced = BEHAVIOURAL_BLOCKS if behavioural else ()
-    if not tdc:
-        replaced = replaced + ("xtdc",)
-    kept = [line for line in logical.splitlines()
-            if not line.split() or line.split()[0].lower() not in replaced]
-    if len(kept) != len(logical.splitlines()) - len(replaced):
-        raise ValueError(f"pll_core.sp no longer holds {', '.join(replaced)} once each")
-    extra = ""
-    if behavioural:
-        extra += f"xmodel vdd vss {FINE_PORTS} clk_dco clk_div dco_divider_model\n"
-        # nets that only the replaced blocks drove
-        extra += "".join(f"Rstate{i} s{i} vss 1meg\n" for i in range(5)) + "Rhalf clk_half vss 1meg\n"
-    if not tdc:
-        extra += "xtdcload vdd vss clk_ref clk_div tdc_input_load\n"
-        extra += "".join(f"Rtie_qc{i} qc{i} vss 1meg\n" for i in range(12))
-        extra += "".join(f"Rtie_qf{i} qf{i} vss 1meg\n" for i in range(10))
-    body = "\n".join(kept)
-    return body.replace("\n.ends", "\n" + extra + ".ends", 1) + "\n"
 
 
 def core_instance():
@@ -168,6 +83,7 @@ def fit_oscillator(header, netlist, folder, target=4e9):
     The DCO bench's two-point calibration predicts the band; the three bands
     around it are then measured at fine counts 0, 24 and 48, and the band
     whose middle lies nearest the target gives a quadratic in the fine count.
+    The coarse step is the mean step to its neighbours at count 24.
     """
     import numpy as np
     import dco
@@ -194,6 +110,8 @@ def fit_oscillator(header, netlist, folder, target=4e9):
     if not roots:
         raise ValueError(f"band {code} does not reach {target / 1e9:g} GHz")
     count = roots[0]
+    neighbours = [band for band in bands if band != code]
+    coarse_step = np.mean([(measured[(band, 24)] - measured[(code, 24)]) / (band - code) for band in neighbours])
     return {
         "coarse_code": code,
         "counts": counts,
@@ -202,4 +120,5 @@ def fit_oscillator(header, netlist, folder, target=4e9):
         "count_at_target": count,
         "fine_step": a1 + 2 * a2 * count,
         "f_nominal": target,
+        "coarse_step": float(coarse_step),
     }

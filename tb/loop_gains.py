@@ -66,6 +66,55 @@ def gains(gain, bandwidth_hz=11.5e6, zeta=1.3, reference_hz=REFERENCE_HZ):
     }
 
 
+# START FROM PRESET CODES
+
+def _transition(alpha, rho, gain):
+    """State (e[k], e[k-1], I[k-1]) to the next, with u[k] = I[k] + alpha e[k-1]."""
+    return np.array([
+        [1.0, -gain * (alpha + rho), -gain],
+        [1.0, 0.0, 0.0],
+        [0.0, rho, 1.0],
+    ])
+
+
+def settling(alpha, rho, gain, start_error, preset_offset, cycles):
+    """Phase in LSB at each reference edge of a start from preset codes.
+
+    Edge 0 loads the preset, preset_offset units from the word that holds
+    the phase, with start_error LSB at the TDC. The first correction is
+    applied on edge 1 from the phase of edge 0.
+    """
+    if cycles < 2:
+        raise ValueError("a start needs at least two cycles")
+    state = np.array([start_error - gain * preset_offset, start_error, preset_offset])
+    phases = [start_error, state[0]]
+    step = _transition(alpha, rho, gain)
+    while len(phases) < cycles:
+        state = step @ state
+        phases.append(state[0])
+    return np.array(phases)
+
+
+def preset_offset(alpha, rho, gain, start_error):
+    """Integrator preset, in fine units from the holding word, that leaves the slow mode unexcited.
+
+    Without it the integrator gathers rho times the fast transient's area
+    and the phase then creeps back over the slow mode, which outlasts a
+    40-cycle run. The offset is chosen so that the state after the load
+    has no component along the slowest eigenvector.
+    """
+    values, left = np.linalg.eig(_transition(alpha, rho, gain).T)
+    slowest = int(np.argmax(np.abs(values)))
+    if abs(values[slowest].imag) > 1e-12:
+        raise ValueError("the slowest mode is oscillatory, so one offset cannot cancel it")
+    weight = left[:, slowest].real
+    # weight . (E - K d, E, d) = 0
+    denominator = weight[2] - gain * weight[0]
+    if abs(denominator) < 1e-12 * np.abs(weight).max():
+        raise ValueError("the preset does not reach the slow mode")
+    return -(weight[0] + weight[1]) * start_error / denominator
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gain", type=float, help="measured loop gain K")

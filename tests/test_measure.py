@@ -157,3 +157,50 @@ def test_counts_between_needs_two_markers():
         measure.counts_between(np.arange(10.0), [1.0])
     with pytest.raises(measure.MeasurementError):
         measure.counts_between([], [1.0, 2.0])
+
+
+def test_settled_cycle_finds_the_last_entry_into_the_band():
+    assert measure.settled_cycle([12, 5, -4, 2, 4, 1, 0, -1]) == 5
+    assert measure.settled_cycle([1, 0, -1]) == 0
+    assert measure.settled_cycle([0, 1, 7]) is None
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_cycle([])
+
+
+def test_first_crossing_either_way_and_in_its_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([1.0, 0.0, 0.0, 1.0, 1.0, 0.0])
+    assert measure.first_crossing(time, value, 0.5, 0.0, 5.0) == (pytest.approx(0.5), "fall")
+    assert measure.first_crossing(time, value, 0.5, 1.0, 5.0) == (pytest.approx(2.5), "rise")
+    with pytest.raises(measure.MeasurementError):
+        measure.first_crossing(time, value, 0.5, 2.6, 4.4)
+
+
+def test_fine_lsb_from_edge_times():
+    # 12 ps stages, gain 8 with a 3 ps output offset
+    pairs_in = [(100e-12, 103e-12), (200e-12, 209e-12)]
+    pairs_out = [(500e-12, 500e-12 + 8 * 3e-12 + 3e-12), (600e-12, 600e-12 + 8 * 9e-12 + 3e-12)]
+    stage, gain, lsb = measure.fine_lsb(10e-12, 10e-12 + 12 * 12e-12, 12, pairs_in, pairs_out)
+    assert stage == pytest.approx(12e-12)
+    assert gain == pytest.approx(8.0)
+    assert lsb == pytest.approx(1.5e-12)
+
+
+def test_fine_lsb_catches_swapped_lead_and_lag():
+    pairs_in = [(103e-12, 100e-12), (209e-12, 200e-12)]
+    pairs_out = [(500e-12, 527e-12), (600e-12, 675e-12)]
+    with pytest.raises(measure.MeasurementError):
+        measure.fine_lsb(0.0, 144e-12, 12, pairs_in, pairs_out)
+
+
+def test_fine_lsb_fails_on_bad_input():
+    good_in = [(0.0, 3e-12), (0.0, 9e-12)]
+    good_out = [(0.0, 24e-12), (0.0, 72e-12)]
+    with pytest.raises(measure.MeasurementError):
+        measure.fine_lsb(144e-12, 0.0, 12, good_in, good_out)
+    with pytest.raises(measure.MeasurementError):
+        measure.fine_lsb(0.0, 144e-12, 12, good_in[:1], good_out[:1])
+    with pytest.raises(measure.MeasurementError):
+        measure.fine_lsb(0.0, 144e-12, 12, [(0.0, 3e-12), (0.0, 3.5e-12)], good_out)
+    with pytest.raises(measure.MeasurementError):
+        measure.fine_lsb(0.0, 144e-12, 12, [(0.0, float("nan")), (0.0, 9e-12)], good_out)
