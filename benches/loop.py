@@ -23,7 +23,7 @@ RATIO = 16
 CYCLES = 40
 WINDOW = 16
 BAND_LSB = 3
-START_ERROR = 15e-12           # feedback late at the load edge, at the sources, before rounding
+START_ERROR = 15e-12           # feedback late at the load edge at the TDC inputs, before rounding
 TDA_GAIN = 0b0011              # code 8, untrimmed
 MAX_STEP = 50e-12
 
@@ -101,7 +101,12 @@ def measure_lsb(folder, header, netlist, vdd):
             times.append((lead_time, lag_time))
         pairs.append(times)
     stage, gain, lsb = measure.fine_lsb(taps[0], taps[1], LSB_STAGES, pairs[0], pairs[1])
-    return {"stage": stage, "gain": gain, "lsb": lsb,
+
+    # stop path minus start path, from the sources to the TDC inputs
+    kept = reference[LSB_DROPPED:]
+    stops = [crossing("stop", begin - 100e-12)[0] for begin in kept]
+    skew = measure.skew(kept, stops, LSB_OFFSETS[LSB_DROPPED:])
+    return {"stage": stage, "gain": gain, "lsb": lsb, "skew": skew,
             "inputs": [lag - lead for lead, lag in pairs[0]],
             "outputs": [lag - lead for lead, lag in pairs[1]]}
 
@@ -150,13 +155,14 @@ def load_time():
     return FIRST_EDGE + LOAD_EDGE * PERIOD
 
 
-def run_loop(folder, header, netlist, vdd, fit, settings, cycles, max_step):
+def run_loop(folder, header, netlist, vdd, fit, settings, skew, cycles, max_step):
     folder = Path(folder)
     write_corner(folder, header, netlist)
     edges = LOAD_EDGE + cycles
     stop_time = FIRST_EDGE + (edges - 1) * PERIOD + STOP_DELAY
     divided = fit["f_nominal"] / RATIO
-    theta = (-divided * (load_time() + settings["start_error"])) % 1.0
+    # the divider's source leads by the path skew, so the error is planned at the TDC inputs
+    theta = (-divided * (load_time() + settings["start_error"] - skew)) % 1.0
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi * divided * EDGE_10_90)
     a0, a1, a2 = fit["coefficients"]
     parameters = {
@@ -251,6 +257,7 @@ def main():
           f"4 GHz at count {fit['count_at_target']:.3f}, coarse step {fit['coarse_step'] / 1e6:.2f} MHz")
     print("lsb: amplifier inputs " + ", ".join(f"{t * 1e12:.3f}" for t in lsb["inputs"]) + " ps give "
           + ", ".join(f"{t * 1e12:.3f}" for t in lsb["outputs"]) + " ps")
+    print(f"input_skew_ps = {lsb['skew'] * 1e12:.4f}")
     print(f"tdc_stage_ps = {lsb['stage'] * 1e12:.4f}")
     print(f"tda_gain = {lsb['gain']:.4f}")
     print(f"measured_lsb_ps = {lsb['lsb'] * 1e12:.4f}")
@@ -267,7 +274,7 @@ def main():
           f"would leave {settings['plain_mean'] * 1e12:.3f} ps in the window")
 
     folder = spicerun.run_folder("loop")
-    run_loop(folder, header, netlist, vdd, fit, settings, args.cycles, args.max_step)
+    run_loop(folder, header, netlist, vdd, fit, settings, lsb["skew"], args.cycles, args.max_step)
     reference, errors, decoded, count = cycle_record(folder, vdd, fit, settings["preset"], args.cycles)
     write_record(spicerun.run_folder("."), reference, errors, decoded, count)
 

@@ -32,6 +32,18 @@ xstartbuf vdd vss start_in clk_ref ref_buf
 Rstop stop_src stop_in 50
 xstopbuf vdd vss stop_in clk_div ref_buf
 Cwstart_in start_in vss {cwire*cspread}
+
+* LOOP LOADS ON CLK_REF
+* The clock mux input and the logic's clock pin load clk_ref in the loop, so
+* they load it here too and the edge skew read here holds there.
+Nmuxp1 mux_load1 clk_ref vdd vdd pmos_rvt nfin=2 $ mux reference inverter
+Nmuxn1 mux_load1 clk_ref vss vss nmos_rvt nfin=2 $ mux reference inverter
+Nmuxp2 mux_load2 clk_ref vdd vdd pmos_rvt nfin=2 $ mux output gate, clock input
+Nmuxn2 mux_load2 clk_ref vss vss nmos_rvt nfin=2 $ mux output gate, clock input
+Cmux_gate clk_ref vss {0.1f*cspread}
+Cpin_clk_ref clk_ref vss {0.5f*cspread}
+Cwmux_load1 mux_load1 vss {cwire*cspread}
+Cwmux_load2 mux_load2 vss {cwire*cspread}
 Cwstop_in stop_in vss {cwire*cspread}
 
 * GAIN CODE 8 AND CAL

@@ -170,6 +170,18 @@ def fine_lsb(first_tap, last_tap, stages, inputs, outputs):
     return stage, gain, stage / gain
 
 
+def skew(reference_edges, other_edges, source_offsets):
+    """Mean of (other minus reference) less the offset the sources were given, in s."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    other_edges = np.asarray(other_edges, dtype=float)
+    source_offsets = np.asarray(source_offsets, dtype=float)
+    if reference_edges.size == 0 or not reference_edges.shape == other_edges.shape == source_offsets.shape:
+        raise MeasurementError("skew needs one edge of each path and one offset for every conversion")
+    if not np.all(np.isfinite(other_edges - reference_edges - source_offsets)):
+        raise MeasurementError("edge times hold NaN or infinity")
+    return float(np.mean(other_edges - reference_edges - source_offsets))
+
+
 def counts_between(clock_edges, marker_edges):
     """Clock edges after each marker edge, up to and including the next one."""
     clock_edges = np.asarray(clock_edges, dtype=float)

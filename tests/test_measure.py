@@ -204,3 +204,12 @@ def test_fine_lsb_fails_on_bad_input():
         measure.fine_lsb(0.0, 144e-12, 12, [(0.0, 3e-12), (0.0, 3.5e-12)], good_out)
     with pytest.raises(measure.MeasurementError):
         measure.fine_lsb(0.0, 144e-12, 12, [(0.0, float("nan")), (0.0, 9e-12)], good_out)
+
+
+def test_skew_sign_and_offset():
+    reference = np.array([1e-9, 5e-9])
+    other = reference + np.array([2e-12, 8e-12]) - 2.5e-12
+    assert measure.skew(reference, other, [2e-12, 8e-12]) == pytest.approx(-2.5e-12)
+    assert measure.skew(other, reference, [-2e-12, -8e-12]) == pytest.approx(2.5e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.skew(reference, other[:1], [2e-12])
