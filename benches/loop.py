@@ -90,7 +90,7 @@ def measure_lsb(folder, header, netlist, vdd):
     def crossing(name, begin):
         return measure.first_crossing(wave["time"], wave[name], level, begin, begin + LSB_WINDOW)
 
-    taps = [crossing(name, reference[0] - 50e-12)[0] for name in LSB_TAPS]
+    taps = [crossing(name, reference[LSB_DROPPED] - 50e-12)[0] for name in LSB_TAPS]
     pairs = []
     for lead, lag in LSB_PAIRS:
         times = []

@@ -69,6 +69,7 @@ Rrst rst_src rst_n {1k*rspread}
 .include loop_logic.inc
 
 * WIRE LOADS
+Cwref_in ref_in vss {cwire*cspread}
 Cwclk_ref clk_ref vss {cwire*cspread}
 Cwclk_div clk_div vss {cwire*cspread}
 Cwen en vss {cwire*cspread}
