@@ -3,6 +3,10 @@
 .include loop_fit.inc
 
 .options method=trap chgtol=1e-16
+* trtol stays at the value of 1 that ngspice sets with XSPICE devices present.
+* With xtrtol=7 the run stopped at the first reference edge (timestep too
+* small), and xtrtol=3 saved 17 % but read one TDC code differently from a
+* 2 ps reference run.
 
 * SUPPLY
 * Corners every 2 ps cap the step during the ramp from 0 V, where a larger
