@@ -38,7 +38,9 @@ EDGE_10_90 = 12e-12            # the reference's 15 ps ramp
 LSB_TAPS = ("xtdc.xcoarse.t1", "xtdc.xcoarse.t13")
 LSB_STAGES = 12
 # The first conversion after the supply ramp starts from undefined residue nodes and is dropped.
-LSB_OFFSETS = (2e-12, 2e-12, 8e-12)
+# The others spread the residue over a stage, because two close inputs read the
+# amplifier's incremental gain, which varies by about 10 %.
+LSB_OFFSETS = (1e-12, 1e-12, 4e-12, 7e-12, 10e-12)
 LSB_DROPPED = 1
 LSB_PAIRS = (("xtdc.res_lead", "xtdc.res_lag"), ("xtdc.amp_lead", "xtdc.amp_lag"))
 LSB_MAX_STEP = 20e-12
