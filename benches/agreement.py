@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop at N = 16, started in lock with a reference step, or its settling run."""
 import argparse
+import os
 import resource
 import sys
 from pathlib import Path
@@ -33,6 +34,9 @@ LOCK_BAND = 3
 DESIGN_LSB = 1.5e-12
 TDA_GAIN = 0b0011              # nominal gain 8, untrimmed
 MAX_STEP = 2e-12
+# The fast corner's ring edges stalled a 2 ps cap at its first edges after the
+# codes load, so that process runs at 1.5 ps.
+MAX_STEP_BY_PROCESS = {"ff": 1.5e-12}
 EDGE = 15e-12
 
 # RESET BURST
@@ -403,7 +407,7 @@ def main():
     parser.add_argument("--cycles", type=int, help=f"loop cycles ({CYCLES}, or {SETTLE_CYCLES} with --settle)")
     parser.add_argument("--settle", action="store_true", help="settling run from a phase error, no step")
     parser.add_argument("--initial-error", type=float, help="s, feedback late at the first loop edge")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="s, transient step cap")
+    parser.add_argument("--max-step", type=float, help="s, transient step cap (2 ps, 1.5 ps at the fast process)")
     args = parser.parse_args()
     cycles = args.cycles or (SETTLE_CYCLES if args.settle else CYCLES)
     initial_error = args.initial_error if args.initial_error is not None else (SETTLE_ERROR if args.settle else 0.0)
@@ -412,6 +416,8 @@ def main():
 
     header, netlist = spicerun.corner_files()
     vdd = spicerun.supply_voltage(header)
+    if args.max_step is None:
+        args.max_step = MAX_STEP_BY_PROCESS.get(os.environ.get("SIGNOFF_PROCESS", "").lower(), MAX_STEP)
     fit = pll_deck.fit_oscillator(header, netlist, spicerun.run_folder("fit"))
     gain, settings = logic_settings(fit, fit["count_at_target"])
     print(f"fit: coarse code {fit['coarse_code']}, fine counts {fit['counts']} give "
