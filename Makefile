@@ -1,8 +1,10 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIG := signoff/ellteeay.toml
-SIM := build/signoff/ellteeay-long.sim
+LONG := runs/long.toml
+LOOP_RUN := build/signoff/ellteeay.sim.loop/spec/loop/typical
 
-.PHONY: all build rtl test loop loop-start agreement loop-full tdc-full plots behavioural-plot clean
+.PHONY: all build rtl test loop agreement loop-full tdc-full plots behavioural-plot clean
 
 all: build loop plots
 
@@ -13,29 +15,25 @@ rtl:
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
-# Runs too long for CI (runs/long.toml), see the datasheet
-LONG := runs/long.toml
-
+# Closed-loop benches of the sign-off configuration at typical alone
 loop:
-	signoff sim $(LONG) loop --corner typical
-
-loop-start:
-	signoff sim $(LONG) loop_start --corner typical
+	signoff sim $(CONFIG) loop --corner typical
 
 agreement:
-	signoff sim $(LONG) agreement --corner typical
+	signoff sim $(CONFIG) agreement --corner typical
 
+# Runs too long for CI (runs/long.toml), see the datasheet
 loop-full:
 	signoff sim $(LONG) loop_full --corner typical
 
 tdc-full:
-	signoff sim $(LONG) tdc_full --corner typical
+	signoff sim $(LONG) tdc_full --corner slow
 
 plots:
-	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/typical/loop doc/img/lock_transient.png \
-	  "Settling run at N = 16 from 20 ps, typical, transistor TDC (schematic)"
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png \
+	  "Settling run at N = 16, typical, transistor TDC (schematic)"
 
 behavioural-plot: rtl
 	vvp -n build/tb/tb_loop.vvp > build/tb/tb_loop.log

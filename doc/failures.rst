@@ -129,10 +129,54 @@ Singular dummy loads
    Dummy devices with drain, source and bulk on ground made the matrix
    singular. Fix: dummy inverters.
 
-Whole-chain centring (open)
-   The coarse boundary sits near +3 ps and the residue at a stage start near
-   0 ps, against +1 ps intended. The stop path needs about 1.5 ps less delay
-   and the lag path about 1 ps more. Not done yet.
+Whole-chain centring
+   The coarse boundary sat near +3 ps and the residue at a stage start near
+   0 ps, against +1 ps intended, so +3 ps read 1.32 LSB high at typical.
+   Fix: in the lighter converter the lag line is 9 line-type stages from the
+   flop clock and the stop path 4 stages of 11 fins, which gives a largest
+   zero-point error of 0.17, 0.29 and 0.00 LSB at typical, slow and fast.
+
+Residue mux wired into the flop outputs
+   In the lighter converter each mux branch first discharged into its own
+   flop output. Once the node fell, branches already past the edge pulled
+   the high outputs to 0.2 to 0.4 V. Fix: select device on top of one-hot
+   branches with precharged branch nodes.
+
+Branch 0 armed before any decision
+   With the flop output reset low, h0 (not q0) armed branch 0 before the
+   clock, and tap 6 fired the lead node early. Fix: h0 is gated with the
+   delayed stop.
+
+StrongARM flop on moving taps
+   A StrongARM flop on the line nodes left its outputs at 0.13 to 0.33 V
+   when db fell before regeneration finished, and one deck stalled. Fix: a
+   double-tail flop with a NOR latch.
+
+Slow footed mux branches
+   A shared cal foot under footed domino branches gave 20 ps falls and a
+   residue slope of 0.87. Fix: footless branches, slope 1.0.
+
+Balance capacitors that scaled with the corner
+   Ideal capacitors balancing the line scale with cspread while gate loads do
+   not, so the residue zero moved by a third of a stage from typical to
+   slow. Fix: no balance capacitors on the coarse side.
+
+Cal path half a stage slow (open)
+   With cal high the lag passes an extra series device and the cal node, so
+   it arrives 3.8 ps (half a stage) after the lead path's timing. The
+   zero-stage residue reads fine code 2 to 3 and the one-stage residue
+   clips at the last fine flop, so trim reads about 7 steps at every code
+   and cannot bracket 8. Widening the two devices did not help. Not fixed.
+
+Stall with the default trtol
+   The converter's decks with the lighter amplifier stopped with "timestep
+   too small" near 1.4 ns at 20 and 50 ps caps, and trtol=3 stalled in the
+   trim deck. Fix: trtol=1, as in the amplifier bench.
+
+Code polarity in the converter bench
+   The first rewritten bench drove cal and the gain bits without the code
+   inverters, so cal was high in every conversion. Fix: the logic word goes
+   through code_inv as in the core, with a test of the polarity.
 
 Time amplifier
 --------------
@@ -205,8 +249,79 @@ Bridge node order
    The first co-simulation never clocked, because the node list was given
    least significant bit first. The shim takes the most significant first.
 
+Step settings of the block benches
+----------------------------------
+
+10 ps steps
+   A 10 ps cap with chgtol 1e-17 or 1e-16 stopped at the clock source's pad
+   node in the clock path switch deck and the divider count deck. The block
+   benches run at 3 ps (divider, clock path) or 70 points a period (DCO).
+
+Divider at 5 ps at the fast corner
+   With chgtol=1e-17 the reload deck stopped at 2.665 ns at the clock pad at
+   the fast corner, and the count deck failed on the next run. Fix: every
+   divider deck at a 3 ps cap.
+
+DCO decks split by time
+   Splitting the sweep at equal simulated time put top bands into a middle
+   deck, because of the Gray-code order, and cost 14.8 CPU minutes at
+   typical. Fix: decks of 16 whole neighbouring bands, each at its own step.
+
 Closed loop
 -----------
+
+Bogus first conversion
+   The first conversion after the supply ramp starts from undefined residue
+   nodes. It gave an LSB of 2.32 ps in the settling run's LSB deck and read
+   +14 LSB at -0.6 ps in the whole transistor run. Fix: both decks throw the
+   first conversion away (a warm-up edge with the filter frozen in the whole
+   run).
+
+Two-point amplifier gain
+   Two residues close together, or on either side of a coarse boundary, read
+   the incremental gain, which varies about 10 %, so the LSB moved between
+   gains of 7.95 and 8.67. Fix: a straight line through 4 residues spread
+   over a stage.
+
+Start error moved by clk_ref loads
+   The mux input and logic pin on clk_ref turned a planned 15.26 ps start
+   into 12.80 ps at the converter, which would leave about 0.3 ps of slow
+   mode in the window. Fix: the LSB deck carries the same loads and measures
+   the path skew, and the start is planned at the converter's inputs.
+
+Preset rounding
+   Rounding the preset integrator to 1/16 unit left 0.13 to 0.16 ps of
+   predicted slow mode. Fix: the start error is rescaled to fit the rounded
+   offset exactly.
+
+Wrong codes at the whole run's start
+   The logic holds every code at 0 until the third reference edge after
+   reset, which connects both whole banks. Fix: three reference edges 60 ps
+   apart load the presets about 0.2 ns after the start.
+
+Bias kicked by the ring's initial conditions
+   ngspice cannot set initial conditions on the device models' internal
+   nodes, which start at 0 V, so the ring's starving devices charged through
+   their gates and kicked vbp up by 0.1 to 0.2 V. The ring ran 3 % slow for
+   about 5 ns. Fix: vbp starts low by the kick, found with a 50 ps bias and
+   ring deck, after which it is flat within 1 mV.
+
+Fit against the whole deck
+   The fitted 4 GHz count ran 0.14 % fast in the whole transistor deck,
+   about 6 ps of drift a cycle. Fix: a short line-up run of the same deck
+   measures the frequency and the first feedback edge, and the preset and
+   reference are set from it.
+
+Whole run stalled at the fast corner
+   At a 2 ps cap with the default chgtol the whole transistor deck stopped
+   at 0.31 ns at the fast corner, during the ring's first edges after the
+   codes load. chgtol=1e-16 at 2 ps and the default chgtol at 1.5 ps both
+   ran. Fix: the fast process runs at 1.5 ps, which costs fewer points than
+   chgtol=1e-16.
+
+Run lost to a time-out
+   A 60-minute time-out ended a typical settling run after 52 CPU minutes of
+   its loop deck with the old converter. The configuration allows 90.
 
 Floating divider clock in the fitted loop
    With the oscillator and dividers replaced by the fitted model, the div2
