@@ -15,25 +15,22 @@ Operating point does not converge
    operating point (``uic``).
 
 Timestep too small at large steps
-   With BSIM-CMG through OSDI, a run whose maximum step is 6 ps or more
-   stops with "timestep too small" as soon as an edge runs down an inverter
-   chain, and the whole loop stopped at 4 ps. The settling run stopped once
-   at 2 ps too (fast corner, 10.15 ns). Tighter tolerances, gear
-   integration, KLU and rshunt did not help. A plain 2-stage chain does not
-   show it. Fix: maximum steps of 2 ps in the closed-loop decks, 1 ps in the
-   TDC and TDA benches and 3 to 5 ps in the divider, clock path and DCO
-   benches, and a deck that stalls is run once more at 0.6 times its step.
+   With BSIM-CMG through OSDI, a run whose maximum step was 6 ps or more
+   stopped with "timestep too small" as soon as an edge ran down an inverter
+   chain, and the whole loop stopped at 4 ps. ngspice's default chgtol is
+   about 50 times the charge on a whole node of this kit, so the truncation
+   error control never acted and the steps ran at the maximum straight
+   through the edges. Fix: each deck sets its own chgtol, maximum step and,
+   where needed, trtol, measured against a reference run at a much smaller
+   step (datasheet, Runs and CPU time). The reruns of a stalled deck at a
+   smaller step are gone, so a stall fails its bench.
 
 Simulation cost
-   One BSIM-CMG evaluation costs about 10 us, and the TDC decks need about 6
-   Newton iterations a time point. The whole TDC holds about 1,400 devices,
-   so one conversion costs about 5 CPU minutes, and one reference cycle of
-   the settling run with the transistor TDC costs about 7 CPU minutes at a
-   2 ps step. The plan assumed 1 to 1.7 minutes a cycle for the whole
-   transistor loop. The TDC trim over 20 seeds and the 100-cycle settling
-   run do not fit the CI budget, so CI runs a shortened TDC bench and the full
-   runs are make targets (see the datasheet). The converter must get
-   lighter before the loop rows can run in CI.
+   One BSIM-CMG evaluation costs about 12 us, and the first converter held
+   about 1,400 devices, so one of its conversions cost about 5 CPU minutes
+   at a 1 ps grid and a settling cycle with it about 7 CPU minutes. Fix:
+   step control, no grid sources, a converter of 725 devices, and a
+   settling deck of the loop's own blocks with no 4 GHz clock in it.
 
 Icarus bridge port width
    A d_cosim port wider than 32 bits came through scrambled and stalled the
