@@ -2,7 +2,9 @@
 .include loop_corner.inc
 .include loop_lsb.inc
 
-.options method=trap chgtol=1e-17
+.options method=trap chgtol=1e-17 trtol=1
+* The amplifier's slow unit-cell ramps end in a sharp snap that a larger
+* trtol steps across, which stalled this deck at 1.44 ns.
 
 * SUPPLY
 Vsupply vdd 0 pwl(0 0 2p {vdd*0.01} 4p {vdd*0.02} 6p {vdd*0.03} 8p {vdd*0.04} 10p {vdd*0.05}
