@@ -38,19 +38,19 @@ Blocks and ports
      - 294
    * - sa_flop
      - vdd vss clk d db q
-     - 22
+     - 13
    * - tdc_coarse
      - vdd vss start stop cal q[11:0] res_lead res_lag
-     - about 690 with its 12 flops
+     - 403 with its 12 flops
    * - tda
      - vdd vss in_lead in_lag g[3:0] out_lead out_lag
-     - 340
+     - 124
    * - tdc_fine
      - vdd vss start stop q[9:0]
-     - about 350 with its 10 flops
+     - 198 with its 10 flops
    * - tdc
      - vdd vss start stop cal g[3:0] qc[11:0] qf[9:0]
-     - assembly
+     - 725 (assembly)
    * - clk_mux
      - vdd vss clk_dco clk_ref sel lor rst_n out
      - 148
@@ -84,7 +84,8 @@ of each, because ngspice's Icarus bridge holds each port in one 32-bit word.
 Oscillator and bias
 -------------------
 
-Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias.
+Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias, from
+``signoff sim`` at each corner with the decks' present step settings.
 
 .. list-table::
    :header-rows: 1
@@ -98,22 +99,17 @@ Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias.
      - at most 3.0
      - 1.777
      - 1.097
-     - 2.886
+     - 2.885
    * - highest frequency, GHz
      - at least 5.0
-     - 7.617
-     - 5.187
+     - 7.614
+     - 5.185
      - 10.74
    * - least band overlap, %
      - at least 25
-     - 30.33
-     - 31.96
-     - 32.42
-   * - largest coarse step, %
-     - plan 1.8
-     - 2.298
-     - 2.569
-     - 1.908
+     - 30.32
+     - 30.22
+     - 29.38
    * - band holding 4 GHz
      -
      - 91
@@ -121,14 +117,21 @@ Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias.
      - 47
    * - fine unit at 4 GHz, MHz
      - plan 1.4
-     - 1.696
-     - 2.788
-     - 1.024
+     - 1.688
+     - 2.782
+     - 1.027
    * - DCO and bias power at 4 GHz, mW
      - plan 1.5
      - 0.549
      - 0.364
      - 0.838
+
+The largest coarse step is 2.3, 2.6 and 1.9 % at the three corners (first
+loop, 1 ps decks). The least overlap falls on a boundary between two sweep
+decks at typical and fast (bands 95 and 96, 15 and 16), where the band below
+runs at 70 points a period and the band above at about 100, and it is 1.7 to
+3 points lower than with the 1 ps decks of the first loop. The power line is
+from the first loop's decks.
 
 The corner spread of the ring is -32 % to +61 % of its typical frequency, so
 the range at typical is wider than the plan's and the coarse step is over
@@ -159,25 +162,25 @@ Benches ``divider`` and ``clock_path``.
      - 0
      - 0
    * - div2 highest input tried, GHz
-     - 23.7
-     - 23.6
-     - 23.7
+     - 23.69
+     - 23.67
+     - 23.69
    * - counter highest input, GHz
-     - 11.7 (sweep end)
-     - 8.42 (failure point)
-     - 11.7 (sweep end)
+     - 11.72 (sweep end)
+     - 8.62 (failure point)
+     - 11.71 (sweep end)
    * - DCO edge to divider output, ps
-     - 41.7
-     - 61.1
-     - 29.5
+     - 41.4
+     - 60.9
+     - 29.2
    * - div2 and divider power at 4 GHz, mW
      - 0.0092
      - 0.0082
      - 0.0107
    * - shortest output phase through switches, ps
-     - 94.5
-     - 94.4
-     - 95.0
+     - 94.94
+     - 94.43
+     - 95.14
    * - duty-cycle distortion at 5 GHz, %
      - 1.17
      - 1.34
