@@ -4,6 +4,7 @@ Nmip mi start vdd vdd pmos_rvt nfin=7 $ same input buffer as the stop side
 Nmin mi start vss vss nmos_rvt nfin=7 $ same input buffer as the stop side
 Ntip t0 mi vdd vdd pmos_rvt nfin=7 $ same input buffer as the stop side
 Ntin t0 mi vss vss nmos_rvt nfin=7 $ same input buffer as the stop side
+Ct0 t0 vss {0.385f*cspread} $ 7 fins of gate in place of the cal branch precharges, so the line keeps its timing
 Nm1p m1 t0 vdd vdd pmos_rvt nfin=7 $ line stage, 12 ps or less at slow
 Nm1n m1 t0 vss vss nmos_rvt nfin=7 $ line stage, 12 ps or less at slow
 Nt1p t1 m1 vdd vdd pmos_rvt nfin=7 $ second half of the line stage
@@ -161,8 +162,7 @@ Nlm9p lm9 l8 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
 Nlm9n lm9 l8 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
 Nl9p l9 lm9 vdd vdd pmos_rvt nfin=5 $ sets the residue zero
 Nl9n l9 lm9 vss vss nmos_rvt nfin=5 $ sets the residue zero
-Nlep lend l9 vdd vdd pmos_rvt nfin=7 $ next-stage load, so the lag edge is shaped like a line tap
-Nlen lend l9 vss vss nmos_rvt nfin=7 $ next-stage load, so the lag edge is shaped like a line tap
+Cl9 l9 vss {0.470f*cspread} $ next-stage load, so the lag edge is shaped like a line tap, and sets the residue zero
 
 * EDGE DETECTOR
 * h(k) = q(k-1) and not q(k). A p-device passes q(k-1) while q(k) is low, so h is
@@ -258,33 +258,29 @@ Ng5p g5 q10 q8 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
 Ng5n g5 q10 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
 
 * LAG MUX
+* The cal branch nodes carry no precharge. Every tap fires in each conversion, so
+* they always rest low, and the charge they take from lg in cal mode is the same
+* each time. It moves the cal zero only, and the select width sets that zero.
 Ncbp calb cal vdd vdd pmos_rvt nfin=1 $ static
 Ncbn calb cal vss vss nmos_rvt nfin=1 $ static
 Nlgp lg clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
 Nlgs lg calb lgb vss nmos_rvt nfin=3 $ series select, sets the residue zero
 Nlgt lgb l9 vss vss nmos_rvt nfin=2 $ delayed stop branch like a lead branch
 Nlgc lg cal calnode vss nmos_rvt nfin=4 $ in series with every cal branch, so wider
-Ncs0 calnode h0 cb0 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs0 calnode h0 cb0 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
 Nct0 cb0 t6 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncp0 cb0 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs1 calnode g1 cb1 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs1 calnode g1 cb1 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
 Nct1 cb1 t8 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncp1 cb1 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs2 calnode g2 cb2 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs2 calnode g2 cb2 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
 Nct2 cb2 t10 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncp2 cb2 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs3 calnode g3 cb3 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs3 calnode g3 cb3 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
 Nct3 cb3 t12 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncp3 cb3 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs4 calnode g4 cb4 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs4 calnode g4 cb4 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
 Nct4 cb4 t14 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncp4 cb4 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs5 calnode g5 cb5 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs5 calnode g5 cb5 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
 Nct5 cb5 t16 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncp5 cb5 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs6 calnode q10 cb6 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs6 calnode q10 cb6 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
 Nct6 cb6 t18 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncp6 cb6 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nrgp res_lag lg vdd vdd pmos_rvt nfin=4 $ drives the amplifier input, as the lead side
 Nrgn res_lag lg vss vss nmos_rvt nfin=3 $ drives the amplifier input, as the lead side
 
@@ -356,7 +352,6 @@ Cwlm7 lm7 vss {cwire*cspread}
 Cwl7 l7 vss {cwire*cspread}
 Cwlm8 lm8 vss {cwire*cspread}
 Cwl8 l8 vss {cwire*cspread}
-Cwlend lend vss {cwire*cspread}
 Cwlm9 lm9 vss {cwire*cspread}
 Cwl9 l9 vss {cwire*cspread}
 Cwh0 h0 vss {cwire*cspread}

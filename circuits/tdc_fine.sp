@@ -4,24 +4,12 @@ Nmip mi start vdd vdd pmos_rvt nfin=3 $ 3-fin load on the amplifier output, as i
 Nmin mi start vss vss nmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes
 Ntip e0 mi vdd vdd pmos_rvt nfin=7 $ same as the line stages
 Ntin e0 mi vss vss nmos_rvt nfin=7 $ same as the line stages
-Nme1p em1 e0 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nme1n em1 e0 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte1p e1 em1 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte1n e1 em1 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nme2p em2 e1 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nme2n em2 e1 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte2p e2 em2 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte2n e2 em2 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nme3p em3 e2 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nme3n em3 e2 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte3p e3 em3 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte3n e3 em3 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nme4p em4 e3 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nme4n em4 e3 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte4p e4 em4 vdd vdd pmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nte4n e4 em4 vss vss nmos_rvt nfin=7 $ extra start stage that sets the fine zero
-Nm1p m1 e4 vdd vdd pmos_rvt nfin=7 $ the coarse line's stage
-Nm1n m1 e4 vss vss nmos_rvt nfin=7 $ the coarse line's stage
+Nme1p em1 e0 vdd vdd pmos_rvt nfin=2 $ resets em1, not timed
+Nme1n em1 e0 vss vss nmos_rvt nfin=2 $ weak into a 14-fin gate, about two line stages that set the fine zero
+Nte1p e1 em1 vdd vdd pmos_rvt nfin=14 $ load that slows the weak stage, and restores the edge for the line
+Nte1n e1 em1 vss vss nmos_rvt nfin=14 $ load that slows the weak stage, and restores the edge for the line
+Nm1p m1 e1 vdd vdd pmos_rvt nfin=7 $ the coarse line's stage
+Nm1n m1 e1 vss vss nmos_rvt nfin=7 $ the coarse line's stage
 Nt1p t1 m1 vdd vdd pmos_rvt nfin=7 $ second half of the line stage
 Nt1n t1 m1 vss vss nmos_rvt nfin=7 $ second half of the line stage
 Nm2p m2 t1 vdd vdd pmos_rvt nfin=7 $ the coarse line's stage
@@ -89,24 +77,14 @@ Cbt10 t10 vss {0.990f*cspread} $ 18 fins of gate load
 * STOP PATH AND FLOP CLOCK
 Nsmip smi stop vdd vdd pmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes
 Nsmin smi stop vss vss nmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes
-Nsip s0 smi vdd vdd pmos_rvt nfin=7 $ same as the start side
-Nsin s0 smi vss vss nmos_rvt nfin=7 $ same as the start side
-Nckap cka s0 vdd vdd pmos_rvt nfin=3 $ places the first threshold one step in
-Nckan cka s0 vss vss nmos_rvt nfin=2 $ places the first threshold one step in
-Nckp clk cka vdd vdd pmos_rvt nfin=8 $ 10 flop clocks of 6 fins
-Nckn clk cka vss vss nmos_rvt nfin=7 $ 10 flop clocks of 6 fins
+Nckp clk smi vdd vdd pmos_rvt nfin=8 $ 10 flop clocks of 6 fins, and a gate load on smi like e0 on mi
+Nckn clk smi vss vss nmos_rvt nfin=7 $ 10 flop clocks of 6 fins
 
 * WIRE LOADS
 Cwmi mi vss {cwire*cspread}
 Cwe0 e0 vss {cwire*cspread}
 Cwem1 em1 vss {cwire*cspread}
 Cwe1 e1 vss {cwire*cspread}
-Cwem2 em2 vss {cwire*cspread}
-Cwe2 e2 vss {cwire*cspread}
-Cwem3 em3 vss {cwire*cspread}
-Cwe3 e3 vss {cwire*cspread}
-Cwem4 em4 vss {cwire*cspread}
-Cwe4 e4 vss {cwire*cspread}
 Cwm1 m1 vss {cwire*cspread}
 Cwt1 t1 vss {cwire*cspread}
 Cwm2 m2 vss {cwire*cspread}
@@ -128,8 +106,6 @@ Cwt9 t9 vss {cwire*cspread}
 Cwm10 m10 vss {cwire*cspread}
 Cwt10 t10 vss {cwire*cspread}
 Cwsmi smi vss {cwire*cspread}
-Cws0 s0 vss {cwire*cspread}
-Cwcka cka vss {cwire*cspread}
 Cwclk clk vss {cwire*cspread}
 Cwq0 q0 vss {cwire*cspread}
 Cwq1 q1 vss {cwire*cspread}
