@@ -162,7 +162,7 @@ Nlm9p lm9 l8 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
 Nlm9n lm9 l8 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
 Nl9p l9 lm9 vdd vdd pmos_rvt nfin=5 $ sets the residue zero
 Nl9n l9 lm9 vss vss nmos_rvt nfin=5 $ sets the residue zero
-Cl9 l9 vss {0.470f*cspread} $ next-stage load, so the lag edge is shaped like a line tap, and sets the residue zero
+Cl9 l9 vss {0.650f*cspread} $ next-stage load, so the lag edge is shaped like a line tap, and sets the residue zero
 
 * EDGE DETECTOR
 * h(k) = q(k-1) and not q(k). A p-device passes q(k-1) while q(k) is low, so h is
@@ -266,20 +266,20 @@ Ncbn calb cal vss vss nmos_rvt nfin=1 $ static
 Nlgp lg clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
 Nlgs lg calb lgb vss nmos_rvt nfin=3 $ series select, sets the residue zero
 Nlgt lgb l9 vss vss nmos_rvt nfin=2 $ delayed stop branch like a lead branch
-Nlgc lg cal calnode vss nmos_rvt nfin=4 $ in series with every cal branch, so wider
-Ncs0 calnode h0 cb0 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
+Nlgc lg cal calnode vss nmos_rvt nfin=2 $ narrow, so the cal branches take their charge from lg slowly and the cal lag lands two fine steps late
+Ncs0 calnode h0 cb0 vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nct0 cb0 t6 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs1 calnode g1 cb1 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
+Ncs1 calnode g1 cb1 vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nct1 cb1 t8 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs2 calnode g2 cb2 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
+Ncs2 calnode g2 cb2 vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nct2 cb2 t10 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs3 calnode g3 cb3 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
+Ncs3 calnode g3 cb3 vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nct3 cb3 t12 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs4 calnode g4 cb4 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
+Ncs4 calnode g4 cb4 vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nct4 cb4 t14 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs5 calnode g5 cb5 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
+Ncs5 calnode g5 cb5 vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nct5 cb5 t16 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs6 calnode q10 cb6 vss nmos_rvt nfin=3 $ between a lead select and twice it, which puts the cal lag two fine steps late
+Ncs6 calnode q10 cb6 vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nct6 cb6 t18 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
 Nrgp res_lag lg vdd vdd pmos_rvt nfin=4 $ drives the amplifier input, as the lead side
 Nrgn res_lag lg vss vss nmos_rvt nfin=3 $ drives the amplifier input, as the lead side
