@@ -259,44 +259,71 @@ about one fine LSB, which the guard taps of the fine line must absorb.
 Time-to-digital converter
 -------------------------
 
-Bench ``tdc --short`` (CI) measures the coarse stage in the whole converter
-as 8.96, 12.36 and 6.74 ps at typical, slow and fast (limit 14 ps at slow on
-the worst seed; no mismatch here), and converts -3, 0 and +3 ps untrimmed at
-gain code 8:
+The converter has 700 devices: the coarse line, edge detector, residue
+multiplexer, stop and lag paths (238), the fine line (52), 22 sense-amplifier
+flops of 13 devices and the amplifier (124). The flop is a double-tail sense
+amplifier with a NOR latch on the line nodes directly, and it has no output
+latch. Its clock is a NOR of the stop path and tap 18, so a decision holds
+until the start line has fallen, 208, 286 and 158 ps past the falling edge of
+clk_ref at typical, slow and fast, where the logic samples it. The residue
+pair is taken 6 stages after the decided tap. The lag line is 9 line-type
+stages from the flop clock, and one weak stage (a 2-fin pull-down into a
+14-fin gate) sets the fine zero.
+
+Bench ``tdc --short`` (CI) measures the coarse stage and converts -3, 0 and
++3 ps untrimmed at gain code 8 with nominal devices. The figures below are
+from ``signoff sim`` during design, the slow column from a deck of the same
+settings outside the bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - input
+   * - figure
      - typical
      - slow
      - fast
-   * - -3 ps
-     - -3 LSB
-     - -2 LSB
-     - -4 LSB
-   * - 0 ps
-     - 0 LSB
-     - 0 LSB
-     - 0 LSB
-   * - +3 ps
-     - +4 LSB
-     - +2 LSB
-     - +4 LSB
-   * - largest code error
-     - 1.32 LSB
-     - 0.06 LSB
-     - 0.44 LSB
+   * - coarse stage, ps (plan: at most 14 at slow)
+     - 7.56
+     - 10.49
+     - 5.64
+   * - codes at -3, 0, +3 ps, LSB
+     - not printed
+     - -3, -1, +2
+     - -6, -2, +3
+   * - largest code error at the three points, LSB (at most 1)
+     - 0.83
+     - 0.00
+     - 1.00
+   * - cal readings, zero and one stage, LSB
+     - not run
+     - 0, 8
+     - 0, 8
+   * - CPU, minutes a run
+     - 3.9
+     - 5.9 (deck of 6 conversions)
+     - 4.9
 
-At typical the +3 ps point reads 1.3 LSB high because the coarse boundary
-sits near +3 ps. The stop path needs about 1.5 ps less delay and the lag
-path about 1 ps more, which is not done yet. A hand bench of one flop
-decides a 1 ps input in about 42 ps at slow against a 40 ps target.
+The fast corner meets the zero-point row with no margin, because the fine
+zero there sits about one LSB low. The zero-stage cal reading is at the
+floor of the fine line at slow and fast, where its true value is about 0.3
+to 0.5 LSB. The coarse boundary sits close to -3 ps at typical.
 
-Bench ``tdc`` holds the gain trim and the mismatch transfer over 20 seeds,
-but one conversion of the whole converter costs about 5 CPU minutes, so a
-seed needs about 10 CPU hours. CI runs it with ``--short``, as above. The
-fine step and boundary DNL after trim under mismatch are not measured yet.
+The bench runs with trap, ``chgtol=1e-17``, ``trtol=1`` and a 20 ps maximum
+step, with 2 ps corners only during a 100 ps supply ramp and no grid source.
+Against a 1 ps reference at typical the codes were the same and the stage and
+residue times within 0.2 and 7.5 fs. The first conversion of every deck is a
+warm-up, because the residue path starts from undefined nodes.
+
+The full bench (``make tdc-full``, 20 seeds at the slow corner) trims each
+converter by reading a one-stage minus a zero-stage residue over 4 tap pairs
+at the codes that bracket 8 fine steps, then finds nine code edges around
+three coarse boundaries by bisection to 1/8 LSB. One converter costs about
+61 conversions at 60 to 90 CPU s, about 1.5 CPU hours, against the plan's 20
+CPU minutes a corner for nominal and seeds. CI therefore runs the short bench,
+and the fine step and boundary DNL after trim are not measured yet. The trim
+was run once on the converter before its last centring and read 7.25 and 7.00
+steps at codes 8 and 9, because its one-stage residue clipped at the last fine
+flop. The present cal path reads 0 and 8.
 
 Logic
 -----
