@@ -165,6 +165,30 @@ Cal path half a stage slow (open)
    clips at the last fine flop, so trim reads about 7 steps at every code
    and cannot bracket 8. Widening the two devices did not help. Not fixed.
 
+Lead edge that depended on history
+   Removing the lead mux's branch precharges (13 devices) made the lead edge
+   depend on the previous selection. At slow the same code and input gave
+   185.0 and 188.1 ps, and the residue grew by about 9.6 ps. Fix: the
+   precharges stay.
+
+Cal lag pulled early
+   Without the cal branches' precharges their nodes rest low and take charge
+   from the lag node, which pulled the cal lag about 4 ps early. Wider branch
+   devices made no difference. Fix: 2-fin series and select devices, which
+   moved the zero-stage residue from -0.75 to +1.08 ps at slow. A 0.385 fF
+   capacitor on t0 stands in for the removed gate load, without which the
+   whole line ran 1.4 ps early.
+
+Lag line end load
+   A 0.77 fF capacitor in place of the lag line's end inverter put the lag
+   1.5 ps late at slow and 0.47 fF about 1 ps early. Fix: 0.65 fF.
+
+Fine zero from a weak stage
+   The four extra start stages of the fine line were replaced by one weak
+   stage. A 2-fin pull-down into a 14-fin gate first shifted the fine code
+   by +2 instead of +1. With the fine clock taken from the input buffer
+   directly the same stage gives the intended shift.
+
 Stall with the default trtol
    The converter's decks with the lighter amplifier stopped with "timestep
    too small" near 1.4 ns at 20 and 50 ps caps, and trtol=3 stalled in the
