@@ -38,9 +38,9 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - major
      - Stop delayed 6.5 stages, so lock sits mid-stage and the amplifier
        works mid-range.
-     - tdc bench: the full sweep of +-3 ps is in ``make tdc-full`` (not
-       run yet), CI converts -3, 0 and +3 ps; loop bench static phase error
-       (100 cycles in ``make loop``, not run yet)
+     - tdc bench: -3, 0 and +3 ps at three corners in CI (``tdc --short``),
+       the transfer around zero in ``make tdc-full`` (not run yet); loop
+       bench static phase error at three corners in CI
    * - R3
      - Outside the TDC range the detector gave only a sign, so acquisition
        was bang-bang over 96 % of the period and band search needed 350 to
@@ -71,8 +71,8 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Coarse stage at most 14 ps at slow on the worst seed, and trim reads
        a one-stage minus a zero-stage residue through the same path over 4
        tap pairs.
-     - tdc bench, 20 seeds, each seed's code and gain printed
-       (``make tdc-full``, not run yet: about 10 CPU hours a seed)
+     - tdc bench, 20 seeds at slow, each seed's code and gain printed
+       (``make tdc-full``, not run yet: about 1.5 CPU hours a seed)
    * - R7
      - Zeta 1.1 with the loop's two-cycle delay peaked 1.3 dB, and the gain
        ramp froze the dithered code rather than the filter word.
@@ -104,16 +104,18 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Settling run with behavioural DCO and dividers fitted at the corner,
        a short whole transistor run started in lock, and the whole
        transistor settling run as a make target.
-     - loop and agreement benches (``make loop``, ``make agreement``, not in
-       CI), ``make loop-full`` (not run yet). The estimate was low: one loop cycle with the
-       transistor TDC costs about 7 CPU minutes, see the failure notes
+     - loop and agreement benches at three corners in CI, ``make
+       loop-full`` (not run yet); CPU time of each in the datasheet
    * - R11
      - Transistor runs shorter than the loop's slow pole (about 28 cycles)
        average a transient whose sign follows the preset.
      - major
-     - The settling run lasts 100 cycles and averages the last 32.
-     - loop bench at 100 cycles in ``make loop`` (not run yet, not in CI);
-       fitted alpha and rho in the agreement bench (not built)
+     - The settling run starts with its preset integrator offset against
+       the coming correction, lasts 40 cycles and averages the last 16
+       (revised by F10).
+     - loop bench at three corners in CI, printing the offset and the
+       predicted window mean; fitted alpha and rho in the agreement bench
+       (not built)
    * - S1
      - Temperature or supply drift after calibration pushes the fine word to
        an end of its range and nothing moves the coarse code, so lock is
