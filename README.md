@@ -50,17 +50,16 @@ shortened TDC bench (see the datasheet).
 
 ## Use
 
-`make` builds the logic, runs the 100-cycle settling run at typical (several
-CPU hours) and plots the lock transient into `doc/img/lock_transient.png`.
+`make` builds the logic, runs the 40-cycle settling run at typical (about an
+hour of CPU) and plots the lock transient into `doc/img/lock_transient.png`.
 
 `make test` runs the unit tests and the logic benches, then the whole
-sign-off, `signoff run signoff/ellteeay.toml`.
+sign-off, `signoff run -j $(nproc) signoff/ellteeay.toml`.
 
-`make loop-start` runs the settling deck for its start and first cycle,
-`make agreement` the whole transistor loop started in lock, `make loop-full`
-the whole transistor settling run and `make tdc-full` the TDC trim and
-transfer over 20 mismatch seeds. Each takes from 40 minutes to many hours,
-and none is part of CI.
+`make agreement` runs the whole transistor loop started in lock at typical.
+`make loop-full` runs the whole transistor settling run and `make tdc-full`
+the TDC trim and transfer over 20 mismatch seeds at the slow corner. The last
+two take from over an hour to about 32 CPU hours, and neither is part of CI.
 
 The project needs the `signoff` command, ngspice with the OSDI BSIM-CMG
 model and its Icarus bridge, Icarus Verilog, Yosys and the ASAP7 kit under
