@@ -34,7 +34,7 @@ SAMPLE_DELAY = 3e-9            # decoded phase and fine count are read this long
 STOP_DELAY = 3.2e-9
 EDGE_10_90 = 12e-12            # the reference's 15 ps ramp
 
-# Fine LSB deck: stage over the start line's taps 1 to 13, amplifier gain from two conversions
+# Fine LSB deck: stage over the start line's taps 1 to 13, amplifier gain from a line through four residues
 LSB_TAPS = ("xtdc.xcoarse.t1", "xtdc.xcoarse.t13")
 LSB_STAGES = 12
 # The first conversion after the supply ramp starts from undefined residue nodes and is dropped.
