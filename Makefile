@@ -33,7 +33,7 @@ tdc-full:
 
 plots:
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png \
-	  "Settling run at N = 16, typical, transistor TDC (schematic)"
+	  "Settling run, N = 16, typical (schematic, bench loop)"
 
 behavioural-plot: rtl
 	vvp -n build/tb/tb_loop.vvp > build/tb/tb_loop.log

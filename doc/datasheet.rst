@@ -351,99 +351,281 @@ warning.
 Closed loop
 -----------
 
-The settling run (bench ``loop``) holds the transistor TDC, bias, clock mux,
-driver, reference buffer, code drivers and the co-simulated logic, with the
-oscillator and dividers replaced by a phase integrator fitted to the
-transistor oscillator at the bench's corner. The fit measures the three
-bands around the one the DCO bench's calibration predicts at fine counts 0,
-24 and 48, and keeps a quadratic in the fine count. The run starts from the
-preset codes with a 20 ps phase error at the TDC inputs.
+Settling run
+~~~~~~~~~~~~
 
-The full settling run takes about 7 CPU minutes a reference cycle, so 100
-cycles (``make loop``) take about 12 CPU hours a corner and have not been
-run. The settling run is not in CI. ``make loop-start`` runs the same deck
-for the fit, the start and the first loop cycle, and gives no lock figure.
-During design the deck ran 5 loop cycles at typical with a stand-in of gain
-1 in place of the TDA (not committed). The feedback edges before the start
-landed 20.0 ps late at the TDC inputs, the fine count moved up from 33 to 34
-and the error fell from 19.8 ps to 16.4 ps over four cycles, so the loop
-corrects with the right sign. The
-runs with the real TDA were stopped to free the machine for CI, and one at
-the fast corner stalled before the rerun at a smaller step was added. Lock
-and the static phase error are therefore not shown yet at any corner.
+Bench ``loop`` holds the loop's own blocks: the reference buffer, the
+transistor TDC, the bias and the co-simulated logic. The oscillator and
+dividers are a behavioural subcircuit (``benches/loop_oscillator.sp``) that
+reads the logic's fine and coarse words, integrates phase on 1 pF and brings
+out only the divider edge through a reference buffer, so no 4 GHz clock runs
+in the deck. Its frequency law is fitted at the bench's corner to the
+transistor DCO in the band holding 4 GHz. The fine LSB is measured at the same
+corner from the transistor TDC (stage over taps 1 to 13, amplifier gain from a
+line through four residues), and the loop gains come from it. The run starts
+from the exact preset codes about 16 ps late at the TDC inputs, with the
+preset integrator offset against the coming correction so that only the
+loop's fast mode is excited, and lasts 40 cycles. ``locked`` and the static
+phase error come from the last 16.
 
-The loop gains come from the fitted fine gain at each corner and the
-design LSB of 1.5 ps: K = 1.14 (typical), 1.83 (slow) and 0.69 (fast), giving
-alpha and rho codes of 10 and 16, 6 and 10, and 16 and 27. The TDC's real
-stage is 9.0, 12.4 and 6.7 ps at the three corners (CI, ``tdc --short``),
-so its fine LSB is 1.12, 1.55 and 0.84 ps untrimmed, and the real loop gain
-differs from the design one by that ratio until trim and the gain ramp
-exist.
+Figures from the CI run of this landing:
 
-The whole transistor loop started in lock (``make agreement``) ran once at
-typical during design, 3 start cycles and 5 loop cycles with a 20 ps step
-at cycle 2, for 37 minutes of wall time. It did not work: the TDC read saturated (+52 LSB)
-from the first cycle while the phase at its inputs was -10.6 ps, and the
-fine word ran up to 41 units. That run also moved the reference edge that
-loads the preset codes, so the line-up was wrong, which has since been
-fixed. The probe of the oscillator clock was missing, so the divider count
-check did not run. The supply power over the run was 0.64 mW, for the
-whole core without the logic. None of these is a figure of the limits
-table, and lock_transistors and power stand on the pending list.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - coarse stage, ps
+     - 7.5745
+     - 10.5031
+     - 5.6549
+   * - amplifier gain at code 8
+     - 8.0918
+     - 8.1846
+     - 8.1543
+   * - fine LSB, ps
+     - 0.9361
+     - 1.2833
+     - 0.6935
+   * - fine gain, MHz a unit
+     - 1.7365
+     - 2.8812
+     - 1.0874
+   * - loop gain, LSB a unit a cycle
+     - 1.8551
+     - 2.2452
+     - 1.5680
+   * - alpha code (1/64)
+     - 6
+     - 5
+     - 7
+   * - rho code (1/4096)
+     - 10
+     - 8
+     - 12
+   * - bandwidth in the sampled loop, MHz
+     - 11.377
+     - 11.454
+     - 11.204
+   * - peaking in the sampled loop, dB
+     - 0.974
+     - 0.934
+     - 1.008
+   * - start error at the TDC inputs, ps
+     - 16.4048
+     - 15.8960
+     - 15.5697
+   * - preset integrator offset, fine units
+     - -0.2872
+     - -0.1595
+     - -0.4520
+   * - window mean the sampled loop predicts, ps
+     - 0.0435
+     - 0.0367
+     - 0.0492
+   * - window mean, last 16 cycles, ps
+     - 3.0776
+     - 4.1674
+     - 2.3847
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - static phase error, ps (at most 5)
+     - 3.0776
+     - 4.1674
+     - 2.3847
+   * - CPU, minutes
+     - 69.875
+     - 56.216
+     - 78.366
+
+The loop settles to where the TDC reads zero, and that point sits 3.1 ps
+(typical), 4.2 ps (slow) and 2.4 ps (fast) late at the TDC inputs, so the static phase error
+is the converter's zero offset as the loop sees it, untrimmed. The tdc bench
+puts the same converter's zero within one LSB of 0 ps with its own drivers,
+and the settling run's LSB deck measures a skew of -2.3 and -3.7 ps between
+the two input paths at typical and slow, which is the likely difference. The
+offset also slows the settling: the start reads about 1 LSB less than the
+sampled loop expects for every 1.1 ps, and the phase took 11 to 12 cycles, not
+5, to enter the lock band, so the window still holds part of the slow mode.
+The settling run costs 56 to 78 CPU minutes a corner against 35, most of it
+in the loop deck (about 1.4 CPU minutes a cycle) and 8 minutes in the LSB
+deck.
+
+Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``agreement`` runs every block as transistors (``pll_core``, with the
+mux and driver into 20 fF) and the co-simulated logic for 12 reference cycles
+at N = 16, started in lock. The ring, dividers, bias and control buffers start
+from initial conditions with the supply on. A short line-up run of the same
+deck measures the oscillator and the first feedback edge, and the preset and
+reference edges are set from it. One warm-up edge with the filter frozen
+comes before cycle 0, and the reference steps 20 ps late at cycle 2. The
+loop gains still come from the design LSB of 1.5 ps. Figures from the CI run
+of this landing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - oscillator and output edges a feedback period
+     - 16 in all 11
+     - 16 in all 11
+     - 16 in all 11
+   * - step read, LSB (phase, ps)
+     - -12 (-13.2)
+     - +12 (+12.7)
+     - -27 (-20.1)
+   * - phase at cycle 11, ps
+     - +12.6
+     - +63.8
+     - +3.3
+   * - correction_ok
+     - 1
+     - 0
+     - 1
+   * - power, mW
+     - 0.654
+     - 0.457
+     - 0.961
+   * - CPU, minutes
+     - 29.4
+     - 28.1
+     - 38.1
+
+The power covers the reference buffer, bias, DCO, dividers, TDC, mux, the
+driver into 20 fF and the code drivers, and not the logic. At the slow corner
+the ring ran slower than the line-up had measured, so the phase ran away by
+about 10 ps a cycle while the fine word rose, the step was read with the
+wrong sign and the TDC saturated from cycle 7. The bank plates relax after the
+codes load, which slows the ring by about 0.06 % at typical, and more at
+slow. The row lock_transistors stays open for that corner. The step settings
+are a fixed 2 ps cap with the default chgtol, and 1.5 ps at the fast process,
+where 2 ps stalled. Against a 1 ps reference at typical (5 cycles, the first
+converter) the oscillator differed by 0.014 %, the first feedback edge by
+0.2 ps and the power by 0.1 %.
+
+The whole transistor settling run (``make loop-full``) costs about 113 CPU
+seconds a cycle at typical, about 80 CPU minutes for 40 cycles, and has not
+been run.
 
 Runs and CPU time
 -----------------
 
-The table gives the CPU time of each bench a corner, single-threaded ngspice,
-from the CI run of this landing (dco and tda print their own) or, where a
-bench prints none, the wall time of that run on 8 shared cores. The DCO and
-divider benches run two ngspice processes at once.
+The table gives each bench's CPU time a corner, single-threaded ngspice, as
+the bench printed it in the CI run of this landing (``signoff run -j 8`` on
+8 cores), against the plan's budget.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
+     - budget
      - typical
      - slow
      - fast
      - what it runs
    * - dco
-     - 31.7 min CPU
-     - 52.3 min CPU
-     - 21.8 min CPU
+     - 15
+     - 12.8
+     - 11.7
+     - 14.2
      - 256 tuning points and the 4 GHz band
    * - tdc (``--short``)
-     - about 47 min wall
-     - about 48 min wall
-     - about 48 min wall
+     - 20
+     - 4.7
+     - 4.2
+     - 5.3
      - stage and three conversions, nominal devices
    * - tda
-     - 5.6 min CPU
-     - 5.7 min CPU
-     - 5.4 min CPU
-     - 5 codes, 9 inputs each
+     - 10
+     - 1.4
+     - 1.3
+     - 1.8
+     - 5 codes
    * - divider
-     - about 4 min wall
-     - about 7 min wall
-     - about 10 min wall
+     - 10
+     - 8.2
+     - 6.6
+     - 7.9
      - counts, reloads, speed sweep
    * - clock_path
-     - about 2 min wall
-     - about 4 min wall
-     - about 4 min wall
+     - 10
+     - 4.1
+     - 3.0
+     - 5.2
      - switches, stopped reference, power
+   * - loop
+     - 35
+     - 69.875
+     - 56.216
+     - 78.366
+     - fit, LSB deck, 40 settling cycles
+   * - agreement
+     - 40
+     - 29.4
+     - 28.1
+     - 38.1
+     - fit, line-up, 12 whole transistor cycles
    * - logic
+     - 3
      - under 1 s
      - no corner
      - no corner
      - Icarus reset test
 
-A whole CI run on a fresh clone took 44 minutes of wall time on 8
-cores, the TDC bench being the longest, against the 30 minutes the plan
-aimed at. The long runs are estimated from the cost per cycle or
-conversion: ``make loop-start`` about 40 minutes of wall time a corner,
-``make loop`` about 12 CPU hours, ``make agreement`` about 1 hour, ``make loop-full`` over 15 CPU
-hours and ``make tdc-full`` about 200 CPU hours a corner.
+Each deck's step settings were chosen against a reference run at a much
+smaller step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - settings
+     - reference
+     - difference
+   * - dco tuning
+     - trap, chgtol 1e-17, 70 points a period
+     - 0.5 ps
+     - -0.03 to -0.04 % in frequency, 19 against 82 CPU s
+   * - dco calibration
+     - trap, chgtol 1e-17, 2 ps
+     - 0.5 ps
+     - -0.06 % at the top
+   * - divider
+     - trap, chgtol 1e-17, 3 ps
+     - 0.5 ps (at 5 ps: counts the same, delay +0.02 ps)
+     - 3 ps run against no reference, only at the three corners
+   * - clock path
+     - trap, chgtol 1e-17, 3 ps
+     - 0.5 ps
+     - phases within 0.23 ps, 115 against 479 CPU s
+   * - tda
+     - trap, chgtol 1e-17, trtol 1, 20 ps
+     - 1 ps
+     - gains within 0.006, offsets within 0.05 ps
+   * - tdc
+     - trap, chgtol 1e-17, trtol 1, 20 ps
+     - 1 ps
+     - same codes, residues within 7.5 fs
+   * - settling run
+     - trap, chgtol 1e-17, trtol 1, 50 ps
+     - 2 ps (chgtol 1e-16, 3 cycles, first converter)
+     - same codes, phase within 0.011 ps; chgtol 1e-17 against 3e-17 at typical within 0.02 ps
+   * - whole transistor loop
+     - trap, default chgtol, 2 ps (1.5 ps at fast)
+     - 1 ps
+     - oscillator 0.014 %, first feedback edge 0.2 ps
+
+The whole CI run took 5,249 s (87 minutes) on 8 cores. ``make tdc-full`` (about 32 CPU
+hours) and ``make loop-full`` (about 80 CPU minutes) were not run.
 
 Not measured yet
 ----------------
