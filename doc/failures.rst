@@ -156,7 +156,10 @@ Slow footed mux branches
 Balance capacitors that scaled with the corner
    Ideal capacitors balancing the line scale with cspread while gate loads do
    not, so the residue zero moved by a third of a stage from typical to
-   slow. Fix: no balance capacitors on the coarse side.
+   slow. Fix: no balance capacitors along the coarse line. Two small ones
+   came back later in place of removed gates (0.385 fF on t0 and 0.65 fF at
+   the lag line's end), and they carry the same corner drift on a smaller
+   scale.
 
 Cal path half a stage slow (open)
    With cal high the lag passes an extra series device and the cal node, so
