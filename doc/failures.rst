@@ -343,6 +343,19 @@ Whole run stalled at the fast corner
    ran. Fix: the fast process runs at 1.5 ps, which costs fewer points than
    chgtol=1e-16.
 
+Settling deck stalled at chgtol 1e-16
+   With the lighter amplifier the settling deck stopped with "timestep too
+   small" at 1.43 ns (50 ps cap) and 9.43 ns (20 ps cap) at typical, and its
+   LSB deck at 1.44 ns with the default trtol. Fix: chgtol=1e-17 in the loop
+   deck, about 10 % more points than 3e-17, and trtol=1 in the LSB deck.
+
+Whole run drifting at slow (open)
+   At the slow corner the whole transistor ring ran slower than its line-up
+   had measured, so the phase ran away by about 10 ps a cycle while the fine
+   word rose, the 20 ps step read +12 LSB and the TDC saturated from cycle 7.
+   The bank plates relax after the codes load, more at slow than at typical.
+   Not fixed: the line-up must measure the ring after it has relaxed.
+
 Run lost to a time-out
    A 60-minute time-out ended a typical settling run after 52 CPU minutes of
    its loop deck with the old converter. The configuration allows 90.
