@@ -2,6 +2,8 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/ellteeay.toml
 LONG := runs/long.toml
+TDC_SEEDS ?= 20
+TDC_JOBS ?= 4
 LOOP_RUN := build/signoff/ellteeay.sim.loop/spec/loop/typical
 
 .PHONY: all build rtl test loop agreement loop-full tdc-full plots behavioural-plot clean
@@ -29,7 +31,7 @@ loop-full:
 	signoff sim $(LONG) loop_full --corner typical
 
 tdc-full:
-	signoff sim $(LONG) tdc_full --corner slow
+	TDC_SEEDS=$(TDC_SEEDS) TDC_JOBS=$(TDC_JOBS) signoff sim $(LONG) tdc_full --corner slow
 
 plots:
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png \

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,16 @@ osdi {OSDI}
 
 class SimulationError(RuntimeError):
     pass
+
+
+_cpu_lock = threading.Lock()
+_cpu_by_folder = {}
+
+
+def cpu_seconds(folder):
+    """User CPU of the decks run so far in folder, counted for each run."""
+    with _cpu_lock:
+        return _cpu_by_folder.get(Path(folder).resolve(), 0.0)
 
 
 def corner_files():
@@ -50,7 +61,7 @@ def run_folder(name):
     return folder
 
 
-def run(deck_text, folder, name="deck", timeout=None):
+def run(deck_text, folder, name="deck"):
     """Run one deck in batch mode and return its log.
 
     An ASAP7 run can abort and still exit 0, so the log must show the
@@ -63,11 +74,18 @@ def run(deck_text, folder, name="deck", timeout=None):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU, which the children's total cannot
+        # when converters run side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with _cpu_lock:
+        key = folder.resolve()
+        _cpu_by_folder[key] = _cpu_by_folder.get(key, 0.0) + usage.ru_utime
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{deck} exited {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck} exited {process.returncode}, see {log}")
     if "deck done" not in text:
         raise SimulationError(f"{deck} did not reach its end, see {log}")
     for pattern in (r"^Error", r"timestep too small", r"doAnalyses: .*failed",

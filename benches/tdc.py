@@ -2,6 +2,7 @@
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -576,7 +577,6 @@ def measure_converter(converter, transfer, label, results):
     results["stage"].append(converter_stage)
     results["step"].append(lsb)
     results["dnl"].append(largest_magnitude(dnl))
-    results["boundaries"] = results.get("boundaries") or {key: value[0] for key, value in found.items()}
     print(f"{label}_gain = {converter_stage / lsb:.3f}")
     print(f"{label}: stage {converter_stage * 1e12:.3f} ps, fine step {lsb * 1e12:.4f} ps, "
           "boundary DNL " + " ".join(f"{value:+.3f}" for value in dnl))
@@ -590,10 +590,13 @@ def main():
     parser.add_argument("--seeds", type=int, default=CI_SEEDS, help="mismatch seeds after the nominal")
     # one converter's trim and transfer cost about 1.5 CPU hours at typical, so CI runs --short
     parser.add_argument("--short", action="store_true", help="zero points and stage only")
+    parser.add_argument("--jobs", type=int, default=1, help="converters simulated at once")
     arguments = parser.parse_args()
     count = arguments.seeds
     if not 0 <= count <= len(SEEDS):
         raise BenchError(f"--seeds takes 0 to {len(SEEDS)}")
+    if arguments.jobs < 1:
+        raise BenchError("--jobs takes 1 or more")
     header, netlist = spicerun.corner_files()
 
     # ZERO POINTS AND STAGE
@@ -618,22 +621,27 @@ def main():
     first.add(zero, codes)
 
     # TRIM AND TRANSFER
+    # Converters run side by side, one ngspice each. Each searches from the
+    # zero-point run alone, so its codes do not depend on the number of jobs.
     results = {"stage": [], "step": [], "dnl": []}
     failures = []
-    for seed in (None,) + SEEDS[:count]:
+
+    def converter_run(seed):
         label = "nominal" if seed is None else f"seed_{seed}"
         converter = nominal if seed is None else Converter(header, netlist, seed, spicerun.run_folder(label))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        transfer = first if seed is None else Transfer(stage, zero_code, results.get("boundaries"))
+        transfer = first if seed is None else Transfer(stage, zero_code)
         try:
             measure_converter(converter, transfer, label, results)
         except (BenchError, spicerun.SimulationError) as error:
             failures.append(f"{label}: {error}")
             print(f"{label} failed: {error}")
-        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        used = spicerun.cpu_seconds(converter.folder)
         print(f"{label}: {converter.conversions} conversions in {converter.decks} decks, "
               f"{used / 60:.2f} CPU minutes, {used / max(converter.conversions, 1):.1f} CPU s a conversion")
         sys.stdout.flush()
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        list(pool.map(converter_run, (None,) + SEEDS[:count]))
 
     if results["stage"]:
         print(f"stage_ps = {max(results['stage']) * 1e12:.4f}")
