@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Clock mux and driver bench: switches, loss of reference, duty cycle and power."""
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -205,15 +203,10 @@ def run_power(header, netlist, vdd):
 
 def main():
     header, netlist = spicerun.corner_files()
-    text = netlist.read_text()
-    absent = [cell for cell in CELLS if f".subckt {cell} " not in text]
-    if absent:
-        raise BenchError(f"netlist lacks {', '.join(absent)}; list them in the bench's cell")
+    spicerun.require_cells(netlist, CELLS)
     vdd = spicerun.supply_voltage(header)
     jobs = (run_loss, run_switch, run_power)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(job, header, netlist, vdd) for job in jobs]
-        results = [future.result() for future in futures]
+    results = spicerun.side_by_side(jobs, header, netlist, vdd)
 
     figures = {}
     widths = []
@@ -226,10 +219,7 @@ def main():
     shortest = float(np.min(np.concatenate(widths)))
     figures["min_phase_ps"] = 0.0 if runts else 1e12 * shortest
     figures["runt_pulses"] = runts
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spicerun.print_figures(figures)
 
 
 if __name__ == "__main__":

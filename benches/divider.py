@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """div2 and divider bench: counts, reload of M, speed, delay and power."""
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -454,16 +452,11 @@ def run_sweep(header, netlist, vdd):
 
 def main():
     header, netlist = spicerun.corner_files()
-    text = netlist.read_text()
-    absent = [cell for cell in CELLS if f".subckt {cell} " not in text]
-    if absent:
-        raise BenchError(f"netlist lacks {', '.join(absent)}; list them in the bench's cell")
+    spicerun.require_cells(netlist, CELLS)
     vdd = spicerun.supply_voltage(header)
     # the longest deck first, so the two threads finish together
     jobs = (run_reload, run_count, run_sweep)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(job, header, netlist, vdd) for job in jobs]
-        results = [future.result() for future in futures]
+    results = spicerun.side_by_side(jobs, header, netlist, vdd)
 
     figures = {}
     count_errors = 0
@@ -471,10 +464,7 @@ def main():
         count_errors += result.pop("count_errors", 0)
         figures.update(result)
     figures["divider_count_errors"] = count_errors
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spicerun.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 """Run ngspice decks for the command benches and read their results."""
 import os
 import re
+import resource
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +43,29 @@ def corner_files():
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
     return header, netlist
+
+
+def require_cells(netlist, cells):
+    """Raise unless every cell is a subcircuit of the netlist signoff wrote."""
+    text = Path(netlist).read_text()
+    absent = [cell for cell in cells if f".subckt {cell} " not in text]
+    if absent:
+        raise SimulationError(f"netlist lacks {', '.join(absent)}; list them in the bench's cell")
+
+
+def side_by_side(jobs, *arguments, workers=2):
+    """Results of jobs(*arguments) in order, run in threads that each start one ngspice."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job, *arguments) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def print_figures(figures):
+    """'name = value' lines, the bench's CPU time last."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {**figures, "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def supply_voltage(header):
