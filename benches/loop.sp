@@ -2,7 +2,7 @@
 .include loop_corner.inc
 .include loop_fit.inc
 
-.options method=trap chgtol=1e-17
+.options method=trap chgtol=1e-17 reltol=2e-3
 * chgtol=1e-16 stopped this deck with the lighter amplifier (timestep too
 * small at 1.43 ns with a 50 ps cap, at 9.43 ns with 20 ps). 1e-17 runs at
 * every corner tried for about 10 % more points than 3e-17.

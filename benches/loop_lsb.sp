@@ -2,7 +2,7 @@
 .include loop_corner.inc
 .include loop_lsb.inc
 
-.options method=trap chgtol=1e-17 trtol=1
+.options method=trap chgtol=1e-17 trtol=1 reltol=2e-3
 * The amplifier's slow unit-cell ramps end in a sharp snap that a larger
 * trtol steps across, which stalled this deck at 1.44 ns.
 
