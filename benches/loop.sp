@@ -10,6 +10,10 @@
 * With xtrtol=7 the run stopped at the first reference edge (timestep too
 * small), and xtrtol=3 saved 17 % but read one TDC code differently from a
 * 2 ps reference run.
+* reltol=2e-3 cut the iterations by about a third at typical and fast and
+* kept every cycle's phase within 0.03 ps of the 1e-3 run, apart from one
+* conversion at a coarse boundary that the 1e-3 run read a stage low.
+* 5e-3 stopped the converter's own deck (timestep too small at 1.38 ns).
 
 * SUPPLY
 * Corners every 2 ps cap the step during the ramp from 0 V, where a larger
