@@ -47,8 +47,12 @@ EDGE = 15e-12
 RESET_RELEASE = 10e-12
 BURST = (40e-12, 100e-12, 160e-12)
 BURST_HIGH = 30e-12
-LINE_UP_STOP = 2.6e-9
-LINE_UP_MEASURE = 1.2e-9       # oscillator frequency from here to the end
+# The bank plates switched off at the code load relax for tens of
+# nanoseconds, and the ring slows with them: 14 MHz at the slow corner from
+# 1.2-2.6 ns to 10 ns, about 3 MHz at typical. So the line-up runs on to the
+# second feedback edge and takes the frequency from the 16 periods between
+# the first two, the interval that the loop's first phase reading integrates.
+LINE_UP_STOP = 6.0e-9
 
 # Divider state s0..s4 at the start, three counts before the rising edge of
 # the feedback clock. s4 stays 0 for M = 8.
@@ -314,8 +318,13 @@ def rising(folder, file, names, column, vdd):
     return measure.edges(waves["time"], waves[column], vdd / 2, "rise")
 
 
-def line_up(folder, vdd):
-    """First feedback edge, reference buffer delay, code load time and oscillator frequency."""
+def line_up(folder, vdd, ratio=RATIO):
+    """First feedback edge, reference buffer delay, code load time and oscillator frequency.
+
+    The frequency is the ratio over the time from the first feedback edge
+    after the reset burst to the next, whose oscillator edges must number
+    exactly the ratio.
+    """
     columns = ["ref_in", "ref", "feedback"]
     source = rising(folder, "edges.data", columns, "ref_in", vdd)
     buffered = rising(folder, "edges.data", columns, "ref", vdd)
@@ -323,17 +332,24 @@ def line_up(folder, vdd):
     if source.size != len(BURST) or buffered.size != len(BURST):
         raise measure.MeasurementError(f"{source.size} reference edges in the line-up run, expected {len(BURST)}")
     feedback = feedback[feedback > BURST[-1] + BURST_HIGH]
-    if feedback.size == 0:
-        raise measure.MeasurementError(f"no feedback edge before {LINE_UP_STOP * 1e9:g} ns in the line-up run")
+    if feedback.size < 2:
+        raise measure.MeasurementError(f"{feedback.size} feedback edges before {LINE_UP_STOP * 1e9:g} ns "
+                                       "in the line-up run, expected two")
+    first, second = feedback[:2]
     words = spicerun.read_wrdata(Path(folder) / "words.data", ["count", "word"])
     loaded = np.nonzero(words["count"] > 0.5)[0]
     if loaded.size == 0:
         raise measure.MeasurementError("the logic loaded no fine count in the line-up run")
-    clock = spicerun.read_wrdata(Path(folder) / "clock.data", ["dco", "out"])
-    window = clock["time"] >= LINE_UP_MEASURE
-    frequency = measure.frequency(clock["time"][window], clock["dco"][window], vdd / 2, skip=0)
-    return {"feedback": feedback[0], "buffer": buffered[-1] - source[-1], "code_time": words["time"][loaded[0]],
-            "frequency": frequency}
+    held = np.rint(words["count"][(words["time"] >= words["time"][loaded[0]]) & (words["time"] <= second)])
+    if held.min() != held.max():
+        raise measure.MeasurementError("the fine count moved during the line-up run")
+    dco = rising(folder, "clock.data", ["dco", "out"], "dco", vdd)
+    counted = measure.counts_between(dco, [first, second])[0]
+    if counted != ratio:
+        raise measure.MeasurementError(f"{counted} oscillator edges between the line-up's feedback edges, "
+                                       f"expected {ratio}")
+    return {"feedback": first, "buffer": buffered[-1] - source[-1], "code_time": words["time"][loaded[0]],
+            "frequency": ratio / (second - first)}
 
 
 def count_errors(counts, intervals, ratio=RATIO):
@@ -433,10 +449,10 @@ def main():
           "against the ring start's kick")
 
     # LINE-UP
-    # The same deck up to the first feedback edge and a little beyond, with the
-    # reset burst alone: nothing before that edge depends on the loop's
-    # reference edges. It also gives the oscillator frequency in this deck,
-    # whose loads differ from the fit's.
+    # The same deck up to the second feedback edge and a little beyond, with
+    # the reset burst alone: nothing before the first edge depends on the
+    # loop's reference edges. It also gives the oscillator frequency in this
+    # deck, whose loads differ from the fit's.
     line_folder = spicerun.run_folder("line_up")
     logic = cosim.compile_logic(line_folder / "logic", **settings)
     text = build(header, netlist, logic, vdd, bias, vbp_start, reference_pulses(), LINE_UP_STOP + 1e-9, LINE_UP_STOP,

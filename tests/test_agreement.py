@@ -179,15 +179,16 @@ def write_columns(path, time, columns):
     np.savetxt(path, data)
 
 
-def line_up_files(folder, feedback_edge=1.5e-9, frequency=4e9, delay=15e-12):
-    time = np.arange(0, 2.6e-9, 1e-12)
+def line_up_files(folder, feedback_edges=(1.5e-9, 5.49e-9), frequency=16 / 3.99e-9, delay=15e-12, load=0.2e-9,
+                  stop=6e-9):
+    time = np.arange(0, stop, 1e-12)
     source = square(time, agreement.BURST, agreement.BURST_HIGH)
     buffered = square(time, [rise + delay for rise in agreement.BURST], agreement.BURST_HIGH)
-    feedback = square(time, [feedback_edge], 1e-9)
+    feedback = square(time, feedback_edges, 1e-9)
     write_columns(folder / "edges.data", time, [source, buffered, feedback])
-    count = np.where(time > 0.2e-9, 28 * 0.7, 0.0) / 0.7
+    count = np.where(time > load, 28 * 0.7, 0.0) / 0.7
     write_columns(folder / "words.data", time, [count, np.zeros_like(time)])
-    dco = square(time, np.arange(0.3e-9, 2.6e-9, 1 / frequency), 0.5 / frequency)
+    dco = square(time, np.arange(0.3e-9, stop, 1 / frequency) + 0.2e-12, 0.5 / frequency)
     write_columns(folder / "clock.data", time, [dco, dco])
 
 
@@ -197,7 +198,19 @@ def test_line_up_reads_edge_delay_and_frequency(tmp_path):
     assert line["feedback"] == pytest.approx(1.5e-9, abs=1e-12)
     assert line["buffer"] == pytest.approx(15e-12, abs=1e-12)
     assert line["code_time"] == pytest.approx(0.2e-9, abs=2e-12)
-    assert line["frequency"] == pytest.approx(4e9, rel=1e-3)
+    assert line["frequency"] == pytest.approx(16 / 3.99e-9, rel=1e-5)
+
+
+def test_line_up_frequency_comes_from_the_feedback_interval(tmp_path):
+    # the clock's own rate is ignored once the count is right: the interval sets it
+    line_up_files(tmp_path, feedback_edges=(1.5e-9, 5.51e-9))
+    assert agreement.line_up(tmp_path, 0.7)["frequency"] == pytest.approx(16 / 4.01e-9, rel=1e-5)
+
+
+def test_line_up_with_a_miscounted_interval_fails(tmp_path):
+    line_up_files(tmp_path, frequency=4.5e9)
+    with pytest.raises(measure.MeasurementError):
+        agreement.line_up(tmp_path, 0.7)
 
 
 def test_line_up_with_a_missing_file_fails(tmp_path):
@@ -207,8 +220,20 @@ def test_line_up_with_a_missing_file_fails(tmp_path):
         agreement.line_up(tmp_path, 0.7)
 
 
-def test_line_up_without_a_feedback_edge_fails(tmp_path):
-    line_up_files(tmp_path, feedback_edge=3e-9)
+def test_line_up_without_a_second_feedback_edge_fails(tmp_path):
+    line_up_files(tmp_path, feedback_edges=(1.5e-9,))
+    with pytest.raises(measure.MeasurementError):
+        agreement.line_up(tmp_path, 0.7)
+    line_up_files(tmp_path, feedback_edges=(5.5e-9,))
+    with pytest.raises(measure.MeasurementError):
+        agreement.line_up(tmp_path, 0.7)
+
+
+def test_line_up_with_a_moving_count_fails(tmp_path):
+    line_up_files(tmp_path)
+    words = np.loadtxt(tmp_path / "words.data")
+    words[words[:, 0] > 3e-9, 1] = 29
+    np.savetxt(tmp_path / "words.data", words)
     with pytest.raises(measure.MeasurementError):
         agreement.line_up(tmp_path, 0.7)
 
