@@ -2,6 +2,7 @@
 """Whole transistor loop at N = 16, started in lock with a reference step, or its settling run."""
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -51,8 +52,10 @@ BURST_HIGH = 30e-12
 # nanoseconds, and the ring slows with them: 14 MHz at the slow corner from
 # 1.2-2.6 ns to 10 ns, about 3 MHz at typical. So the line-up runs on to the
 # second feedback edge and takes the frequency from the 16 periods between
-# the first two, the interval that the loop's first phase reading integrates.
+# the first two, and the ring deck carries it on to the loop's cycles.
 LINE_UP_STOP = 6.0e-9
+BRIDGE_RISE = 20e-12           # the logic's output edges
+RING_NODES = re.compile(r"v\((vdd|xcore\.vbn|xcore\.vbp|xcore\.xbias\.\w+|xcore\.xdco\.\w+|xcore\.[cf]\d+)\)=")
 
 # Divider state s0..s4 at the start, three counts before the rising edge of
 # the feedback clock. s4 stays 0 for M = 8.
@@ -144,6 +147,54 @@ def bias_point(header, netlist, folder):
     return {name: values[name] for name in names}
 
 
+def code_sources(vdd, coarse_code, fine_units, load_time=None):
+    """Logic level of each code input of the ring deck.
+
+    Every input starts low, as the logic holds it in reset. With a load
+    time, the bits of the coarse code and the lowest fine_units fine bits
+    rise then with the logic's own edge.
+    """
+    if not 0 <= coarse_code < 128 or not 0 <= fine_units <= FINE_UNITS:
+        raise ValueError(f"no code {coarse_code} with {fine_units} fine units")
+    rising_edge = "0" if load_time is None else (f"pwl(0 0 {load_time:.6e} 0 {load_time + BRIDGE_RISE:.6e} "
+                                                  f"{vdd:.4g})")
+    fields = {f"COARSE{bit}": rising_edge if (coarse_code >> bit) & 1 else "0" for bit in range(7)}
+    fields.update({f"FINE{unit}": rising_edge if unit < fine_units else "0" for unit in range(FINE_UNITS)})
+    return fields
+
+
+def ring_deck(header, netlist, vdd, bias, vbp_start, codes, stop, max_step):
+    """Bias, ring and code drivers alone, from the whole loop's initial state."""
+    conditions = [item for item in initial_conditions(vdd, bias, vbp_start).split() if RING_NODES.match(item)]
+    return fill(START_DECK.read_text(), {
+        "HEADER": str(Path(header).resolve()), "NETLIST": str(Path(netlist).resolve()),
+        "INITIAL": "\n".join(".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)),
+        "STEP": f"{max_step:.3e}", "STOP": f"{stop:.6e}", **codes})
+
+
+def ring_shift(folder, vdd, warm_up, loop):
+    """Ring frequency over the loop's cycles less that over the warm-up interval, each a (start, end) pair."""
+    waves = spicerun.read_wrdata(Path(folder) / "ring.data", ["dco"])
+    frequencies = []
+    for start, end in (warm_up, loop):
+        window = (waves["time"] >= start) & (waves["time"] <= end)
+        frequencies.append(measure.frequency(waves["time"][window], waves["dco"][window], vdd / 2, skip=0))
+    return frequencies[1] - frequencies[0]
+
+
+def reference_rises(first_feedback, warm_frequency, initial_error, buffer, cycles, step, step_cycle=STEP_CYCLE):
+    """Source rising edges: the warm-up edges, then the loop's, all on one 4 ns grid.
+
+    The first loop edge meets the feedback edge that comes RATIO periods
+    of the preset oscillator after the first one, less the initial error
+    and the reference buffer's delay.
+    """
+    first_edge = first_feedback + WARM_UP * RATIO / warm_frequency - initial_error - buffer
+    rises = [first_edge - (WARM_UP - cycle) * PERIOD for cycle in range(WARM_UP)]
+    rises += [first_edge + cycle * PERIOD + (step if cycle >= step_cycle else 0.0) for cycle in range(cycles)]
+    return first_edge, rises
+
+
 def start_vbp(header, netlist, folder, vdd, bias, max_step, tolerance=2e-3):
     """Initial vbp that lands on the bias point once the ring has started.
 
@@ -154,13 +205,7 @@ def start_vbp(header, netlist, folder, vdd, bias, max_step, tolerance=2e-3):
     cancels it. The kick is found on the bias and ring alone, by secant steps.
     """
     def settled(start):
-        conditions = initial_conditions(vdd, bias, start).split()
-        kept = [item for item in conditions
-                if item.startswith(("v(vdd)", "v(xcore.vbn)", "v(xcore.vbp)", "v(xcore.xbias.", "v(xcore.xdco."))]
-        text = fill(START_DECK.read_text(), {
-            "HEADER": str(Path(header).resolve()), "NETLIST": str(Path(netlist).resolve()),
-            "INITIAL": "\n".join(".ic " + " ".join(kept[index:index + 6]) for index in range(0, len(kept), 6)),
-            "STEP": f"{max_step:.3e}"})
+        text = ring_deck(header, netlist, vdd, bias, start, code_sources(vdd, 0, 0), 50e-12, max_step)
         values = spicerun.measures(run(text, folder, "start"))
         if "vbp_start" not in values:
             raise DeckError("ring start deck gave no vbp")
@@ -340,9 +385,9 @@ def line_up(folder, vdd, ratio=RATIO):
     loaded = np.nonzero(words["count"] > 0.5)[0]
     if loaded.size == 0:
         raise measure.MeasurementError("the logic loaded no fine count in the line-up run")
-    held = np.rint(words["count"][(words["time"] >= words["time"][loaded[0]]) & (words["time"] <= second)])
-    if held.min() != held.max():
-        raise measure.MeasurementError("the fine count moved during the line-up run")
+    held = np.rint(words["count"][(words["time"] >= first) & (words["time"] <= second)])
+    if held.size == 0 or held.min() != held.max() or held[0] < 1:
+        raise measure.MeasurementError("the fine count was not held between the line-up's feedback edges")
     dco = rising(folder, "clock.data", ["dco", "out"], "dco", vdd)
     counted = measure.counts_between(dco, [first, second])[0]
     if counted != ratio:
@@ -460,7 +505,19 @@ def main():
     run(text, line_folder, "line_up")
     line = line_up(line_folder, vdd)
     before = held_count(settings)
-    count = before + (fit["f_nominal"] - line["frequency"]) / fit["fine_step"]
+
+    # RING RELAXATION
+    # The bias, ring and code drivers alone, with the line-up's codes loaded at
+    # its load time, run on to the last loop edge. Their frequency change from
+    # the warm-up interval to the loop's cycles moves the line-up's frequency.
+    warm_interval = (line["feedback"], line["feedback"] + WARM_UP * RATIO / line["frequency"])
+    loop_interval = (warm_interval[1], warm_interval[1] + (cycles - 1) * PERIOD)
+    codes = code_sources(vdd, settings["COARSE_PRESET"], before, line["code_time"])
+    run(ring_deck(header, netlist, vdd, bias, vbp_start, codes, loop_interval[1] + 0.1e-9, args.max_step),
+        line_folder, "ring")
+    shift = ring_shift(line_folder, vdd, warm_interval, loop_interval)
+    loop_frequency = line["frequency"] + shift
+    count = before + (fit["f_nominal"] - loop_frequency) / fit["fine_step"]
     offset = 0.0
     if args.settle:
         offset = preset_offset(initial_error, settings["ALPHA"] / loop_gains.ALPHA_SCALE,
@@ -468,19 +525,19 @@ def main():
     gain, settings = logic_settings(fit, count + offset)
     first_feedback = retimed_feedback(line["feedback"], line["code_time"], line["frequency"], before,
                                       held_count(settings), fit["fine_step"])
-    warm_up = first_feedback - initial_error - line["buffer"]
-    first_edge = warm_up + WARM_UP * PERIOD
-    print(f"line-up: {line['frequency'] / 1e9:.6f} GHz at {before} units, first feedback edge at "
-          f"{line['feedback'] * 1e9:.5f} ns, reference buffer {line['buffer'] * 1e12:.2f} ps")
+    warm_frequency = line["frequency"] + (held_count(settings) - before) * fit["fine_step"]
+    step = 0.0 if args.settle else STEP
+    first_edge, rises = reference_rises(first_feedback, warm_frequency, initial_error, line["buffer"], cycles, step)
+    print(f"line-up: {line['frequency'] / 1e9:.6f} GHz at {before} units between the first two feedback edges, "
+          f"first at {line['feedback'] * 1e9:.5f} ns, reference buffer {line['buffer'] * 1e12:.2f} ps")
+    print(f"ring deck: {shift / 1e6:+.3f} MHz from that interval to the loop's cycles, so "
+          f"{loop_frequency / 1e9:.6f} GHz at {before} units over the loop")
     print(f"loop start: preset {settings['FINE_PRESET'] / 16:.4f} units (4 GHz at {count:.3f}, offset "
           f"{offset:+.3f}), first feedback edge expected at {first_feedback * 1e9:.5f} ns, warm-up edge at "
-          f"the source {warm_up * 1e9:.5f} ns, first loop edge {first_edge * 1e9:.5f} ns")
+          f"the source {rises[0] * 1e9:.5f} ns, first loop edge {first_edge * 1e9:.5f} ns")
 
     # LOOP
     logic = cosim.compile_logic(folder / "logic", **settings)
-    step = 0.0 if args.settle else STEP
-    rises = [warm_up + cycle * PERIOD for cycle in range(WARM_UP)]
-    rises += [first_edge + cycle * PERIOD + (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles)]
     stop = rises[-1] + SAMPLE_DELAY + 0.1e-9
     text = build(header, netlist, logic, vdd, bias, vbp_start, reference_pulses(rises), first_edge + 1e-9, stop,
                  args.max_step)

@@ -165,6 +165,69 @@ def test_held_count_drops_the_fraction():
     assert agreement.held_count({"FINE_PRESET": 33 * 16}) == 33
 
 
+def test_reference_rises_meet_the_preset_feedback_edge():
+    # a preset oscillator 6 MHz fast brings the first loop feedback edge 6 ps early
+    first_edge, rises = agreement.reference_rises(2.0e-9, 16 / 3.994e-9, 0.0, 15e-12, 4, 20e-12)
+    assert first_edge == pytest.approx(2.0e-9 + 3.994e-9 - 15e-12, abs=1e-15)
+    assert len(rises) == agreement.WARM_UP + 4
+    assert rises[agreement.WARM_UP - 1] == pytest.approx(first_edge - 4e-9, abs=1e-15)
+    gaps = np.diff(rises[agreement.WARM_UP - 1:]) - 4e-9
+    assert gaps == pytest.approx([0.0, 0.0, 20e-12, 0.0], abs=1e-15)
+
+
+def test_reference_rises_take_the_initial_error_off():
+    late, _ = agreement.reference_rises(2.0e-9, 4e9, 15e-12, 0.0, 4, 0.0)
+    assert late == pytest.approx(6.0e-9 - 15e-12, abs=1e-15)
+
+
+# RING DECK
+
+BIAS = {name: 0.3 for name in ("vbn", "vbp", "enb", "core_n", "core_p", "source", "sense", "start", "gate_en")}
+
+
+def test_code_sources_load_the_set_bits():
+    fields = agreement.code_sources(0.7, 0b1110101, 3, 0.18e-9)
+    loaded = sorted(name for name, value in fields.items() if value.startswith("pwl"))
+    assert loaded == ["COARSE0", "COARSE2", "COARSE4", "COARSE5", "COARSE6", "FINE0", "FINE1", "FINE2"]
+    assert len(fields) == 7 + agreement.FINE_UNITS
+    assert "1.800000e-10 0 2.000000e-10 0.7" in fields["COARSE0"]
+
+
+def test_code_sources_in_reset_are_all_low():
+    assert set(agreement.code_sources(0.7, 0, 0).values()) == {"0"}
+    with pytest.raises(ValueError):
+        agreement.code_sources(0.7, 128, 0)
+
+
+def test_ring_deck_fills_every_code():
+    text = agreement.ring_deck("h.sp", "n.sp", 0.7, BIAS, 0.0, agreement.code_sources(0.7, 5, 2, 0.2e-9), 50e-9,
+                               2e-12)
+    assert "@" not in text
+    assert "v(xcore.f47)=0.7" in text and "v(xcore.c6)=0.7" in text
+    assert "xcore.cal_core" not in text and "v(rst_n)" not in text
+
+
+def test_ring_shift_reads_the_slower_loop(tmp_path):
+    time = np.arange(0, 20e-9, 1e-12)
+    first = np.arange(0.1e-9, 8e-9, 1 / 4.01e9)
+    second = first[-1] + np.arange(1, 60) / 4.0e9
+    dco = square(time, np.concatenate([first, second]), 0.12e-9)
+    write_columns(tmp_path / "ring.data", time, [dco])
+    shift = agreement.ring_shift(tmp_path, 0.7, (1e-9, 7e-9), (8.5e-9, 20e-9))
+    assert shift == pytest.approx(-10e6, abs=0.5e6)
+    assert agreement.ring_shift(tmp_path, 0.7, (8.5e-9, 20e-9), (1e-9, 7e-9)) == pytest.approx(10e6, abs=0.5e6)
+
+
+def test_ring_shift_without_edges_fails(tmp_path):
+    time = np.arange(0, 10e-9, 1e-12)
+    write_columns(tmp_path / "ring.data", time, [np.zeros_like(time)])
+    with pytest.raises(measure.MeasurementError):
+        agreement.ring_shift(tmp_path, 0.7, (1e-9, 4e-9), (5e-9, 9e-9))
+    (tmp_path / "ring.data").unlink()
+    with pytest.raises(agreement.spicerun.SimulationError):
+        agreement.ring_shift(tmp_path, 0.7, (1e-9, 4e-9), (5e-9, 9e-9))
+
+
 # RECORDS FROM RUN FILES
 
 def square(time, rises, width, high=0.7):
