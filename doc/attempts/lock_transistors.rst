@@ -87,4 +87,63 @@ Trial on the CI run's slow line-up before the full run: -6.95 MHz from 1.66 to
 14.28 units. The ring deck costs 2.4 CPU minutes at slow.
 
 Run: ``signoff sim signoff/ellteeay.toml agreement --corner slow`` at commit
-7eb9197.
+7eb9197. The line-up gave 4.006100 GHz at 14 units between its first two
+feedback edges, the ring deck -6.954 MHz to the loop's cycles, so 3.999146 GHz
+at 14 units and a preset of 14.3125 units. The row is met.
+
+Over the line-up's windows the ring deck agreed with the whole deck within
+0.06 to 0.54 MHz (4.01453 against 4.01427 GHz over 1.2 to 2.6 ns, 4.00568
+against 4.00562 GHz between the feedback edges, 4.00294 against 4.00249 GHz
+over 4 to 6 ns).
+
+Results
+-------
+
+Each run is ``signoff sim signoff/ellteeay.toml agreement`` at the corner named,
+bench at commit 7eb9197. Phases are the feedback edge minus the reference edge
+at the TDC inputs, in ps, for cycles 0 to 11. The step comes at cycle 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line-up (GHz at units)
+     - Ring deck shift (MHz)
+     - Preset (units)
+     - Phase by cycle (ps)
+     - Step reading (LSB)
+     - correction_ok
+     - power_mw
+     - cpu_minutes
+   * - slow
+     - 4.006100 at 14
+     - -6.954
+     - 14.3125
+     - -1.28, -2.20, -24.64, -23.85, -19.88, -12.90, -8.40, -3.87, -2.00,
+       -0.14, 1.81, 3.78
+     - -17
+     - 1
+     - 0.4567
+     - 29.519
+   * - typical
+     - 4.005797 at 33
+     - -1.950
+     - 30.8125
+     - -2.37, -3.43, -24.26, -23.27, -17.16, -10.89, -6.27, -3.28, -2.10,
+       -0.79, 0.44, 0.05
+     - -25
+     - 1
+     - 0.6539
+     - 30.792
+
+Before the change the last CI run gave 28.130 CPU minutes at slow (row
+missed), 29.399 at typical (preset 28.5 units, +12.61 ps at the end against
+-13.16 ps at the step) and 38.123 at fast (-20.13 and +3.25 ps).
+
+Cost
+----
+
+The line-up now runs to 6 ns instead of 2.6 ns and the ring deck runs to the
+last loop edge, about 2.5 and 2.3 minutes at slow and typical. The loop run
+got cheaper by about as much (its phase now stays inside a few ps), so the
+bench's total rose by 1.4 CPU minutes at slow and at typical.
