@@ -143,7 +143,8 @@ missed), 29.399 at typical (preset 28.5 units, +12.61 ps at the end against
 Cost
 ----
 
-The line-up now runs to 6 ns instead of 2.6 ns and the ring deck runs to the
-last loop edge, about 2.5 and 2.3 minutes at slow and typical. The loop run
-got cheaper by about as much (its phase now stays inside a few ps), so the
-bench's total rose by 1.4 CPU minutes at slow and at typical.
+The line-up now runs to 6 ns instead of 2.6 ns, and the ring deck runs to the
+last loop edge. On the shared machine they took about 2.5 and 2.3 minutes of
+wall time at slow and typical. The bench's total rose by only 1.4 CPU minutes
+at both corners, so its loop run cost less than in the CI run; we did not
+look into why.
