@@ -135,6 +135,16 @@ at the TDC inputs, in ps, for cycles 0 to 11. The step comes at cycle 2.
      - 1
      - 0.6539
      - 30.792
+   * - fast
+     - 4.008474 at 38
+     - -1.742
+     - 31.8125
+     - -1.89, -3.61, -24.15, -24.63, -18.23, -11.59, -5.91, -3.27, -1.67,
+       -1.06, -1.39, -1.81
+     - -32
+     - 1
+     - 0.9608
+     - 42.719
 
 Before the change the last CI run gave 28.130 CPU minutes at slow (row
 missed), 29.399 at typical (preset 28.5 units, +12.61 ps at the end against
@@ -145,6 +155,12 @@ Cost
 
 The line-up now runs to 6 ns instead of 2.6 ns, and the ring deck runs to the
 last loop edge. On the shared machine they took about 2.5 and 2.3 minutes of
-wall time at slow and typical. The bench's total rose by only 1.4 CPU minutes
-at both corners, so its loop run cost less than in the CI run; we did not
-look into why.
+wall time at slow and typical, and 4.2 and 3.9 minutes at fast, where every
+deck steps at 1.5 ps. The bench's total rose by 1.4 CPU minutes at slow and at
+typical and by 4.6 at fast, so the fast corner now runs 42.7 minutes against
+its 40-minute budget.
+
+A cheaper line-up is open and has not been run. The ring deck followed the
+whole deck within 0.26 MHz over 1.2 to 2.6 ns at slow, so the line-up could
+stop at 2.6 ns again and take the ring deck's change from that window. That
+saves about 3 CPU minutes at fast.
