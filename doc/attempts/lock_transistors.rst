@@ -28,11 +28,11 @@ checked this before changing the bench.
   117 and 14 units loaded at 0.2 ns, 2 ps step, 20 ns): 4.0231 GHz over 1.2 to
   2.6 ns, 4.0063 GHz over 4 to 6 ns, 4.0005 GHz over 18 to 20 ns. With vbn and
   vbp held by ideal sources every window moved by the same 0.45 MHz and the
-  fall was unchanged, so the bias is not the cause. The plates of the coarse bits whose ring node was high at the
-  load started about 0.35 V low and were still rising at 20 ns (mean of the
+  fall was unchanged, so the bias is not the cause. The plates of the coarse
+  bits whose ring node was high at the load started about 0.35 V low and were still rising at 20 ns (mean of the
   bit-6 plate on ring3 0.085 V at 2 ns, 0.19 V at 20 ns), while the plates on
-  the node that was low settled within 3 ns. With every bank capacitor
-  connected the ring held 1.0981 GHz to 0.004 % over the 20 ns. About 30 CPU
+  the node that was low settled within 3 ns. With the bias held and every
+  bank capacitor connected, the ring held 1.0981 GHz to 0.004 % over the 20 ns. About 30 CPU
   seconds a run.
 - With the code drivers in that deck, driven through 1k with the bridge's 20 ps
   edge at the line-up's load time (0.182 ns), the ring alone followed the whole
@@ -64,8 +64,9 @@ loop run, so no cycle table, correction_ok, power_mw or CPU time.
 We did not rerun it. From the CI waveforms the ring at 14 units still loses
 about 7 MHz from that interval to the mean over the loop's cycles. At typical
 a deficit of about 3.6 MHz already left +12.6 ps at the end against -13.2 ps
-at the step, because 12 cycles are shorter than the loop's slow mode, so a
-7 MHz deficit at slow would have failed the shrink check.
+at the step, because 12 cycles are shorter than the loop's slow mode. We
+expected a 7 MHz deficit at slow to fail the shrink check, an estimate that
+was not run.
 
 Attempt 2
 ---------
