@@ -85,7 +85,8 @@ with every code low.
 
 Trial on the CI run's slow line-up before the full run: -6.95 MHz from 1.66 to
 5.65 ns to the loop's cycles, 3.999194 GHz at 14 units over the loop, preset
-14.28 units. The ring deck costs 2.4 CPU minutes at slow.
+14.28 units. The trial (bias point, vbp search and ring deck) took 2.75 CPU
+minutes at slow.
 
 Run: ``signoff sim signoff/ellteeay.toml agreement --corner slow`` at commit
 7eb9197. The line-up gave 4.006100 GHz at 14 units between its first two
