@@ -165,6 +165,69 @@ def test_held_count_drops_the_fraction():
     assert agreement.held_count({"FINE_PRESET": 33 * 16}) == 33
 
 
+def test_reference_rises_meet_the_preset_feedback_edge():
+    # a preset oscillator 6 MHz fast brings the first loop feedback edge 6 ps early
+    first_edge, rises = agreement.reference_rises(2.0e-9, 16 / 3.994e-9, 0.0, 15e-12, 4, 20e-12)
+    assert first_edge == pytest.approx(2.0e-9 + 3.994e-9 - 15e-12, abs=1e-15)
+    assert len(rises) == agreement.WARM_UP + 4
+    assert rises[agreement.WARM_UP - 1] == pytest.approx(first_edge - 4e-9, abs=1e-15)
+    gaps = np.diff(rises[agreement.WARM_UP - 1:]) - 4e-9
+    assert gaps == pytest.approx([0.0, 0.0, 20e-12, 0.0], abs=1e-15)
+
+
+def test_reference_rises_take_the_initial_error_off():
+    late, _ = agreement.reference_rises(2.0e-9, 4e9, 15e-12, 0.0, 4, 0.0)
+    assert late == pytest.approx(6.0e-9 - 15e-12, abs=1e-15)
+
+
+# RING DECK
+
+BIAS = {name: 0.3 for name in ("vbn", "vbp", "enb", "core_n", "core_p", "source", "sense", "start", "gate_en")}
+
+
+def test_code_sources_load_the_set_bits():
+    fields = agreement.code_sources(0.7, 0b1110101, 3, 0.18e-9)
+    loaded = sorted(name for name, value in fields.items() if value.startswith("pwl"))
+    assert loaded == ["COARSE0", "COARSE2", "COARSE4", "COARSE5", "COARSE6", "FINE0", "FINE1", "FINE2"]
+    assert len(fields) == 7 + agreement.FINE_UNITS
+    assert "1.800000e-10 0 2.000000e-10 0.7" in fields["COARSE0"]
+
+
+def test_code_sources_in_reset_are_all_low():
+    assert set(agreement.code_sources(0.7, 0, 0).values()) == {"0"}
+    with pytest.raises(ValueError):
+        agreement.code_sources(0.7, 128, 0)
+
+
+def test_ring_deck_fills_every_code():
+    text = agreement.ring_deck("h.sp", "n.sp", 0.7, BIAS, 0.0, agreement.code_sources(0.7, 5, 2, 0.2e-9), 50e-9,
+                               2e-12)
+    assert "@" not in text
+    assert "v(xcore.f47)=0.7" in text and "v(xcore.c6)=0.7" in text
+    assert "xcore.cal_core" not in text and "v(rst_n)" not in text
+
+
+def test_ring_shift_reads_the_slower_loop(tmp_path):
+    time = np.arange(0, 20e-9, 1e-12)
+    first = np.arange(0.1e-9, 8e-9, 1 / 4.01e9)
+    second = first[-1] + np.arange(1, 60) / 4.0e9
+    dco = square(time, np.concatenate([first, second]), 0.12e-9)
+    write_columns(tmp_path / "ring.data", time, [dco])
+    shift = agreement.ring_shift(tmp_path, 0.7, (1e-9, 7e-9), (8.5e-9, 20e-9))
+    assert shift == pytest.approx(-10e6, abs=0.5e6)
+    assert agreement.ring_shift(tmp_path, 0.7, (8.5e-9, 20e-9), (1e-9, 7e-9)) == pytest.approx(10e6, abs=0.5e6)
+
+
+def test_ring_shift_without_edges_fails(tmp_path):
+    time = np.arange(0, 10e-9, 1e-12)
+    write_columns(tmp_path / "ring.data", time, [np.zeros_like(time)])
+    with pytest.raises(measure.MeasurementError):
+        agreement.ring_shift(tmp_path, 0.7, (1e-9, 4e-9), (5e-9, 9e-9))
+    (tmp_path / "ring.data").unlink()
+    with pytest.raises(agreement.spicerun.SimulationError):
+        agreement.ring_shift(tmp_path, 0.7, (1e-9, 4e-9), (5e-9, 9e-9))
+
+
 # RECORDS FROM RUN FILES
 
 def square(time, rises, width, high=0.7):
@@ -179,15 +242,16 @@ def write_columns(path, time, columns):
     np.savetxt(path, data)
 
 
-def line_up_files(folder, feedback_edge=1.5e-9, frequency=4e9, delay=15e-12):
-    time = np.arange(0, 2.6e-9, 1e-12)
+def line_up_files(folder, feedback_edges=(1.5e-9, 5.49e-9), frequency=16 / 3.99e-9, delay=15e-12, load=0.2e-9,
+                  stop=6e-9):
+    time = np.arange(0, stop, 1e-12)
     source = square(time, agreement.BURST, agreement.BURST_HIGH)
     buffered = square(time, [rise + delay for rise in agreement.BURST], agreement.BURST_HIGH)
-    feedback = square(time, [feedback_edge], 1e-9)
+    feedback = square(time, feedback_edges, 1e-9)
     write_columns(folder / "edges.data", time, [source, buffered, feedback])
-    count = np.where(time > 0.2e-9, 28 * 0.7, 0.0) / 0.7
+    count = np.where(time > load, 28 * 0.7, 0.0) / 0.7
     write_columns(folder / "words.data", time, [count, np.zeros_like(time)])
-    dco = square(time, np.arange(0.3e-9, 2.6e-9, 1 / frequency), 0.5 / frequency)
+    dco = square(time, np.arange(0.3e-9, stop, 1 / frequency) + 0.2e-12, 0.5 / frequency)
     write_columns(folder / "clock.data", time, [dco, dco])
 
 
@@ -197,7 +261,19 @@ def test_line_up_reads_edge_delay_and_frequency(tmp_path):
     assert line["feedback"] == pytest.approx(1.5e-9, abs=1e-12)
     assert line["buffer"] == pytest.approx(15e-12, abs=1e-12)
     assert line["code_time"] == pytest.approx(0.2e-9, abs=2e-12)
-    assert line["frequency"] == pytest.approx(4e9, rel=1e-3)
+    assert line["frequency"] == pytest.approx(16 / 3.99e-9, rel=1e-5)
+
+
+def test_line_up_frequency_comes_from_the_feedback_interval(tmp_path):
+    # the clock's own rate is ignored once the count is right: the interval sets it
+    line_up_files(tmp_path, feedback_edges=(1.5e-9, 5.51e-9))
+    assert agreement.line_up(tmp_path, 0.7)["frequency"] == pytest.approx(16 / 4.01e-9, rel=1e-5)
+
+
+def test_line_up_with_a_miscounted_interval_fails(tmp_path):
+    line_up_files(tmp_path, frequency=4.5e9)
+    with pytest.raises(measure.MeasurementError):
+        agreement.line_up(tmp_path, 0.7)
 
 
 def test_line_up_with_a_missing_file_fails(tmp_path):
@@ -207,8 +283,20 @@ def test_line_up_with_a_missing_file_fails(tmp_path):
         agreement.line_up(tmp_path, 0.7)
 
 
-def test_line_up_without_a_feedback_edge_fails(tmp_path):
-    line_up_files(tmp_path, feedback_edge=3e-9)
+def test_line_up_without_a_second_feedback_edge_fails(tmp_path):
+    line_up_files(tmp_path, feedback_edges=(1.5e-9,))
+    with pytest.raises(measure.MeasurementError):
+        agreement.line_up(tmp_path, 0.7)
+    line_up_files(tmp_path, feedback_edges=(5.5e-9,))
+    with pytest.raises(measure.MeasurementError):
+        agreement.line_up(tmp_path, 0.7)
+
+
+def test_line_up_with_a_moving_count_fails(tmp_path):
+    line_up_files(tmp_path)
+    words = np.loadtxt(tmp_path / "words.data")
+    words[words[:, 0] > 3e-9, 1] = 29
+    np.savetxt(tmp_path / "words.data", words)
     with pytest.raises(measure.MeasurementError):
         agreement.line_up(tmp_path, 0.7)
 
