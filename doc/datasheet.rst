@@ -616,9 +616,11 @@ smaller step:
      - 1 ps
      - same codes, residues within 7.5 fs
    * - settling run
-     - trap, chgtol 1e-17, trtol 1, 50 ps
-     - 2 ps (chgtol 1e-16, 3 cycles, first converter)
-     - same codes, phase within 0.011 ps; chgtol 1e-17 against 3e-17 at typical within 0.02 ps
+     - trap, chgtol 1e-17, trtol 1, reltol 2e-3, 50 ps
+     - 2 ps (chgtol 1e-16, 3 cycles, first converter); reltol 1e-3, 40 cycles
+     - same codes, phase within 0.011 ps; chgtol 1e-17 against 3e-17 at typical within 0.02 ps;
+       reltol 2e-3 against 1e-3 at typical and fast within 0.03 ps a cycle, static phase
+       error within 0.03 ps, 31 % less CPU, one boundary conversion read differently
    * - whole transistor loop
      - trap, default chgtol, 2 ps (1.5 ps at fast)
      - 1 ps

@@ -349,12 +349,24 @@ Settling deck stalled at chgtol 1e-16
    LSB deck at 1.44 ns with the default trtol. Fix: chgtol=1e-17 in the loop
    deck, about 10 % more points than 3e-17, and trtol=1 in the LSB deck.
 
-Whole run drifting at slow (open)
+Whole run drifting at slow
    At the slow corner the whole transistor ring ran slower than its line-up
    had measured, so the phase ran away by about 10 ps a cycle while the fine
    word rose, the 20 ps step read +12 LSB and the TDC saturated from cycle 7.
-   The bank plates relax after the codes load, more at slow than at typical.
-   Not fixed: the line-up must measure the ring after it has relaxed.
+   The coarse plates on ring nodes that were high when the codes loaded start
+   about 0.35 V low and still rise at 20 ns, which slows the ring by about
+   15 MHz over the loop at slow, 3 MHz at typical and 1 MHz at fast. Fix: the
+   line-up takes the frequency between its first two feedback edges, and a
+   ring deck with the code drivers carries it on to the loop's cycles, so the
+   preset gives 4 GHz over the loop. The attempts are in doc/attempts.
+
+Whole settling run short of lock
+   ``make loop-full`` at typical (40 whole transistor cycles, the line-up of
+   that time) counted right in every cycle but was still settling at the end,
+   from 16.9 ps to 4.8 ps with a window mean of 6.19 ps, so it read locked 0.
+   The fine count rose from the preset 28.25 to 31 units, the same plate
+   relaxation that the line-up now carries. The run cost 79.7 CPU minutes
+   and was not repeated with the new line-up.
 
 Run lost to a time-out
    A 60-minute time-out ended a typical settling run after 52 CPU minutes of
