@@ -358,7 +358,8 @@ Whole run drifting at slow
    15 MHz over the loop at slow, 3 MHz at typical and 1 MHz at fast. Fix: the
    line-up takes the frequency between its first two feedback edges, and a
    ring deck with the code drivers carries it on to the loop's cycles, so the
-   preset gives 4 GHz over the loop. The attempts are in doc/attempts.
+   preset gives 4 GHz over the loop. The attempts are written up in "Whole
+   transistor loop at the slow corner".
 
 Whole settling run short of lock
    ``make loop-full`` at typical (40 whole transistor cycles, the line-up of
