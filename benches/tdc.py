@@ -244,6 +244,7 @@ class Converter:
         self.decks = 0
         self.conversions = 0
         self.last = None
+        self.warm = None
 
     def codes(self, conversions, probes=()):
         """(n, m) for each conversion, read VALID_AFTER after its later edge.
@@ -264,7 +265,7 @@ class Converter:
         data = spicerun.read_wrdata(self.folder / data_name, names + list(probes))
         self.last = (data, later)
         results = []
-        for edge in later[1:]:
+        for edge in later:
             when = edge + VALID_AFTER
             if when > data["time"][-1]:
                 raise BenchError(f"{name} ended before {when:g} s")
@@ -277,7 +278,8 @@ class Converter:
             results.append((thermometer(bits[f"qc{k}"] for k in range(COARSE_BITS)),
                             thermometer(bits[f"qf{k}"] for k in range(FINE_BITS))))
         self.conversions += len(conversions)
-        return results
+        self.warm = results[0]
+        return results[1:]
 
 
 def tap_stage(data, later, vdd):
@@ -299,18 +301,24 @@ def trim_inputs(stage, zero_code):
     return [(n - zero_code) * stage for pair in TRIM_PAIRS for n in pair]
 
 
-def trim_reading(codes):
-    """Fine steps in one coarse stage, the one-stage minus the zero-stage residue
-    summed over the tap pairs and divided by their number."""
+def cal_readings(codes):
+    """Mean fine code of the zero-stage (even n) and one-stage (odd n) conversions."""
     expected = [n for pair in TRIM_PAIRS for n in pair]
     if len(codes) != len(expected):
         raise BenchError(f"trim needs {len(expected)} conversions, got {len(codes)}")
-    total = 0
+    zero, one = [], []
     for want, (n, m) in zip(expected, codes):
         if n != want:
             raise BenchError(f"trim conversion for tap {want} decided tap {n}")
-        total += m if want % 2 else -m
-    return total / len(TRIM_PAIRS)
+        (one if want % 2 else zero).append(m)
+    return sum(zero) / len(zero), sum(one) / len(one)
+
+
+def trim_reading(codes):
+    """Fine steps in one coarse stage, the one-stage minus the zero-stage residue
+    summed over the tap pairs and divided by their number."""
+    zero, one = cal_readings(codes)
+    return one - zero
 
 
 def next_trim_code(readings):
@@ -613,7 +621,21 @@ def main():
     sys.stdout.flush()
     if arguments.short:
         print(f"stage_ps = {stage * 1e12:.4f}")
-        print("short run: nominal devices at gain code 8, trim and transfer not run")
+
+        # CAL READINGS
+        inputs = trim_inputs(stage, zero_code)
+        codes = nominal.codes([(dt, True, NOMINAL_GAIN) for dt in inputs])
+        warm = nominal.warm
+        print(f"cal warm-up at {inputs[0] * 1e12:+.2f} ps: coarse {warm[0]}, fine {warm[1]}")
+        for index, pair in enumerate(TRIM_PAIRS):
+            (one_n, one_m), (zero_n, zero_m) = codes[2 * index:2 * index + 2]
+            print(f"cal pair {pair[0]}/{pair[1]}: one stage coarse {one_n} fine {one_m}, "
+                  f"zero stage coarse {zero_n} fine {zero_m}")
+        zero, one = cal_readings(codes)
+        print(f"cal_zero_lsb = {zero:.3f}")
+        print(f"cal_one_lsb = {one:.3f}")
+        print(f"trim_reading_code_{NOMINAL_GAIN} = {one - zero:.3f}")
+        print("short run: nominal devices at gain code 8, trim search and transfer not run")
         print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
         return
     first = Transfer(stage, zero_code)

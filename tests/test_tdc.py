@@ -137,6 +137,24 @@ def test_trim_reading_is_one_stage_minus_zero_stage():
     assert tdc.trim_reading(trim_codes(9, 1)) == pytest.approx(-8.0)
 
 
+def test_cal_readings_split_zero_and_one_stage():
+    codes = [(3, 9), (4, 1), (5, 8), (6, 2), (7, 9), (8, 1), (9, 10), (10, 0)]
+    assert tdc.cal_readings(codes) == pytest.approx((1.0, 9.0))
+    assert tdc.trim_reading(codes) == pytest.approx(8.0)
+    assert tdc.cal_readings(trim_codes(9, 1)) == pytest.approx((9.0, 1.0))
+
+
+def test_cal_readings_reject_a_wrong_tap_or_count():
+    codes = trim_codes(1, 9)
+    with pytest.raises(tdc.BenchError):
+        tdc.cal_readings(codes + [(11, 1)])
+    with pytest.raises(tdc.BenchError):
+        tdc.cal_readings([])
+    codes[1] = (codes[1][0] - 1, codes[1][1])
+    with pytest.raises(tdc.BenchError):
+        tdc.cal_readings(codes)
+
+
 def test_trim_reading_rejects_a_wrong_tap_or_count():
     codes = trim_codes(1, 9)
     with pytest.raises(tdc.BenchError):
