@@ -97,6 +97,7 @@ Xf11 vdd vss clk t12 m12 q11 sa_flop
 * STOP PATH AND FLOP CLOCK
 Nsmip smi stop vdd vdd pmos_rvt nfin=7 $ same input buffer as the start side
 Nsmin smi stop vss vss nmos_rvt nfin=7 $ same input buffer as the start side
+Csmi smi vss {0.220f*cspread} $ 4 fins of gate like the cal precharges on mi, so both input buffers match
 Nsip s0 smi vdd vdd pmos_rvt nfin=7 $ same input buffer as the start side
 Nsin s0 smi vss vss nmos_rvt nfin=7 $ same input buffer as the start side
 Nsm1p sm1 s0 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
@@ -246,8 +247,8 @@ Nrln res_lead ld vss vss nmos_rvt nfin=3 $ drives the amplifier input
 * CAL SELECT
 * With cal high the lag takes tap n+6 for even n and n+7 for odd n, zero and one
 * stage of residue. Codes 2j-1 and 2j share tap 2j+6, selected by q(2j-2) and not q(2j).
-Ng1p g1 q2 q0 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
-Ng1n g1 q2 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
+* Only codes 3 to 10, the trim's tap pairs, have a cal branch. Any other code gives
+* no lag edge in cal mode.
 Ng2p g2 q4 q2 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
 Ng2n g2 q4 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
 Ng3p g3 q6 q4 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
@@ -258,29 +259,33 @@ Ng5p g5 q10 q8 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
 Ng5n g5 q10 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
 
 * LAG MUX
-* The cal branch nodes carry no precharge. Every tap fires in each conversion, so
-* they always rest low, and the charge they take from lg in cal mode is the same
-* each time. It moves the cal zero only, and the select width sets that zero.
+* Each cal branch node is precharged while the start is low. Left floating, the
+* selected branch node took charge from calnode when lg precharged at the clock's
+* fall, before its select had reset, so a zero-stage reading depended on whether
+* the conversion before had used the same branch. The n-type precharge stops a
+* threshold below the supply, near the calnode level, so the select's rise does
+* not lift the node above calnode and the tap has less charge to remove.
 Ncbp calb cal vdd vdd pmos_rvt nfin=1 $ static
 Ncbn calb cal vss vss nmos_rvt nfin=1 $ static
 Nlgp lg clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
 Nlgs lg calb lgb vss nmos_rvt nfin=3 $ series select, sets the residue zero
 Nlgt lgb l9 vss vss nmos_rvt nfin=2 $ delayed stop branch like a lead branch
-Nlgc lg cal calnode vss nmos_rvt nfin=2 $ narrow, so the cal branches take their charge from lg slowly and the cal lag lands two fine steps late
-Ncs0 calnode h0 cb0 vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Nct0 cb0 t6 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs1 calnode g1 cb1 vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Nct1 cb1 t8 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs2 calnode g2 cb2 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Nlgc lg cal calnode vss nmos_rvt nfin=4 $ with the cal selects, sets the cal zero about one fine step late
+Ncs2 calnode g2 cb2 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
 Nct2 cb2 t10 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs3 calnode g3 cb3 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncp2 cb2 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
+Ncs3 calnode g3 cb3 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
 Nct3 cb3 t12 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs4 calnode g4 cb4 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncp3 cb3 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
+Ncs4 calnode g4 cb4 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
 Nct4 cb4 t14 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs5 calnode g5 cb5 vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncp4 cb4 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
+Ncs5 calnode g5 cb5 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
 Nct5 cb5 t16 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Ncs6 calnode q10 cb6 vss nmos_rvt nfin=2 $ cal branch like a lead branch
-Nct6 cb6 t18 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncp5 cb5 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
+Ct6 t6 vss {0.110f*cspread} $ 2 fins of gate in place of a cal branch, so the line keeps its timing
+Ct8 t8 vss {0.110f*cspread} $ 2 fins of gate in place of a cal branch, so the line keeps its timing
+Ct18 t18 vss {0.110f*cspread} $ 2 fins of gate in place of a cal branch, so the line keeps its timing
 Nrgp res_lag lg vdd vdd pmos_rvt nfin=4 $ drives the amplifier input, as the lead side
 Nrgn res_lag lg vss vss nmos_rvt nfin=3 $ drives the amplifier input, as the lead side
 
@@ -381,18 +386,14 @@ Cwlb10 lb10 vss {cwire*cspread}
 Cwlb11 lb11 vss {cwire*cspread}
 Cwlb12 lb12 vss {cwire*cspread}
 Cwld ld vss {cwire*cspread}
-Cwg1 g1 vss {cwire*cspread}
 Cwg2 g2 vss {cwire*cspread}
 Cwg3 g3 vss {cwire*cspread}
 Cwg4 g4 vss {cwire*cspread}
 Cwg5 g5 vss {cwire*cspread}
-Cwcb0 cb0 vss {cwire*cspread}
-Cwcb1 cb1 vss {cwire*cspread}
 Cwcb2 cb2 vss {cwire*cspread}
 Cwcb3 cb3 vss {cwire*cspread}
 Cwcb4 cb4 vss {cwire*cspread}
 Cwcb5 cb5 vss {cwire*cspread}
-Cwcb6 cb6 vss {cwire*cspread}
 Cwlg lg vss {cwire*cspread}
 Cwcalnode calnode vss {cwire*cspread}
 Cwcalb calb vss {cwire*cspread}
