@@ -161,12 +161,12 @@ Balance capacitors that scaled with the corner
    the lag line's end), and they carry the same corner drift on a smaller
    scale.
 
-Cal path half a stage slow (open)
-   With cal high the lag passes an extra series device and the cal node, so
-   it arrives 3.8 ps (half a stage) after the lead path's timing. The
-   zero-stage residue reads fine code 2 to 3 and the one-stage residue
-   clips at the last fine flop, so trim reads about 7 steps at every code
-   and cannot bracket 8. Widening the two devices did not help. Not fixed.
+Cal path half a stage slow
+   With cal high the lag passed an extra series device and the cal node, so
+   it arrived 3.8 ps (half a stage) after the lead path's timing, the
+   zero-stage residue read fine code 2 to 3 and the one-stage residue
+   clipped at the last fine flop. Widening the two devices did not help.
+   The next notes on the cal path found the cause in the branch nodes.
 
 Lead edge that depended on history
    Removing the lead mux's branch precharges (13 devices) made the lead edge
@@ -196,6 +196,28 @@ Stall with the default trtol
    The converter's decks with the lighter amplifier stopped with "timestep
    too small" near 1.4 ns at 20 and 50 ps caps, and trtol=3 stalled in the
    trim deck. Fix: trtol=1, as in the amplifier bench.
+
+Floating cal branch node
+   When the clock fell, the lag node precharged and charged the selected cal
+   branch node to 0.24 V through a select that stayed high for about 40 ps,
+   and the select then held that charge. Each cal reading depended on the
+   conversion before it, so at slow the zero stage read 2 and the one stage
+   8, and trim read 6.25 steps at gain code 8 (4.25 to 6.25 with mismatch),
+   which no gain code can bring to 8. Fix: every cal branch node is
+   precharged each cycle by a 1-fin nmos gated by mi, with 4-fin select and
+   cal devices. To stay within 700 devices the cal branches cover codes 3 to
+   10 only, the trim's tap pairs.
+
+Cal zero that does not track the corners (open)
+   The three-device cal stack puts the cal zero at 0.24 of a stage at slow
+   and 0.14 at typical, so the zero stage reads 1 at slow and sits at the
+   floor at typical and fast. The trim reading at gain code 8 is 8.0, 7.5 and
+   7.5 at typical, slow and fast, against about 8.2 codes a stage in normal
+   mode. A cal stack footed on calb, with the lead's two-device stack, tracked
+   within 0.005 of a stage in probe decks but has not been run through the
+   zero points or at fast. A zero of 1 leaves about 0.2 ps of residue before
+   the one stage reaches the last fine flop, so one or two more guard stages
+   may be needed.
 
 Code polarity in the converter bench
    The first rewritten bench drove cal and the gain bits without the code
@@ -368,6 +390,14 @@ Whole settling run short of lock
    The fine count rose from the preset 28.25 to 31 units, the same plate
    relaxation that the line-up now carries. The run cost 79.7 CPU minutes
    and was not repeated with the new line-up.
+
+Conversion a stage low at a coarse boundary (open)
+   In the settling runs at reltol 1e-3 one conversion near the coarse
+   boundary 7|8 read a whole stage low, at 13.46 ps at typical (cycle 3) and
+   9.80 ps at fast (cycle 4), coarse 7 with fine about 0 instead of about 8.
+   The same cycles at reltol 2e-3, with inputs 0.01 ps apart, read right. A
+   residue taken on the wrong side of the boundary gives this error, and the
+   converter bench's boundary DNL is where it must show. Cause not found.
 
 Run lost to a time-out
    A 60-minute time-out ended a typical settling run after 52 CPU minutes of
