@@ -41,7 +41,7 @@ Blocks and ports
      - 13
    * - tdc_coarse
      - vdd vss start stop cal q[11:0] res_lead res_lag
-     - 403 with its 12 flops
+     - 390 with its 12 flops
    * - tda
      - vdd vss in_lead in_lag g[3:0] out_lead out_lag
      - 124
@@ -259,21 +259,25 @@ about one fine LSB, which the guard taps of the fine line must absorb.
 Time-to-digital converter
 -------------------------
 
-The converter has 700 devices: the coarse line, edge detector, residue
-multiplexer, stop and lag paths (238), the fine line (52), 22 sense-amplifier
+The converter has 696 devices: the coarse line, edge detector, residue
+multiplexer, stop and lag paths (234), the fine line (52), 22 sense-amplifier
 flops of 13 devices and the amplifier (124). The flop is a double-tail sense
 amplifier with a NOR latch on the line nodes directly, and it has no output
 latch. Its clock is a NOR of the stop path and tap 18, so a decision holds
 until the start line has fallen, 208, 286 and 158 ps past the falling edge of
-clk_ref at typical, slow and fast, where the logic samples it. The residue
-pair is taken 6 stages after the decided tap. The lag line is 9 line-type
-stages from the flop clock, and one weak stage (a 2-fin pull-down into a
-14-fin gate) sets the fine zero.
+clk_ref at typical, slow and fast, where the logic samples it (measured
+before the cal branches were rebuilt). The residue pair is taken 6 stages
+after the decided tap. The lag line is 9 line-type stages from the flop
+clock, and one weak stage (a 2-fin pull-down into a 14-fin gate) sets the
+fine zero. In cal mode the lag takes the same tap as the lead for even codes
+and the next tap for odd codes. Cal branches exist for codes 3 to 10 only,
+the trim's four tap pairs, and each branch node is precharged every cycle so
+that a cal reading does not depend on the conversion before it.
 
-Bench ``tdc --short`` (CI) measures the coarse stage and converts -3, 0 and
-+3 ps untrimmed at gain code 8 with nominal devices. The figures below are
-from ``signoff sim`` during design, the slow column from a deck of the same
-settings outside the bench.
+Bench ``tdc --short`` (CI) measures the coarse stage, converts -3, 0 and +3 ps
+untrimmed at gain code 8 with nominal devices, and reads the four cal tap
+pairs at gain code 8 after one warm-up conversion. The figures below are from
+``signoff sim`` on the committed circuits.
 
 .. list-table::
    :header-rows: 1
@@ -283,30 +287,30 @@ settings outside the bench.
      - slow
      - fast
    * - coarse stage, ps (plan: at most 14 at slow)
-     - 7.56
-     - 10.49
-     - 5.64
-   * - codes at -3, 0, +3 ps, LSB
-     - not printed
-     - -3, -1, +2
-     - -6, -2, +3
-   * - largest code error at the three points, LSB (at most 1)
-     - 0.83
-     - 0.00
-     - 1.00
-   * - cal readings, zero and one stage, LSB
-     - not run
-     - 0, 8
-     - 0, 8
+     - 7.583
+     - 10.540
+     - 5.647
+   * - largest code error at -3, 0, +3 ps, LSB (at most 1)
+     - 0.165
+     - 0.277
+     - 0.250
+   * - cal pairs 3/4, 5/6, 7/8, 9/10, one stage / zero stage
+     - 8/0, 8/0, 8/0, 8/0
+     - 9/1, 9/1, 8/1, 8/1
+     - 8/0, 8/0, 7/0, 7/0
+   * - trim reading at gain code 8, steps a stage
+     - 8.0
+     - 7.5
+     - 7.5
    * - CPU, minutes a run
-     - 3.9
-     - 5.9 (deck of 6 conversions)
-     - 4.9
+     - 16.6
+     - 14.6
+     - 17.8
 
-The fast corner meets the zero-point row with no margin, because the fine
-zero there sits about one LSB low. The zero-stage cal reading is at the
-floor of the fine line at slow and fast, where its true value is about 0.3
-to 0.5 LSB. The coarse boundary sits close to -3 ps at typical.
+Normal-mode conversions give about 8.2 codes a stage at gain code 8, so the
+trim reading is 0.7 low at slow and fast. The cal zero sits at 0.24 of a
+stage at slow and 0.14 at typical, so the zero stage is at the floor of the
+fine line at typical and fast.
 
 The bench runs with trap, ``chgtol=1e-17``, ``trtol=1`` and a 20 ps maximum
 step, with 2 ps corners only during a 100 ps supply ramp and no grid source.
