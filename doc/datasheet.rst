@@ -465,12 +465,18 @@ Whole transistor loop
 Bench ``agreement`` runs every block as transistors (``pll_core``, with the
 mux and driver into 20 fF) and the co-simulated logic for 12 reference cycles
 at N = 16, started in lock. The ring, dividers, bias and control buffers start
-from initial conditions with the supply on. A short line-up run of the same
-deck measures the oscillator and the first feedback edge, and the preset and
-reference edges are set from it. One warm-up edge with the filter frozen
-comes before cycle 0, and the reference steps 20 ps late at cycle 2. The
-loop gains still come from the design LSB of 1.5 ps. Figures from the CI run
-of this landing:
+from initial conditions with the supply on. A line-up run of the same deck
+measures the oscillator between its first two feedback edges. The coarse
+plates on ring nodes that were high when the codes loaded start low and keep
+rising for tens of nanoseconds, which slows the ring by about 15 MHz over the
+loop at slow, 3 MHz at typical and 1 MHz at fast. A ring deck (bias, ring and
+code drivers alone, from the same initial state) carries the line-up's
+frequency on to the loop's cycles, and the preset and the first loop edge are
+set from it. One warm-up edge with the filter frozen comes before cycle 0, and
+the reference steps 20 ps late at cycle 2. The loop gains still come from the
+design LSB of 1.5 ps. Figures from ``signoff sim`` with the bench of this
+landing, on the converter before its cal branches were rebuilt (the README
+gives the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -479,46 +485,55 @@ of this landing:
      - typical
      - slow
      - fast
+   * - line-up, GHz at fine units
+     - 4.005797 at 33
+     - 4.006100 at 14
+     - 4.008474 at 38
+   * - ring deck shift to the loop's cycles, MHz
+     - -1.950
+     - -6.954
+     - -1.742
    * - oscillator and output edges a feedback period
      - 16 in all 11
      - 16 in all 11
      - 16 in all 11
    * - step read, LSB (phase, ps)
-     - -12 (-13.2)
-     - +12 (+12.7)
-     - -27 (-20.1)
+     - -25 (-24.26)
+     - -17 (-24.64)
+     - -32 (-24.15)
    * - phase at cycle 11, ps
-     - +12.6
-     - +63.8
-     - +3.3
+     - +0.05
+     - +3.78
+     - -1.81
    * - correction_ok
      - 1
-     - 0
+     - 1
      - 1
    * - power, mW
      - 0.654
      - 0.457
      - 0.961
    * - CPU, minutes
-     - 29.4
-     - 28.1
-     - 38.1
+     - 30.8
+     - 29.5
+     - 42.7
 
 The power covers the reference buffer, bias, DCO, dividers, TDC, mux, the
-driver into 20 fF and the code drivers, and not the logic. At the slow corner
-the ring ran slower than the line-up had measured, so the phase ran away by
-about 10 ps a cycle while the fine word rose, the step was read with the
-wrong sign and the TDC saturated from cycle 7. The bank plates relax after the
-codes load, which slows the ring by about 0.06 % at typical, and more at
-slow. The row lock_transistors stays open for that corner. The step settings
-are a fixed 2 ps cap with the default chgtol, and 1.5 ps at the fast process,
-where 2 ps stalled. Against a 1 ps reference at typical (5 cycles, the first
-converter) the oscillator differed by 0.014 %, the first feedback edge by
-0.2 ps and the power by 0.1 %.
+driver into 20 fF and the code drivers, and not the logic. The fast corner
+runs over its 40-minute budget by 2.7 minutes, most of it in the longer
+line-up. The step settings are a fixed 2 ps cap with the default chgtol, and
+1.5 ps at the fast process, where 2 ps stalled. Against a 1 ps reference at
+typical (5 cycles, the first converter) the oscillator differed by 0.014 %,
+the first feedback edge by 0.2 ps and the power by 0.1 %.
 
-The whole transistor settling run (``make loop-full``) costs about 113 CPU
-seconds a cycle at typical, about 80 CPU minutes for 40 cycles, and has not
-been run.
+The whole transistor settling run (``make loop-full``, 40 cycles at typical
+from 16.9 ps, at commit 11cfb77 with the line-up of that time) counted 16
+oscillator and output edges in every cycle and used 79.7 CPU minutes. It had
+not settled: the phase fell from 20.9 ps at cycle 1 to 4.8 ps at cycle 39,
+about 0.35 ps a cycle at the end, so the window of the last 16 cycles gave a
+mean of 6.19 ps and locked 0. Its fine count rose from the preset of 28.25
+units to 31, the plate relaxation that the line-up now carries. It was not
+run again with the new line-up.
 
 Runs and CPU time
 -----------------
