@@ -1,0 +1,44 @@
+TDC fine step and boundary DNL after trim
+=========================================
+
+Rows tdc_fine_step (at most 2 ps) and tdc_boundary_dnl (at most 1 fine step)
+hold at the slow corner, after gain trim, worst over the TDC bench's mismatch
+seeds. The bench trims each converter by reading a one-stage minus a
+zero-stage cal residue over 4 tap pairs at the gain codes that bracket 8 fine
+steps, keeps the nearer, and then finds nine code edges around three coarse
+boundaries (the two either side of zero and one mid-range) by bisection to
+1/8 LSB. Both rows need that whole run, and neither has been measured in CI.
+
+Attempt 1: the full bench in CI
+-------------------------------
+
+The bench was built with trim and transfer as above. One converter costs
+about 61 conversions at 60 to 90 CPU s, about 1.5 CPU hours at typical,
+against the plan's 20 CPU minutes a corner for nominal and seeds. Nominal and
+one seed at three corners would add about 6 CPU hours to a CI run of about
+7, past the 120-minute limit of a CI run on this machine. CI runs the short
+bench (stage, zero points and, from attempt 3 on, the cal readings), and the
+rows stay unmeasured there.
+
+Attempt 2: make tdc-full, nominal and 9 seeds at slow
+-----------------------------------------------------
+
+Run: ``make tdc-full TDC_SEEDS=9 TDC_JOBS=5`` at commit aea574a, the
+converter of 700 devices. The bench was stopped after the first trim deck of
+each converter, because no converter could be trimmed. At gain code 8 the
+nominal read 6.25 steps a stage and seeds 1 to 4 read 5.75, 4.25, 5.25 and
+6.25, against about 8.2 codes a stage in normal mode, and gain codes up to 10
+raise the gain by only 18 %. The nominal's cal codes showed the cause: the
+zero stage read 2 and the one stage 8, and the first tap pair read 8 in the
+warm-up and 10 in the counted conversion at the same input. The cal branch
+nodes floated and kept charge from the conversion before, so each reading
+depended on the previous one. The circuit fix precharges every cal branch
+node each cycle (commit f1373dc). The short bench then read 8.0, 7.5 and 7.5
+at typical, slow and fast with nominal devices, history-free.
+
+Attempt 3: make tdc-full, nominal and 5 seeds at slow, rebuilt cal branches
+---------------------------------------------------------------------------
+
+Run: ``make tdc-full TDC_SEEDS=5 TDC_JOBS=6`` at commit 870e799, the
+converter of 696 devices. At gain code 8 the nominal read 7.50 steps a stage
+and seeds 1 to 5 read 6.25, 7.00, 5.50, 8.50 and 5.75.

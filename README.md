@@ -30,7 +30,7 @@ a first-order delta-sigma modulator on its four fractional bits.
 Every figure below comes from a schematic simulation (ngspice, BSIM-CMG,
 single wire loads) in the CI run of this landing, by the bench named beside
 it. Nothing is extracted, and no figure comes from the loop model, which is
-not built yet. The datasheet (`doc/datasheet.rst`) holds the figures by
+not built yet. The datasheet holds the figures by
 corner.
 
 | figure | limit | typical | slow | fast | run |
