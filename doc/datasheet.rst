@@ -321,13 +321,66 @@ warm-up, because the residue path starts from undefined nodes.
 The full bench (``make tdc-full``, 20 seeds at the slow corner) trims each
 converter by reading a one-stage minus a zero-stage residue over 4 tap pairs
 at the codes that bracket 8 fine steps, then finds nine code edges around
-three coarse boundaries by bisection to 1/8 LSB. One converter costs about
-61 conversions at 60 to 90 CPU s, about 1.5 CPU hours, against the plan's 20
-CPU minutes a corner for nominal and seeds. CI therefore runs the short bench,
-and the fine step and boundary DNL after trim are not measured yet. The trim
-was run once on the converter before its last centring and read 7.25 and 7.00
-steps at codes 8 and 9, because its one-stage residue clipped at the last fine
-flop. The present cal path reads 0 and 8.
+three coarse boundaries by bisection to 1/8 LSB. One converter costs about 61
+conversions at about 60 CPU s at slow, about an hour, against the plan's 20
+CPU minutes a corner for nominal and seeds, so CI runs the short bench and
+the fine step and boundary DNL are not measured there. The converters run
+side by side (``TDC_JOBS``, one ngspice each).
+
+It was run once, with nominal devices and 5 seeds (``make tdc-full
+TDC_SEEDS=5 TDC_JOBS=6``) at commit 870e799.
+Trim readings in steps a stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - converter
+     - code 7
+     - code 8
+     - code 9
+     - code 10
+     - trim code
+   * - nominal
+     -
+     - 7.50
+     - 8.50
+     -
+     - 8
+   * - seed 1
+     -
+     - 6.25
+     - 7.00
+     - 7.75
+     - none
+   * - seed 2
+     -
+     - 7.00
+     - 7.50
+     - 8.00
+     - 10
+   * - seed 3
+     -
+     - 5.50
+     - 5.75
+     - 6.50
+     - none
+   * - seed 4
+     - 7.25
+     - 8.50
+     -
+     -
+     - 8
+   * - seed 5
+     -
+     - 5.75
+     - 6.50
+     - 7.00
+     - none
+
+Three of the five seeds could not be trimmed, because the cal readings move
+with mismatch by far more than the 18 % that gain codes 8 to 10 add. Each of
+those converters stopped after 33 conversions (about 33 CPU minutes). The
+transfer of the others is given below as far as it finished.
 
 Logic
 -----
@@ -382,25 +435,25 @@ Figures from the CI run of this landing:
      - slow
      - fast
    * - coarse stage, ps
-     - 7.5745
-     - 10.5031
-     - 5.6549
+     - 7.5984
+     - 10.5578
+     - 5.6602
    * - amplifier gain at code 8
-     - 8.0918
-     - 8.1846
-     - 8.1543
+     - 8.1895
+     - 8.3180
+     - 8.2361
    * - fine LSB, ps
-     - 0.9361
-     - 1.2833
-     - 0.6935
+     - 0.9278
+     - 1.2693
+     - 0.6873
    * - fine gain, MHz a unit
      - 1.7365
      - 2.8812
      - 1.0874
    * - loop gain, LSB a unit a cycle
-     - 1.8551
-     - 2.2452
-     - 1.5680
+     - 1.8716
+     - 2.2700
+     - 1.5823
    * - alpha code (1/64)
      - 6
      - 5
@@ -410,54 +463,55 @@ Figures from the CI run of this landing:
      - 8
      - 12
    * - bandwidth in the sampled loop, MHz
-     - 11.377
-     - 11.454
-     - 11.204
+     - 11.517
+     - 11.629
+     - 11.342
    * - peaking in the sampled loop, dB
-     - 0.974
-     - 0.934
-     - 1.008
+     - 0.968
+     - 0.927
+     - 1.002
    * - start error at the TDC inputs, ps
-     - 16.4048
-     - 15.8960
-     - 15.5697
+     - 16.4401
+     - 15.9350
+     - 15.6065
    * - preset integrator offset, fine units
      - -0.2872
      - -0.1595
      - -0.4520
    * - window mean the sampled loop predicts, ps
-     - 0.0435
-     - 0.0367
-     - 0.0492
-   * - window mean, last 16 cycles, ps
-     - 3.0776
-     - 4.1674
-     - 2.3847
+     - 0.0398
+     - 0.0328
+     - 0.0451
+   * - settled from cycle
+     - 10
+     - 11
+     - 10
    * - locked
      - 1
      - 1
      - 1
    * - static phase error, ps (at most 5)
-     - 3.0776
-     - 4.1674
-     - 2.3847
+     - 2.6901
+     - 3.6679
+     - 2.0197
    * - CPU, minutes
-     - 69.875
-     - 56.216
-     - 78.366
+     - 52.308
+     - 44.156
+     - 61.168
 
-The loop settles to where the TDC reads zero, and that point sits 3.1 ps
-(typical), 4.2 ps (slow) and 2.4 ps (fast) late at the TDC inputs, so the static phase error
-is the converter's zero offset as the loop sees it, untrimmed. The tdc bench
-puts the same converter's zero within one LSB of 0 ps with its own drivers,
-and the settling run's LSB deck measures a skew of -2.3 and -3.7 ps between
-the two input paths at typical and slow, which is the likely difference. The
-offset also slows the settling: the start reads about 1 LSB less than the
-sampled loop expects for every 1.1 ps, and the phase took 11 to 12 cycles, not
-5, to enter the lock band, so the window still holds part of the slow mode.
-The settling run costs 56 to 78 CPU minutes a corner against 35, most of it
-in the loop deck (about 1.4 CPU minutes a cycle) and 8 minutes in the LSB
-deck.
+The loop settles to where the TDC reads zero, and that point sits 2.7 ps
+(typical), 3.7 ps (slow) and 2.0 ps (fast) late at the TDC inputs, so the
+static phase error is the converter's zero offset as the loop sees it,
+untrimmed. The tdc bench puts the same converter's zero within one LSB of
+0 ps with its own drivers, and the settling run's LSB deck measures a skew of
+-2.3, -3.6 and -1.5 ps between the two input paths, which is the likely
+difference. The
+offset also slows the settling: the phase took 10 to 11 cycles, not 5, to
+enter the lock band, so the window still holds part of the slow mode. The
+settling run costs 44 to 61 CPU minutes a corner against 35, most of it in
+the loop deck. These CPU times were taken with two other runs going at low
+priority on the machine, and the same bench alone took 48.5 minutes at
+typical and 53.4 at fast.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -474,9 +528,7 @@ code drivers alone, from the same initial state) carries the line-up's
 frequency on to the loop's cycles, and the preset and the first loop edge are
 set from it. One warm-up edge with the filter frozen comes before cycle 0, and
 the reference steps 20 ps late at cycle 2. The loop gains still come from the
-design LSB of 1.5 ps. Figures from ``signoff sim`` with the bench of this
-landing, on the converter before its cal branches were rebuilt (the README
-gives the CI run):
+design LSB of 1.5 ps. Figures from the CI run of this landing:
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +538,7 @@ gives the CI run):
      - slow
      - fast
    * - line-up, GHz at fine units
-     - 4.005797 at 33
+     - 4.005799 at 33
      - 4.006100 at 14
      - 4.008474 at 38
    * - ring deck shift to the loop's cycles, MHz
@@ -498,30 +550,30 @@ gives the CI run):
      - 16 in all 11
      - 16 in all 11
    * - step read, LSB (phase, ps)
-     - -25 (-24.26)
-     - -17 (-24.64)
-     - -32 (-24.15)
+     - -24 (-24.27)
+     - -17 (-24.65)
+     - -33 (-25.16)
    * - phase at cycle 11, ps
-     - +0.05
-     - +3.78
-     - -1.81
+     - +0.02
+     - +3.79
+     - -1.83
    * - correction_ok
      - 1
      - 1
      - 1
    * - power, mW
-     - 0.654
-     - 0.457
-     - 0.961
+     - 0.656
+     - 0.459
+     - 0.963
    * - CPU, minutes
-     - 30.8
-     - 29.5
-     - 42.7
+     - 32.4
+     - 30.6
+     - 49.8
 
 The power covers the reference buffer, bias, DCO, dividers, TDC, mux, the
 driver into 20 fF and the code drivers, and not the logic. The fast corner
-runs over its 40-minute budget by 2.7 minutes, most of it in the longer
-line-up. The step settings are a fixed 2 ps cap with the default chgtol, and
+runs over its 40-minute budget, by 2.7 minutes when run alone (42.7) and by
+9.8 in the CI run, which shared the machine with two runs at low priority. The step settings are a fixed 2 ps cap with the default chgtol, and
 1.5 ps at the fast process, where 2 ps stalled. Against a 1 ps reference at
 typical (5 cycles, the first converter) the oscillator differed by 0.014 %,
 the first feedback edge by 0.2 ps and the power by 0.1 %.
@@ -540,7 +592,7 @@ Runs and CPU time
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
 the bench printed it in the CI run of this landing (``signoff run -j 8`` on
-8 cores), against the plan's budget.
+8 cores, with two runs at low priority beside it), against the plan's budget.
 
 .. list-table::
    :header-rows: 1
@@ -553,46 +605,46 @@ the bench printed it in the CI run of this landing (``signoff run -j 8`` on
      - what it runs
    * - dco
      - 15
-     - 12.8
+     - 10.5
+     - 9.4
      - 11.7
-     - 14.2
      - 256 tuning points and the 4 GHz band
    * - tdc (``--short``)
      - 20
-     - 4.7
-     - 4.2
-     - 5.3
-     - stage and three conversions, nominal devices
+     - 14.1
+     - 11.9
+     - 16.2
+     - stage, three conversions and the cal readings, nominal devices
    * - tda
      - 10
-     - 1.4
-     - 1.3
-     - 1.8
+     - 1.7
+     - 1.5
+     - 2.0
      - 5 codes
    * - divider
      - 10
      - 8.2
-     - 6.6
-     - 7.9
+     - 6.4
+     - 10.5
      - counts, reloads, speed sweep
    * - clock_path
      - 10
-     - 4.1
-     - 3.0
-     - 5.2
+     - 5.3
+     - 5.0
+     - 6.5
      - switches, stopped reference, power
    * - loop
      - 35
-     - 69.875
-     - 56.216
-     - 78.366
+     - 52.3
+     - 44.2
+     - 61.2
      - fit, LSB deck, 40 settling cycles
    * - agreement
      - 40
-     - 29.4
-     - 28.1
-     - 38.1
-     - fit, line-up, 12 whole transistor cycles
+     - 32.4
+     - 30.6
+     - 49.8
+     - fit, bias, line-up, ring deck, 12 whole transistor cycles
    * - logic
      - 3
      - under 1 s
@@ -645,8 +697,11 @@ smaller step:
      - 1 ps
      - oscillator 0.014 %, first feedback edge 0.2 ps
 
-The whole CI run took 5,249 s (87 minutes) on 8 cores. ``make tdc-full`` (about 32 CPU
-hours) and ``make loop-full`` (about 80 CPU minutes) were not run.
+The whole CI run took 4,570 s (76 minutes) on 8 cores, with ``make tdc-full``
+and ``make loop-full`` running beside it at the lowest priority. ``make
+loop-full`` took 79.7 CPU minutes at typical (Whole transistor loop, above).
+``make tdc-full`` was run once with nominal devices and 5 seeds at the slow
+corner, not with 20 (Time-to-digital converter, above).
 
 Not measured yet
 ----------------

@@ -71,8 +71,10 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Coarse stage at most 14 ps at slow on the worst seed, and trim reads
        a one-stage minus a zero-stage residue through the same path over 4
        tap pairs.
-     - tdc bench, 20 seeds at slow, each seed's code and gain printed
-       (``make tdc-full``, not run yet: about 1.5 CPU hours a seed)
+     - tdc bench: cal readings at gain code 8 with nominal devices at three
+       corners in CI; trim and transfer with each seed's code and gain in
+       ``make tdc-full`` (nominal and 5 seeds at slow run once, 3 seeds could
+       not be trimmed, see the failure notes)
    * - R7
      - Zeta 1.1 with the loop's two-cycle delay peaked 1.3 dB, and the gain
        ramp froze the dithered code rather than the filter word.
@@ -221,9 +223,9 @@ to the control logic, and each of those is carried by the work on that part.
      - major
      - Residue zero one fine LSB inside the stage at every corner, the
        guard taps taking the rest.
-     - tdc bench: zero points at -3, 0 and +3 ps and the transfer around
-       zero and a coarse boundary, nominal and seeded, in CI at three
-       corners
+     - tdc bench: zero points at -3, 0 and +3 ps, nominal, in CI at three
+       corners; the transfer around zero and a coarse boundary in
+       ``make tdc-full`` only
    * - F5
      - The settling run's gains assumed a 1.5 ps LSB, while stage over gain
        gave 1.14, 1.41 and 0.85 ps at the three corners, so the bandwidth

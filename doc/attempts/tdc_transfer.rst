@@ -42,3 +42,19 @@ Attempt 3: make tdc-full, nominal and 5 seeds at slow, rebuilt cal branches
 Run: ``make tdc-full TDC_SEEDS=5 TDC_JOBS=6`` at commit 870e799, the
 converter of 696 devices. At gain code 8 the nominal read 7.50 steps a stage
 and seeds 1 to 5 read 6.25, 7.00, 5.50, 8.50 and 5.75.
+Gain codes 9 and 10 added 0.75 to 1.0 step at best, so seeds 1, 3 and 5 read
+7.75, 6.50 and 7.00 at code 10 and could not be trimmed. Each stopped after
+33 conversions in 3 decks, about 33 CPU minutes. The nominal trimmed to code
+8 (7.50 and 8.50 at codes 8 and 9), seed 2 to code 10 (8.00) and seed 4 to
+code 8 (7.25 and 8.50 at codes 7 and 8). The datasheet's section on the
+time-to-digital converter gives their transfer as far as it ran.
+
+The cal readings move with mismatch by 3 steps a stage between seeds, far
+more than the gain codes can take up, while the normal-mode conversions of
+the same converters give about 8 codes a stage. The cal path, not the
+amplifier, sets the trim's error: its three-device stack and 1-fin precharge
+see a larger share of the mismatch than the lead path, and its zero does not
+track the corners (failure notes, TDC). The rows stay open with no worst-seed
+figure. The next step is a cal lag with the lead's own two-device stack, which
+tracked within 0.005 of a stage in probe decks, and a trim that reads the
+nearer code even when two codes do not bracket 8.

@@ -39,21 +39,23 @@ corner.
 | highest DCO frequency | at least 5.0 GHz | 7.61 GHz | 5.19 GHz | 10.74 GHz | bench `dco` |
 | least band overlap | at least 25 % | 30.3 % | 30.2 % | 29.4 % | bench `dco` |
 | TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.56 | 8.37 | 8.39 | bench `tda` |
-| coarse TDC stage | plan: at most 14 ps at slow | 7.56 ps | 10.49 ps | 5.64 ps | bench `tdc --short` |
-| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.83 LSB | 0.00 LSB | 1.00 LSB | bench `tdc --short` |
-| fine step, boundary DNL | 2 ps, 1 LSB | not measured | not measured | not measured | `make tdc-full`, not run |
+| coarse TDC stage | plan: at most 14 ps at slow | 7.58 ps | 10.54 ps | 5.65 ps | bench `tdc --short` |
+| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.17 LSB | 0.28 LSB | 0.25 LSB | bench `tdc --short` |
+| TDC trim reading at gain code 8 | plan: about 8 steps a stage | 8.0 | 7.5 | 7.5 | bench `tdc --short` |
+| fine step, boundary DNL | 2 ps, 1 LSB | not measured | see below | not measured | `make tdc-full`, outside CI |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
 | settling run, lock | locked | locked | locked | locked | bench `loop` |
-| static phase error | at most 5 ps | 3.08 ps | 4.17 ps | 2.38 ps | bench `loop` |
-| whole transistor loop, count and correction | right | right | wrong sign | right | bench `agreement` |
+| static phase error | at most 5 ps | 2.69 ps | 3.67 ps | 2.02 ps | bench `loop` |
+| whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
 | power at 4 GHz | at most 32 mW | 0.65 mW | | | bench `agreement` |
 
 The settling run holds the transistor TDC, bias, reference buffer and the
 co-simulated logic, with the oscillator and dividers behavioural and fitted
 at each corner. The whole transistor run starts in lock and lasts 12 cycles.
-At the slow corner its ring drifts slower than its line-up measured, and the
-row stays open. The TDC's trim and transfer under mismatch cost about 1.5
-CPU hours a converter, so CI runs the short TDC bench.
+The TDC's trim and transfer under mismatch cost about an hour of CPU a
+converter, so CI runs the short TDC bench. Run once outside CI at the slow
+corner, the trim could not bracket 8 steps for 3 of 5 mismatch seeds, and
+the two rows stay open (datasheet, Time-to-digital converter).
 
 ## Use
 
@@ -66,7 +68,7 @@ sign-off, `signoff run -j $(nproc) signoff/ellteeay.toml`.
 `make agreement` runs the whole transistor loop started in lock at typical.
 `make loop-full` runs the whole transistor settling run and `make tdc-full`
 the TDC trim and transfer over 20 mismatch seeds at the slow corner. The last
-two take from over an hour to about 32 CPU hours, and neither is part of CI.
+two take from over an hour to about 20 CPU hours, and neither is part of CI.
 
 The project needs the `signoff` command, ngspice with the OSDI BSIM-CMG
 model and its Icarus bridge, Icarus Verilog, Yosys and the ASAP7 kit under
