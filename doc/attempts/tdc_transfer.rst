@@ -51,10 +51,10 @@ time-to-digital converter gives their transfer as far as it ran.
 
 The cal readings move with mismatch by 3 steps a stage between seeds, far
 more than the gain codes can take up, while the normal-mode conversions of
-the same converters give about 8 codes a stage. The cal path, not the
-amplifier, sets the trim's error: its three-device stack and 1-fin precharge
-see a larger share of the mismatch than the lead path, and its zero does not
-track the corners (failure notes, TDC). The rows stay open with no worst-seed
+the same converters give about 8 codes a stage. The likely source is the cal
+path, whose three-device stack and small precharge device differ from the
+lead path and whose zero does not track the corners (failure notes, TDC).
+This was not checked seed by seed. The rows stay open with no worst-seed
 figure. The next step is a cal lag with the lead's own two-device stack, which
 tracked within 0.005 of a stage in probe decks, and a trim that reads the
 nearer code even when two codes do not bracket 8.
