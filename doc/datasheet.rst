@@ -380,7 +380,12 @@ Trim readings in steps a stage:
 Three of the five seeds could not be trimmed, because the cal readings move
 with mismatch by far more than the 18 % that gain codes 8 to 10 add. Each of
 those converters stopped after 33 conversions (about 33 CPU minutes). The
-transfer of the others is given below as far as it finished.
+nominal's transfer search stopped after 68 conversions (85.4 CPU minutes),
+because the transfer is not monotonic at the coarse boundary 6|7: 5.964 ps
+read code 4, 6.129 ps read -4 (coarse 6, fine 0) and 6.294 ps read 4. That is
+a boundary error of a whole stage in a window of about 0.3 ps. Seeds 2 and 4
+were still searching when this was written. No fine step or boundary DNL
+figure came out of the run.
 
 Logic
 -----

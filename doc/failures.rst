@@ -395,9 +395,14 @@ Conversion a stage low at a coarse boundary (open)
    In the settling runs at reltol 1e-3 one conversion near the coarse
    boundary 7|8 read a whole stage low, at 13.46 ps at typical (cycle 3) and
    9.80 ps at fast (cycle 4), coarse 7 with fine about 0 instead of about 8.
-   The same cycles at reltol 2e-3, with inputs 0.01 ps apart, read right. A
-   residue taken on the wrong side of the boundary gives this error, and the
-   converter bench's boundary DNL is where it must show. Cause not found.
+   The same cycles at reltol 2e-3, with inputs 0.01 ps apart, read right.
+   The full converter bench at slow found the same error at the boundary
+   6|7 with nominal devices: 5.964 ps read code 4, 6.129 ps read -4 (coarse
+   6, fine 0) and 6.294 ps read 4 again. The likely cause is a coarse flop
+   deciding slowly near its threshold, so that the residue select rises after
+   the tap that should time the lead, and the lead edge follows the select.
+   This was not confirmed from waveforms. A non-monotonic transfer also stops
+   the bench's edge search, which assumes one edge in each window.
 
 Run lost to a time-out
    A 60-minute time-out ended a typical settling run after 52 CPU minutes of

@@ -46,8 +46,13 @@ Gain codes 9 and 10 added 0.75 to 1.0 step at best, so seeds 1, 3 and 5 read
 7.75, 6.50 and 7.00 at code 10 and could not be trimmed. Each stopped after
 33 conversions in 3 decks, about 33 CPU minutes. The nominal trimmed to code
 8 (7.50 and 8.50 at codes 8 and 9), seed 2 to code 10 (8.00) and seed 4 to
-code 8 (7.25 and 8.50 at codes 7 and 8). The datasheet's section on the
-time-to-digital converter gives their transfer as far as it ran.
+code 8 (7.25 and 8.50 at codes 7 and 8). The nominal's transfer search
+stopped after 68 conversions in 8 decks (85.4 CPU minutes) with "no input
+from 0.51 ps up reads below the edge", because the transfer is not monotonic
+at the boundary 6|7: 5.964 ps read code 4, 6.129 ps read -4 (coarse 6, fine
+0) and 6.294 ps read 4. A code a whole stage low in a window of about 0.3 ps
+is a boundary error of 8 LSB, far past the row's limit of 1. The search of
+seeds 2 and 4 was still running when this note was written.
 
 The cal readings move with mismatch by 3 steps a stage between seeds, far
 more than the gain codes can take up, while the normal-mode conversions of
