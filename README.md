@@ -54,8 +54,9 @@ co-simulated logic, with the oscillator and dividers behavioural and fitted
 at each corner. The whole transistor run starts in lock and lasts 12 cycles.
 The TDC's trim and transfer under mismatch cost about an hour of CPU a
 converter, so CI runs the short TDC bench. Run once outside CI at the slow
-corner, the trim could not bracket 8 steps for 3 of 5 mismatch seeds, and
-the two rows stay open (datasheet, Time-to-digital converter).
+corner, the trim could not bracket 8 steps for 3 of 5 mismatch seeds, the
+nominal converter read a code a whole stage low beside a coarse boundary,
+and the two rows stay open (datasheet, Time-to-digital converter).
 
 ## Use
 
