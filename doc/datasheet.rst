@@ -589,8 +589,12 @@ oscillator and output edges in every cycle and used 79.7 CPU minutes. It had
 not settled: the phase fell from 20.9 ps at cycle 1 to 4.8 ps at cycle 39,
 about 0.35 ps a cycle at the end, so the window of the last 16 cycles gave a
 mean of 6.19 ps and locked 0. Its fine count rose from the preset of 28.25
-units to 31, the plate relaxation that the line-up now carries. It was not
-run again with the new line-up.
+units to 31, the plate relaxation that the line-up now carries. Run again
+at commit 94bd2f7, with the ring deck and the rebuilt cal branches, it
+started 12.5 ps late, crossed zero at cycle 5, counted right in every cycle
+and locked, with a window mean of -2.31 ps (static phase error 2.31 ps),
+0.656 mW and 94.6 CPU minutes, most of it taken while CI ran beside it at
+the lowest priority.
 
 Runs and CPU time
 -----------------
@@ -704,7 +708,8 @@ smaller step:
 
 The whole CI run took 4,570 s (76 minutes) on 8 cores, with ``make tdc-full``
 and ``make loop-full`` running beside it at the lowest priority. ``make
-loop-full`` took 79.7 CPU minutes at typical (Whole transistor loop, above).
+loop-full`` locked at typical in 94.6 CPU minutes (Whole transistor loop,
+above).
 ``make tdc-full`` was run once with nominal devices and 5 seeds at the slow
 corner, not with 20 (Time-to-digital converter, above).
 

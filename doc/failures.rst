@@ -388,8 +388,9 @@ Whole settling run short of lock
    that time) counted right in every cycle but was still settling at the end,
    from 16.9 ps to 4.8 ps with a window mean of 6.19 ps, so it read locked 0.
    The fine count rose from the preset 28.25 to 31 units, the same plate
-   relaxation that the line-up now carries. The run cost 79.7 CPU minutes
-   and was not repeated with the new line-up.
+   relaxation that the line-up now carries. The run cost 79.7 CPU minutes.
+   Fix: the line-up with the ring deck. Run again with it, the whole
+   settling run locked with a static phase error of 2.31 ps.
 
 Conversion a stage low at a coarse boundary (open)
    In the settling runs at reltol 1e-3 one conversion near the coarse
