@@ -384,7 +384,7 @@ nominal's transfer search stopped after 68 conversions (85.4 CPU minutes),
 because the transfer is not monotonic at the coarse boundary 6|7: 5.964 ps
 read code 4, 6.129 ps read -4 (coarse 6, fine 0) and 6.294 ps read 4. That is
 a boundary error of a whole stage in a window of about 0.3 ps. Seeds 2 and 4
-were still searching when this was written. No fine step or boundary DNL
+were still searching when the run was stopped at the end of the session. No fine step or boundary DNL
 figure came out of the run.
 
 Logic

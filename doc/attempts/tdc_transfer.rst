@@ -52,7 +52,7 @@ from 0.51 ps up reads below the edge", because the transfer is not monotonic
 at the boundary 6|7: 5.964 ps read code 4, 6.129 ps read -4 (coarse 6, fine
 0) and 6.294 ps read 4. A code a whole stage low in a window of about 0.3 ps
 is a boundary error of 8 LSB, far past the row's limit of 1. The search of
-seeds 2 and 4 was still running when this note was written.
+seeds 2 and 4 was still running when the run was stopped at the end of the session.
 
 The cal readings move with mismatch by 3 steps a stage between seeds, far
 more than the gain codes can take up, while the normal-mode conversions of
