@@ -99,9 +99,14 @@ def held_count(settings):
     return settings["FINE_PRESET"] // 16
 
 
+def frequency_at(frequency, held_before, held_after, fine_step):
+    """Oscillator frequency once the held fine count moves from held_before to held_after."""
+    return frequency + (held_after - held_before) * fine_step
+
+
 def retimed_feedback(first_feedback, code_time, frequency, held_before, held_after, fine_step):
     """First feedback edge once the count held from code_time moves from held_before to held_after."""
-    after = frequency + (held_after - held_before) * fine_step
+    after = frequency_at(frequency, held_before, held_after, fine_step)
     if after <= 0 or first_feedback <= code_time:
         raise measure.MeasurementError("no oscillator time between the code load and the first feedback edge")
     return first_feedback + (first_feedback - code_time) * (frequency / after - 1)
@@ -165,10 +170,10 @@ def code_sources(vdd, coarse_code, fine_units, load_time=None):
 
 def ring_deck(header, netlist, vdd, bias, vbp_start, codes, stop, max_step):
     """Bias, ring and code drivers alone, from the whole loop's initial state."""
-    conditions = [item for item in initial_conditions(vdd, bias, vbp_start).split() if RING_NODES.match(item)]
+    conditions = [item for item in initial_conditions(vdd, bias, vbp_start) if RING_NODES.match(item)]
     return fill(START_DECK.read_text(), {
         "HEADER": str(Path(header).resolve()), "NETLIST": str(Path(netlist).resolve()),
-        "INITIAL": "\n".join(".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)),
+        "INITIAL": ic_lines(conditions),
         "STEP": f"{max_step:.3e}", "STOP": f"{stop:.6e}", **codes})
 
 
@@ -304,7 +309,11 @@ def initial_conditions(vdd, bias, vbp_start=None):
     for code in (6, 7, 9, 10):
         nodes[f"xcore.xdivider.sel{code}"] = low
 
-    items = [f"v({node})={value}" for node, value in nodes.items()]
+    return [f"v({node})={value}" for node, value in nodes.items()]
+
+
+def ic_lines(items):
+    """.ic cards of six node settings each."""
     return "\n".join(".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6))
 
 
@@ -341,7 +350,7 @@ def build(header, netlist, logic, vdd, bias, vbp_start, pulses, freeze_release, 
         "FREEZE": freeze,
         "REFERENCE": reference_source(vdd, pulses),
         "LOGIC": cosim.logic_deck(logic, inputs=inputs, probes=probes).rstrip("\n"),
-        "INITIAL": initial_conditions(vdd, bias, vbp_start),
+        "INITIAL": ic_lines(initial_conditions(vdd, bias, vbp_start)),
         "STEP": f"{max_step:.3e}",
         "STOP": f"{stop:.6e}",
         "VDD": f"{vdd:.6g}",
@@ -525,7 +534,7 @@ def main():
     gain, settings = logic_settings(fit, count + offset)
     first_feedback = retimed_feedback(line["feedback"], line["code_time"], line["frequency"], before,
                                       held_count(settings), fit["fine_step"])
-    warm_frequency = line["frequency"] + (held_count(settings) - before) * fit["fine_step"]
+    warm_frequency = frequency_at(line["frequency"], before, held_count(settings), fit["fine_step"])
     step = 0.0 if args.settle else STEP
     first_edge, rises = reference_rises(first_feedback, warm_frequency, initial_error, line["buffer"], cycles, step)
     print(f"line-up: {line['frequency'] / 1e9:.6f} GHz at {before} units between the first two feedback edges, "
