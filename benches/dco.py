@@ -28,6 +28,8 @@ CALIBRATION_STEP = 2e-12
 EDGE = 10e-12
 BAND_LOW, BAND_HIGH = 3.0e9, 5.0e9
 TARGET = 4.0e9
+SUPPLY_STEP = 0.01
+TEMPERATURE_STEP = 20.0
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -52,7 +54,7 @@ def pwl(levels, starts, vdd):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs) + ")"
 
 
-def build_deck(header, netlist, points, starts, stop, vdd, name, max_step):
+def build_deck(header, netlist, points, starts, stop, vdd, name, max_step, temperature=None):
     netlist_text = Path(netlist).read_text().lower()
     if ".subckt dco " not in netlist_text:
         raise spicerun.SimulationError(f"{netlist} holds no dco")
@@ -60,6 +62,9 @@ def build_deck(header, netlist, points, starts, stop, vdd, name, max_step):
     lines = ["* dco tuning points",
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}"]
+    if temperature is not None:
+        # the last .temp line of a deck is the one ngspice uses
+        lines.append(f".temp {temperature:g}")
 
     # leaf cells that the configuration did not hand over
     for cell in ("bias", "code_inv") if use_inverters else ("bias",):
@@ -220,11 +225,11 @@ def deck_groups(points):
 # RUNS
 
 def run_deck(header, netlist, folder, name, points, period_of, vdd, measure_periods=MEASURE_PERIODS,
-             step=None):
+             step=None, temperature=None):
     starts, windows, stop = schedule(points, period_of, measure_periods)
     if step is None:
         step = max_step(points, period_of)
-    deck = build_deck(header, netlist, points, starts, stop, vdd, name, step)
+    deck = build_deck(header, netlist, points, starts, stop, vdd, name, step, temperature)
     spicerun.run(deck, folder, name)
     wave = spicerun.read_wrdata(Path(folder) / f"{name}.data", ["out", "supply"])
     return point_results(wave, points, windows, vdd, measure_periods, name)
@@ -315,6 +320,51 @@ def target_band(low, high):
     return min(inside, key=lambda code: abs(0.5 * (low[code] + high[code]) - TARGET))
 
 
+def fine_range_in_coarse_steps(low, high):
+    """Fine range of each band over the step from its fine-count-0 end to the next band's."""
+    ratios = []
+    for code in range(len(low) - 1):
+        step = low[code + 1] - low[code]
+        if step <= 0:
+            raise measure.MeasurementError(f"band {code + 1} starts at or below band {code}")
+        ratios.append((high[code] - low[code]) / step)
+    if not ratios:
+        raise measure.MeasurementError("fewer than two bands")
+    return ratios
+
+
+def range_margins(low, high):
+    """Room beyond 3.0 GHz at the bottom and beyond 5.0 GHz at the top, in %."""
+    frequencies = list(low) + list(high)
+    if not frequencies:
+        raise measure.MeasurementError("no band frequencies")
+    return (100 * (BAND_LOW - min(frequencies)) / BAND_LOW,
+            100 * (max(frequencies) - BAND_HIGH) / BAND_HIGH)
+
+
+def one_sided(nominal, raised, lowered, step):
+    """Relative change of frequency for a raised and a lowered condition, a unit of step each."""
+    if not nominal > 0:
+        raise measure.MeasurementError(f"nominal frequency {nominal:g} Hz")
+    return (raised - nominal) / nominal / step, (nominal - lowered) / nominal / step
+
+
+def worse(sides):
+    """The side of larger size, with its sign."""
+    return max(sides, key=abs)
+
+
+def fine_span(fine_range, nominal, relative_change, unit):
+    """How far a condition moves before the frequency has crossed the fine range.
+
+    relative_change is the fraction of frequency for one unit of the condition.
+    """
+    shift = abs(relative_change) * nominal * unit
+    if shift == 0:
+        raise measure.MeasurementError("the condition did not move the frequency")
+    return fine_range / shift
+
+
 def plot(path, low, high):
     import matplotlib
     matplotlib.use("Agg")
@@ -354,13 +404,38 @@ def main():
     ranges = [100 * (high[code] - low[code]) / low[code] for code in range(COARSE_CODES)]
     shares = overlaps(low, high)
 
-    # fine gain and power in the band that holds 4 GHz
+    # fine gain and power in the band that holds 4 GHz, and its drift decks
     band = target_band(low, high)
     local = predictor({(band, 0): low[band], (band, FINE_UNITS): high[band]})
     target = [(band, 0), (band, FINE_UNITS // 2), (band, FINE_UNITS)]
-    results = run_deck(header, netlist, folder, "target", target, local, vdd, measure_periods=6)
+    middle = [(band, FINE_UNITS // 2)]
+    step = max_step(middle, local)
+    temperature = spicerun.temperature(header)
+    conditions = {
+        "nominal": (vdd, temperature),
+        "supply_up": (vdd * (1 + SUPPLY_STEP), temperature),
+        "supply_down": (vdd * (1 - SUPPLY_STEP), temperature),
+        "warmer": (vdd, temperature + TEMPERATURE_STEP),
+        "cooler": (vdd, temperature - TEMPERATURE_STEP),
+    }
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        target_job = pool.submit(run_deck, header, netlist, folder, "target", target, local, vdd,
+                                 measure_periods=6)
+        drift_jobs = {name: pool.submit(run_deck, header, netlist, folder, f"drift_{name}", middle, local,
+                                        supply, measure_periods=6, step=step, temperature=degrees)
+                      for name, (supply, degrees) in conditions.items()}
+        results = target_job.result()
+        drift = {name: job.result()[0][1] for name, job in drift_jobs.items()}
     fine = {point[1]: frequency for point, frequency, _ in results}
     power = {point[1]: watts for point, _, watts in results}[FINE_UNITS // 2]
+
+    supply_sides = [100 * side for side in
+                    one_sided(drift["nominal"], drift["supply_up"], drift["supply_down"], 100 * SUPPLY_STEP)]
+    temperature_sides = [1e6 * side for side in
+                         one_sided(drift["nominal"], drift["warmer"], drift["cooler"], TEMPERATURE_STEP)]
+    fine_range = fine[FINE_UNITS] - fine[0]
+    ratios = fine_range_in_coarse_steps(low, high)
+    margin_low, margin_high = range_margins(low, high)
 
     print("band  fine 0 (GHz)  fine 48 (GHz)")
     for code in range(COARSE_CODES):
@@ -376,7 +451,20 @@ def main():
         "f_fine0_ghz_at_4ghz": fine[0] / 1e9,
         "f_fine24_ghz_at_4ghz": fine[FINE_UNITS // 2] / 1e9,
         "f_fine48_ghz_at_4ghz": fine[FINE_UNITS] / 1e9,
-        "fine_unit_mhz_at_4ghz": (fine[FINE_UNITS] - fine[0]) / FINE_UNITS / 1e6,
+        "fine_unit_mhz_at_4ghz": fine_range / FINE_UNITS / 1e6,
+        "fine_range_coarse_steps_min": min(ratios),
+        "fine_range_coarse_steps_min_code": int(np.argmin(ratios)),
+        "range_margin_low_pct": margin_low,
+        "range_margin_high_pct": margin_high,
+        "supply_sensitivity_up_pct": supply_sides[0],
+        "supply_sensitivity_down_pct": supply_sides[1],
+        "supply_sensitivity_pct": worse(supply_sides),
+        "temperature_ppm_per_c_up": temperature_sides[0],
+        "temperature_ppm_per_c_down": temperature_sides[1],
+        "temperature_ppm_per_c": worse(temperature_sides),
+        # 1 mV is 0.1 / vdd % of the supply
+        "fine_range_mv": fine_span(fine_range, drift["nominal"], worse(supply_sides) / 100, 0.1 / vdd),
+        "fine_range_c": fine_span(fine_range, drift["nominal"], worse(temperature_sides) * 1e-6, 1.0),
         "power_mw_at_4ghz": power * 1e3,
         "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
     }

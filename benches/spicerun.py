@@ -77,6 +77,15 @@ def supply_voltage(header):
     raise SimulationError(f"no supply voltage in {header}")
 
 
+def temperature(header):
+    """The corner's temperature, from the .temp line of signoff's header."""
+    for line in Path(header).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 2 and words[0].lower() == ".temp":
+            return float(words[1])
+    raise SimulationError(f"no temperature in {header}")
+
+
 def run_folder(name):
     """A fresh folder under the bench's own run folder."""
     base = Path(os.environ.get("SIGNOFF_DIR", "build/runs"))

@@ -64,3 +64,57 @@ def test_sweep_decks_hold_neighbouring_bands():
     for group in dco.deck_groups(dco.sweep_order()):
         codes = sorted({code for code, _ in group})
         assert codes == list(range(codes[0], codes[0] + 16))
+
+
+# DCO FIGURES
+
+def test_fine_range_in_coarse_steps_known_ratios():
+    low = [3.00e9, 3.10e9, 3.15e9]
+    high = [3.20e9, 3.25e9, 3.30e9]
+    ratios = dco.fine_range_in_coarse_steps(low, high)
+    assert ratios == pytest.approx([2.0, 3.0])
+
+
+def test_fine_range_in_coarse_steps_fails_on_a_band_below_its_neighbour():
+    with pytest.raises(measure.MeasurementError):
+        dco.fine_range_in_coarse_steps([3.1e9, 3.0e9], [3.3e9, 3.2e9])
+    with pytest.raises(measure.MeasurementError):
+        dco.fine_range_in_coarse_steps([3.1e9], [3.3e9])
+
+
+def test_range_margins_both_ends():
+    low_pct, high_pct = dco.range_margins([2.7e9, 4.0e9], [2.9e9, 5.5e9])
+    assert low_pct == pytest.approx(10.0)
+    assert high_pct == pytest.approx(10.0)
+    low_pct, high_pct = dco.range_margins([3.3e9], [4.5e9])
+    assert low_pct == pytest.approx(-10.0)
+    assert high_pct == pytest.approx(-10.0)
+    with pytest.raises(measure.MeasurementError):
+        dco.range_margins([], [])
+
+
+def test_one_sided_changes_keep_their_signs():
+    raised, lowered = dco.one_sided(4.0e9, 4.04e9, 3.98e9, 1.0)
+    assert raised == pytest.approx(0.01)
+    assert lowered == pytest.approx(0.005)
+    raised, lowered = dco.one_sided(4.0e9, 3.96e9, 4.02e9, 20.0)
+    assert raised == pytest.approx(-0.0005)
+    assert lowered == pytest.approx(-0.00025)
+    with pytest.raises(measure.MeasurementError):
+        dco.one_sided(0.0, 1.0, 1.0, 1.0)
+
+
+def test_worse_side_in_both_orders():
+    assert dco.worse([1.2, -1.9]) == -1.9
+    assert dco.worse([-1.9, 1.2]) == -1.9
+    assert dco.worse([0.3, 0.5]) == 0.5
+
+
+def test_fine_span_in_millivolts():
+    # 1.9 % a % of 0.7 V at 4 GHz is 10.86 MHz a mV, so 82 MHz spans 7.55 mV
+    span = dco.fine_span(82e6, 4e9, 0.019, 0.1 / 0.7)
+    assert span == pytest.approx(82e6 / (0.019 * 4e9 * 0.1 / 0.7))
+    assert span == pytest.approx(7.55, abs=0.01)
+    assert dco.fine_span(82e6, 4e9, -0.019, 0.1 / 0.7) == pytest.approx(span)
+    with pytest.raises(measure.MeasurementError):
+        dco.fine_span(82e6, 4e9, 0.0, 1.0)

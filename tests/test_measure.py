@@ -144,6 +144,16 @@ def test_supply_voltage_read_from_header(tmp_path):
         spicerun.supply_voltage(header)
 
 
+def test_temperature_read_from_header(tmp_path):
+    import spicerun
+    header = tmp_path / "header.spice"
+    header.write_text(".include models.pm\n.temp -40\n.param vdd=0.735\n")
+    assert spicerun.temperature(header) == pytest.approx(-40)
+    header.write_text(".param vdd=0.735\n.param temp_note=1\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.temperature(header)
+
+
 def test_counts_between_known_ratio_and_a_missed_edge():
     clock = np.arange(1, 65) * 250e-12
     feedback = np.array([0.1e-9, 4.1e-9, 8.1e-9, 12.1e-9])
