@@ -23,7 +23,7 @@ JOBS = 2
 
 # KICKS
 KICKS = 32
-KICK_CHARGE = 1e-15            # about 1.5 % of the ring node's charge swing
+KICK_CHARGE = 1e-15            # at most 26 mrad a kick at typical, linear within 1 %
 KICK_WIDTH = 2e-12
 KICK_SPACING = 5               # periods between kicks
 SETTLE_PERIODS = 1.5           # edges this soon after a kick are not used
@@ -31,10 +31,12 @@ START = 3e-9                   # the ring's period settles within 2.5 ns of the 
 POINTS_PER_PERIOD = 200
 
 # BIAS POINTS AND GAINS
+# The offsets and the dc current are in place from the operating point on,
+# so the short runs are timed from the same start as the kicks.
 BIAS_POINTS = 16
 OFFSET = 10e-3
-OFFSET_SETTLE = 1e-9
-OFFSET_WINDOW = 2e-9
+DC_CURRENT = 5e-6
+WINDOW = 3e-9
 
 # NOISE
 PER_DECADE = 10
@@ -185,7 +187,7 @@ def kick_times(first, period, count=KICKS, spacing=KICK_SPACING):
 
 
 def phase_jumps(plus, minus, kicks, period, settle=SETTLE_PERIODS):
-    """Phase step in rad at each kick, half the difference of the runs with kicks of either sign.
+    """Phase step in rad at each kick of plus, half the difference from the run with opposite kicks.
 
     plus and minus are the rising edges of the two runs. The edge time
     difference is averaged over the settled edges after each kick, and the
@@ -375,12 +377,13 @@ def main():
     kicks = kick_times(START, period)
     signs = kick_signs(KICKS)
     stop = kicks[-1] + (KICK_SPACING + 1) * period
-    short = START + OFFSET_SETTLE + OFFSET_WINDOW
+    short = START + WINDOW
     runs = {
         "plus": dict(kick=kick_source(kicks, charge * signs)),
         "minus": dict(kick=kick_source(kicks, -charge * signs)),
         "vbn_up": dict(offset_n=OFFSET), "vbn_down": dict(offset_n=-OFFSET),
         "vbp_up": dict(offset_p=OFFSET), "vbp_down": dict(offset_p=-OFFSET),
+        "dc_up": dict(kick=f"dc {DC_CURRENT:g}"), "dc_down": dict(kick=f"dc {-DC_CURRENT:g}"),
     }
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = {name: pool.submit(ring_run, header, netlist, vdd, folder, name, ports,
@@ -394,16 +397,17 @@ def main():
     sensitivity = phase_jumps(plus, minus, kicks, measured_period) * signs / charge
     paired = min(plus.size, minus.size)
     phases = kick_phases(0.5 * (plus[:paired] + minus[:paired]), kicks, measured_period)
-    grid, isf = on_grid(phases, sensitivity, BIAS_POINTS)
+    _, isf = on_grid(phases, sensitivity, BIAS_POINTS)
     _, isf_fine = on_grid(phases, sensitivity, 256)
 
     # BIAS GAINS
-    window = (START + OFFSET_SETTLE, short)
-    gains = {}
-    for pin in ("vbn", "vbp"):
-        high = window_frequency(waves[f"{pin}_up"], vdd, *window)
-        low = window_frequency(waves[f"{pin}_down"], vdd, *window)
-        gains[pin] = (high - low) / (2 * OFFSET)
+    shifts = {name: window_frequency(waves[f"{name}_up"], vdd, START, short)
+              - window_frequency(waves[f"{name}_down"], vdd, START, short) for name in ("vbn", "vbp", "dc")}
+    gains = {pin: shifts[pin] / (2 * OFFSET) for pin in ("vbn", "vbp")}
+
+    # A dc current into ring1 moves the frequency by the ISF's mean, which
+    # checks the mean that sets the flicker upconversion.
+    isf_dc_check = 2 * np.pi * shifts["dc"] / (2 * DC_CURRENT)
 
     # NOISE RUNS
     # The bias points are sampled in the last whole cycle before the first
@@ -447,6 +451,7 @@ def main():
         "isf_rms_rad_per_fc": float(np.sqrt(np.mean(isf_fine ** 2))) * 1e-15,
         "isf_dc_rad_per_fc": float(np.mean(isf_fine)) * 1e-15,
         "isf_peak_rad_per_fc": float(np.max(np.abs(sensitivity))) * 1e-15,
+        "isf_dc_from_current_rad_per_fc": isf_dc_check * 1e-15,
         "vbn_gain_mhz_per_mv": gains["vbn"] / 1e9,
         "vbp_gain_mhz_per_mv": gains["vbp"] / 1e9,
         "kick_fc": charge * 1e15,

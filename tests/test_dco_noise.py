@@ -49,6 +49,12 @@ def test_phase_jumps_fail_without_edges_after_a_kick():
         dco_noise.phase_jumps(plus[cut], minus[cut], kicks, PERIOD)
 
 
+def test_mean_period_cancels_opposite_kicks():
+    kicks, plus, minus = synthetic_runs(np.full(8, 5e-12))
+    assert dco_noise.mean_period(plus, minus, kicks[0]) == pytest.approx(PERIOD, rel=1e-12)
+    assert dco_noise.mean_period(plus, plus, kicks[0]) > 1.001 * PERIOD
+
+
 def test_kick_phases_follow_the_edge_before():
     edges = np.arange(0.0, 20 * PERIOD, PERIOD)
     kicks = [3 * PERIOD + 0.25 * PERIOD, 7 * PERIOD + 0.75 * PERIOD]
