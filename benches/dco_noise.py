@@ -157,7 +157,7 @@ def read_raw(path):
 
 
 def noise_parts(path):
-    """Frequency, total density, and each device's flicker density from a noise raw file.
+    """Frequency, white density and each device's flicker density from a noise raw file.
 
     The white part of the total is what is left after every flicker generator
     is taken away: channel thermal noise, gate current noise and resistors.
@@ -327,9 +327,8 @@ def ring_run(header, netlist, vdd, folder, name, ports, stop, step, **sources):
     return spicerun.read_wrdata(Path(folder) / f"{name}.data", ["out"] + SAVED)
 
 
-def rising(wave, vdd, after=0.0):
-    edges = measure.edges(wave["time"], wave["out"], vdd / 2, "rise")
-    return edges[edges > after]
+def rising(wave, vdd):
+    return measure.edges(wave["time"], wave["out"], vdd / 2, "rise")
 
 
 def window_frequency(wave, vdd, begin, end):
@@ -476,8 +475,8 @@ def plot(path, frequency, parts):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
     for label, values in parts.items():
-        axes.semilogx(frequency, dbc(values), lw=1.6 if label == "total" else 0.9, label=label,
-                      color="k" if label == "total" else None)
+        style = dict(color="k", lw=1.2, ls="--") if label == "total" else dict(lw=1.2)
+        axes.semilogx(frequency, dbc(values), label=label, **style)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_xlim(frequency[0], frequency[-1])
