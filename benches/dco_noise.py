@@ -179,6 +179,12 @@ def noise_parts(path):
     return frequency, white, flicker
 
 
+def require_sparse(log, name):
+    """KLU gives wrong .noise results, so a noise deck must have run on the sparse solver."""
+    if "Using SPARSE" not in log or "KLU" in log:
+        raise spicerun.SimulationError(f"{name} did not run .noise on the sparse solver")
+
+
 # IMPULSE SENSITIVITY
 
 def kick_times(first, period, count=KICKS, spacing=KICK_SPACING):
@@ -417,8 +423,8 @@ def main():
         device_job = pool.submit(spicerun.run, device_deck(header, netlist, ports, points), folder, "devices")
         bias_job = pool.submit(spicerun.run, bias_deck(header, netlist, gains["vbn"], gains["vbp"]),
                                folder, "bias")
-        device_job.result()
-        bias_job.result()
+        require_sparse(device_job.result(), "devices")
+        require_sparse(bias_job.result(), "bias")
     rows = [noise_parts(folder / f"point{index}.raw") for index in range(BIAS_POINTS)]
     frequency = rows[0][0]
     if any(not np.array_equal(row[0], frequency) for row in rows):

@@ -196,6 +196,12 @@ def test_truncated_noise_file_fails(tmp_path):
         dco_noise.noise_parts(path)
 
 
+def test_noise_on_klu_fails():
+    dco_noise.require_sparse("Using SPARSE 1.3 as Direct Linear Solver", "deck")
+    with pytest.raises(spicerun.SimulationError):
+        dco_noise.require_sparse("Using KLU as Direct Linear Solver", "deck")
+
+
 def test_missing_noise_file_fails(tmp_path):
     with pytest.raises(spicerun.SimulationError):
         dco_noise.noise_parts(tmp_path / "absent.raw")
