@@ -14,39 +14,40 @@ Cwenb enb vss {cwire*cspread}
 Cwgate1 gate1 vss {cwire*cspread}
 
 * RING
-* Inverters are two stacked devices of 281 fins for twice the effective length. The starving
-* devices carry about what the inverters can, so the bias current sets most of the edge rate and
-* the frequency follows the supply by about 1.4 % a %, against 1.9 % a % when starved lightly.
-Nstarvep1 top1 vbp vdd vdd pmos_rvt nfin=340 $ about the inverter pair's drive, so starved
-Npa1 upper1 ring3 top1 vdd pmos_rvt nfin=281 $ sets about 1 mW at 4 GHz
-Npb1 ring1 ring3 upper1 vdd pmos_rvt nfin=281 $ stacked with Npa1
-Nnb1 ring1 ring3 lower1 vss nmos_rvt nfin=281 $ n and p drive alike in this kit
-Nna1 lower1 ring3 bottom1 vss nmos_rvt nfin=281 $ stacked with Nnb1
-Nstarven1 bottom1 gate1 vss vss nmos_rvt nfin=340 $ about the inverter pair's drive, so starved
+* Inverters are two stacked devices of 300 fins for twice the effective length. The starving
+* devices carry less than the inverters can, so the bias current sets most of the edge rate, and
+* the frequency follows the supply by about 1.2 % a % against 1.9 % a % when starved lightly.
+* Starving further took the top of the slow and cold crossing below 5 GHz.
+Nstarvep1 top1 vbp vdd vdd pmos_rvt nfin=265 $ starved as far as the slow and cold top allows
+Npa1 upper1 ring3 top1 vdd pmos_rvt nfin=300 $ sets the top against the devices' own load
+Npb1 ring1 ring3 upper1 vdd pmos_rvt nfin=300 $ stacked with Npa1
+Nnb1 ring1 ring3 lower1 vss nmos_rvt nfin=300 $ n and p drive alike in this kit
+Nna1 lower1 ring3 bottom1 vss nmos_rvt nfin=300 $ stacked with Nnb1
+Nstarven1 bottom1 gate1 vss vss nmos_rvt nfin=265 $ starved as far as the slow and cold top allows
 Cwtop1 top1 vss {cwire*cspread}
 Cwupper1 upper1 vss {cwire*cspread}
 Cwring1 ring1 vss {cwire*cspread}
 Cwlower1 lower1 vss {cwire*cspread}
 Cwbottom1 bottom1 vss {cwire*cspread}
 
-Nstarvep2 top2 vbp vdd vdd pmos_rvt nfin=340 $ about the inverter pair's drive, so starved
-Npa2 upper2 ring1 top2 vdd pmos_rvt nfin=281 $ sets about 1 mW at 4 GHz
-Npb2 ring2 ring1 upper2 vdd pmos_rvt nfin=281 $ stacked with Npa2
-Nnb2 ring2 ring1 lower2 vss nmos_rvt nfin=281 $ n and p drive alike in this kit
-Nna2 lower2 ring1 bottom2 vss nmos_rvt nfin=281 $ stacked with Nnb2
-Nstarven2 bottom2 vbn vss vss nmos_rvt nfin=340 $ about the inverter pair's drive, so starved
+Nstarvep2 top2 vbp vdd vdd pmos_rvt nfin=265 $ starved as far as the slow and cold top allows
+Npa2 upper2 ring1 top2 vdd pmos_rvt nfin=300 $ sets the top against the devices' own load
+Npb2 ring2 ring1 upper2 vdd pmos_rvt nfin=300 $ stacked with Npa2
+Nnb2 ring2 ring1 lower2 vss nmos_rvt nfin=300 $ n and p drive alike in this kit
+Nna2 lower2 ring1 bottom2 vss nmos_rvt nfin=300 $ stacked with Nnb2
+Nstarven2 bottom2 vbn vss vss nmos_rvt nfin=265 $ starved as far as the slow and cold top allows
 Cwtop2 top2 vss {cwire*cspread}
 Cwupper2 upper2 vss {cwire*cspread}
 Cwring2 ring2 vss {cwire*cspread}
 Cwlower2 lower2 vss {cwire*cspread}
 Cwbottom2 bottom2 vss {cwire*cspread}
 
-Nstarvep3 top3 vbp vdd vdd pmos_rvt nfin=340 $ about the inverter pair's drive, so starved
-Npa3 upper3 ring2 top3 vdd pmos_rvt nfin=281 $ sets about 1 mW at 4 GHz
-Npb3 ring3 ring2 upper3 vdd pmos_rvt nfin=281 $ stacked with Npa3
-Nnb3 ring3 ring2 lower3 vss nmos_rvt nfin=281 $ n and p drive alike in this kit
-Nna3 lower3 ring2 bottom3 vss nmos_rvt nfin=281 $ stacked with Nnb3
-Nstarven3 bottom3 vbn vss vss nmos_rvt nfin=340 $ about the inverter pair's drive, so starved
+Nstarvep3 top3 vbp vdd vdd pmos_rvt nfin=265 $ starved as far as the slow and cold top allows
+Npa3 upper3 ring2 top3 vdd pmos_rvt nfin=300 $ sets the top against the devices' own load
+Npb3 ring3 ring2 upper3 vdd pmos_rvt nfin=300 $ stacked with Npa3
+Nnb3 ring3 ring2 lower3 vss nmos_rvt nfin=300 $ n and p drive alike in this kit
+Nna3 lower3 ring2 bottom3 vss nmos_rvt nfin=300 $ stacked with Nnb3
+Nstarven3 bottom3 vbn vss vss nmos_rvt nfin=265 $ starved as far as the slow and cold top allows
 Cwtop3 top3 vss {cwire*cspread}
 Cwupper3 upper3 vss {cwire*cspread}
 Cwring3 ring3 vss {cwire*cspread}
@@ -54,10 +55,10 @@ Cwlower3 lower3 vss {cwire*cspread}
 Cwbottom3 bottom3 vss {cwire*cspread}
 
 * FIXED LOAD
-* The devices already give most of the smallest node load, so only 10.5 fF is added to set the top.
-Cfixed1 ring1 vss {10.5f*cspread}
-Cfixed2 ring2 vss {10.5f*cspread}
-Cfixed3 ring3 vss {10.5f*cspread}
+* The devices already give most of the smallest node load, so only 5 fF is added to set the top.
+Cfixed1 ring1 vss {5f*cspread}
+Cfixed2 ring2 vss {5f*cspread}
+Cfixed3 ring3 vss {5f*cspread}
 
 * COARSE BANK
 * Each weight is split over the three nodes, with 4 switch fins a coarse LSB so every bit has
