@@ -1,8 +1,8 @@
 .subckt dco vdd vss en vbn vbp c6 c5 c4 c3 c2 c1 c0 f47 f46 f45 f44 f43 f42 f41 f40 f39 f38 f37 f36 f35 f34 f33 f32 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 out
 
 * ENABLE
-* Only the first stage's pull-down is cut, and ring1 is held high, so the parked ring settles to
-* ring1 = 1, ring2 = 0, ring3 = 1 with the other two stages still biased and drawing no current.
+* Only the first stage's pull-down is cut, and ring1 is held high. When the bias is parked as
+* well, ring2 and ring3 are held only by leakage, and ring2 sat at 0.39 V at the slow corner.
 Nenbp enb en vdd vdd pmos_rvt nfin=1 $ static control, minimum
 Nenbn enb en vss vss nmos_rvt nfin=1 $ static control, minimum
 Npassn vbn en gate1 vss nmos_rvt nfin=4 $ charges the decap in under 1 ns at enable
