@@ -40,7 +40,7 @@ Cwgate_en gate_en vss {cwire*cspread}
 
 * OUTPUT MIRRORS
 * The copying devices are stacked pairs for the same reason as the core, because their drains
-* also move with the supply. The ring's starving devices take about 8 uA a fin from vbn.
+* also move with the supply. The ring's starving devices carry about 8 uA a fin at this vbn.
 Nonpa mirror_p core_p vdd vdd pmos_rvt nfin=8 $ pair of 8 acts as 4 fins, half the core current
 Nonpb vbn core_p mirror_p vdd pmos_rvt nfin=8 $ stacked with Nonpa
 Nond vbn vbn vss vss nmos_rvt nfin=1 $ one fin sets vbn near 0.45 V

@@ -67,6 +67,110 @@ Creep after a coarse change
    longer after changes of the high coarse bits. The loop will see this creep
    after band changes.
 
+Ring that followed its supply
+   The first ring, starved lightly (384-fin starving devices on 96-fin
+   stacked inverters), moved 1.87 % for 1 % of supply and -600 ppm/C at
+   typical, so its whole fine bank spanned 7.6 mV or 34 C. Starving harder
+   lowers the supply sensitivity, but the bias current then sets the edge
+   rate, so the temperature coefficient turns positive and the spread over
+   the crossings widens. We tried these levels, with the supply and
+   temperature steps at the band nearest 4 GHz at typical (quick decks of a
+   few points, the chosen level from bench ``dco``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - inverter / starving fins
+        - % for +1 / -1 % of supply
+        - ppm/C for +20 / -20 C
+        - what ended it
+      * - 96 / 384 (first ring)
+        - +1.85 / -1.87
+        - -524 / -601
+        - fine bank 7.6 mV wide
+      * - 281 / 680
+        - +1.72 / -1.70
+        - -82 / -96
+        - fast top 12.3 GHz, above the dividers' 10.75 GHz
+      * - 281 / 340
+        - +1.41 / -1.47
+        - +795 / +1037
+        - met every case, so we starved further
+      * - 300 / 265 (chosen)
+        - +1.20 / -1.25
+        - +1317 / +1616
+        - slow and cold top 5.59 GHz
+      * - 330 / 200
+        - +0.99 / -0.97
+        - +1942 / +2235
+        - slow and cold top 4.72 GHz, fast devices with slow passives top
+          4.12 GHz
+
+   At the first ring's inverter size, starving fins of 1064, 266 and 133
+   gave 1.9, 1.6 and 1.4 % a %, with the range far below the band at the
+   last two. Fix: 300-fin inverters with 265-fin starving devices, the most
+   starving that keeps the slow and cold top above 5 GHz. The fine bank now
+   spans 23 mV or 25 C at typical. The temperature coefficient is largest
+   at the fast corner (+3,900 ppm/C at -40 C, 9 C of fine range), which
+   coarse tracking must carry.
+
+Fine step resting on the wire estimate
+   A 0.196 fF fine unit sat on a plate of 0.15 fF wire and its switch's
+   junction, so doubled wires took a third of the fine range, and the least
+   fine range was 1.44 coarse steps at typical (band 95). Fix: a 0.5 fF unit,
+   about three times its plate load. The least fine range is 2.26, 2.60 and
+   2.03 coarse steps at typical, slow and fast, and 1.85, 1.78 and 1.75 with
+   doubled wires.
+
+Binary carries with doubled wires
+   Each open plate leaves about its wire load on the ring node, so a carry
+   that changes the count of open plates moves the step by that count times
+   the wire. With the coarse capacitors compensated for single wires, the
+   fine range at the carry 95|96 fell from 2.9 to 1.8 coarse steps with
+   doubled wires. Fix: the coarse capacitors cancel a wire of 0.225 fF,
+   halfway between single and doubled, with a 2.15 fF LSB.
+
+Operating point lost with a stacked core device
+   Stacking Nm2 of the beta multiplier as well as Nm4 left the ring deck's
+   first operating point unsolved at the fast corner, with single and doubled
+   wires. Fix: only Nm4 and the output mirrors are stacked.
+
+Start-up injector half on
+   The stacked mirrors lowered the core current, and with a 200 kohm sense
+   resistor the sense node sat on the start-up inverter's trip point at the
+   fast corners, which left the injector half on. Fix: 300 kohm.
+
+Stall in the lowest bands
+   With fast devices and slow passives the lowest bands reach 1.15 GHz, so a
+   70th of a period came to 11.2 ps, and two tuning decks stopped with
+   timestep too small about 0.3 ns after a code change. The same deck ran
+   to its end at 8 ps and at 5 ps. Fix: tuning steps capped at 8 ps.
+
+Phase noise bench
+-----------------
+
+Kick runs drifting apart
+   With one kick sign in each run, the phase built up by +-10 ps, so the
+   two runs kicked at different phases, and doubling the kick moved the
+   impulse sensitivity by up to 24 % of its rms. Fix: the signs alternate
+   within each run and are opposite between the runs, and each kick's phase
+   is taken from both runs' edges. Doubling the kick now moves it by 0.6 %.
+
+Period drift after the start
+   Started from initial conditions, the ring's period drifted from 246.7 to
+   249.4 ps over the first 2.5 ns. Fix: the first kick at 3 ns, and the
+   period taken from both runs over the kicks, where the kicks cancel.
+
+Bias noise written without frequencies
+   The bias noise deck wrote the integrated-noise plot, which has no
+   frequency vector. Fix: the spectral plot is selected before writing, and
+   a missing vector fails the bench.
+
+Offset sign in the gain runs
+   The offset sources first lowered the bias pins, so both gains came out
+   with the wrong sign (the combined noise was unchanged). Fix: the sources
+   were reversed.
+
 Dividers, mux and driver
 ------------------------
 
