@@ -6,7 +6,7 @@ TDC_SEEDS ?= 20
 TDC_JOBS ?= 4
 LOOP_RUN := build/signoff/ellteeay.sim.loop/spec/loop/typical
 
-.PHONY: all build rtl test loop agreement loop-full tdc-full plots behavioural-plot clean
+.PHONY: all build rtl test loop agreement loop-full tdc-full plots dco-plots behavioural-plot clean
 
 all: build loop plots
 
@@ -36,6 +36,11 @@ tdc-full:
 plots:
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png \
 	  "Settling run, N = 16, typical (schematic, bench loop)"
+
+# Tuning curve and phase noise by source at typical, from the benches themselves
+dco-plots:
+	DCO_PLOT=$(CURDIR)/doc/img/dco_tuning.png signoff sim $(CONFIG) dco --corner typical
+	DCO_NOISE_PLOT=$(CURDIR)/doc/img/dco_phase_noise.png signoff sim $(CONFIG) dco_noise --corner typical
 
 behavioural-plot: rtl
 	vvp -n build/tb/tb_loop.vvp > build/tb/tb_loop.log

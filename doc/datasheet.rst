@@ -84,8 +84,22 @@ of each, because ngspice's Icarus bridge holds each port in one 32-bit word.
 Oscillator and bias
 -------------------
 
-Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias, from
-``signoff sim`` at each corner with the decks' present step settings.
+The ring has three stages of stacked 300-fin inverters, starved by 265-fin
+devices whose gates sit on the beta multiplier's vbn and vbp. The starving
+devices carry less than the inverters can, so the bias current sets most of
+the edge rate. This lowers the supply sensitivity of the first, lightly
+starved ring by a third, at the cost of a positive temperature coefficient
+and, through the bias's noise, of phase noise (below). The coarse bank has a 2.15 fF LSB
+on each node, and the fine bank's 0.5 fF units are about three times their
+plate's wire and junction load, so the fine range holds about two coarse
+steps with single wires and still 1.75 with doubled wires.
+
+Bench ``dco`` sweeps both fine ends of all 128 coarse bands with the bias,
+then measures the band nearest 4 GHz and its drift decks (supply 1 % up and
+down, temperature 20 C up and down, at fine count 24). The figures below are
+from ``signoff sim`` at commit fd4dc61 on the schematic, single wire loads.
+The fine range in coarse steps is the fine range of a band over the step to
+the next band's fine-count-0 end, least over every code.
 
 .. list-table::
    :header-rows: 1
@@ -97,49 +111,229 @@ Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias, from
      - fast
    * - lowest frequency, GHz
      - at most 3.0
-     - 1.777
-     - 1.097
-     - 2.885
+     - 1.642
+     - 1.221
+     - 1.933
    * - highest frequency, GHz
      - at least 5.0
-     - 7.614
-     - 5.185
-     - 10.74
+     - 7.165
+     - 6.138
+     - 7.079
+   * - room below 3.0 GHz, %
+     - plan: at least 10
+     - 45.3
+     - 59.3
+     - 35.6
+   * - room above 5.0 GHz, %
+     - plan: at least 10
+     - 43.3
+     - 22.8
+     - 41.6
    * - least band overlap, %
      - at least 25
-     - 30.32
-     - 30.22
-     - 29.38
+     - 60.8
+     - 63.0
+     - 58.7
+   * - least fine range, coarse steps (at code)
+     - plan: at least 1.5
+     - 2.26 (0)
+     - 2.60 (0)
+     - 2.03 (0)
    * - band holding 4 GHz
      -
-     - 91
-     - 117
-     - 47
+     - 97
+     - 110
+     - 90
    * - fine unit at 4 GHz, MHz
      - plan 1.4
-     - 1.688
-     - 2.782
-     - 1.027
+     - 3.44
+     - 4.50
+     - 2.91
+   * - frequency change for +1 / -1 % of supply, %
+     -
+     - +1.20 / +1.25
+     - +1.64 / +1.64
+     - +0.89 / +0.88
+   * - temperature coefficient for +20 / -20 C, ppm/C
+     -
+     - +1317 / +1616
+     - +276 / +318
+     - +3471 / +3899
+   * - whole fine bank, mV of supply
+     -
+     - 23.1
+     - 21.8
+     - 29.1
+   * - whole fine bank, C
+     -
+     - 25.5
+     - 169
+     - 9.0
    * - DCO and bias power at 4 GHz, mW
      - plan 1.5
-     - 0.549
-     - 0.364
-     - 0.838
+     - 0.914
+     - 0.693
+     - 1.070
 
-The largest coarse step is 2.3, 2.6 and 1.9 % at the three corners (first
-loop, 1 ps decks). The least overlap falls on a boundary between two sweep
-decks at typical and fast (bands 95 and 96, 15 and 16), where the band below
-runs at 70 points a period and the band above at about 100, and it is 1.7 to
-3 points lower than with the 1 ps decks of the first loop. The power line is
-from the first loop's decks.
+The supply and temperature steps are one-sided. The bench prints the worse
+side of each as ``supply_sensitivity_pct`` and ``temperature_ppm_per_c``,
+and the fine bank's span in mV and C from those. The largest temperature
+coefficient is at the fast corner, where the whole fine bank spans 9 C, so
+coarse tracking carries most of a temperature ramp there.
 
-The corner spread of the ring is -32 % to +61 % of its typical frequency, so
-the range at typical is wider than the plan's and the coarse step is over
-the plan's 1.8 %. The overlap holds because the fine range is 1.5 coarse
-steps at every code. The fine gain at 4 GHz varies 2.7 to 1 over the
-corners, which the gain ramp must absorb. The bias starts on a 1 us supply
-ramp at all three corners, carries 22.4, 25.6 and 20.9 uA in its core and
-draws 46 uW at typical. Phase noise is not simulated yet.
+With doubled wire loads (``-D wires=double``, commit 27cd899, which has the
+same circuits and bench as fd4dc61 except the tuning decks' 8 ps step cap,
+which only touches bands below 1.8 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - lowest and highest frequency, GHz
+     - 1.642, 6.971
+     - 1.220, 5.939
+     - 1.932, 6.928
+   * - room below 3.0 and above 5.0 GHz, %
+     - 45.3, 39.4
+     - 59.3, 18.8
+     - 35.6, 38.6
+   * - least band overlap, %
+     - 47.4
+     - 43.9
+     - 46.8
+   * - least fine range, coarse steps (at code)
+     - 1.85 (63)
+     - 1.78 (95)
+     - 1.75 (40)
+   * - fine unit at 4 GHz, MHz
+     - 2.72
+     - 3.42
+     - 2.40
+   * - supply, %/% (worse side); temperature, ppm/C (worse side)
+     - 1.22; +1607
+     - 1.66; +325
+     - 0.90; +3897
+
+Doubled wires take about a fifth of the fine range and bring the least
+ratio to a binary carry, because each open plate leaves its wire on the ring
+node. The coarse capacitors cancel a wire of 0.225 fF, halfway between the
+two loads, to keep the carries balanced in both.
+
+Crossings
+~~~~~~~~~
+
+Run once outside CI with ``signoff sim`` at commit fd4dc61, single wires.
+Every crossing covers 3.0 to 5.0 GHz with at least 25 % overlap and keeps
+the fine range above 1.5 coarse steps. The 10 % margins are a corner target
+and are shown for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - options
+     - GHz
+     - room below / above, %
+     - overlap, %
+     - fine range, steps
+     - supply, %/%
+     - ppm/C
+   * - slow and cold
+     - ``--corner slow --at temp=-40``
+     - 1.024 to 5.594
+     - 65.9 / 11.9
+     - 63.6
+     - 2.29
+     - 1.28
+     - +2367
+   * - fast and hot at 0.665 V
+     - ``--corner fast --at temp=125 --at vdd=0.665``
+     - 2.319 to 8.049
+     - 22.7 / 61.0
+     - 61.8
+     - 2.59
+     - 1.42
+     - +723
+   * - slow devices, fast passives
+     - ``--corner slow --at rspread=0.85 --at cspread=0.85``
+     - 1.631 to 6.609
+     - 45.6 / 32.2
+     - 63.5
+     - 2.62
+     - 1.80
+     - -75
+   * - fast devices, slow passives
+     - ``--corner fast --at rspread=1.15 --at cspread=1.15``
+     - 1.149 to 5.278
+     - 61.7 / 5.6
+     - 60.6
+     - 1.89
+     - 0.69
+     - +4596
+
+Fast devices with slow passives first stopped in the two lowest-band decks
+(timestep too small at 11.2 ps steps). The tuning decks are now capped at
+8 ps, and the run above is with the cap. The bias solves in its on state
+with the injector off at every corner and crossing (vbn 0.40 to 0.53 V, vbp
+0.15 to 0.31 V, operating points from the quick decks of the design runs).
+The supply-ramp start-up was not rerun on the new bias.
+
+Phase noise
+~~~~~~~~~~~
+
+Bench ``dco_noise`` estimates the free-running phase noise at 4 GHz from
+simulated sensitivities and device noise, since ngspice has no periodic
+noise analysis. The impulse sensitivity function comes from 32 kicks of
+1 fC into one ring node, spread over a cycle, in two transients of opposite
+sign. The device noise comes from .noise of the whole oscillator at 16 bias
+points of one cycle. The bias's noise reaches the ring through the measured
+gains of vbn and vbp. Stage 1 stands for all three by symmetry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part at 1 MHz, dBc/Hz
+     - this ring (typical, fd4dc61)
+     - first ring (typical, dadceae)
+   * - total
+     - -64.9
+     - -79.5
+   * - ring thermal
+     - -82.5
+     - -91.0
+   * - ring flicker
+     - -101.9
+     - -98.6
+   * - bias (thermal, flicker)
+     - -64.9 (-66.7, -69.7)
+     - -79.9 (-82.4, -83.4)
+   * - 1/f^3 corner, kHz
+     - 494
+     - 712
+   * - vbn and vbp gain, MHz/mV
+     - 8.98, -9.33
+     - 1.55, -1.94
+
+.. image:: img/dco_phase_noise.png
+
+Phase noise by source at typical, free running (estimate from the schematic,
+bench ``dco_noise``, commit fd4dc61). The bias curve lies under the total.
+
+Both rings miss the plan's -90 dBc/Hz, and the bias's noise sets the figure.
+Starving harder raised the gain from vbn and vbp by about six times, which
+cost 15 dB. On copies with 340 and 530 starving fins (typical, same banks)
+the bench printed -66.6 and -70.3 dBc/Hz, so easing the starving alone cannot
+reach the budget. The bias lines need filtering or a bias whose current
+noise is small against the ring's current. The bench costs 8.0 CPU minutes
+at typical.
+
+.. image:: img/dco_tuning.png
+
+Tuning curve at typical (schematic, bench ``dco``, commit fd4dc61). ``make
+dco-plots`` writes both oscillator plots from the benches.
 
 Dividers, mux and driver
 ------------------------

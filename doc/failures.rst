@@ -171,6 +171,17 @@ Offset sign in the gain runs
    with the wrong sign (the combined noise was unchanged). Fix: the sources
    were reversed.
 
+Phase noise set by the bias (open)
+   The bench gives -64.9 dBc/Hz at 1 MHz at typical against the plan's -90,
+   and the bias's noise on vbn and vbp is all of it. The ring alone gives
+   -82.5 (thermal). Starving harder raised the gain from vbn from 1.55 to
+   8.98 MHz/mV, which cost 15 dB against the first ring's -79.5. Copies with
+   340 and 530 starving fins gave -66.6 and -70.3. A copy with 1060 fins
+   gave a ring thermal part of -52 dBc/Hz, far off its neighbours, which we
+   have not explained and do not use. The fix needs a filter on the bias
+   lines that still settles within the sequencer's bias time, or a bias
+   whose current noise is small against the ring's.
+
 Dividers, mux and driver
 ------------------------
 
