@@ -624,7 +624,7 @@ preset integrator offset against the coming correction so that only the
 loop's fast mode is excited, and lasts 40 cycles. ``locked`` and the static
 phase error come from the last 16.
 
-Figures from the CI run of this landing:
+Figures from the CI run of this landing (commit 0c6cb96):
 
 .. list-table::
    :header-rows: 1
@@ -646,71 +646,74 @@ Figures from the CI run of this landing:
      - 1.2693
      - 0.6873
    * - fine gain, MHz a unit
-     - 1.7365
-     - 2.8812
-     - 1.0874
+     - 3.2391
+     - 4.4530
+     - 2.3038
    * - loop gain, LSB a unit a cycle
-     - 1.8716
-     - 2.2700
-     - 1.5823
+     - 3.4911
+     - 3.5083
+     - 3.3521
    * - alpha code (1/64)
-     - 6
-     - 5
-     - 7
+     - 3
+     - 3
+     - 3
    * - rho code (1/4096)
-     - 10
-     - 8
-     - 12
+     - 5
+     - 5
+     - 6
    * - bandwidth in the sampled loop, MHz
-     - 11.517
-     - 11.629
-     - 11.342
+     - 10.492
+     - 10.559
+     - 10.217
    * - peaking in the sampled loop, dB
-     - 0.968
-     - 0.927
-     - 1.002
+     - 1.016
+     - 1.013
+     - 1.226
    * - start error at the TDC inputs, ps
-     - 16.4401
-     - 15.9350
-     - 15.6065
+     - 16.2603
+     - 17.2617
+     - 14.1239
    * - preset integrator offset, fine units
-     - -0.2872
-     - -0.1595
-     - -0.4520
+     - -0.1551
+     - -0.1196
+     - -0.2428
    * - window mean the sampled loop predicts, ps
-     - 0.0398
-     - 0.0328
-     - 0.0451
+     - 0.0768
+     - 0.0780
+     - 0.1261
    * - settled from cycle
-     - 10
-     - 11
-     - 10
+     - 14
+     - 12
+     - stopped
    * - locked
      - 1
      - 1
-     - 1
+     - stopped
    * - static phase error, ps (at most 5)
-     - 2.6901
-     - 3.6679
-     - 2.0197
+     - 3.1435
+     - 4.1310
+     - stopped
    * - CPU, minutes
-     - 52.308
-     - 44.156
-     - 61.168
+     - 53.265
+     - 46.133
+     - stopped
 
-The loop settles to where the TDC reads zero, and that point sits 2.7 ps
-(typical), 3.7 ps (slow) and 2.0 ps (fast) late at the TDC inputs, so the
-static phase error is the converter's zero offset as the loop sees it,
-untrimmed. The tdc bench puts the same converter's zero within one LSB of
-0 ps with its own drivers, and the settling run's LSB deck measures a skew of
--2.3, -3.6 and -1.5 ps between the two input paths, which is the likely
-difference. The
-offset also slows the settling: the phase took 10 to 11 cycles, not 5, to
-enter the lock band, so the window still holds part of the slow mode. The
-settling run costs 44 to 61 CPU minutes a corner against 35, most of it in
-the loop deck. These CPU times were taken with two other runs going at low
-priority on the machine, and the same bench alone took 48.5 minutes at
-typical and 53.4 at fast.
+The new oscillator's fine unit is about twice the first ring's, so the loop
+gain a fine unit roughly doubled and the gain codes halved, which keeps the
+sampled loop near 10.5 MHz. The loop settles to where the TDC reads zero, and
+that point sits 3.1 ps (typical) and 4.1 ps (slow) late at the TDC inputs, so
+the static phase error is the converter's zero offset as the loop sees it,
+untrimmed. The settling run's LSB deck measures a skew of -2.3, -3.6 and
+-1.5 ps between the two input paths, which is the likely difference. With the
+first ring the same runs gave 2.69, 3.67 and 2.02 ps. The phase took 12 to 14
+cycles to enter the lock band, so the window still holds part of the slow
+mode.
+
+At fast the loop deck stopped at 85.25 ns, about cycle 20, with timestep too
+small (cause unrecorded by ngspice), at reltol 2e-3. The same settings ran
+every corner with the first ring's fit. The fix and its run are in the
+failure notes (Closed loop). The settling run costs 46 to 53 CPU minutes a
+corner against 35, most of it in the loop deck.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -721,13 +724,16 @@ at N = 16, started in lock. The ring, dividers, bias and control buffers start
 from initial conditions with the supply on. A line-up run of the same deck
 measures the oscillator between its first two feedback edges. The coarse
 plates on ring nodes that were high when the codes loaded start low and keep
-rising for tens of nanoseconds, which slows the ring by about 15 MHz over the
-loop at slow, 3 MHz at typical and 1 MHz at fast. A ring deck (bias, ring and
+rising for tens of nanoseconds, which moves the ring over the loop by
++4.0 MHz at typical, -0.04 MHz at slow and -15.5 MHz at fast with the present
+oscillator (the first ring: -2.0, -7.0 and -1.7 MHz in the ring deck, about
+15 MHz at slow from the first line-up). A ring deck (bias, ring and
 code drivers alone, from the same initial state) carries the line-up's
 frequency on to the loop's cycles, and the preset and the first loop edge are
 set from it. One warm-up edge with the filter frozen comes before cycle 0, and
 the reference steps 20 ps late at cycle 2. The loop gains still come from the
-design LSB of 1.5 ps. Figures from the CI run of this landing:
+design LSB of 1.5 ps. Figures from the CI run of this landing (commit
+0c6cb96):
 
 .. list-table::
    :header-rows: 1
@@ -737,42 +743,43 @@ design LSB of 1.5 ps. Figures from the CI run of this landing:
      - slow
      - fast
    * - line-up, GHz at fine units
-     - 4.005799 at 33
-     - 4.006100 at 14
-     - 4.008474 at 38
+     - 4.002579 at 20
+     - 4.002095 at 19
+     - 4.025212 at 15
    * - ring deck shift to the loop's cycles, MHz
-     - -1.950
-     - -6.954
-     - -1.742
+     - +3.991
+     - -0.038
+     - -15.456
    * - oscillator and output edges a feedback period
      - 16 in all 11
      - 16 in all 11
      - 16 in all 11
    * - step read, LSB (phase, ps)
-     - -24 (-24.27)
-     - -17 (-24.65)
-     - -33 (-25.16)
+     - -22 (-22.53)
+     - -17 (-25.74)
+     - -41 (-31.07)
    * - phase at cycle 11, ps
-     - +0.02
-     - +3.79
-     - -1.83
+     - -8.35
+     - -1.40
+     - -7.45
    * - correction_ok
      - 1
      - 1
      - 1
    * - power, mW
-     - 0.656
-     - 0.459
-     - 0.963
+     - 1.023
+     - 0.788
+     - 1.197
    * - CPU, minutes
-     - 32.4
-     - 30.6
-     - 49.8
+     - 36.3
+     - 34.3
+     - 45.5
 
 The power covers the reference buffer, bias, DCO, dividers, TDC, mux, the
-driver into 20 fF and the code drivers, and not the logic. The fast corner
-runs over its 40-minute budget, by 2.7 minutes when run alone (42.7) and by
-9.8 in the CI run, which shared the machine with two runs at low priority. The step settings are a fixed 2 ps cap with the default chgtol, and
+driver into 20 fF and the code drivers, and not the logic. It rose from
+0.656 to 1.023 mW at typical with the new oscillator. The fast corner runs
+over its 40-minute budget (45.5 in this CI run, 42.7 alone with the first
+ring). The step settings are a fixed 2 ps cap with the default chgtol, and
 1.5 ps at the fast process, where 2 ps stalled. Against a 1 ps reference at
 typical (5 cycles, the first converter) the oscillator differed by 0.014 %,
 the first feedback edge by 0.2 ps and the power by 0.1 %.
@@ -795,7 +802,8 @@ Runs and CPU time
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
 the bench printed it in the CI run of this landing (``signoff run -j 8`` on
-8 cores, with two runs at low priority beside it), against the plan's budget.
+8 cores, commit 0c6cb96), against the plan's budget. The phase noise row is
+set at typical only, so signoff runs ``dco_noise`` there alone.
 
 .. list-table::
    :header-rows: 1
@@ -808,45 +816,51 @@ the bench printed it in the CI run of this landing (``signoff run -j 8`` on
      - what it runs
    * - dco
      - 15
-     - 10.5
-     - 9.4
-     - 11.7
-     - 256 tuning points and the 4 GHz band
+     - 15.3
+     - 14.1
+     - 16.5
+     - 256 tuning points, the 4 GHz band and its four drift decks
+   * - dco_noise
+     - none set
+     - 7.5
+     - not run
+     - not run
+     - 4 GHz fit, two kick runs, device and bias noise
    * - tdc (``--short``)
      - 20
-     - 14.1
-     - 11.9
-     - 16.2
+     - 17.3
+     - 14.5
+     - 19.4
      - stage, three conversions and the cal readings, nominal devices
    * - tda
      - 10
-     - 1.7
-     - 1.5
-     - 2.0
+     - 1.6
+     - 1.6
+     - 2.3
      - 5 codes
    * - divider
      - 10
-     - 8.2
-     - 6.4
-     - 10.5
+     - 7.9
+     - 6.0
+     - 10.6
      - counts, reloads, speed sweep
    * - clock_path
      - 10
-     - 5.3
-     - 5.0
-     - 6.5
+     - 5.5
+     - 4.7
+     - 5.9
      - switches, stopped reference, power
    * - loop
      - 35
-     - 52.3
-     - 44.2
-     - 61.2
+     - 53.3
+     - 46.1
+     - stopped
      - fit, LSB deck, 40 settling cycles
    * - agreement
      - 40
-     - 32.4
-     - 30.6
-     - 49.8
+     - 36.3
+     - 34.3
+     - 45.5
      - fit, bias, line-up, ring deck, 12 whole transistor cycles
    * - logic
      - 3
@@ -900,18 +914,18 @@ smaller step:
      - 1 ps
      - oscillator 0.014 %, first feedback edge 0.2 ps
 
-The whole CI run took 4,570 s (76 minutes) on 8 cores, with ``make tdc-full``
-and ``make loop-full`` running beside it at the lowest priority. ``make
-loop-full`` locked at typical in 94.6 CPU minutes (Whole transistor loop,
-above).
-``make tdc-full`` was run once with nominal devices and 5 seeds at the slow
-corner, not with 20 (Time-to-digital converter, above).
+The whole CI run took 4,045 s (67 minutes) on 8 cores and ended in SIGNOFF
+FAIL, because the settling run stopped at fast (Settling run, above). ``make
+loop-full`` and ``make tdc-full`` were not rerun with the new oscillator, and
+their last runs are described under Whole transistor loop and
+Time-to-digital converter.
 
 Not measured yet
 ----------------
 
-- Phase noise and jitter, the loop model, calibration, lock detection and
-  the registers.
+- Jitter, the loop model, calibration, lock detection and the registers.
+  The oscillator's free-running phase noise is estimated (Oscillator and
+  bias), the loop's jitter is not.
 - The mux bench with the co-simulated loss-of-reference detector.
 - Mismatch on any block but the TDC bench's seeds, which have not run.
 - The crossings (slow and cold, fast and hot at 0.665 V, passives against

@@ -35,19 +35,24 @@ corner.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency | at most 3.0 GHz | 1.78 GHz | 1.10 GHz | 2.88 GHz | bench `dco` |
-| highest DCO frequency | at least 5.0 GHz | 7.61 GHz | 5.19 GHz | 10.74 GHz | bench `dco` |
-| least band overlap | at least 25 % | 30.3 % | 30.2 % | 29.4 % | bench `dco` |
+| lowest DCO frequency | at most 3.0 GHz | 1.64 GHz | 1.22 GHz | 1.93 GHz | bench `dco` |
+| highest DCO frequency | at least 5.0 GHz | 7.17 GHz | 6.14 GHz | 7.08 GHz | bench `dco` |
+| room below 3.0 GHz and above 5.0 GHz | plan: 10 % each | 45 %, 43 % | 59 %, 23 % | 36 %, 42 % | bench `dco` |
+| least band overlap | at least 25 % | 60.8 % | 63.0 % | 58.7 % | bench `dco` |
+| least fine range | plan: 1.5 coarse steps | 2.26 | 2.60 | 2.03 | bench `dco` |
+| DCO supply sensitivity at 4 GHz, worse side | | 1.25 %/% | 1.64 %/% | 0.89 %/% | bench `dco` |
+| DCO temperature coefficient at 4 GHz, worse side | | +1616 ppm/C | +318 ppm/C | +3899 ppm/C | bench `dco` |
+| DCO phase noise at 1 MHz, free running (estimate) | plan: -90 dBc/Hz | -64.9 dBc/Hz | | | bench `dco_noise` |
 | TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.56 | 8.37 | 8.39 | bench `tda` |
 | coarse TDC stage | plan: at most 14 ps at slow | 7.58 ps | 10.54 ps | 5.65 ps | bench `tdc --short` |
 | TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.17 LSB | 0.28 LSB | 0.25 LSB | bench `tdc --short` |
 | TDC trim reading at gain code 8 | plan: about 8 steps a stage | 8.0 | 7.5 | 7.5 | bench `tdc --short` |
 | fine step, boundary DNL | 2 ps, 1 LSB | not measured | see below | not measured | `make tdc-full`, outside CI |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
-| settling run, lock | locked | locked | locked | locked | bench `loop` |
-| static phase error | at most 5 ps | 2.69 ps | 3.67 ps | 2.02 ps | bench `loop` |
+| settling run, lock | locked | locked | locked | deck stopped | bench `loop` |
+| static phase error | at most 5 ps | 3.14 ps | 4.13 ps | deck stopped | bench `loop` |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
-| power at 4 GHz | at most 32 mW | 0.65 mW | | | bench `agreement` |
+| power at 4 GHz | at most 32 mW | 1.02 mW | | | bench `agreement` |
 
 The settling run holds the transistor TDC, bias, reference buffer and the
 co-simulated logic, with the oscillator and dividers behavioural and fitted
@@ -57,6 +62,12 @@ converter, so CI runs the short TDC bench. Run once outside CI at the slow
 corner, the trim could not bracket 8 steps for 3 of 5 mismatch seeds, the
 nominal converter read a code a whole stage low beside a coarse boundary,
 and the two rows stay open (datasheet, Time-to-digital converter).
+
+The oscillator is starved from the bias, which lowers its supply
+sensitivity by a third and keeps 10 % of range to spare at both ends at
+every corner, with doubled wire loads too. The bias's noise then sets its
+phase noise, an estimate of -64.9 dBc/Hz at 1 MHz against the plan's -90,
+and that row stays open (datasheet, Oscillator and bias).
 
 ## Use
 
@@ -70,6 +81,8 @@ sign-off, `signoff run -j $(nproc) signoff/ellteeay.toml`.
 `make loop-full` runs the whole transistor settling run and `make tdc-full`
 the TDC trim and transfer over 20 mismatch seeds at the slow corner. The last
 two take from over an hour to about 20 CPU hours, and neither is part of CI.
+`make dco-plots` writes the oscillator's tuning curve and phase noise by
+source at typical into `doc/img/`.
 
 The project needs the `signoff` command, ngspice with the OSDI BSIM-CMG
 model and its Icarus bridge, Icarus Verilog, Yosys and the ASAP7 kit under
