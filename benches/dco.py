@@ -23,7 +23,6 @@ SLACK = 1.1
 JOBS = 2
 DECK_POINTS = 32
 POINTS_PER_PERIOD = 70
-STEP_CAP = 8e-12                       # the lowest bands stalled at 11 ps with fast devices and slow passives
 CHARGE_TOLERANCE = 1e-17
 CALIBRATION_STEP = 2e-12
 EDGE = 10e-12
@@ -209,7 +208,7 @@ def max_step(points, period_of):
     shortest = min(period_of(point) for point in points)
     if not shortest > 0:
         raise ValueError(f"predicted period {shortest:g} s is not positive")
-    return min(shortest / POINTS_PER_PERIOD, STEP_CAP)
+    return shortest / POINTS_PER_PERIOD
 
 
 def deck_groups(points):

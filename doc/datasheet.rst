@@ -84,22 +84,8 @@ of each, because ngspice's Icarus bridge holds each port in one 32-bit word.
 Oscillator and bias
 -------------------
 
-The ring has three stages of stacked 300-fin inverters, starved by 265-fin
-devices whose gates sit on the beta multiplier's vbn and vbp. The starving
-devices carry less than the inverters can, so the bias current sets most of
-the edge rate. This lowers the supply sensitivity of the first, lightly
-starved ring by a third, at the cost of a positive temperature coefficient
-and, through the bias's noise, of phase noise (below). The coarse bank has a 2.15 fF LSB
-on each node, and the fine bank's 0.5 fF units are about three times their
-plate's wire and junction load, so the fine range holds about two coarse
-steps with single wires and still 1.75 with doubled wires.
-
-Bench ``dco`` sweeps both fine ends of all 128 coarse bands with the bias,
-then measures the band nearest 4 GHz and its drift decks (supply 1 % up and
-down, temperature 20 C up and down, at fine count 24). The figures below are
-from ``signoff sim`` at commit fd4dc61 on the schematic, single wire loads.
-The fine range in coarse steps is the fine range of a band over the step to
-the next band's fine-count-0 end, least over every code.
+Bench ``dco``. Both fine ends of all 128 coarse bands, with the bias, from
+``signoff sim`` at each corner with the decks' present step settings.
 
 .. list-table::
    :header-rows: 1
@@ -111,175 +97,63 @@ the next band's fine-count-0 end, least over every code.
      - fast
    * - lowest frequency, GHz
      - at most 3.0
-     - 1.642
-     - 1.221
-     - 1.933
+     - 1.777
+     - 1.097
+     - 2.885
    * - highest frequency, GHz
      - at least 5.0
-     - 7.165
-     - 6.138
-     - 7.079
-   * - room below 3.0 GHz, %
-     - plan: at least 10
-     - 45.3
-     - 59.3
-     - 35.6
-   * - room above 5.0 GHz, %
-     - plan: at least 10
-     - 43.3
-     - 22.8
-     - 41.6
+     - 7.614
+     - 5.185
+     - 10.74
    * - least band overlap, %
      - at least 25
-     - 60.8
-     - 63.0
-     - 58.7
-   * - least fine range, coarse steps (at code)
-     - plan: at least 1.5
-     - 2.26 (0)
-     - 2.60 (0)
-     - 2.03 (0)
+     - 30.32
+     - 30.22
+     - 29.38
    * - band holding 4 GHz
      -
-     - 97
-     - 110
-     - 90
+     - 91
+     - 117
+     - 47
    * - fine unit at 4 GHz, MHz
      - plan 1.4
-     - 3.44
-     - 4.50
-     - 2.91
-   * - frequency change for +1 / -1 % of supply, %
-     -
-     - +1.20 / +1.25
-     - +1.64 / +1.64
-     - +0.89 / +0.88
-   * - temperature coefficient for +20 / -20 C, ppm/C
-     -
-     - +1317 / +1616
-     - +276 / +318
-     - +3471 / +3899
-   * - whole fine bank, mV of supply
-     -
-     - 23.1
-     - 21.8
-     - 29.1
-   * - whole fine bank, C
-     -
-     - 25.5
-     - 169
-     - 9.0
+     - 1.688
+     - 2.782
+     - 1.027
    * - DCO and bias power at 4 GHz, mW
      - plan 1.5
-     - 0.914
-     - 0.693
-     - 1.070
+     - 0.549
+     - 0.364
+     - 0.838
 
-The supply and temperature steps are one-sided. The bench prints the worse
-side of each as ``supply_sensitivity_pct`` and ``temperature_ppm_per_c``,
-and the fine bank's span in mV and C from those. The largest temperature
-coefficient is at the fast corner, where the whole fine bank spans 9 C, so
-coarse tracking carries most of a temperature ramp there.
+The largest coarse step is 2.3, 2.6 and 1.9 % at the three corners (first
+loop, 1 ps decks). The least overlap falls on a boundary between two sweep
+decks at typical and fast (bands 95 and 96, 15 and 16), where the band below
+runs at 70 points a period and the band above at about 100, and it is 1.7 to
+3 points lower than with the 1 ps decks of the first loop. The power line is
+from the first loop's decks.
 
-With doubled wire loads (``-D wires=double``, commit 27cd899, which has the
-same circuits and bench as fd4dc61 except the tuning decks' 8 ps step cap,
-which only touches bands below 1.8 GHz):
+The corner spread of the ring is -32 % to +61 % of its typical frequency, so
+the range at typical is wider than the plan's and the coarse step is over
+the plan's 1.8 %. The overlap holds because the fine range is 1.5 coarse
+steps at every code. The fine gain at 4 GHz varies 2.7 to 1 over the
+corners, which the gain ramp must absorb. The bias starts on a 1 us supply
+ramp at all three corners, carries 22.4, 25.6 and 20.9 uA in its core and
+draws 46 uW at typical.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typical
-     - slow
-     - fast
-   * - lowest and highest frequency, GHz
-     - 1.642, 6.971
-     - 1.220, 5.939
-     - 1.932, 6.928
-   * - room below 3.0 and above 5.0 GHz, %
-     - 45.3, 39.4
-     - 59.3, 18.8
-     - 35.6, 38.6
-   * - least band overlap, %
-     - 47.4
-     - 43.9
-     - 46.8
-   * - least fine range, coarse steps (at code)
-     - 1.85 (63)
-     - 1.78 (95)
-     - 1.75 (40)
-   * - fine unit at 4 GHz, MHz
-     - 2.72
-     - 3.42
-     - 2.40
-   * - supply, %/% (worse side); temperature, ppm/C (worse side)
-     - 1.22; +1607
-     - 1.66; +325
-     - 0.90; +3897
-
-Doubled wires take about a fifth of the fine range and bring the least
-ratio to a binary carry, because each open plate leaves its wire on the ring
-node. The coarse capacitors cancel a wire of 0.225 fF, halfway between the
-two loads, to keep the carries balanced in both.
-
-Crossings
-~~~~~~~~~
-
-Run once outside CI with ``signoff sim`` at commit fd4dc61, single wires.
-Every crossing covers 3.0 to 5.0 GHz with at least 25 % overlap and keeps
-the fine range above 1.5 coarse steps. The 10 % margins are a corner target
-and are shown for reference.
-
-.. list-table::
-   :header-rows: 1
-
-   * - crossing
-     - options
-     - GHz
-     - room below / above, %
-     - overlap, %
-     - fine range, steps
-     - supply, %/%
-     - ppm/C
-   * - slow and cold
-     - ``--corner slow --at temp=-40``
-     - 1.024 to 5.594
-     - 65.9 / 11.9
-     - 63.6
-     - 2.29
-     - 1.28
-     - +2367
-   * - fast and hot at 0.665 V
-     - ``--corner fast --at temp=125 --at vdd=0.665``
-     - 2.319 to 8.049
-     - 22.7 / 61.0
-     - 61.8
-     - 2.59
-     - 1.42
-     - +723
-   * - slow devices, fast passives
-     - ``--corner slow --at rspread=0.85 --at cspread=0.85``
-     - 1.631 to 6.609
-     - 45.6 / 32.2
-     - 63.5
-     - 2.62
-     - 1.80
-     - -75
-   * - fast devices, slow passives
-     - ``--corner fast --at rspread=1.15 --at cspread=1.15``
-     - 1.149 to 5.278
-     - 61.7 / 5.6
-     - 60.6
-     - 1.89
-     - 0.69
-     - +4596
-
-Fast devices with slow passives first stopped in the two lowest-band decks
-(timestep too small at 11.2 ps steps). The tuning decks are now capped at
-8 ps, and the run above is with the cap. The bias solves in its on state
-with the injector off at every corner and crossing (vbn 0.40 to 0.53 V, vbp
-0.15 to 0.31 V, operating points from the quick decks of the design runs).
-The supply-ramp start-up was not rerun on the new bias.
+The bench also measures the band nearest 4 GHz in four drift decks (supply
+1 % up and down, temperature 20 C up and down, at fine count 24), and the
+fine range of every band over the step to the next band's fine-count-0 end.
+At typical (``signoff sim`` at commit 1707b98, schematic) the ring moves
++1.85 and +1.87 % for 1 % of supply up and down and -524 and -601 ppm/C for
+20 C up and down, so its whole fine bank spans 7.6 mV or 34 C. Its least
+fine range is 1.44 coarse steps (band 95), and 1.36 and 1.42 at slow and
+fast, below the 1.5 the plan asks for,
+and its range has 3.7 % to spare at the slow top and 3.8 % at the fast
+bottom against the plan's 10 %. Both stay open. A ring starved from the
+bias with larger banks met all three at every corner, with doubled wires
+and at the crossings, but it is not in use (failure notes, Ring that
+followed its supply).
 
 Phase noise
 ~~~~~~~~~~~
@@ -289,51 +163,54 @@ simulated sensitivities and device noise, since ngspice has no periodic
 noise analysis. The impulse sensitivity function comes from 32 kicks of
 1 fC into one ring node, spread over a cycle, in two transients of opposite
 sign. The device noise comes from .noise of the whole oscillator at 16 bias
-points of one cycle. The bias's noise reaches the ring through the measured
-gains of vbn and vbp. Stage 1 stands for all three by symmetry.
+points of one cycle, and the bias's noise reaches the ring through the
+measured gains of vbn and vbp. Stage 1 stands for all three by symmetry.
+The row is set at typical. The slow and fast columns are from runs of the
+same bench on the same circuits before it landed, outside CI.
 
 .. list-table::
    :header-rows: 1
 
    * - part at 1 MHz, dBc/Hz
-     - this ring (typical, fd4dc61)
-     - first ring (typical, dadceae)
-   * - total
-     - -64.9
+     - typical
+     - slow
+     - fast
+   * - total (plan: at most -90)
      - -79.5
+     - -83.3
+     - -76.3
    * - ring thermal
-     - -82.5
      - -91.0
+     - -88.5
+     - -91.8
    * - ring flicker
-     - -101.9
      - -98.6
+     - -97.6
+     - -100.3
    * - bias (thermal, flicker)
-     - -64.9 (-66.7, -69.7)
      - -79.9 (-82.4, -83.4)
+     - -85.2 (-88.5, -87.9)
+     - -76.4 (-78.2, -81.0)
    * - 1/f^3 corner, kHz
-     - 494
      - 712
+     - 640
+     - 507
    * - vbn and vbp gain, MHz/mV
-     - 8.98, -9.33
      - 1.55, -1.94
+     - 0.83, -1.19
+     - 2.98, -3.65
 
 .. image:: img/dco_phase_noise.png
 
-Phase noise by source at typical, free running (estimate from the schematic,
-bench ``dco_noise``, commit fd4dc61). The bias curve lies under the total.
+Phase noise by source at typical, free running (an estimate from the
+schematic, bench ``dco_noise`` at this landing's commit; ``make dco-plots``
+writes it). The bias curve lies under the total.
 
-Both rings miss the plan's -90 dBc/Hz, and the bias's noise sets the figure.
-Starving harder raised the gain from vbn and vbp by about six times, which
-cost 15 dB. On copies with 340 and 530 starving fins (typical, same banks)
-the bench printed -66.6 and -70.3 dBc/Hz, so easing the starving alone cannot
-reach the budget. The bias lines need filtering or a bias whose current
-noise is small against the ring's current. The bench costs 8.0 CPU minutes
-at typical.
-
-.. image:: img/dco_tuning.png
-
-Tuning curve at typical (schematic, bench ``dco``, commit fd4dc61). ``make
-dco-plots`` writes both oscillator plots from the benches.
+The bias's noise on vbn and vbp sets the figure, and the ring alone is near
+the budget. Doubling the kick moved the impulse sensitivity by 0.6 % of its
+rms, and doubling the bias points or halving the step moved the ring's parts
+by under 0.05 dB. The bench costs 6.5 CPU minutes at
+typical.
 
 Dividers, mux and driver
 ------------------------
@@ -624,7 +501,7 @@ preset integrator offset against the coming correction so that only the
 loop's fast mode is excited, and lasts 40 cycles. ``locked`` and the static
 phase error come from the last 16.
 
-Figures from the CI run of this landing (commit 0c6cb96):
+Figures from the CI run of commit e0ae37a:
 
 .. list-table::
    :header-rows: 1
@@ -646,74 +523,71 @@ Figures from the CI run of this landing (commit 0c6cb96):
      - 1.2693
      - 0.6873
    * - fine gain, MHz a unit
-     - 3.2391
-     - 4.4530
-     - 2.3038
+     - 1.7365
+     - 2.8812
+     - 1.0874
    * - loop gain, LSB a unit a cycle
-     - 3.4911
-     - 3.5083
-     - 3.3521
+     - 1.8716
+     - 2.2700
+     - 1.5823
    * - alpha code (1/64)
-     - 3
-     - 3
-     - 3
-   * - rho code (1/4096)
-     - 5
-     - 5
      - 6
-   * - bandwidth in the sampled loop, MHz
-     - 10.492
-     - 10.559
-     - 10.217
-   * - peaking in the sampled loop, dB
-     - 1.016
-     - 1.013
-     - 1.226
-   * - start error at the TDC inputs, ps
-     - 16.2603
-     - 17.2617
-     - 14.1239
-   * - preset integrator offset, fine units
-     - -0.1551
-     - -0.1196
-     - -0.2428
-   * - window mean the sampled loop predicts, ps
-     - 0.0768
-     - 0.0780
-     - 0.1261
-   * - settled from cycle
-     - 14
+     - 5
+     - 7
+   * - rho code (1/4096)
+     - 10
+     - 8
      - 12
-     - stopped
+   * - bandwidth in the sampled loop, MHz
+     - 11.517
+     - 11.629
+     - 11.342
+   * - peaking in the sampled loop, dB
+     - 0.968
+     - 0.927
+     - 1.002
+   * - start error at the TDC inputs, ps
+     - 16.4401
+     - 15.9350
+     - 15.6065
+   * - preset integrator offset, fine units
+     - -0.2872
+     - -0.1595
+     - -0.4520
+   * - window mean the sampled loop predicts, ps
+     - 0.0398
+     - 0.0328
+     - 0.0451
+   * - settled from cycle
+     - 10
+     - 11
+     - 10
    * - locked
      - 1
      - 1
-     - stopped
+     - 1
    * - static phase error, ps (at most 5)
-     - 3.1435
-     - 4.1310
-     - stopped
+     - 2.6901
+     - 3.6679
+     - 2.0197
    * - CPU, minutes
-     - 53.265
-     - 46.133
-     - stopped
+     - 52.308
+     - 44.156
+     - 61.168
 
-The new oscillator's fine unit is about twice the first ring's, so the loop
-gain a fine unit roughly doubled and the gain codes halved, which keeps the
-sampled loop near 10.5 MHz. The loop settles to where the TDC reads zero, and
-that point sits 3.1 ps (typical) and 4.1 ps (slow) late at the TDC inputs, so
-the static phase error is the converter's zero offset as the loop sees it,
-untrimmed. The settling run's LSB deck measures a skew of -2.3, -3.6 and
--1.5 ps between the two input paths, which is the likely difference. With the
-first ring the same runs gave 2.69, 3.67 and 2.02 ps. The phase took 12 to 14
-cycles to enter the lock band, so the window still holds part of the slow
-mode.
-
-At fast the loop deck stopped at 85.25 ns, about cycle 20, with timestep too
-small (cause unrecorded by ngspice), at reltol 2e-3. The same settings ran
-every corner with the first ring's fit. The fix and its run are in the
-failure notes (Closed loop). The settling run costs 46 to 53 CPU minutes a
-corner against 35, most of it in the loop deck.
+The loop settles to where the TDC reads zero, and that point sits 2.7 ps
+(typical), 3.7 ps (slow) and 2.0 ps (fast) late at the TDC inputs, so the
+static phase error is the converter's zero offset as the loop sees it,
+untrimmed. The tdc bench puts the same converter's zero within one LSB of
+0 ps with its own drivers, and the settling run's LSB deck measures a skew of
+-2.3, -3.6 and -1.5 ps between the two input paths, which is the likely
+difference. The
+offset also slows the settling: the phase took 10 to 11 cycles, not 5, to
+enter the lock band, so the window still holds part of the slow mode. The
+settling run costs 44 to 61 CPU minutes a corner against 35, most of it in
+the loop deck. These CPU times were taken with two other runs going at low
+priority on the machine, and the same bench alone took 48.5 minutes at
+typical and 53.4 at fast.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -724,16 +598,13 @@ at N = 16, started in lock. The ring, dividers, bias and control buffers start
 from initial conditions with the supply on. A line-up run of the same deck
 measures the oscillator between its first two feedback edges. The coarse
 plates on ring nodes that were high when the codes loaded start low and keep
-rising for tens of nanoseconds, which moves the ring over the loop by
-+4.0 MHz at typical, -0.04 MHz at slow and -15.5 MHz at fast with the present
-oscillator (the first ring: -2.0, -7.0 and -1.7 MHz in the ring deck, about
-15 MHz at slow from the first line-up). A ring deck (bias, ring and
+rising for tens of nanoseconds, which slows the ring by about 15 MHz over the
+loop at slow, 3 MHz at typical and 1 MHz at fast. A ring deck (bias, ring and
 code drivers alone, from the same initial state) carries the line-up's
 frequency on to the loop's cycles, and the preset and the first loop edge are
 set from it. One warm-up edge with the filter frozen comes before cycle 0, and
 the reference steps 20 ps late at cycle 2. The loop gains still come from the
-design LSB of 1.5 ps. Figures from the CI run of this landing (commit
-0c6cb96):
+design LSB of 1.5 ps. Figures from the CI run of commit e0ae37a:
 
 .. list-table::
    :header-rows: 1
@@ -743,43 +614,42 @@ design LSB of 1.5 ps. Figures from the CI run of this landing (commit
      - slow
      - fast
    * - line-up, GHz at fine units
-     - 4.002579 at 20
-     - 4.002095 at 19
-     - 4.025212 at 15
+     - 4.005799 at 33
+     - 4.006100 at 14
+     - 4.008474 at 38
    * - ring deck shift to the loop's cycles, MHz
-     - +3.991
-     - -0.038
-     - -15.456
+     - -1.950
+     - -6.954
+     - -1.742
    * - oscillator and output edges a feedback period
      - 16 in all 11
      - 16 in all 11
      - 16 in all 11
    * - step read, LSB (phase, ps)
-     - -22 (-22.53)
-     - -17 (-25.74)
-     - -41 (-31.07)
+     - -24 (-24.27)
+     - -17 (-24.65)
+     - -33 (-25.16)
    * - phase at cycle 11, ps
-     - -8.35
-     - -1.40
-     - -7.45
+     - +0.02
+     - +3.79
+     - -1.83
    * - correction_ok
      - 1
      - 1
      - 1
    * - power, mW
-     - 1.023
-     - 0.788
-     - 1.197
+     - 0.656
+     - 0.459
+     - 0.963
    * - CPU, minutes
-     - 36.3
-     - 34.3
-     - 45.5
+     - 32.4
+     - 30.6
+     - 49.8
 
 The power covers the reference buffer, bias, DCO, dividers, TDC, mux, the
-driver into 20 fF and the code drivers, and not the logic. It rose from
-0.656 to 1.023 mW at typical with the new oscillator. The fast corner runs
-over its 40-minute budget (45.5 in this CI run, 42.7 alone with the first
-ring). The step settings are a fixed 2 ps cap with the default chgtol, and
+driver into 20 fF and the code drivers, and not the logic. The fast corner
+runs over its 40-minute budget, by 2.7 minutes when run alone (42.7) and by
+9.8 in the CI run, which shared the machine with two runs at low priority. The step settings are a fixed 2 ps cap with the default chgtol, and
 1.5 ps at the fast process, where 2 ps stalled. Against a 1 ps reference at
 typical (5 cycles, the first converter) the oscillator differed by 0.014 %,
 the first feedback edge by 0.2 ps and the power by 0.1 %.
@@ -801,9 +671,12 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
-the bench printed it in the CI run of this landing (``signoff run -j 8`` on
-8 cores, commit 0c6cb96), against the plan's budget. The phase noise row is
-set at typical only, so signoff runs ``dco_noise`` there alone.
+the bench printed it in the CI run of commit e0ae37a (``signoff run -j 8`` on
+8 cores, with two runs at low priority beside it), against the plan's budget.
+The dco bench now adds four drift decks at the 4 GHz band, and ``signoff
+sim`` gave 11.7, 11.6 and 13.5 minutes for it at the three corners on
+this landing's commit. The dco_noise bench, whose row is set at typical,
+took 6.5 minutes there.
 
 .. list-table::
    :header-rows: 1
@@ -816,51 +689,45 @@ set at typical only, so signoff runs ``dco_noise`` there alone.
      - what it runs
    * - dco
      - 15
-     - 15.3
-     - 14.1
-     - 16.5
-     - 256 tuning points, the 4 GHz band and its four drift decks
-   * - dco_noise
-     - none set
-     - 7.5
-     - not run
-     - not run
-     - 4 GHz fit, two kick runs, device and bias noise
+     - 10.5
+     - 9.4
+     - 11.7
+     - 256 tuning points and the 4 GHz band
    * - tdc (``--short``)
      - 20
-     - 17.3
-     - 14.5
-     - 19.4
+     - 14.1
+     - 11.9
+     - 16.2
      - stage, three conversions and the cal readings, nominal devices
    * - tda
      - 10
-     - 1.6
-     - 1.6
-     - 2.3
+     - 1.7
+     - 1.5
+     - 2.0
      - 5 codes
    * - divider
      - 10
-     - 7.9
-     - 6.0
-     - 10.6
+     - 8.2
+     - 6.4
+     - 10.5
      - counts, reloads, speed sweep
    * - clock_path
      - 10
-     - 5.5
-     - 4.7
-     - 5.9
+     - 5.3
+     - 5.0
+     - 6.5
      - switches, stopped reference, power
    * - loop
      - 35
-     - 53.3
-     - 46.1
-     - stopped
+     - 52.3
+     - 44.2
+     - 61.2
      - fit, LSB deck, 40 settling cycles
    * - agreement
      - 40
-     - 36.3
-     - 34.3
-     - 45.5
+     - 32.4
+     - 30.6
+     - 49.8
      - fit, bias, line-up, ring deck, 12 whole transistor cycles
    * - logic
      - 3
@@ -914,11 +781,12 @@ smaller step:
      - 1 ps
      - oscillator 0.014 %, first feedback edge 0.2 ps
 
-The whole CI run took 4,045 s (67 minutes) on 8 cores and ended in SIGNOFF
-FAIL, because the settling run stopped at fast (Settling run, above). ``make
-loop-full`` and ``make tdc-full`` were not rerun with the new oscillator, and
-their last runs are described under Whole transistor loop and
-Time-to-digital converter.
+The whole CI run took 4,570 s (76 minutes) on 8 cores, with ``make tdc-full``
+and ``make loop-full`` running beside it at the lowest priority. ``make
+loop-full`` locked at typical in 94.6 CPU minutes (Whole transistor loop,
+above).
+``make tdc-full`` was run once with nominal devices and 5 seeds at the slow
+corner, not with 20 (Time-to-digital converter, above).
 
 Not measured yet
 ----------------

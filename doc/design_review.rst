@@ -198,8 +198,8 @@ to the control logic, and each of those is carried by the work on that part.
      - Coarse tracking in lock, both sensitivities measured at the 4 GHz
        code, the starving level chosen with the corners and crossings in
        view.
-     - dco bench, supply and temperature sensitivity at the 4 GHz code in
-       CI at three corners; model drift ramps (not built)
+     - oscillator work: dco bench sensitivities and model drift ramps
+       (not built)
    * - F2
      - Each fine unit is about the size of its plate's wire and junction
        load, so doubled wires cut the fine range at code 91 from 81.9 to
@@ -207,16 +207,15 @@ to the control logic, and each of those is carried by the work on that part.
      - critical
      - Switched unit capacitor several times its parasitics, fine range at
        least 1.5 coarse steps at every corner with doubled wires.
-     - dco bench, fine range in coarse steps as a row in CI at three
-       corners, and with doubled wires run once (datasheet)
+     - oscillator work: dco bench with doubled wires (not run)
    * - F3
      - The slow top is 5.190 GHz (3.7 % margin), 4.988 GHz with doubled
        wires, and the fast bottom 2.886 GHz (3.8 %).
      - major
      - 10 % to spare at both ends at every corner, single and doubled
        wires.
-     - dco bench, both margins as rows in CI at three corners, and the
-       crossings and doubled wires run once (datasheet)
+     - oscillator work: dco bench at the corners, crossings and doubled
+       wires (not run)
    * - F4
      - The coarse decision is timed by the stop path and the residue by the
        lag line, so the boundary sat near +3 ps and the residue zero near
@@ -292,5 +291,4 @@ to the control logic, and each of those is carried by the work on that part.
      - major
      - Starving level chosen with the range at every corner and crossing
        in view, both sensitivities reported, coarse tracking for drift.
-     - dco bench at the corners in CI and at the four crossings run once
-       (datasheet, with the starving levels tried in the failure notes)
+     - oscillator work: dco bench at the corners and crossings (not run)

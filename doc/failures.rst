@@ -67,15 +67,15 @@ Creep after a coarse change
    longer after changes of the high coarse bits. The loop will see this creep
    after band changes.
 
-Ring that followed its supply
-   The first ring, starved lightly (384-fin starving devices on 96-fin
-   stacked inverters), moved 1.87 % for 1 % of supply and -600 ppm/C at
-   typical, so its whole fine bank spanned 7.6 mV or 34 C. Starving harder
+Ring that followed its supply (open)
+   The ring, starved lightly (384-fin starving devices on 96-fin stacked
+   inverters), moves 1.87 % for 1 % of supply and -600 ppm/C at typical, so
+   its whole fine bank spans 7.6 mV or 34 C (bench ``dco``). Starving harder
    lowers the supply sensitivity, but the bias current then sets the edge
    rate, so the temperature coefficient turns positive and the spread over
-   the crossings widens. We tried these levels, with the supply and
-   temperature steps at the band nearest 4 GHz at typical (quick decks of a
-   few points, the chosen level from bench ``dco``):
+   the crossings widens. We tried these levels with larger banks (a 0.5 fF
+   fine unit and a 2.15 fF coarse LSB), with the supply and temperature
+   steps at the band nearest 4 GHz at typical:
 
    .. list-table::
       :header-rows: 1
@@ -84,7 +84,7 @@ Ring that followed its supply
         - % for +1 / -1 % of supply
         - ppm/C for +20 / -20 C
         - what ended it
-      * - 96 / 384 (first ring)
+      * - 96 / 384 (the ring in use)
         - +1.85 / -1.87
         - -524 / -601
         - fine bank 7.6 mV wide
@@ -96,7 +96,7 @@ Ring that followed its supply
         - +1.41 / -1.47
         - +795 / +1037
         - met every case, so we starved further
-      * - 300 / 265 (chosen)
+      * - 300 / 265
         - +1.20 / -1.25
         - +1317 / +1616
         - slow and cold top 5.59 GHz
@@ -106,45 +106,54 @@ Ring that followed its supply
         - slow and cold top 4.72 GHz, fast devices with slow passives top
           4.12 GHz
 
-   At the first ring's inverter size, starving fins of 1064, 266 and 133
-   gave 1.9, 1.6 and 1.4 % a %, with the range far below the band at the
-   last two. Fix: 300-fin inverters with 265-fin starving devices, the most
-   starving that keeps the slow and cold top above 5 GHz. The fine bank now
-   spans 23 mV or 25 C at typical. The temperature coefficient is largest
-   at the fast corner (+3,900 ppm/C at -40 C, 9 C of fine range), which
-   coarse tracking must carry.
+   The 300 / 265 ring met every oscillator figure in bench ``dco`` at the
+   three corners, with doubled wires and at the four crossings: at least
+   10 % of range to spare at both ends (18.8 % at the slow top with doubled
+   wires), a least fine range of 2.03 to 2.60 coarse steps (1.75 to 1.85
+   with doubled wires) and a fine bank of 23 mV or 25 C at typical. It is
+   not in use, for two reasons. Its phase noise is -64.9 dBc/Hz at 1 MHz
+   (bench ``dco_noise``), 15 dB worse than this ring, because the gain from
+   vbn rose from 1.55 to 8.98 MHz/mV and the bias's noise sets the figure.
+   And with its fit, the settling run's loop deck stopped at the fast corner
+   with timestep too small: at 85.25 ns in CI (reltol 2e-3, 50 ps steps), and
+   at 10.3 to 10.5 ns with reltol 1e-3, reltol 1.5e-3, chgtol 3e-17, 40 ps
+   and 30 ps steps, twice with trouble at the behavioural divider's output
+   node. The cause is not found. The supply current alternated from step to
+   step in those runs, as it does in the landed runs, which points at trap
+   ringing on a stiff node, but this was not confirmed.
 
-Fine step resting on the wire estimate
-   A 0.196 fF fine unit sat on a plate of 0.15 fF wire and its switch's
-   junction, so doubled wires took a third of the fine range, and the least
-   fine range was 1.44 coarse steps at typical (band 95). Fix: a 0.5 fF unit,
-   about three times its plate load. The least fine range is 2.26, 2.60 and
-   2.03 coarse steps at typical, slow and fast, and 1.85, 1.78 and 1.75 with
-   doubled wires.
+Fine step resting on the wire estimate (open)
+   A 0.196 fF fine unit sits on a plate of 0.15 fF wire and its switch's
+   junction, so doubled wires take a third of the fine range, and the least
+   fine range is 1.44 coarse steps at typical (band 95). The 0.5 fF unit of
+   the starved ring above, about three times its plate load, gave 2.26 and
+   1.85 with single and doubled wires at typical.
 
 Binary carries with doubled wires
    Each open plate leaves about its wire load on the ring node, so a carry
    that changes the count of open plates moves the step by that count times
-   the wire. With the coarse capacitors compensated for single wires, the
-   fine range at the carry 95|96 fell from 2.9 to 1.8 coarse steps with
-   doubled wires. Fix: the coarse capacitors cancel a wire of 0.225 fF,
-   halfway between single and doubled, with a 2.15 fF LSB.
+   the wire. In the starved ring, with the coarse capacitors compensated for
+   single wires, the fine range at the carry 95|96 fell from 2.9 to 1.8
+   coarse steps with doubled wires. Compensating for 0.225 fF, halfway
+   between the two loads, kept both above 1.75.
 
 Operating point lost with a stacked core device
    Stacking Nm2 of the beta multiplier as well as Nm4 left the ring deck's
-   first operating point unsolved at the fast corner, with single and doubled
-   wires. Fix: only Nm4 and the output mirrors are stacked.
+   first operating point unsolved at the fast corner. The starved ring's
+   bias stacked only Nm4 and the output mirrors.
 
 Start-up injector half on
-   The stacked mirrors lowered the core current, and with a 200 kohm sense
+   With stacked mirrors the core current fell, and with a 200 kohm sense
    resistor the sense node sat on the start-up inverter's trip point at the
-   fast corners, which left the injector half on. Fix: 300 kohm.
+   fast corners, which left the injector half on. 300 kohm cleared it.
 
 Stall in the lowest bands
-   With fast devices and slow passives the lowest bands reach 1.15 GHz, so a
-   70th of a period came to 11.2 ps, and two tuning decks stopped with
-   timestep too small about 0.3 ns after a code change. The same deck ran
-   to its end at 8 ps and at 5 ps. Fix: tuning steps capped at 8 ps.
+   With the starved ring's larger banks and fast devices with slow passives,
+   the lowest bands reached 1.15 GHz, so a 70th of a period came to 11.2 ps,
+   and two tuning decks stopped with timestep too small about 0.3 ns after a
+   code change. The same deck ran to its end at 8 ps and at 5 ps. The
+   landed ring's bands stay above 2.1 GHz at that crossing, and the tuning
+   steps are not capped.
 
 Phase noise bench
 -----------------
@@ -172,15 +181,15 @@ Offset sign in the gain runs
    were reversed.
 
 Phase noise set by the bias (open)
-   The bench gives -64.9 dBc/Hz at 1 MHz at typical against the plan's -90,
-   and the bias's noise on vbn and vbp is all of it. The ring alone gives
-   -82.5 (thermal). Starving harder raised the gain from vbn from 1.55 to
-   8.98 MHz/mV, which cost 15 dB against the first ring's -79.5. Copies with
-   340 and 530 starving fins gave -66.6 and -70.3. A copy with 1060 fins
-   gave a ring thermal part of -52 dBc/Hz, far off its neighbours, which we
-   have not explained and do not use. The fix needs a filter on the bias
-   lines that still settles within the sequencer's bias time, or a bias
-   whose current noise is small against the ring's.
+   The bench gives -79.5 dBc/Hz at 1 MHz at typical against the plan's -90,
+   and the bias's noise on vbn and vbp sets it (-79.9). The ring alone gives
+   -90.3. In the starved ring the gain from vbn was six times larger and the
+   total -64.9. Copies of that ring with 340 and 530 starving fins gave -66.6
+   and -70.3, and one with 1060 fins gave a ring thermal part of -52 dBc/Hz,
+   far off its neighbours, which we have not explained and do not use. The
+   fix needs a filter on the bias lines that still settles within the
+   sequencer's bias time, or a bias whose current noise is small against the
+   ring's.
 
 Dividers, mux and driver
 ------------------------

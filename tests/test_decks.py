@@ -46,7 +46,6 @@ def test_max_step_follows_the_shortest_period():
     periods = {(0, 0): 500e-12, (127, 48): 125e-12}
     assert dco.max_step(list(periods), periods.get) == pytest.approx(125e-12 / dco.POINTS_PER_PERIOD)
     assert dco.max_step([(0, 0)], periods.get) == pytest.approx(500e-12 / dco.POINTS_PER_PERIOD)
-    assert dco.max_step([(0, 0)], lambda point: 1e-9) == pytest.approx(dco.STEP_CAP)
     with pytest.raises(ValueError):
         dco.max_step([(0, 0)], lambda point: -1e-12)
 

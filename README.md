@@ -28,31 +28,28 @@ a first-order delta-sigma modulator on its four fractional bits.
 ## Results
 
 Every figure below comes from a schematic simulation (ngspice, BSIM-CMG,
-single wire loads) in the CI run of this landing, by the bench named beside
-it. Nothing is extracted, and no figure comes from the loop model, which is
-not built yet. The datasheet holds the figures by
-corner.
+single wire loads) by the bench named beside it, in the CI run of commit
+e0ae37a, whose circuits this landing keeps, except the phase noise, which
+comes from a `signoff sim` run of this landing. Nothing is extracted, and no
+figure comes from the loop model, which is not built yet. The datasheet
+holds the figures by corner.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency | at most 3.0 GHz | 1.64 GHz | 1.22 GHz | 1.93 GHz | bench `dco` |
-| highest DCO frequency | at least 5.0 GHz | 7.17 GHz | 6.14 GHz | 7.08 GHz | bench `dco` |
-| room below 3.0 GHz and above 5.0 GHz | plan: 10 % each | 45 %, 43 % | 59 %, 23 % | 36 %, 42 % | bench `dco` |
-| least band overlap | at least 25 % | 60.8 % | 63.0 % | 58.7 % | bench `dco` |
-| least fine range | plan: 1.5 coarse steps | 2.26 | 2.60 | 2.03 | bench `dco` |
-| DCO supply sensitivity at 4 GHz, worse side | | 1.25 %/% | 1.64 %/% | 0.89 %/% | bench `dco` |
-| DCO temperature coefficient at 4 GHz, worse side | | +1616 ppm/C | +318 ppm/C | +3899 ppm/C | bench `dco` |
-| DCO phase noise at 1 MHz, free running (estimate) | plan: -90 dBc/Hz | -64.9 dBc/Hz | | | bench `dco_noise` |
+| lowest DCO frequency | at most 3.0 GHz | 1.78 GHz | 1.10 GHz | 2.88 GHz | bench `dco` |
+| highest DCO frequency | at least 5.0 GHz | 7.61 GHz | 5.19 GHz | 10.74 GHz | bench `dco` |
+| least band overlap | at least 25 % | 30.3 % | 30.2 % | 29.4 % | bench `dco` |
+| DCO phase noise at 1 MHz, free running (estimate) | plan: -90 dBc/Hz | -79.5 dBc/Hz | | | bench `dco_noise` |
 | TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.56 | 8.37 | 8.39 | bench `tda` |
 | coarse TDC stage | plan: at most 14 ps at slow | 7.58 ps | 10.54 ps | 5.65 ps | bench `tdc --short` |
 | TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.17 LSB | 0.28 LSB | 0.25 LSB | bench `tdc --short` |
 | TDC trim reading at gain code 8 | plan: about 8 steps a stage | 8.0 | 7.5 | 7.5 | bench `tdc --short` |
 | fine step, boundary DNL | 2 ps, 1 LSB | not measured | see below | not measured | `make tdc-full`, outside CI |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
-| settling run, lock | locked | locked | locked | deck stopped | bench `loop` |
-| static phase error | at most 5 ps | 3.14 ps | 4.13 ps | deck stopped | bench `loop` |
+| settling run, lock | locked | locked | locked | locked | bench `loop` |
+| static phase error | at most 5 ps | 2.69 ps | 3.67 ps | 2.02 ps | bench `loop` |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
-| power at 4 GHz | at most 32 mW | 1.02 mW | | | bench `agreement` |
+| power at 4 GHz | at most 32 mW | 0.65 mW | | | bench `agreement` |
 
 The settling run holds the transistor TDC, bias, reference buffer and the
 co-simulated logic, with the oscillator and dividers behavioural and fitted
@@ -63,11 +60,12 @@ corner, the trim could not bracket 8 steps for 3 of 5 mismatch seeds, the
 nominal converter read a code a whole stage low beside a coarse boundary,
 and the two rows stay open (datasheet, Time-to-digital converter).
 
-The oscillator is starved from the bias, which lowers its supply
-sensitivity by a third and keeps 10 % of range to spare at both ends at
-every corner, with doubled wire loads too. The bias's noise then sets its
-phase noise, an estimate of -64.9 dBc/Hz at 1 MHz against the plan's -90,
-and that row stays open (datasheet, Oscillator and bias).
+The oscillator's phase noise, its fine range in coarse steps and its range
+margins are measured but not yet met, and stand in `signoff/pending`. A ring
+starved from the bias met the range and fine-range figures everywhere, but
+its phase noise was worse and its fit stopped the settling run at fast, so
+it is not in use (design failures, Ring that followed its supply). The phase noise row was not part of
+the CI run above.
 
 ## Use
 
