@@ -349,15 +349,11 @@ def one_sided(nominal, raised, lowered, step):
     return (raised - nominal) / nominal / step, (nominal - lowered) / nominal / step
 
 
-def worse(sides):
-    """The side of larger size, with its sign."""
-    return max(sides, key=abs)
-
-
 def fine_span(fine_range, nominal, relative_change, unit):
     """How far a condition moves before the frequency has crossed the fine range.
 
-    relative_change is the fraction of frequency for one unit of the condition.
+    relative_change is the fraction of frequency for one unit of the condition, and unit is
+    how many of those units make one mV or one C.
     """
     shift = abs(relative_change) * nominal * unit
     if shift == 0:
@@ -408,6 +404,8 @@ def main():
     band = target_band(low, high)
     local = predictor({(band, 0): low[band], (band, FINE_UNITS): high[band]})
     target = [(band, 0), (band, FINE_UNITS // 2), (band, FINE_UNITS)]
+    # The nominal drift deck repeats the target deck's middle point, so that all five drift decks
+    # share one schedule and step and their integration error cancels in the differences.
     middle = [(band, FINE_UNITS // 2)]
     step = max_step(middle, local)
     temperature = spicerun.temperature(header)
@@ -429,8 +427,8 @@ def main():
     fine = {point[1]: frequency for point, frequency, _ in results}
     power = {point[1]: watts for point, _, watts in results}[FINE_UNITS // 2]
 
-    supply_sides = [100 * side for side in
-                    one_sided(drift["nominal"], drift["supply_up"], drift["supply_down"], 100 * SUPPLY_STEP)]
+    # a fraction of frequency over a fraction of supply is % per %
+    supply_sides = one_sided(drift["nominal"], drift["supply_up"], drift["supply_down"], SUPPLY_STEP)
     temperature_sides = [1e6 * side for side in
                          one_sided(drift["nominal"], drift["warmer"], drift["cooler"], TEMPERATURE_STEP)]
     fine_range = fine[FINE_UNITS] - fine[0]
@@ -458,13 +456,13 @@ def main():
         "range_margin_high_pct": margin_high,
         "supply_sensitivity_up_pct": supply_sides[0],
         "supply_sensitivity_down_pct": supply_sides[1],
-        "supply_sensitivity_pct": worse(supply_sides),
+        "supply_sensitivity_pct": measure.worst(supply_sides),
         "temperature_ppm_per_c_up": temperature_sides[0],
         "temperature_ppm_per_c_down": temperature_sides[1],
-        "temperature_ppm_per_c": worse(temperature_sides),
-        # 1 mV is 0.1 / vdd % of the supply
-        "fine_range_mv": fine_span(fine_range, drift["nominal"], worse(supply_sides) / 100, 0.1 / vdd),
-        "fine_range_c": fine_span(fine_range, drift["nominal"], worse(temperature_sides) * 1e-6, 1.0),
+        "temperature_ppm_per_c": measure.worst(temperature_sides),
+        # 1 mV is 1e-3 / vdd of the supply
+        "fine_range_mv": fine_span(fine_range, drift["nominal"], measure.worst(supply_sides), 1e-3 / vdd),
+        "fine_range_c": fine_span(fine_range, drift["nominal"], measure.worst(temperature_sides) * 1e-6, 1.0),
         "power_mw_at_4ghz": power * 1e3,
         "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
     }

@@ -105,9 +105,9 @@ def test_one_sided_changes_keep_their_signs():
 
 
 def test_worse_side_in_both_orders():
-    assert dco.worse([1.2, -1.9]) == -1.9
-    assert dco.worse([-1.9, 1.2]) == -1.9
-    assert dco.worse([0.3, 0.5]) == 0.5
+    assert measure.worst([1.2, -1.9]) == -1.9
+    assert measure.worst([-1.9, 1.2]) == -1.9
+    assert measure.worst([0.3, 0.5]) == 0.5
 
 
 def test_fine_span_in_millivolts():
