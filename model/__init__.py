@@ -1,0 +1,1 @@
+from . import dco, loop, parameters, plant, tdc  # noqa: F401

@@ -1,0 +1,288 @@
+"""Event-based oscillator, dividers and converter for the logic bench's closed loops."""
+import bisect
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from . import dco, tdc
+
+SEQUENCES = {                           # s0 first, one pattern a position
+    6: ("10000", "11000", "11100", "01100", "00100", "00000"),
+    7: ("10000", "11000", "11100", "11110", "01110", "00110", "00010"),
+    8: ("10000", "11000", "11100", "11110", "01110", "00110", "00010", "00000"),
+    9: ("10000", "11000", "11100", "11110", "11111", "01111", "00111", "00011", "00001"),
+    10: ("10000", "11000", "11100", "11110", "11111", "01111", "00111", "00011", "00001", "00000"),
+}
+PATTERNS = {modulus: tuple(int(text[::-1], 2) for text in texts) for modulus, texts in SEQUENCES.items()}
+RISE_POSITION = 1
+FALL_POSITION = {6: 4, 7: 5, 8: 5, 9: 6, 10: 6}
+NOISE_STEP = 1e-9
+NOISE_BLOCK = 8192
+RESET_CODES = {"coarse": 64, "fine_count": 24, "m": 8, "g": 0b0011, "cal": 0,
+               "dco_en": 0, "div_rst_n": 0, "bias_en": 0}
+
+
+def pattern(modulus, position):
+    """Divider state as an int, bit i = s_i."""
+    return PATTERNS[modulus][position]
+
+
+def clock_high(modulus, position):
+    return RISE_POSITION <= position < FALL_POSITION[modulus]
+
+
+@dataclass(frozen=True)
+class Segment:
+    start: float                        # s
+    phase: float                        # DCO/2 periods since the restart, at start
+    rate: float                         # DCO/2 frequency in Hz, 0 when stopped or in reset
+    dco_hz: float                       # 0 when the DCO is off
+    running_from: float                 # the phase holds until then
+    cycle_start: int                    # phase at which the divider cycle in progress began
+    cycle_modulus: int
+    modulus: int                        # M taken at each wrap inside the segment
+    reset: bool
+    codes: dict
+    multiplier: float                   # supply and temperature
+    bias_from: float                    # bias_en rise, inf while low
+    run_from: float                     # enable plus start delay, inf while stopped
+
+
+class Plant:
+    """DCO, div2, the Johnson counter and the TDC, driven by the logic's codes.
+
+    Times are in seconds. The phase is counted in DCO/2 periods from the last
+    divider restart and is piecewise linear between code changes, with the
+    corner's phase noise as a fractional frequency held for 1 ns at a time.
+    Every query is a pure function of the codes applied so far, so a
+    conversion may look past the last edge the bench has advanced to.
+    """
+
+    def __init__(self, params, seed=1, noise=1.0, tdc_jitter_s=0.0, law=None):
+        self.params = params
+        self.law = law or dco.FrequencyLaw(params)
+        self.divider_delay = params["divider_delay_ps"] * 1e-12
+        self.start_delay = params["divider_start_delay_ps"] * 1e-12
+        self.bias_settle = params["bias_settle_ns"] * 1e-9
+        self.bias_error = params["bias_start_error_pct"] / 100
+        self.wrap_skew_s = 0.0
+        noise_seed, tdc_seed = np.random.SeedSequence(seed).spawn(2)
+        self.tdc_rng = np.random.default_rng(tdc_seed)
+        self.tdc_jitter_s = tdc_jitter_s
+        self.noise = None
+        if noise > 0:
+            self.noise = dco.FrequencyNoise(params, np.random.default_rng(noise_seed), NOISE_STEP, noise)
+        self.integral = np.zeros(1)     # integral of the fractional noise at each 1 ns step
+        self.fractional = np.zeros(0)
+        self.multiplier = 1.0
+        codes = dict(RESET_CODES)
+        self.segments = [Segment(0.0, 0.0, 0.0, 0.0, math.inf, 0, codes["m"], codes["m"], True, codes,
+                                 1.0, math.inf, math.inf)]
+        self.starts = [0.0]
+
+    # INPUTS
+
+    def apply(self, time_s, codes):
+        """Codes from time_s on; codes may hold any of the keys of RESET_CODES.
+
+        A call earlier than the last one rewrites what follows it.
+        """
+        unknown = set(codes) - set(RESET_CODES)
+        if unknown:
+            raise KeyError(f"unknown codes {sorted(unknown)}")
+        if time_s < self.segments[0].start:
+            raise ValueError("time before the plant's start")
+        before = self._segment(time_s)
+        merged = dict(before.codes)
+        merged.update({key: int(value) for key, value in codes.items()})
+        if merged["m"] not in SEQUENCES:
+            raise ValueError(f"modulus {merged['m']} is not 6..10")
+        phase = self._phase(before, time_s)
+        cycle_start, cycle_modulus = self._cycle(before, phase)
+
+        bias_from = before.bias_from
+        if merged["bias_en"] and not before.codes["bias_en"]:
+            bias_from = time_s
+        elif not merged["bias_en"]:
+            bias_from = math.inf
+        reset = not merged["div_rst_n"]
+        dco_on = bool(merged["dco_en"] and merged["bias_en"])
+        running = dco_on and not reset
+        run_from = before.run_from if math.isfinite(before.run_from) else time_s + self.start_delay
+        if not running:
+            run_from = math.inf
+        if reset:
+            phase, cycle_start, cycle_modulus = 0.0, 0, merged["m"]
+
+        # restart from the phase in hand, split where the bias settles
+        self._truncate(time_s)
+        base = Segment(time_s, phase, 0.0, 0.0, max(time_s, run_from), cycle_start, cycle_modulus, merged["m"], reset,
+                       merged, self.multiplier, bias_from, run_from)
+        settled = bias_from + self.bias_settle
+        if dco_on and time_s < settled:
+            frequency = self._frequency(merged, 1 + self.bias_error)
+            first = replace(base, dco_hz=frequency, rate=frequency / 2 if running else 0.0)
+            self._append(first)
+            settled_phase = self._phase(first, settled)
+            start, modulus = self._cycle(first, settled_phase)
+            frequency = self._frequency(merged, 1.0)
+            self._append(replace(first, start=settled, phase=settled_phase, dco_hz=frequency,
+                                 rate=frequency / 2 if running else 0.0, running_from=max(settled, run_from),
+                                 cycle_start=start, cycle_modulus=modulus))
+        else:
+            frequency = self._frequency(merged, 1.0) if dco_on else 0.0
+            self._append(replace(base, dco_hz=frequency, rate=frequency / 2 if running else 0.0))
+
+    def drift(self, supply_frac, temp_c=None, time_s=None):
+        """Frequency multiplier for a supply change (0.01 is 1 % up) and an absolute temperature.
+
+        It takes effect at time_s, or at the next apply when time_s is None.
+        """
+        self.multiplier = dco.drift(self.params, supply_frac, temp_c)
+        if time_s is not None:
+            self.apply(time_s, {})
+        return self.multiplier
+
+    def place(self, frequency_hz, coarse, fine_count):
+        """Scale the frequency law so that these codes give frequency_hz, from the next apply on."""
+        return self.law.place(frequency_hz, coarse, fine_count)
+
+    # OUTPUTS
+
+    def advance(self, t0, t1):
+        """clk_div edges in [t0, t1) as (time_s, level)."""
+        delay = self.divider_delay
+        start, stop = t0 - delay, t1 - delay
+        level = self._level(start)
+        edges = []
+        index = max(self._index(start), 0)
+        while index < len(self.segments) and self.segments[index].start < stop:
+            segment = self.segments[index]
+            end = self.segments[index + 1].start if index + 1 < len(self.segments) else math.inf
+            low, high = max(segment.start, start), min(end, stop)
+            index += 1
+            if low >= high:
+                continue
+            if segment.start >= start:
+                now = self._level_in(segment, segment.start)
+                if now != level:
+                    edges.append((segment.start + delay, now))
+                    level = now
+            if segment.reset or segment.rate == 0 or high <= segment.running_from:
+                continue
+            first = math.ceil(self._phase(segment, low))
+            last = math.ceil(self._phase(segment, high))
+            for count in range(first, last):
+                cycle_start, modulus = self._cycle(segment, count)
+                now = int(clock_high(modulus, count - cycle_start))
+                if now != level:
+                    edges.append((self._time(segment, count) + delay, now))
+                    level = now
+        return edges
+
+    def state_at(self, time_s):
+        """Divider state s4..s0 as an int (bit i = s_i) at time_s."""
+        source = time_s - self.divider_delay
+        segment = self._segment(source)
+        if segment.reset:
+            return pattern(segment.modulus, 0)
+        phase = self._phase(segment, source)
+        cycle_start, modulus = self._cycle(segment, phase)
+        position = min(int(math.floor(phase - cycle_start)), modulus - 1)
+
+        # For odd M the wrap changes two bits, and a sample inside the skew reads one of them moved.
+        if position == 0 and self.wrap_skew_s and cycle_start > 0:
+            wrapped = self._time(segment, cycle_start) if cycle_start >= segment.phase else -math.inf
+            if source - wrapped < abs(self.wrap_skew_s):
+                previous = self._cycle(segment, cycle_start - 0.5)[1]
+                first, last = pattern(modulus, 0), pattern(previous, previous - 1)
+                return first | last if self.wrap_skew_s > 0 else first & last
+        return pattern(modulus, position)
+
+    def phase_error(self, t_ref):
+        """Last feedback rising edge up to the result time minus t_ref in s, or None without one."""
+        valid = self.params["tdc_valid_ps"] * 1e-12
+        window = self.params["tdc_window_ps"] * 1e-12
+        rising = [time for time, level in self.advance(t_ref - window, t_ref + valid) if level]
+        return rising[-1] - t_ref if rising else None
+
+    def convert(self, t_ref, cal, g):
+        """(qc, qf) thermometers for the reference edge at t_ref; g is the 4-bit fin pattern."""
+        error = self.phase_error(t_ref)
+        if error is not None and self.tdc_jitter_s:
+            error += self.tdc_jitter_s * self.tdc_rng.standard_normal()
+        coarse, fine = tdc.convert(self.params, error, tdc.gain_code(g), bool(cal))
+        return tdc.thermometers(coarse, fine)
+
+    def frequency(self, time_s):
+        """DCO frequency in Hz at time_s, noise aside."""
+        return self._segment(time_s).dco_hz
+
+    # SEGMENTS
+
+    def _index(self, time_s):
+        return bisect.bisect_right(self.starts, time_s) - 1
+
+    def _segment(self, time_s):
+        return self.segments[max(self._index(time_s), 0)]
+
+    def _truncate(self, time_s):
+        keep = bisect.bisect_left(self.starts, time_s)
+        del self.segments[keep:]
+        del self.starts[keep:]
+
+    def _append(self, segment):
+        self.segments.append(segment)
+        self.starts.append(segment.start)
+
+    def _frequency(self, codes, bias):
+        return self.law.frequency(codes["coarse"], codes["fine_count"]) * bias * self.multiplier
+
+    def _phase(self, segment, time_s):
+        if segment.reset:
+            return 0.0
+        if segment.rate == 0 or time_s <= segment.running_from:
+            return segment.phase
+        elapsed = time_s - segment.running_from
+        return segment.phase + segment.rate * (elapsed + self._noise(time_s) - self._noise(segment.running_from))
+
+    def _time(self, segment, phase):
+        """Time at which a running segment reaches phase."""
+        target = (phase - segment.phase) / segment.rate
+        base = self._noise(segment.running_from)
+        time = segment.running_from + target
+        for _ in range(4):
+            time = segment.running_from + target - (self._noise(time) - base)
+        return time
+
+    def _cycle(self, segment, phase):
+        """(phase at the cycle's start, M) for the divider cycle holding phase."""
+        end = segment.cycle_start + segment.cycle_modulus
+        if phase < end:
+            return segment.cycle_start, segment.cycle_modulus
+        whole = (int(math.floor(phase)) - end) // segment.modulus
+        return end + whole * segment.modulus, segment.modulus
+
+    def _level(self, time_s):
+        return self._level_in(self._segment(time_s), time_s)
+
+    def _level_in(self, segment, time_s):
+        if segment.reset:
+            return 0
+        phase = self._phase(segment, time_s)
+        cycle_start, modulus = self._cycle(segment, phase)
+        return int(clock_high(modulus, int(math.floor(phase)) - cycle_start))
+
+    # NOISE
+
+    def _noise(self, time_s):
+        """Integral of the fractional frequency noise from 0 to time_s, in s."""
+        if self.noise is None or time_s <= 0:
+            return 0.0
+        step = int(time_s / NOISE_STEP)
+        while step >= self.fractional.size:
+            block = self.noise.draw(NOISE_BLOCK)
+            self.fractional = np.concatenate([self.fractional, block])
+            self.integral = np.concatenate([self.integral, self.integral[-1] + np.cumsum(block) * NOISE_STEP])
+        return float(self.integral[step] + self.fractional[step] * (time_s - step * NOISE_STEP))
