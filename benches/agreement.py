@@ -41,12 +41,12 @@ MAX_STEP_BY_PROCESS = {"ff": 1.5e-12}
 EDGE = 15e-12
 
 # RESET BURST
-# The logic loads its codes on the third reference edge after reset, and holds
-# every code at 0 until then, which connects the whole capacitor banks. Three
-# edges 60 ps apart bring the codes out about 0.2 ns after the start, before the
-# ring's first rising edge, and leave the TDC 1.3 ns to reset before the warm-up edge.
+# The logic holds every code at 0 until it loads them, which connects the
+# whole capacitor banks. Its reset synchroniser and the register writes take
+# six reference edges and the codes load on the seventh, so seven edges 60 ps
+# apart bring the codes out about 0.4 ns after the start.
 RESET_RELEASE = 10e-12
-BURST = (40e-12, 100e-12, 160e-12)
+BURST = tuple(40e-12 + 60e-12 * index for index in range(cosim.LOAD_EDGE + 1))
 BURST_HIGH = 30e-12
 # The bank plates switched off at the code load relax for tens of
 # nanoseconds, and the ring slows with them: 14 MHz at the slow corner from
@@ -86,7 +86,7 @@ def logic_settings(fit, count):
         raise ValueError(f"preset of {count:.2f} units is outside the fine bank")
     return gain, {
         "COARSE_PRESET": fit["coarse_code"],
-        "FINE_PRESET": int(round(count * 16)),
+        "FINE_PRESET": int(round(count * cosim.FINE_SCALE)),
         "ALPHA": codes["alpha_code"],
         "RHO": codes["rho_code"],
         "RATIO": RATIO // 2,
@@ -96,7 +96,7 @@ def logic_settings(fit, count):
 
 def held_count(settings):
     """Fine count from the preset load to the first loop edge: the dither has not carried yet."""
-    return settings["FINE_PRESET"] // 16
+    return settings["FINE_PRESET"] // cosim.FINE_SCALE
 
 
 def frequency_at(frequency, held_before, held_after, fine_step):
@@ -339,6 +339,9 @@ def build(header, netlist, logic, vdd, bias, vbp_start, pulses, freeze_release, 
     freeze = (f"Vfreeze freeze_src 0 pwl(0 {vdd:.4g} {freeze_release:.6e} {vdd:.4g} "
               f"{freeze_release + 20e-12:.6e} 0)")
     probes = cosim.CODES + PHASE_BITS
+    # clk_div and the divider state stay off the logic, as in the settling deck:
+    # preset mode reads neither, and a pin load on the stop net moves the
+    # feedback edge by about a picosecond.
     inputs = {"clk_ref": "clk_ref", "rst_n": "rst_n", "freeze": "freeze",
               **{f"qc{bit}": f"qc{bit}" for bit in range(12)}, **{f"qf{bit}": f"qf{bit}" for bit in range(10)}}
     return fill(DECK.read_text(), {
@@ -541,15 +544,18 @@ def main():
           f"first at {line['feedback'] * 1e9:.5f} ns, reference buffer {line['buffer'] * 1e12:.2f} ps")
     print(f"ring deck: {shift / 1e6:+.3f} MHz from that interval to the loop's cycles, so "
           f"{loop_frequency / 1e9:.6f} GHz at {before} units over the loop")
-    print(f"loop start: preset {settings['FINE_PRESET'] / 16:.4f} units (4 GHz at {count:.3f}, offset "
+    print(f"loop start: preset {settings['FINE_PRESET'] / cosim.FINE_SCALE:.4f} units (4 GHz at {count:.3f}, offset "
           f"{offset:+.3f}), first feedback edge expected at {first_feedback * 1e9:.5f} ns, warm-up edge at "
           f"the source {rises[0] * 1e9:.5f} ns, first loop edge {first_edge * 1e9:.5f} ns")
 
     # LOOP
+    # freeze reaches the filter as a register write, which acts an edge
+    # later, so it is released after the warm-up edge and the filter still
+    # runs first on the edge after cycle 0.
     logic = cosim.compile_logic(folder / "logic", **settings)
     stop = rises[-1] + SAMPLE_DELAY + 0.1e-9
-    text = build(header, netlist, logic, vdd, bias, vbp_start, reference_pulses(rises), first_edge + 1e-9, stop,
-                 args.max_step)
+    text = build(header, netlist, logic, vdd, bias, vbp_start, reference_pulses(rises), first_edge - PERIOD + 1e-9,
+                 stop, args.max_step)
     run(text, folder, "loop")
 
     reference, errors, decoded, fine_counts = record(folder, vdd, first_edge + line["buffer"], cycles)

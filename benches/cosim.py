@@ -5,14 +5,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "pll_ctrl_cosim"
 
+FINE_SCALE = 8                 # the preset's steps a fine unit, as the band register holds it
 DEFAULTS = {
     "COARSE_PRESET": 64,
-    "FINE_PRESET": 24 * 16,
+    "FINE_PRESET": 24 * FINE_SCALE,
     "ALPHA": 12,
     "RHO": 20,
     "RATIO": 8,
     "TDA_GAIN": 0b0011,
 }
+
+# The wrapper's writer needs two edges for the reset synchroniser and four
+# for BAND, GAIN, TRIM and CTRL, and the codes come out on the edge after.
+LOAD_EDGE = 6
 
 
 def bits(name, width):
@@ -20,9 +25,11 @@ def bits(name, width):
 
 
 # Node order of the wrapper's ports, most significant bit first
-INPUTS = ["clk_ref", "rst_n", "freeze"] + bits("qc", 12) + bits("qf", 10)
+INPUTS = ["clk_ref", "clk_div", "rst_n", "freeze"] + bits("qc", 12) + bits("qf", 10) + bits("s", 5)
+CONTROLS = ["bias_en", "bias_byp", "dco_en", "div_rst_n", "sel", "lor", "mux_rst_n", "locked", "cal_done",
+            "cal_fail"]
 OUTPUTS = (bits("fine", 48) + bits("coarse", 7) + bits("m", 4) + bits("g", 4)
-           + ["cal", "sat"] + bits("phase", 8))
+           + ["cal", "sat"] + bits("phase", 8) + CONTROLS)
 CODES = bits("fine", 48) + bits("coarse", 7) + bits("m", 4) + bits("g", 4) + ["cal"]
 
 
@@ -34,12 +41,20 @@ def compile_logic(folder, **settings):
     """Build the wrapper with these settings into folder; return the vvp path.
 
     Settings are the wrapper's parameters (ALPHA=15, RATIO=9, ...), fixed at
-    compile time with iverilog -P, so every run builds its own copy.
+    compile time with iverilog -P, so every run builds its own copy. The
+    writer puts them into the registers after reset, so each must fit its
+    field: FINE_PRESET in eighths of a unit below the top of the bank, RATIO
+    the divider modulus 6 to 10.
     """
     unknown = set(settings) - set(DEFAULTS)
     if unknown:
         raise CosimError(f"unknown logic settings {sorted(unknown)}")
     values = {**DEFAULTS, **settings}
+    limits = {"COARSE_PRESET": (0, 127), "FINE_PRESET": (0, 48 * FINE_SCALE - 1), "ALPHA": (0, 255),
+              "RHO": (0, 255), "RATIO": (6, 10), "TDA_GAIN": (0, 15)}
+    for name, (low, high) in limits.items():
+        if not low <= int(values[name]) <= high:
+            raise CosimError(f"{name} = {values[name]} is outside {low} to {high}")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / TOP

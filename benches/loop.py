@@ -28,7 +28,16 @@ TDA_GAIN = 0b0011              # code 8, untrimmed
 MAX_STEP = 50e-12
 
 FIRST_EDGE = 1e-9
-LOAD_EDGE = 2                  # two edges for the reset synchroniser, the presets load on the third
+LOAD_EDGE = 2                  # the presets load on the third edge of the 4 ns grid
+
+# RESET BURST
+# The register writes before the load take more reference edges than the
+# grid has before its load edge, so short pulses after the reset release
+# carry the rest. The load edge and the TDC's last two conversions before it
+# stay where they were.
+BURST = tuple(0.4e-9 + 60e-12 * index for index in range(cosim.LOAD_EDGE - LOAD_EDGE))
+BURST_HIGH = 30e-12
+
 MODEL_START = 0.2e-9           # after the load edge, once the codes have settled
 SAMPLE_DELAY = 3e-9            # decoded phase and fine count are read this long after each edge
 STOP_DELAY = 3.2e-9
@@ -60,10 +69,10 @@ def pwl_source(name, node, points):
     return f"V{name} {node} 0 pwl({text})\n"
 
 
-def edge_points(rises, vdd, edge=15e-12):
+def edge_points(rises, vdd, edge=15e-12, width=PERIOD / 2):
     points = [(0.0, 0.0)]
     for rise in rises:
-        fall = rise + PERIOD / 2
+        fall = rise + width
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
     return points
 
@@ -118,9 +127,11 @@ def measure_lsb(folder, header, netlist, vdd):
 def loop_settings(fit, lsb, start_error=START_ERROR):
     """Gains, preset, start error and the sampled loop's prediction for this LSB and fit.
 
-    The preset has four fractional bits, so the offset that cancels the
-    slow mode is rounded to 1/16 unit and the start error is then scaled to
-    the rounded offset, which it sets exactly.
+    The offset that cancels the slow mode is rounded to 1/16 unit and the
+    start error is then scaled to the rounded offset. The band register
+    holds the preset in 1/8 unit, so an odd sixteenth is dropped and that
+    much of the offset is missing at the start, which the predicted window
+    mean includes.
     """
     gain = loop_gains.loop_gain(RATIO, fit["fine_step"], fit["f_nominal"], lsb)
     codes = loop_gains.gains(gain)
@@ -128,13 +139,14 @@ def loop_settings(fit, lsb, start_error=START_ERROR):
     rho = codes["rho_code"] / loop_gains.RHO_SCALE
     bandwidth, peaking = loop_gains.bandwidth_and_peaking(alpha, rho, gain)
     offset = loop_gains.preset_offset(alpha, rho, gain, start_error / lsb)
-    preset = int(round((fit["count_at_target"] + offset) * 16))
-    if not 0 <= preset < 48 * 16:
-        raise ValueError(f"preset {preset / 16:g} units is outside the fine bank")
-    applied = preset / 16 - fit["count_at_target"]
-    start_error *= applied / offset
+    planned = int(round((fit["count_at_target"] + offset) * 16))
+    if not 0 <= planned < 48 * 16:
+        raise ValueError(f"preset {planned / 16:g} units is outside the fine bank")
+    start_error *= (planned / 16 - fit["count_at_target"]) / offset
     if not 10e-12 <= abs(start_error) <= 20e-12:
         raise ValueError(f"start error {start_error * 1e12:.2f} ps is outside 10 to 20 ps")
+    preset = planned * cosim.FINE_SCALE // 16
+    applied = preset / cosim.FINE_SCALE - fit["count_at_target"]
     predicted = loop_gains.settling(alpha, rho, gain, start_error / lsb, applied, CYCLES)
     plain = loop_gains.settling(alpha, rho, gain, start_error / lsb, 0.0, CYCLES)
     return {
@@ -183,8 +195,8 @@ def run_loop(folder, header, netlist, vdd, fit, settings, skew, cycles, max_step
     }
     (folder / "loop_fit.inc").write_text("".join(f".param {key}={value}\n" for key, value in parameters.items()))
     rises = [FIRST_EDGE + index * PERIOD for index in range(edges)]
-    (folder / "loop_reference.inc").write_text(
-        pwl_source("ref", "ref_src", edge_points(rises, vdd)) + "Rref ref_src ref_in 50\n")
+    points = edge_points(BURST, vdd, width=BURST_HIGH) + edge_points(rises, vdd)[1:]
+    (folder / "loop_reference.inc").write_text(pwl_source("ref", "ref_src", points) + "Rref ref_src ref_in 50\n")
 
     logic = cosim.compile_logic(folder / "logic", COARSE_PRESET=fit["coarse_code"],
                                 FINE_PRESET=settings["preset"], ALPHA=settings["alpha_code"],
@@ -207,6 +219,10 @@ def cycle_record(folder, vdd, fit, preset, cycles):
     wave = spicerun.read_wrdata(folder / "loop_edges.data", ["reference", "feedback"])
     reference = measure.edges(wave["time"], wave["reference"], vdd / 2, "rise")
     feedback = measure.edges(wave["time"], wave["feedback"], vdd / 2, "rise")
+    burst = reference[reference < (BURST[-1] + FIRST_EDGE) / 2]
+    if burst.size != len(BURST):
+        raise measure.MeasurementError(f"{burst.size} reference edges in the reset burst, expected {len(BURST)}")
+    reference = reference[burst.size:]
     if reference.size != LOAD_EDGE + cycles:
         raise measure.MeasurementError(f"{reference.size} reference edges, expected {LOAD_EDGE + cycles}")
     errors = measure.phase_errors(reference[LOAD_EDGE:], feedback, PERIOD / 4)
@@ -222,7 +238,7 @@ def cycle_record(folder, vdd, fit, preset, cycles):
     count, code, raw = np.rint(count).astype(int), np.rint(code).astype(int), np.rint(raw).astype(int)
 
     # the presets must come out on the load edge and not before
-    whole = preset // 16
+    whole = preset // cosim.FINE_SCALE
     if count[LOAD_EDGE - 1] != 0 or count[LOAD_EDGE] not in (whole, whole + 1) \
             or code[LOAD_EDGE] != fit["coarse_code"]:
         raise measure.MeasurementError(
@@ -272,7 +288,7 @@ def main():
     print(f"planned_start_error_ps = {settings['start_error'] * 1e12:.4f}")
     print(f"preset_offset_units = {settings['offset']:.4f}")
     print(f"predicted_window_mean_ps = {settings['predicted_mean'] * 1e12:.4f}")
-    print(f"sampled loop: preset {settings['preset'] / 16:.4f} units; a start with no offset "
+    print(f"sampled loop: preset {settings['preset'] / cosim.FINE_SCALE:.4f} units; a start with no offset "
           f"would leave {settings['plain_mean'] * 1e12:.3f} ps in the window")
 
     folder = spicerun.run_folder("loop")

@@ -73,9 +73,10 @@ xgain0 vdd vss gain0_b g0 code_inv
 xcal vdd vss cal_b cal_core code_inv
 
 * LOGIC
-* Reset is released before the first reference edge. The synchroniser takes
-* two edges, and the presets load on the third, which starts the loop.
-Vrst rst_src 0 pwl(0 0 0.6n 0 0.62n {vdd})
+* Reset is released before the reset burst. The synchroniser and the
+* register writes take the burst and the first two edges of the 4 ns grid,
+* and the presets load on the third, which starts the loop.
+Vrst rst_src 0 pwl(0 0 0.3n 0 0.32n {vdd})
 Rrst rst_src rst_n {1k*rspread}
 .include loop_logic.inc
 

@@ -1,24 +1,25 @@
 // Proportional-integral loop filter with delta-sigma dither and fine-bank encoding.
 module loop_filter (
-  input  logic              clk_ref,
-  input  logic              rst_n,
-  input  logic signed [7:0] phase,     // fine LSBs, sampled on the falling edge
-  input  logic [7:0]        alpha,     // 6 fractional bits
-  input  logic [7:0]        rho,       // 12 fractional bits
-  input  logic              load,
-  input  logic [9:0]        preset,    // 4 fractional bits
-  input  logic              freeze,
-  output logic [17:0]       word,      // 12 fractional bits
-  output logic [5:0]        count,
-  output logic [47:0]       fine
+  input  logic               clk_ref,
+  input  logic               rst_n,
+  input  logic signed [11:0] phase,        // fine LSBs, sampled on the falling edge
+  input  logic [7:0]         alpha,        // 6 fractional bits
+  input  logic [7:0]         rho,          // 12 fractional bits
+  input  logic               load,         // integrator and word take load_word
+  input  logic [17:0]        load_word,
+  input  logic               hold,         // integrator and word frozen, dither running
+  input  logic               integral_only, // proportional path off
+  output logic [17:0]        integral,
+  output logic [17:0]        word,         // 12 fractional bits
+  output logic [5:0]         count,
+  output logic [47:0]        fine
 );
 
   localparam int FRAC  = 12;
-  localparam int WIDTH = 24;
+  localparam int WIDTH = 32;
   localparam logic signed [WIDTH-1:0] WORD_MAX = WIDTH'(48 << FRAC);
 
-  logic [17:0] integral;
-  logic [3:0]  dither;
+  logic [3:0] dither;
 
   // CLAMP
 
@@ -36,20 +37,20 @@ module loop_filter (
   // The word takes the integral after this cycle's update, which makes the
   // filter alpha + rho / (1 - 1/z).
   logic signed [WIDTH-1:0] proportional, step, integral_sum, word_sum;
-  logic [17:0]             integral_next, word_next, word_applied, preset_word;
+  logic [17:0]             integral_next, word_next, word_applied, load_limited;
 
   assign proportional  = WIDTH'($signed({1'b0, alpha}) * phase) <<< (FRAC - 6);
   assign step          = WIDTH'($signed({1'b0, rho}) * phase);
-  assign integral_sum  = $signed({6'd0, integral}) + step;
+  assign integral_sum  = $signed({14'd0, integral}) + step;
   assign integral_next = limit(integral_sum);
-  assign word_sum      = $signed({6'd0, integral_next}) + proportional;
+  assign word_sum      = $signed({14'd0, integral_next}) + (integral_only ? '0 : proportional);
   assign word_next     = limit(word_sum);
-  assign preset_word   = limit(WIDTH'({preset, 8'd0}));
+  assign load_limited  = limit(WIDTH'(load_word));
 
   always_comb begin
     if (load)
-      word_applied = preset_word;
-    else if (freeze)
+      word_applied = load_limited;
+    else if (hold)
       word_applied = word;
     else
       word_applied = word_next;
@@ -84,9 +85,11 @@ module loop_filter (
       count    <= '0;
       fine     <= '0;
     end else begin
+      // The integrator stops while the word is clamped and the step would
+      // push it further out, or a large acquisition error winds it up.
       if (load)
-        integral <= preset_word;
-      else if (!freeze)
+        integral <= load_limited;
+      else if (!hold && !(word_sum > WORD_MAX && step > 0) && !(word_sum < 0 && step < 0))
         integral <= integral_next;
       word   <= word_applied;
       dither <= dither_sum[3:0];

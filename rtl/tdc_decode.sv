@@ -6,7 +6,8 @@ module tdc_decode (
   input  logic [9:0]        qf,
   output logic signed [7:0] phase,     // fine LSBs, positive when feedback is late
   output logic              sat,
-  output logic              sat_late
+  output logic              sat_late,
+  output logic [3:0]        fine_sample          // raw fine count, for the gain trim
 );
 
   localparam int ZERO_CODE = 52;       // 6.5 coarse stages of stop delay
@@ -59,13 +60,15 @@ module tdc_decode (
   // on the falling edge of clk_ref, 2 ns after the reference edge.
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      phase    <= '0;
-      sat      <= 1'b0;
-      sat_late <= 1'b0;
+      phase       <= '0;
+      sat         <= 1'b0;
+      sat_late    <= 1'b0;
+      fine_sample <= '0;
     end else begin
-      phase    <= phase_next;
-      sat      <= early | late;
-      sat_late <= late;
+      phase       <= phase_next;
+      sat         <= early | late;
+      sat_late    <= late;
+      fine_sample <= fine_count;
     end
   end
 

@@ -7,7 +7,7 @@ FLAGS    := -g2012 -Wall -Wno-timescale
 
 RTL     := $(sort $(wildcard ../rtl/*.sv))
 MODELS  := dco_model.sv divider_model.sv tdc_model.sv
-BENCHES := tb_tdc_decode tb_loop_filter tb_reset tb_loop
+BENCHES := tb_tdc_decode tb_loop_filter tb_reset tb_loop tb_sequence
 
 .PHONY: build test synth clean
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 TB = Path(__file__).resolve().parent
 BUILD = TB.parent / "build" / "tb"
-BENCHES = ["tb_tdc_decode", "tb_loop_filter", "tb_reset", "tb_loop"]
+BENCHES = ["tb_tdc_decode", "tb_loop_filter", "tb_reset", "tb_loop", "tb_sequence"]
 
 
 def figure(text, name):

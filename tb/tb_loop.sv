@@ -13,66 +13,79 @@ module tb_loop;
   parameter int  OFFSET_UNITS  = 2;          // preset error in fine units
   parameter real STAGE_PS      = 12.0;
   parameter real DIVIDER_PS    = 60.0;
-  parameter int  RATIO         = 8;
-  parameter int  FINE_PRESET   = 24 * 16;
+  parameter int  RATIO         = 8;          // divider modulus M
+  parameter int  FINE_PRESET   = 24 * 8;     // eighths of a fine unit
   parameter int  ALPHA         = 12;
   parameter int  RHO           = 20;
 
   localparam real PERIOD_PS = 4000.0;
   localparam real LSB_PS    = STAGE_PS / 8.0;
-  localparam real F0_HZ     = FREQUENCY_HZ - (FINE_PRESET / 16 + OFFSET_UNITS) * FINE_STEP_HZ;
+  localparam real F0_HZ     = FREQUENCY_HZ - (FINE_PRESET / 8 + OFFSET_UNITS) * FINE_STEP_HZ;
+  localparam int  INDEX     = RATIO - 6;
+
+  // Preset mode with the filter held; the hold is lifted by a second write.
+  localparam logic [15:0] CTRL_HELD = 16'h00c1 | 16'(INDEX << 1);
+  localparam logic [15:0] CTRL_RUN  = 16'h0041 | 16'(INDEX << 1);
 
   logic        clk_ref = 1'b0;
   logic        rst_n   = 1'b0;
-  logic        freeze  = 1'b1;
   logic        enable  = 1'b0;
   logic [11:0] qc;
   logic [9:0]  qf;
+  logic [4:0]  s;
+  logic [3:0]  addr    = '0;
+  logic [15:0] wdata   = '0;
+  logic        we      = 1'b0;
+  logic [15:0] rdata;
   logic [6:0]  coarse;
   logic [47:0] fine;
   logic [3:0]  m, g;
-  logic        cal, sat;
+  logic        cal, bias_en, bias_byp, dco_en, div_rst_n, sel, lor, mux_rst_n;
+  logic        locked, cal_done, cal_fail;
   logic signed [7:0] phase;
+  logic        sat;
   logic        dco, feedback;
   real         error_ps;
 
   always #(PERIOD_PS / 2) clk_ref = ~clk_ref;
 
   pll_ctrl dut (
-    .clk_ref      (clk_ref),
-    .rst_n        (rst_n),
-    .qc           (qc),
-    .qf           (qf),
-    .coarse_preset(7'd64),
-    .fine_preset  (10'(FINE_PRESET)),
-    .alpha        (8'(ALPHA)),
-    .rho          (8'(RHO)),
-    .ratio        (4'(RATIO)),
-    .tda_gain     (4'b0011),
-    .freeze       (freeze),
-    .coarse       (coarse),
-    .fine         (fine),
-    .m            (m),
-    .g            (g),
-    .cal          (cal),
-    .phase        (phase),
-    .sat          (sat)
+    .clk_div(feedback),
+    .*
   );
 
+  assign phase = dut.tdc_phase;
+  assign sat   = dut.tdc_sat;
+
   dco_model #(.F0_HZ(F0_HZ), .FINE_STEP_HZ(FINE_STEP_HZ)) oscillator (
-    .enable(enable), .fine(fine), .out(dco));
+    .enable(enable), .coarse(coarse), .fine(fine), .out(dco));
 
   divider_model #(.DELAY_PS(DIVIDER_PS)) divider (
-    .clk(dco), .m(m), .out(feedback));
+    .clk(dco), .m(m), .rst_n(1'b1), .out(feedback), .state(s));
 
   tdc_model #(.STAGE_PS(STAGE_PS)) converter (
     .start(clk_ref), .stop(feedback), .qc(qc), .qf(qf), .error_ps(error_ps));
+
+  // REGISTER PORT
+
+  // The write lands on the rising edge that follows the negative edge where
+  // it is set up.
+  task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+    @(negedge clk_ref);
+    addr  = address;
+    wdata = value;
+    we    = 1'b1;
+    @(negedge clk_ref);
+    we    = 1'b0;
+  endtask
 
   // START-UP
 
   // The DCO starts once the preset codes are out, timed so that the first
   // feedback edge lands INITIAL_PS after a reference edge. The filter stays
-  // frozen until that edge has been measured.
+  // held until that edge has been measured; the write that releases it lands
+  // on that same reference edge, so the first correction follows one cycle
+  // later, as in the co-simulation decks.
   real first_half_ps, target_ps;
   int  failures = 0;
   int  worst_settled = 0;
@@ -82,22 +95,33 @@ module tb_loop;
 
   initial begin
     #(10_000) rst_n = 1'b1;
+    repeat (3) @(posedge clk_ref);
+    write_register(4'(2 + INDEX), {7'd64, 9'(FINE_PRESET)});
+    write_register(4'(7 + INDEX), {8'(ALPHA), 8'(RHO)});
+    write_register(4'd0, CTRL_HELD);
     wait (fine != '0);
     @(posedge clk_ref);
     target_ps     = $realtime + 2 * PERIOD_PS + INITIAL_PS;
     first_half_ps = 0.5e12 / (F0_HZ + $countones(fine) * FINE_STEP_HZ);
-    #(target_ps - $realtime - first_half_ps - DIVIDER_PS) enable = 1'b1;
+    fork
+      #(target_ps - $realtime - first_half_ps - DIVIDER_PS) enable = 1'b1;
+      begin
+        @(posedge clk_ref);
+        #(PERIOD_PS / 4);
+        wdata = CTRL_RUN;
+        we    = 1'b1;
+        @(posedge clk_ref);
+        #(PERIOD_PS / 4) we = 1'b0;
+      end
+    join
 
     // CLOSED LOOP
 
     // Cycle 0 is the measurement of the first feedback edge, taken while the
-    // filter is still frozen.
-    @(posedge clk_ref);
+    // filter is still held.
     for (int cycle = 0; cycle < CYCLES; cycle++) begin
       @(negedge clk_ref);
       #1;
-      if (cycle == 0)
-        #(PERIOD_PS / 4) freeze = 1'b0;
       count = $countones(fine);
       history[cycle] = phase;
       $display("cycle %3d phase %4d lsb error %7.2f ps fine %2d word %8.4f%s", cycle, phase,
@@ -122,8 +146,13 @@ module tb_loop;
       $display("FAIL phase reached %0d lsb over the last %0d cycles", worst_settled, SETTLE_CYCLES);
       failures++;
     end
-    if (coarse != 7'd64 || m != 4'(RATIO) || g != 4'b0011 || cal !== 1'b0) begin
+    if (coarse != 7'd64 || m != 4'(RATIO) || g != 4'b0011 || cal !== 1'b0 || sel !== 1'b1 ||
+        dco_en !== 1'b1 || div_rst_n !== 1'b1 || bias_byp !== 1'b0) begin
       $display("FAIL static codes");
+      failures++;
+    end
+    if (locked !== 1'b1 || lor !== 1'b0 || mux_rst_n !== 1'b1) begin
+      $display("FAIL lock flags: locked %b lor %b mux_rst_n %b", locked, lor, mux_rst_n);
       failures++;
     end
     $display("settled_phase_lsb = %0d", worst_settled);

@@ -4,17 +4,19 @@ module tb_loop_filter;
 
   localparam int ONE = 4096;                 // word LSBs per fine unit
 
-  logic              clk_ref = 1'b0;
-  logic              rst_n   = 1'b0;
-  logic signed [7:0] phase   = '0;
-  logic [7:0]        alpha   = 8'd12;
-  logic [7:0]        rho     = 8'd20;
-  logic              load    = 1'b0;
-  logic [9:0]        preset  = '0;
-  logic              freeze  = 1'b0;
-  logic [17:0]       word;
-  logic [5:0]        count;
-  logic [47:0]       fine;
+  logic               clk_ref       = 1'b0;
+  logic               rst_n         = 1'b0;
+  logic signed [11:0] phase         = '0;
+  logic [7:0]         alpha         = 8'd12;
+  logic [7:0]         rho           = 8'd20;
+  logic               load          = 1'b0;
+  logic [17:0]        load_word     = '0;
+  logic               hold          = 1'b0;
+  logic               integral_only = 1'b0;
+  logic [17:0]        integral;
+  logic [17:0]        word;
+  logic [5:0]         count;
+  logic [47:0]        fine;
 
   int failures = 0;
   int cases    = 0;
@@ -35,19 +37,20 @@ module tb_loop_filter;
   // behind tdc_decode, and outputs are read after the next rising edge.
   task automatic cycle(input int value);
     @(negedge clk_ref);
-    phase = 8'(value);
+    phase = 12'(value);
     @(posedge clk_ref);
     #10;
   endtask
 
   task automatic preset_word(input int sixteenths);
     @(negedge clk_ref);
-    preset = 10'(sixteenths);
+    load_word = 18'(sixteenths * 256);
     load   = 1'b1;
     @(posedge clk_ref);
     #10;
     @(negedge clk_ref);
-    load = 1'b0;
+    load  = 1'b0;
+    phase = '0;
   endtask
 
   // THERMOMETER MONITOR
@@ -70,12 +73,12 @@ module tb_loop_filter;
 
     preset_word(24 * 16 + 8);
     check(word == 18'((24 * 16 + 8) * 256), "preset word");
-    check(dut.integral == 18'((24 * 16 + 8) * 256), "preset integral");
+    check(integral == 18'((24 * 16 + 8) * 256), "preset integral");
 
     // ONE STEP, EXACT
 
     cycle(13);
-    check(dut.integral == 18'((24 * 16 + 8) * 256 + 20 * 13), "integral step");
+    check(integral == 18'((24 * 16 + 8) * 256 + 20 * 13), "integral step");
     check(word == 18'((24 * 16 + 8) * 256 + 20 * 13 + 12 * 13 * 64), "word step");
     cycle(-13);
     check(word == 18'((24 * 16 + 8) * 256 - 12 * 13 * 64), "word step back");
@@ -100,23 +103,59 @@ module tb_loop_filter;
     end
     check(total < 24 * 16 - 16 && word < 18'(24 * ONE), "early phase lowers the word");
 
-    // FREEZE
+    // HOLD
 
     cycle(5);
     @(negedge clk_ref);
-    freeze = 1'b1;
+    hold = 1'b1;
     previous = word;
-    held     = dut.integral;
+    held     = integral;
     for (int i = 0; i < 8; i++) begin
       cycle(40);
-      check(word == 18'(previous), "freeze holds the word");
+      check(word == 18'(previous), "hold keeps the word");
     end
     cycle(-40);
-    check(dut.integral == 18'(held), "freeze holds the integral");
+    check(integral == 18'(held), "hold keeps the integral");
     @(negedge clk_ref);
-    freeze = 1'b0;
+    hold = 1'b0;
     cycle(40);
     check(word > 18'(previous), "release moves the word");
+
+    // WIDE PHASE AND PROPORTIONAL PATH OFF
+
+    alpha = 8'd2;
+    preset_word(24 * 16);
+    cycle(600);
+    check(integral == 18'(24 * ONE + 20 * 600), "wide phase integral step");
+    check(word == 18'(24 * ONE + 20 * 600 + 2 * 600 * 64), "wide phase word step");
+    cycle(-2000);
+    check(word == '0, "wide early phase clamps at 0");
+    alpha = 8'd12;
+    preset_word(24 * 16);
+    @(negedge clk_ref);
+    integral_only = 1'b1;
+    cycle(13);
+    check(word == 18'(24 * ONE + 20 * 13) && word == integral, "proportional path off");
+    @(negedge clk_ref);
+    integral_only = 1'b0;
+
+    // LOAD WINS OVER HOLD
+
+    @(negedge clk_ref);
+    hold = 1'b1;
+    preset_word(30 * 16 + 3);
+    check(word == 18'((30 * 16 + 3) * 256) && integral == word, "load while held");
+    cycle(30);
+    check(word == 18'((30 * 16 + 3) * 256), "held after the load");
+    @(negedge clk_ref);
+    hold = 1'b0;
+    load_word = 18'h3ffff;
+    load = 1'b1;
+    @(posedge clk_ref);
+    #10;
+    check(word == 18'(48 * ONE), "load above 48 clamps");
+    @(negedge clk_ref);
+    load = 1'b0;
 
     // CLAMPS
 
@@ -124,16 +163,35 @@ module tb_loop_filter;
     rho   = 8'd255;
     for (int i = 0; i < 64; i++)
       cycle(64);
-    check(word == 18'(48 * ONE) && dut.integral == 18'(48 * ONE), "clamp at 48");
+    check(word == 18'(48 * ONE) && integral == 18'(48 * ONE), "clamp at 48");
     check(count == 6'd48 && fine == '1, "all units on at 48");
     cycle(-1);
-    check(dut.integral == 18'(48 * ONE - 255), "no windup above 48");
+    check(integral == 18'(48 * ONE - 255), "no windup above 48");
     for (int i = 0; i < 64; i++)
       cycle(-52);
-    check(word == '0 && dut.integral == '0, "clamp at 0");
+    check(word == '0 && integral == '0, "clamp at 0");
     check(count == 6'd0 && fine == '0, "all units off at 0");
     cycle(1);
-    check(dut.integral == 18'(255), "no windup below 0");
+    check(integral == 18'(255), "no windup below 0");
+
+    // DELTA-SIGMA WHILE HELD
+
+    // The held word must keep its fraction on average, as during a gain
+    // ramp, for every one of the 16 fractions.
+    for (int fraction = 0; fraction < 16; fraction++) begin
+      preset_word(30 * 16 + fraction);
+      @(negedge clk_ref);
+      hold = 1'b1;
+      cycle(7);
+      total = 0;
+      for (int i = 0; i < 16; i++) begin
+        cycle(-7);
+        total += count;
+      end
+      check(total == 30 * 16 + fraction, $sformatf("held dither average 30 + %0d/16", fraction));
+      @(negedge clk_ref);
+      hold = 1'b0;
+    end
 
     // DELTA-SIGMA AVERAGE
 

@@ -133,13 +133,15 @@ def test_unfilled_field_fails():
 
 def test_reference_pulses_in_order():
     pulses = agreement.reference_pulses([2e-9, 6e-9])
-    assert [width for _, width in pulses] == [agreement.BURST_HIGH] * 3 + [2e-9, 2e-9]
+    burst = len(agreement.BURST)
+    assert burst == agreement.cosim.LOAD_EDGE + 1
+    assert [width for _, width in pulses] == [agreement.BURST_HIGH] * burst + [2e-9, 2e-9]
     text = agreement.reference_source(0.7, pulses)
     values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
     times, levels = values[0::2], values[1::2]
     assert times == sorted(times)
     rises = [time for time, level, before in zip(times[1:], levels[1:], levels[:-1]) if level > before]
-    assert len(rises) == 5
+    assert len(rises) == burst + 2
     with pytest.raises(agreement.DeckError):
         agreement.reference_source(0.7, [(1e-9, 2e-9), (2e-9, 2e-9)])
 
@@ -161,8 +163,8 @@ def test_feedback_before_the_code_load_fails():
 
 
 def test_held_count_drops_the_fraction():
-    assert agreement.held_count({"FINE_PRESET": 32 * 16 + 15}) == 32
-    assert agreement.held_count({"FINE_PRESET": 33 * 16}) == 33
+    assert agreement.held_count({"FINE_PRESET": 32 * 8 + 7}) == 32
+    assert agreement.held_count({"FINE_PRESET": 33 * 8}) == 33
 
 
 def test_reference_rises_meet_the_preset_feedback_edge():

@@ -64,7 +64,7 @@ def test_loop_settings_uses_the_measured_lsb():
     coarse = loop.loop_settings(fit, 2.24e-12)
     assert fine["loop_gain"] == pytest.approx(2 * coarse["loop_gain"])
     assert fine["loop_gain"] == pytest.approx(16 * 1.69e6 / (16e18 * 1.12e-12))
-    assert fine["preset"] / 16 == pytest.approx(24.3 + fine["offset"])
+    assert fine["preset"] / 8 == pytest.approx(24.3 + fine["offset"])
     assert 13e-12 < fine["start_error"] < 17e-12
     assert abs(fine["predicted_mean"]) < 0.1e-12
     assert fine["plain_mean"] < -1e-12

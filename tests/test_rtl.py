@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
 BUILD = ROOT / "build" / "tb"
-BENCHES = ["tb_tdc_decode", "tb_loop_filter", "tb_reset", "tb_loop"]
+BENCHES = ["tb_tdc_decode", "tb_loop_filter", "tb_reset", "tb_loop", "tb_sequence"]
 
 sys.path.insert(0, str(TB))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -83,11 +83,12 @@ def test_closed_loop_settles_over_gain_and_start(tmp_path, parameters):
 def test_closed_loop_bench_catches_a_wrong_sign(built, tmp_path):
     """The loop bench must fail when the proportional path has the wrong sign."""
     source = (ROOT / "rtl" / "loop_filter.sv").read_text()
-    broken = source.replace("integral_next}) + proportional", "integral_next}) - proportional")
+    broken = source.replace("integral_next}) + (integral_only", "integral_next}) - (integral_only")
     broken = broken.replace("integral}) + step", "integral}) - step")
-    assert broken != source
+    assert broken.count(" - (integral_only") == 1 and broken.count("}) - step") == 1
     (tmp_path / "loop_filter.sv").write_text(broken)
-    rtl = [tmp_path / "loop_filter.sv", ROOT / "rtl" / "tdc_decode.sv", ROOT / "rtl" / "pll_ctrl.sv"]
+    rtl = [tmp_path / "loop_filter.sv"]
+    rtl += [path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "loop_filter.sv"]
     result = compile_loop(tmp_path / "tb_loop.vvp", rtl)
     assert result.returncode != 0
     assert "failures = 0" not in result.stdout
@@ -142,6 +143,9 @@ def test_cosim_runs_in_ngspice_with_the_right_sign(tmp_path):
     import cosim
     import spicerun
     vvp = cosim.compile_logic(tmp_path)
+    # The preset reaches the codes through the register port, which takes
+    # LOAD_EDGE edges after the reset synchroniser instead of one.
+    delay = cosim.LOAD_EDGE - 2
     inputs = {"clk_ref": "clk_ref", "rst_n": "rst_n"}
     inputs.update({f"qc{bit}": "high" if bit < 8 else "low" for bit in range(12)})
     inputs.update({f"qf{bit}": "high" if bit < 1 else "low" for bit in range(10)})
@@ -159,7 +163,7 @@ def test_cosim_runs_in_ngspice_with_the_right_sign(tmp_path):
         "Rrst rst_src rst_n 1k",
         cosim.logic_deck(vvp, inputs=inputs, probes=probes),
         ".control",
-        "tran 2p 80n 0 2p",
+        f"tran 2p {80 + 4 * delay}n 0 2p",
         "wrdata cosim.dat " + " ".join(f"v(d2a_{name})" for name in probes),
         "echo deck done",
         ".endc",
@@ -168,7 +172,7 @@ def test_cosim_runs_in_ngspice_with_the_right_sign(tmp_path):
     spicerun.run(deck, tmp_path, "cosim")
     columns = spicerun.read_wrdata(tmp_path / "cosim.dat", probes)
     counts, phases = [], []
-    for cycle in range(4, 19):
+    for cycle in range(4 + delay, 19 + delay):
         index = int(np.searchsorted(columns["time"], (cycle * 4 + 3.5) * 1e-9))
         counts.append(sum(columns[f"fine{bit}"][index] > 0.35 for bit in range(48)))
         phases.append(cosim.word_at(columns, "phase", 8, 0.35, index))

@@ -1,0 +1,940 @@
+// Start-up, calibration, lock, relock and holdover sequencer on clk_ref.
+module sequencer (
+  input  logic               clk_ref,
+  input  logic               rst_n,
+
+  input  logic               enable,
+  input  logic [2:0]         ratio,
+  input  logic               force_bypass,
+  input  logic               recalibrate,      // one cycle after the write
+  input  logic               preset,
+  input  logic               hold,
+  input  logic [4:0][15:0]   band,
+  input  logic [4:0][15:0]   gain,
+  input  logic [3:0]         trim,
+
+  input  logic signed [7:0]  tdc_phase,
+  input  logic               tdc_sat,
+  input  logic [3:0]         fine_count,
+  input  logic signed [11:0] wide_phase,
+  input  logic signed [11:0] count_error,
+  input  logic               wide,
+  input  logic               locked,
+  input  logic               lor,              // synchronised to clk_ref
+  input  logic [17:0]        integral,
+  input  logic [17:0]        word,
+
+  output logic signed [11:0] filter_phase,
+  output logic               filter_sat,
+  output logic [7:0]         alpha,
+  output logic [7:0]         rho,
+  output logic               filter_load,
+  output logic [17:0]        filter_load_word,
+  output logic               filter_hold,
+  output logic               integral_only,
+  output logic               lock_clear,
+  output logic               lock_enable,      // readings are phase errors of the running loop
+  output logic               restart,          // divider held in reset this cycle
+
+  output logic               band_write,
+  output logic [2:0]         band_index,
+  output logic [15:0]        band_data,
+  output logic               gain_write,
+  output logic [2:0]         gain_index,
+  output logic [15:0]        gain_data,
+  output logic               trim_write,
+  output logic [3:0]         trim_data,
+
+  output logic [6:0]         coarse,
+  output logic [3:0]         g,
+  output logic [3:0]         m,
+  output logic               cal,
+  output logic               bias_en,
+  output logic               bias_byp,
+  output logic               dco_en,
+  output logic               div_rst_n,
+  output logic               sel,
+  output logic               cal_done,
+  output logic               cal_fail,
+  output logic               settled,          // DCO holds settled codes for the selected ratio
+  output logic [3:0]         state,
+  output logic [2:0]         work
+);
+
+  // STATES
+
+  localparam logic [3:0] IDLE     = 4'd0;
+  localparam logic [3:0] BIAS     = 4'd1;
+  localparam logic [3:0] SEARCH   = 4'd2;
+  localparam logic [3:0] ACQUIRE  = 4'd3;
+  localparam logic [3:0] TRIM     = 4'd4;
+  localparam logic [3:0] RAMP     = 4'd5;
+  localparam logic [3:0] HANDOVER = 4'd6;
+  localparam logic [3:0] LOCKED   = 4'd7;
+  localparam logic [3:0] RELOCK   = 4'd8;
+  localparam logic [3:0] HOLDOVER = 4'd9;
+  localparam logic [3:0] FAIL     = 4'd10;
+  localparam logic [3:0] PRESET   = 4'd11;
+
+  // CYCLE COUNTS AND CONSTANTS
+
+  localparam int BIAS_CYCLES     = 84;
+  localparam int ACQUIRE_LIMIT   = 96;
+  localparam int RELOCK_LIMIT    = 125;
+  localparam int CLAMP_LIMIT     = 16;
+  localparam int END_CYCLES      = 8;
+  localparam int TRIM_SETTLE     = 6;
+  localparam int TRIM_LAST       = TRIM_SETTLE + 6;    // last cycle of one tap position
+  localparam int RAMP_DIVIDE     = 10;                 // cycle in which the divider starts
+  localparam int RAMP_DONE       = RAMP_DIVIDE + 10;
+  localparam int RETURN_CYCLES   = 16;
+  localparam int LEARN_CYCLES    = 24;
+  localparam int HANDOVER_CYCLES = 4;
+
+  localparam logic [17:0] UNIT       = 18'd4096;
+  localparam logic [17:0] MID_WORD   = 18'd24 << 12;
+  localparam logic [17:0] TOP_WORD   = 18'd48 << 12;
+  localparam logic [17:0] LOW_EDGE   = 18'd4 << 12;
+  localparam logic [17:0] HIGH_EDGE  = 18'd44 << 12;
+  localparam logic [8:0]  NOMINAL_STEP = 9'd264;       // 33 units in eighths, fine range / 1.44
+  localparam logic [5:0]  RAMP_STEP  = 6'd32;          // 2 units in sixteenths
+
+  // alpha K = 0.17535 and rho K = 0.0045487 give 11.5 MHz with zeta 1.3
+  // (tb/loop_gains.py). With K = 4 S / dw, where S is the slope difference
+  // in LSB and dw the applied word difference in sixteenths, the codes are
+  // 16 (alpha K) dw / S and 1024 (rho K) dw / S, scaled here by 256.
+  localparam logic [11:0] ALPHA_FACTOR = 12'd718;
+  localparam logic [11:0] RHO_FACTOR   = 12'd1192;
+
+  // HELPERS
+
+  function automatic logic [2:0] ratio_order(input logic [2:0] pass, input logic [2:0] selected);
+    if (pass == 3'd4)
+      return selected;
+    else if (pass < selected)
+      return pass;
+    else
+      return pass + 3'd1;
+  endfunction
+
+  function automatic logic [3:0] modulus(input logic [2:0] index);
+    return 4'd6 + {1'b0, index};
+  endfunction
+
+  function automatic logic [3:0] fins(input logic [2:0] code);
+    return 4'((5'd1 << code) - 5'd1);
+  endfunction
+
+  function automatic logic [2:0] search_window(input logic [2:0] bit_index);
+    case (bit_index)
+      3'd3:    return 3'd3;
+      3'd2:    return 3'd4;
+      3'd1:    return 3'd6;
+      3'd0:    return 3'd7;
+      default: return 3'd2;
+    endcase
+  endfunction
+
+  function automatic logic [9:0] reciprocal(input logic [3:0] modulus_value);
+    case (modulus_value)
+      4'd6:    return 10'd683;
+      4'd7:    return 10'd585;
+      4'd9:    return 10'd455;
+      4'd10:   return 10'd410;
+      default: return 10'd512;
+    endcase
+  endfunction
+
+  // REGISTERS
+
+  logic [7:0]       timer;
+  logic [2:0]       pass;
+  logic             single;                  // one-ratio search after a failed relock
+  logic             trim_pending;
+  logic [2:0]       bit_index;
+  logic [4:0]       valid;
+  logic [4:0][8:0]  step_up, step_down;      // code pair steps in eighths of a unit
+  logic             sel_state;
+  logic [3:0]       m_next;
+  logic             relock_new;
+  logic             from_preset;
+
+  logic [2:0]       end_count;
+  logic             end_high;
+  logic [4:0]       clamp_count;
+
+  logic [7:0]       learn_timer;
+  logic             learn_up;
+  logic [17:0]      learn_start;
+
+  logic             shift_active;
+  logic [2:0]       shift_index;
+  logic             shift_up;
+  logic [8:0]       shift_amount;            // eighths of a unit on the working ratio
+
+  logic [3:0]       trim_n;
+  logic [4:0][3:0]  trim_one;
+  logic [4:0][6:0]  trim_sum;
+  logic [4:0][2:0]  trim_valid;
+
+  logic [17:0]      ramp_base, ramp_plus, ramp_minus;
+  logic [5:0]       ramp_delta;
+  logic [1:0]       ramp_tries;
+  logic             ramp_saturated;
+  logic signed [7:0] phase_first, phase_middle;
+  logic [27:0]      alpha_rest, rho_rest, divisor;
+  logic [8:0]       alpha_quotient, rho_quotient;
+  logic [3:0]       divide_bit;
+
+  // MEASURED GAINS AND THE WORKING RATIO
+
+  logic [15:0] gain_work;
+
+  assign gain_work = gain[work];
+  assign alpha     = gain_work[15:8];
+  assign rho       = gain_work[7:0];
+
+  // PHASE FOR THE FILTER
+
+  logic              use_wide;
+  logic signed [7:0] target;
+  logic signed [11:0] tdc_extended;
+
+  assign tdc_extended = {{4{tdc_phase[7]}}, tdc_phase};
+  assign filter_phase = use_wide ? wide_phase : tdc_extended - {{4{target[7]}}, target};
+  assign filter_sat   = tdc_sat | (use_wide & wide);
+  assign use_wide     = (state == ACQUIRE) || (state == RELOCK && timer >= 8'd4);
+  assign target       = (state == TRIM) ? 8'(signed'({4'd0, trim_n}) - 8'sd6) <<< 3 : 8'sd0;
+
+  assign lock_enable = state == ACQUIRE || state == HANDOVER || state == LOCKED ||
+                       state == RELOCK || state == PRESET;
+
+  // COARSE TRACKING
+
+  // The integrator, not the word, is watched, so the proportional path's
+  // noise does not reset the count near an end.
+  logic tracking, near_low, near_high, track_up, track_down, clamped_slip;
+  logic [17:0] step_up_word, step_down_word;
+
+  assign near_low       = integral < LOW_EDGE;
+  assign near_high      = integral > HIGH_EDGE;
+  assign tracking       = (state == ACQUIRE && timer != 8'd0) ||
+                          (state == RELOCK && timer >= 8'd4) ||
+                          ((state == LOCKED || state == HANDOVER) && !hold);
+  assign track_up       = tracking && near_high && end_high && end_count == 3'(END_CYCLES - 1) &&
+                          coarse != 7'd127;
+  assign track_down     = tracking && near_low && !end_high && end_count == 3'(END_CYCLES - 1) &&
+                          coarse != 7'd0;
+  assign step_up_word   = {step_up[work], 9'd0};
+  assign step_down_word = {step_down[work], 9'd0};
+  assign clamped_slip   = (integral == TOP_WORD && filter_phase > 0 && coarse == 7'd127) ||
+                          (integral == '0 && filter_phase < 0 && coarse == 7'd0);
+
+  // FILTER CONTROL
+
+  logic [15:0] band_selected;
+  logic [6:0]  coarse_selected;
+  logic [17:0] band_word_selected;
+
+  assign band_selected      = band[ratio];
+  assign coarse_selected    = band_selected[15:9];
+  assign band_word_selected = {band_selected[8:0], 9'd0};
+
+  always_comb begin
+    filter_load      = 1'b0;
+    filter_load_word = MID_WORD;
+    filter_hold      = 1'b0;
+    integral_only    = 1'b0;
+    case (state)
+      IDLE: begin
+        filter_load      = 1'b1;
+        filter_load_word = (enable && preset) ? band_word_selected : '0;
+      end
+      BIAS, SEARCH:
+        filter_load = 1'b1;
+      ACQUIRE:
+        filter_load = (timer == 8'd0);
+      TRIM:
+        filter_hold = (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST));
+      RAMP: begin
+        integral_only = 1'b1;
+        if (timer < 8'd9) begin
+          filter_load = 1'b1;
+          if (timer < 8'd4)
+            filter_load_word = ramp_base + {4'd0, ramp_delta, 8'd0};
+          else if (timer < 8'd8)
+            filter_load_word = (ramp_base > {4'd0, ramp_delta, 8'd0}) ?
+                               ramp_base - {4'd0, ramp_delta, 8'd0} : '0;
+          else
+            filter_load_word = ramp_base;
+        end
+      end
+      RELOCK:
+        if (timer == 8'd3 && relock_new) begin
+          filter_load      = 1'b1;
+          filter_load_word = band_word_selected;
+        end
+      LOCKED, HANDOVER, PRESET:
+        filter_hold = hold;
+      default:
+        filter_hold = 1'b1;
+    endcase
+
+    // A tracking step moves the coarse code and the integrator on the same
+    // edge, so the DCO sees one combined change.
+    if (track_up) begin
+      filter_load      = 1'b1;
+      filter_load_word = (integral > step_up_word) ? integral - step_up_word : '0;
+    end else if (track_down) begin
+      filter_load      = 1'b1;
+      filter_load_word = integral + step_down_word;
+    end
+  end
+
+  // TRIM CHOICE
+
+  logic [2:0] trim_best;
+  logic       trim_found;
+
+  always_comb begin
+    logic [7:0] error_best, error_this;
+    logic [2:0] count_best;
+    trim_best  = 3'd2;
+    trim_found = 1'b0;
+    error_best = '0;
+    count_best = 3'd1;
+    for (int code = 0; code < 5; code++) begin
+      error_this = (trim_sum[code] > {trim_valid[code], 3'd0}) ?
+                   8'(trim_sum[code]) - {2'd0, trim_valid[code], 3'd0} :
+                   {2'd0, trim_valid[code], 3'd0} - 8'(trim_sum[code]);
+      if (trim_valid[code] != 3'd0 &&
+          (!trim_found || 11'(error_this) * 11'(count_best) < 11'(error_best) * 11'(trim_valid[code]))) begin
+        trim_found = 1'b1;
+        trim_best  = 3'(code);
+        error_best = error_this;
+        count_best = trim_valid[code];
+      end
+    end
+  end
+
+  // BAND SHIFT FOR THE OTHER RATIOS
+
+  // Each tracking step moves every other settled band by the same fraction
+  // of its frequency, so a later write of N starts inside its fine range.
+  logic signed [12:0] shifted;
+  logic [6:0]         shifted_coarse;
+  logic [8:0]         shifted_word;
+  logic               shifted_up, shifted_down;
+  logic [15:0]        band_other;
+  logic [6:0]         other_coarse;
+  logic [8:0]         other_word;
+
+  assign band_other   = band[shift_index];
+  assign other_coarse = band_other[15:9];
+  assign other_word   = band_other[8:0];
+
+  // The same fraction is the same count of fine units scaled by N, taking
+  // the fine unit in hertz as equal at every band.
+  logic [22:0] shift_scaled;
+
+  assign shift_scaled = (23'(shift_amount) * 23'(modulus(shift_index)) *
+                         23'(reciprocal(modulus(work)))) >> 12;
+
+  always_comb begin
+    shifted        = 13'({4'd0, other_word}) +
+                     (shift_up ? 13'(shift_scaled) : -13'(shift_scaled));
+    shifted_up     = shifted > 13'sd352 && other_coarse != 7'd127;
+    shifted_down   = shifted < 13'sd32 && other_coarse != 7'd0;
+    shifted_coarse = other_coarse;
+    if (shifted_up) begin
+      shifted        = shifted - 13'(step_up[shift_index]);
+      shifted_coarse = other_coarse + 7'd1;
+    end else if (shifted_down) begin
+      shifted        = shifted + 13'(step_down[shift_index]);
+      shifted_coarse = other_coarse - 7'd1;
+    end
+    if (shifted < 0)
+      shifted_word = '0;
+    else if (shifted > 13'sd384)
+      shifted_word = 9'd384;
+    else
+      shifted_word = 9'(shifted);
+  end
+
+  // SEQUENCE
+
+  logic relock_wanted;
+
+  assign relock_wanted = ratio != work &&
+                         (state == LOCKED || state == HANDOVER || (state == RELOCK && timer >= 8'd4));
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= IDLE;
+      timer          <= '0;
+      pass           <= '0;
+      work           <= '0;
+      single         <= 1'b0;
+      trim_pending   <= 1'b0;
+      bit_index      <= '0;
+      valid          <= '0;
+      step_up        <= {5{NOMINAL_STEP}};
+      step_down      <= {5{NOMINAL_STEP}};
+      sel_state      <= 1'b0;
+      m_next         <= '0;
+      relock_new     <= 1'b0;
+      from_preset    <= 1'b0;
+      end_count      <= '0;
+      end_high       <= 1'b0;
+      clamp_count    <= '0;
+      learn_timer    <= '0;
+      learn_up       <= 1'b0;
+      learn_start    <= '0;
+      shift_active   <= 1'b0;
+      shift_index    <= '0;
+      shift_up       <= 1'b0;
+      shift_amount   <= '0;
+      trim_n         <= '0;
+      trim_one       <= '0;
+      trim_sum       <= '0;
+      trim_valid     <= '0;
+      ramp_base      <= '0;
+      ramp_plus      <= '0;
+      ramp_minus     <= '0;
+      ramp_delta     <= RAMP_STEP;
+      ramp_tries     <= '0;
+      ramp_saturated <= 1'b0;
+      phase_first    <= '0;
+      phase_middle   <= '0;
+      alpha_rest     <= '0;
+      rho_rest       <= '0;
+      divisor        <= '0;
+      alpha_quotient <= '0;
+      rho_quotient   <= '0;
+      divide_bit     <= '0;
+      coarse         <= '0;
+      g              <= '0;
+      cal            <= 1'b0;
+      bias_en        <= 1'b0;
+      bias_byp       <= 1'b0;
+      dco_en         <= 1'b0;
+      div_rst_n      <= 1'b0;
+      sel            <= 1'b0;
+      cal_done       <= 1'b0;
+      cal_fail       <= 1'b0;
+      settled        <= 1'b0;
+      lock_clear     <= 1'b0;
+      band_write     <= 1'b0;
+      band_index     <= '0;
+      band_data      <= '0;
+      gain_write     <= 1'b0;
+      gain_index     <= '0;
+      gain_data      <= '0;
+      trim_write     <= 1'b0;
+      trim_data      <= '0;
+    end else begin
+      timer      <= timer + 8'd1;
+      lock_clear <= 1'b0;
+      band_write <= 1'b0;
+      gain_write <= 1'b0;
+      trim_write <= 1'b0;
+
+      // TRACKING COUNTERS
+
+      if (tracking && (near_low || near_high) && near_high == end_high && end_count != 3'(END_CYCLES - 1))
+        end_count <= end_count + 3'd1;
+      else if (tracking && (near_low || near_high) && near_high != end_high) begin
+        end_count <= '0;
+        end_high  <= near_high;
+      end else if (!(tracking && (near_low || near_high)) || track_up || track_down)
+        end_count <= '0;
+
+      if ((state == ACQUIRE || state == RELOCK) && clamped_slip)
+        clamp_count <= clamp_count + 5'd1;
+      else
+        clamp_count <= '0;
+
+      // Each step swaps in the pair just crossed and re-learns it from the
+      // settled integrator some cycles later.
+      if (track_up) begin
+        coarse          <= coarse + 7'd1;
+        step_down[work] <= step_up[work];
+        step_up[work]   <= NOMINAL_STEP;
+        learn_timer     <= 8'(LEARN_CYCLES);
+        learn_up        <= 1'b1;
+        learn_start     <= integral;
+      end else if (track_down) begin
+        coarse          <= coarse - 7'd1;
+        step_up[work]   <= step_down[work];
+        step_down[work] <= NOMINAL_STEP;
+        learn_timer     <= 8'(LEARN_CYCLES);
+        learn_up        <= 1'b0;
+        learn_start     <= integral;
+      end else if (learn_timer == 8'd1 && tracking) begin
+        learn_timer <= '0;
+        if (learn_up && learn_start > integral + (18'd8 << 12) && learn_start < integral + TOP_WORD)
+          step_down[work] <= 9'((learn_start - integral) >> 9);
+        else if (!learn_up && integral > learn_start + (18'd8 << 12) && integral < learn_start + TOP_WORD)
+          step_up[work] <= 9'((integral - learn_start) >> 9);
+      end else if (learn_timer != 8'd0)
+        learn_timer <= tracking ? learn_timer - 8'd1 : '0;
+
+      if ((track_up || track_down) && (state == LOCKED || state == HANDOVER || state == RELOCK)) begin
+        shift_active <= 1'b1;
+        shift_index  <= '0;
+        shift_up     <= track_up;
+        shift_amount <= track_up ? step_up[work] : step_down[work];
+      end else if (shift_active) begin
+        if (shift_index != work && valid[shift_index]) begin
+          band_write <= 1'b1;
+          band_index <= shift_index;
+          band_data  <= {shifted_coarse, shifted_word};
+          if (shifted_up) begin
+            step_down[shift_index] <= step_up[shift_index];
+            step_up[shift_index]   <= NOMINAL_STEP;
+          end else if (shifted_down) begin
+            step_up[shift_index]   <= step_down[shift_index];
+            step_down[shift_index] <= NOMINAL_STEP;
+          end
+        end
+        shift_index  <= shift_index + 3'd1;
+        shift_active <= shift_index != 3'd4;
+      end
+
+      sel <= sel_state && !force_bypass;
+
+      case (state)
+
+        // IDLE AND PRESET
+
+        IDLE: begin
+          timer     <= '0;
+          coarse    <= '0;
+          g         <= '0;
+          cal       <= 1'b0;
+          bias_en   <= 1'b0;
+          bias_byp  <= 1'b0;
+          dco_en    <= 1'b0;
+          div_rst_n <= 1'b0;
+          sel_state <= 1'b0;
+          sel       <= 1'b0;
+          settled   <= 1'b0;
+          m_next    <= (enable && !preset) ? modulus(ratio_order(3'd0, ratio)) :
+                       enable ? modulus(ratio) : 4'd0;
+          if (enable && preset) begin
+            state      <= PRESET;
+            work       <= ratio;
+            coarse     <= coarse_selected;
+            g          <= trim;
+            bias_en    <= 1'b1;
+            dco_en     <= 1'b1;
+            div_rst_n  <= 1'b1;
+            sel_state  <= 1'b1;
+            sel        <= !force_bypass;
+            settled    <= 1'b1;
+            lock_clear <= 1'b1;
+          end else if (enable) begin
+            state    <= BIAS;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+            valid    <= '0;
+            single   <= 1'b0;
+            pass     <= '0;
+            work     <= ratio_order(3'd0, ratio);
+            coarse   <= 7'd64;
+            g        <= trim;
+            bias_en  <= 1'b1;
+            bias_byp <= 1'b1;
+            dco_en   <= 1'b1;
+            div_rst_n <= 1'b1;
+          end
+        end
+
+        PRESET: begin
+          g <= trim;
+          if (ratio != work) begin
+            state     <= IDLE;
+            dco_en    <= 1'b0;
+            div_rst_n <= 1'b0;
+          end
+        end
+
+        // BIAS STEP
+
+        BIAS:
+          if (timer == 8'(BIAS_CYCLES - 1)) begin
+            state        <= SEARCH;
+            timer        <= '0;
+            trim_pending <= !single;
+            bit_index    <= 3'd6;
+            coarse       <= 7'd64;
+            dco_en       <= 1'b0;
+            div_rst_n    <= 1'b0;
+            m_next       <= modulus(work);
+          end
+
+        // BAND SEARCH
+
+        // Timer 0 is the cycle with the DCO and divider held; the bit is
+        // decided a window plus one registered cycle after the release.
+        SEARCH:
+          if (timer == 8'd0) begin
+            dco_en    <= 1'b1;
+            div_rst_n <= 1'b1;
+          end else if (timer == 8'(search_window(bit_index)) + 8'd1) begin
+            logic slow;
+            logic [6:0] decided;
+            // The divider restarts one DCO/2 period and its start delay behind
+            // the reference, so a count error of 2 is on frequency; the converter
+            // is out of range there and takes no part.
+            slow = count_error > 12'sd1;
+            decided = slow ? coarse : coarse & ~(7'd1 << bit_index);
+            timer     <= '0;
+            dco_en    <= 1'b0;
+            div_rst_n <= 1'b0;
+            if (bit_index == 3'd0) begin
+              state      <= ACQUIRE;
+              coarse     <= decided;
+              lock_clear <= 1'b1;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              coarse    <= decided | (7'd1 << (bit_index - 3'd1));
+            end
+          end
+
+        // ACQUISITION
+
+        ACQUIRE:
+          if (timer == 8'd0) begin
+            dco_en    <= 1'b1;
+            div_rst_n <= 1'b1;
+          end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || timer == 8'(ACQUIRE_LIMIT)) begin
+            state     <= FAIL;
+            cal_fail  <= 1'b1;
+            sel_state <= 1'b0;
+          end else if (locked && timer >= 8'd2) begin
+            timer <= '0;
+            if (trim_pending) begin
+              state  <= TRIM;
+              trim_n <= 4'd3;
+              trim_sum   <= '0;
+              trim_valid <= '0;
+            end else begin
+              state          <= RAMP;
+              ramp_base      <= integral;
+              ramp_delta     <= RAMP_STEP;
+              ramp_tries     <= '0;
+              ramp_saturated <= 1'b0;
+            end
+          end
+
+        // GAIN TRIM
+
+        // Cal conversions run with the codes set on timer 6 to 10 and are
+        // read two edges later, while the filter is held.
+        TRIM: begin
+          if (timer >= 8'(TRIM_SETTLE) && timer < 8'(TRIM_SETTLE + 5)) begin
+            cal <= 1'b1;
+            g   <= fins(3'(timer - 8'(TRIM_SETTLE)));
+          end else begin
+            cal <= 1'b0;
+            g   <= trim;
+          end
+          if (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST)) begin
+            logic [2:0] code;
+            code = 3'(timer - 8'(TRIM_SETTLE + 2));
+            if (trim_n[0])
+              trim_one[code] <= fine_count;
+            else if (trim_one[code] != 4'd0 && trim_one[code] < 4'd10 &&
+                     fine_count != 4'd0 && fine_count < 4'd10) begin
+              trim_sum[code]   <= trim_sum[code] + 7'(trim_one[code]) - 7'(fine_count);
+              trim_valid[code] <= trim_valid[code] + 3'd1;
+            end
+          end
+          if (timer == 8'(TRIM_LAST)) begin
+            timer <= '0;
+            if (trim_n == 4'd10) begin
+              trim_n       <= '0;
+              trim_pending <= 1'b0;
+              state        <= ACQUIRE;
+              timer        <= 8'd1;
+              lock_clear   <= 1'b1;
+            end else
+              trim_n <= trim_n + 4'd1;
+          end
+          if (timer == 8'(TRIM_LAST) && trim_n == 4'd10 && trim_found) begin
+            trim_write <= 1'b1;
+            trim_data  <= fins(trim_best);
+          end
+        end
+
+        // GAIN RAMP
+
+        // The word is loaded with base + D on timer 0 to 3, base - D on 4 to
+        // 7 and base on 8. The phase read on timer 1, 5 and 9 (the reading
+        // of the edge before) gives the two slopes.
+        RAMP: begin
+          if (timer == 8'd1)
+            ramp_plus <= word;
+          if (timer == 8'd5)
+            ramp_minus <= word;
+          if (timer >= 8'd2 && timer <= 8'd9 && tdc_sat)
+            ramp_saturated <= 1'b1;
+          if (timer == 8'd1)
+            phase_first <= tdc_phase;
+          if (timer == 8'd5)
+            phase_middle <= tdc_phase;
+          if (timer == 8'd9) begin
+            logic signed [10:0] slope_sum;
+            logic [9:0]         difference;
+            slope_sum  = 11'(phase_middle) * 11'sd2 - 11'(phase_first) - 11'(tdc_phase);
+            difference = 10'((ramp_plus - ramp_minus) >> 8);
+            if (ramp_saturated || tdc_sat || slope_sum <= 0 || difference == '0) begin
+              timer          <= '0;
+              ramp_saturated <= 1'b0;
+              ramp_tries     <= ramp_tries + 2'd1;
+              ramp_delta     <= ramp_delta >> 1;
+              if (ramp_tries == 2'd2) begin
+                alpha_quotient <= 9'(alpha);
+                rho_quotient   <= 9'(rho);
+                timer          <= 8'(RAMP_DONE);
+              end
+            end else begin
+              divisor    <= 28'(unsigned'(slope_sum)) << 8;
+              alpha_rest <= 28'(ALPHA_FACTOR) * 28'(difference) + (28'(unsigned'(slope_sum)) << 7);
+              rho_rest   <= 28'(RHO_FACTOR) * 28'(difference) + (28'(unsigned'(slope_sum)) << 7);
+              alpha_quotient <= '0;
+              rho_quotient   <= '0;
+              divide_bit <= 4'd9;
+            end
+          end
+          if (timer >= 8'(RAMP_DIVIDE) && timer < 8'(RAMP_DONE)) begin
+            if (divide_bit == 4'd9) begin
+              if (alpha_rest >= divisor << 9) begin
+                alpha_quotient <= 9'd511;
+                alpha_rest     <= '0;
+              end
+              if (rho_rest >= divisor << 9) begin
+                rho_quotient <= 9'd511;
+                rho_rest     <= '0;
+              end
+            end else begin
+              if (alpha_rest >= divisor << divide_bit) begin
+                alpha_rest <= alpha_rest - (divisor << divide_bit);
+                alpha_quotient[divide_bit] <= 1'b1;
+              end
+              if (rho_rest >= divisor << divide_bit) begin
+                rho_rest <= rho_rest - (divisor << divide_bit);
+                rho_quotient[divide_bit] <= 1'b1;
+              end
+            end
+            divide_bit <= divide_bit - 4'd1;
+          end
+          if (timer == 8'(RAMP_DONE)) begin
+            gain_write <= 1'b1;
+            gain_index <= work;
+            gain_data  <= {(alpha_quotient > 9'd255) ? 8'd255 : (alpha_quotient == '0) ? 8'd1 : alpha_quotient[7:0],
+                           (rho_quotient > 9'd255) ? 8'd255 : (rho_quotient == '0) ? 8'd1 : rho_quotient[7:0]};
+            band_write <= 1'b1;
+            band_index <= work;
+            band_data  <= {coarse, ramp_base[17:9]};
+            valid[work] <= 1'b1;
+            step_up[work]   <= NOMINAL_STEP;
+            step_down[work] <= NOMINAL_STEP;
+            timer <= '0;
+            if (single || pass == 3'd4)
+              state <= HANDOVER;
+            else begin
+              state     <= SEARCH;
+              pass      <= pass + 3'd1;
+              work      <= ratio_order(pass + 3'd1, ratio);
+              m_next    <= modulus(ratio_order(pass + 3'd1, ratio));
+              bit_index <= 3'd6;
+              coarse    <= 7'd64;
+              dco_en    <= 1'b0;
+              div_rst_n <= 1'b0;
+            end
+          end
+        end
+
+        // HAND-OVER AND LOCK
+
+        HANDOVER: begin
+          bias_byp <= 1'b0;
+          cal_done <= 1'b1;
+          settled  <= 1'b1;
+          single   <= 1'b0;
+          if (timer == 8'(HANDOVER_CYCLES - 1)) begin
+            state     <= LOCKED;
+            sel_state <= 1'b1;
+            sel       <= !force_bypass;
+          end
+        end
+
+        LOCKED: ;
+
+        // WRITE OF N AND RELOCK
+
+        // The output goes to bypass and two cycles pass for the mux. M is
+        // launched on the falling edge after timer 2, and the stored codes
+        // follow on the next rising edge.
+        RELOCK: begin
+          if (timer == 8'd2) begin
+            if (relock_new)
+              m_next <= modulus(ratio);
+            else
+              div_rst_n <= 1'b0;
+          end
+          if (timer == 8'd3) begin
+            div_rst_n <= 1'b1;
+            if (relock_new) begin
+              work   <= ratio;
+              coarse <= coarse_selected;
+              if (!valid[ratio]) begin
+                state     <= SEARCH;
+                single    <= 1'b1;
+                settled   <= 1'b0;
+                bias_byp  <= 1'b1;
+                timer     <= '0;
+                bit_index <= 3'd6;
+                coarse    <= 7'd64;
+                dco_en    <= 1'b0;
+                div_rst_n <= 1'b0;
+              end
+            end
+          end
+          if (timer >= 8'd4 && locked) begin
+            state <= HANDOVER;
+            timer <= '0;
+          end else if (timer == 8'(RELOCK_LIMIT + 3)) begin
+            state     <= SEARCH;
+            single    <= 1'b1;
+            settled   <= 1'b0;
+            bias_byp  <= 1'b1;
+            timer     <= '0;
+            bit_index <= 3'd6;
+            coarse    <= 7'd64;
+            dco_en    <= 1'b0;
+            div_rst_n <= 1'b0;
+          end
+        end
+
+        // LOSS OF REFERENCE
+
+        HOLDOVER:
+          if (lor)
+            timer <= '0;
+          else if (timer == 8'(RETURN_CYCLES - 1)) begin
+            timer <= '0;
+            if (from_preset) begin
+              state      <= PRESET;
+              lock_clear <= 1'b1;
+            end else if (settled) begin
+              state      <= RELOCK;
+              relock_new <= ratio != work;
+              sel_state  <= 1'b0;
+              sel        <= 1'b0;
+              lock_clear <= 1'b1;
+            end else begin
+              state     <= BIAS;
+              valid     <= '0;
+              pass      <= '0;
+              single    <= 1'b0;
+              work      <= ratio_order(3'd0, ratio);
+              sel_state <= 1'b0;
+              sel       <= 1'b0;
+              coarse    <= 7'd64;
+              bias_byp  <= 1'b1;
+              dco_en    <= 1'b1;
+              div_rst_n <= 1'b1;
+            end
+          end
+
+        FAIL: begin
+          cal_fail  <= 1'b1;
+          sel_state <= 1'b0;
+          sel       <= 1'b0;
+        end
+
+        default:
+          state <= IDLE;
+
+      endcase
+
+      // EXITS THAT OVERRIDE EVERY STATE
+
+      if (relock_wanted && !lor) begin
+        state      <= RELOCK;
+        timer      <= '0;
+        relock_new <= 1'b1;
+        sel_state  <= 1'b0;
+        sel        <= 1'b0;
+        lock_clear <= 1'b1;
+        band_write <= 1'b1;
+        band_index <= work;
+        band_data  <= {coarse, integral[17:9]};
+        shift_active <= 1'b0;
+      end
+
+      if (lor && state != IDLE && state != FAIL && state != HOLDOVER) begin
+        state       <= HOLDOVER;
+        timer       <= '0;
+        from_preset <= state == PRESET;
+        cal         <= 1'b0;
+        g           <= trim;
+        if (state != LOCKED && state != HANDOVER && state != RELOCK && state != PRESET)
+          settled <= 1'b0;
+      end
+
+      if (enable && recalibrate && state != IDLE) begin
+        state      <= BIAS;
+        timer      <= '0;
+        valid      <= '0;
+        pass       <= '0;
+        single     <= 1'b0;
+        work       <= ratio_order(3'd0, ratio);
+        m_next     <= modulus(ratio_order(3'd0, ratio));
+        cal        <= 1'b0;
+        cal_done   <= 1'b0;
+        cal_fail   <= 1'b0;
+        settled    <= 1'b0;
+        sel_state  <= 1'b0;
+        sel        <= 1'b0;
+        lock_clear <= 1'b1;
+        coarse     <= 7'd64;
+        g          <= trim;
+        bias_en    <= 1'b1;
+        bias_byp   <= 1'b1;
+        dco_en     <= 1'b1;
+        div_rst_n  <= 1'b1;
+      end
+
+      if (!enable && state != IDLE) begin
+        state      <= IDLE;
+        timer      <= '0;
+        lock_clear <= 1'b1;
+        sel_state  <= 1'b0;
+        sel        <= 1'b0;
+        settled    <= 1'b0;
+        cal        <= 1'b0;
+      end
+    end
+  end
+
+  assign restart = !div_rst_n;
+
+  // MODULUS ON THE FALLING EDGE
+
+  // M is launched half a cycle after the rising edge that decides it, clear
+  // of the divider's reload, and the codes that go with it follow on the
+  // next rising edge.
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n)
+      m <= '0;
+    else if (state == IDLE)
+      m <= enable ? (preset ? modulus(ratio) : modulus(ratio_order(3'd0, ratio))) : 4'd0;
+    else
+      m <= m_next;
+  end
+
+endmodule
