@@ -15,8 +15,12 @@ SEQUENCES = {                           # s0 first, one pattern a position
     10: ("10000", "11000", "11100", "11110", "11111", "01111", "00111", "00011", "00001", "00000"),
 }
 PATTERNS = {modulus: tuple(int(text[::-1], 2) for text in texts) for modulus, texts in SEQUENCES.items()}
-RISE_POSITION = 1
-FALL_POSITION = {6: 4, 7: 5, 8: 5, 9: 6, 10: 6}
+RISE_POSITION = 0
+FALL_POSITION = {modulus: (modulus + 1) // 2 for modulus in SEQUENCES}
+# The counter holds 00000 in reset and takes 10000 on its first clock. The
+# phase restarts just below 0, so that clock falls at phase 0 and the state
+# before it reads as the count before the first.
+RESET_PHASE = -1e-6
 NOISE_STEP = 1e-9
 NOISE_BLOCK = 8192
 RESET_CODES = {"coarse": 64, "fine_count": 24, "m": 8, "g": 0b0011, "cal": 0,
@@ -29,6 +33,7 @@ def pattern(modulus, position):
 
 
 def clock_high(modulus, position):
+    """clk_div is s0 from its own flop on the same input, so it rises as the count enters 10000."""
     return RISE_POSITION <= position < FALL_POSITION[modulus]
 
 
@@ -77,7 +82,7 @@ class Plant:
         self.fractional = np.zeros(0)
         self.multiplier = 1.0
         codes = dict(RESET_CODES)
-        self.segments = [Segment(0.0, 0.0, 0.0, 0.0, math.inf, 0, codes["m"], codes["m"], True, codes,
+        self.segments = [Segment(0.0, RESET_PHASE, 0.0, 0.0, math.inf, 0, codes["m"], codes["m"], True, codes,
                                  1.0, math.inf, math.inf)]
         self.starts = [0.0]
 
@@ -113,7 +118,10 @@ class Plant:
         if not running:
             run_from = math.inf
         if reset:
-            phase, cycle_start, cycle_modulus = 0.0, 0, merged["m"]
+            phase, cycle_start, cycle_modulus = RESET_PHASE, 0, merged["m"]
+        elif merged["m"] != before.codes["m"] and math.floor(phase) == cycle_start and phase >= 0:
+            # The modulus latches are open through 10000, so a change there acts on this count.
+            cycle_modulus = merged["m"]
 
         # restart from the phase in hand, split where the bias settles
         self._truncate(time_s)
@@ -186,8 +194,10 @@ class Plant:
         source = time_s - self.divider_delay
         segment = self._segment(source)
         if segment.reset:
-            return pattern(segment.modulus, 0)
+            return 0
         phase = self._phase(segment, source)
+        if phase < 0:
+            return 0
         cycle_start, modulus = self._cycle(segment, phase)
         position = min(int(math.floor(phase - cycle_start)), modulus - 1)
 
@@ -241,7 +251,7 @@ class Plant:
 
     def _phase(self, segment, time_s):
         if segment.reset:
-            return 0.0
+            return RESET_PHASE
         if segment.rate == 0 or time_s <= segment.running_from:
             return segment.phase
         elapsed = time_s - segment.running_from

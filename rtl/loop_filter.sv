@@ -8,6 +8,8 @@ module loop_filter (
   input  logic               load,         // integrator and word take load_word
   input  logic [17:0]        load_word,
   input  logic               hold,         // integrator and word frozen, dither running
+  input  logic               gear,         // acquisition gains, alpha x 1.5 and rho x 8
+  input  logic               coast,        // integrator held, proportional path running
   input  logic               integral_only, // proportional path off
   output logic [17:0]        integral,
   output logic [17:0]        word,         // 12 fractional bits
@@ -38,9 +40,13 @@ module loop_filter (
   // filter alpha + rho / (1 - 1/z).
   logic signed [WIDTH-1:0] proportional, step, integral_sum, word_sum;
   logic [17:0]             integral_next, word_next, word_applied, load_limited;
+  logic [8:0]              alpha_used;
+  logic [10:0]             rho_used;
 
-  assign proportional  = WIDTH'($signed({1'b0, alpha}) * phase) <<< (FRAC - 6);
-  assign step          = WIDTH'($signed({1'b0, rho}) * phase);
+  assign alpha_used    = gear ? 9'(alpha) + 9'(alpha >> 1) : 9'(alpha);
+  assign rho_used      = gear ? {rho, 3'd0} : 11'(rho);
+  assign proportional  = WIDTH'($signed({1'b0, alpha_used}) * phase) <<< (FRAC - 6);
+  assign step          = WIDTH'($signed({1'b0, rho_used}) * phase);
   assign integral_sum  = $signed({14'd0, integral}) + step;
   assign integral_next = limit(integral_sum);
   assign word_sum      = $signed({14'd0, integral_next}) + (integral_only ? '0 : proportional);
@@ -85,11 +91,12 @@ module loop_filter (
       count    <= '0;
       fine     <= '0;
     end else begin
-      // The integrator stops while the word is clamped and the step would
-      // push it further out, or a large acquisition error winds it up.
+      // The integrator clamps at the ends of the range and nothing else stops
+      // it. During wide-phase acquisition the proportional term alone clamps
+      // the word, so a freeze on the clamped word would stall the pull-in.
       if (load)
         integral <= load_limited;
-      else if (!hold && !(word_sum > WORD_MAX && step > 0) && !(word_sum < 0 && step < 0))
+      else if (!hold && !coast)
         integral <= integral_next;
       word   <= word_applied;
       dither <= dither_sum[3:0];

@@ -10,16 +10,17 @@ module phase_ext (
   input  logic signed [7:0]  tdc_phase,
   output logic signed [11:0] count_error,     // DCO/2 periods, positive when feedback is late
   output logic signed [11:0] phase,           // fine LSBs
-  output logic               wide
+  output logic               wide,
+  output logic               edge_zone        // TDC saturated inside counts 0 and 1, sign only
 );
 
   localparam int COUNT_BITS    = 4;
   localparam int LEAD_MAX      = 127;
   localparam int PHASE_MAX     = 2047;
   localparam int COUNT_LSB     = 512;         // one DCO/2 period at 4 GHz in fine LSBs
-  // clk_div is s0 retimed by one DCO/2 clock, so it rises as the count
-  // enters 11000 and falls one position after s0 falls.
-  localparam int RISE_POSITION = 1;
+  // clk_div comes from its own flop on s0's input, so it rises as the count
+  // enters 10000 and falls with s0.
+  localparam int RISE_POSITION = 0;
 
   // GRAY CODE
 
@@ -39,9 +40,10 @@ module phase_ext (
 
   // FEEDBACK EDGE COUNTERS
 
-  // Both counters are cleared by the divider reset itself. clk_div stays low
-  // for at least one DCO/2 period after that reset is released, so the
-  // asynchronous release needs no synchroniser.
+  // Both counters are cleared by the divider reset itself. clk_div first
+  // rises on the counter's first clock, a DCO start delay after that reset
+  // is released, so the asynchronous release needs no synchroniser. The
+  // reset state 00000 decodes as the last position of cycle -1.
   logic [COUNT_BITS-1:0] rise_gray, fall_gray;
 
   always_ff @(posedge clk_div or negedge div_rst_n_div) begin
@@ -211,14 +213,24 @@ module phase_ext (
   // PHASE FOR THE FILTER
 
   // Counts 0 and 1 both place the feedback edge within one DCO/2 period of
-  // the reference, so the TDC is used there even when saturated; the count
-  // term would give the loop no drive at count 0. Outside, each count is
-  // worth 512 LSB, centred on its half period.
-  int wide_value;
+  // the reference. The TDC is used there while it is in range. Once it
+  // saturates, the phase is taken as an eighth of a count on the TDC's side,
+  // because its 52 LSB alone left the loop crawling through that period.
+  // Outside, each count is worth 512 LSB, centred on its half period.
+  localparam int SAT_CODE = 52;
+
+  int  wide_value;
+  logic tdc_saturated;
+
+  assign tdc_saturated = (tdc_phase == 8'(SAT_CODE)) || (tdc_phase == -8'(SAT_CODE));
 
   always_comb begin
-    wide       = (error_count < 0) || (error_count > 1);
-    wide_value = (2 * error_count - 1) * (COUNT_LSB / 2);
+    wide      = (error_count < 0) || (error_count > 1) || tdc_saturated;
+    edge_zone = tdc_saturated && error_count >= 0 && error_count <= 1;
+    if (error_count >= 0 && error_count <= 1)
+      wide_value = (tdc_phase > 0) ? COUNT_LSB / 8 : -COUNT_LSB / 8;
+    else
+      wide_value = (2 * error_count - 1) * (COUNT_LSB / 2);
     if (!wide)
       phase = 12'(tdc_phase);
     else if (wide_value > PHASE_MAX)

@@ -69,7 +69,7 @@ module pll_ctrl (
   logic                restart;
   logic signed [11:0]  wide_phase;
   logic signed [11:0]  count_error;
-  logic                wide;
+  logic                wide, edge_zone;
 
   phase_ext extension (
     .clk_ref      (clk_ref),
@@ -82,7 +82,8 @@ module pll_ctrl (
     .tdc_phase    (tdc_phase),
     .count_error  (count_error),
     .phase        (wide_phase),
-    .wide         (wide)
+    .wide         (wide),
+    .edge_zone    (edge_zone)
   );
 
   // REFERENCE LOSS
@@ -186,7 +187,7 @@ module pll_ctrl (
   // FILTER
 
   logic [7:0]  alpha, rho;
-  logic        filter_load, filter_hold, integral_only, filter_sat;
+  logic        filter_load, filter_hold, integral_only, filter_sat, gear, coast;
   logic [17:0] filter_load_word, integral, word;
   logic [5:0]  count;
 
@@ -199,6 +200,8 @@ module pll_ctrl (
     .load         (filter_load),
     .load_word    (filter_load_word),
     .hold         (filter_hold),
+    .gear         (gear),
+    .coast        (coast),
     .integral_only(integral_only),
     .integral     (integral),
     .word         (word),
@@ -251,6 +254,7 @@ module pll_ctrl (
     .wide_phase      (wide_phase),
     .count_error     (count_error),
     .wide            (wide),
+    .edge_zone       (edge_zone),
     .locked          (locked),
     .lor             (lor_ref),
     .integral        (integral),
@@ -263,6 +267,8 @@ module pll_ctrl (
     .filter_load_word(filter_load_word),
     .filter_hold     (filter_hold),
     .integral_only   (integral_only),
+    .gear            (gear),
+    .coast           (coast),
     .lock_clear      (lock_clear),
     .lock_enable     (lock_enable),
     .restart         (restart),

@@ -19,6 +19,7 @@ module sequencer (
   input  logic signed [11:0] wide_phase,
   input  logic signed [11:0] count_error,
   input  logic               wide,
+  input  logic               edge_zone,
   input  logic               locked,
   input  logic               lor,              // synchronised to clk_ref
   input  logic [17:0]        integral,
@@ -32,6 +33,8 @@ module sequencer (
   output logic [17:0]        filter_load_word,
   output logic               filter_hold,
   output logic               integral_only,
+  output logic               gear,             // acquisition gains in the filter
+  output logic               coast,            // integrator held while the phase gives its sign only
   output logic               lock_clear,
   output logic               lock_enable,      // readings are phase errors of the running loop
   output logic               restart,          // divider held in reset this cycle
@@ -83,6 +86,9 @@ module sequencer (
   localparam int RELOCK_LIMIT    = 125;
   localparam int CLAMP_LIMIT     = 16;
   localparam int END_CYCLES      = 8;
+  localparam int ACQUIRE_END     = 2;                  // shorter run at an end while acquiring
+  localparam int GEAR_CYCLES     = 48;
+  localparam int STALL_CYCLES    = 4;
   localparam int TRIM_SETTLE     = 6;
   localparam int TRIM_LAST       = TRIM_SETTLE + 6;    // last cycle of one tap position
   localparam int RAMP_DIVIDE     = 10;                 // cycle in which the divider starts
@@ -93,6 +99,7 @@ module sequencer (
 
   localparam logic [17:0] UNIT       = 18'd4096;
   localparam logic [17:0] MID_WORD   = 18'd24 << 12;
+  localparam logic [17:0] SEARCH_WORD = 18'd16 << 12;
   localparam logic [17:0] TOP_WORD   = 18'd48 << 12;
   localparam logic [17:0] LOW_EDGE   = 18'd4 << 12;
   localparam logic [17:0] HIGH_EDGE  = 18'd44 << 12;
@@ -125,13 +132,13 @@ module sequencer (
     return 4'((5'd1 << code) - 5'd1);
   endfunction
 
-  function automatic logic [2:0] search_window(input logic [2:0] bit_index);
+  function automatic logic [3:0] search_window(input logic [2:0] bit_index);
     case (bit_index)
-      3'd3:    return 3'd3;
-      3'd2:    return 3'd4;
-      3'd1:    return 3'd6;
-      3'd0:    return 3'd7;
-      default: return 3'd2;
+      3'd3:    return 4'd3;
+      3'd2:    return 4'd4;
+      3'd1:    return 4'd6;
+      3'd0:    return 4'd8;
+      default: return 4'd2;
     endcase
   endfunction
 
@@ -148,6 +155,12 @@ module sequencer (
   // REGISTERS
 
   logic [7:0]       timer;
+  logic [6:0]       ratio_timer;             // cycles since the ratio came into work, to its lock
+  logic [5:0]       gear_timer;
+  logic signed [11:0] window_start;          // count error at the start of a search window
+  logic signed [11:0] stall_error;
+  logic [1:0]       stall_timer;
+  logic             reanchor;                // restart of the divider alone, integrator kept
   logic [2:0]       pass;
   logic             single;                  // one-ratio search after a failed relock
   logic             trim_pending;
@@ -214,16 +227,19 @@ module sequencer (
   // The integrator, not the word, is watched, so the proportional path's
   // noise does not reset the count near an end.
   logic tracking, near_low, near_high, track_up, track_down, clamped_slip;
+  logic [2:0] end_limit;
+
+  assign end_limit = (state == ACQUIRE) ? 3'(ACQUIRE_END - 1) : 3'(END_CYCLES - 1);
   logic [17:0] step_up_word, step_down_word;
 
   assign near_low       = integral < LOW_EDGE;
   assign near_high      = integral > HIGH_EDGE;
-  assign tracking       = (state == ACQUIRE && timer != 8'd0) ||
+  assign tracking       = (state == ACQUIRE && timer > 8'd1) ||
                           (state == RELOCK && timer >= 8'd4) ||
                           ((state == LOCKED || state == HANDOVER) && !hold);
-  assign track_up       = tracking && near_high && end_high && end_count == 3'(END_CYCLES - 1) &&
+  assign track_up       = tracking && near_high && end_high && end_count == end_limit &&
                           coarse != 7'd127;
-  assign track_down     = tracking && near_low && !end_high && end_count == 3'(END_CYCLES - 1) &&
+  assign track_down     = tracking && near_low && !end_high && end_count == end_limit &&
                           coarse != 7'd0;
   assign step_up_word   = {step_up[work], 9'd0};
   assign step_down_word = {step_down[work], 9'd0};
@@ -250,10 +266,16 @@ module sequencer (
         filter_load      = 1'b1;
         filter_load_word = (enable && preset) ? band_word_selected : '0;
       end
-      BIAS, SEARCH:
+      BIAS:
         filter_load = 1'b1;
-      ACQUIRE:
-        filter_load = (timer == 8'd0);
+      SEARCH: begin
+        filter_load      = 1'b1;
+        filter_load_word = SEARCH_WORD;
+      end
+      ACQUIRE: begin
+        filter_load = (timer == 8'd0) && !reanchor;
+        filter_hold = (timer == 8'd0) && reanchor;
+      end
       TRIM:
         filter_hold = (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST));
       RAMP: begin
@@ -372,6 +394,12 @@ module sequencer (
     if (!rst_n) begin
       state          <= IDLE;
       timer          <= '0;
+      ratio_timer    <= '0;
+      gear_timer     <= '0;
+      window_start   <= '0;
+      stall_error    <= '0;
+      stall_timer    <= '0;
+      reanchor       <= 1'b0;
       pass           <= '0;
       work           <= '0;
       single         <= 1'b0;
@@ -435,13 +463,21 @@ module sequencer (
     end else begin
       timer      <= timer + 8'd1;
       lock_clear <= 1'b0;
+
+      if (state == SEARCH || state == ACQUIRE)
+        ratio_timer <= ratio_timer + 7'(ratio_timer != 7'd127);
+      else
+        ratio_timer <= '0;
+
+      if (gear_timer != '0)
+        gear_timer <= gear_timer - 6'd1;
       band_write <= 1'b0;
       gain_write <= 1'b0;
       trim_write <= 1'b0;
 
       // TRACKING COUNTERS
 
-      if (tracking && (near_low || near_high) && near_high == end_high && end_count != 3'(END_CYCLES - 1))
+      if (tracking && (near_low || near_high) && near_high == end_high && end_count != end_limit)
         end_count <= end_count + 3'd1;
       else if (tracking && (near_low || near_high) && near_high != end_high) begin
         end_count <= '0;
@@ -575,40 +611,51 @@ module sequencer (
 
         // BAND SEARCH
 
-        // Timer 0 is the cycle with the DCO and divider held; the bit is
-        // decided a window plus one registered cycle after the release.
-        SEARCH:
+        // The DCO and divider restart once, on the edge after timer 0, and
+        // then run through every bit. A window's count error is read two
+        // edges after its samples (timer 2 and window + 2). Taking the
+        // difference cancels the divider's start delay, which a single
+        // reading would add to every decision as a bias towards fast.
+        SEARCH: begin
           if (timer == 8'd0) begin
             dco_en    <= 1'b1;
             div_rst_n <= 1'b1;
-          end else if (timer == 8'(search_window(bit_index)) + 8'd1) begin
+          end
+          if (timer == 8'd2)
+            window_start <= count_error;
+          if (timer == 8'(search_window(bit_index)) + 8'd2) begin
             logic slow;
             logic [6:0] decided;
-            // The divider restarts one DCO/2 period and its start delay behind
-            // the reference, so a count error of 2 is on frequency; the converter
-            // is out of range there and takes no part.
-            slow = count_error > 12'sd1;
+            slow    = count_error >= window_start;
             decided = slow ? coarse : coarse & ~(7'd1 << bit_index);
-            timer     <= '0;
-            dco_en    <= 1'b0;
-            div_rst_n <= 1'b0;
+            timer   <= 8'd1;
             if (bit_index == 3'd0) begin
               state      <= ACQUIRE;
+              timer      <= '0;
               coarse     <= decided;
               lock_clear <= 1'b1;
+              reanchor   <= 1'b0;
+              div_rst_n  <= 1'b0;
             end else begin
               bit_index <= bit_index - 3'd1;
               coarse    <= decided | (7'd1 << (bit_index - 3'd1));
             end
           end
+        end
 
         // ACQUISITION
 
+        // Once the count error stops moving while it is still wide, the
+        // frequency is found and only whole divider cycles of phase are
+        // left. The divider alone restarts then, because the fine range
+        // would take about 12 cycles to unwind each one.
         ACQUIRE:
           if (timer == 8'd0) begin
-            dco_en    <= 1'b1;
-            div_rst_n <= 1'b1;
-          end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || timer == 8'(ACQUIRE_LIMIT)) begin
+            dco_en      <= 1'b1;
+            div_rst_n   <= 1'b1;
+            gear_timer  <= 6'(GEAR_CYCLES);
+            stall_timer <= '0;
+          end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || ratio_timer == 7'(ACQUIRE_LIMIT - 1)) begin
             state     <= FAIL;
             cal_fail  <= 1'b1;
             sel_state <= 1'b0;
@@ -625,6 +672,17 @@ module sequencer (
               ramp_delta     <= RAMP_STEP;
               ramp_tries     <= '0;
               ramp_saturated <= 1'b0;
+            end
+          end else if (timer >= 8'd3) begin
+            stall_timer <= stall_timer + 2'd1;
+            if (stall_timer == 2'(STALL_CYCLES - 1)) begin
+              stall_error <= count_error;
+              if ((count_error > 12'sd1 || count_error < 12'sd0) && count_error == stall_error &&
+                  !track_up && !track_down) begin
+                timer     <= '0;
+                reanchor  <= 1'b1;
+                div_rst_n <= 1'b0;
+              end
             end
           end
 
@@ -786,7 +844,8 @@ module sequencer (
               div_rst_n <= 1'b0;
           end
           if (timer == 8'd3) begin
-            div_rst_n <= 1'b1;
+            div_rst_n  <= 1'b1;
+            gear_timer <= 6'(GEAR_CYCLES);
             if (relock_new) begin
               work   <= ratio;
               coarse <= coarse_selected;
@@ -922,6 +981,12 @@ module sequencer (
   end
 
   assign restart = !div_rst_n;
+  assign gear    = gear_timer != '0;
+
+  // Inside counts 0 and 1 with the TDC saturated the phase is known only to
+  // one side, and integrating that sign overshoots the frequency by whole
+  // bands. The proportional path alone walks the phase through the period.
+  assign coast   = use_wide && edge_zone;
 
   // MODULUS ON THE FALLING EDGE
 

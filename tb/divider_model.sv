@@ -36,12 +36,12 @@ module divider_model #(
     else
       count <= (count >= m - 4'd1) ? 4'd0 : count + 4'd1;
 
-  assign divided = (count < (m >> 1));
+  assign divided = (count < ((m + 4'd1) >> 1));
 
   // STATE BITS
 
-  // Position p counts from the pattern 10000, one DCO/2 period before the
-  // output rises, so count 0 is position 1. Odd M skips the all-zero state.
+  // The output is s0 from its own flop, so it rises as the count enters
+  // 10000 and count 0 is position 0. Odd M skips the all-zero state.
   function automatic logic [4:0] johnson(input int position, input int modulus);
     int length;
     logic [4:0] bits;
@@ -55,7 +55,7 @@ module divider_model #(
     return bits;
   endfunction
 
-  always @* pattern = (count >= m || m < 4'd6) ? 5'd0 : johnson((int'(count) + 1) % int'(m), int'(m));
+  always @* pattern = (count >= m || m < 4'd6) ? 5'd0 : johnson(int'(count), int'(m));
 
   always @(divided) out <= #(DELAY_PS) divided;
   always @(pattern) state <= #(DELAY_PS) pattern;

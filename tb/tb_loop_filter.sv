@@ -12,6 +12,8 @@ module tb_loop_filter;
   logic               load          = 1'b0;
   logic [17:0]        load_word     = '0;
   logic               hold          = 1'b0;
+  logic               gear          = 1'b0;
+  logic               coast         = 1'b0;
   logic               integral_only = 1'b0;
   logic [17:0]        integral;
   logic [17:0]        word;
@@ -192,6 +194,24 @@ module tb_loop_filter;
       @(negedge clk_ref);
       hold = 1'b0;
     end
+
+    // ACQUISITION GEAR
+
+    // alpha 12 becomes 18 and rho 20 becomes 160, so a phase of 64 moves
+    // the integrator by 2.5 units and puts 18 units on the word.
+    alpha = 8'd12;
+    rho   = 8'd20;
+    preset_word(20 * 16);
+    @(negedge clk_ref);
+    gear = 1'b1;
+    cycle(64);
+    check(integral == 18'(20 * ONE + 160 * 64), "geared integral step");
+    check(word == 18'(20 * ONE + 160 * 64 + 18 * 64 * 64), "geared proportional path");
+    @(negedge clk_ref);
+    gear = 1'b0;
+    preset_word(20 * 16);
+    cycle(64);
+    check(word == 18'(20 * ONE + 20 * 64 + 12 * 64 * 64), "gains back after the gear");
 
     // DELTA-SIGMA AVERAGE
 

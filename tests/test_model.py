@@ -198,7 +198,7 @@ def test_plant_period_at_the_4ghz_codes(typical):
 def test_first_feedback_edge_after_a_restart(typical):
     model = running_plant(typical, 91, 24, 8, restart=400e-9)
     first = rising(model.advance(400e-9, 410e-9))[0]
-    expected = 400e-9 + 100e-12 + 2 / 4e9 + 41.4e-12
+    expected = 400e-9 + 100e-12 + 41.4e-12         # the first counter clock takes 10000
     assert first == pytest.approx(expected, abs=1e-15)
 
 
@@ -214,24 +214,24 @@ def test_johnson_pattern_and_clock_at_each_position(typical, modulus):
     model = running_plant(typical, 91, 24, modulus)
     half = 2 / 4e9
     delay = typical["divider_delay_ps"] * 1e-12
-    start = rising(model.advance(500e-9, 520e-9))[0] - half - delay    # position 0 starts here
+    start = rising(model.advance(500e-9, 520e-9))[0] - delay    # position 0 starts here
     sequence = plant.SEQUENCES[modulus]
     for position in range(2 * modulus):
         sample = start + delay + (position + 0.5) * half
         text = sequence[position % modulus]
         bits = sum(int(digit) << index for index, digit in enumerate(text))
         assert model.state_at(sample) == bits
-    fall = {6: 4, 7: 5, 8: 5, 9: 6, 10: 6}[modulus]
-    edges = model.advance(start + delay, start + delay + modulus * half)
+    fall = {6: 3, 7: 4, 8: 4, 9: 5, 10: 5}[modulus]
+    edges = model.advance(start + delay - half / 2, start + delay + (modulus - 0.5) * half)
     assert [level for _, level in edges] == [1, 0]
-    assert edges[0][0] == pytest.approx(start + half + delay, abs=1e-15)
+    assert edges[0][0] == pytest.approx(start + delay, abs=1e-15)
     assert edges[1][0] == pytest.approx(start + fall * half + delay, abs=1e-15)
 
 
 def test_odd_wrap_reads_a_neighbouring_half_pattern(typical):
     model = running_plant(typical, 91, 24, 7)
     half = 2 / 4e9
-    start = rising(model.advance(500e-9, 520e-9))[0] - half + 7 * half    # a wrap, as s changes
+    start = rising(model.advance(500e-9, 520e-9))[0] + 7 * half    # a wrap, as s changes
     model.wrap_skew_s = 10e-12
     assert model.state_at(start + 5e-12) == 0b01001                 # 10010, s0 up, s3 not yet down
     model.wrap_skew_s = -10e-12
@@ -239,10 +239,10 @@ def test_odd_wrap_reads_a_neighbouring_half_pattern(typical):
     assert model.state_at(start + 20e-12) == 0b00001
 
 
-def test_reset_holds_the_first_state_and_enable_stops_the_phase(typical):
+def test_reset_clears_the_state_and_enable_stops_the_phase(typical):
     model = running_plant(typical, 91, 24, 8)
     model.apply(600e-9, {"div_rst_n": 0})
-    assert model.state_at(610e-9) == 0b00001
+    assert model.state_at(610e-9) == 0                               # every flop cleared
     assert not rising(model.advance(610e-9, 700e-9)).size
     model.apply(700e-9, {"div_rst_n": 1, "dco_en": 0})
     assert not model.advance(710e-9, 800e-9)

@@ -14,6 +14,8 @@ AFTER_EDGE = 10_000           # codes read 10 ps after each clk_ref edge
 STATE_LEAD = 100_000          # s settles 100 ps before the reference edge
 CONVERT_DELAY = 1_200_000     # qc, qf valid after the reference edge
 
+TRACE = open(os.environ["LOGIC_BENCH_TRACE"], "w") if os.environ.get("LOGIC_BENCH_TRACE") else None
+
 CTRL, STATUS, BAND, GAIN, TRIM, PHASE = 0, 1, 2, 7, 12, 13
 
 PLANT_CODES = ("coarse", "fine_count", "m", "g", "cal", "dco_en", "div_rst_n", "bias_en")
@@ -211,6 +213,13 @@ class Bench:
         record["phase_ps"] = None
         record["index"] = len(self.records)
         self.records.append(record)
+        if TRACE:
+            TRACE.write(f"{record['index']} st {record['state']} r {record['ratio']} c {record['coarse']} "
+                        f"f {record['fine_count']} ce {dut.extension.count_error.value.to_signed()} "
+                        f"ph {dut.filter_phase.value.to_signed()} int {int(dut.integral.value) / 4096:.2f} "
+                        f"g {int(dut.gear.value)} lk {record['locked']} pos {dut.extension.sampled_position.value.to_signed()} "
+                        f"cyc {int(dut.extension.cycles.value)} lead {dut.extension.lead.value.to_signed()} "
+                        f"anc {int(dut.extension.anchored.value)} s {int(dut.s.value):05b}\n")
         tick, self._tick = self._tick, Event()
         tick.set()
 

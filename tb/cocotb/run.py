@@ -30,7 +30,7 @@ def main():
                  timescale=("1ps", "1fs"), always=True)
     runner.test(hdl_toplevel="pll_ctrl", test_module="cases", build_dir=BUILD, test_dir=BUILD,
                 testcase=args.case, seed=1, results_xml=str(BUILD / "results.xml"),
-                extra_env={"LOGIC_BENCH_RESULTS": str(results), "COCOTB_LOG_LEVEL":
+                extra_env={"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_TRACE": os.environ.get("LOGIC_BENCH_TRACE", ""), "COCOTB_LOG_LEVEL":
                            os.environ.get("COCOTB_LOG_LEVEL", "WARNING")})
 
 
