@@ -10,6 +10,7 @@ module loop_filter (
   input  logic               hold,         // integrator and word frozen, dither running
   input  logic               gear,         // acquisition gains, alpha x 1.5 and rho x 8
   input  logic               coast,        // integrator held, proportional path running
+  input  logic               zone_step,    // integrator steps a fixed amount by the phase's sign
   input  logic               integral_only, // proportional path off
   output logic [17:0]        integral,
   output logic [17:0]        word,         // 12 fractional bits
@@ -20,6 +21,7 @@ module loop_filter (
   localparam int FRAC  = 12;
   localparam int WIDTH = 32;
   localparam logic signed [WIDTH-1:0] WORD_MAX = WIDTH'(48 << FRAC);
+  localparam logic signed [WIDTH-1:0] ZONE_STEP = WIDTH'(4 << FRAC);
 
   logic [3:0] dither;
 
@@ -40,6 +42,7 @@ module loop_filter (
   // filter alpha + rho / (1 - 1/z).
   logic signed [WIDTH-1:0] proportional, step, integral_sum, word_sum;
   logic [17:0]             integral_next, word_next, word_applied, load_limited;
+  logic [17:0]             integral_zone, integral_update;
   logic [8:0]              alpha_used;
   logic [10:0]             rho_used;
 
@@ -49,7 +52,12 @@ module loop_filter (
   assign step          = WIDTH'($signed({1'b0, rho_used}) * phase);
   assign integral_sum  = $signed({14'd0, integral}) + step;
   assign integral_next = limit(integral_sum);
-  assign word_sum      = $signed({14'd0, integral_next}) + (integral_only ? '0 : proportional);
+
+  // Where the phase gives only its sign, a proportional-size step on the
+  // integrator overshoots by whole bands, so it walks by a fixed step.
+  assign integral_zone   = limit($signed({14'd0, integral}) + (phase < 0 ? -ZONE_STEP : ZONE_STEP));
+  assign integral_update = zone_step ? integral_zone : integral_next;
+  assign word_sum        = $signed({14'd0, integral_update}) + (integral_only ? '0 : proportional);
   assign word_next     = limit(word_sum);
   assign load_limited  = limit(WIDTH'(load_word));
 
@@ -96,8 +104,8 @@ module loop_filter (
       // the word, so a freeze on the clamped word would stall the pull-in.
       if (load)
         integral <= load_limited;
-      else if (!hold && !coast)
-        integral <= integral_next;
+      else if (!hold && (zone_step || !coast))
+        integral <= integral_update;
       word   <= word_applied;
       dither <= dither_sum[3:0];
       count  <= count_next;

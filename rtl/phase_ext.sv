@@ -214,10 +214,11 @@ module phase_ext (
 
   // Counts 0 and 1 both place the feedback edge within one DCO/2 period of
   // the reference. The TDC is used there while it is in range. Once it
-  // saturates, the phase is taken as an eighth of a count on the TDC's side,
-  // because its 52 LSB alone left the loop crawling through that period.
+  // saturates, the phase is taken as 96 LSB on the TDC's side, because its
+  // 52 LSB alone left the loop crawling through that period.
   // Outside, each count is worth 512 LSB, centred on its half period.
-  localparam int SAT_CODE = 52;
+  localparam int SAT_CODE   = 52;
+  localparam int ZONE_VALUE = 96;
 
   int  wide_value;
   logic tdc_saturated;
@@ -228,7 +229,7 @@ module phase_ext (
     wide      = (error_count < 0) || (error_count > 1) || tdc_saturated;
     edge_zone = tdc_saturated && error_count >= 0 && error_count <= 1;
     if (error_count >= 0 && error_count <= 1)
-      wide_value = (tdc_phase > 0) ? COUNT_LSB / 8 : -COUNT_LSB / 8;
+      wide_value = (tdc_phase > 0) ? ZONE_VALUE : -ZONE_VALUE;
     else
       wide_value = (2 * error_count - 1) * (COUNT_LSB / 2);
     if (!wide)

@@ -187,7 +187,7 @@ module pll_ctrl (
   // FILTER
 
   logic [7:0]  alpha, rho;
-  logic        filter_load, filter_hold, integral_only, filter_sat, gear, coast;
+  logic        filter_load, filter_hold, integral_only, filter_sat, gear, coast, zone_step;
   logic [17:0] filter_load_word, integral, word;
   logic [5:0]  count;
 
@@ -202,6 +202,7 @@ module pll_ctrl (
     .hold         (filter_hold),
     .gear         (gear),
     .coast        (coast),
+    .zone_step    (zone_step),
     .integral_only(integral_only),
     .integral     (integral),
     .word         (word),
@@ -269,6 +270,7 @@ module pll_ctrl (
     .integral_only   (integral_only),
     .gear            (gear),
     .coast           (coast),
+    .zone_step       (zone_step),
     .lock_clear      (lock_clear),
     .lock_enable     (lock_enable),
     .restart         (restart),

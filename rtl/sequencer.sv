@@ -35,6 +35,7 @@ module sequencer (
   output logic               integral_only,
   output logic               gear,             // acquisition gains in the filter
   output logic               coast,            // integrator held while the phase gives its sign only
+  output logic               zone_step,        // integrator walks by the phase's sign
   output logic               lock_clear,
   output logic               lock_enable,      // readings are phase errors of the running loop
   output logic               restart,          // divider held in reset this cycle
@@ -87,9 +88,10 @@ module sequencer (
   localparam int CLAMP_LIMIT     = 16;
   localparam int END_CYCLES      = 8;
   localparam int ACQUIRE_END     = 2;                  // shorter run at an end while acquiring
+  localparam logic [2:0] ZONE_WAIT = 3'd6;             // zone cycles on one side before the walk
   localparam int GEAR_CYCLES     = 48;
   localparam int STALL_CYCLES    = 4;
-  localparam int TRIM_SETTLE     = 6;
+  localparam int TRIM_SETTLE     = 4;
   localparam int TRIM_LAST       = TRIM_SETTLE + 6;    // last cycle of one tap position
   localparam int RAMP_DIVIDE     = 10;                 // cycle in which the divider starts
   localparam int RAMP_DONE       = RAMP_DIVIDE + 10;
@@ -103,6 +105,7 @@ module sequencer (
   localparam logic [17:0] TOP_WORD   = 18'd48 << 12;
   localparam logic [17:0] LOW_EDGE   = 18'd4 << 12;
   localparam logic [17:0] HIGH_EDGE  = 18'd44 << 12;
+  localparam logic signed [21:0] BAND_WORD = 22'sd31 <<< 12;   // pair step taken for the estimate
   localparam logic [8:0]  NOMINAL_STEP = 9'd264;       // 33 units in eighths, fine range / 1.44
   localparam logic [5:0]  RAMP_STEP  = 6'd32;          // 2 units in sixteenths
 
@@ -132,13 +135,48 @@ module sequencer (
     return 4'((5'd1 << code) - 5'd1);
   endfunction
 
-  function automatic logic [3:0] search_window(input logic [2:0] bit_index);
+  // The last window sets the frequency estimate, so it is longer at the
+  // low ratios, where one count is the most fine units.
+  function automatic int estimate_cycles(input logic [3:0] modulus_value);
+    case (modulus_value)
+      4'd6:    return 20;
+      4'd7:    return 16;
+      default: return 12;
+    endcase
+  endfunction
+
+  function automatic logic [4:0] search_window(input logic [2:0] bit_index, input logic [3:0] modulus_value);
     case (bit_index)
-      3'd3:    return 4'd3;
-      3'd2:    return 4'd4;
-      3'd1:    return 4'd6;
-      3'd0:    return 4'd8;
-      default: return 4'd2;
+      3'd3:    return 5'd3;
+      3'd2:    return 5'd3;
+      3'd1:    return 5'd4;
+      3'd0:    return 5'(estimate_cycles(modulus_value));
+      default: return 5'd2;
+    endcase
+  endfunction
+
+  // Fine units a LSB of phase change a cycle, in 1/4096 unit, from a
+  // nominal loop gain of 1.9 LSB a unit a cycle at N = 16, scaled by N.
+  function automatic logic [11:0] capture_gain(input logic [3:0] modulus_value);
+    case (modulus_value)
+      4'd6:    return 12'd2874;
+      4'd7:    return 12'd2464;
+      4'd9:    return 12'd1916;
+      4'd10:   return 12'd1725;
+      default: return 12'd2156;
+    endcase
+  endfunction
+
+  // Fine units a count over the estimate window, in 1/4096 unit. One count
+  // in W cycles is 1/(W M) of the frequency, taken with the typical fine
+  // unit (1.69 MHz at 4 GHz), which scales with the square of the frequency.
+  function automatic logic [17:0] estimate_gain(input logic [3:0] modulus_value);
+    case (modulus_value)
+      4'd6:    return 18'd107918;
+      4'd7:    return 18'd99109;
+      4'd9:    return 18'd79939;
+      4'd10:   return 18'd64751;
+      default: return 18'd101173;
     endcase
   endfunction
 
@@ -161,6 +199,9 @@ module sequencer (
   logic signed [11:0] stall_error;
   logic [1:0]       stall_timer;
   logic             reanchor;                // restart of the divider alone, integrator kept
+  logic [17:0]      acquire_word;            // integrator at the start of the acquisition
+  logic [2:0]       zone_cycles;
+  logic             zone_late;
   logic [2:0]       pass;
   logic             single;                  // one-ratio search after a failed relock
   logic             trim_pending;
@@ -171,6 +212,9 @@ module sequencer (
   logic [3:0]       m_next;
   logic             relock_new;
   logic             from_preset;
+  logic signed [7:0] phase_previous;         // TDC reading of the edge before
+  logic             sat_previous, sat_before;
+  logic signed [19:0] word_previous;         // word behind the last phase change, on the present band
 
   logic [2:0]       end_count;
   logic             end_high;
@@ -246,6 +290,80 @@ module sequencer (
   assign clamped_slip   = (integral == TOP_WORD && filter_phase > 0 && coarse == 7'd127) ||
                           (integral == '0 && filter_phase < 0 && coarse == 7'd0);
 
+  // FREQUENCY CAPTURE
+
+  // The first two TDC readings in range after a saturated one give the
+  // frequency error of the word between them. The integrator takes that word
+  // plus the error over a nominal gain, because the wide phase alone pulls in
+  // too slowly. Only the first pair is used, so the proportional path is not
+  // lost to repeated loads.
+  logic               capture;
+  logic signed [8:0]  phase_change;
+  logic signed [21:0] capture_sum, capture_band;
+  logic [17:0]        capture_word;
+  logic [6:0]         capture_coarse;
+
+  assign phase_change = 9'(tdc_phase) - 9'(phase_previous);
+  assign capture      = state == ACQUIRE && timer >= 8'd3 && !tdc_sat && !sat_previous && sat_before;
+  assign capture_sum  = 22'(word_previous) +
+                        22'(phase_change) * 22'(signed'({1'b0, capture_gain(modulus(work))}));
+
+  // A result outside 4..44 units moves the coarse code at once.
+  always_comb begin
+    capture_band   = capture_sum;
+    capture_coarse = coarse;
+    if (capture_sum > 22'(signed'({1'b0, HIGH_EDGE})) && coarse != 7'd127) begin
+      capture_band   = capture_sum - BAND_WORD;
+      capture_coarse = coarse + 7'd1;
+    end else if (capture_sum < 22'(signed'({1'b0, LOW_EDGE})) && coarse != 7'd0) begin
+      capture_band   = capture_sum + BAND_WORD;
+      capture_coarse = coarse - 7'd1;
+    end
+    if (capture_band < 0)
+      capture_word = '0;
+    else if (capture_band > 22'(signed'({1'b0, TOP_WORD})))
+      capture_word = TOP_WORD;
+    else
+      capture_word = 18'(capture_band);
+  end
+
+  // FREQUENCY ESTIMATE
+
+  // The last search window can leave the band two off. Its count error
+  // slope gives the frequency error at the trial code, which sets the
+  // integrator for the acquisition and, outside 4..44 units, the coarse code.
+  logic               search_slow;
+  logic [6:0]         search_decided;
+  logic signed [11:0] estimate_counts;
+  logic signed [21:0] estimate_sum;
+  logic [17:0]        estimate_word;
+  logic [6:0]         estimate_coarse;
+
+  assign search_slow     = count_error >= window_start;
+  assign search_decided  = search_slow ? coarse : coarse & ~(7'd1 << bit_index);
+  assign estimate_counts = count_error - window_start;
+
+  always_comb begin
+    estimate_sum    = 22'(signed'({1'b0, SEARCH_WORD})) + (search_slow ? 22'sd0 : BAND_WORD) +
+                      22'(estimate_counts) * 22'(signed'({1'b0, estimate_gain(modulus(work))}));
+    estimate_coarse = search_decided;
+    for (int step = 0; step < 3; step++) begin
+      if (estimate_sum > 22'(signed'({1'b0, HIGH_EDGE})) && estimate_coarse != 7'd127) begin
+        estimate_sum    = estimate_sum - BAND_WORD;
+        estimate_coarse = estimate_coarse + 7'd1;
+      end else if (estimate_sum < 22'(signed'({1'b0, LOW_EDGE})) && estimate_coarse != 7'd0) begin
+        estimate_sum    = estimate_sum + BAND_WORD;
+        estimate_coarse = estimate_coarse - 7'd1;
+      end
+    end
+    if (estimate_sum < 0)
+      estimate_word = '0;
+    else if (estimate_sum > 22'(signed'({1'b0, TOP_WORD})))
+      estimate_word = TOP_WORD;
+    else
+      estimate_word = 18'(estimate_sum);
+  end
+
   // FILTER CONTROL
 
   logic [15:0] band_selected;
@@ -273,8 +391,15 @@ module sequencer (
         filter_load_word = SEARCH_WORD;
       end
       ACQUIRE: begin
-        filter_load = (timer == 8'd0) && !reanchor;
-        filter_hold = (timer == 8'd0) && reanchor;
+        // The phase read on timer 1 and 2 still comes from before the
+        // restart, so the filter waits for the first fresh reading.
+        filter_load      = (timer == 8'd0) && !reanchor;
+        filter_load_word = acquire_word;
+        filter_hold      = (timer <= 8'd2) && (reanchor || timer != 8'd0);
+        if (capture) begin
+          filter_load      = 1'b1;
+          filter_load_word = capture_word;
+        end
       end
       TRIM:
         filter_hold = (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST));
@@ -295,7 +420,9 @@ module sequencer (
         if (timer == 8'd3 && relock_new) begin
           filter_load      = 1'b1;
           filter_load_word = band_word_selected;
-        end
+        end else if (!relock_new)
+          // The readings up to timer 5 still count from before the restart.
+          filter_hold = timer <= 8'd5;
       LOCKED, HANDOVER, PRESET:
         filter_hold = hold;
       default:
@@ -400,6 +527,9 @@ module sequencer (
       stall_error    <= '0;
       stall_timer    <= '0;
       reanchor       <= 1'b0;
+      acquire_word   <= MID_WORD;
+      zone_cycles    <= '0;
+      zone_late      <= 1'b0;
       pass           <= '0;
       work           <= '0;
       single         <= 1'b0;
@@ -412,6 +542,10 @@ module sequencer (
       m_next         <= '0;
       relock_new     <= 1'b0;
       from_preset    <= 1'b0;
+      phase_previous <= '0;
+      sat_previous   <= 1'b1;
+      sat_before     <= 1'b1;
+      word_previous  <= '0;
       end_count      <= '0;
       end_high       <= 1'b0;
       clamp_count    <= '0;
@@ -464,6 +598,28 @@ module sequencer (
       timer      <= timer + 8'd1;
       lock_clear <= 1'b0;
 
+      phase_previous <= tdc_phase;
+      sat_previous   <= tdc_sat;
+      sat_before     <= sat_previous;
+
+      zone_late <= tdc_phase > 0;
+      if (!(use_wide && edge_zone) || (tdc_phase > 0) != zone_late)
+        zone_cycles <= '0;
+      else if (zone_cycles != ZONE_WAIT)
+        zone_cycles <= zone_cycles + 3'd1;
+
+      // A tracking step shifts the word to the new band, so that a capture
+      // straddling the step adds its error to the right base.
+      if (track_up)
+        word_previous <= 20'(signed'({2'b0, word})) - 20'(signed'({2'b0, step_up_word}));
+      else if (track_down)
+        word_previous <= 20'(signed'({2'b0, word})) + 20'(signed'({2'b0, step_down_word}));
+      else if (capture)
+        word_previous <= 20'(signed'({2'b0, word})) +
+                         ((capture_coarse > coarse) ? -20'(BAND_WORD) : (capture_coarse < coarse) ? 20'(BAND_WORD) : 20'sd0);
+      else
+        word_previous <= 20'(signed'({2'b0, word}));
+
       if (state == SEARCH || state == ACQUIRE)
         ratio_timer <= ratio_timer + 7'(ratio_timer != 7'd127);
       else
@@ -506,6 +662,8 @@ module sequencer (
         learn_timer     <= 8'(LEARN_CYCLES);
         learn_up        <= 1'b0;
         learn_start     <= integral;
+      end else if (capture && capture_coarse != coarse) begin
+        coarse <= capture_coarse;
       end else if (learn_timer == 8'd1 && tracking) begin
         learn_timer <= '0;
         if (learn_up && learn_start > integral + (18'd8 << 12) && learn_start < integral + TOP_WORD)
@@ -623,22 +781,19 @@ module sequencer (
           end
           if (timer == 8'd2)
             window_start <= count_error;
-          if (timer == 8'(search_window(bit_index)) + 8'd2) begin
-            logic slow;
-            logic [6:0] decided;
-            slow    = count_error >= window_start;
-            decided = slow ? coarse : coarse & ~(7'd1 << bit_index);
-            timer   <= 8'd1;
+          if (timer == 8'(search_window(bit_index, modulus(work))) + 8'd2) begin
+            timer <= 8'd1;
             if (bit_index == 3'd0) begin
-              state      <= ACQUIRE;
-              timer      <= '0;
-              coarse     <= decided;
-              lock_clear <= 1'b1;
-              reanchor   <= 1'b0;
-              div_rst_n  <= 1'b0;
+              state        <= ACQUIRE;
+              timer        <= '0;
+              coarse       <= estimate_coarse;
+              acquire_word <= estimate_word;
+              lock_clear   <= 1'b1;
+              reanchor     <= 1'b0;
+              div_rst_n    <= 1'b0;
             end else begin
               bit_index <= bit_index - 3'd1;
-              coarse    <= decided | (7'd1 << (bit_index - 3'd1));
+              coarse    <= search_decided | (7'd1 << (bit_index - 3'd1));
             end
           end
         end
@@ -716,6 +871,7 @@ module sequencer (
               trim_pending <= 1'b0;
               state        <= ACQUIRE;
               timer        <= 8'd1;
+              gear_timer   <= 6'(GEAR_CYCLES);
               lock_clear   <= 1'b1;
             end else
               trim_n <= trim_n + 4'd1;
@@ -745,7 +901,7 @@ module sequencer (
           if (timer == 8'd9) begin
             logic signed [10:0] slope_sum;
             logic [9:0]         difference;
-            slope_sum  = 11'(phase_middle) * 11'sd2 - 11'(phase_first) - 11'(tdc_phase);
+            slope_sum  = 11'(phase_first) + 11'(tdc_phase) - 11'(phase_middle) * 11'sd2;
             difference = 10'((ramp_plus - ramp_minus) >> 8);
             if (ramp_saturated || tdc_sat || slope_sum <= 0 || difference == '0) begin
               timer          <= '0;
@@ -984,9 +1140,11 @@ module sequencer (
   assign gear    = gear_timer != '0;
 
   // Inside counts 0 and 1 with the TDC saturated the phase is known only to
-  // one side, and integrating that sign overshoots the frequency by whole
-  // bands. The proportional path alone walks the phase through the period.
-  assign coast   = use_wide && edge_zone;
+  // one side. The proportional kick alone moves the phase for the first
+  // cycles, because the restart leaves it there even at the right frequency.
+  // After that the integrator walks by the sign.
+  assign coast     = use_wide && edge_zone;
+  assign zone_step = coast && zone_cycles == ZONE_WAIT;
 
   // MODULUS ON THE FALLING EDGE
 

@@ -14,6 +14,7 @@ module tb_loop_filter;
   logic               hold          = 1'b0;
   logic               gear          = 1'b0;
   logic               coast         = 1'b0;
+  logic               zone_step     = 1'b0;
   logic               integral_only = 1'b0;
   logic [17:0]        integral;
   logic [17:0]        word;

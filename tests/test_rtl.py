@@ -83,7 +83,7 @@ def test_closed_loop_settles_over_gain_and_start(tmp_path, parameters):
 def test_closed_loop_bench_catches_a_wrong_sign(built, tmp_path):
     """The loop bench must fail when the proportional path has the wrong sign."""
     source = (ROOT / "rtl" / "loop_filter.sv").read_text()
-    broken = source.replace("integral_next}) + (integral_only", "integral_next}) - (integral_only")
+    broken = source.replace("integral_update}) + (integral_only", "integral_update}) - (integral_only")
     broken = broken.replace("integral}) + step", "integral}) - step")
     assert broken.count(" - (integral_only") == 1 and broken.count("}) - step") == 1
     (tmp_path / "loop_filter.sv").write_text(broken)
