@@ -6,7 +6,7 @@ TDC_SEEDS ?= 20
 TDC_JOBS ?= 4
 LOOP_RUN := build/signoff/ellteeay.sim.loop/spec/loop/typical
 
-.PHONY: all build rtl test loop agreement loop-full tdc-full plots dco-plots behavioural-plot clean
+.PHONY: all build rtl test logic loop agreement loop-full tdc-full plots dco-plots behavioural-plot clean
 
 all: build loop plots
 
@@ -18,6 +18,10 @@ rtl:
 test: build
 	$(PYTHON) -m pytest -q tests
 	signoff run -j $(JOBS) $(CONFIG)
+
+# Self-checking logic bench around the loop model, and the reset test
+logic: build
+	$(PYTHON) benches/logic.py
 
 # Closed-loop benches of the sign-off configuration at typical alone
 loop:

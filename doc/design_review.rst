@@ -30,7 +30,9 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
        rising edge. The residual error is at most about 200 ps and the
        wide-range detector pulls it in.
      - divider bench, m changed at every phase of the count (run in CI);
-       model relock over all 20 changes of N (not built)
+       logic bench case relock_all_ratio_changes, the order of bypass, M and
+       codes on the pins for all 20 changes of N; model relock time at every
+       corner (not built)
    * - R2
      - With the stop delayed 6 stages, zero phase error sat on a coarse tap
        boundary, so one sense-amplifier flop saw under 1 ps every cycle and
@@ -49,14 +51,17 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - phase_ext reads the divider state for a linear phase over the whole
        period, successive approximation on the coarse code, gains scaled by
        N, a 96-cycle limit per ratio ending in cal_fail.
-     - model lock time and logic bench (not built)
+     - logic bench cases lock_from_reset (each ratio within 96 cycles of
+       coming into work) and unreachable_band (cal_fail, never a hang);
+       model lock time at every corner (not built)
    * - R4
      - cal_fail fired on bands that exist, because the search sat at code 0
        while the phase was still pulling in.
      - major
      - cal_fail only after the word has been clamped at an end for 16 cycles
        with the phase slipping one way, or at the per-ratio limit.
-     - model at both ends of the coarse range; logic bench (not built)
+     - logic bench case bands_at_range_ends; model at both ends of the
+       coarse range at every corner (not built)
    * - R5
      - The ideal capacitors scale by 0.85 at the fast corner, which lifted
        the bottom of a 2.4 GHz range to 2.64 GHz and left too little margin.
@@ -82,8 +87,9 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Zeta 1.3 at 11.5 MHz, ramp with the integrator held and the
        delta-sigma running, slope difference taken, calibrated gain within
        +-10 %.
-     - model bandwidth and peaking (not built); loop filter bench, all 16
-       delta-sigma fractions (run in make test)
+     - logic bench case gain_ramp, calibrated gain of every ratio; loop
+       filter bench, all 16 delta-sigma fractions (run in make test); model
+       bandwidth and peaking (not built)
    * - R8
      - A reference lost while on bypass stopped the output at the dead
        reference's level, since the reference-side enable clears only on a
@@ -92,7 +98,8 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - lor from the divider clock domain clears the reference side of the
        mux asynchronously and the DCO side enables on its own edge.
      - clock path bench with the reference stopped low and high (run in
-       CI); mux bench with the co-simulated detector (not built)
+       CI); logic bench case reference_loss, on bypass; mux bench with the
+       co-simulated detector (not built)
    * - R9
      - The jitter budget undercounted fine-bank quantisation (0.8 ps, not
        0.3 ps, for a 3 MHz unit).
@@ -126,14 +133,15 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Near an end of the fine range, step the coarse code by one and offset
        the fine word to match, and correct the stored codes the same way.
        The model bench gets a supply and temperature ramp.
-     - not built
+     - logic bench case drift_ramps, supply over +-5 % and -40 to 125 C in
+       lock; model drift ramps at every corner (not built)
    * - S2
      - A reference lost during recalibration hands the cores a DCO that is
        at a trial code for another ratio.
      - major
      - lor selects the DCO only while a flag shows settled codes for the
        selected N. Otherwise the output is held low.
-     - not built
+     - logic bench case reference_loss, during a recalibration
    * - S3
      - Band search cannot resolve its last coarse bits in windows of 8
        cycles, because the restarted counter's start phase is unknown by up
@@ -141,16 +149,20 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - major
      - Restart the DCO, div2 and counter together on a reference edge for
        each bit and subtract the fixed start delay, so the TDC sign can
-       decide the last bits.
-     - not built
+       decide the last bits. Built with one restart a search: each bit is
+       decided from the change of the count error across its window, after
+       the extender's latency, which cancels the start delay in the same
+       way, and the last window's change seeds the integrator.
+     - logic bench case lock_from_reset
    * - S4
      - With clk_div between about 100 and 167 MHz the one-bit reference
        toggle is sampled at the same value twice, so lor fires on a healthy
        reference.
      - major
-     - Sample a two-bit Gray count of reference edges, and test lor_detect
-       with clk_div from 100 to 167 MHz.
-     - not built
+     - Sample a three-bit Gray count of reference edges, so down to the
+       55 MHz of N = 20 at the slow corner every change shows, and test
+       lor_detect with clk_div from 55 to 167 MHz.
+     - logic bench case slow_feedback_clock
    * - S5
      - The gain ramp clips at the end of the fine bank when the word settles
        near an end, so the gain reads low and the filter gain is set high.
@@ -158,7 +170,8 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Divide the slope difference by the fine-word difference actually
        applied after clamping. Add a model case whose word settles 8 units
        from an end.
-     - not built
+     - logic bench case gain_ramp, with a ratio whose word settles near an
+       end and a ramp that saturates the converter
    * - S6
      - A divide-by-7 or divide-by-9 Johnson counter cannot change only one
        state bit a clock, so an asynchronous sample can read a pattern that
@@ -168,7 +181,8 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
        decode each half-changed pattern as a neighbouring count, with every
        such pattern in the logic bench.
      - divider sequence (built, two-bit step documented in the netlist);
-       phase_ext decode (not built)
+       logic bench case half_changed_divider_states, both half-changed
+       patterns of M = 7 and 9
 
 Review of the first loop on transistors
 ---------------------------------------
@@ -260,14 +274,17 @@ to the control logic, and each of those is carried by the work on that part.
      - critical
      - Each tracking step shifts every stored band, relock tracks while
        clamped and falls back to a one-ratio band search.
-     - logic work: model and logic bench (not built)
+     - logic bench case ratio_change_after_drift, a write of N after a
+       40 C ramp; model at every corner (not built)
    * - F9
      - A tracking step that misses the true coarse step by one fine unit
        gives a 14 ps phase hit, by seven units loss of lock.
      - major
      - Each code pair's own step measured at band search and re-learned
        after each step, code and integrator moved on one edge.
-     - logic work: model and logic bench (not built)
+     - logic bench case drift_ramps, code and integrator on one edge and
+       the largest phase after each step; the pair steps are re-learned on
+       tracking steps only, the measurement at band search is not built
    * - F10
      - The loop's slow mode lasts about 32 cycles, so a window of cycles 32
        to 47 still held -0.7 to -1.4 ps of transient with its sign set by
@@ -292,3 +309,59 @@ to the control logic, and each of those is carried by the work on that part.
      - Starving level chosen with the range at every corner and crossing
        in view, both sensitivities reported, coarse tracking for drift.
      - oscillator work: dco bench at the corners and crossings (not run)
+
+Review of the loop at three corners
+-----------------------------------
+
+The landed converter, oscillator and closed-loop benches were then read as a
+PLL designer would read them, with copies of the landed decks run at
+typical, slow and fast, and the revised plan was read again against the
+specification. The cases are numbered G1 to G20. Those that belong to the
+control logic are below. G1 to G5 (converter), G6 to G9 (bias filter and
+ring choice), G10, G11, G13, G18 and G19 (settling and agreement benches)
+and G14 (the whole transistor run's gains) are carried by the work on those
+parts and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G12
+     - A per-sample lock window never declares lock with the first ring's
+       noise, about 3.3 ps rms at the converter against a 0.93 ps LSB.
+     - critical
+     - lock_detect judges 16 readings by their mean (within +-3 LSB) and
+       mean magnitude (within 6 LSB), none saturated.
+     - logic bench case lock_in_noise, with the plant's phase noise at
+       -79.5 dBc/Hz at 1 MHz
+   * - G15
+     - Each DCO restart in band search draws charge from the filtered bias
+       line, about 20 mV over a whole search.
+     - critical
+     - The bias bypass stays closed from reset through trim, band search
+       and the gain ramps and opens at hand-over.
+     - sequencer (bias_byp); the bias filter itself is not built
+   * - G16
+     - The gain ramp ran past the converter's range, so the slope clipped
+       and the gains were set high.
+     - critical
+     - D of 2 fine units, and a ramp that saturates is repeated with D/2.
+     - logic bench case gain_ramp, with a fine unit 5.5 times typical
+   * - G17
+     - locked stayed high after a write of N and in holdover.
+     - critical
+     - locked clears and the window restarts on every exit from lock, and
+       asynchronously on lor.
+     - logic bench cases relock_all_ratio_changes and reference_loss
+   * - G20
+     - The loop's slow mode of about 33 cycles sets lock and relock time.
+     - major
+     - The filter runs geared (alpha 1.5 times, rho 8 times) for 48 cycles
+       after each restart and relock, with the integrator carried across.
+     - logic bench cases lock_from_reset and relock_all_ratio_changes;
+       model relock time from the largest first-edge error (not built)

@@ -419,6 +419,55 @@ Bridge node order
    The first co-simulation never clocked, because the node list was given
    least significant bit first. The shim takes the most significant first.
 
+Divider edge one count late in phase_ext
+   The first phase extender placed the rising edge of clk_div one count after
+   s0 rises, as if the retimed output were s0 delayed by a clock. The retimed
+   output flop takes s0's own input, so clk_div rises with s0 as the count
+   enters 10000. Every count error read one count off, and the plant model
+   of the logic bench had the same error. Fix: the rise is at position 0 in
+   both, and the plant's reset state (00000, clk_div low) follows the
+   divider netlist.
+
+Band search judged a fast oscillator slow
+   The first search read one absolute count error a bit, one or two cycles
+   after each restart. Inside the extender's two cycles of latency the count
+   still held its value from before the restart, and the rule called a ring
+   43 % fast slow. Fix: one restart a search, each bit decided from the
+   change of the count error across its window after the latency, which
+   also cancels the restart's fixed start delay.
+
+Acquisition never locked
+   With the search within about two bands, every ratio ended in cal_fail at
+   its 96-cycle limit. One count over an 8-cycle window is 37 fine units at
+   N = 16 and 66 at N = 12, against a coarse step of about 31, and between
+   the converter's range (about 48 ps) and one count (about 500 ps) the
+   loop had only the phase's sign, so an integrator fed by it overshot by
+   whole bands. Fix: the last search window is 12 to 20 cycles and its
+   count change sets the starting integrator word, the first two readings
+   in the converter's range set the integrator from the phase change, the
+   integrator is held for 6 cycles in the sign-only zone and then walks by
+   4 units a cycle, and the filter runs geared (alpha 1.5 times, rho 8
+   times) for 48 cycles after each restart. Start-up then locked in 707
+   cycles in the logic bench at typical.
+
+Integrator frozen by anti-windup
+   An integrator held whenever the word was clamped froze during wide-phase
+   acquisition, because the proportional term alone clamps the word there
+   (alpha times 2047 LSB is far past 48 units). Fix: the integrator clamps
+   at 0 and 48 units and is not held by the word's clamp.
+
+Stale reading after a restart zeroed the integrator
+   The first readings after a divider restart still came from before it. A
+   stale reading of -2047 LSB emptied the integrator. Fix: the filter is
+   held for the readings that predate the restart.
+
+Gain ramp of the wrong sign
+   A fine-word step up makes the feedback edge earlier, so the phase falls.
+   The first ramp took the slope difference with the other sign, every ramp
+   read a negative gain, was rejected three times and kept the reset gains.
+   Fix: the slope difference is first plus last minus twice the middle
+   reading of the ramp, which is positive for a positive loop gain.
+
 Step settings of the block benches
 ----------------------------------
 

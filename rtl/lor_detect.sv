@@ -22,34 +22,60 @@ module lor_detect (
     end
   end
 
-  // SAMPLES ON THE FALLING EDGE OF CLK_DIV
+  // SAMPLES ON BOTH EDGES OF CLK_DIV
 
-  // The flag flop takes the compare of the first sampling stage directly, so
-  // it is itself the second synchronising stage. A full synchroniser ahead of
-  // the compare would add one clk_div period and miss the three-period limit
-  // in lock.
-  logic [2:0] sampled;                 // first stage, may go metastable
-  logic [2:0] previous;
-  logic [2:0] older;
-  logic [1:0] filled;                  // samples taken since reset, up to 3
-  logic       still;
+  // Each flag flop takes the compare of the first sampling stages directly,
+  // so it is itself the second synchronising stage. The count is sampled on
+  // both clk_div edges, and five equal samples in a row (two clk_div periods)
+  // raise the flag. That keeps the old tolerance of a divider up to twice the
+  // reference frequency and brings the flag in half a period earlier.
+  logic [2:0] rise_sampled, rise_previous, rise_older;   // first stages may go metastable
+  logic [2:0] fall_sampled, fall_previous, fall_older;
+  logic [1:0] rise_filled, fall_filled;                  // samples taken since reset, up to 3
+  logic       rise_lor, fall_lor;
+  logic       rise_still, fall_still;
 
-  assign still = (filled == 2'd3) && (sampled == previous) && (previous == older);
+  // Before a rising edge the newest sample is the falling one, and the other
+  // way round.
+  assign rise_still = (rise_filled == 2'd3) && (fall_filled == 2'd3) &&
+                      (fall_sampled == rise_sampled) && (rise_sampled == fall_previous) &&
+                      (fall_previous == rise_previous) && (rise_previous == fall_older);
+  assign fall_still = (rise_filled == 2'd3) && (fall_filled == 2'd3) &&
+                      (rise_sampled == fall_sampled) && (fall_sampled == rise_previous) &&
+                      (rise_previous == fall_previous) && (fall_previous == rise_older);
+
+  always_ff @(posedge clk_div or negedge rst_n_div) begin
+    if (!rst_n_div) begin
+      rise_sampled  <= '0;
+      rise_previous <= '0;
+      rise_older    <= '0;
+      rise_filled   <= '0;
+      rise_lor      <= 1'b0;
+    end else begin
+      rise_sampled  <= edge_gray;
+      rise_previous <= rise_sampled;
+      rise_older    <= rise_previous;
+      rise_filled   <= rise_filled + 2'(rise_filled != 2'd3);
+      rise_lor      <= rise_still;
+    end
+  end
 
   always_ff @(negedge clk_div or negedge rst_n_div) begin
     if (!rst_n_div) begin
-      sampled  <= '0;
-      previous <= '0;
-      older    <= '0;
-      filled   <= '0;
-      lor      <= 1'b0;
+      fall_sampled  <= '0;
+      fall_previous <= '0;
+      fall_older    <= '0;
+      fall_filled   <= '0;
+      fall_lor      <= 1'b0;
     end else begin
-      sampled  <= edge_gray;
-      previous <= sampled;
-      older    <= previous;
-      filled   <= filled + 2'(filled != 2'd3);
-      lor      <= still;
+      fall_sampled  <= edge_gray;
+      fall_previous <= fall_sampled;
+      fall_older    <= fall_previous;
+      fall_filled   <= fall_filled + 2'(fall_filled != 2'd3);
+      fall_lor      <= fall_still;
     end
   end
+
+  assign lor = rise_lor || fall_lor;
 
 endmodule

@@ -93,7 +93,9 @@ module sequencer (
   localparam int STALL_CYCLES    = 4;
   localparam int TRIM_SETTLE     = 4;
   localparam int TRIM_LAST       = TRIM_SETTLE + 6;    // last cycle of one tap position
-  localparam int RAMP_DIVIDE     = 10;                 // cycle in which the divider starts
+  localparam int RAMP_HALF       = 6;                  // cycles at each word of the ramp
+  localparam int RAMP_READ       = 2 * RAMP_HALF + 1;
+  localparam int RAMP_DIVIDE     = RAMP_READ + 1;      // cycle in which the divider starts
   localparam int RAMP_DONE       = RAMP_DIVIDE + 10;
   localparam int RETURN_CYCLES   = 16;
   localparam int LEARN_CYCLES    = 24;
@@ -108,13 +110,16 @@ module sequencer (
   localparam logic signed [21:0] BAND_WORD = 22'sd31 <<< 12;   // pair step taken for the estimate
   localparam logic [8:0]  NOMINAL_STEP = 9'd264;       // 33 units in eighths, fine range / 1.44
   localparam logic [5:0]  RAMP_STEP  = 6'd32;          // 2 units in sixteenths
+  localparam logic signed [19:0] DRIFT_LIMIT = 20'sd2 <<< 12;   // drift in lock passed on to the other ratios
 
   // alpha K = 0.17535 and rho K = 0.0045487 give 11.5 MHz with zeta 1.3
-  // (tb/loop_gains.py). With K = 4 S / dw, where S is the slope difference
-  // in LSB and dw the applied word difference in sixteenths, the codes are
-  // 16 (alpha K) dw / S and 1024 (rho K) dw / S, scaled here by 256.
-  localparam logic [11:0] ALPHA_FACTOR = 12'd718;
-  localparam logic [11:0] RHO_FACTOR   = 12'd1192;
+  // (tb/loop_gains.py). Each half of the ramp is fitted by least squares over
+  // its 7 readings, and the weighted sum S is 28 times the slope difference
+  // in LSB a cycle. With dw the applied word difference in sixteenths,
+  // K = 4 S / 7 dw and the codes are 112 (alpha K) dw / S and
+  // 7168 (rho K) dw / S, scaled here by 256.
+  localparam logic [13:0] ALPHA_FACTOR = 14'd5028;
+  localparam logic [13:0] RHO_FACTOR   = 14'd8347;
 
   // HELPERS
 
@@ -180,6 +185,18 @@ module sequencer (
     endcase
   endfunction
 
+  // Least-squares weights of the ramp readings, the middle one shared by
+  // both halves.
+  function automatic logic signed [3:0] ramp_weight(input logic [7:0] cycle);
+    logic signed [8:0] weight;
+    weight = '0;
+    if (cycle <= 8'(RAMP_HALF + 1))
+      weight = 9'sd1 + 9'(RAMP_HALF / 2) - signed'({1'b0, cycle});
+    if (cycle >= 8'(RAMP_HALF + 1))
+      weight = weight + signed'({1'b0, cycle}) - 9'sd1 - 9'(RAMP_HALF + RAMP_HALF / 2);
+    return 4'(weight);
+  endfunction
+
   function automatic logic [9:0] reciprocal(input logic [3:0] modulus_value);
     case (modulus_value)
       4'd6:    return 10'd683;
@@ -228,6 +245,9 @@ module sequencer (
   logic [2:0]       shift_index;
   logic             shift_up;
   logic [8:0]       shift_amount;            // eighths of a unit on the working ratio
+  logic signed [19:0] drift_anchor;          // integrator at the last shift of the other ratios
+  logic signed [19:0] drift;
+  logic [8:0]         drift_amount;
 
   logic [3:0]       trim_n;
   logic [4:0][3:0]  trim_one;
@@ -238,7 +258,7 @@ module sequencer (
   logic [5:0]       ramp_delta;
   logic [1:0]       ramp_tries;
   logic             ramp_saturated;
-  logic signed [7:0] phase_first, phase_middle;
+  logic signed [12:0] ramp_sum;
   logic [27:0]      alpha_rest, rho_rest, divisor;
   logic [8:0]       alpha_quotient, rho_quotient;
   logic [3:0]       divide_bit;
@@ -405,11 +425,11 @@ module sequencer (
         filter_hold = (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST));
       RAMP: begin
         integral_only = 1'b1;
-        if (timer < 8'd9) begin
+        if (timer < 8'(RAMP_READ)) begin
           filter_load = 1'b1;
-          if (timer < 8'd4)
+          if (timer < 8'(RAMP_HALF))
             filter_load_word = ramp_base + {4'd0, ramp_delta, 8'd0};
-          else if (timer < 8'd8)
+          else if (timer < 8'(2 * RAMP_HALF))
             filter_load_word = (ramp_base > {4'd0, ramp_delta, 8'd0}) ?
                                ramp_base - {4'd0, ramp_delta, 8'd0} : '0;
           else
@@ -482,12 +502,16 @@ module sequencer (
   assign other_coarse = band_other[15:9];
   assign other_word   = band_other[8:0];
 
-  // The same fraction is the same count of fine units scaled by N, taking
-  // the fine unit in hertz as equal at every band.
+  // The fine unit in hertz grows with the square of the frequency, so the
+  // same fraction is the working count of fine units scaled by N of the
+  // working ratio over N of the other.
   logic [22:0] shift_scaled;
 
-  assign shift_scaled = (23'(shift_amount) * 23'(modulus(shift_index)) *
-                         23'(reciprocal(modulus(work)))) >> 12;
+  assign shift_scaled = (23'(shift_amount) * 23'(modulus(work)) *
+                         23'(reciprocal(modulus(shift_index)))) >> 12;
+
+  assign drift        = 20'(integral) - drift_anchor;
+  assign drift_amount = (drift > 0) ? 9'(drift >>> 9) : 9'((-drift) >>> 9);
 
   always_comb begin
     shifted        = 13'({4'd0, other_word}) +
@@ -553,6 +577,7 @@ module sequencer (
       learn_up       <= 1'b0;
       learn_start    <= '0;
       shift_active   <= 1'b0;
+      drift_anchor   <= '0;
       shift_index    <= '0;
       shift_up       <= 1'b0;
       shift_amount   <= '0;
@@ -566,8 +591,7 @@ module sequencer (
       ramp_delta     <= RAMP_STEP;
       ramp_tries     <= '0;
       ramp_saturated <= 1'b0;
-      phase_first    <= '0;
-      phase_middle   <= '0;
+      ramp_sum       <= '0;
       alpha_rest     <= '0;
       rho_rest       <= '0;
       divisor        <= '0;
@@ -673,11 +697,33 @@ module sequencer (
       end else if (learn_timer != 8'd0)
         learn_timer <= tracking ? learn_timer - 8'd1 : '0;
 
-      if ((track_up || track_down) && (state == LOCKED || state == HANDOVER || state == RELOCK)) begin
+      // DRIFT SHIFT
+
+      // In lock the other ratios follow the integrator in steps of
+      // DRIFT_LIMIT, because a tracking step alone leaves them behind by up
+      // to a whole fine range. The anchor follows the integrator's jump at a
+      // tracking step, and that step is not passed on, because the drift
+      // that led to it has been passed on already.
+      if (state != LOCKED || hold)
+        drift_anchor <= 20'(integral);
+      else if (track_up)
+        drift_anchor <= drift_anchor - 20'({step_up[work], 9'd0});
+      else if (track_down)
+        drift_anchor <= drift_anchor + 20'({step_down[work], 9'd0});
+
+      if ((track_up || track_down) && (state == HANDOVER || state == RELOCK)) begin
         shift_active <= 1'b1;
         shift_index  <= '0;
         shift_up     <= track_up;
         shift_amount <= track_up ? step_up[work] : step_down[work];
+      end else if (state == LOCKED && !hold && !track_up && !track_down && !shift_active &&
+                   (drift >= DRIFT_LIMIT || drift <= -DRIFT_LIMIT)) begin
+        shift_active <= 1'b1;
+        shift_index  <= '0;
+        shift_up     <= drift > 0;
+        shift_amount <= drift_amount;
+        drift_anchor <= (drift > 0) ? drift_anchor + 20'({drift_amount, 9'd0}) :
+                                      drift_anchor - 20'({drift_amount, 9'd0});
       end else if (shift_active) begin
         if (shift_index != work && valid[shift_index]) begin
           band_write <= 1'b1;
@@ -884,24 +930,24 @@ module sequencer (
 
         // GAIN RAMP
 
-        // The word is loaded with base + D on timer 0 to 3, base - D on 4 to
-        // 7 and base on 8. The phase read on timer 1, 5 and 9 (the reading
-        // of the edge before) gives the two slopes.
+        // The word is loaded with base + D on timer 0 to 5, base - D on 6 to
+        // 11 and base on 12. The phase read on timer 1 to 13 (the reading of
+        // the edge before) gives the two slopes.
         RAMP: begin
           if (timer == 8'd1)
             ramp_plus <= word;
-          if (timer == 8'd5)
+          if (timer == 8'(RAMP_HALF + 1))
             ramp_minus <= word;
-          if (timer >= 8'd2 && timer <= 8'd9 && tdc_sat)
+          if (timer >= 8'd2 && timer <= 8'(RAMP_READ) && tdc_sat)
             ramp_saturated <= 1'b1;
-          if (timer == 8'd1)
-            phase_first <= tdc_phase;
-          if (timer == 8'd5)
-            phase_middle <= tdc_phase;
-          if (timer == 8'd9) begin
-            logic signed [10:0] slope_sum;
+          if (timer == 8'd0)
+            ramp_sum <= '0;
+          else if (timer < 8'(RAMP_READ))
+            ramp_sum <= ramp_sum + 13'(ramp_weight(timer)) * 13'(tdc_phase);
+          if (timer == 8'(RAMP_READ)) begin
+            logic signed [12:0] slope_sum;
             logic [9:0]         difference;
-            slope_sum  = 11'(phase_first) + 11'(tdc_phase) - 11'(phase_middle) * 11'sd2;
+            slope_sum  = ramp_sum + 13'(ramp_weight(timer)) * 13'(tdc_phase);
             difference = 10'((ramp_plus - ramp_minus) >> 8);
             if (ramp_saturated || tdc_sat || slope_sum <= 0 || difference == '0) begin
               timer          <= '0;

@@ -372,21 +372,29 @@ async def slow_feedback_clock(dut, case):
 # 7 GAIN RAMP
 
 async def check_gains(bench, case, label, selects):
+    # The requirement is on the measured K. The codes round it to at most 8
+    # bits, which is 10 % at the smallest alpha, so their error is printed
+    # beside it and not judged.
     fins = bench.records[-1]["g"]
     bands = await read_bands(bench)
     for select in selects:
+        ratio = analysis.ratio_of(select)
         word = await bench.read(GAIN + select)
         alpha_code, rho_code = word >> 8, word & 0xFF
         coarse, fine_word = bands[select]
         true = true_gain(bench.plant, select, coarse, fine_word, fins)
-        if not case.check(alpha_code and rho_code, f"{label} N{analysis.ratio_of(select)}: zero gain code"):
+        if not case.check(alpha_code and rho_code, f"{label} N{ratio}: zero gain code"):
             continue
         from_alpha, from_rho = gain_from_codes(alpha_code, rho_code)
-        errors = [analysis.relative_error(value, true) for value in (from_alpha, from_rho)]
-        case.detail(f"{label} N{analysis.ratio_of(select)}: true K {true:.3f}, alpha {alpha_code} gives "
-                    f"{errors[0]:+.1%}, rho {rho_code} gives {errors[1]:+.1%}")
-        case.check(all(abs(error) <= GAIN_TOLERANCE for error in errors),
-                   f"{label} N{analysis.ratio_of(select)}: gain off by {max(errors, key=abs):+.1%}")
+        code_errors = [analysis.relative_error(value, true) for value in (from_alpha, from_rho)]
+        slope_sum, step = bench.ramp_slopes.get(select, (0, 0))
+        if not case.check(slope_sum > 0 and step > 0, f"{label} N{ratio}: no ramp measurement"):
+            continue
+        measured = 4 * slope_sum / (7 * step)
+        error = analysis.relative_error(measured, true)
+        case.detail(f"{label} N{ratio}: true K {true:.3f}, measured {measured:.3f} ({error:+.1%}), "
+                    f"alpha {alpha_code} gives {code_errors[0]:+.1%}, rho {rho_code} gives {code_errors[1]:+.1%}")
+        case.check(abs(error) <= GAIN_TOLERANCE, f"{label} N{ratio}: measured gain off by {error:+.1%}")
 
 
 @bench_case
@@ -510,6 +518,12 @@ async def ratio_change_after_drift(dut, case):
     if await start_up(bench, case) is not None:
         await bench.cycles(16)
         await ramp(bench, case, "40 C", [(0.0, 25.0), (0.0, 65.0)])
+        bands = await read_bands(bench)
+        for select in range(5):
+            coarse, word = bands[select]
+            error = (band_frequency(bench.plant, coarse, word) - target_hz(select)) / fine_step(bench.plant, coarse, word)
+            case.detail(f"N{analysis.ratio_of(select)} after 40 C: stored band {coarse}, word {word:.3f}, "
+                        f"{error:+.1f} units from the target")
         for old, new in ((SELECT, 4), (4, 0)):
             label = f"N{analysis.ratio_of(old)} to N{analysis.ratio_of(new)} after 40 C"
             cycles = await change_ratio(bench, case, new, label)

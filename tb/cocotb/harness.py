@@ -20,6 +20,8 @@ CTRL, STATUS, BAND, GAIN, TRIM, PHASE = 0, 1, 2, 7, 12, 13
 
 PLANT_CODES = ("coarse", "fine_count", "m", "g", "cal", "dco_en", "div_rst_n", "bias_en")
 CODE_PINS = ("coarse", "m", "g", "cal", "bias_en", "bias_byp", "dco_en", "div_rst_n")
+RAMP_STATE = 5                # sequencer state of the gain ramp
+RAMP_READ_TIMER = 14
 FLAG_PINS = ("sel", "lor", "mux_rst_n", "locked", "cal_done", "cal_fail")
 WATCHED = ("sel", "m", "coarse", "lor", "locked", "mux_rst_n", "cal_done", "cal_fail", "div_rst_n", "dco_en")
 
@@ -47,6 +49,7 @@ class Bench:
         self.divider_override = None      # synthetic clk_div frequency in Hz
         self.port_busy = False
         self.status = 0
+        self.ramp_slopes = {}             # ratio index: (weighted slope sum, word step in sixteenths)
         self._tick = Event()
         self._closed = Event()
         self._running = True
@@ -210,6 +213,7 @@ class Bench:
         record.update({name: status[name] for name in ("state", "ratio", "on_bypass")})
         record["time"] = time
         record["reference"] = reference_ran
+        self._read_ramp()
         record["phase_ps"] = None
         record["index"] = len(self.records)
         self.records.append(record)
@@ -222,6 +226,17 @@ class Bench:
                         f"anc {int(dut.extension.anchored.value)} s {int(dut.s.value):05b}\n")
         tick, self._tick = self._tick, Event()
         tick.set()
+
+    def _read_ramp(self):
+        # The gain registers hold only the rounded codes, so the slope sum and
+        # word step behind them are taken from the sequencer on the cycle after
+        # the ramp's last reading, when the divider is loaded with them.
+        control = self.dut.control
+        if int(control.state.value) != RAMP_STATE or int(control.timer.value) != RAMP_READ_TIMER:
+            return
+        slope_sum = int(control.divisor.value) >> 8
+        step = (int(control.ramp_plus.value) - int(control.ramp_minus.value)) >> 8
+        self.ramp_slopes[int(control.work.value)] = (slope_sum, step)
 
     async def _watch(self, pin):
         signal = getattr(self.dut, pin)

@@ -13,13 +13,24 @@ line of the same buffers. A proportional-integral filter in SystemVerilog
 drives the fine bank of a three-stage current-starved ring oscillator, with
 a first-order delta-sigma modulator on its four fractional bits.
 
+The logic (`pll_ctrl`) also holds the start-up sequencer, the band search
+and gain ramp for each ratio, the gain trim of the amplifier, lock and
+loss-of-reference detection, coarse tracking of supply and temperature drift,
+relock after a write of N, holdover and a register port. Its self-checking
+bench in cocotb closes the loop around a sampled model of the analog blocks
+(`model/`), and the transistor benches co-simulate the whole `pll_ctrl`,
+started in a preset mode written through its registers.
+
 ```
  ref_in ─► ref_buf ─┬─────────────────────────────────────► clk_mux ─► clk_driver ─► clk_out (20 fF)
                     │ clk_ref                                  ▲
                     ▼                                          │ clk_dco
             ┌──── tdc ─────────────────────┐   ┌─ pll_ctrl (SystemVerilog) ─┐
- clk_div ──►│ tdc_coarse ► tda ► tdc_fine  │──►│ tdc_decode, loop_filter     │
-            └──────────────────────────────┘   └──────┬───────────┬─────────┘
+ clk_div ──►│ tdc_coarse ► tda ► tdc_fine  │──►│ tdc_decode, phase_ext,     │
+            └──────────────────────────────┘   │ loop_filter, sequencer,    │
+                                               │ lock_detect, lor_detect,   │
+                                               │ regs                       │
+                                               └──────┬───────────┬─────────┘
                     ▲                          coarse │      fine │  (code_inv drivers)
                     │                                 ▼           ▼
           divider (÷6..10) ◄── div2 ◄──────────── dco (3-stage ring) ◄── bias
