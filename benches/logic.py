@@ -48,6 +48,12 @@ def cocotb_cases():
         print(result.line())
         for text in result.details:
             print(f"    {text}")
+
+    # A figure is printed only where its case measured it, so a start-up that
+    # never locks leaves start_up_cycles unmeasured rather than zero.
+    for result in results:
+        for name, value in result.figures.items():
+            print(f"{name} = {value}")
     return sum(not result.passed for result in results)
 
 

@@ -541,6 +541,16 @@ module sequencer (
   assign relock_wanted = ratio != work &&
                          (state == LOCKED || state == HANDOVER || (state == RELOCK && timer >= 8'd4));
 
+  // TRIM AND RAMP ARITHMETIC
+
+  logic [2:0]         trim_code;
+  logic signed [12:0] slope_sum;
+  logic [9:0]         difference;
+
+  assign trim_code  = 3'(timer - 8'(TRIM_SETTLE + 2));
+  assign slope_sum  = ramp_sum + 13'(ramp_weight(timer)) * 13'(tdc_phase);
+  assign difference = 10'((ramp_plus - ramp_minus) >> 8);
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state          <= IDLE;
@@ -900,14 +910,12 @@ module sequencer (
             g   <= trim;
           end
           if (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST)) begin
-            logic [2:0] code;
-            code = 3'(timer - 8'(TRIM_SETTLE + 2));
             if (trim_n[0])
-              trim_one[code] <= fine_count;
-            else if (trim_one[code] != 4'd0 && trim_one[code] < 4'd10 &&
+              trim_one[trim_code] <= fine_count;
+            else if (trim_one[trim_code] != 4'd0 && trim_one[trim_code] < 4'd10 &&
                      fine_count != 4'd0 && fine_count < 4'd10) begin
-              trim_sum[code]   <= trim_sum[code] + 7'(trim_one[code]) - 7'(fine_count);
-              trim_valid[code] <= trim_valid[code] + 3'd1;
+              trim_sum[trim_code]   <= trim_sum[trim_code] + 7'(trim_one[trim_code]) - 7'(fine_count);
+              trim_valid[trim_code] <= trim_valid[trim_code] + 3'd1;
             end
           end
           if (timer == 8'(TRIM_LAST)) begin
@@ -945,10 +953,6 @@ module sequencer (
           else if (timer < 8'(RAMP_READ))
             ramp_sum <= ramp_sum + 13'(ramp_weight(timer)) * 13'(tdc_phase);
           if (timer == 8'(RAMP_READ)) begin
-            logic signed [12:0] slope_sum;
-            logic [9:0]         difference;
-            slope_sum  = ramp_sum + 13'(ramp_weight(timer)) * 13'(tdc_phase);
-            difference = 10'((ramp_plus - ramp_minus) >> 8);
             if (ramp_saturated || tdc_sat || slope_sum <= 0 || difference == '0) begin
               timer          <= '0;
               ramp_saturated <= 1'b0;

@@ -24,9 +24,12 @@ $(BUILD):
 test: build
 	$(PYTHON) run.py
 
+# Warnings carry a source position ahead of the word, so the whole line is
+# searched. ABC's note on the combinational network is not a warning about
+# the design.
 synth: | $(BUILD)
 	$(YOSYS) -p 'read_slang $(RTL); synth -top pll_ctrl; stat' > $(BUILD)/synth.log 2>&1
-	! grep -E -i '^(warning|error)' $(BUILD)/synth.log
+	! grep -i -E '(warning|error):' $(BUILD)/synth.log | grep -v 'ABC: Warning: The network is combinational'
 
 clean:
 	rm -rf $(BUILD)

@@ -145,6 +145,17 @@ def test_garbled_results_fail():
         analysis.parse_results(json.dumps({"case": "lock_from_reset", "passed": True, "reason": "", "details": "x"}))
 
 
+def test_case_figures_round_trip_and_garbled_figures_fail():
+    text = analysis.result_record("lock_from_reset", True, "", figures={"start_up_cycles": 727})
+    results = {result.name: result for result in analysis.parse_results(text)}
+    assert results["lock_from_reset"].figures == {"start_up_cycles": 727}
+    assert results["register_port"].figures == {}
+    for figures in ({"start_up_cycles": "727"}, {"start up": 1}, {"start_up_cycles": True}, [727]):
+        line = json.dumps({"case": "lock_from_reset", "passed": True, "reason": "", "figures": figures})
+        with pytest.raises(analysis.BenchError):
+            analysis.parse_results(line)
+
+
 def test_figure_lines():
     text = "FAIL x at 5\nunknown_outputs = 0\nfailures = 2\n"
     assert analysis.parse_figure(text, "failures") == 2

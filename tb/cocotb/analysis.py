@@ -1,6 +1,6 @@
 """Decoding, measurement and result records of the cocotb logic bench."""
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -178,15 +178,23 @@ class CaseResult:
     passed: bool
     reason: str
     details: tuple = ()
+    figures: dict = field(default_factory=dict)
 
     def line(self):
         return f"case {self.name}: {'PASS' if self.passed else 'FAIL'} ({self.reason})"
 
 
-def result_record(name, passed, reason, details=()):
+def result_record(name, passed, reason, details=(), figures=None):
     if name not in CASES:
         raise BenchError(f"unknown case {name!r}")
-    return json.dumps({"case": name, "passed": bool(passed), "reason": str(reason), "details": list(details)})
+    return json.dumps({"case": name, "passed": bool(passed), "reason": str(reason), "details": list(details),
+                       "figures": dict(figures or {})})
+
+
+def valid_figures(figures):
+    return (isinstance(figures, dict) and all(
+        isinstance(key, str) and key.isidentifier() and isinstance(value, (int, float))
+        and not isinstance(value, bool) for key, value in figures.items()))
 
 
 def parse_results(text):
@@ -201,12 +209,14 @@ def parse_results(text):
         except (ValueError, KeyError, TypeError) as error:
             raise BenchError(f"line {number} is not a case record: {error}") from None
         details = record.get("details", [])
+        figures = record.get("figures", {})
         if (name not in CASES or not isinstance(passed, bool) or not isinstance(reason, str)
-                or not isinstance(details, list) or not all(isinstance(text, str) for text in details)):
+                or not isinstance(details, list) or not all(isinstance(text, str) for text in details)
+                or not valid_figures(figures)):
             raise BenchError(f"line {number} is not a case record")
         if name in results:
             raise BenchError(f"case {name} reported twice")
-        results[name] = CaseResult(name, passed, reason, tuple(details))
+        results[name] = CaseResult(name, passed, reason, tuple(details), figures)
     return [results.get(name, CaseResult(name, False, "did not run")) for name in CASES]
 
 

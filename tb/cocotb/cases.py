@@ -137,6 +137,7 @@ async def lock_from_reset(dut, case):
     bench = await begin(dut)
     cycles = await start_up(bench, case)
     if cycles is not None:
+        case.figure("start_up_cycles", cycles)
         case.check(cycles <= START_LIMIT, f"locked after {cycles} cycles")
         case.check(not any(record["cal_fail"] for record in bench.records), "cal_fail raised")
         await bench.cycles(24)
@@ -221,6 +222,8 @@ async def relock_all_ratio_changes(dut, case):
             worst = max(worst, cycles)
             await bench.cycles(16)
             check_settled(bench, case, label)
+        else:
+            case.figure("relock_cycles_max", worst)
         case.note(f"longest relock {worst} cycles")
 
 

@@ -320,6 +320,7 @@ class Case:
         self.misses = []
         self.notes = []
         self.details = []
+        self.figures = {}
 
     def check(self, condition, miss):
         if not condition:
@@ -329,6 +330,9 @@ class Case:
 
     def note(self, text):
         self.notes.append(text)
+
+    def figure(self, name, value):
+        self.figures[name] = value
 
     def detail(self, text):
         self.details.append(text)
@@ -342,5 +346,5 @@ class Case:
         path = os.environ.get("LOGIC_BENCH_RESULTS")
         if path:
             with open(path, "a") as stream:
-                stream.write(analysis.result_record(self.name, passed, reason, self.details) + "\n")
+                stream.write(analysis.result_record(self.name, passed, reason, self.details, self.figures) + "\n")
         assert passed, reason
