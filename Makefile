@@ -6,14 +6,18 @@ TDC_SEEDS ?= 20
 TDC_JOBS ?= 4
 LOOP_RUN := build/signoff/ellteeay.sim.loop/spec/loop/typical
 
-.PHONY: all build rtl test logic loop agreement loop-full tdc-full plots dco-plots behavioural-plot clean
+.PHONY: all build rtl synth test logic loop agreement loop-full tdc-full plots dco-plots behavioural-plot clean
 
 all: build loop plots
 
-build: rtl
+build: rtl synth
 
 rtl:
 	$(MAKE) -C tb build
+
+# Yosys synthesis of pll_ctrl, failing on any warning
+synth:
+	$(MAKE) -C tb synth
 
 test: build
 	$(PYTHON) -m pytest -q tests
