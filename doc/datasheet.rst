@@ -5,8 +5,10 @@ Ellteeay multiplies a 250 MHz reference by N = 12 to 20 (even) for a 3.0 to
 5.0 GHz core clock. This sheet holds the figures of the first loop. Every
 figure is from a schematic simulation in ngspice with the kit's BSIM-CMG
 models and single wire loads (0.15 fF on every local net), and names the
-bench that made it. Nothing is extracted, and no figure comes from the loop
-model, which is not built yet. The corners are typical (TT, 0.70 V, 25 C),
+bench that made it. Nothing is extracted. The logic's figures come from its
+own bench, which runs the RTL in Icarus around the loop model's plant
+(``model/``) and says so, and no row of the model itself is measured yet.
+The corners are typical (TT, 0.70 V, 25 C),
 slow (SS, 0.665 V, 125 C, R and C +15 %) and fast (FF, 0.735 V, -40 C, R and
 C -15 %).
 
@@ -75,11 +77,13 @@ polarity. The TDA gain code is a thermometer of four one-fin legs on top of
 six fixed fins (codes 6 to 10).
 
 ``pll_core`` has ports for the logic that the plan's table does not list
-(en, sel, lor, the two resets, clk_div and the divider state), because the
-logic of this first loop has no lor detector or sequencer yet and the
-benches drive those pins. The logic's co-simulation wrapper has one 25-bit
-input vector and three output vectors of 24, 24 and 25 bits rather than one
-of each, because ngspice's Icarus bridge holds each port in one 32-bit word.
+(en, sel, lor, the two resets, clk_div and the divider state). The logic now
+drives each of them, but the agreement deck keeps its own sources on en,
+sel, lor and the two resets, because the logic holds them low until its
+preset loads while the ring starts from initial conditions at t = 0
+(Logic, Co-simulation). ``pll_core`` has one enable for the bias and the
+DCO, where the logic has bias_en, dco_en and bias_byp, and the bias filter
+with its bypass is not built yet.
 
 Oscillator and bias
 -------------------
@@ -461,25 +465,314 @@ figure came out of the run.
 Logic
 -----
 
-``pll_ctrl`` samples the TDC on the falling edge of the reference, decodes
-the phase as 8 n + m - 52 fine LSBs, and applies the filter's codes on the
-next rising edge, so the loop carries two cycles of delay. The filter is
-alpha + rho / (1 - 1/z) with alpha in 1/64 and rho in 1/4096, and a
-first-order delta-sigma modulator dithers the word's top four fractional
-bits onto the 48-unit thermometer.
+``pll_ctrl`` runs on the reference clock, with a loss-of-reference detector
+and two Gray counters on ``clk_div``. It samples the TDC on the falling edge
+of the reference, decodes the phase as 8 n + m - 52 fine LSBs, and applies
+the filter's codes on the next rising edge, so the loop carries two cycles
+of delay. The filter is alpha + rho / (1 - 1/z) with alpha in 1/64 and rho
+in 1/4096 for each ratio, and a first-order delta-sigma modulator dithers
+the word's top four fractional bits onto the 48-unit thermometer. Every
+clock-domain crossing passes a two-flop synchroniser, and reset asserts
+asynchronously and releases on each domain's own clock.
 
-The gains come from the measured loop gain K = N df / (f^2 LSB). For the
-typical fit (1.69 MHz a unit at 4 GHz, 1.5 ps LSB) K is 1.14, which gives
-alpha 10/64 and rho 16/4096. For the nominal K of 0.933 the codes 12/64 and
-20/4096 give 11.47 MHz and 0.97 dB in the sampled loop with its delay
-(``tb/loop_gains.py``, a calculation, not a model run).
+.. list-table::
+   :header-rows: 1
 
-Icarus benches (``make -C tb test``): the decoder over all 143 codes with
-bubbles and saturation, the filter's arithmetic, sign, freeze, clamps and
-delta-sigma average over all 16 fractions, the reset test with no unknown
-output, and a behavioural closed loop at N = 16 from a 20 ps error. Yosys
-synthesises ``pll_ctrl`` to 1363 generic cells with 106 flops and no
-warning.
+   * - module
+     - clock
+     - function
+   * - ``tdc_decode``
+     - clk_ref, falling edge
+     - thermometers to signed phase, saturation at +-52 LSB, raw fine count
+       for the trim
+   * - ``phase_ext``
+     - clk_ref, clk_div
+     - unwrapped count error since the last divider restart from the
+       sampled divider state and the clk_div cycle counters; phase over the
+       whole period for acquisition
+   * - ``loop_filter``
+     - clk_ref
+     - PI filter, integrator load and hold, proportional path off for the
+       gain ramp, gear, delta-sigma and thermometer
+   * - ``sequencer``
+     - clk_ref
+     - bias step, band search, trim, gain ramps, hand-over, tracking,
+       write of N, holdover, cal_fail, preset
+   * - ``lock_detect``
+     - clk_ref
+     - 16-reading window, cleared on every exit from lock
+   * - ``lor_detect``
+     - clk_div
+     - three-bit Gray count of reference edges sampled on clk_div's falling
+       edge
+   * - ``regs``
+     - clk_ref
+     - register port
+   * - ``synchroniser``
+     - any
+     - two flops
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk_ref, clk_div, rst_n
+     - in
+     - reference, divider output, asynchronous reset
+   * - qc[11:0], qf[9:0]
+     - in
+     - coarse and fine thermometers of the TDC
+   * - s[4:0]
+     - in
+     - divider state, asynchronous to clk_ref
+   * - addr[3:0], wdata[15:0], we, rdata[15:0]
+     - in, out
+     - register port on clk_ref, combinational read
+   * - coarse[6:0], fine[47:0]
+     - out
+     - DCO codes, frequency rising with each
+   * - m[3:0], g[3:0], cal
+     - out
+     - divider modulus M = N/2, TDA gain fins (6 = 0000 to 10 = 1111), TDC
+       cal mode
+   * - bias_en, bias_byp, dco_en, div_rst_n
+     - out
+     - bias enable and filter bypass, DCO enable, divider reset
+   * - sel, lor, mux_rst_n
+     - out
+     - mux select (1 is the DCO), loss of reference straight from the
+       clk_div domain, mux reset (low holds the output low)
+   * - locked, cal_done, cal_fail
+     - out
+     - status
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - fields
+     - reset
+   * - 0
+     - CTRL
+     - [0] enable, [3:1] ratio 0 to 4 (N = 12 to 20), [4] force bypass, [5]
+       recalibrate (reads 0), [6] preset, [7] hold
+     - 0
+   * - 1
+     - STATUS (read only)
+     - [0] locked, [1] lor, [2] cal_done, [3] cal_fail, [4] on_bypass, [8:5]
+       sequencer state, [11:9] ratio in work
+     - 0
+   * - 2 to 6
+     - BAND0 to BAND4
+     - [15:9] coarse code, [8:0] integrator in 1/8 fine unit
+     - coarse 64, 24 units
+   * - 7 to 11
+     - GAIN0 to GAIN4
+     - [15:8] alpha in 1/64, [7:0] rho in 1/4096
+     - 16/27, 14/23, 12/20, 11/18, 10/16 for N = 12 to 20
+   * - 12
+     - TRIM
+     - [3:0] TDA gain fins
+     - 0011 (code 8)
+   * - 13
+     - PHASE (read only)
+     - [11:0] last phase at the filter input, sign-extended
+     - 0
+   * - 14, 15
+     - none
+     - read 0, a write changes nothing
+     -
+
+A write of a new ratio while the loop runs starts the write of N. Preset
+mode closes the loop at once from BANDr, GAINr and TRIM of the selected
+ratio, with the output on the DCO and no calibration. The co-simulated
+benches start this way.
+
+Sequences
+~~~~~~~~~
+
+Start-up runs at the reference rate with the output on bypass. Band search
+takes the ratios other than the selected one first and the selected one
+last. The cycle counts are those of the logic bench's start-up at typical
+(``python3 benches/logic.py`` at this landing's commit, logic in Icarus
+around the plant model, not a transistor run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - state (STATUS code)
+     - what happens
+     - cycles
+   * - BIAS (1)
+     - bias, DCO and divider enabled, bias filter bypass closed until
+       hand-over
+     - 84
+   * - SEARCH (2)
+     - one restart of the DCO, div2 and counter on a reference edge, then
+       successive approximation on the coarse code, each bit decided from
+       the change of the count error across a window of 2, 2, 2, 3, 3, 4 and
+       12 to 20 cycles; the last window's change seeds the integrator
+     - 43 to 51 a ratio
+   * - ACQUIRE (3)
+     - geared PI loop on the wide-range phase until lock_detect locks,
+       coarse tracking at the fine ends; cal_fail at 96 cycles from the
+       ratio's start, or after 16 clamped cycles with the phase slipping one
+       way at code 0 or 127
+     - 27 to 48 a ratio
+   * - TRIM (4)
+     - first ratio only, loop locked: the phase target is moved to each tap
+       pair's stage (codes 3 to 10), and one cal conversion is taken at
+       each gain code 6 to 10; a reading at the fine line's floor or top is
+       rejected, and the gain code nearest 8 steps a stage is kept; the
+       ratio then acquires again
+     - 88, then 25
+   * - RAMP (5)
+     - integrator word held, delta-sigma running, proportional path off;
+       +D then -D (D = 2 fine units) for 6 cycles each, slopes by least
+       squares over 7 readings a half, K from the slope difference over the
+       word difference applied after clamping, alpha and rho by a serial
+       divider; a saturated ramp is repeated with D/2
+     - 25 a ratio
+   * - HANDOVER (6)
+     - bias bypass opened, cal_done, output to the DCO
+     - 2
+   * - total
+     -
+     - 727 (2.91 us)
+
+In LOCKED (7) the integrator is watched, and when it stays within 4 units
+of an end for 8 cycles the coarse code steps by one toward the middle and
+the integrator moves by that code pair's step on the same edge. The step is
+re-learned from the settled integrator after each tracking step, starting
+from 33 units. While locked, every other ratio's stored word follows the
+integrator's drift in 2-unit steps, scaled by the ratio of the two N.
+
+A write of a new ratio clears locked, moves the output to bypass, launches
+the new M on a falling edge of clk_ref and applies the stored codes on the
+next rising edge (RELOCK, 8). Relock runs the geared loop on the wide-range
+phase, tracks while its word is clamped, and falls back to a search of that
+ratio alone after 125 cycles. On loss of reference (HOLDOVER, 9) the filter
+freezes and the DCO keeps its codes. The mux is held in reset, so the output
+is low, while lor is high and the selected ratio has no settled codes. When
+the reference has been back for 16 cycles, the divider restarts on a
+reference edge and the loop relocks from the held codes. FAIL (10) holds the
+output on bypass until a recalibration or a reset. PRESET (11) is the
+co-simulation's start.
+
+Logic bench
+~~~~~~~~~~~
+
+Bench ``logic`` runs the reset test (``tb/tb_reset.sv``, Icarus, any
+unknown output bit after reset from idle, from calibration at six depths,
+from preset mode and from holdover) and twelve cocotb cases. The cases drive
+``pll_ctrl`` in Icarus and close its loops around ``model/plant.py`` at the
+typical corner table, cycle by cycle: the plant integrates the oscillator's
+phase in DCO/2 periods from the codes, puts out clk_div edges and the
+divider state, and converts each reference edge with the converter's
+transfer and cal mode. The plant is noiseless, except in lock_in_noise. The
+results below are from ``python3 benches/logic.py`` at this landing's
+commit (Icarus, not a transistor run), 2.4 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - checks
+     - result
+   * - lock_from_reset
+     - start-up with band search for all five ratios within 750 cycles, no
+       cal_fail, each stored band holding its target, settled after
+       hand-over
+     - pass, 727 cycles, stored words within 0.11 units
+   * - relock_all_ratio_changes
+     - all 20 changes of N: bypass first, M on a falling edge, codes on the
+       next rising edge, locked dropped at the write, lock within 125 cycles
+     - pass, 18 to 53 cycles
+   * - unreachable_band
+     - a ratio that no code reaches ends in cal_fail within its limit
+     - fails: with the plant 3 % low, N12 fails first
+   * - bands_at_range_ends
+     - N20 at band 127 and N12 at band 0 do not end in cal_fail
+     - fails: N12 acquisition with the plant off typical
+   * - reference_loss
+     - lor within 3 periods in lock, on bypass and during a recalibration;
+       codes held in lock, output low without settled codes, relock after
+       the reference returns
+     - fails on the recalibration's relock; lor after 1.0 to 2.0 periods,
+       relocks in 52 and 64 cycles
+   * - slow_feedback_clock
+     - clk_div at 167, 143, 125, 111, 100 and 55 MHz raises no lor
+     - pass
+   * - gain_ramp
+     - measured loop gain within 10 % at every ratio with N16's word 9.5
+       units from an end, and a ramp that saturates the converter
+     - fails on the saturating start-up; gain -6.3 to +0.1 %
+   * - half_changed_divider_states
+     - 10010 and 00000 (M = 7), 10001 and 00000 (M = 9) decode as a
+       neighbouring count
+     - pass
+   * - drift_ramps
+     - supply over +-5 % and -40 to 125 C in lock, compressed to about
+       2.5 % of frequency a microsecond, with lock held and code and
+       integrator moving on one edge
+     - pass, 28 and 14 tracking steps
+   * - ratio_change_after_drift
+     - a write of N after a 40 C ramp relocks within 125 cycles
+     - pass, stored bands 3 to 5 units off after the ramp
+   * - register_port
+     - every register written and read back, unmapped 14 and 15 read 0 and
+       change nothing
+     - pass
+   * - lock_in_noise
+     - start-up locks with the plant's phase noise at -79.5 dBc/Hz at 1 MHz
+     - pass, 729 cycles, 3.88 ps rms at the converter
+
+The four misses stand on the pending list. Three of them share one cause:
+the search's frequency estimate and the first capture convert counts and
+phase steps to fine units with the typical fine unit, so a plant placed far
+from typical (3 % low, at a range end, or with a fine unit 5.5 times
+typical) fails at N12, whose count is the coarsest. The bench prints
+``start_up_cycles`` and ``relock_cycles_max`` for the project rows
+logic_start_up (at most 750) and logic_relock (at most 125). The logic
+fault, ``tests/faults/logic_tracking_late.patch``, moves the integrator one
+edge after the coarse code at a tracking step. With it start-up ends in
+cal_fail and the bench fails 9 cases, so ``start_up_cycles`` is not printed.
+
+The Icarus benches (``make -C tb test``) cover the decoder over all 143
+codes, the filter's arithmetic, gear, clamps and delta-sigma average over
+all 16 fractions, the reset test, and a behavioural closed loop in preset
+mode at N = 16 from a 20 ps error. The start-up bench ``tb_sequence`` with
+behavioural models still ends in cal_fail at N = 18 and is a listed miss.
+Yosys synthesises ``pll_ctrl`` to 16,175 generic cells with 1,114 flops and
+no warning.
+
+Co-simulation
+~~~~~~~~~~~~~
+
+The transistor benches co-simulate the whole ``pll_ctrl`` through d_cosim
+and Icarus. The wrapper (``tb/pll_ctrl_cosim.sv``) has one 31-bit input
+vector and output vectors of 24, 24, 25 and 10 bits, because the Icarus
+bridge holds each port in one 32-bit word. A register writer in the wrapper
+writes BAND, GAIN, TRIM and then CTRL with preset set, so the codes come
+out on the seventh clk_ref edge after reset. The settling deck carries the
+writes on four short reference pulses before its first edge and the
+agreement deck on a burst of seven, so the codes still load on the same
+reference edge as with the first loop's preset ports. BAND holds the
+integrator in eighths of a fine unit, where the first preset had
+sixteenths. The settling bench rounds its planned preset down to the
+eighth, which the sampled loop puts at up to +0.33 ps (typical), +0.55 ps
+(slow) and +0.21 ps (fast) on the window mean. clk_div and the divider state
+stay off the logic in both decks, because preset mode reads neither and a
+pin load on the stop net moves the feedback edge.
 
 Closed loop
 -----------
@@ -501,7 +794,8 @@ preset integrator offset against the coming correction so that only the
 loop's fast mode is excited, and lasts 40 cycles. ``locked`` and the static
 phase error come from the last 16.
 
-Figures from the CI run of commit e0ae37a:
+Figures from the CI run of commit 0929ebe, with the whole ``pll_ctrl``
+co-simulated in preset mode:
 
 .. list-table::
    :header-rows: 1
@@ -551,29 +845,35 @@ Figures from the CI run of commit e0ae37a:
      - 15.9350
      - 15.6065
    * - preset integrator offset, fine units
-     - -0.2872
+     - -0.3497
      - -0.1595
-     - -0.4520
+     - -0.5145
    * - window mean the sampled loop predicts, ps
-     - 0.0398
+     - 0.3681
      - 0.0328
-     - 0.0451
+     - 0.2503
    * - settled from cycle
-     - 10
+     - 12
      - 11
-     - 10
+     - 14
    * - locked
      - 1
      - 1
      - 1
    * - static phase error, ps (at most 5)
-     - 2.6901
-     - 3.6679
-     - 2.0197
+     - 3.0163
+     - 3.6673
+     - 2.2250
    * - CPU, minutes
-     - 52.308
-     - 44.156
-     - 61.168
+     - 61.105
+     - 54.090
+     - 66.476
+
+The preset is rounded down to an eighth of a fine unit, the resolution of
+the BAND register, and the sampled loop puts that at +0.33 ps (typical) and
++0.22 ps (fast) on the window mean, where the slow corner's preset fell on
+an eighth. In the CI run of commit e0ae37a, with sixteenths, the static
+phase error was 2.69, 3.67 and 2.02 ps.
 
 The loop settles to where the TDC reads zero, and that point sits 2.7 ps
 (typical), 3.7 ps (slow) and 2.0 ps (fast) late at the TDC inputs, so the
@@ -645,6 +945,12 @@ design LSB of 1.5 ps. Figures from the CI run of commit e0ae37a:
      - 32.4
      - 30.6
      - 49.8
+
+In the CI run of commit 0929ebe, with the whole ``pll_ctrl`` co-simulated
+in preset mode, every corner again counted 16 edges in every cycle and
+corrected the step with the right sign (correction_ok 1), with 0.656,
+0.458 and 0.963 mW and 41.3, 39.9 and 51.3 CPU minutes at typical, slow and
+fast. The other rows of the table are from the earlier run.
 
 The power covers the reference buffer, bias, DCO, dividers, TDC, mux, the
 driver into 20 fF and the code drivers, and not the logic. The fast corner
@@ -719,22 +1025,24 @@ took 6.5 minutes there.
      - switches, stopped reference, power
    * - loop
      - 35
-     - 52.3
-     - 44.2
-     - 61.2
-     - fit, LSB deck, 40 settling cycles
+     - 61.1
+     - 54.1
+     - 66.5
+     - fit, LSB deck, 40 settling cycles (CI run of commit 0929ebe)
    * - agreement
      - 40
-     - 32.4
-     - 30.6
-     - 49.8
-     - fit, bias, line-up, ring deck, 12 whole transistor cycles
+     - 41.3
+     - 39.9
+     - 51.3
+     - fit, bias, line-up, ring deck, 12 whole transistor cycles (CI run of
+       commit 0929ebe)
    * - logic
      - 3
-     - under 1 s
+     - 2.4
      - no corner
      - no corner
-     - Icarus reset test
+     - Icarus reset test and 12 cocotb cases (``signoff sim``-free run of
+       ``benches/logic.py`` at commit 00ab185)
 
 Each deck's step settings were chosen against a reference run at a much
 smaller step:
@@ -781,7 +1089,12 @@ smaller step:
      - 1 ps
      - oscillator 0.014 %, first feedback edge 0.2 ps
 
-The whole CI run took 4,570 s (76 minutes) on 8 cores, with ``make tdc-full``
+The CI run of commit 0929ebe took 5,185 s (86 minutes) on 8 cores with
+nothing else running, over the 80 minutes the plan allows. The loop and
+agreement runs at the fast corner are the longest (66.5 and 51.3 CPU
+minutes) and both are over their budgets, so the settling deck's cost is
+the first thing to cut. The earlier CI run of commit e0ae37a took 4,570 s
+(76 minutes) on 8 cores, with ``make tdc-full``
 and ``make loop-full`` running beside it at the lowest priority. ``make
 loop-full`` locked at typical in 94.6 CPU minutes (Whole transistor loop,
 above).
@@ -791,9 +1104,13 @@ corner, not with 20 (Time-to-digital converter, above).
 Not measured yet
 ----------------
 
-- Jitter, the loop model, calibration, lock detection and the registers.
-  The oscillator's free-running phase noise is estimated (Oscillator and
-  bias), the loop's jitter is not.
+- Jitter, bandwidth, peaking, lock and relock time from the model bench at
+  every corner. The model exists as the logic bench's plant and as the
+  sampled loop, and the logic's start-up and relock are measured only in
+  the logic bench at the typical corner table. The oscillator's
+  free-running phase noise is estimated (Oscillator and bias), the loop's
+  jitter is not.
+- The four logic bench cases that fail (Logic, Logic bench).
 - The mux bench with the co-simulated loss-of-reference detector.
 - Mismatch on any block but the TDC bench's seeds, which have not run.
 - The crossings (slow and cold, fast and hot at 0.665 V, passives against

@@ -38,12 +38,12 @@ started in a preset mode written through its registers.
 
 ## Results
 
-Every figure below comes from a schematic simulation (ngspice, BSIM-CMG,
-single wire loads) by the bench named beside it, in the CI run of commit
-e0ae37a, whose circuits this landing keeps, except the phase noise, which
-comes from a `signoff sim` run of this landing. Nothing is extracted, and no
-figure comes from the loop model, which is not built yet. The datasheet
-holds the figures by corner.
+Every figure below comes from the CI run of commit 0929ebe, by the bench
+named beside it. The circuit figures are schematic simulations (ngspice,
+BSIM-CMG, single wire loads), and nothing is extracted. The logic figures
+come from the logic bench, which runs the RTL in Icarus around the loop
+model's plant at the typical corner table. No row of the loop model itself
+is measured yet. The datasheet holds the figures by corner.
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
@@ -58,9 +58,13 @@ holds the figures by corner.
 | fine step, boundary DNL | 2 ps, 1 LSB | not measured | see below | not measured | `make tdc-full`, outside CI |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
 | settling run, lock | locked | locked | locked | locked | bench `loop` |
-| static phase error | at most 5 ps | 2.69 ps | 3.67 ps | 2.02 ps | bench `loop` |
+| static phase error | at most 5 ps | 3.02 ps | 3.67 ps | 2.23 ps | bench `loop` |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
-| power at 4 GHz | at most 32 mW | 0.65 mW | | | bench `agreement` |
+| power at 4 GHz | at most 32 mW | 0.66 mW | | | bench `agreement` |
+| lock from reset, five ratios | at most 750 cycles (3 us) | 727 cycles | | | bench `logic` |
+| longest relock, 20 changes of N | at most 125 cycles | 53 cycles | | | bench `logic` |
+| logic bench cases | none failed | 4 of 12 failed | | | bench `logic` |
+| reset test, unknown outputs | none | none | | | bench `logic` |
 
 The settling run holds the transistor TDC, bias, reference buffer and the
 co-simulated logic, with the oscillator and dividers behavioural and fitted
@@ -71,6 +75,15 @@ corner, the trim could not bracket 8 steps for 3 of 5 mismatch seeds, the
 nominal converter read a code a whole stage low beside a coarse boundary,
 and the two rows stay open (datasheet, Time-to-digital converter).
 
+The logic starts up, searches every band, trims the amplifier, sets the
+gains of every ratio and locks in 727 reference cycles, and relocks after
+every change of N. Four of its twelve cases fail and are listed in
+`signoff/pending`: three because the search's frequency estimate assumes the
+typical fine unit, so N = 12 fails when the plant is placed far from
+typical, and one in the relock after a reference lost during a
+recalibration. The co-simulated settling and whole transistor runs start in
+the logic's preset mode, written through its registers.
+
 The oscillator's phase noise, its fine range in coarse steps and its range
 margins are measured but not yet met, and stand in `signoff/pending`. A ring
 starved from the bias met the range and fine-range figures everywhere, but
@@ -80,8 +93,12 @@ the CI run above.
 
 ## Use
 
-`make` builds the logic, runs the 40-cycle settling run at typical (about an
-hour of CPU) and plots the lock transient into `doc/img/lock_transient.png`.
+`make` builds and synthesises the logic, runs the 40-cycle settling run at
+typical (about an hour of CPU) and plots the lock transient into
+`doc/img/lock_transient.png`.
+
+`make logic` runs the logic bench: the reset test and the cocotb cases that
+close the loop around the plant model, about 2.5 CPU minutes.
 
 `make test` runs the unit tests and the logic benches, then the whole
 sign-off, `signoff run -j $(nproc) signoff/ellteeay.toml`.
@@ -94,7 +111,8 @@ two take from over an hour to about 20 CPU hours, and neither is part of CI.
 source at typical into `doc/img/`.
 
 The project needs the `signoff` command, ngspice with the OSDI BSIM-CMG
-model and its Icarus bridge, Icarus Verilog, Yosys and the ASAP7 kit under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+model and its Icarus bridge, Icarus Verilog, Yosys, the ASAP7 kit under
+`$PDK_ROOT`, and the Python packages in `requirements.txt` (numpy, scipy,
+matplotlib, pytest and cocotb). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. Rows that are not met yet, and parts not built yet, are listed with their
 reasons in `signoff/pending`.
