@@ -1041,8 +1041,8 @@ took 6.5 minutes there.
      - 2.4
      - no corner
      - no corner
-     - Icarus reset test and 12 cocotb cases (``signoff sim``-free run of
-       ``benches/logic.py`` at commit 00ab185)
+     - Icarus reset test and 12 cocotb cases (a run of
+       ``benches/logic.py`` alone at commit 00ab185)
 
 Each deck's step settings were chosen against a reference run at a much
 smaller step:
