@@ -977,12 +977,14 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
-the bench printed it in the CI run of commit e0ae37a (``signoff run -j 8`` on
-8 cores, with two runs at low priority beside it), against the plan's budget.
-The dco bench now adds four drift decks at the 4 GHz band, and ``signoff
-sim`` gave 11.7, 11.6 and 13.5 minutes for it at the three corners on
-this landing's commit. The dco_noise bench, whose row is set at typical,
-took 6.5 minutes there.
+the bench printed it in the CI run of commit 0929ebe (``signoff run -j 8`` on
+8 cores with nothing else running), against the plan's budget. The dco_noise
+bench, whose row is set at typical, took 9.0 minutes there. Earlier runs
+gave less: ``signoff sim`` alone gave 11.7, 11.6 and 13.5 minutes for the
+dco bench, and the CI run of commit e0ae37a gave 14.1, 11.9 and 16.2 for
+the tdc bench. In this CI run the dco bench is over its 15-minute budget
+at every corner, the tdc bench over 20 at typical and fast, and the divider
+over 10 at typical and fast, as are the loop and agreement runs.
 
 .. list-table::
    :header-rows: 1
@@ -995,33 +997,33 @@ took 6.5 minutes there.
      - what it runs
    * - dco
      - 15
-     - 10.5
-     - 9.4
-     - 11.7
+     - 18.1
+     - 16.3
+     - 19.6
      - 256 tuning points and the 4 GHz band
    * - tdc (``--short``)
      - 20
-     - 14.1
-     - 11.9
-     - 16.2
+     - 20.8
+     - 17.6
+     - 23.4
      - stage, three conversions and the cal readings, nominal devices
    * - tda
      - 10
-     - 1.7
-     - 1.5
-     - 2.0
+     - 2.3
+     - 1.9
+     - 2.7
      - 5 codes
    * - divider
      - 10
-     - 8.2
-     - 6.4
-     - 10.5
+     - 10.4
+     - 7.8
+     - 12.9
      - counts, reloads, speed sweep
    * - clock_path
      - 10
-     - 5.3
-     - 5.0
-     - 6.5
+     - 7.3
+     - 5.7
+     - 7.6
      - switches, stopped reference, power
    * - loop
      - 35

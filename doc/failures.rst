@@ -461,6 +461,13 @@ Stale reading after a restart zeroed the integrator
    stale reading of -2047 LSB emptied the integrator. Fix: the filter is
    held for the readings that predate the restart.
 
+Reset burst edges not found in the settling record
+   The first settling bench with the register writer stopped in its record
+   step with no reference edge found in the reset burst, because its filter
+   for the burst edges looked in the wrong window. Fix: the burst edges are
+   those before the midpoint between the last burst pulse and the first
+   4 ns edge, and their count must equal the burst's.
+
 Gain ramp of the wrong sign
    A fine-word step up makes the feedback edge earlier, so the phase falls.
    The first ramp took the slope difference with the other sign, every ramp
