@@ -601,10 +601,11 @@ Sequences
 ~~~~~~~~~
 
 Start-up runs at the reference rate with the output on bypass. Band search
-takes the ratios other than the selected one first and the selected one
-last. The cycle counts are those of the logic bench's start-up at typical
-(``python3 benches/logic.py`` at this landing's commit, logic in Icarus
-around the plant model, not a transistor run).
+takes the ratios from N = 20 down and the selected one last, so the first
+ratio is the one whose count says the most in fine units. The cycle counts
+are those of the logic bench's start-up at typical (``python3
+benches/logic.py`` at this landing's commit, logic in Icarus around the
+plant model, not a transistor run).
 
 .. list-table::
    :header-rows: 1
@@ -619,35 +620,49 @@ around the plant model, not a transistor run).
    * - SEARCH (2)
      - one restart of the DCO, div2 and counter on a reference edge, then
        successive approximation on the coarse code, each bit decided from
-       the change of the count error across a window of 2, 2, 2, 3, 3, 4 and
-       12 to 20 cycles; the last window's change seeds the integrator
-     - 43 to 51 a ratio
+       the change of the count error across a window of 2, 2, 2, 3, 3 and 4
+       cycles and the last from a least-squares slope over 12 to 20 cycles;
+       the slope, scaled by the fine unit learned from the ratios already
+       settled, sets the starting codes, folded into 8 to 40 units; until a
+       ratio has settled, a move over 40 units is checked by a second window
+       of 10 cycles at its codes, and the line through both slopes sets them
+     - 43 to 55 a ratio
    * - ACQUIRE (3)
-     - geared PI loop on the wide-range phase until lock_detect locks,
-       coarse tracking at the fine ends; cal_fail at 96 cycles from the
-       ratio's start, or after 16 clamped cycles with the phase slipping one
-       way at code 0 or 127
-     - 27 to 48 a ratio
+     - the restart leaves the feedback a divider start delay late, so the
+       first two cycles run one band up (at code 127, the word a band up);
+       then the geared PI loop on the wide-range phase until lock_detect
+       locks; where the phase gives only its side, the proportional path
+       gives a fixed 10 units and the integrator holds for 6 cycles and then
+       walks 4 units a cycle; the first two readings in range set the
+       integrator from the phase change; coarse tracking at the fine ends,
+       never against the phase; cal_fail at 96 cycles from the ratio's
+       start, or after 16 clamped cycles with the phase slipping one way at
+       code 0 or 127
+     - 21 to 24 a ratio
    * - TRIM (4)
-     - first ratio only, loop locked: the phase target is moved to each tap
-       pair's stage (codes 3 to 10), and one cal conversion is taken at
-       each gain code 6 to 10; a reading at the fine line's floor or top is
-       rejected, and the gain code nearest 8 steps a stage is kept; the
-       ratio then acquires again
-     - 88, then 25
+     - first ratio only, loop locked: the phase target is moved across the
+       stages of the cal tap pairs (codes 3 to 10), and each pass takes one
+       cal conversion at each gain code 6 to 10; each reading is classed as
+       one stage or zero stage by its own coarse code and paired within its
+       tap pair, a reading at the fine line's floor or top is dropped, and
+       the code nearest 8 steps a stage is kept and applied; the ratio then
+       acquires again
+     - 80, then 25
    * - RAMP (5)
      - integrator word held, delta-sigma running, proportional path off;
        +D then -D (D = 2 fine units) for 6 cycles each, slopes by least
        squares over 7 readings a half, K from the slope difference over the
        word difference applied after clamping, alpha and rho by a serial
-       divider; a saturated ramp is repeated with D/2
+       divider; a saturated ramp is repeated with D/2; a second serial
+       divider takes the fine unit's scale from the move between the last
+       window's trial point and the settled codes
      - 25 a ratio
    * - HANDOVER (6)
      - bias bypass opened, cal_done, output to the DCO
      - 2
    * - total
      -
-     - 727 (2.91 us)
+     - 667 (2.67 us)
 
 In LOCKED (7) the integrator is watched, and when it stays within 4 units
 of an end for 8 cycles the coarse code steps by one toward the middle and
@@ -673,14 +688,14 @@ Logic bench
 
 Bench ``logic`` runs the reset test (``tb/tb_reset.sv``, Icarus, any
 unknown output bit after reset from idle, from calibration at six depths,
-from preset mode and from holdover) and twelve cocotb cases. The cases drive
+from preset mode and from holdover) and fourteen cocotb cases. The cases drive
 ``pll_ctrl`` in Icarus and close its loops around ``model/plant.py`` at the
-typical corner table, cycle by cycle: the plant integrates the oscillator's
+typical corner table (other tables where a case says so), cycle by cycle: the plant integrates the oscillator's
 phase in DCO/2 periods from the codes, puts out clk_div edges and the
 divider state, and converts each reference edge with the converter's
 transfer and cal mode. The plant is noiseless, except in lock_in_noise. The
 results below are from ``python3 benches/logic.py`` at this landing's
-commit (Icarus, not a transistor run), 2.4 CPU minutes.
+commit (Icarus, not a transistor run), 3.1 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -692,30 +707,29 @@ commit (Icarus, not a transistor run), 2.4 CPU minutes.
      - start-up with band search for all five ratios within 750 cycles, no
        cal_fail, each stored band holding its target, settled after
        hand-over
-     - pass, 727 cycles, stored words within 0.11 units
+     - pass, 667 cycles, stored words within 0.12 units
    * - relock_all_ratio_changes
      - all 20 changes of N: bypass first, M on a falling edge, codes on the
        next rising edge, locked dropped at the write, lock within 125 cycles
-     - pass, 18 to 53 cycles
+     - pass, 18 to 62 cycles
    * - unreachable_band
      - a ratio that no code reaches ends in cal_fail within its limit
-     - fails: with the plant 3 % low, N12 fails first
+     - pass, cal_fail 71 cycles after N20 came into work
    * - bands_at_range_ends
      - N20 at band 127 and N12 at band 0 do not end in cal_fail
-     - fails: N12 acquisition with the plant off typical
+     - fails for N12 at band 0 (N20 at band 127 locks in 736 cycles)
    * - reference_loss
      - lor within 3 periods in lock, on bypass and during a recalibration;
        codes held in lock, output low without settled codes, relock after
        the reference returns
-     - fails on the recalibration's relock; lor after 1.0 to 2.0 periods,
-       relocks in 52 and 64 cycles
+     - pass, lor after 1.0 to 2.0 periods
    * - slow_feedback_clock
      - clk_div at 167, 143, 125, 111, 100 and 55 MHz raises no lor
      - pass
    * - gain_ramp
      - measured loop gain within 10 % at every ratio with N16's word 9.5
        units from an end, and a ramp that saturates the converter
-     - fails on the saturating start-up; gain -6.3 to +0.1 %
+     - fails on the saturating start-up
    * - half_changed_divider_states
      - 10010 and 00000 (M = 7), 10001 and 00000 (M = 9) decode as a
        neighbouring count
@@ -734,26 +748,42 @@ commit (Icarus, not a transistor run), 2.4 CPU minutes.
      - pass
    * - lock_in_noise
      - start-up locks with the plant's phase noise at -79.5 dBc/Hz at 1 MHz
-     - pass, 729 cycles, 3.88 ps rms at the converter
+     - pass, 664 cycles
+   * - start_up_across_plants
+     - start-up from reset with the slow and fast corner tables and with
+       the fine unit 0.8 and 1.25 times typical
+     - fails with the fine unit 0.8 times typical; slow and fast tables
+       lock in 700 and 728 cycles, 1.25 times in 684
+   * - gain_trim
+     - amplifier gains at code 8 of 8.19, 7.2 and 9.0 fine steps a stage
+       with mid-bin cal readings: the trim keeps codes 8, 9 and 7, and the
+       converter runs at the kept code
+     - pass
 
-The four misses stand on the pending list. Three of them share one cause:
-the search's frequency estimate and the first capture convert counts and
-phase steps to fine units with the typical fine unit, so a plant placed far
-from typical (3 % low, at a range end, or with a fine unit 5.5 times
-typical) fails at N12, whose count is the coarsest. The bench prints
-``start_up_cycles`` and ``relock_cycles_max`` for the project rows
-logic_start_up (at most 750) and logic_relock (at most 125). The logic
-fault, ``tests/faults/logic_tracking_late.patch``, moves the integrator one
-edge after the coarse code at a tracking step. With it start-up ends in
-cal_fail and the bench fails 9 cases, so ``start_up_cycles`` is not printed.
+The three misses stand on the pending list. Each ends in cal_fail because
+one ratio's acquisition does not lock within its 96 cycles (design
+failures, Start-up across the fine unit's spread). The trim finds no usable
+pair with the typical table, whose zero-stage readings sit at the fine
+line's floor, and keeps the reset code 8. The bench prints
+``start_up_cycles``, ``relock_cycles_max`` and ``tracking_steps_late`` for
+the project rows logic_start_up (at most 750), logic_relock (at most 125)
+and logic_tracking (none). The last counts the tracking steps of
+drift_ramps whose integrator move does not land on the coarse code's edge.
+The logic fault, ``tests/faults/logic_tracking_late.patch``, moves the
+integrator one edge after the coarse code at a tracking step. With it the
+bench prints ``tracking_steps_late = 42`` and fails 5 cases, against 0 and
+3 on the clean tree; start-up still locks in 667 cycles, because tracking
+steps are rare while acquiring.
 
 The Icarus benches (``make -C tb test``) cover the decoder over all 143
 codes, the filter's arithmetic, gear, clamps and delta-sigma average over
 all 16 fractions, the reset test, and a behavioural closed loop in preset
 mode at N = 16 from a 20 ps error. The start-up bench ``tb_sequence`` with
 behavioural models still ends in cal_fail at N = 18 and is a listed miss.
-Yosys synthesises ``pll_ctrl`` to 16,175 generic cells with 1,114 flops and
-no warning.
+Yosys synthesises ``pll_ctrl`` to 26,174 generic cells with 1,417 flops and
+no warning. The growth since the first sequencer (16,175 cells) is the
+search's least-squares slope, the check window's secant and the two serial
+dividers.
 
 Co-simulation
 ~~~~~~~~~~~~~

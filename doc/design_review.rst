@@ -52,8 +52,10 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
        period, successive approximation on the coarse code, gains scaled by
        N, a 96-cycle limit per ratio ending in cal_fail.
      - logic bench cases lock_from_reset (each ratio within 96 cycles of
-       coming into work) and unreachable_band (cal_fail, never a hang);
-       model lock time at every corner (not built)
+       coming into work), start_up_across_plants (slow and fast tables, fine
+       unit 0.8 and 1.25 times typical; 0.8 fails) and unreachable_band
+       (cal_fail, never a hang); model lock time at every corner (not
+       built)
    * - R4
      - cal_fail fired on bands that exist, because the search sat at code 0
        while the phase was still pulling in.
@@ -79,7 +81,9 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - tdc bench: cal readings at gain code 8 with nominal devices at three
        corners in CI; trim and transfer with each seed's code and gain in
        ``make tdc-full`` (nominal and 5 seeds at slow run once, 3 seeds could
-       not be trimmed, see the failure notes)
+       not be trimmed, see the failure notes); logic bench case gain_trim
+       (the kept code for three amplifier gains, and the converter running
+       at it)
    * - R7
      - Zeta 1.1 with the loop's two-cycle delay peaked 1.3 dB, and the gain
        ramp froze the dithered code rather than the filter word.

@@ -450,6 +450,63 @@ Acquisition never locked
    times) for 48 cycles after each restart. Start-up then locked in 707
    cycles in the logic bench at typical.
 
+Start-up across the fine unit's spread (partly open)
+   Start-up locked with the typical plant but ended in cal_fail with the
+   slow and fast corner tables, with the typical law at 0.8, 0.9 or 1.25
+   times its fine unit, and with the placed plants of three bench cases.
+   Each time one ratio's acquisition missed its 96-cycle limit. The search's
+   last window converted its count change to fine units with the typical
+   fine unit, which spreads from 0.61 to 1.65 times typical over the
+   corners, while the estimate routinely moved 1 to 3 codes from the trial
+   code. One count is also about 26 units at N = 12 and 30 at N = 14. After
+   the restart the feedback sat a divider start delay late, outside the
+   converter's range, where the loop had only the phase's side. Its
+   proportional kick scaled with alpha and clamped the word at an end, the
+   phase crossed the converter's range in one or two readings, and the loop
+   swung between the two sides for tens of cycles. Attempts, each run from
+   reset on the same ten plants (logic bench plant, Icarus):
+
+   - The estimate with each corner's own fine unit: slow and fast still
+     missed the limit, locking at about cycle 95 to 100 of the ratio.
+   - A second count window at the first estimate and the zero of the line
+     through both: with the limit raised for the trial only, slow and fast
+     locked, but typical failed at N = 14, because search and check took 65
+     to 73 of its cycles.
+   - An integrator step limit of 4 or 8 units, a zone wait of 2 cycles, a
+     zone walk halved at each reversal, lower gear or reset gains: no plant
+     gained, several lost.
+   - The fix now in the design: a least-squares slope over the last window,
+     the fine unit's scale learned from each settled ratio, a check window
+     until a scale is known, N = 20 first (its count is the finest in fine
+     units), no tracking step against the phase while acquiring, one band
+     up for the first two cycles after the restart to take out the start
+     delay, and a fixed 10-unit kick where the phase gives only its side.
+     Acquisition takes 21 to 24 cycles at typical, start-up 667, and the
+     slow and fast tables lock in 700 and 728 cycles.
+
+   Still open: with the fine unit 0.8 times typical the N = 18 acquisition
+   misses its limit after a 55-cycle search with its check window, a plant
+   with N = 12 at band 0 leaves the N = 14 search 7 codes off where no check
+   window runs, and with the fine unit 5.5 times typical one band moves the
+   phase about six times the start delay the jump is sized for.
+
+Gain trim misread and never applied
+   The trim tagged each cal reading by its pass and timer, as if the
+   converter took cal and g one edge after they were set, while it takes
+   them on that edge. The first cal reading also reached the filter, and
+   the loop had not settled at each pass's target phase, so one-stage and
+   zero-stage readings of different tap pairs were paired. With the typical
+   plant every accepted pair read a zero difference and the trim wrote gain
+   code 6. The converter never ran at it, because g took the trim register
+   on the same edge as the write and kept the reset code until the next
+   holdover. Fix: each cal reading is taken one edge after its codes, with
+   the filter held over exactly those readings, and is classified by its
+   own coarse code (odd for one stage, even for zero stage) and paired
+   within its tap pair; g takes the trimmed code with the write. A pass is
+   10 cycles and the trim 80. The bench case gain_trim (amplifier gains
+   giving codes 7, 8 and 9) passes. Found while tracing the reference_loss
+   case.
+
 Integrator frozen by anti-windup
    An integrator held whenever the word was clamped froze during wide-phase
    acquisition, because the proportional term alone clamps the word there

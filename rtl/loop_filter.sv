@@ -9,7 +9,7 @@ module loop_filter (
   input  logic [17:0]        load_word,
   input  logic               hold,         // integrator and word frozen, dither running
   input  logic               gear,         // acquisition gains, alpha x 1.5 and rho x 8
-  input  logic               coast,        // integrator held, proportional path running
+  input  logic               coast,        // integrator held, proportional path a fixed kick
   input  logic               zone_step,    // integrator steps a fixed amount by the phase's sign
   input  logic               integral_only, // proportional path off
   output logic [17:0]        integral,
@@ -22,6 +22,7 @@ module loop_filter (
   localparam int WIDTH = 32;
   localparam logic signed [WIDTH-1:0] WORD_MAX = WIDTH'(48 << FRAC);
   localparam logic signed [WIDTH-1:0] ZONE_STEP = WIDTH'(4 << FRAC);
+  localparam logic signed [WIDTH-1:0] ZONE_KICK = WIDTH'(10 << FRAC);
 
   logic [3:0] dither;
 
@@ -46,9 +47,13 @@ module loop_filter (
   logic [8:0]              alpha_used;
   logic [10:0]             rho_used;
 
+  // Where the phase gives only its side, a kick of alpha times the assumed
+  // phase moved the phase across the converter's range in one reading at
+  // high loop gains, so the kick is a fixed 10 units.
   assign alpha_used    = gear ? 9'(alpha) + 9'(alpha >> 1) : 9'(alpha);
   assign rho_used      = gear ? {rho, 3'd0} : 11'(rho);
-  assign proportional  = WIDTH'($signed({1'b0, alpha_used}) * phase) <<< (FRAC - 6);
+  assign proportional  = coast ? (phase < 0 ? -ZONE_KICK : ZONE_KICK) :
+                         WIDTH'($signed({1'b0, alpha_used}) * phase) <<< (FRAC - 6);
   assign step          = WIDTH'($signed({1'b0, rho_used}) * phase);
   assign integral_sum  = $signed({14'd0, integral}) + step;
   assign integral_next = limit(integral_sum);

@@ -51,7 +51,7 @@ module pll_ctrl (
 
   logic signed [7:0] tdc_phase;
   logic              tdc_sat, tdc_sat_late;
-  logic [3:0]        fine_sample;
+  logic [3:0]        coarse_sample, fine_sample;
 
   tdc_decode decode (
     .clk_ref    (clk_ref),
@@ -61,6 +61,7 @@ module pll_ctrl (
     .phase      (tdc_phase),
     .sat        (tdc_sat),
     .sat_late   (tdc_sat_late),
+    .coarse_sample(coarse_sample),
     .fine_sample(fine_sample)
   );
 
@@ -251,6 +252,7 @@ module pll_ctrl (
     .trim            (trim),
     .tdc_phase       (tdc_phase),
     .tdc_sat         (tdc_sat),
+    .coarse_count    (coarse_sample),
     .fine_count      (fine_sample),
     .wide_phase      (wide_phase),
     .count_error     (count_error),

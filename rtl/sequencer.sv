@@ -15,6 +15,7 @@ module sequencer (
 
   input  logic signed [7:0]  tdc_phase,
   input  logic               tdc_sat,
+  input  logic [3:0]         coarse_count,
   input  logic [3:0]         fine_count,
   input  logic signed [11:0] wide_phase,
   input  logic signed [11:0] count_error,
@@ -92,7 +93,7 @@ module sequencer (
   localparam int GEAR_CYCLES     = 48;
   localparam int STALL_CYCLES    = 4;
   localparam int TRIM_SETTLE     = 4;
-  localparam int TRIM_LAST       = TRIM_SETTLE + 6;    // last cycle of one tap position
+  localparam int TRIM_LAST       = TRIM_SETTLE + 5;    // last cycle of one tap position
   localparam int RAMP_HALF       = 6;                  // cycles at each word of the ramp
   localparam int RAMP_READ       = 2 * RAMP_HALF + 1;
   localparam int RAMP_DIVIDE     = RAMP_READ + 1;      // cycle in which the divider starts
@@ -100,6 +101,8 @@ module sequencer (
   localparam int RETURN_CYCLES   = 16;
   localparam int LEARN_CYCLES    = 24;
   localparam int HANDOVER_CYCLES = 4;
+  localparam int CHECK_CYCLES    = 10;
+  localparam int CHECK_NORM      = CHECK_CYCLES * (CHECK_CYCLES + 1) * (CHECK_CYCLES + 2) / 6;
 
   localparam logic [17:0] UNIT       = 18'd4096;
   localparam logic [17:0] MID_WORD   = 18'd24 << 12;
@@ -107,6 +110,8 @@ module sequencer (
   localparam logic [17:0] TOP_WORD   = 18'd48 << 12;
   localparam logic [17:0] LOW_EDGE   = 18'd4 << 12;
   localparam logic [17:0] HIGH_EDGE  = 18'd44 << 12;
+  localparam logic [17:0] AIM_LOW    = 18'd8 << 12;     // estimates are folded into 8..40 units
+  localparam logic [17:0] AIM_HIGH   = 18'd40 << 12;
   localparam logic signed [21:0] BAND_WORD = 22'sd31 <<< 12;   // pair step taken for the estimate
   localparam logic [8:0]  NOMINAL_STEP = 9'd264;       // 33 units in eighths, fine range / 1.44
   localparam logic [5:0]  RAMP_STEP  = 6'd32;          // 2 units in sixteenths
@@ -126,10 +131,10 @@ module sequencer (
   function automatic logic [2:0] ratio_order(input logic [2:0] pass, input logic [2:0] selected);
     if (pass == 3'd4)
       return selected;
-    else if (pass < selected)
-      return pass;
+    else if (3'd4 - pass > selected)
+      return 3'd4 - pass;
     else
-      return pass + 3'd1;
+      return 3'd3 - pass;
   endfunction
 
   function automatic logic [3:0] modulus(input logic [2:0] index);
@@ -172,16 +177,18 @@ module sequencer (
     endcase
   endfunction
 
-  // Fine units a count over the estimate window, in 1/4096 unit. One count
-  // in W cycles is 1/(W M) of the frequency, taken with the typical fine
-  // unit (1.69 MHz at 4 GHz), which scales with the square of the frequency.
-  function automatic logic [17:0] estimate_gain(input logic [3:0] modulus_value);
+  // Fine units a step of the slope sum, in 1/4096 unit. One count in W
+  // cycles is 1/(W M) of the frequency, taken with the typical fine unit
+  // (1.69 MHz at 4 GHz), which scales with the square of the frequency. The
+  // sum S of (2j - W) times reading j gives 6 S / ((W + 1)(W + 2)) counts
+  // over the window.
+  function automatic logic [11:0] estimate_gain(input logic [3:0] modulus_value);
     case (modulus_value)
-      4'd6:    return 18'd107918;
-      4'd7:    return 18'd99109;
-      4'd9:    return 18'd79939;
-      4'd10:   return 18'd64751;
-      default: return 18'd101173;
+      4'd6:    return 12'd1402;
+      4'd7:    return 12'd1943;
+      4'd9:    return 12'd2635;
+      4'd10:   return 12'd2135;
+      default: return 12'd3335;
     endcase
   endfunction
 
@@ -213,10 +220,23 @@ module sequencer (
   logic [6:0]       ratio_timer;             // cycles since the ratio came into work, to its lock
   logic [5:0]       gear_timer;
   logic signed [11:0] window_start;          // count error at the start of a search window
+  logic signed [19:0] slope_partial;         // weighted count errors of the last window so far
+  logic [6:0]       trial_coarse;            // code of the last window, at SEARCH_WORD
+  logic signed [23:0] trial_estimate;        // estimated move from the trial point at unit scale
+  logic [9:0]       unit_scale;              // learned fine unit over the typical one, 8 fractional bits
+  logic [23:0]      scale_rest, scale_divisor;
+  logic [9:0]       scale_quotient;
+  logic             scale_usable;
+  logic             scale_known;             // unit_scale taken from a settled ratio
+  logic             checking;                // second window, at the first estimate
+  logic signed [19:0] first_total;           // slope sum of the window at the trial point
+  logic signed [23:0] first_move;            // codes of the check window less the trial point
   logic signed [11:0] stall_error;
   logic [1:0]       stall_timer;
   logic             reanchor;                // restart of the divider alone, integrator kept
   logic [17:0]      acquire_word;            // integrator at the start of the acquisition
+  logic             jumped;                  // one band up after a restart
+  logic             word_jumped;             // the same by the word, at the top code
   logic [2:0]       zone_cycles;
   logic             zone_late;
   logic [2:0]       pass;
@@ -250,7 +270,7 @@ module sequencer (
   logic [8:0]         drift_amount;
 
   logic [3:0]       trim_n;
-  logic [4:0][3:0]  trim_one;
+  logic [19:0][3:0] trim_one, trim_zero;    // last unpaired reading of each tap pair at each code, 0 for none
   logic [4:0][6:0]  trim_sum;
   logic [4:0][2:0]  trim_valid;
 
@@ -294,17 +314,24 @@ module sequencer (
   logic [2:0] end_limit;
 
   assign end_limit = (state == ACQUIRE) ? 3'(ACQUIRE_END - 1) : 3'(END_CYCLES - 1);
+
+  // While acquiring, an integrator at an end says little when the phase
+  // points the other way, because the estimate can leave it there on the
+  // right band. A step then goes only where the phase asks.
+  logic against_phase;
+
+  assign against_phase = state == ACQUIRE && (near_high ? filter_phase < 0 : filter_phase > 0);
   logic [17:0] step_up_word, step_down_word;
 
   assign near_low       = integral < LOW_EDGE;
   assign near_high      = integral > HIGH_EDGE;
-  assign tracking       = (state == ACQUIRE && timer > 8'd1) ||
+  assign tracking       = (state == ACQUIRE && timer > 8'd1 && !jumped && !word_jumped) ||
                           (state == RELOCK && timer >= 8'd4) ||
                           ((state == LOCKED || state == HANDOVER) && !hold);
   assign track_up       = tracking && near_high && end_high && end_count == end_limit &&
-                          coarse != 7'd127;
+                          coarse != 7'd127 && !against_phase;
   assign track_down     = tracking && near_low && !end_high && end_count == end_limit &&
-                          coarse != 7'd0;
+                          coarse != 7'd0 && !against_phase;
   assign step_up_word   = {step_up[work], 9'd0};
   assign step_down_word = {step_down[work], 9'd0};
   assign clamped_slip   = (integral == TOP_WORD && filter_phase > 0 && coarse == 7'd127) ||
@@ -351,27 +378,99 @@ module sequencer (
 
   // The last search window can leave the band two off. Its count error
   // slope gives the frequency error at the trial code, which sets the
-  // integrator for the acquisition and, outside 4..44 units, the coarse code.
+  // integrator for the acquisition and, outside 8..40 units, the coarse code.
+  // The last window's slope is fitted by least squares over all its
+  // readings, because the end points alone leave up to one count, which is
+  // 16 to 43 units at N = 12. Its scale is the fine unit that the earlier
+  // ratios have shown (unit_scale), since the corners spread it by 1.6
+  // either way.
   logic               search_slow;
   logic [6:0]         search_decided;
-  logic signed [11:0] estimate_counts;
+  logic signed [12:0] window_change;
+  logic signed [5:0]  slope_weight;
+  logic signed [19:0] slope_total;
+  logic signed [23:0] estimate_move, estimate_scaled;
   logic signed [21:0] estimate_sum;
   logic [17:0]        estimate_word;
   logic [6:0]         estimate_coarse;
 
-  assign search_slow     = count_error >= window_start;
-  assign search_decided  = search_slow ? coarse : coarse & ~(7'd1 << bit_index);
-  assign estimate_counts = count_error - window_start;
+  logic [4:0] window_length;
+
+  assign window_length  = checking ? 5'(CHECK_CYCLES) : search_window(bit_index, modulus(work));
+  assign window_change  = (timer == 8'd2) ? 13'sd0 : 13'(count_error) - 13'(window_start);
+  assign slope_weight   = 6'(2 * (timer - 8'd2)) - 6'(window_length);
+  assign slope_total    = slope_partial + 20'(slope_weight) * 20'(window_change);
+  assign search_slow    = (bit_index == 3'd0) ? slope_total >= 0 : count_error >= window_start;
+  assign search_decided = search_slow ? coarse : coarse & ~(7'd1 << bit_index);
+  assign estimate_move  = 24'(slope_total) * 24'(signed'({1'b0, estimate_gain(modulus(work))}));
+  assign estimate_scaled = 24'((36'(estimate_move) * 36'(signed'({1'b0, unit_scale}))) >>> 8);
+
+  // Until a ratio has settled, a long first move is checked by a second,
+  // shorter window at its codes, and the line through both slopes gives
+  // the move. The slope sums are weighed by their windows' lengths,
+  // W (W + 1)(W + 2) / 6, which is 220 for the check. The move is the first
+  // one times T / (T - t), which lies between 1/3 and 3 where it is used,
+  // so a quotient of eight bits, six after the point, is enough.
+  logic signed [33:0] secant_top, secant_bottom;
+  logic [33:0]        secant_top_size, secant_bottom_size;
+  logic [7:0]         secant_ratio;
+  logic signed [23:0] secant_move;
+  logic               secant_valid, check_wanted;
+
+  function automatic logic [10:0] window_norm(input logic [3:0] modulus_value);
+    case (modulus_value)
+      4'd6:    return 11'd1540;
+      4'd7:    return 11'd816;
+      default: return 11'd364;
+    endcase
+  endfunction
+
+  // window_norm over CHECK_NORM, 6 fractional bits
+  function automatic logic [8:0] check_scale(input logic [3:0] modulus_value);
+    case (modulus_value)
+      4'd6:    return 9'd448;
+      4'd7:    return 9'd237;
+      default: return 9'd106;
+    endcase
+  endfunction
+
+  function automatic logic [7:0] quotient(input logic [33:0] top, input logic [33:0] bottom);
+    logic [41:0] rest;
+    quotient = '0;
+    rest     = {top, 8'd0} >> 2;
+    for (int i = 7; i >= 0; i--)
+      if (rest >= (42'(bottom) << i)) begin
+        rest        = rest - (42'(bottom) << i);
+        quotient[i] = 1'b1;
+      end
+  endfunction
+
+  assign secant_top         = 34'(first_total) * 34'(CHECK_NORM);
+  assign secant_bottom      = secant_top - 34'(slope_total) * 34'(signed'({1'b0, window_norm(modulus(work))}));
+  assign secant_top_size    = (secant_top < 0) ? 34'(-secant_top) : 34'(secant_top);
+  assign secant_bottom_size = (secant_bottom < 0) ? 34'(-secant_bottom) : 34'(secant_bottom);
+  assign secant_valid       = (secant_top > 0) == (secant_bottom > 0) && secant_bottom != 0 &&
+                              secant_bottom_size * 34'd3 >= secant_top_size;
+  assign secant_ratio       = quotient(secant_top_size, secant_bottom_size);
+  assign secant_move        = secant_valid ? 24'((32'(first_move) * 32'(signed'({1'b0, secant_ratio}))) >>> 6) :
+                              24'(first_move) + 24'((36'(estimate_scaled) * 36'(signed'({1'b0, check_scale(modulus(work))}))) >>> 6);
+  assign check_wanted       = !checking && !scale_known &&
+                              (estimate_scaled > 24'sd40 <<< 12 || estimate_scaled < -(24'sd40 <<< 12));
 
   always_comb begin
-    estimate_sum    = 22'(signed'({1'b0, SEARCH_WORD})) + (search_slow ? 22'sd0 : BAND_WORD) +
-                      22'(estimate_counts) * 22'(signed'({1'b0, estimate_gain(modulus(work))}));
-    estimate_coarse = search_decided;
-    for (int step = 0; step < 3; step++) begin
-      if (estimate_sum > 22'(signed'({1'b0, HIGH_EDGE})) && estimate_coarse != 7'd127) begin
+    if (checking) begin
+      estimate_sum    = 22'(signed'({1'b0, SEARCH_WORD})) + 22'(secant_move);
+      estimate_coarse = trial_coarse;
+    end else begin
+      estimate_sum    = 22'(signed'({1'b0, SEARCH_WORD})) + (search_slow ? 22'sd0 : BAND_WORD) +
+                        22'(estimate_scaled);
+      estimate_coarse = search_decided;
+    end
+    for (int step = 0; step < 6; step++) begin
+      if (estimate_sum > 22'(signed'({1'b0, AIM_HIGH})) && estimate_coarse != 7'd127) begin
         estimate_sum    = estimate_sum - BAND_WORD;
         estimate_coarse = estimate_coarse + 7'd1;
-      end else if (estimate_sum < 22'(signed'({1'b0, LOW_EDGE})) && estimate_coarse != 7'd0) begin
+      end else if (estimate_sum < 22'(signed'({1'b0, AIM_LOW})) && estimate_coarse != 7'd0) begin
         estimate_sum    = estimate_sum + BAND_WORD;
         estimate_coarse = estimate_coarse - 7'd1;
       end
@@ -408,13 +507,15 @@ module sequencer (
         filter_load = 1'b1;
       SEARCH: begin
         filter_load      = 1'b1;
-        filter_load_word = SEARCH_WORD;
+        filter_load_word = checking ? acquire_word : SEARCH_WORD;
       end
       ACQUIRE: begin
         // The phase read on timer 1 and 2 still comes from before the
         // restart, so the filter waits for the first fresh reading.
-        filter_load      = (timer == 8'd0) && !reanchor;
+        filter_load      = (timer == 8'd0 && !reanchor) || (word_jumped && timer == 8'd2);
         filter_load_word = acquire_word;
+        if (timer == 8'd0 && !reanchor && coarse == 7'd127)
+          filter_load_word = (acquire_word > TOP_WORD - 18'(BAND_WORD)) ? TOP_WORD : acquire_word + 18'(BAND_WORD);
         filter_hold      = (timer <= 8'd2) && (reanchor || timer != 8'd0);
         if (capture) begin
           filter_load      = 1'b1;
@@ -422,7 +523,7 @@ module sequencer (
         end
       end
       TRIM:
-        filter_hold = (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST));
+        filter_hold = (timer >= 8'(TRIM_SETTLE + 1) && timer <= 8'(TRIM_LAST));
       RAMP: begin
         integral_only = 1'b1;
         if (timer < 8'(RAMP_READ)) begin
@@ -547,7 +648,37 @@ module sequencer (
   logic signed [12:0] slope_sum;
   logic [9:0]         difference;
 
-  assign trim_code  = 3'(timer - 8'(TRIM_SETTLE + 2));
+  assign trim_code  = 3'(timer - 8'(TRIM_SETTLE + 1));
+
+  // A cal reading's own coarse code tells which residue it took, odd codes
+  // one stage and even codes zero, so a reading counts even when the loop
+  // has not yet settled at the pass's target. Readings at the fine line's
+  // floor or top are dropped, because they may be clipped.
+  logic       cal_usable, cal_one_stage;
+  logic [1:0] cal_pair;
+  logic [4:0] trim_slot;
+
+  assign cal_usable    = coarse_count >= 4'd3 && coarse_count <= 4'd10 &&
+                         fine_count != 4'd0 && fine_count < 4'd10;
+  assign cal_one_stage = coarse_count[0];
+  assign cal_pair      = 2'((coarse_count - 4'd3) >> 1);
+  assign trim_slot     = {trim_code, 2'd0} + {3'd0, cal_pair};
+
+  // UNIT SCALE FROM THE SETTLED CODES
+
+  // The move from the trial point to the settled codes over the move the
+  // estimate gave at unit scale is the fine unit over the typical one. A
+  // short estimate says little about it, so it is used only from 32 units.
+  logic signed [23:0] settled_move;
+  logic [23:0]        settled_size, estimate_size;
+
+  assign settled_move  = 24'((signed'({1'b0, coarse}) - signed'({1'b0, trial_coarse}))) * 24'(BAND_WORD) +
+                         24'(signed'({1'b0, ramp_base})) - 24'(signed'({1'b0, SEARCH_WORD}));
+  assign settled_size  = (settled_move < 0) ? 24'(-settled_move) : 24'(settled_move);
+  assign estimate_size = (trial_estimate < 0) ? 24'(-trial_estimate) : 24'(trial_estimate);
+  assign scale_usable  = (settled_move < 0) == (trial_estimate < 0) && settled_move != 0 &&
+                         estimate_size >= 24'(32 << 12);
+
   assign slope_sum  = ramp_sum + 13'(ramp_weight(timer)) * 13'(tdc_phase);
   assign difference = 10'((ramp_plus - ramp_minus) >> 8);
 
@@ -558,10 +689,23 @@ module sequencer (
       ratio_timer    <= '0;
       gear_timer     <= '0;
       window_start   <= '0;
+      slope_partial  <= '0;
+      trial_coarse   <= '0;
+      trial_estimate <= '0;
+      unit_scale     <= 10'd256;
+      scale_known    <= 1'b0;
+      checking       <= 1'b0;
+      first_total    <= '0;
+      first_move     <= '0;
+      scale_rest     <= '0;
+      scale_divisor  <= '0;
+      scale_quotient <= '0;
       stall_error    <= '0;
       stall_timer    <= '0;
       reanchor       <= 1'b0;
       acquire_word   <= MID_WORD;
+      jumped         <= 1'b0;
+      word_jumped    <= 1'b0;
       zone_cycles    <= '0;
       zone_late      <= 1'b0;
       pass           <= '0;
@@ -593,6 +737,7 @@ module sequencer (
       shift_amount   <= '0;
       trim_n         <= '0;
       trim_one       <= '0;
+      trim_zero      <= '0;
       trim_sum       <= '0;
       trim_valid     <= '0;
       ramp_base      <= '0;
@@ -653,6 +798,9 @@ module sequencer (
                          ((capture_coarse > coarse) ? -20'(BAND_WORD) : (capture_coarse < coarse) ? 20'(BAND_WORD) : 20'sd0);
       else
         word_previous <= 20'(signed'({2'b0, word}));
+
+      if (state != SEARCH)
+        checking <= 1'b0;
 
       if (state == SEARCH || state == ACQUIRE)
         ratio_timer <= ratio_timer + 7'(ratio_timer != 7'd127);
@@ -837,12 +985,30 @@ module sequencer (
           end
           if (timer == 8'd2)
             window_start <= count_error;
-          if (timer == 8'(search_window(bit_index, modulus(work))) + 8'd2) begin
+          if (bit_index == 3'd0 && timer >= 8'd2)
+            slope_partial <= slope_total;
+          else
+            slope_partial <= '0;
+          if (timer == 8'(window_length) + 8'd2) begin
             timer <= 8'd1;
-            if (bit_index == 3'd0) begin
-              state        <= ACQUIRE;
-              timer        <= '0;
-              coarse       <= estimate_coarse;
+            if (bit_index == 3'd0 && check_wanted) begin
+              checking       <= 1'b1;
+              trial_coarse   <= coarse;
+              trial_estimate <= estimate_move;
+              first_total    <= slope_total;
+              first_move     <= 24'((signed'({1'b0, estimate_coarse}) - signed'({1'b0, coarse}))) * 24'(BAND_WORD) +
+                                24'(signed'({1'b0, estimate_word})) - 24'(signed'({1'b0, SEARCH_WORD}));
+              coarse         <= estimate_coarse;
+              acquire_word   <= estimate_word;
+            end else if (bit_index == 3'd0) begin
+              state          <= ACQUIRE;
+              timer          <= '0;
+              checking       <= 1'b0;
+              if (!checking) begin
+                trial_coarse   <= coarse;
+                trial_estimate <= estimate_move;
+              end
+              coarse         <= estimate_coarse;
               acquire_word <= estimate_word;
               lock_clear   <= 1'b1;
               reanchor     <= 1'b0;
@@ -860,12 +1026,26 @@ module sequencer (
         // frequency is found and only whole divider cycles of phase are
         // left. The divider alone restarts then, because the fine range
         // would take about 12 cycles to unwind each one.
+        //
+        // A restart leaves the feedback a divider start delay late, outside
+        // the converter's range. Two cycles one band up (at code 127 the
+        // word a band up) take that delay out, so the loop starts in range.
         ACQUIRE:
           if (timer == 8'd0) begin
             dco_en      <= 1'b1;
             div_rst_n   <= 1'b1;
             gear_timer  <= 6'(GEAR_CYCLES);
             stall_timer <= '0;
+            if (coarse != 7'd127) begin
+              coarse <= coarse + 7'd1;
+              jumped <= 1'b1;
+            end else
+              word_jumped <= !reanchor;
+          end else if ((jumped || word_jumped) && timer == 8'd2) begin
+            if (jumped)
+              coarse <= coarse - 7'd1;
+            jumped      <= 1'b0;
+            word_jumped <= 1'b0;
           end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || ratio_timer == 7'(ACQUIRE_LIMIT - 1)) begin
             state     <= FAIL;
             cal_fail  <= 1'b1;
@@ -875,6 +1055,8 @@ module sequencer (
             if (trim_pending) begin
               state  <= TRIM;
               trim_n <= 4'd3;
+              trim_one   <= '0;
+              trim_zero  <= '0;
               trim_sum   <= '0;
               trim_valid <= '0;
             end else begin
@@ -899,8 +1081,9 @@ module sequencer (
 
         // GAIN TRIM
 
-        // Cal conversions run with the codes set on timer 6 to 10 and are
-        // read two edges later, while the filter is held.
+        // The converter takes cal and g on the edge that sets them, so the
+        // codes set on timer 4 to 8 are read one edge later, with the filter
+        // held.
         TRIM: begin
           if (timer >= 8'(TRIM_SETTLE) && timer < 8'(TRIM_SETTLE + 5)) begin
             cal <= 1'b1;
@@ -909,13 +1092,23 @@ module sequencer (
             cal <= 1'b0;
             g   <= trim;
           end
-          if (timer >= 8'(TRIM_SETTLE + 2) && timer <= 8'(TRIM_LAST)) begin
-            if (trim_n[0])
-              trim_one[trim_code] <= fine_count;
-            else if (trim_one[trim_code] != 4'd0 && trim_one[trim_code] < 4'd10 &&
-                     fine_count != 4'd0 && fine_count < 4'd10) begin
-              trim_sum[trim_code]   <= trim_sum[trim_code] + 7'(trim_one[trim_code]) - 7'(fine_count);
-              trim_valid[trim_code] <= trim_valid[trim_code] + 3'd1;
+          if (timer >= 8'(TRIM_SETTLE + 1) && timer <= 8'(TRIM_LAST)) begin
+            if (cal_usable && cal_one_stage) begin
+              if (trim_zero[trim_slot] != 4'd0 && trim_valid[trim_code] != 3'd7) begin
+                trim_sum[trim_code]             <= trim_sum[trim_code] + 7'(fine_count) -
+                                                   7'(trim_zero[trim_slot]);
+                trim_valid[trim_code]           <= trim_valid[trim_code] + 3'd1;
+                trim_zero[trim_slot]  <= '0;
+              end else
+                trim_one[trim_slot]   <= fine_count;
+            end else if (cal_usable) begin
+              if (trim_one[trim_slot] != 4'd0 && trim_valid[trim_code] != 3'd7) begin
+                trim_sum[trim_code]             <= trim_sum[trim_code] + 7'(trim_one[trim_slot]) -
+                                                   7'(fine_count);
+                trim_valid[trim_code]           <= trim_valid[trim_code] + 3'd1;
+                trim_one[trim_slot]   <= '0;
+              end else
+                trim_zero[trim_slot]  <= fine_count;
             end
           end
           if (timer == 8'(TRIM_LAST)) begin
@@ -933,6 +1126,7 @@ module sequencer (
           if (timer == 8'(TRIM_LAST) && trim_n == 4'd10 && trim_found) begin
             trim_write <= 1'b1;
             trim_data  <= fins(trim_best);
+            g          <= fins(trim_best);
           end
         end
 
@@ -942,6 +1136,20 @@ module sequencer (
         // 11 and base on 12. The phase read on timer 1 to 13 (the reading of
         // the edge before) gives the two slopes.
         RAMP: begin
+          if (timer == 8'd1) begin
+            scale_rest     <= (settled_size >> 8) << 8;
+            scale_divisor  <= estimate_size >> 8;
+            scale_quotient <= '0;
+          end else if (timer >= 8'd2 && timer <= 8'd11) begin
+            if (scale_rest >= scale_divisor << (11 - timer)) begin
+              scale_rest <= scale_rest - (scale_divisor << (11 - timer));
+              scale_quotient[11 - timer] <= 1'b1;
+            end
+          end else if (timer == 8'd12 && scale_usable &&
+                       scale_quotient >= 10'd128 && scale_quotient <= 10'd512) begin
+            unit_scale  <= scale_quotient;
+            scale_known <= 1'b1;
+          end
           if (timer == 8'd1)
             ramp_plus <= word;
           if (timer == 8'(RAMP_HALF + 1))

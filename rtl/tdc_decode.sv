@@ -7,7 +7,8 @@ module tdc_decode (
   output logic signed [7:0] phase,     // fine LSBs, positive when feedback is late
   output logic              sat,
   output logic              sat_late,
-  output logic [3:0]        fine_sample          // raw fine count, for the gain trim
+  output logic [3:0]        coarse_sample,       // raw counts, for the gain trim
+  output logic [3:0]        fine_sample
 );
 
   localparam int ZERO_CODE = 52;       // 6.5 coarse stages of stop delay
@@ -63,11 +64,13 @@ module tdc_decode (
       phase       <= '0;
       sat         <= 1'b0;
       sat_late    <= 1'b0;
+      coarse_sample <= '0;
       fine_sample <= '0;
     end else begin
       phase       <= phase_next;
       sat         <= early | late;
       sat_late    <= late;
+      coarse_sample <= coarse_count;
       fine_sample <= fine_count;
     end
   end

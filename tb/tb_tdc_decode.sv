@@ -8,7 +8,7 @@ module tb_tdc_decode;
   logic [9:0]        qf      = '0;
   logic signed [7:0] phase;
   logic              sat, sat_late;
-  logic [3:0]        fine_sample;
+  logic [3:0]        coarse_sample, fine_sample;
 
   int failures = 0;
   int cases    = 0;
@@ -39,10 +39,11 @@ module tb_tdc_decode;
     #10;
     cases++;
     if (phase !== 8'(expected) || sat !== expected_sat || sat_late !== expected_late ||
-        fine_sample !== 4'($countones(fine))) begin
+        coarse_sample !== 4'($countones(coarse)) || fine_sample !== 4'($countones(fine))) begin
       failures++;
-      $display("FAIL %s qc %b qf %b: phase %0d sat %b late %b fine %0d, expected %0d %b %b",
-               label, coarse, fine, phase, sat, sat_late, fine_sample, expected, expected_sat, expected_late);
+      $display("FAIL %s qc %b qf %b: phase %0d sat %b late %b coarse %0d fine %0d, expected %0d %b %b",
+               label, coarse, fine, phase, sat, sat_late, coarse_sample, fine_sample, expected, expected_sat,
+               expected_late);
     end
   endtask
 

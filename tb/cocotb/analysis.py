@@ -19,6 +19,8 @@ CASES = (
     "ratio_change_after_drift",
     "register_port",
     "lock_in_noise",
+    "start_up_across_plants",
+    "gain_trim",
 )
 
 # Johnson sequences of the divider, s0 first in each string

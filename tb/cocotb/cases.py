@@ -471,7 +471,8 @@ TEMPERATURE_POINTS = [(0.0, 25.0), (0.0, 125.0), (0.0, -40.0), (0.0, 25.0)]
 
 
 async def ramp(bench, case, label, points):
-    """Drift through (supply fraction, temperature) points in lock; returns the count of tracking steps."""
+    """Drift through (supply fraction, temperature) points in lock; returns (tracking steps, steps whose
+    integrator move missed the code's edge)."""
     records_start = len(bench.records)
     integrals = {}
     total = 0
@@ -490,6 +491,7 @@ async def ramp(bench, case, label, points):
     case.check(not lost, f"{label}: locked low for {lost} of {len(records)} cycles")
     steps = [index for index in range(1, len(records)) if records[index]["coarse"] != records[index - 1]["coarse"]]
     case.detail(f"{label}: {total} cycles ({total * 4e-3:.1f} us), {len(steps)} tracking steps")
+    late = 0
     for number, index in enumerate(steps):
         record, previous = records[index], records[index - 1]
         window = records[index:index + 40]
@@ -498,9 +500,11 @@ async def ramp(bench, case, label, points):
         direction = record["coarse"] - previous["coarse"]
         case.detail(f"{label} step {number + 1}: band {previous['coarse']} to {record['coarse']}, "
                     f"integrator {moved:+.2f} units on the same edge, largest phase in 40 cycles {worst:.1f} ps")
-        case.check(direction * moved < -8, f"{label} step {number + 1}: integrator moved {moved:+.2f} units with the code")
+        on_edge = direction * moved < -8
+        late += not on_edge
+        case.check(on_edge, f"{label} step {number + 1}: integrator moved {moved:+.2f} units with the code")
     case.check(steps, f"{label}: no tracking step")
-    return len(steps)
+    return len(steps), late
 
 
 @bench_case
@@ -508,8 +512,10 @@ async def drift_ramps(dut, case):
     bench = await begin(dut)
     if await start_up(bench, case) is not None:
         await bench.cycles(16)
-        supply = await ramp(bench, case, "supply", SUPPLY_POINTS)
-        temperature = await ramp(bench, case, "temperature", TEMPERATURE_POINTS)
+        supply, supply_late = await ramp(bench, case, "supply", SUPPLY_POINTS)
+        temperature, temperature_late = await ramp(bench, case, "temperature", TEMPERATURE_POINTS)
+        if supply and temperature:
+            case.figure("tracking_steps_late", supply_late + temperature_late)
         case.note(f"{supply} supply and {temperature} temperature tracking steps")
 
 
@@ -599,3 +605,70 @@ async def lock_in_noise(dut, case):
                     f"{rms:.2f} ps rms at the converter over 400 cycles, {drops} drops of locked")
         case.check(drops == 0 and tail[-1]["locked"], f"locked dropped {drops} times in 400 cycles")
         case.note(f"locked after {cycles} cycles, {rms:.2f} ps rms")
+
+
+# 13 START-UP ACROSS OSCILLATOR SPREAD
+
+# The fine unit in hertz spreads from 0.61 to 1.65 times typical over the
+# corners, and the coarse step with it, so start-up must not depend on the
+# typical figures the sequencer's estimate is built on.
+SPREAD_PLANTS = (("slow corner table", "slow", 1.0), ("fast corner table", "fast", 1.0),
+                 ("fine unit 0.8 times typical", "typical", 0.8),
+                 ("fine unit 1.25 times typical", "typical", 1.25))
+
+
+@bench_case
+async def start_up_across_plants(dut, case):
+    locked = 0
+    for label, corner, scale in SPREAD_PLANTS:
+        params = parameters.load(corner)
+        params["fine_unit_mhz"] *= scale
+        bench = await begin(dut, plant_model.Plant(params, seed=1, noise=0.0))
+        cycles = await start_up(bench, case, label=label)
+        case.check(not any(record["cal_fail"] for record in bench.records), f"{label}: cal_fail raised")
+        if cycles is not None:
+            locked += 1
+            await bench.cycles(24)
+            check_settled(bench, case, label)
+        await bench.close()
+    case.note(f"{locked} of {len(SPREAD_PLANTS)} plants locked")
+
+
+# 14 GAIN TRIM
+
+# Each plant's cal pair reads one stage and zero stage mid-bin at gain code 8,
+# and the code whose amplifier gain lies nearest 8 fine steps a stage is the
+# one the trim must keep.
+TRIM_PLANTS = ((8.19, 1, 9), (7.2, 1, 8), (9.0, 1, 10))     # gain at code 8, zero and one-stage readings
+TRIM_STATE = 4
+
+
+def nearest_code(params):
+    return min(range(6, 11), key=lambda code: abs(tdc.amplifier_gain(params, code) - 8))
+
+
+@bench_case
+async def gain_trim(dut, case):
+    for gain, zero, one in TRIM_PLANTS:
+        params = parameters.load("typical")
+        params["tdc_gain"] = gain
+        params["cal_zero_stage"] = [zero] * 4
+        params["cal_one_stage"] = [one] * 4
+        label = f"amplifier gain {gain} at code 8"
+        expected = nearest_code(params)
+        bench = await begin(dut, plant_model.Plant(params, seed=1, noise=0.0))
+        write = await bench.write(CTRL, ctrl_word(select=SELECT))
+        started = await bench.until(lambda record: record["state"] == TRIM_STATE, 300)
+        ended = None
+        if started is not None:
+            ended = await bench.until(lambda record: record["state"] != TRIM_STATE, 120)
+        case.detail(f"{label} steps: {step_table(bench.records[write['index']:])}")
+        if case.check(ended is not None, f"{label}: the trim did not run"):
+            await bench.cycles(2)             # the register takes trim_write on the next edge
+            trim = await bench.read(TRIM)
+            fins = int(dut.g.value)
+            code = tdc.gain_code(trim)
+            case.detail(f"{label}: trim kept code {code} (TRIM {trim:04b}, g {fins:04b}), nearest 8 steps is {expected}")
+            case.check(code == expected, f"{label}: trim kept code {code}, not {expected}")
+            case.check(fins == trim, f"{label}: the converter runs at g {fins:04b}, not the trimmed {trim:04b}")
+        await bench.close()

@@ -61,9 +61,10 @@ is measured yet. The datasheet holds the figures by corner.
 | static phase error | at most 5 ps | 3.02 ps | 3.67 ps | 2.23 ps | bench `loop` |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
 | power at 4 GHz | at most 32 mW | 0.66 mW | | | bench `agreement` |
-| lock from reset, five ratios | at most 750 cycles (3 us) | 727 cycles | | | bench `logic` |
-| longest relock, 20 changes of N | at most 125 cycles | 53 cycles | | | bench `logic` |
-| logic bench cases | none failed | 4 of 12 failed | | | bench `logic` |
+| lock from reset, five ratios | at most 750 cycles (3 us) | 667 cycles | | | bench `logic` |
+| longest relock, 20 changes of N | at most 125 cycles | 62 cycles | | | bench `logic` |
+| coarse tracking steps late, supply and temperature ramps | none | none | | | bench `logic` |
+| logic bench cases | none failed | 3 of 14 failed | | | bench `logic` |
 | reset test, unknown outputs | none | none | | | bench `logic` |
 
 The settling run holds the transistor TDC, bias, reference buffer and the
@@ -76,12 +77,13 @@ nominal converter read a code a whole stage low beside a coarse boundary,
 and the two rows stay open (datasheet, Time-to-digital converter).
 
 The logic starts up, searches every band, trims the amplifier, sets the
-gains of every ratio and locks in 727 reference cycles, and relocks after
-every change of N. Four of its twelve cases fail and are listed in
-`signoff/pending`: three because the search's frequency estimate assumes the
-typical fine unit, so N = 12 fails when the plant is placed far from
-typical, and one in the relock after a reference lost during a
-recalibration. The co-simulated settling and whole transistor runs start in
+gains of every ratio and locks in 667 reference cycles with the typical
+plant, and with the slow and fast corner tables in 700 and 728, and relocks
+after every change of N. Three of its fourteen cases fail and are listed in
+`signoff/pending`: a plant with N = 12 at band 0, one with the fine unit 0.8
+times typical, and one with it 5.5 times typical each end start-up in
+cal_fail, because one ratio's acquisition misses its 96 cycles (design
+failures, Start-up across the fine unit's spread). The co-simulated settling and whole transistor runs start in
 the logic's preset mode, written through its registers.
 
 The oscillator's phase noise, its fine range in coarse steps and its range
