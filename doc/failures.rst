@@ -488,7 +488,13 @@ Start-up across the fine unit's spread (partly open)
    misses its limit after a 55-cycle search with its check window, a plant
    with N = 12 at band 0 leaves the N = 14 search 7 codes off where no check
    window runs, and with the fine unit 5.5 times typical one band moves the
-   phase about six times the start delay the jump is sized for.
+   phase about six times the start delay the jump is sized for. Tried on top
+   of the fix, each on seven plants: a check window also for moves over 64
+   units once a scale is known, tracking while acquiring only with the
+   converter saturated, a divider restart at each tracking step while
+   acquiring, and a zone wait of 2 cycles. Each moved which plant fails
+   (the fast table or the 0.8 plant in turn) without fixing the band-0
+   plant, so none is in the design.
 
 Gain trim misread and never applied
    The trim tagged each cal reading by its pass and timer, as if the
