@@ -824,8 +824,9 @@ preset integrator offset against the coming correction so that only the
 loop's fast mode is excited, and lasts 40 cycles. ``locked`` and the static
 phase error come from the last 16.
 
-Figures from the CI run of commit 0929ebe, with the whole ``pll_ctrl``
-co-simulated in preset mode:
+Figures from the CI run of commit 981f28f, with the whole ``pll_ctrl``
+co-simulated in preset mode (the CI run of commit 0929ebe gave the same
+figures, with 61.1, 54.1 and 66.5 CPU minutes):
 
 .. list-table::
    :header-rows: 1
@@ -895,9 +896,9 @@ co-simulated in preset mode:
      - 3.6673
      - 2.2250
    * - CPU, minutes
-     - 61.105
-     - 54.090
-     - 66.476
+     - 45.832
+     - 41.319
+     - 44.715
 
 The preset is rounded down to an eighth of a fine unit, the resolution of
 the BAND register, and the sampled loop puts that at +0.33 ps (typical) and
@@ -914,10 +915,8 @@ untrimmed. The tdc bench puts the same converter's zero within one LSB of
 difference. The
 offset also slows the settling: the phase took 10 to 11 cycles, not 5, to
 enter the lock band, so the window still holds part of the slow mode. The
-settling run costs 44 to 61 CPU minutes a corner against 35, most of it in
-the loop deck. These CPU times were taken with two other runs going at low
-priority on the machine, and the same bench alone took 48.5 minutes at
-typical and 53.4 at fast.
+settling run costs 41 to 46 CPU minutes a corner against 35 in the CI run
+of commit 981f28f, most of it in the loop deck.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -976,16 +975,18 @@ design LSB of 1.5 ps. Figures from the CI run of commit e0ae37a:
      - 30.6
      - 49.8
 
-In the CI run of commit 0929ebe, with the whole ``pll_ctrl`` co-simulated
-in preset mode, every corner again counted 16 edges in every cycle and
-corrected the step with the right sign (correction_ok 1), with 0.656,
-0.458 and 0.963 mW and 41.3, 39.9 and 51.3 CPU minutes at typical, slow and
-fast. The other rows of the table are from the earlier run.
+In the CI runs of commits 0929ebe and 981f28f, with the whole ``pll_ctrl``
+co-simulated in preset mode, every corner again counted 16 edges in every
+cycle and corrected the step with the right sign (correction_ok 1), with
+0.656, 0.458 and 0.963 mW, and 30.0, 29.1 and 33.2 CPU minutes at typical,
+slow and fast in the later run (41.3, 39.9 and 51.3 in the earlier). The
+other rows of the table are from the first run.
 
 The power covers the reference buffer, bias, DCO, dividers, TDC, mux, the
 driver into 20 fF and the code drivers, and not the logic. The fast corner
-runs over its 40-minute budget, by 2.7 minutes when run alone (42.7) and by
-9.8 in the CI run, which shared the machine with two runs at low priority. The step settings are a fixed 2 ps cap with the default chgtol, and
+ran over its 40-minute budget in earlier runs, by 2.7 minutes when run
+alone (42.7) and by 11.3 in the CI run of commit 0929ebe, and took 33.2 in
+the CI run of commit 981f28f. The step settings are a fixed 2 ps cap with the default chgtol, and
 1.5 ps at the fast process, where 2 ps stalled. Against a 1 ps reference at
 typical (5 cycles, the first converter) the oscillator differed by 0.014 %,
 the first feedback edge by 0.2 ps and the power by 0.1 %.
@@ -1007,14 +1008,14 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
-the bench printed it in the CI run of commit 0929ebe (``signoff run -j 8`` on
+the bench printed it in the CI run of commit 981f28f (``signoff run -j 8`` on
 8 cores with nothing else running), against the plan's budget. The dco_noise
-bench, whose row is set at typical, took 9.0 minutes there. Earlier runs
-gave less: ``signoff sim`` alone gave 11.7, 11.6 and 13.5 minutes for the
-dco bench, and the CI run of commit e0ae37a gave 14.1, 11.9 and 16.2 for
-the tdc bench. In this CI run the dco bench is over its 15-minute budget
-at every corner, the tdc bench over 20 at typical and fast, and the divider
-over 10 at typical and fast, as are the loop and agreement runs.
+bench, whose row is set at typical, took 5.7 minutes there. The CI run of
+commit 0929ebe gave more for every bench (loop 54.1 to 66.5, agreement 39.9
+to 51.3, dco 16.3 to 19.6), so these times move by about a third from run to
+run. In this CI run the dco bench is over its 15-minute budget at every
+corner, the tdc bench over 20 at fast, and the settling run over 35 at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1027,54 +1028,53 @@ over 10 at typical and fast, as are the loop and agreement runs.
      - what it runs
    * - dco
      - 15
-     - 18.1
+     - 18.3
      - 16.3
-     - 19.6
+     - 19.8
      - 256 tuning points and the 4 GHz band
    * - tdc (``--short``)
      - 20
-     - 20.8
-     - 17.6
-     - 23.4
+     - 18.8
+     - 16.6
+     - 20.4
      - stage, three conversions and the cal readings, nominal devices
    * - tda
      - 10
-     - 2.3
-     - 1.9
-     - 2.7
+     - 1.3
+     - 1.1
+     - 1.5
      - 5 codes
    * - divider
      - 10
-     - 10.4
-     - 7.8
-     - 12.9
+     - 7.2
+     - 5.7
+     - 8.4
      - counts, reloads, speed sweep
    * - clock_path
      - 10
-     - 7.3
-     - 5.7
-     - 7.6
+     - 4.7
+     - 3.5
+     - 4.3
      - switches, stopped reference, power
    * - loop
      - 35
-     - 61.1
-     - 54.1
-     - 66.5
-     - fit, LSB deck, 40 settling cycles (CI run of commit 0929ebe)
+     - 45.8
+     - 41.3
+     - 44.7
+     - fit, LSB deck, 40 settling cycles
    * - agreement
      - 40
-     - 41.3
-     - 39.9
-     - 51.3
-     - fit, bias, line-up, ring deck, 12 whole transistor cycles (CI run of
-       commit 0929ebe)
+     - 30.0
+     - 29.1
+     - 33.2
+     - fit, bias, line-up, ring deck, 12 whole transistor cycles
    * - logic
      - 3
-     - 2.4
+     - 3.1
      - no corner
      - no corner
-     - Icarus reset test and 12 cocotb cases (a run of
-       ``benches/logic.py`` alone at commit 00ab185)
+     - Icarus reset test and 14 cocotb cases (a run of ``benches/logic.py``
+       alone on this landing's logic, over its budget)
 
 Each deck's step settings were chosen against a reference run at a much
 smaller step:
@@ -1121,11 +1121,11 @@ smaller step:
      - 1 ps
      - oscillator 0.014 %, first feedback edge 0.2 ps
 
-The CI run of commit 0929ebe took 5,185 s (86 minutes) on 8 cores with
-nothing else running, over the 80 minutes the plan allows. The loop and
-agreement runs at the fast corner are the longest (66.5 and 51.3 CPU
-minutes) and both are over their budgets, so the settling deck's cost is
-the first thing to cut. The earlier CI run of commit e0ae37a took 4,570 s
+The CI run of commit 981f28f took 4,285 s (71 minutes) on 8 cores with
+nothing else running, inside the 80 minutes the plan allows. The CI run of
+commit 0929ebe took 5,185 s (86 minutes) the same way. The settling run is
+still the longest bench and over its budget at every corner, so its deck's
+cost is the first thing to cut. The earlier CI run of commit e0ae37a took 4,570 s
 (76 minutes) on 8 cores, with ``make tdc-full``
 and ``make loop-full`` running beside it at the lowest priority. ``make
 loop-full`` locked at typical in 94.6 CPU minutes (Whole transistor loop,

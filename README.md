@@ -38,7 +38,7 @@ started in a preset mode written through its registers.
 
 ## Results
 
-Every figure below comes from the CI run of commit 0929ebe, by the bench
+Every figure below comes from the CI run of commit 981f28f, by the bench
 named beside it. The circuit figures are schematic simulations (ngspice,
 BSIM-CMG, single wire loads), and nothing is extracted. The logic figures
 come from the logic bench, which runs the RTL in Icarus around the loop
