@@ -780,7 +780,7 @@ codes, the filter's arithmetic, gear, clamps and delta-sigma average over
 all 16 fractions, the reset test, and a behavioural closed loop in preset
 mode at N = 16 from a 20 ps error. The start-up bench ``tb_sequence`` with
 behavioural models still ends in cal_fail at N = 18 and is a listed miss.
-Yosys synthesises ``pll_ctrl`` to 26,174 generic cells with 1,417 flops and
+Yosys synthesises ``pll_ctrl`` to 26,549 generic cells with 1,417 flops and
 no warning. The growth since the first sequencer (16,175 cells) is the
 search's least-squares slope, the check window's secant and the two serial
 dividers.

@@ -128,6 +128,13 @@ module sequencer (
 
   // HELPERS
 
+  // Fine units in 1/4096 from the trial point to a code and word
+  function automatic logic signed [23:0] move_from(input logic [6:0] trial, input logic [6:0] code,
+                                                   input logic [17:0] fine_word);
+    return 24'(signed'({1'b0, code}) - signed'({1'b0, trial})) * 24'(BAND_WORD) +
+           24'(signed'({1'b0, fine_word})) - 24'(signed'({1'b0, SEARCH_WORD}));
+  endfunction
+
   function automatic logic [2:0] ratio_order(input logic [2:0] pass, input logic [2:0] selected);
     if (pass == 3'd4)
       return selected;
@@ -672,8 +679,7 @@ module sequencer (
   logic signed [23:0] settled_move;
   logic [23:0]        settled_size, estimate_size;
 
-  assign settled_move  = 24'((signed'({1'b0, coarse}) - signed'({1'b0, trial_coarse}))) * 24'(BAND_WORD) +
-                         24'(signed'({1'b0, ramp_base})) - 24'(signed'({1'b0, SEARCH_WORD}));
+  assign settled_move  = move_from(trial_coarse, coarse, ramp_base);
   assign settled_size  = (settled_move < 0) ? 24'(-settled_move) : 24'(settled_move);
   assign estimate_size = (trial_estimate < 0) ? 24'(-trial_estimate) : 24'(trial_estimate);
   assign scale_usable  = (settled_move < 0) == (trial_estimate < 0) && settled_move != 0 &&
@@ -996,8 +1002,7 @@ module sequencer (
               trial_coarse   <= coarse;
               trial_estimate <= estimate_move;
               first_total    <= slope_total;
-              first_move     <= 24'((signed'({1'b0, estimate_coarse}) - signed'({1'b0, coarse}))) * 24'(BAND_WORD) +
-                                24'(signed'({1'b0, estimate_word})) - 24'(signed'({1'b0, SEARCH_WORD}));
+              first_move     <= move_from(coarse, estimate_coarse, estimate_word);
               coarse         <= estimate_coarse;
               acquire_word   <= estimate_word;
             end else if (bit_index == 3'd0) begin

@@ -27,8 +27,10 @@ STATE_NAMES = ("idle", "bias", "search", "acquire", "trim", "ramp", "handover", 
 
 # PLANT
 
-def make_plant(seed=1, noise=0.0, fine_unit_scale=1.0):
-    params = parameters.load("typical")
+def make_plant(seed=1, noise=0.0, fine_unit_scale=1.0, corner="typical", **figures):
+    """Plant from a corner table, with the fine unit scaled and any table figure replaced."""
+    params = parameters.load(corner)
+    params.update(figures)
     params["fine_unit_mhz"] *= fine_unit_scale
     return plant_model.Plant(params, seed=seed, noise=noise)
 
@@ -621,9 +623,7 @@ SPREAD_PLANTS = (("slow corner table", "slow", 1.0), ("fast corner table", "fast
 async def start_up_across_plants(dut, case):
     locked = 0
     for label, corner, scale in SPREAD_PLANTS:
-        params = parameters.load(corner)
-        params["fine_unit_mhz"] *= scale
-        bench = await begin(dut, plant_model.Plant(params, seed=1, noise=0.0))
+        bench = await begin(dut, make_plant(fine_unit_scale=scale, corner=corner))
         cycles = await start_up(bench, case, label=label)
         case.check(not any(record["cal_fail"] for record in bench.records), f"{label}: cal_fail raised")
         if cycles is not None:
@@ -650,13 +650,10 @@ def nearest_code(params):
 @bench_case
 async def gain_trim(dut, case):
     for gain, zero, one in TRIM_PLANTS:
-        params = parameters.load("typical")
-        params["tdc_gain"] = gain
-        params["cal_zero_stage"] = [zero] * 4
-        params["cal_one_stage"] = [one] * 4
+        plant = make_plant(tdc_gain=gain, cal_zero_stage=[zero] * 4, cal_one_stage=[one] * 4)
         label = f"amplifier gain {gain} at code 8"
-        expected = nearest_code(params)
-        bench = await begin(dut, plant_model.Plant(params, seed=1, noise=0.0))
+        expected = nearest_code(plant.params)
+        bench = await begin(dut, plant)
         write = await bench.write(CTRL, ctrl_word(select=SELECT))
         started = await bench.until(lambda record: record["state"] == TRIM_STATE, 300)
         ended = None
