@@ -33,7 +33,7 @@ SETTLE_ERROR = 15e-12          # feedback late at the first loop edge
 WINDOW = 16
 LOCK_BAND = 3
 DESIGN_LSB = 1.5e-12
-TDA_GAIN = 0b0011              # nominal gain 8, untrimmed
+TDA_GAIN = 0b0010              # nominal gain 8, untrimmed
 MAX_STEP = 2e-12
 # The fast corner's ring edges stalled a 2 ps cap at its first edges after the
 # codes load, so that process runs at 1.5 ps.
@@ -343,7 +343,7 @@ def build(header, netlist, logic, vdd, bias, vbp_start, pulses, freeze_release, 
     # preset mode reads neither, and a pin load on the stop net moves the
     # feedback edge by about a picosecond.
     inputs = {"clk_ref": "clk_ref", "rst_n": "rst_n", "freeze": "freeze",
-              **{f"qc{bit}": f"qc{bit}" for bit in range(12)}, **{f"qf{bit}": f"qf{bit}" for bit in range(10)}}
+              **{f"qc{bit}": f"qc{bit}" for bit in range(12)}, **{f"qf{bit}": f"qf{bit}" for bit in range(11)}}
     return fill(DECK.read_text(), {
         "HEADER": str(Path(header).resolve()),
         "NETLIST": str(Path(netlist).resolve()),

@@ -14,8 +14,8 @@ xcore vdd vss ref_in clk_out en coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 
 + fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19
 + fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4
 + fine3 fine2 fine1 fine0 ratio3 ratio2 ratio1 ratio0 gain3 gain2 gain1 gain0 cal sel lor mux_rst_n
-+ div_rst_n clk_ref clk_div qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0 qf9 qf8 qf7 qf6 qf5
-+ qf4 qf3 qf2 qf1 qf0 s4 s3 s2 s1 s0 pll_core
++ div_rst_n clk_ref clk_div qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0 qf10 qf9 qf8 qf7 qf6
++ qf5 qf4 qf3 qf2 qf1 qf0 s4 s3 s2 s1 s0 pll_core
 Cload clk_out vss 20f
 
 * CONTROL

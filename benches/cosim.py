@@ -12,7 +12,7 @@ DEFAULTS = {
     "ALPHA": 12,
     "RHO": 20,
     "RATIO": 8,
-    "TDA_GAIN": 0b0011,
+    "TDA_GAIN": 0b0010,
 }
 
 # The wrapper's writer needs two edges for the reset synchroniser and four
@@ -25,7 +25,7 @@ def bits(name, width):
 
 
 # Node order of the wrapper's ports, most significant bit first
-INPUTS = ["clk_ref", "clk_div", "rst_n", "freeze"] + bits("qc", 12) + bits("qf", 10) + bits("s", 5)
+INPUTS = ["clk_ref", "clk_div", "rst_n", "freeze"] + bits("qc", 12) + bits("qf", 11) + bits("s", 5)
 CONTROLS = ["bias_en", "bias_byp", "dco_en", "div_rst_n", "sel", "lor", "mux_rst_n", "locked", "cal_done",
             "cal_fail"]
 OUTPUTS = (bits("fine", 48) + bits("coarse", 7) + bits("m", 4) + bits("g", 4)

@@ -24,7 +24,7 @@ CYCLES = 40
 WINDOW = 16
 BAND_LSB = 3
 START_ERROR = 15e-12           # feedback late at the load edge at the TDC inputs, before rounding
-TDA_GAIN = 0b0011              # code 8, untrimmed
+TDA_GAIN = 0b0010              # code 8, untrimmed
 MAX_STEP = 50e-12
 
 FIRST_EDGE = 1e-9
@@ -206,7 +206,7 @@ def run_loop(folder, header, netlist, vdd, fit, settings, skew, cycles, max_step
     probes = ([f"fine{bit}" for bit in range(48)] + [f"coarse{bit}" for bit in range(7)]
               + [f"phase{bit}" for bit in range(8)])
     inputs = {"clk_ref": "clk_ref", "rst_n": "rst_n",
-              **{f"qc{bit}": f"qc{bit}" for bit in range(12)}, **{f"qf{bit}": f"qf{bit}" for bit in range(10)}}
+              **{f"qc{bit}": f"qc{bit}" for bit in range(12)}, **{f"qf{bit}": f"qf{bit}" for bit in range(11)}}
     (folder / "loop_logic.inc").write_text(cosim.logic_deck(logic, inputs=inputs, codes=codes, probes=probes))
 
     # A stall is reported as a failure, never rerun at a smaller step.

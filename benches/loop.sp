@@ -65,7 +65,7 @@ xmodel vdd vss d2a_fine47 d2a_fine46 d2a_fine45 d2a_fine44 d2a_fine43 d2a_fine42
 
 * TIME-TO-DIGITAL CONVERTER
 xtdc vdd vss clk_ref clk_div cal_core g3 g2 g1 g0 qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0
-+ qf9 qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 tdc
++ qf10 qf9 qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 tdc
 xgain3 vdd vss gain3_b g3 code_inv
 xgain2 vdd vss gain2_b g2 code_inv
 xgain1 vdd vss gain1_b g1 code_inv
@@ -123,6 +123,7 @@ Cwqf6 qf6 vss {cwire*cspread}
 Cwqf7 qf7 vss {cwire*cspread}
 Cwqf8 qf8 vss {cwire*cspread}
 Cwqf9 qf9 vss {cwire*cspread}
+Cwqf10 qf10 vss {cwire*cspread}
 
 .tran {max_step} {stop_time} 0 {max_step} uic
 .save v(clk_ref) v(clk_div) i(Vsupply) v(vdd)

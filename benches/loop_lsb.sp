@@ -73,7 +73,7 @@ xcal vdd vss cal_b cal_core code_inv
 
 * TIME-TO-DIGITAL CONVERTER
 xtdc vdd vss clk_ref clk_div cal_core g3 g2 g1 g0 qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0
-+ qf9 qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 tdc
++ qf10 qf9 qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 tdc
 
 * LOGIC PINS
 Cpin_qc0 qc0 vss {0.5f*cspread}
@@ -98,6 +98,7 @@ Cpin_qf6 qf6 vss {0.5f*cspread}
 Cpin_qf7 qf7 vss {0.5f*cspread}
 Cpin_qf8 qf8 vss {0.5f*cspread}
 Cpin_qf9 qf9 vss {0.5f*cspread}
+Cpin_qf10 qf10 vss {0.5f*cspread}
 
 * WIRE LOADS
 Cwclk_ref clk_ref vss {cwire*cspread}
@@ -134,6 +135,7 @@ Cwqf6 qf6 vss {cwire*cspread}
 Cwqf7 qf7 vss {cwire*cspread}
 Cwqf8 qf8 vss {cwire*cspread}
 Cwqf9 qf9 vss {cwire*cspread}
+Cwqf10 qf10 vss {cwire*cspread}
 Cwgain3 gain3 vss {cwire*cspread}
 Cwgain2 gain2 vss {cwire*cspread}
 Cwgain1 gain1 vss {cwire*cspread}

@@ -85,7 +85,7 @@ def code_words(conversions, vdd):
         pairs = []
         level = None
         for code, _, start, _, _ in conversions:
-            port = 1 if bit < code - 6 else 0
+            port = (code - 6) >> bit & 1
             word = (1 - port) * vdd
             if level is None:
                 pairs.append((0.0, word))

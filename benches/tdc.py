@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import math
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DRIVERS = Path(__file__).resolve().parent / "tdc_drivers.sp"
 
 SEEDS = tuple(range(1, 21))
-CI_SEEDS = 1
+CI_SEEDS = 1  # one seed costs about 16 conversions, so CI cannot afford a second
 SIGMA_ONE_FIN = 0.015  # V, delvtrand of a one-fin device
 
 PERIOD = 4e-9  # the reference period, start and stop high for half of it
@@ -35,18 +38,22 @@ TRTOL = 1
 
 FINE_PER_STAGE = 8
 ZERO_OFFSET = 52  # phase = 8 n + m - 52
-COARSE_BITS = 12
-FINE_BITS = 10
 NOMINAL_GAIN = 8
-GAIN_WORDS = {6: "0000", 7: "0001", 8: "0011", 9: "0111", 10: "1111"}  # g3..g0
+GAIN_WORDS = {6: "0000", 7: "0001", 8: "0010", 9: "0011", 10: "0100"}  # g3..g0, binary legs
 TRIM_PAIRS = ((3, 4), (5, 6), (7, 8), (9, 10))  # odd n gives one stage, even n zero
 ZERO_POINTS = (-3e-12, 0.0, 3e-12)
+JUMP_OFFSET = 0.05e-12  # either side of a boundary for the code jump, nominal devices
+LOCATE_ROUNDS = 6  # single conversions a threshold may take before its DNL conversions
+JUMP_ROUNDS = 5  # further halvings of a threshold bracket before the jump conversions
+DNL_OFFSET = 0.5  # LSB either side of a boundary for its code edges
 MID_BOUNDARY = 3  # above the stage that holds zero, so about +2.5 stages
 RESOLUTION = 1 / 8  # LSB, width of a code edge's final bracket
 SIDE_WINDOW = 4  # LSB either side of a coarse boundary searched for its neighbour edges
 SEARCH_ROUNDS = 7  # a grid round, three halvings to RESOLUTION and three to spare
 STAGE_TAPS = ("xtdc.xcoarse.t1", "xtdc.xcoarse.t13")
 STAGE_TAP_SPAN = 12
+RESIDUE_PORTS = ("tdc_coarse", "res_lead", "res_lag")
+AMPLIFIED_PORTS = ("tda", "out_lead", "out_lag")
 
 
 class BenchError(RuntimeError):
@@ -145,6 +152,72 @@ def mismatch_tdc(cells, seed):
     return "\n".join(lines) + "\n", devices
 
 
+def output_ports(ports, prefix):
+    """Output ports such as qc0, qc1, ... in bit order, so the bit count follows the netlist."""
+    found = {}
+    for port in ports:
+        match = re.fullmatch(rf"{prefix}(\d+)", port)
+        if match:
+            found[int(match.group(1))] = port
+    if not found or sorted(found) != list(range(len(found))):
+        raise BenchError(f"tdc ports {prefix}0 upwards are missing or have gaps")
+    return [found[index] for index in range(len(found))]
+
+
+def flop_nets(cells, cell, nets, prefix, found):
+    """(clock, tap) nets of every flop under cell, by its output net.
+
+    A flop is any instance of a cell with ports clk, d and q.
+    """
+    mapping = dict(zip(cells[cell]["ports"], nets))
+
+    def net(name):
+        name = name.lower()
+        return mapping.get(name, f"{prefix}{name}")
+
+    for words in cells[cell]["body"]:
+        if words[0][0].lower() != "x":
+            continue
+        pins = [word for word in words[1:] if "=" not in word]
+        child = pins[-1].lower()
+        if child not in cells:
+            raise BenchError(f"subcircuit {child} is not in the netlist")
+        child_nets = dict(zip(cells[child]["ports"], [net(pin) for pin in pins[:-1]]))
+        if {"clk", "d", "q"} <= set(child_nets):
+            found[child_nets["q"]] = (child_nets["clk"], child_nets["d"])
+        else:
+            flop_nets(cells, child, [net(pin) for pin in pins[:-1]], f"{prefix}{words[0].lower()}.", found)
+    return found
+
+
+def instance_nets(cells, parent, child, names):
+    """Nets of parent that connect the named ports of its one instance of child."""
+    for words in cells[parent]["body"]:
+        pins = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and pins[-1].lower() == child:
+            connected = dict(zip(cells[child]["ports"], [pin.lower() for pin in pins[:-1]]))
+            return tuple(connected[name] for name in names)
+    raise BenchError(f"{parent} holds no instance of {child}")
+
+
+def deck_node(net, ports):
+    """Name in the deck of a tdc net: a port keeps its own, an inner net sits under xtdc."""
+    return net if net in ports else f"xtdc.{net}"
+
+
+def line_nodes(cells, bits):
+    """Clock node and tap node of the flop behind each output bit, in bit order."""
+    ports = cells["tdc"]["ports"]
+    found = flop_nets(cells, "tdc", ports, "", {})
+    missing = [bit for bit in bits if bit not in found]
+    if missing:
+        raise BenchError(f"no flop drives {', '.join(missing)}")
+    clocks = {found[bit][0] for bit in bits}
+    if len(clocks) != 1:
+        raise BenchError(f"the flops of {bits[0]} and up do not share one clock")
+    return deck_node(clocks.pop(), ports), [deck_node(found[bit][1], ports) for bit in bits]
+
+
 # DECK
 
 def pwl(points):
@@ -187,8 +260,20 @@ def logic_word(calibrate, gain, vdd):
     return {name: 0.0 if high else vdd for name, high in ports.items()}
 
 
-def deck_text(header, netlist, flat, conversions, data_name, vdd, probes=()):
-    """Conversions are (dt, cal, gain) with dt = stop minus start, one a period."""
+def converter_lines(ports):
+    """The converter instance and a code inverter on every output, from the tdc ports."""
+    outputs = [port for port in ports if re.fullmatch(r"q[cf]\d+", port)]
+    pins = ["0" if port == "vss" else port for port in ports]
+    lines = ["* CONVERTER", "Xtdc " + " ".join(pins) + " tdc_mismatch", "", "* OUTPUT LOADS"]
+    lines += [f"Xload_{port} vdd 0 {port} {port}_in code_inv" for port in outputs]
+    return lines
+
+
+def deck_text(header, netlist, flat, ports, conversions, data_name, vdd, probes=()):
+    """Conversions are (dt, cal, gain) with dt = stop minus start, one a period.
+
+    Returns the deck and the (start, stop) edge times of each conversion.
+    """
     starts = [FIRST + index * PERIOD for index in range(len(conversions))]
     stops = [start + dt for start, (dt, _, _) in zip(starts, conversions)]
     # the deck ends once the last result is read, so its reset is never simulated
@@ -199,10 +284,10 @@ def deck_text(header, netlist, flat, conversions, data_name, vdd, probes=()):
     sources = {name: level_points([(time, word[name]) for time, word in zip(change, words)], words[0][name])
                for name in words[0]}
 
-    coarse = [f"qc{k}" for k in range(COARSE_BITS)]
-    fine = [f"qf{k}" for k in range(FINE_BITS)]
+    outputs = [port for port in ports if re.fullmatch(r"q[cf]\d+", port)]
     lines = ["* tdc conversions", f".include {header}", f".include {netlist}", flat,
-             f".include {DRIVERS}", f".options chgtol={CHGTOL:g} trtol={TRTOL:g} rshunt=1e11"]
+             f".include {DRIVERS}", *converter_lines(ports),
+             f".options chgtol={CHGTOL:g} trtol={TRTOL:g} rshunt=1e11"]
 
     # the operating point with the supply on does not converge (latches and
     # floating stack nodes), so the supply ramps up from zero
@@ -212,11 +297,121 @@ def deck_text(header, netlist, flat, conversions, data_name, vdd, probes=()):
     for name, points in sources.items():
         lines.append(f"V{name} {name}_logic 0 pwl(\n+ " + pwl(points) + " )")
 
-    outputs = " ".join(f"v({name})" for name in coarse + fine + list(probes))
+    vectors = " ".join(f"v({name})" for name in outputs + list(probes))
     lines += ["", f".tran 1p {end:.6e} 0 {MAX_STEP:.3e}", ".control", "run",
-              "rusage traniter tranpoints", f"wrdata {data_name} {outputs}", "echo deck done",
+              "rusage traniter tranpoints", f"wrdata {data_name} {vectors}", "echo deck done",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", [max(start, stop) for start, stop in zip(starts, stops)]
+    return "\n".join(lines) + "\n", list(zip(starts, stops))
+
+
+# CROSSING TIMES
+
+def first_rise(time, value, level, low, high):
+    """First rising crossing of level inside [low, high], or None."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError("a waveform needs matching time and value columns")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise BenchError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("waveform time does not increase")
+    found = edges(time, value, level, "rise")
+    found = found[(found >= low) & (found <= high)]
+    return float(found[0]) if found.size else None
+
+
+def crossing_times(time, columns, level, low, high):
+    """First rising crossing of every column inside one conversion's window."""
+    times, missing = {}, []
+    for name, value in columns.items():
+        found = first_rise(time, value, level, low, high)
+        if found is None:
+            missing.append(name)
+        else:
+            times[name] = found
+    if missing:
+        raise BenchError(f"no crossing between {low:.4e} and {high:.4e} s on {', '.join(missing)}")
+    return times
+
+
+def line_position(taps, clock, aperture=0.0):
+    """Where the clock falls among a line's taps, as a code with a fraction.
+
+    Flop k reads 1 once tap k plus the aperture has crossed before the clock,
+    so the integer part is the code the flops give. Outside the taps the end
+    intervals are extended.
+    """
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim != 1 or taps.size < 2 or not np.all(np.isfinite(taps)) or not math.isfinite(clock):
+        raise BenchError("a line position needs two or more tap crossings and a clock crossing")
+    steps = np.diff(taps)
+    if np.any(steps <= 0):
+        raise BenchError("line taps do not cross in order")
+    moment = clock - aperture
+    if moment < taps[0]:
+        return 1.0 + (moment - taps[0]) / steps[0]
+    if moment >= taps[-1]:
+        return float(taps.size) + (moment - taps[-1]) / steps[-1]
+    passed = int(np.searchsorted(taps, moment, side="right"))
+    return passed + (moment - taps[passed - 1]) / steps[passed - 1]
+
+
+def aperture_bracket(readings):
+    """Range of the flop aperture that agrees with every code read.
+
+    readings are (taps, clock, code): code m needs tap m-1 + aperture <= clock
+    < tap m + aperture. When the codes disagree the low end passes the high end.
+    """
+    low, high = -math.inf, math.inf
+    for taps, clock, code in readings:
+        if not 0 <= code <= len(taps):
+            raise BenchError(f"code {code} is outside a line of {len(taps)} taps")
+        if code > 0:
+            high = min(high, clock - taps[code - 1])
+        if code < len(taps):
+            low = max(low, clock - taps[code])
+    return low, high
+
+
+def aperture_estimate(bracket):
+    """Middle of the bracket, which also least violates codes that disagree."""
+    low, high = bracket
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise BenchError("the codes do not bound the flop aperture on both sides")
+    return 0.5 * (low + high)
+
+
+def coarse_thresholds(readings, aperture):
+    """Input at which each coarse flop turns over, from the crossing times.
+
+    readings are (dt, taps, clock, start, stop). A tap is timed from the start
+    edge and the clock from the stop edge, so flop k turns over at
+    dt = (tap k - start) - (clock - stop) + aperture. Where the inputs differ,
+    that estimate is fitted as a line in dt and solved for the point where it
+    equals dt.
+    """
+    if not readings:
+        raise BenchError("coarse thresholds need one conversion or more")
+    inputs = np.array([dt for dt, _, _, _, _ in readings])
+    estimates = np.array([[tap - start - (clock - stop) + aperture for tap in taps]
+                          for _, taps, clock, start, stop in readings])
+    if np.ptp(inputs) == 0:
+        return estimates.mean(axis=0)
+    thresholds = []
+    for column in estimates.T:
+        slope, offset = np.polyfit(inputs, column, 1)
+        thresholds.append(offset / (1.0 - slope))
+    return np.array(thresholds)
+
+
+def nearest_boundaries(thresholds):
+    """Flop of the boundary nearest zero input and of the boundary on the other side of zero."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    nearest = int(np.argmin(np.abs(thresholds)))
+    other = nearest + 1 if thresholds[nearest] < 0 else nearest - 1
+    if not 0 <= other < thresholds.size:
+        raise BenchError("zero input does not lie between two coarse boundaries")
+    return tuple(sorted((nearest, other)))
 
 
 # CONVERSIONS
@@ -230,56 +425,152 @@ def phase(n, m):
     return FINE_PER_STAGE * n + m - ZERO_OFFSET
 
 
+@dataclass
+class Conversion:
+    dt: float
+    calibrate: bool
+    gain: int
+    n: int
+    m: int
+    start: float
+    stop: float
+    coarse_taps: tuple
+    coarse_clock: float
+    fine_taps: tuple
+    fine_clock: float
+    residue_edges: tuple  # lead, lag
+    amplified_edges: tuple  # lead, lag
+
+    @property
+    def code(self):
+        return phase(self.n, self.m)
+
+    @property
+    def residue(self):
+        return self.residue_edges[1] - self.residue_edges[0]
+
+    @property
+    def amplified(self):
+        return self.amplified_edges[1] - self.amplified_edges[0]
+
+
+def timed_conversion(conversion, code, times, edge_times, nodes):
+    """One conversion's record from its crossing times, keyed by deck node."""
+    (dt, calibrate, gain), (start, stop) = conversion, edge_times
+    coarse_clock, coarse_taps = nodes["coarse"]
+    fine_clock, fine_taps = nodes["fine"]
+    return Conversion(dt, bool(calibrate), gain, code[0], code[1], start, stop,
+                      tuple(times[tap] for tap in coarse_taps), times[coarse_clock],
+                      tuple(times[tap] for tap in fine_taps), times[fine_clock],
+                      tuple(times[node] for node in nodes["residue"]),
+                      tuple(times[node] for node in nodes["amplified"]))
+
+
 class Converter:
     def __init__(self, header, netlist, seed, folder):
         tdc_text = (ROOT / "circuits" / "tdc.sp").read_text()
         cells = subcircuits(Path(netlist).read_text() + "\n" + tdc_text)
-        for needed in ("tdc", "tdc_coarse", "tdc_fine", "tda", "sa_flop", "code_inv"):
+        for needed in ("tdc", "tdc_coarse", "tdc_fine", "tda", "code_inv"):
             if needed not in cells:
                 raise BenchError(f"subcircuit {needed} is missing from the netlist")
         self.flat, self.devices = mismatch_tdc(cells, seed)
+        self.ports = cells["tdc"]["ports"]
+        self.coarse_bits = output_ports(self.ports, "qc")
+        self.fine_bits = output_ports(self.ports, "qf")
+        self.nodes = {
+            "coarse": line_nodes(cells, self.coarse_bits),
+            "fine": line_nodes(cells, self.fine_bits),
+            "residue": tuple(deck_node(net, self.ports)
+                             for net in instance_nets(cells, "tdc", RESIDUE_PORTS[0], RESIDUE_PORTS[1:])),
+            "amplified": tuple(deck_node(net, self.ports)
+                               for net in instance_nets(cells, "tdc", AMPLIFIED_PORTS[0], AMPLIFIED_PORTS[1:])),
+        }
         self.header, self.netlist = header, netlist
         self.vdd = spicerun.supply_voltage(header)
         self.folder = Path(folder)
         self.decks = 0
         self.conversions = 0
+        self.simulated = 0
+        self.points = 0
         self.last = None
         self.warm = None
+        self.history = []  # every counted conversion, for the flop apertures
+        self.stage = None
 
-    def codes(self, conversions, probes=()):
-        """(n, m) for each conversion, read VALID_AFTER after its later edge.
+    @property
+    def top(self):
+        return len(self.fine_bits)
 
-        One leading conversion sets the flops' latches, so the first counted one
-        sees the same history as every later one.
+    def timed_nodes(self):
+        names = [self.nodes["coarse"][0], *self.nodes["coarse"][1], self.nodes["fine"][0],
+                 *self.nodes["fine"][1], *self.nodes["residue"], *self.nodes["amplified"]]
+        return list(dict.fromkeys(names))
+
+    def convert(self, conversions, warm=None, probes=(), timed=True):
+        """Code and crossing times of each conversion, read VALID_AFTER after its later edge.
+
+        One leading conversion, warm or else a copy of the first, sets the
+        flops' latches, so the first counted one sees a conversion before it as
+        every later one does.
         """
         if not conversions:
             return []
         name = f"deck{self.decks:02d}"
         self.decks += 1
         data_name = f"{name}.txt"
-        warm = [tuple(conversions[0])]
-        text, later = deck_text(self.header, self.netlist, self.flat, warm + list(conversions),
-                                data_name, self.vdd, probes)
-        spicerun.run(text, self.folder, name)
-        names = [f"qc{k}" for k in range(COARSE_BITS)] + [f"qf{k}" for k in range(FINE_BITS)]
-        data = spicerun.read_wrdata(self.folder / data_name, names + list(probes))
+        warm = [tuple(warm or conversions[0])]
+        bits = self.coarse_bits + self.fine_bits
+        names = self.timed_nodes() if timed else []
+        extra = [probe for probe in dict.fromkeys(probes) if probe not in names + bits]
+        text, edge_times = deck_text(self.header, self.netlist, self.flat, self.ports, warm + list(conversions),
+                                     data_name, self.vdd, names + extra)
+        log = spicerun.run(text, self.folder, name)
+        points = re.search(r"timepoints\s*=\s*(\d+)", log, re.IGNORECASE)
+        if points:
+            self.points += int(points.group(1))
+        data = spicerun.read_wrdata(self.folder / data_name, bits + names + extra)
+        later = [max(edge) for edge in edge_times]
         self.last = (data, later)
         results = []
-        for edge in later:
-            when = edge + VALID_AFTER
+        for conversion, edge in zip(warm + list(conversions), edge_times):
+            when = max(edge) + VALID_AFTER
             if when > data["time"][-1]:
                 raise BenchError(f"{name} ended before {when:g} s")
-            bits = {}
-            for bit_name in names:
-                value = np.interp(when, data["time"], data[bit_name])
+            high = {}
+            for bit in bits:
+                value = np.interp(when, data["time"], data[bit])
                 if 0.2 * self.vdd < value < 0.8 * self.vdd:
-                    raise BenchError(f"{name}: {bit_name} at {value:.3f} V when read at {when:g} s")
-                bits[bit_name] = value > self.vdd / 2
-            results.append((thermometer(bits[f"qc{k}"] for k in range(COARSE_BITS)),
-                            thermometer(bits[f"qf{k}"] for k in range(FINE_BITS))))
+                    raise BenchError(f"{name}: {bit} at {value:.3f} V when read at {when:g} s")
+                high[bit] = value > self.vdd / 2
+            code = (thermometer(high[bit] for bit in self.coarse_bits),
+                    thermometer(high[bit] for bit in self.fine_bits))
+            if not timed:
+                results.append(Conversion(*conversion, *code, *edge, (), None, (), None, (), ()))
+                continue
+            times = crossing_times(data["time"], {node: data[node] for node in names},
+                                   self.vdd / 2, min(edge), when)
+            results.append(timed_conversion(conversion, code, times, edge, self.nodes))
         self.conversions += len(conversions)
-        self.warm = results[0]
+        self.simulated += len(conversions) + 1
+        self.warm = (results[0].n, results[0].m)
+        if timed:
+            self.history += results[1:]
         return results[1:]
+
+    def codes(self, conversions, probes=()):
+        """(n, m) for each conversion, without crossing times, for the bisection."""
+        return [(result.n, result.m) for result in self.convert(conversions, probes=probes, timed=False)]
+
+    def apertures(self):
+        """Coarse and fine flop apertures from every code read so far, with their brackets."""
+        coarse = aperture_bracket([(result.coarse_taps, result.coarse_clock, result.n) for result in self.history])
+        fine = aperture_bracket([(result.fine_taps, result.fine_clock, result.m) for result in self.history])
+        return (aperture_estimate(coarse), coarse), (aperture_estimate(fine), fine)
+
+    def position(self, result, fine_aperture):
+        """Continuous phase of a conversion in LSB: its coarse code and the fine clock's place among the taps."""
+        return FINE_PER_STAGE * result.n + line_position(result.fine_taps, result.fine_clock,
+                                                         fine_aperture) - ZERO_OFFSET
 
 
 def tap_stage(data, later, vdd):
@@ -319,6 +610,50 @@ def trim_reading(codes):
     summed over the tap pairs and divided by their number."""
     zero, one = cal_readings(codes)
     return one - zero
+
+
+def pair_rejection(one, zero, top):
+    """Why a cal pair cannot be used, or None: a fine code at the line's floor or top clips."""
+    for label, (_, m) in (("one-stage", one), ("zero-stage", zero)):
+        if m <= 0:
+            return f"{label} reading at the floor (fine code {m})"
+        if m >= top:
+            return f"{label} reading at the top (fine code {m})"
+    return None
+
+
+def usable_pairs(codes, top):
+    """Indices of the tap pairs whose readings are inside the fine range, and the
+    reasons for the others."""
+    cal_readings(codes)
+    used, rejected = [], {}
+    for index in range(len(TRIM_PAIRS)):
+        reason = pair_rejection(codes[2 * index], codes[2 * index + 1], top)
+        if reason is None:
+            used.append(index)
+        else:
+            rejected[index] = reason
+    return used, rejected
+
+
+def pair_reading(codes, top):
+    """Fine steps a stage from the codes of the usable pairs."""
+    used, _ = usable_pairs(codes, top)
+    if not used:
+        raise BenchError("every cal pair reads the fine line's floor or top")
+    return sum(codes[2 * index][1] - codes[2 * index + 1][1] for index in used) / len(used)
+
+
+def fine_steps_a_stage(positions, used):
+    """Mean one-stage minus zero-stage continuous position over the usable pairs."""
+    if not used:
+        raise BenchError("no usable cal pair for the fine step")
+    if len(positions) != 2 * len(TRIM_PAIRS):
+        raise BenchError(f"fine step needs {2 * len(TRIM_PAIRS)} positions, got {len(positions)}")
+    steps = sum(positions[2 * index] - positions[2 * index + 1] for index in used) / len(used)
+    if not steps > 0:
+        raise BenchError("one-stage readings do not sit above the zero-stage ones")
+    return steps
 
 
 def next_trim_code(readings):
@@ -540,9 +875,338 @@ class Transfer:
         return stage, lsb, dnl, found
 
 
-# MAIN
+# BOUNDARIES
 
-def trim(converter, transfer, label):
+def boundary_inputs(threshold, lsb):
+    """Inputs around one coarse threshold, half an LSB either side for its code edges."""
+    return sorted(threshold + offset for offset in (-DNL_OFFSET * lsb, 0.0, DNL_OFFSET * lsb))
+
+
+def threshold_bracket(readings, flop):
+    """(below, above) around the input where coarse flop turns over; readings are (dt, n).
+
+    below is the greatest input read under code flop + 1 and above the least
+    input read at it or over. Either is None when no reading shows it. Codes
+    that disagree, an input under below that reads high, leave above <= below.
+    """
+    low = [dt for dt, n in readings if n <= flop]
+    high = [dt for dt, n in readings if n > flop]
+    return (max(low) if low else None), (min(high) if high else None)
+
+
+def next_threshold_probe(bracket, width, guess=None, step=None):
+    """Input to convert next to narrow a threshold bracket to width, or None once it is.
+
+    With one side missing the guess is tried if it lies on the open side, and
+    otherwise a step beyond the side that is known.
+    """
+    below, above = bracket
+    if below is None or above is None:
+        if guess is None or step is None:
+            raise BenchError("the threshold is not bracketed by the conversions around it")
+        if below is None and above is None:
+            return guess
+        if below is None:
+            return guess if guess < above else above - step
+        return guess if guess > below else below + step
+    if above <= below:
+        raise BenchError(f"the coarse code falls between {below * 1e12:+.3f} and {above * 1e12:+.3f} ps")
+    if above - below <= width * (1 + 1e-9):
+        return None
+    return 0.5 * (below + above)
+
+
+def locate_thresholds(converter, label, flops, guesses, gain, width, rounds, step):
+    """Brackets of the flops' thresholds narrowed to width by single conversions,
+    with the reason for each flop whose bracket could not be narrowed."""
+    problems = {}
+
+    def readings():
+        return [(result.dt, result.n) for result in converter.history if not result.calibrate]
+
+    for _ in range(rounds + 1):
+        probes = {}
+        for flop in flops:
+            if flop in problems:
+                continue
+            try:
+                probe = next_threshold_probe(threshold_bracket(readings(), flop), width, guesses[flop], step)
+            except BenchError as error:
+                problems[flop] = str(error)
+                continue
+            if probe is not None:
+                probes[flop] = probe
+        if not probes:
+            break
+        if _ == rounds:
+            for flop in probes:
+                problems[flop] = f"its bracket is still wider than {width * 1e12:.3f} ps after {rounds} conversions"
+            break
+        found = converter.convert([(dt, False, gain) for dt in probes.values()])
+        for flop, result in zip(probes, found):
+            print(f"{label}: boundary {flop}|{flop + 1} probe {result.dt * 1e12:+.4f} ps reads coarse {result.n}")
+    return {flop: threshold_bracket(readings(), flop) for flop in flops}, problems
+
+
+def jump_inputs(bracket):
+    """The threshold, placed mid-bracket, and JUMP_OFFSET either side of it."""
+    middle = 0.5 * (bracket[0] + bracket[1])
+    return [middle - JUMP_OFFSET, middle, middle + JUMP_OFFSET]
+
+
+def largest_jump(readings):
+    """Largest code step between neighbouring inputs, in LSB; readings are (dt, code)."""
+    codes = [code for _, code in sorted(readings)]
+    if len(codes) < 2:
+        raise BenchError("a code jump needs two conversions or more")
+    return max(abs(second - first) for first, second in zip(codes, codes[1:]))
+
+
+def straddles(readings):
+    """True when the conversions around a boundary read two coarse codes; readings are (dt, n)."""
+    return len({n for _, n in readings}) > 1
+
+
+def boundary_edges(low_reading, high_reading, boundary, lsb, top):
+    """Code just before and just after the boundary and where they begin and end.
+
+    Each reading is (dt, n, p), p the continuous fine position. The lower one
+    is carried up to the boundary and the upper one down to it along the fine
+    step. Fine code 0 holds every position below 1 and the top code every
+    position above the top, so a clipped code is as wide as its overshoot.
+    """
+    (low_dt, low_n, low_p), (high_dt, high_n, high_p) = low_reading, high_reading
+    before = low_p + (boundary - low_dt) / lsb
+    after = high_p - (high_dt - boundary) / lsb
+    fine_before = min(max(math.ceil(before) - 1, 0), top)
+    fine_after = min(max(math.floor(after), 0), top)
+    begin = min(fine_before, before)
+    end = max(fine_after + 1, after) if fine_after == top else fine_after + 1
+    start_before = boundary - (before - begin) * lsb
+    end_after = boundary + (end - after) * lsb
+    return start_before, end_after, phase(low_n, fine_before), phase(high_n, fine_after)
+
+
+def boundary_readings_dnl(readings, boundary, lsb, top):
+    """DNL at one coarse boundary from conversions around it, without bisection.
+
+    readings are (dt, n, code, p). Every conversion below the boundary is
+    paired with every one above it (boundary_edges), and the largest DNL of
+    any pair counts. A code that falls from one input to the next counts its
+    fall plus one, since the codes it passes back over are read twice.
+    """
+    if lsb <= 0:
+        raise BenchError("fine step must be positive")
+    readings = sorted(readings)
+    coarse = sorted({n for _, n, _, _ in readings})
+    if len(coarse) != 2 or coarse[1] != coarse[0] + 1:
+        raise BenchError(f"conversions around the boundary read coarse codes {coarse}")
+    below = [(dt, n, p) for dt, n, _, p in readings if n == coarse[0]]
+    above = [(dt, n, p) for dt, n, _, p in readings if n == coarse[1]]
+    boundary = min(max(boundary, max(dt for dt, _, _ in below)), min(dt for dt, _, _ in above))
+    dnl = [float(first[2] - second[2] + 1) for first, second in zip(readings, readings[1:]) if second[2] < first[2]]
+    for low in below:
+        for high in above:
+            start_before, end_after, code_before, code_after = boundary_edges(low, high, boundary, lsb, top)
+            if code_after < code_before:
+                dnl.append(float(code_before - code_after + 1))
+            else:
+                dnl += boundary_dnl(start_before, boundary, end_after, code_before, code_after, lsb)
+    return dnl
+
+
+# CONVERTER RUN
+
+def lsb_text(value):
+    return f"{value:+.3f}"
+
+
+def trim_converter(converter, label, inputs, history_probe):
+    """Cal readings from gain code 8 towards the pair of codes that bracket 8 steps.
+
+    The warm-up converts the last cal input, so every reading follows a
+    conversion through another lead branch. With history_probe the last
+    input is converted once more, after its own branch. Returns the chosen
+    code, or None and the reason when the trim cannot choose.
+    """
+    readings, decks, gain = {}, {}, NOMINAL_GAIN
+    while gain is not None:
+        conversions = [(dt, True, gain) for dt in inputs]
+        repeat = [conversions[-1]] if history_probe and gain == NOMINAL_GAIN else []
+        results = converter.convert(conversions + repeat, warm=conversions[-1], probes=STAGE_TAPS)
+        if gain == NOMINAL_GAIN and converter.stage is None:
+            converter.stage = tap_stage(*converter.last, converter.vdd)
+        cal, again = results[:len(inputs)], results[len(inputs):]
+        codes = [(result.n, result.m) for result in cal]
+        used, rejected = usable_pairs(codes, converter.top)
+        decks[gain] = (cal, used, again)
+        for index, reason in rejected.items():
+            pair = TRIM_PAIRS[index]
+            print(f"{label}: gain code {gain}, cal pair {pair[0]}/{pair[1]} rejected, {reason}")
+        if not used:
+            return None, readings, decks, f"every cal pair at gain code {gain} reads the fine floor or top"
+        readings[gain] = pair_reading(codes, converter.top)
+        print(f"{label}: gain code {gain} reads {readings[gain]:.3f} fine steps a stage from {len(used)} pairs")
+        sys.stdout.flush()
+        gain = next_trim_code(readings)
+    try:
+        return chosen_trim_code(readings), readings, decks, None
+    except BenchError as error:
+        return None, readings, decks, str(error)
+
+
+def converter_thresholds(converter, label):
+    """Coarse thresholds from every conversion so far, with the coarse aperture from their codes."""
+    (aperture, bracket), _ = converter.apertures()
+    rows = [(result.dt, result.coarse_taps, result.coarse_clock, result.start, result.stop)
+            for result in converter.history]
+    thresholds = coarse_thresholds(rows, aperture)
+    print(f"{label}: coarse aperture {aperture * 1e12:+.3f} ps from codes "
+          f"({bracket[0] * 1e12:+.3f} to {bracket[1] * 1e12:+.3f} ps)")
+    print(f"{label}: coarse thresholds " + " ".join(f"{value * 1e12:+.3f}" for value in thresholds) + " ps")
+    return thresholds
+
+
+def print_conversion(label, tag, result, position):
+    print(f"{label}: {tag} {result.dt * 1e12:+.3f} ps gain {result.gain}: coarse {result.n} fine {result.m} "
+          f"code {result.code}, position {position:+.3f}, residue {result.residue * 1e12:.3f} ps, "
+          f"amplified {result.amplified * 1e12:.3f} ps")
+
+
+def measure_converter(converter, label, stage, zero_code, nominal):
+    """Trim, fine step and boundary figures of one converter from crossing times."""
+    # a seed takes its own stage from its first cal deck
+    converter.stage = stage if nominal else None
+    inputs = trim_inputs(stage, zero_code)
+    chosen, readings, decks, problem = trim_converter(converter, label, inputs, nominal)
+    if chosen is None:
+        # the boundaries are still converted for their codes, at gain code 8
+        print(f"{label}: trim failed, {problem}")
+        gain = NOMINAL_GAIN
+    else:
+        gain = chosen
+        print(f"{label}_trim_code = {gain}")
+
+    # BOUNDARY CONVERSIONS
+    # Crossing times place a threshold only to a few tenths of a ps, more for
+    # a seed, because the flop's aperture is known only from the codes read.
+    # Single conversions halve each threshold's bracket until the conversions
+    # half an LSB either side of its middle straddle it.
+    thresholds = converter_thresholds(converter, label)
+    flops = nearest_boundaries(thresholds)
+    design_lsb = converter.stage / FINE_PER_STAGE
+    outward = 0.5 * converter.stage
+    brackets, problems = locate_thresholds(converter, label, flops, thresholds, gain,
+                                           2 * DNL_OFFSET * design_lsb, LOCATE_ROUNDS, outward)
+    ready = [flop for flop in flops if flop not in problems]
+    middles = {flop: 0.5 * (brackets[flop][0] + brackets[flop][1]) for flop in ready}
+    planned = {flop: boundary_inputs(middles[flop], design_lsb) for flop in ready}
+    results = converter.convert([(dt, False, gain) for flop in ready for dt in planned[flop]])
+    by_flop, index = {flop: [] for flop in flops}, 0
+    for flop in ready:
+        by_flop[flop] = results[index:index + len(planned[flop])]
+        index += len(planned[flop])
+
+    # JUMP CONVERSIONS
+    # The nominal's brackets are halved on to 0.1 ps, then the threshold and
+    # 0.05 ps either side are converted.
+    jump_results, jump_problems = {}, dict(problems)
+    if nominal and ready:
+        narrow, more = locate_thresholds(converter, label, ready, middles, gain,
+                                         2 * JUMP_OFFSET, JUMP_ROUNDS, outward)
+        jump_problems.update(more)
+        close = [flop for flop in ready if flop not in more]
+        if close:
+            found = converter.convert([(dt, False, gain) for flop in close for dt in jump_inputs(narrow[flop])])
+            for index, flop in enumerate(close):
+                jump_results[flop] = found[3 * index:3 * index + 3]
+
+    # FINE STEP FROM THE CAL PAIRS
+    _, (fine_aperture, fine_bracket) = converter.apertures()
+    print(f"{label}: fine aperture {fine_aperture * 1e12:+.3f} ps from codes "
+          f"({fine_bracket[0] * 1e12:+.3f} to {fine_bracket[1] * 1e12:+.3f} ps)")
+    for code, (cal, used, _) in sorted(decks.items()):
+        for index, pair in enumerate(TRIM_PAIRS):
+            one, zero = cal[2 * index], cal[2 * index + 1]
+            state = "used" if index in used else "rejected"
+            print(f"{label}: gain code {code}, cal pair {pair[0]}/{pair[1]} {state}: "
+                  f"one stage {one.n}/{one.m} at {converter.position(one, fine_aperture):+.3f}, "
+                  f"zero stage {zero.n}/{zero.m} at {converter.position(zero, fine_aperture):+.3f}, "
+                  f"residues {one.residue * 1e12:.3f} and {zero.residue * 1e12:.3f} ps")
+    cal, used, _ = decks[gain]
+    positions = [line_position(result.fine_taps, result.fine_clock, fine_aperture) for result in cal]
+    every = fine_steps_a_stage(positions, range(len(TRIM_PAIRS)))
+    every_step = converter.stage / every
+    print(f"{label}: stage {converter.stage * 1e12:.4f} ps, {every:.3f} fine steps a stage at gain code {gain} "
+          f"over every pair, rejected ones included, {every_step * 1e12:.4f} ps a step")
+    step = None
+    if chosen is not None:
+        steps = fine_steps_a_stage(positions, used)
+        step = converter.stage / steps
+        print(f"{label}: {steps:.3f} fine steps a stage over the pairs used, fine step {step * 1e12:.4f} ps")
+        print(f"{label}_gain = {steps:.3f}")
+
+    # BRANCH HISTORY
+    first = decks[NOMINAL_GAIN][0][-1]
+    for repeat in decks[NOMINAL_GAIN][2]:
+        print(f"{label}: residue at {repeat.dt * 1e12:+.3f} ps (cal) {first.residue * 1e12:.3f} ps after "
+              f"another branch, {repeat.residue * 1e12:.3f} ps after its own, "
+              f"difference {(repeat.residue - first.residue) * 1e12:+.3f} ps")
+
+    # BOUNDARY FIGURES
+    dnl, jumps, missed, missed_jump = [], [], [], []
+    for flop in flops:
+        name = f"{flop}|{flop + 1}"
+        for result in by_flop[flop]:
+            print_conversion(label, f"boundary {name}", result, converter.position(result, fine_aperture))
+        around = [(result.dt, result.n) for result in by_flop[flop]]
+        if nominal:
+            near = jump_results.get(flop, [])
+            print(f"{label}: boundary {name} codes 0.05 ps apart: "
+                  + ", ".join(f"{result.dt * 1e12:+.3f} ps reads {result.code}" for result in near))
+            if near and straddles([(result.dt, result.n) for result in near]):
+                jumps.append(largest_jump([(result.dt, result.code) for result in near]))
+            else:
+                missed_jump.append(name)
+                print(f"{label}: boundary {name}, {jump_problems.get(flop, 'the conversions 0.05 ps apart read one coarse code')}, "
+                      "so the jump there is not measured")
+        if flop in problems:
+            missed.append(name)
+            print(f"{label}: boundary {name}, {problems[flop]}, so it has no DNL")
+            continue
+        if not straddles(around):
+            missed.append(name)
+            print(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps not straddled for its DNL, "
+                  f"every conversion around it reads coarse {around[0][1]}")
+            continue
+        values = boundary_readings_dnl([(result.dt, result.n, result.code,
+                                         line_position(result.fine_taps, result.fine_clock, fine_aperture))
+                                        for result in by_flop[flop]], middles[flop], step or every_step,
+                                       converter.top)
+        if step is None:
+            print(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps, DNL with the fine step "
+                  "over every pair, not a figure: " + " ".join(lsb_text(value) for value in values))
+            continue
+        dnl.append(largest_magnitude(values))
+        print(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps, DNL "
+              + " ".join(lsb_text(value) for value in values))
+    summary = [f"trim code {chosen}", "fine step " + (f"{step * 1e12:.4f} ps" if step else "none"),
+               "boundary DNL " + (f"{max(dnl):.3f} LSB" if dnl and not missed and step else "none")]
+    if nominal:
+        summary.append("boundary jump " + (f"{max(jumps)} LSB" if jumps and not missed_jump else "not measured"))
+    print(f"{label}: " + ", ".join(summary))
+    used_cpu = spicerun.cpu_seconds(converter.folder)
+    print(f"{label}: {converter.conversions} conversions and {converter.simulated - converter.conversions} "
+          f"warm-ups in {converter.decks} decks, {converter.points} time points, {used_cpu / 60:.2f} CPU minutes, "
+          f"{used_cpu / converter.simulated:.1f} CPU s a simulated conversion")
+    sys.stdout.flush()
+    return {"step": step, "dnl": None if missed or step is None else max(dnl),
+            "jump": max(jumps) if nominal and not missed_jump else None}
+
+
+# BISECTION
+
+def bisect_trim(converter, transfer, label):
     """Reads gain codes from 8 towards the pair that brackets 8 steps and keeps the nearer.
 
     Each deck also bisects the coarse boundaries once, since the coarse
@@ -577,32 +1241,34 @@ def search(converter, transfer):
     return transfer.figures()
 
 
-def measure_converter(converter, transfer, label, results):
-    gain = trim(converter, transfer, label)
+def bisect_converter(converter, transfer, label, results):
+    gain = bisect_trim(converter, transfer, label)
     print(f"{label}_trim_code = {gain}")
     sys.stdout.flush()
     converter_stage, lsb, dnl, found = search(converter, transfer)
-    results["stage"].append(converter_stage)
     results["step"].append(lsb)
     results["dnl"].append(largest_magnitude(dnl))
     print(f"{label}_gain = {converter_stage / lsb:.3f}")
-    print(f"{label}: stage {converter_stage * 1e12:.3f} ps, fine step {lsb * 1e12:.4f} ps, "
+    print(f"{label}: bisected stage {converter_stage * 1e12:.3f} ps, fine step {lsb * 1e12:.4f} ps, "
           "boundary DNL " + " ".join(f"{value:+.3f}" for value in dnl))
     for threshold, (boundary, start, end, (before, after)) in found.items():
         print(f"{label}: boundary {threshold - 1}|{threshold} at {boundary * 1e12:.3f} ps, "
               f"code {before} from {start * 1e12:.3f} ps, code {after} to {end * 1e12:.3f} ps")
 
 
+# MAIN
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=CI_SEEDS, help="mismatch seeds after the nominal")
-    # one converter's trim and transfer cost about 1.5 CPU hours at typical, so CI runs --short
-    parser.add_argument("--short", action="store_true", help="zero points and stage only")
+    parser.add_argument("--short", action="store_true", help="the CI run, with CI_SEEDS seeds")
+    # one converter's bisection costs about 1.5 CPU hours at typical; kept to check the crossing-time method
+    parser.add_argument("--bisect", action="store_true", help="trim and bisect the code edges instead")
     parser.add_argument("--jobs", type=int, default=1, help="converters simulated at once")
     arguments = parser.parse_args()
-    count = arguments.seeds
-    if not 0 <= count <= len(SEEDS):
-        raise BenchError(f"--seeds takes 0 to {len(SEEDS)}")
+    count = CI_SEEDS if arguments.short else arguments.seeds
+    if not 0 <= count <= len(SEEDS) or (arguments.short and arguments.seeds != CI_SEEDS):
+        raise BenchError(f"--seeds takes 0 to {len(SEEDS)}, and --short runs {CI_SEEDS}")
     if arguments.jobs < 1:
         raise BenchError("--jobs takes 1 or more")
     header, netlist = spicerun.corner_files()
@@ -610,7 +1276,9 @@ def main():
     # ZERO POINTS AND STAGE
     nominal = Converter(header, netlist, None, spicerun.run_folder("nominal"))
     print(f"converter devices: {nominal.devices}")
-    codes = nominal.codes([(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS], STAGE_TAPS)
+    print(f"fine codes 0 to {nominal.top}, coarse codes 0 to {len(nominal.coarse_bits)}")
+    zero_results = nominal.convert([(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS], probes=STAGE_TAPS)
+    codes = [(result.n, result.m) for result in zero_results]
     stage = tap_stage(*nominal.last, nominal.vdd)
     zero_code = codes[ZERO_POINTS.index(0.0)][0]
     for dt, (n, m) in zip(ZERO_POINTS, codes):
@@ -618,34 +1286,63 @@ def main():
     error = zero_point_error(ZERO_POINTS, [phase(*code) for code in codes], stage / FINE_PER_STAGE)
     print(f"line stage from taps {stage * 1e12:.3f} ps, coarse code {zero_code} at zero")
     print(f"zero_points_max_code_error_lsb = {error:.3f}")
+    print(f"stage_ps = {stage * 1e12:.4f}")
     sys.stdout.flush()
-    if arguments.short:
-        print(f"stage_ps = {stage * 1e12:.4f}")
 
-        # CAL READINGS
-        inputs = trim_inputs(stage, zero_code)
-        codes = nominal.codes([(dt, True, NOMINAL_GAIN) for dt in inputs])
-        warm = nominal.warm
-        print(f"cal warm-up at {inputs[0] * 1e12:+.2f} ps: coarse {warm[0]}, fine {warm[1]}")
-        for index, pair in enumerate(TRIM_PAIRS):
-            (one_n, one_m), (zero_n, zero_m) = codes[2 * index:2 * index + 2]
-            print(f"cal pair {pair[0]}/{pair[1]}: one stage coarse {one_n} fine {one_m}, "
-                  f"zero stage coarse {zero_n} fine {zero_m}")
-        zero, one = cal_readings(codes)
+    if arguments.bisect:
+        bisect_main(nominal, header, netlist, stage, zero_code, codes, count, arguments.jobs)
+        return
+
+    # TRIM, FINE STEP AND BOUNDARIES
+    # Converters run side by side, one ngspice each; each starts from the nominal
+    # stage and zero code alone, so its codes do not depend on the number of jobs.
+    figures, failures, converters = {}, [], [nominal]
+
+    def converter_run(seed):
+        label = "nominal" if seed is None else f"seed_{seed}"
+        try:
+            converter = nominal if seed is None else Converter(header, netlist, seed, spicerun.run_folder(label))
+            converters.append(converter) if seed is not None else None
+            figures[label] = measure_converter(converter, label, stage, zero_code, seed is None)
+        except (BenchError, spicerun.SimulationError) as error:
+            failures.append(f"{label}: {error}")
+            print(f"{label} failed: {error}")
+        sys.stdout.flush()
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        list(pool.map(converter_run, (None,) + SEEDS[:count]))
+
+    if "nominal" in figures:
+        cal = nominal.history[len(ZERO_POINTS):len(ZERO_POINTS) + 2 * len(TRIM_PAIRS)]
+        zero, one = cal_readings([(result.n, result.m) for result in cal])
         print(f"cal_zero_lsb = {zero:.3f}")
         print(f"cal_one_lsb = {one:.3f}")
         print(f"trim_reading_code_{NOMINAL_GAIN} = {one - zero:.3f}")
-        print("short run: nominal devices at gain code 8, trim search and transfer not run")
-        print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
-        return
-    first = Transfer(stage, zero_code)
-    zero = [(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS]
-    first.add(zero, codes)
+        if figures["nominal"]["jump"] is None:
+            print("boundary_jump_lsb not printed: a boundary's conversions 0.05 ps either side read one coarse code")
+        else:
+            print(f"boundary_jump_lsb = {figures['nominal']['jump']:.0f}")
+    # a figure is printed only when every converter gave it, so a converter that
+    # could not be measured fails the row rather than dropping out of it
+    if len(figures) == count + 1 and all(values["step"] is not None for values in figures.values()):
+        print(f"fine_step_ps = {max(values['step'] for values in figures.values()) * 1e12:.4f}")
+    else:
+        print("fine_step_ps not printed: a converter has no fine step")
+    if len(figures) == count + 1 and all(values["dnl"] is not None for values in figures.values()):
+        print(f"boundary_dnl_lsb = {max(values['dnl'] for values in figures.values()):.4f}")
+    else:
+        print("boundary_dnl_lsb not printed: a converter has no boundary DNL")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_seconds_a_conversion = {cpu / max(sum(converter.simulated for converter in converters), 1):.1f}")
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
-    # TRIM AND TRANSFER
-    # Converters run side by side, one ngspice each. Each searches from the
-    # zero-point run alone, so its codes do not depend on the number of jobs.
-    results = {"stage": [], "step": [], "dnl": []}
+
+def bisect_main(nominal, header, netlist, stage, zero_code, codes, count, jobs):
+    first = Transfer(stage, zero_code)
+    first.add([(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS], codes)
+    results = {"step": [], "dnl": []}
     failures = []
 
     def converter_run(seed):
@@ -653,7 +1350,7 @@ def main():
         converter = nominal if seed is None else Converter(header, netlist, seed, spicerun.run_folder(label))
         transfer = first if seed is None else Transfer(stage, zero_code)
         try:
-            measure_converter(converter, transfer, label, results)
+            bisect_converter(converter, transfer, label, results)
         except (BenchError, spicerun.SimulationError) as error:
             failures.append(f"{label}: {error}")
             print(f"{label} failed: {error}")
@@ -662,13 +1359,11 @@ def main():
               f"{used / 60:.2f} CPU minutes, {used / max(converter.conversions, 1):.1f} CPU s a conversion")
         sys.stdout.flush()
 
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(converter_run, (None,) + SEEDS[:count]))
-
-    if results["stage"]:
-        print(f"stage_ps = {max(results['stage']) * 1e12:.4f}")
-        print(f"fine_step_ps = {max(results['step']) * 1e12:.4f}")
-        print(f"boundary_dnl_lsb = {max(results['dnl']):.4f}")
+    if results["step"]:
+        print(f"bisected_fine_step_ps = {max(results['step']) * 1e12:.4f}")
+        print(f"bisected_boundary_dnl_lsb = {max(results['dnl']):.4f}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     if failures:
         raise BenchError("; ".join(failures))

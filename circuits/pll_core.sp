@@ -3,8 +3,8 @@
 + fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20
 + fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6
 + fine5 fine4 fine3 fine2 fine1 fine0 ratio3 ratio2 ratio1 ratio0 gain3 gain2 gain1 gain0 cal sel
-+ lor mux_rst_n div_rst_n clk_ref clk_div qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0 qf9 qf8
-+ qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 s4 s3 s2 s1 s0
++ lor mux_rst_n div_rst_n clk_ref clk_div qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0 qf10 qf9
++ qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 s4 s3 s2 s1 s0
 
 * REFERENCE AND BIAS
 xrefbuf vdd vss ref_in clk_ref ref_buf
@@ -109,7 +109,7 @@ xdiv_rst_n_b vdd vss div_rst_n_b div_rst code_inv
 
 * TIME-TO-DIGITAL CONVERTER
 xtdc vdd vss clk_ref clk_div cal_core g3 g2 g1 g0 qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0
-+ qf9 qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 tdc
++ qf10 qf9 qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 tdc
 
 * LOGIC INPUT PINS
 * The logic is not in this netlist, so each result bit carries a pin's load.
@@ -125,6 +125,7 @@ Cpin_qc3 qc3 vss {0.5f*cspread}
 Cpin_qc2 qc2 vss {0.5f*cspread}
 Cpin_qc1 qc1 vss {0.5f*cspread}
 Cpin_qc0 qc0 vss {0.5f*cspread}
+Cpin_qf10 qf10 vss {0.5f*cspread}
 Cpin_qf9 qf9 vss {0.5f*cspread}
 Cpin_qf8 qf8 vss {0.5f*cspread}
 Cpin_qf7 qf7 vss {0.5f*cspread}

@@ -81,18 +81,18 @@ Nt18n t18 m18 vss vss nmos_rvt nfin=7 $ second half of the line stage
 * SAMPLING FLOPS
 * The flops sit on the line nodes without buffers. Their 2-fin inputs change load
 * little when the clock fires, so the residue keeps the input's slope.
-Xf0 vdd vss clk t1 m1 q0 sa_flop
-Xf1 vdd vss clk t2 m2 q1 sa_flop
-Xf2 vdd vss clk t3 m3 q2 sa_flop
-Xf3 vdd vss clk t4 m4 q3 sa_flop
-Xf4 vdd vss clk t5 m5 q4 sa_flop
-Xf5 vdd vss clk t6 m6 q5 sa_flop
-Xf6 vdd vss clk t7 m7 q6 sa_flop
-Xf7 vdd vss clk t8 m8 q7 sa_flop
-Xf8 vdd vss clk t9 m9 q8 sa_flop
-Xf9 vdd vss clk t10 m10 q9 sa_flop
-Xf10 vdd vss clk t11 m11 q10 sa_flop
-Xf11 vdd vss clk t12 m12 q11 sa_flop
+Xf0 vdd vss clk ckd t1 m1 q0 sa_flop_regen
+Xf1 vdd vss clk ckd t2 m2 q1 sa_flop_regen
+Xf2 vdd vss clk ckd t3 m3 q2 sa_flop_regen
+Xf3 vdd vss clk ckd t4 m4 q3 sa_flop_regen
+Xf4 vdd vss clk ckd t5 m5 q4 sa_flop_regen
+Xf5 vdd vss clk ckd t6 m6 q5 sa_flop_regen
+Xf6 vdd vss clk ckd t7 m7 q6 sa_flop_regen
+Xf7 vdd vss clk ckd t8 m8 q7 sa_flop_regen
+Xf8 vdd vss clk ckd t9 m9 q8 sa_flop_regen
+Xf9 vdd vss clk ckd t10 m10 q9 sa_flop_regen
+Xf10 vdd vss clk ckd t11 m11 q10 sa_flop_regen
+Xf11 vdd vss clk ckd t12 m12 q11 sa_flop_regen
 
 * STOP PATH AND FLOP CLOCK
 Nsmip smi stop vdd vdd pmos_rvt nfin=7 $ same input buffer as the start side
@@ -112,8 +112,8 @@ Nsm3p sm3 s2 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because 
 Nsm3n sm3 s2 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns3p s3 sm3 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns3n s3 sm3 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
-Nsm4p sm4 s3 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
-Nsm4n sm4 s3 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
+Nsm4p sm4 s3 vdd vdd pmos_rvt nfin=5 $ narrow, 1.2 ps later than 11 fins at typical, for the earlier aperture of the collapsing flops
+Nsm4n sm4 s3 vss vss nmos_rvt nfin=5 $ narrow, 1.2 ps later than 11 fins at typical, for the earlier aperture of the collapsing flops
 Ns4p s4 sm4 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns4n s4 sm4 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 * The clock also rises with tap 18, so it stays high until the start line has
@@ -125,6 +125,12 @@ Nckap ckm s4 vdd vdd pmos_rvt nfin=7 $ releases the clock, not timed
 Nckhp cka t18 ckm vdd pmos_rvt nfin=2 $ releases the clock, not timed
 Nckp clk cka vdd vdd pmos_rvt nfin=10 $ 12 flop clocks of 6 fins
 Nckn clk cka vss vss nmos_rvt nfin=10 $ 12 flop clocks of 6 fins
+* The flop inputs collapse two inverters after the clock, once the flops' tails
+* have discharged.
+Nckbp ckb clk vdd vdd pmos_rvt nfin=4 $ small, so the clock is not slowed
+Nckbn ckb clk vss vss nmos_rvt nfin=4 $ small, so the clock is not slowed
+Nckdp ckd ckb vdd vdd pmos_rvt nfin=16 $ 24 collapse gates of 2 fins
+Nckdn ckd ckb vss vss nmos_rvt nfin=3 $ releases the collapse, not timed
 
 * DELAYED STOP FOR THE RESIDUE
 Nlm1p lm1 clk vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
@@ -161,9 +167,9 @@ Nl8p l8 lm8 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
 Nl8n l8 lm8 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
 Nlm9p lm9 l8 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
 Nlm9n lm9 l8 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
-Nl9p l9 lm9 vdd vdd pmos_rvt nfin=5 $ sets the residue zero
-Nl9n l9 lm9 vss vss nmos_rvt nfin=5 $ sets the residue zero
-Cl9 l9 vss {0.650f*cspread} $ next-stage load, so the lag edge is shaped like a line tap, and sets the residue zero
+Nl9p l9 lm9 vdd vdd pmos_rvt nfin=7 $ sets the residue zero
+Nl9n l9 lm9 vss vss nmos_rvt nfin=7 $ sets the residue zero
+Cl9 l9 vss {0.200f*cspread} $ next-stage load, and with Nl9 sets the residue zero
 
 * EDGE DETECTOR
 * h(k) = q(k-1) and not q(k). A p-device passes q(k-1) while q(k) is low, so h is
@@ -203,60 +209,53 @@ Nh11n h11 q11 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
 * low, so a select that glitches while the flops decide moves no charge.
 Nldp ld clk vdd vdd pmos_rvt nfin=2 $ precharges within the low clock phase
 Nls0 ld h0 lb0 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt0 lb0 t6 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt0 lb0 t6 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp0 lb0 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls1 ld h1 lb1 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt1 lb1 t7 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt1 lb1 t7 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp1 lb1 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls2 ld h2 lb2 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt2 lb2 t8 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt2 lb2 t8 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp2 lb2 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls3 ld h3 lb3 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt3 lb3 t9 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt3 lb3 t9 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp3 lb3 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls4 ld h4 lb4 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt4 lb4 t10 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt4 lb4 t10 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp4 lb4 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls5 ld h5 lb5 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt5 lb5 t11 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt5 lb5 t11 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp5 lb5 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls6 ld h6 lb6 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt6 lb6 t12 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt6 lb6 t12 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp6 lb6 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls7 ld h7 lb7 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt7 lb7 t13 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt7 lb7 t13 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp7 lb7 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls8 ld h8 lb8 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt8 lb8 t14 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt8 lb8 t14 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp8 lb8 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls9 ld h9 lb9 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt9 lb9 t15 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt9 lb9 t15 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp9 lb9 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls10 ld h10 lb10 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt10 lb10 t16 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt10 lb10 t16 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp10 lb10 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls11 ld h11 lb11 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt11 lb11 t17 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt11 lb11 t17 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp11 lb11 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 Nls12 ld q11 lb12 vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
-Nlt12 lb12 t18 vss vss nmos_rvt nfin=2 $ one branch pulls the node in about a stage
+Nlt12 lb12 t18 vss vss nmos_rvt nfin=4 $ 4 fins, so the two branches of a cal pair match under mismatch
 Nlp12 lb12 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Nrlp res_lead ld vdd vdd pmos_rvt nfin=4 $ drives the amplifier input
-Nrln res_lead ld vss vss nmos_rvt nfin=3 $ drives the amplifier input
+Nrlp res_lead ld vdd vdd pmos_rvt nfin=8 $ drives the amplifier input, 24 fins of each type
+Nrln res_lead ld vss vss nmos_rvt nfin=6 $ drives the amplifier input, 24 fins of each type
 
 * CAL SELECT
 * With cal high the lag takes tap n+6 for even n and n+7 for odd n, zero and one
-* stage of residue. Codes 2j-1 and 2j share tap 2j+6, selected by q(2j-2) and not q(2j).
+* stage of residue. Codes 2j-1 and 2j share tap 2j+6, and their two edge-detector
+* outputs select it through parallel devices in the cal stack below.
 * Only codes 3 to 10, the trim's tap pairs, have a cal branch. Any other code gives
 * no lag edge in cal mode.
-Ng2p g2 q4 q2 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
-Ng2n g2 q4 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
-Ng3p g3 q6 q4 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
-Ng3n g3 q6 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
-Ng4p g4 q8 q6 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
-Ng4n g4 q8 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
-Ng5p g5 q10 q8 vdd pmos_rvt nfin=1 $ minimum, drives one select gate
-Ng5n g5 q10 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
 
 * LAG MUX
 * Each cal branch node is precharged while the start is low. Left floating, the
@@ -268,26 +267,39 @@ Ng5n g5 q10 vss vss nmos_rvt nfin=1 $ minimum, drives one select gate
 Ncbp calb cal vdd vdd pmos_rvt nfin=1 $ static
 Ncbn calb cal vss vss nmos_rvt nfin=1 $ static
 Nlgp lg clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
-Nlgs lg calb lgb vss nmos_rvt nfin=3 $ series select, sets the residue zero
-Nlgt lgb l9 vss vss nmos_rvt nfin=2 $ delayed stop branch like a lead branch
-Nlgc lg cal calnode vss nmos_rvt nfin=4 $ with the cal selects, sets the cal zero about one fine step late
-Ncs2 calnode g2 cb2 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
-Nct2 cb2 t10 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Nlgs lg calb lgb vss nmos_rvt nfin=2 $ series select, sets the residue zero
+Nlgt lgb l9 vss vss nmos_rvt nfin=2 $ with the select, sets the residue zero
+Nlgc lg cal calnode vss nmos_rvt nfin=4 $ with the 4-fin cal selects, puts the cal zero at the lead's timing
+Ncs2a calnode h3 cb2 vss nmos_rvt nfin=4 $ code 3, wider than a lead select for the three-device stack
+Ncs2b calnode h4 cb2 vss nmos_rvt nfin=4 $ code 4, wider than a lead select for the three-device stack
+Nct2 cb2 t10 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
 Ncp2 cb2 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs3 calnode g3 cb3 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
-Nct3 cb3 t12 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs3a calnode h5 cb3 vss nmos_rvt nfin=4 $ code 5, wider than a lead select for the three-device stack
+Ncs3b calnode h6 cb3 vss nmos_rvt nfin=4 $ code 6, wider than a lead select for the three-device stack
+Nct3 cb3 t12 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
 Ncp3 cb3 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs4 calnode g4 cb4 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
-Nct4 cb4 t14 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs4a calnode h7 cb4 vss nmos_rvt nfin=4 $ code 7, wider than a lead select for the three-device stack
+Ncs4b calnode h8 cb4 vss nmos_rvt nfin=4 $ code 8, wider than a lead select for the three-device stack
+Nct4 cb4 t14 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
 Ncp4 cb4 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs5 calnode g5 cb5 vss nmos_rvt nfin=4 $ wider than a lead select, so the three-device cal stack nearly keeps up with the lead
-Nct5 cb5 t16 vss vss nmos_rvt nfin=2 $ cal branch like a lead branch
+Ncs5a calnode h9 cb5 vss nmos_rvt nfin=4 $ code 9, wider than a lead select for the three-device stack
+Ncs5b calnode h10 cb5 vss nmos_rvt nfin=4 $ code 10, wider than a lead select for the three-device stack
+Nct5 cb5 t16 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
 Ncp5 cb5 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-Ct6 t6 vss {0.110f*cspread} $ 2 fins of gate in place of a cal branch, so the line keeps its timing
-Ct8 t8 vss {0.110f*cspread} $ 2 fins of gate in place of a cal branch, so the line keeps its timing
-Ct18 t18 vss {0.110f*cspread} $ 2 fins of gate in place of a cal branch, so the line keeps its timing
-Nrgp res_lag lg vdd vdd pmos_rvt nfin=4 $ drives the amplifier input, as the lead side
-Nrgn res_lag lg vss vss nmos_rvt nfin=3 $ drives the amplifier input, as the lead side
+* Taps without a cal branch carry a dummy gate in its place, drain and source on
+* ground, so odd and even stages match. Capacitors here would scale with the wire
+* spread and move the residue zero at slow.
+Nbt6 vss t6 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Nbt7 vss t7 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Nbt8 vss t8 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Nbt9 vss t9 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Nbt11 vss t11 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Nbt13 vss t13 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Nbt15 vss t15 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Nbt17 vss t17 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
+Ct18 t18 vss {0.385f*cspread} $ in place of a cal branch, last tap only
+Nrgp res_lag lg vdd vdd pmos_rvt nfin=8 $ drives the amplifier input, as the lead side
+Nrgn res_lag lg vss vss nmos_rvt nfin=6 $ drives the amplifier input, as the lead side
 
 * WIRE LOADS
 Cwmi mi vss {cwire*cspread}
@@ -341,6 +353,8 @@ Cws4 s4 vss {cwire*cspread}
 Cwckm ckm vss {cwire*cspread}
 Cwcka cka vss {cwire*cspread}
 Cwclk clk vss {cwire*cspread}
+Cwckb ckb vss {cwire*cspread}
+Cwckd ckd vss {cwire*cspread}
 Cwlm1 lm1 vss {cwire*cspread}
 Cwl1 l1 vss {cwire*cspread}
 Cwlm2 lm2 vss {cwire*cspread}
@@ -386,10 +400,6 @@ Cwlb10 lb10 vss {cwire*cspread}
 Cwlb11 lb11 vss {cwire*cspread}
 Cwlb12 lb12 vss {cwire*cspread}
 Cwld ld vss {cwire*cspread}
-Cwg2 g2 vss {cwire*cspread}
-Cwg3 g3 vss {cwire*cspread}
-Cwg4 g4 vss {cwire*cspread}
-Cwg5 g5 vss {cwire*cspread}
 Cwcb2 cb2 vss {cwire*cspread}
 Cwcb3 cb3 vss {cwire*cspread}
 Cwcb4 cb4 vss {cwire*cspread}

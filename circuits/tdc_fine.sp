@@ -1,13 +1,9 @@
-.subckt tdc_fine vdd vss start stop q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
+.subckt tdc_fine vdd vss start stop q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 * START LINE
 Nmip mi start vdd vdd pmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes
 Nmin mi start vss vss nmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes
-Ntip e0 mi vdd vdd pmos_rvt nfin=7 $ same as the line stages
-Ntin e0 mi vss vss nmos_rvt nfin=7 $ same as the line stages
-Nme1p em1 e0 vdd vdd pmos_rvt nfin=2 $ resets em1, not timed
-Nme1n em1 e0 vss vss nmos_rvt nfin=2 $ weak into a 14-fin gate, about two line stages that set the fine zero
-Nte1p e1 em1 vdd vdd pmos_rvt nfin=14 $ load that slows the weak stage, and restores the edge for the line
-Nte1n e1 em1 vss vss nmos_rvt nfin=14 $ load that slows the weak stage, and restores the edge for the line
+Ntip e1 mi vdd vdd pmos_rvt nfin=7 $ same as the line stages
+Ntin e1 mi vss vss nmos_rvt nfin=7 $ same as the line stages
 Nm1p m1 e1 vdd vdd pmos_rvt nfin=7 $ the coarse line's stage
 Nm1n m1 e1 vss vss nmos_rvt nfin=7 $ the coarse line's stage
 Nt1p t1 m1 vdd vdd pmos_rvt nfin=7 $ second half of the line stage
@@ -48,6 +44,10 @@ Nm10p m10 t9 vdd vdd pmos_rvt nfin=7 $ the coarse line's stage
 Nm10n m10 t9 vss vss nmos_rvt nfin=7 $ the coarse line's stage
 Nt10p t10 m10 vdd vdd pmos_rvt nfin=7 $ second half of the line stage
 Nt10n t10 m10 vss vss nmos_rvt nfin=7 $ second half of the line stage
+Nm11p m11 t10 vdd vdd pmos_rvt nfin=7 $ the coarse line's stage
+Nm11n m11 t10 vss vss nmos_rvt nfin=7 $ the coarse line's stage
+Nt11p t11 m11 vdd vdd pmos_rvt nfin=7 $ second half of the line stage
+Nt11n t11 m11 vss vss nmos_rvt nfin=7 $ second half of the line stage
 
 * SAMPLING FLOPS
 Xf0 vdd vss clk t1 m1 q0 sa_flop
@@ -60,30 +60,31 @@ Xf6 vdd vss clk t7 m7 q6 sa_flop
 Xf7 vdd vss clk t8 m8 q7 sa_flop
 Xf8 vdd vss clk t9 m9 q8 sa_flop
 Xf9 vdd vss clk t10 m10 q9 sa_flop
+Xf10 vdd vss clk t11 m11 q10 sa_flop
 
 * LOAD BALANCE
-* Capacitors stand for the coarse line's mux gates, so both lines have the same stage.
-Cbt1 t1 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt2 t2 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt3 t3 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt4 t4 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt5 t5 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt6 t6 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt7 t7 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt8 t8 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt9 t9 vss {0.220f*cspread} $ 4 fins of gate load
-Cbt10 t10 vss {0.990f*cspread} $ 18 fins of gate load
+* Each tap carries n-type gates like the coarse line's mux taps, so the two stages
+* keep together over the corners. Drain and source sit on the ground rail.
+Nbt1 vss t1 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt2 vss t2 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt3 vss t3 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt4 vss t4 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt5 vss t5 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt6 vss t6 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt7 vss t7 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt8 vss t8 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt9 vss t9 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt10 vss t10 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
+Nbt11 vss t11 vss vss nmos_rvt nfin=22 $ end load, the next stage and a tap
 
 * STOP PATH AND FLOP CLOCK
 Nsmip smi stop vdd vdd pmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes
 Nsmin smi stop vss vss nmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes
-Nckp clk smi vdd vdd pmos_rvt nfin=8 $ 10 flop clocks of 6 fins, and a gate load on smi like e0 on mi
-Nckn clk smi vss vss nmos_rvt nfin=7 $ 10 flop clocks of 6 fins
+Nckp clk smi vdd vdd pmos_rvt nfin=5 $ a slow clock rise sets the fine zero, and a gate load on smi like e1 on mi
+Nckn clk smi vss vss nmos_rvt nfin=8 $ 11 flop clocks of 6 fins
 
 * WIRE LOADS
 Cwmi mi vss {cwire*cspread}
-Cwe0 e0 vss {cwire*cspread}
-Cwem1 em1 vss {cwire*cspread}
 Cwe1 e1 vss {cwire*cspread}
 Cwm1 m1 vss {cwire*cspread}
 Cwt1 t1 vss {cwire*cspread}
@@ -105,6 +106,8 @@ Cwm9 m9 vss {cwire*cspread}
 Cwt9 t9 vss {cwire*cspread}
 Cwm10 m10 vss {cwire*cspread}
 Cwt10 t10 vss {cwire*cspread}
+Cwm11 m11 vss {cwire*cspread}
+Cwt11 t11 vss {cwire*cspread}
 Cwsmi smi vss {cwire*cspread}
 Cwclk clk vss {cwire*cspread}
 Cwq0 q0 vss {cwire*cspread}
@@ -117,4 +120,5 @@ Cwq6 q6 vss {cwire*cspread}
 Cwq7 q7 vss {cwire*cspread}
 Cwq8 q8 vss {cwire*cspread}
 Cwq9 q9 vss {cwire*cspread}
+Cwq10 q10 vss {cwire*cspread}
 .ends

@@ -277,7 +277,7 @@ Time amplifier
 
 Bench ``tda``: gain is the slope of output against input difference over 2
 to 14 ps, non-linearity is the largest departure up to 17 ps. The figures
-are from ``signoff sim`` on the schematic at each corner.
+are from ``signoff sim`` on the schematic at each corner, at commit 7611948.
 
 .. list-table::
    :header-rows: 1
@@ -287,49 +287,53 @@ are from ``signoff sim`` on the schematic at each corner.
      - slow
      - fast
    * - 6
-     - 6.74
-     - 6.84
-     - 6.98
+     - 6.65
+     - 6.69
+     - 6.95
    * - 7
-     - 7.71
-     - 7.61
-     - 7.78
+     - 7.40
+     - 7.27
+     - 7.57
    * - 8
-     - 8.56
-     - 8.37
-     - 8.39
+     - 8.09
+     - 7.84
+     - 8.06
    * - 9
-     - 9.29
-     - 9.06
-     - 8.88
+     - 8.71
+     - 8.39
+     - 8.45
    * - 10
-     - 9.89
-     - 9.67
-     - 9.29
+     - 9.25
+     - 8.88
+     - 8.75
    * - non-linearity at code 8, %
-     - 2.17
-     - 1.96
-     - -3.43
+     - 2.57
+     - 2.39
+     - -4.24
    * - lag latency, ps
-     - 318
-     - 509
-     - 199
+     - 254
+     - 408
+     - 159
+   * - CPU, minutes a run
+     - 1.17
+     - 0.74
+     - 1.03
 
-The amplifier has 124 devices. Each chain holds two slope-restoring
-inverters, two switched tri-state cells and an output driver, and one
-symmetric transmission-gate generator serves both chains. The wide side of
-each cell shares one 14-fin input device, above its largest enable sum of 9
-fins, so the gain follows the fin count (first-loop finding F7). Codes 6 to
-10 bracket 8 at every corner, and a seed 7 % low at the fast corner still
-reaches 8.64 at code 10. The step between codes narrows to 0.41 between
-codes 9 and 10 at the fast corner.
+The amplifier has 86 devices. Each chain holds two slope-restoring
+inverters and two switched tri-state cells, whose outputs drive the fine
+line's 3-fin input inverters directly, and one symmetric transmission-gate
+generator serves both chains. The unit device of each cell is 3 fins, in
+place of the first amplifier's 1-fin unit and 2-fin held-on stack, to lower
+its offset under mismatch (design review G2). The gain code is
+binary: legs of 3, 6 and 12 fins on g0, g1 and g2, each enabled through its
+own pass devices, give gain codes 6 to 13 as g2..g0 = code - 6, and the
+logic uses 6 to 10 (g3 is not connected). Codes 6 to 10 bracket 8 at every
+corner. The step between codes narrows to 0.30 between codes 9 and 10 at the
+fast corner.
 
 The bench runs with ``chgtol=1e-17``, trap, a 20 ps maximum step and
-``trtol=1``. Against a 1 ps reference run at typical every gain agreed
-within 0.006 and every offset within 0.05 ps, at 1.67 against 2.53 CPU
-minutes. Six mismatch seeds at typical, run by hand outside the bench, gave
-gains at code 8 of 7.96 to 8.90 and output offsets of -14.9 to +17.3 ps,
-about one fine LSB, which the guard taps of the fine line must absorb.
+``trtol=1``. Against a 1 ps reference run at typical, on the first
+amplifier, every gain agreed within 0.006 and every offset within 0.05 ps.
 
 Time-to-digital converter
 -------------------------

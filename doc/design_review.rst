@@ -320,11 +320,11 @@ Review of the loop at three corners
 The landed converter, oscillator and closed-loop benches were then read as a
 PLL designer would read them, with copies of the landed decks run at
 typical, slow and fast, and the revised plan was read again against the
-specification. The cases are numbered G1 to G20. Those that belong to the
-control logic are below. G1 to G5 (converter), G6 to G9 (bias filter and
-ring choice), G10, G11, G13, G18 and G19 (settling and agreement benches)
-and G14 (the whole transistor run's gains) are carried by the work on those
-parts and stand on the pending list until then.
+specification. The cases are numbered G1 to G20. Those of the converter
+and the control logic are below. G6 to G9 (bias filter and ring choice),
+G10, G11, G13, G18 and G19 (settling and agreement benches) and G14 (the
+whole transistor run's gains) are carried by the work on those parts and
+stand on the pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -335,6 +335,42 @@ parts and stand on the pending list until then.
      - severity
      - fix
      - covered by
+   * - G1
+     - A coarse flop that decides slowly near its threshold moves the
+       residue select after the lead's tap fires, so the transfer jumps by
+       up to a stage within 0.1 ps of a boundary.
+     - critical
+     - Coarse flops of their own cell (sa_flop_regen) whose two inputs are
+       pulled down by a delayed clock, so the latch regenerates from full
+       rail, and the stop path re-centred.
+     - tdc bench: boundary_jump_lsb, conversions 0.05 ps either side of the
+       two boundaries beside zero, nominal devices, three corners
+   * - G2
+     - The amplifier's offset clips the zero-stage cal reading at the fine
+       line's floor, so a seed cannot be trimmed.
+     - major
+     - Amplifier unit devices of 3 fins, a fine tap at the top (codes 0 to
+       11), the cal zero raised to code 1, and the trim (logic and bench)
+       rejects a pair that reads the floor or the top.
+     - tdc bench: each pair's two codes for the nominal and the seed; the
+       seeds still reach the floor at slow (pending, tdc_fine_step)
+   * - G3
+     - A pair's two readings pass lead branches of different delay.
+     - major
+     - Lead and cal tap devices of 4 fins, taps balanced by gate dummies.
+     - tdc bench: cal pairs over the seed
+   * - G4
+     - The fine line ran slower than the coarse line at slow, because its
+       ideal balance capacitors scale with the capacitor spread.
+     - minor
+     - Gate-load dummies in place of the balance capacitors.
+     - stages of both lines (converter work, run outside CI)
+   * - G5
+     - The residue depends on the previous conversion's branch.
+     - minor
+     - Every cal reading follows a conversion through another branch.
+     - tdc bench: one residue read after another branch and after its own,
+       difference printed
    * - G12
      - A per-sample lock window never declares lock with the first ring's
        noise, about 3.3 ps rms at the converter against a 0.93 ps LSB.

@@ -635,7 +635,7 @@ Whole settling run short of lock
    Fix: the line-up with the ring deck. Run again with it, the whole
    settling run locked with a static phase error of 2.31 ps.
 
-Conversion a stage low at a coarse boundary (open)
+Conversion a stage low at a coarse boundary
    In the settling runs at reltol 1e-3 one conversion near the coarse
    boundary 7|8 read a whole stage low, at 13.46 ps at typical (cycle 3) and
    9.80 ps at fast (cycle 4), coarse 7 with fine about 0 instead of about 8.
@@ -647,6 +647,29 @@ Conversion a stage low at a coarse boundary (open)
    the tap that should time the lead, and the lead edge follows the select.
    This was not confirmed from waveforms. A non-monotonic transfer also stops
    the bench's edge search, which assumes one edge in each window.
+
+   The design review confirmed the cause (G1): within a few femtoseconds of
+   its threshold the flop's NOR latch sat near 0.35 V for 20 ps and decided
+   after 50 ps (typical) and 66 ps (slow), while the tap that times the lead
+   fires 6 stages after the decided tap. Fix: the coarse flops are a cell of
+   their own (sa_flop_regen) whose two input nodes are pulled down by a
+   clock delayed by two inverters, so the latch then regenerates as a plain
+   cross-coupled pair, with slvt latch devices for overdrive. Measured in a
+   deck of the coarse converter alone, bisected to 1 fs: the worst decision
+   within 2 fs of threshold is 43 to 55 ps at typical, 65 to 74 ps at slow
+   and 35.5 ps at fast, against 50.6 ps, 70.2 ps and 37.5 ps from the clock
+   to the lead's tap, so the lead leaves at most 0.15 ps late from 5 fs out.
+   Inputs 0.05 ps either side of the boundaries 5|6 and 6|7 stepped by at
+   most one code at all three corners, and 6.129 ps reads 4 at slow. The
+   review's estimate of 21 to 31 ps was not reached.
+
+Converter over its device count
+   The regenerating flops add 28 devices (two pull-downs a coarse flop and a
+   two-inverter clock delay), the fine line's top tap 17 and the gate-load
+   dummies 19. The amplifier pays 38 back with binary gain legs of 3, 6 and
+   12 fins on g0 to g2 in place of four unary legs and their code inverters,
+   the cal select 4, taken from the edge detector, and the fine line's weak
+   start stage 4. The converter has 714 devices against the plan's 700.
 
 Run lost to a time-out
    A 60-minute time-out ended a typical settling run after 52 CPU minutes of

@@ -74,8 +74,8 @@ def _check(table, source):
     # cross-checks
     if params["lowest_frequency_ghz"] >= params["highest_frequency_ghz"]:
         raise ParameterError(f"{source}: the lowest frequency is not below the highest")
-    if params["coarse_taps"] != 12 or params["fine_taps"] != 10:
-        raise ParameterError(f"{source}: the converter has 12 coarse and 10 fine taps")
+    if params["coarse_taps"] != 12 or params["fine_taps"] != 11:
+        raise ParameterError(f"{source}: the converter has 12 coarse and 11 fine taps")
     if any(gain <= 0 for gain in params["tda_gain"]) or sorted(params["tda_gain"]) != params["tda_gain"]:
         raise ParameterError(f"{source}: tda_gain must rise with the code")
     lsb = params["stage_ps"] / params["tdc_gain"]

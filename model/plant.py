@@ -23,7 +23,7 @@ FALL_POSITION = {modulus: (modulus + 1) // 2 for modulus in SEQUENCES}
 RESET_PHASE = -1e-6
 NOISE_STEP = 1e-9
 NOISE_BLOCK = 8192
-RESET_CODES = {"coarse": 64, "fine_count": 24, "m": 8, "g": 0b0011, "cal": 0,
+RESET_CODES = {"coarse": 64, "fine_count": 24, "m": 8, "g": 0b0010, "cal": 0,
                "dco_en": 0, "div_rst_n": 0, "bias_en": 0}
 
 

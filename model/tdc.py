@@ -8,9 +8,11 @@ FIRST_CAL_CODE = 3
 LAST_CAL_CODE = 10
 
 
-def gain_code(fins):
-    """Gain code 6..10 from the 4-bit g port; the gain follows the fin count."""
-    return 6 + bin(fins & 0xF).count("1")
+def gain_code(word):
+    """Gain code 6..10 from the 4-bit g port, which holds the code minus 6 in binary."""
+    if not 0 <= word <= 4:
+        raise ValueError(f"gain word {word:04b} is not 0000..0100")
+    return 6 + word
 
 
 def amplifier_gain(params, code):

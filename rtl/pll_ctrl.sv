@@ -4,7 +4,7 @@ module pll_ctrl (
   input  logic        clk_div,
   input  logic        rst_n,
   input  logic [11:0] qc,
-  input  logic [9:0]  qf,
+  input  logic [10:0] qf,
   input  logic [4:0]  s,
   input  logic [3:0]  addr,
   input  logic [15:0] wdata,

@@ -51,7 +51,7 @@ module regs (
 
   localparam logic [6:0] COARSE_RESET = 7'd64;
   localparam logic [8:0] WORD_RESET   = 9'd192;   // 24 fine units
-  localparam logic [3:0] G_RESET      = 4'b0011;
+  localparam logic [3:0] G_RESET      = 4'b0010;
 
   // Nominal gains at N = 16 (alpha 12/64, rho 20/4096) scaled by 16/N and
   // rounded, for N = 12, 14, 16, 18, 20.

@@ -148,8 +148,8 @@ module sequencer (
     return 4'd6 + {1'b0, index};
   endfunction
 
-  function automatic logic [3:0] fins(input logic [2:0] code);
-    return 4'((5'd1 << code) - 5'd1);
+  function automatic logic [3:0] gain_word(input logic [2:0] code);
+    return {1'b0, code};                // binary legs, gain code 6 + code
   endfunction
 
   // The last window sets the frequency estimate, so it is longer at the
@@ -666,7 +666,7 @@ module sequencer (
   logic [4:0] trim_slot;
 
   assign cal_usable    = coarse_count >= 4'd3 && coarse_count <= 4'd10 &&
-                         fine_count != 4'd0 && fine_count < 4'd10;
+                         fine_count != 4'd0 && fine_count < 4'd11;
   assign cal_one_stage = coarse_count[0];
   assign cal_pair      = 2'((coarse_count - 4'd3) >> 1);
   assign trim_slot     = {trim_code, 2'd0} + {3'd0, cal_pair};
@@ -1092,7 +1092,7 @@ module sequencer (
         TRIM: begin
           if (timer >= 8'(TRIM_SETTLE) && timer < 8'(TRIM_SETTLE + 5)) begin
             cal <= 1'b1;
-            g   <= fins(3'(timer - 8'(TRIM_SETTLE)));
+            g   <= gain_word(3'(timer - 8'(TRIM_SETTLE)));
           end else begin
             cal <= 1'b0;
             g   <= trim;
@@ -1130,8 +1130,8 @@ module sequencer (
           end
           if (timer == 8'(TRIM_LAST) && trim_n == 4'd10 && trim_found) begin
             trim_write <= 1'b1;
-            trim_data  <= fins(trim_best);
-            g          <= fins(trim_best);
+            trim_data  <= gain_word(trim_best);
+            g          <= gain_word(trim_best);
           end
         end
 

@@ -3,7 +3,7 @@ module tdc_decode (
   input  logic              clk_ref,
   input  logic              rst_n,
   input  logic [11:0]       qc,
-  input  logic [9:0]        qf,
+  input  logic [10:0]       qf,
   output logic signed [7:0] phase,     // fine LSBs, positive when feedback is late
   output logic              sat,
   output logic              sat_late,
@@ -24,10 +24,10 @@ module tdc_decode (
     return total;
   endfunction
 
-  function automatic logic [3:0] count_fine(input logic [9:0] bits);
+  function automatic logic [3:0] count_fine(input logic [10:0] bits);
     logic [3:0] total;
     total = '0;
-    for (int i = 0; i < 10; i++)
+    for (int i = 0; i < 11; i++)
       total = total + 4'(bits[i]);
     return total;
   endfunction

@@ -6,9 +6,9 @@ module pll_ctrl_cosim #(
   parameter int ALPHA         = 12,
   parameter int RHO           = 20,
   parameter int RATIO         = 8,       // divider modulus M
-  parameter int TDA_GAIN      = 4'b0011
+  parameter int TDA_GAIN      = 4'b0010
 ) (
-  input  logic [30:0] in,                // clk_ref, clk_div, rst_n, freeze, qc[11:0], qf[9:0], s[4:0]
+  input  logic [31:0] in,                // clk_ref, clk_div, rst_n, freeze, qc[11:0], qf[10:0], s[4:0]
   output logic [23:0] fine_high,         // fine[47:24]
   output logic [23:0] fine_low,          // fine[23:0]
   output logic [24:0] status,            // coarse, m, g, cal, sat, phase
@@ -21,10 +21,10 @@ module pll_ctrl_cosim #(
 
   logic clk_ref, clk_div, rst_n, freeze;
 
-  assign clk_ref = in[30];
-  assign clk_div = in[29];
-  assign rst_n   = in[28];
-  assign freeze  = in[27];
+  assign clk_ref = in[31];
+  assign clk_div = in[30];
+  assign rst_n   = in[29];
+  assign freeze  = in[28];
 
   // REGISTER WRITER
 
@@ -99,8 +99,8 @@ module pll_ctrl_cosim #(
     .clk_ref  (clk_ref),
     .clk_div  (clk_div),
     .rst_n    (rst_n),
-    .qc       (in[26:15]),
-    .qf       (in[14:5]),
+    .qc       (in[27:16]),
+    .qf       (in[15:5]),
     .s        (in[4:0]),
     .addr     (addr),
     .wdata    (wdata),

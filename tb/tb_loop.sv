@@ -31,7 +31,7 @@ module tb_loop;
   logic        rst_n   = 1'b0;
   logic        enable  = 1'b0;
   logic [11:0] qc;
-  logic [9:0]  qf;
+  logic [10:0] qf;
   logic [4:0]  s;
   logic [3:0]  addr    = '0;
   logic [15:0] wdata   = '0;
@@ -146,7 +146,7 @@ module tb_loop;
       $display("FAIL phase reached %0d lsb over the last %0d cycles", worst_settled, SETTLE_CYCLES);
       failures++;
     end
-    if (coarse != 7'd64 || m != 4'(RATIO) || g != 4'b0011 || cal !== 1'b0 || sel !== 1'b1 ||
+    if (coarse != 7'd64 || m != 4'(RATIO) || g != 4'b0010 || cal !== 1'b0 || sel !== 1'b1 ||
         dco_en !== 1'b1 || div_rst_n !== 1'b1 || bias_byp !== 1'b0) begin
       $display("FAIL static codes");
       failures++;

@@ -18,7 +18,7 @@ module tb_sequence;
   logic        rst_n       = 1'b0;
   logic        broken      = 1'b0;       // feedback stuck low
   logic [11:0] qc;
-  logic [9:0]  qf;
+  logic [10:0] qf;
   logic [4:0]  s;
   logic [3:0]  addr  = 4'd1;
   logic [15:0] wdata = '0;

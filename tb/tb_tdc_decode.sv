@@ -5,7 +5,7 @@ module tb_tdc_decode;
   logic              clk_ref = 1'b0;
   logic              rst_n   = 1'b0;
   logic [11:0]       qc      = '0;
-  logic [9:0]        qf      = '0;
+  logic [10:0]       qf      = '0;
   logic signed [7:0] phase;
   logic              sat, sat_late;
   logic [3:0]        coarse_sample, fine_sample;
@@ -21,15 +21,15 @@ module tb_tdc_decode;
     return 12'((1 << ones) - 1);
   endfunction
 
-  function automatic logic [9:0] fine_code(int ones);
-    return 10'((1 << ones) - 1);
+  function automatic logic [10:0] fine_code(int ones);
+    return 11'((1 << ones) - 1);
   endfunction
 
   // APPLY AND CHECK
 
   // Inputs change just after a rising edge and are checked just after the
   // falling edge, so a decoder on the wrong edge shows up as a stale value.
-  task automatic apply(input logic [11:0] coarse, input logic [9:0] fine,
+  task automatic apply(input logic [11:0] coarse, input logic [10:0] fine,
                        input int expected, input logic expected_sat, input logic expected_late,
                        input string label);
     @(posedge clk_ref);
@@ -53,7 +53,7 @@ module tb_tdc_decode;
     // EVERY CODE
 
     for (int n = 0; n <= 12; n++)
-      for (int m = 0; m <= 10; m++) begin
+      for (int m = 0; m <= 11; m++) begin
         if (n == 0)
           apply(coarse_code(n), fine_code(m), -52, 1'b1, 1'b0, "early");
         else if (n == 12)
@@ -68,8 +68,8 @@ module tb_tdc_decode;
     // ones, and the decoded phase, must not move.
     for (int n = 2; n <= 10; n++)
       apply(coarse_code(n) ^ 12'(3 << (n - 1)), fine_code(5), 8 * n + 5 - 52, 1'b0, 1'b0, "coarse bubble");
-    for (int m = 1; m <= 9; m++)
-      apply(coarse_code(6), fine_code(m) ^ 10'(3 << (m - 1)), 48 + m - 52, 1'b0, 1'b0, "fine bubble");
+    for (int m = 1; m <= 10; m++)
+      apply(coarse_code(6), fine_code(m) ^ 11'(3 << (m - 1)), 48 + m - 52, 1'b0, 1'b0, "fine bubble");
     apply(12'b0000_0101_1111, fine_code(3), 8 * 6 + 3 - 52, 1'b0, 1'b0, "split edge");
 
     // SAMPLING EDGE

@@ -9,7 +9,7 @@ module tdc_model #(
   input  logic        start,
   input  logic        stop,
   output logic [11:0] qc,
-  output logic [9:0]  qf,
+  output logic [10:0] qf,
   output real         error_ps      // stop minus start, for the testbench
 );
 
@@ -41,10 +41,10 @@ module tdc_model #(
     fine = $rtoi((delay - coarse * STAGE_PS) / (STAGE_PS / 8.0));
     if (delay < 0.0 || fine < 0)
       fine = 0;
-    if (fine > 10)
-      fine = 10;
+    if (fine > 11)
+      fine = 11;
     qc = 12'((1 << coarse) - 1);
-    qf = 10'((1 << fine) - 1);
+    qf = 11'((1 << fine) - 1);
   end
 
 endmodule

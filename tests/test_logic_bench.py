@@ -50,8 +50,8 @@ def test_garbled_registers_fail():
         analysis.ratio_of(5)
 
 
-def test_gain_codes_follow_the_fins():
-    assert [analysis.gain_code(fins) for fins in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111)] == [6, 7, 8, 9, 10]
+def test_gain_codes_are_binary():
+    assert [analysis.gain_code(word) for word in (0b0000, 0b0001, 0b0010, 0b0011, 0b0100)] == [6, 7, 8, 9, 10]
 
 
 # DIVIDER STATES

@@ -53,9 +53,9 @@ def test_missing_corner_fails(tmp_path):
     ("stage_ps = 7.5984", ""),
     ("stage_ps = 7.5984", "stage_ps = \"7.5984\""),
     ("stage_ps = 7.5984", "stage_ps = 15.1968"),
-    ("tda_gain = [6.74, 7.71, 8.56, 9.29, 9.89]", "tda_gain = [6.74, 7.71, 8.56, 9.29]"),
+    ("tda_gain = [6.65, 7.40, 8.09, 8.71, 9.25]", "tda_gain = [6.65, 7.40, 8.09, 8.71]"),
     ("band_at_4ghz = 91", "band_at_4ghz = 91.0"),
-    ("fine_taps = 10", "fine_taps = 10\nspare = 1"),
+    ("fine_taps = 11", "fine_taps = 11\nspare = 1"),
     ("corner = \"typical\"", "corner = \"slow\""),
 ])
 def test_garbled_corner_fails(tmp_path, change):
@@ -161,7 +161,7 @@ def test_conversions_at_known_errors(typical):
     assert tdc.phase(*tdc.convert(typical, offset - 20e-12)) == -21
     assert tdc.phase(*tdc.convert(typical, 200e-12)) == 52
     assert tdc.phase(*tdc.convert(typical, -200e-12)) == -52
-    assert tdc.convert(typical, None) == (12, 10)
+    assert tdc.convert(typical, None) == (12, 11)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -180,8 +180,10 @@ def test_cal_readings_at_code_8(corner):
     assert [readings[n] for n in (4, 6, 8, 10)] == params["cal_zero_stage"]
 
 
-def test_gain_code_from_fins():
-    assert [tdc.gain_code(fins) for fins in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111)] == [6, 7, 8, 9, 10]
+def test_gain_code_from_word():
+    assert [tdc.gain_code(word) for word in (0b0000, 0b0001, 0b0010, 0b0011, 0b0100)] == [6, 7, 8, 9, 10]
+    with pytest.raises(ValueError):
+        tdc.gain_code(0b0101)
 
 
 # PLANT
@@ -254,11 +256,11 @@ def test_plant_conversion_sign_and_no_edge(typical):
     model = running_plant(typical, 91, 24, 8, restart=400e-9)
     first = rising(model.advance(400e-9, 410e-9))[0]
     late = first - 10e-12 - typical["tdc_offset_ps"] * 1e-12
-    qc, qf = model.convert(late, 0, 0b0011)
+    qc, qf = model.convert(late, 0, 0b0010)
     assert tdc.phase(bin(qc).count("1"), bin(qf).count("1")) == 10
     assert model.phase_error(late) == pytest.approx(10e-12 + typical["tdc_offset_ps"] * 1e-12)
     stopped = plant.Plant(typical, seed=1, noise=0.0)
-    assert stopped.convert(1e-6, 0, 0b0011) == (0xFFF, 0x3FF)
+    assert stopped.convert(1e-6, 0, 0b0010) == (0xFFF, 0x7FF)
 
 
 def test_law_can_be_placed_at_the_ends(typical):

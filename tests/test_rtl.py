@@ -154,7 +154,7 @@ def test_cosim_runs_in_ngspice_with_the_right_sign(tmp_path):
     delay = cosim.LOAD_EDGE - 2
     inputs = {"clk_ref": "clk_ref", "rst_n": "rst_n"}
     inputs.update({f"qc{bit}": "high" if bit < 8 else "low" for bit in range(12)})
-    inputs.update({f"qf{bit}": "high" if bit < 1 else "low" for bit in range(10)})
+    inputs.update({f"qf{bit}": "high" if bit < 1 else "low" for bit in range(11)})
     probes = [f"fine{bit}" for bit in range(48)] + [f"phase{bit}" for bit in range(8)]
     deck = "\n".join([
         "* d_cosim check",

@@ -76,8 +76,8 @@ def levels(pwl_text):
     return [float(value) for value in values[1::2]]
 
 
-@pytest.mark.parametrize("code, ports", [(6, "0000"), (7, "0001"), (8, "0011"), (9, "0111"), (10, "1111")])
-def test_code_words_are_a_thermometer_from_g0(code, ports):
+@pytest.mark.parametrize("code, ports", [(6, "0000"), (7, "0001"), (8, "0010"), (9, "0011"), (10, "0100")])
+def test_code_words_are_binary(code, ports):
     # the code inverter turns each word bit into its port, listed g3..g0
     words = tda.code_words([(code, 0.0, 1e-9, 0.5e-9, True)], 0.7)
     port_bits = "".join("0" if levels(words[bit])[-1] > 0.35 else "1" for bit in (3, 2, 1, 0))

@@ -1,7 +1,9 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from types import SimpleNamespace
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import tdc  # noqa: E402
@@ -115,10 +117,11 @@ def test_zero_point_error():
 
 def test_logic_word_drives_the_ports_through_inverters():
     word = tdc.logic_word(True, 8, 0.7)
-    assert word == {"cal": 0.0, "g3": 0.7, "g2": 0.7, "g1": 0.0, "g0": 0.0}
+    assert word == {"cal": 0.0, "g3": 0.7, "g2": 0.7, "g1": 0.0, "g0": 0.7}
     word = tdc.logic_word(False, 7, 0.7)
     assert word == {"cal": 0.7, "g3": 0.7, "g2": 0.7, "g1": 0.7, "g0": 0.0}
-    assert tdc.logic_word(False, 10, 0.7)["g3"] == 0.0
+    assert tdc.logic_word(False, 10, 0.7)["g2"] == 0.0
+    assert tdc.logic_word(False, 10, 0.7)["g3"] == 0.7
     with pytest.raises(tdc.BenchError):
         tdc.logic_word(False, 11, 0.7)
 
@@ -240,3 +243,307 @@ def test_search_on_a_code_across_the_boundary():
     assert after == before
     assert dnl == pytest.approx([2.2 / 1.4 - 1] * 3, abs=0.13)
     assert tdc.largest_magnitude(dnl) == pytest.approx(0.571, abs=0.13)
+
+
+# CROSSING TIMES
+
+def ramp_wave(times_ps, low=-50.0, high=200.0, step=0.5, vdd=0.7, rise=4.0):
+    """Rising edges of rise ps crossing vdd/2 at each of times_ps."""
+    time = np.arange(low, high, step)
+    value = np.zeros_like(time)
+    for crossing in times_ps:
+        value = np.maximum(value, np.clip((time - crossing) / rise + 0.5, 0.0, 1.0) * vdd)
+    return time * PS, value
+
+
+def test_first_rise_in_a_window():
+    time, value = ramp_wave([10.0])
+    assert tdc.first_rise(time, value, 0.35, 0.0, 100 * PS) == pytest.approx(10 * PS)
+    assert tdc.first_rise(time, value, 0.35, 20 * PS, 100 * PS) is None
+
+
+def test_first_rise_rejects_garbled_data():
+    time, value = ramp_wave([10.0])
+    with pytest.raises(tdc.BenchError):
+        tdc.first_rise(time[::-1], value, 0.35, 0.0, 100 * PS)
+    with pytest.raises(tdc.BenchError):
+        tdc.first_rise(time, value[:-1], 0.35, 0.0, 100 * PS)
+    broken = value.copy()
+    broken[40] = np.nan
+    with pytest.raises(tdc.BenchError):
+        tdc.first_rise(time, broken, 0.35, 0.0, 100 * PS)
+
+
+def test_crossing_times_name_a_missing_crossing():
+    time, tap = ramp_wave([10.0])
+    _, clock = ramp_wave([30.0])
+    found = tdc.crossing_times(time, {"tap": tap, "clock": clock}, 0.35, 0.0, 100 * PS)
+    assert found == pytest.approx({"tap": 10 * PS, "clock": 30 * PS})
+    with pytest.raises(tdc.BenchError, match="clock"):
+        tdc.crossing_times(time, {"tap": tap, "clock": np.zeros_like(tap)}, 0.35, 0.0, 100 * PS)
+
+
+def test_line_position_between_and_beyond_the_taps():
+    taps = [10 * PS, 18 * PS, 26 * PS, 34 * PS]
+    assert tdc.line_position(taps, 22 * PS) == pytest.approx(2.5)
+    assert tdc.line_position(taps, 18 * PS) == pytest.approx(2.0)
+    assert tdc.line_position(taps, 25 * PS, aperture=-1 * PS) == pytest.approx(3.0)
+    assert tdc.line_position(taps, 6 * PS) == pytest.approx(0.5)
+    assert tdc.line_position(taps, 42 * PS) == pytest.approx(5.0)
+
+
+def test_line_position_rejects_bad_taps():
+    with pytest.raises(tdc.BenchError):
+        tdc.line_position([10 * PS, 9 * PS, 26 * PS], 20 * PS)
+    with pytest.raises(tdc.BenchError):
+        tdc.line_position([10 * PS], 20 * PS)
+    with pytest.raises(tdc.BenchError):
+        tdc.line_position([10 * PS, float("nan"), 26 * PS], 20 * PS)
+
+
+def test_aperture_from_codes():
+    taps = [0.0, 8 * PS, 16 * PS, 24 * PS]
+    # true aperture -3 ps: code m is the count of taps at or before clock + 3 ps
+    readings = [(taps, clock * PS, sum(tap <= (clock + 3) * PS for tap in taps)) for clock in (2, 6, 9.5, 14.5, 19, 20.5)]
+    low, high = tdc.aperture_bracket(readings)
+    assert low < -3 * PS <= high
+    assert high - low == pytest.approx(1.5 * PS)
+    assert tdc.line_position(taps, 6 * PS, tdc.aperture_estimate((low, high))) == pytest.approx(2.125, abs=0.1)
+    with pytest.raises(tdc.BenchError):
+        tdc.aperture_estimate(tdc.aperture_bracket([(taps, 2 * PS, 0)]))
+    with pytest.raises(tdc.BenchError):
+        tdc.aperture_bracket([(taps, 2 * PS, 5)])
+
+
+def test_aperture_of_codes_that_disagree_splits_the_difference():
+    taps = [0.0, 8 * PS, 16 * PS]
+    low, high = tdc.aperture_bracket([(taps, 10 * PS, 2), (taps, 4 * PS, 0)])
+    assert low > high
+    assert tdc.aperture_estimate((low, high)) == pytest.approx(3 * PS)
+
+
+def test_coarse_thresholds_from_tap_and_clock():
+    # taps 50 + 8 k ps after the start, clock 60 ps after the stop, aperture -2 ps
+    rows = []
+    for dt in (-3 * PS, 0.0, 3 * PS):
+        start = 1000 * PS
+        taps = [start + (50 + 8 * k) * PS for k in range(4)]
+        rows.append((dt, taps, start + dt + 60 * PS, start, start + dt))
+    thresholds = tdc.coarse_thresholds(rows, -2 * PS)
+    assert thresholds == pytest.approx([-12 * PS, -4 * PS, 4 * PS, 12 * PS])
+    assert tdc.nearest_boundaries(thresholds) == (1, 2)
+    assert tdc.coarse_thresholds(rows[:1], -2 * PS) == pytest.approx(thresholds)
+    assert tdc.nearest_boundaries(np.array([-9.0, -2.0, 5.0])) == (1, 2)
+    with pytest.raises(tdc.BenchError):
+        tdc.nearest_boundaries(np.array([1.0, 5.0]))
+    with pytest.raises(tdc.BenchError):
+        tdc.coarse_thresholds([], 0.0)
+
+
+def test_residue_and_code_of_a_conversion():
+    nodes = {"coarse": ("cc", ["c0", "c1"]), "fine": ("fc", ["f0", "f1"]),
+             "residue": ("rl", "rg"), "amplified": ("al", "ag")}
+    times = {"cc": 70 * PS, "c0": 40 * PS, "c1": 48 * PS, "fc": 400 * PS, "f0": 390 * PS, "f1": 398 * PS,
+             "rl": 140 * PS, "rg": 143.5 * PS, "al": 420 * PS, "ag": 448 * PS}
+    result = tdc.timed_conversion((1 * PS, False, 8), (6, 2), times, (0.0, 1 * PS), nodes)
+    assert result.residue == pytest.approx(3.5 * PS)
+    assert result.amplified == pytest.approx(28 * PS)
+    assert result.code == tdc.phase(6, 2)
+    with pytest.raises(KeyError):
+        tdc.timed_conversion((1 * PS, False, 8), (6, 2), {"cc": 1.0}, (0.0, 1 * PS), nodes)
+
+
+# CAL PAIRS
+
+def test_pairs_at_the_floor_or_top_are_rejected():
+    codes = [(3, 9), (4, 0), (5, 8), (6, 1), (7, 10), (8, 2), (9, 9), (10, 1)]
+    used, rejected = tdc.usable_pairs(codes, 10)
+    assert used == [1, 3]
+    assert "floor" in rejected[0] and "top" in rejected[2]
+    assert tdc.pair_reading(codes, 10) == pytest.approx(7.5)
+    with pytest.raises(tdc.BenchError):
+        tdc.pair_reading([(3, 9), (4, 0)] * 4, 10)
+
+
+def test_fine_steps_from_continuous_positions():
+    positions = [9.2, 1.1, 9.0, 1.2, 0.0, 0.0, 9.1, 1.0]
+    assert tdc.fine_steps_a_stage(positions, [0, 1, 3]) == pytest.approx(8.0)
+    with pytest.raises(tdc.BenchError):
+        tdc.fine_steps_a_stage(positions, [])
+    with pytest.raises(tdc.BenchError):
+        tdc.fine_steps_a_stage(positions[:-1], [0])
+    with pytest.raises(tdc.BenchError):
+        tdc.fine_steps_a_stage([1.0, 9.0] * 4, [0, 1])
+
+
+# BOUNDARIES
+
+def test_boundary_inputs_and_jump():
+    inputs = tdc.boundary_inputs(-3.3 * PS, 1.0 * PS)
+    assert inputs == pytest.approx([-3.8 * PS, -3.3 * PS, -2.8 * PS])
+    # the review's typical case: -5, -8, -4 at -3.40, -3.35, -3.30 ps
+    assert tdc.largest_jump([(-3.35 * PS, -8), (-3.40 * PS, -5), (-3.30 * PS, -4)]) == 4
+    assert tdc.largest_jump([(0.0, 3), (0.05 * PS, 4)]) == 1
+    assert tdc.straddles([(0.0, 5), (0.05 * PS, 6)])
+    assert not tdc.straddles([(0.0, 5), (0.05 * PS, 5)])
+    with pytest.raises(tdc.BenchError):
+        tdc.largest_jump([(0.0, 3)])
+
+
+def test_threshold_bracket_halves_to_the_jump_inputs():
+    true = -3.37 * PS
+    readings = [(dt * PS, 5 if dt * PS < true else 6) for dt in (-3.0, -3.8, -3.3, -2.8)]
+    bracket = tdc.threshold_bracket(readings, 5)
+    assert bracket == (-3.8 * PS, -3.3 * PS)
+    width = 2 * tdc.JUMP_OFFSET
+    for _ in range(tdc.JUMP_ROUNDS):
+        probe = tdc.next_threshold_probe(bracket, width)
+        if probe is None:
+            break
+        readings.append((probe, 5 if probe < true else 6))
+        bracket = tdc.threshold_bracket(readings, 5)
+    assert tdc.next_threshold_probe(bracket, width) is None
+    low, middle, high = tdc.jump_inputs(bracket)
+    assert low <= bracket[0] < true < bracket[1] <= high
+    assert middle == pytest.approx(0.5 * (bracket[0] + bracket[1]))
+
+
+def test_threshold_probe_with_one_side_missing():
+    # the guess when it lies on the open side, else a step past the known side
+    assert tdc.next_threshold_probe((None, None), 1 * PS, -4 * PS, 4 * PS) == -4 * PS
+    assert tdc.next_threshold_probe((None, -3 * PS), 1 * PS, -4 * PS, 4 * PS) == -4 * PS
+    assert tdc.next_threshold_probe((None, -3 * PS), 1 * PS, -2 * PS, 4 * PS) == -7 * PS
+    assert tdc.next_threshold_probe((3 * PS, None), 1 * PS, 2 * PS, 4 * PS) == 7 * PS
+    with pytest.raises(tdc.BenchError):
+        tdc.next_threshold_probe((0.0, None), 1 * PS)
+
+
+def test_threshold_bracket_refuses_what_it_cannot_halve():
+    assert tdc.threshold_bracket([(0.0, 5)], 5) == (0.0, None)
+    # a code that falls back, as the slow flop read before its fix
+    readings = [(-3.4 * PS, 5), (-3.35 * PS, 6), (-3.3 * PS, 5)]
+    with pytest.raises(tdc.BenchError):
+        tdc.next_threshold_probe(tdc.threshold_bracket(readings, 5), 1 * PS)
+
+
+class ThresholdConverter:
+    """Stand-in converter whose coarse code steps at fixed thresholds, for locate_thresholds."""
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+        self.history = []
+        self.decks = 0
+
+    def convert(self, conversions):
+        self.decks += 1
+        results = [SimpleNamespace(dt=dt, calibrate=calibrate, n=sum(dt >= value for value in self.thresholds))
+                   for dt, calibrate, _ in conversions]
+        self.history += results
+        return results
+
+
+def test_locate_thresholds_brackets_each_flop(capsys):
+    true = [-3.7 * PS + 8.1 * PS * (index - 5) for index in range(12)]
+    converter = ThresholdConverter(true)
+    converter.convert([(dt * PS, False, 8) for dt in (-3.0, 0.0, 3.0)])
+    guesses = {5: -4.4 * PS, 6: 3.0 * PS}
+    brackets, problems = tdc.locate_thresholds(converter, "test", (5, 6), guesses, 8, 1 * PS, 6, 4 * PS)
+    assert problems == {}
+    for flop in (5, 6):
+        below, above = brackets[flop]
+        assert below < true[flop] <= above and above - below <= 1 * PS
+    # a flop that cannot be narrowed in the rounds allowed is named, not guessed
+    converter = ThresholdConverter(true)
+    brackets, problems = tdc.locate_thresholds(converter, "test", (5,), {5: 20 * PS}, 8, 0.01 * PS, 2, 1 * PS)
+    assert 5 in problems
+    assert "probe" in capsys.readouterr().out
+
+
+def model_readings(inputs_ps, boundary_ps, lsb_ps, before, after):
+    """Readings (dt, n, code, p) of a converter whose fine position is before + x below the
+    boundary on coarse 5 and after + x above it on coarse 6, x in LSB from the boundary."""
+    readings = []
+    for dt in inputs_ps:
+        offset = (dt - boundary_ps) / lsb_ps
+        n, p = (5, before + offset) if dt < boundary_ps else (6, after + offset)
+        readings.append((dt * PS, n, tdc.phase(n, min(max(int(np.floor(p)), 0), 10)), p))
+    return readings
+
+
+def test_boundary_dnl_of_a_continuous_transfer_is_zero():
+    readings = model_readings([-0.5, 0.02, 0.5], 0.0, 1.0, 8.7, 0.7)
+    dnl = tdc.boundary_readings_dnl(readings, 0.0, 1.0 * PS, 10)
+    assert tdc.largest_magnitude(dnl) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_boundary_dnl_of_a_step_at_the_boundary():
+    # the phase steps up 0.5 LSB at the boundary: code -5 is 0.7 LSB wide, code -4 0.8
+    readings = model_readings([-0.5, -0.01, 0.5], 0.0, 1.0, 7.7, 0.2)
+    dnl = tdc.boundary_readings_dnl(readings, 0.0, 1.0 * PS, 10)
+    assert dnl == pytest.approx([-0.3, -0.2] * 2)
+    start, end, before, after = tdc.boundary_edges((-0.5 * PS, 5, 7.2), (0.5 * PS, 6, 0.7), 0.0, 1.0 * PS, 10)
+    assert (before, after) == (-5, -4)
+    assert start == pytest.approx(-0.7 * PS)
+    assert end == pytest.approx(0.8 * PS)
+
+
+def test_boundary_dnl_of_a_clipped_code():
+    # above the boundary the fine position starts at -2.5, so fine code 0 holds 3.5 LSB
+    readings = model_readings([-0.5, 0.01, 0.5], 0.0, 1.0, 8.0, -2.5)
+    dnl = tdc.boundary_readings_dnl(readings, 0.0, 1.0 * PS, 10)
+    assert dnl == pytest.approx([0.0, 2.5] * 2)
+    # below it the position runs past the top code 10, which holds the overshoot
+    start, _, before, _ = tdc.boundary_edges((-0.5 * PS, 5, 11.0), (0.5 * PS, 6, 0.5), 0.0, 1.0 * PS, 10)
+    assert before == tdc.phase(5, 10)
+    assert start == pytest.approx(-1.5 * PS)
+
+
+def test_boundary_dnl_counts_a_falling_code():
+    readings = [(-0.5 * PS, 5, -5, 7.1), (0.0, 5, -8, 4.7), (0.5 * PS, 6, -4, 0.1)]
+    dnl = tdc.boundary_readings_dnl(readings, 0.0, 1.0 * PS, 10)
+    assert tdc.largest_magnitude(dnl) == pytest.approx(4.0)
+
+
+def test_boundary_dnl_needs_both_sides():
+    readings = model_readings([-0.5, -0.1, -0.05], 0.0, 1.0, 8.7, 0.7)
+    with pytest.raises(tdc.BenchError):
+        tdc.boundary_readings_dnl(readings, 0.0, 1.0 * PS, 10)
+    with pytest.raises(tdc.BenchError):
+        tdc.boundary_readings_dnl(model_readings([-0.5, 0.5], 0.0, 1.0, 8.7, 0.7), 0.0, 0.0, 10)
+
+
+# NETLIST
+
+CELLS = """
+.subckt flop vdd vss clk d db q
+.ends
+.subckt line vdd vss start stop q2 q1 q0 out
+Xf0 vdd vss clk t1 m1 q0 flop
+Xf1 vdd vss clk t2 m2 q1 flop
+Xf2 vdd vss clk t3 m3 q2 flop
+.ends
+.subckt tdc vdd vss start stop qc2 qc1 qc0 qf1 qf0
+Xcoarse vdd vss start stop qc2 qc1 qc0 res line
+.ends
+"""
+
+
+def test_flops_and_ports_from_the_netlist():
+    cells = tdc.subcircuits(CELLS)
+    bits = tdc.output_ports(cells["tdc"]["ports"], "qc")
+    assert bits == ["qc0", "qc1", "qc2"]
+    assert tdc.output_ports(cells["tdc"]["ports"], "qf") == ["qf0", "qf1"]
+    clock, taps = tdc.line_nodes(cells, bits)
+    assert clock == "xtdc.xcoarse.clk"
+    assert taps == ["xtdc.xcoarse.t1", "xtdc.xcoarse.t2", "xtdc.xcoarse.t3"]
+    assert tdc.instance_nets(cells, "tdc", "line", ("out",)) == ("res",)
+    with pytest.raises(tdc.BenchError):
+        tdc.line_nodes(cells, ["qf0"])
+    with pytest.raises(tdc.BenchError):
+        tdc.output_ports(["qc0", "qc2"], "qc")
+
+
+def test_converter_lines_follow_the_ports():
+    lines = tdc.converter_lines(["vdd", "vss", "start", "stop", "qc0", "qf1", "qf0"])
+    assert lines[1] == "Xtdc vdd 0 start stop qc0 qf1 qf0 tdc_mismatch"
+    assert "Xload_qf1 vdd 0 qf1 qf1_in code_inv" in lines

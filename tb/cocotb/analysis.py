@@ -43,7 +43,7 @@ STATUS_FIELDS = {
     "ratio": (9, 3),
 }
 
-GAIN_FINS = {0b0000: 6, 0b0001: 7, 0b0011: 8, 0b0111: 9, 0b1111: 10}
+GAIN_WORDS = {0b0000: 6, 0b0001: 7, 0b0010: 8, 0b0011: 9, 0b0100: 10}
 
 
 class BenchError(ValueError):
@@ -82,11 +82,11 @@ def band_fields(word):
     return word >> 9, (word & 0x1FF) / 8
 
 
-def gain_code(fins):
+def gain_code(word):
     try:
-        return GAIN_FINS[int(fins)]
+        return GAIN_WORDS[int(word)]
     except KeyError:
-        raise BenchError(f"{int(fins):04b} is not a TDA gain setting") from None
+        raise BenchError(f"{int(word):04b} is not a TDA gain setting") from None
 
 
 def ratio_of(select):

@@ -47,10 +47,10 @@ def fine_step(plant, coarse, fine_count):
     return plant.law.fine_step(coarse, fine_count) * plant.multiplier
 
 
-def true_gain(plant, select, coarse, fine_count, fins):
+def true_gain(plant, select, coarse, fine_count, word):
     """Loop gain K of the plant in fine LSB per fine unit per cycle."""
     params = plant.params
-    lsb = params["stage_ps"] * 1e-12 / tdc.amplifier_gain(params, tdc.gain_code(fins))
+    lsb = params["stage_ps"] * 1e-12 / tdc.amplifier_gain(params, tdc.gain_code(word))
     return loop.loop_gain(analysis.ratio_of(select), fine_step(plant, coarse, fine_count),
                           band_frequency(plant, coarse, fine_count), lsb)
 
@@ -380,14 +380,14 @@ async def check_gains(bench, case, label, selects):
     # The requirement is on the measured K. The codes round it to at most 8
     # bits, which is 10 % at the smallest alpha, so their error is printed
     # beside it and not judged.
-    fins = bench.records[-1]["g"]
+    gain_setting = bench.records[-1]["g"]
     bands = await read_bands(bench)
     for select in selects:
         ratio = analysis.ratio_of(select)
         word = await bench.read(GAIN + select)
         alpha_code, rho_code = word >> 8, word & 0xFF
         coarse, fine_word = bands[select]
-        true = true_gain(bench.plant, select, coarse, fine_word, fins)
+        true = true_gain(bench.plant, select, coarse, fine_word, gain_setting)
         if not case.check(alpha_code and rho_code, f"{label} N{ratio}: zero gain code"):
             continue
         from_alpha, from_rho = gain_from_codes(alpha_code, rho_code)
@@ -425,7 +425,7 @@ async def gain_ramp(dut, case):
     bench = await begin(dut, plant)
     design = loop.gains(1.0)
     for select in range(5):
-        true = true_gain(plant, select, plant.law.band(target_hz(select)), FINE_UNITS / 2, 0b0011)
+        true = true_gain(plant, select, plant.law.band(target_hz(select)), FINE_UNITS / 2, 0b0010)
         alpha_code = max(1, round(design["alpha"] * loop.ALPHA_SCALE / true))
         rho_code = max(1, round(design["rho"] * loop.RHO_SCALE / true))
         await bench.write(GAIN + select, alpha_code << 8 | rho_code)
@@ -550,7 +550,7 @@ async def ratio_change_after_drift(dut, case):
 async def register_port(dut, case):
     bench = await begin(dut)
     values = await bench.read_all()
-    expected = {CTRL: 0, TRIM: 0b0011, 14: 0, 15: 0}
+    expected = {CTRL: 0, TRIM: 0b0010, 14: 0, 15: 0}
     for select in range(5):
         expected[BAND + select] = 64 << 9 | 24 * 8
     for address, value in expected.items():
@@ -564,7 +564,7 @@ async def register_port(dut, case):
     # writable registers read back
     pattern = {BAND + index: 0x1234 + 0x1111 * index for index in range(5)}
     pattern.update({GAIN + index: 0x0A10 + 0x0101 * index for index in range(5)})
-    pattern[TRIM] = 0b0111
+    pattern[TRIM] = 0b0011
     pattern[CTRL] = ctrl_word(enable=0, select=3, bypass=1, hold=1)
     for address, value in pattern.items():
         await bench.write(address, value)
@@ -663,9 +663,9 @@ async def gain_trim(dut, case):
         if case.check(ended is not None, f"{label}: the trim did not run"):
             await bench.cycles(2)             # the register takes trim_write on the next edge
             trim = await bench.read(TRIM)
-            fins = int(dut.g.value)
+            word = int(dut.g.value)
             code = tdc.gain_code(trim)
-            case.detail(f"{label}: trim kept code {code} (TRIM {trim:04b}, g {fins:04b}), nearest 8 steps is {expected}")
+            case.detail(f"{label}: trim kept code {code} (TRIM {trim:04b}, g {word:04b}), nearest 8 steps is {expected}")
             case.check(code == expected, f"{label}: trim kept code {code}, not {expected}")
-            case.check(fins == trim, f"{label}: the converter runs at g {fins:04b}, not the trimmed {trim:04b}")
+            case.check(word == trim, f"{label}: the converter runs at g {word:04b}, not the trimmed {trim:04b}")
         await bench.close()
