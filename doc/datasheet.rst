@@ -338,25 +338,48 @@ amplifier, every gain agreed within 0.006 and every offset within 0.05 ps.
 Time-to-digital converter
 -------------------------
 
-The converter has 696 devices: the coarse line, edge detector, residue
-multiplexer, stop and lag paths (234), the fine line (52), 22 sense-amplifier
-flops of 13 devices and the amplifier (124). The flop is a double-tail sense
-amplifier with a NOR latch on the line nodes directly, and it has no output
-latch. Its clock is a NOR of the stop path and tap 18, so a decision holds
-until the start line has fallen, 208, 286 and 158 ps past the falling edge of
-clk_ref at typical, slow and fast, where the logic samples it (measured
-before the cal branches were rebuilt). The residue pair is taken 6 stages
-after the decided tap. The lag line is 9 line-type stages from the flop
-clock, and one weak stage (a 2-fin pull-down into a 14-fin gate) sets the
-fine zero. In cal mode the lag takes the same tap as the lead for even codes
-and the next tap for odd codes. Cal branches exist for codes 3 to 10 only,
-the trim's four tap pairs, and each branch node is precharged every cycle so
-that a cal reading does not depend on the conversion before it.
+The converter has 714 devices: the coarse line, edge detector, residue
+multiplexer, stop and lag paths (242), the fine line (63), 12 coarse flops
+of 15 devices, 11 fine flops of 13 and the amplifier (86). The plan's aim is
+700, and the failure notes give what was paid and what was not. The flop is
+a double-tail sense amplifier with a NOR latch on the line nodes directly,
+and it has no output latch. The coarse flops (``sa_flop_regen``) also pull
+both input nodes low two inverters after their clock, so a decision near
+threshold regenerates from full rail and settles before the tap that times
+the lead fires, 6 stages after the decided tap (design review G1). Their
+clock is a NOR of the stop path and tap 18, so a decision holds until the
+start line has fallen. The lag line is 9 line-type stages from the flop
+clock. In cal mode the lag takes the same tap as the lead for even codes and
+the next tap for odd codes, and each cal branch is selected by the edge
+detector's two outputs of its tap pair. The fine line has 11 taps (codes 0
+to 11), so the cal readings sit above its floor and below its top at
+nominal devices, and gate-load dummies balance both lines' taps.
 
-Bench ``tdc --short`` (CI) measures the coarse stage, converts -3, 0 and +3 ps
-untrimmed at gain code 8 with nominal devices, and reads the four cal tap
-pairs at gain code 8 after one warm-up conversion. The figures below are from
-``signoff sim`` on the committed circuits.
+Bench ``tdc`` (CI, ``--short --jobs 2``) converts -3, 0 and +3 ps untrimmed at
+gain code 8 with nominal devices, then runs the nominal converter and
+mismatch seed 1 side by side. Every conversion records its crossing times
+(coarse taps and clock, residue pair, amplifier outputs, fine taps and
+clock), so each gives a continuous fine position besides its code. For each
+converter the bench:
+
+- trims as the logic does, reading the four cal tap pairs at gain code 8 and
+  then toward 8 fine steps a stage, a pair that reads the fine line's floor
+  or top being rejected, and takes the fine step from the continuous
+  positions of the kept code's pairs;
+- locates the thresholds of the two coarse boundaries beside zero, first
+  from the crossing times and then by single conversions that halve each
+  bracket to one LSB, and converts half an LSB either side of each for its
+  DNL;
+- for the nominal only, halves the brackets on to 0.1 ps and converts the
+  threshold and 0.05 ps either side of it (``boundary_jump_lsb``).
+
+Every cal reading follows a conversion through another lead branch, and one
+residue is read after its own branch as well, with the difference printed
+(review G5). ``--bisect`` runs the earlier search by bisection.
+
+Before the CI run, ``signoff sim`` of this command at commit fd61c90 (the
+circuits of the CI commit) printed the zero points and trims below; the run
+was stopped before its boundary figures.
 
 .. list-table::
    :header-rows: 1
@@ -366,105 +389,44 @@ pairs at gain code 8 after one warm-up conversion. The figures below are from
      - slow
      - fast
    * - coarse stage, ps (plan: at most 14 at slow)
-     - 7.583
-     - 10.540
-     - 5.647
+     - 8.087
+     - 11.204
+     - 6.037
    * - largest code error at -3, 0, +3 ps, LSB (at most 1)
-     - 0.165
-     - 0.277
-     - 0.250
-   * - cal pairs 3/4, 5/6, 7/8, 9/10, one stage / zero stage
-     - 8/0, 8/0, 8/0, 8/0
-     - 9/1, 9/1, 8/1, 8/1
-     - 8/0, 8/0, 7/0, 7/0
-   * - trim reading at gain code 8, steps a stage
-     - 8.0
-     - 7.5
-     - 7.5
-   * - CPU, minutes a run
-     - 16.6
-     - 14.6
-     - 17.8
+     - 0.032
+     - 0.142
+     - 0.975
+   * - nominal trim, steps a stage at gain code 8
+     - 8.00
+     - 8.00
+     - 7.75 (8.50 at code 9, keeps 8)
+   * - seed 1 trim, steps a stage at gain code 8
+     - 8.00
+     - 7.75, and every pair at the top at code 9
+     - 8.00 from 3 pairs
 
-Normal-mode conversions give about 8.2 codes a stage at gain code 8, so the
-trim reading is 0.7 low at slow and fast. The cal zero sits at 0.24 of a
-stage at slow and 0.14 at typical, so the zero stage is at the floor of the
-fine line at typical and fast.
+At fast the zero points sit 0.025 LSB inside the limit. A re-centred variant
+(stop path and lag select one fin each, the collapse taken from the residue
+delay line, 710 devices) gave 0.000, 0.140 and 0.000 LSB outside the
+bench, but each zero point was within a fraction of a code of flipping, and
+it is not in the design. At slow seed 1 cannot be trimmed, because at gain
+code 9 every one-stage reading reaches the fine line's top, so the rows
+fine step and boundary DNL have no figure at slow.
 
 The bench runs with trap, ``chgtol=1e-17``, ``trtol=1`` and a 20 ps maximum
 step, with 2 ps corners only during a 100 ps supply ramp and no grid source.
-Against a 1 ps reference at typical the codes were the same and the stage and
-residue times within 0.2 and 7.5 fs. The first conversion of every deck is a
-warm-up, because the residue path starts from undefined nodes.
+Against a 1 ps reference at typical, on the first converter, the codes were
+the same and the stage and residue times within 0.2 and 7.5 fs. On that
+converter a conversion cost about 2,300 time points and 60 to 70 CPU
+seconds, 38 % of the points in the 0.5 ns after the start edge and 47 % in
+the falling edge and the 0.4 ns after it, which the next conversion needs.
 
-The full bench (``make tdc-full``, 20 seeds at the slow corner) trims each
-converter by reading a one-stage minus a zero-stage residue over 4 tap pairs
-at the codes that bracket 8 fine steps, then finds nine code edges around
-three coarse boundaries by bisection to 1/8 LSB. One converter costs about 61
-conversions at about 60 CPU s at slow, about an hour, against the plan's 20
-CPU minutes a corner for nominal and seeds, so CI runs the short bench and
-the fine step and boundary DNL are not measured there. The converters run
-side by side (``TDC_JOBS``, one ngspice each).
-
-It was run once, with nominal devices and 5 seeds (``make tdc-full
-TDC_SEEDS=5 TDC_JOBS=6``) at commit 870e799.
-Trim readings in steps a stage:
-
-.. list-table::
-   :header-rows: 1
-
-   * - converter
-     - code 7
-     - code 8
-     - code 9
-     - code 10
-     - trim code
-   * - nominal
-     -
-     - 7.50
-     - 8.50
-     -
-     - 8
-   * - seed 1
-     -
-     - 6.25
-     - 7.00
-     - 7.75
-     - none
-   * - seed 2
-     -
-     - 7.00
-     - 7.50
-     - 8.00
-     - 10
-   * - seed 3
-     -
-     - 5.50
-     - 5.75
-     - 6.50
-     - none
-   * - seed 4
-     - 7.25
-     - 8.50
-     -
-     -
-     - 8
-   * - seed 5
-     -
-     - 5.75
-     - 6.50
-     - 7.00
-     - none
-
-Three of the five seeds could not be trimmed, because the cal readings move
-with mismatch by far more than the 18 % that gain codes 8 to 10 add. Each of
-those converters stopped after 33 conversions (about 33 CPU minutes). The
-nominal's transfer search stopped after 68 conversions (85.4 CPU minutes),
-because the transfer is not monotonic at the coarse boundary 6|7: 5.964 ps
-read code 4, 6.129 ps read -4 (coarse 6, fine 0) and 6.294 ps read 4. That is
-a boundary error of a whole stage in a window of about 0.3 ps. Seeds 2 and 4
-were still searching when the run was stopped at the end of the session. No fine step or boundary DNL
-figure came out of the run.
+``make tdc-full`` runs the same method with 20 seeds at the slow corner. It
+has not been run on this converter. Its last run, on the converter of commit
+870e799, could not trim 3 of 5 seeds and found the transfer a whole stage
+low within 0.3 ps of the boundary 6|7 (the failure G1 removes), so it gave
+no fine step or boundary DNL (attempt records, TDC fine step and boundary
+DNL after trim).
 
 Logic
 -----

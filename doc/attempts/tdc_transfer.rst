@@ -63,3 +63,32 @@ This was not checked seed by seed. The rows stay open with no worst-seed
 figure. The next step is a cal lag with the lead's own two-device stack, which
 tracked within 0.005 of a stage in probe decks, and a trim that reads the
 nearer code even when two codes do not bracket 8.
+
+Attempt 4: regenerating flops, a cal path for mismatch, crossing times in CI
+-----------------------------------------------------------------------------
+
+Change (commit b3f21c0): the coarse flops regenerate from full rail once
+their clock has passed (design review G1), the amplifier's unit devices are
+3 fins with binary gain legs, the fine line has a top tap and the cal zero
+sits at code 1 (G2), the lead taps are 4 fins (G3), and the trim rejects a
+pair at the fine line's floor or top. The bench now runs in CI: every
+conversion records its crossing times, the fine step comes from the trim's
+own cal conversions, and each boundary's DNL from three conversions around
+its threshold, which single conversions locate first. Nominal devices and
+seed 1 at each corner.
+
+Run: ``signoff sim signoff/ellteeay.toml tdc`` at typical, slow and fast at
+commit fd61c90 (the circuits of b3f21c0), stopped before the boundary
+figures to leave the machine to the CI run. Every converter trimmed except
+seed 1 at slow: the nominal read 8.00 steps a stage at gain code 8 at
+typical and slow and 7.75 at fast (8.50 at code 9, so 8 is kept), seed 1
+read 8.00 at typical, 8.00 from 3 pairs at fast, and 7.75 at slow, where at
+code 9 all four one-stage readings reached the fine line's top (code 11) and
+were rejected. Seed 1's fine step at typical is 0.988 ps. The zero-stage
+readings no longer sit at the floor for the nominal converter at any corner,
+but the slow seed shows the fine line still one code short at its top.
+
+The rows stay open: neither has a figure at slow. The next step is room at
+the fine line's top (a twelfth tap, or the one-stage reading of a pair taken
+half a stage earlier), and the CI run's boundary figures decide whether the
+DNL itself is within 1 LSB.

@@ -39,7 +39,9 @@ started in a preset mode written through its registers.
 ## Results
 
 Every figure below comes from the CI run of commit 981f28f, by the bench
-named beside it. The circuit figures are schematic simulations (ngspice,
+named beside it, except the amplifier and converter rows, which name their
+own run. The loop and whole transistor rows are therefore of the converter
+before commit b3f21c0. The circuit figures are schematic simulations (ngspice,
 BSIM-CMG, single wire loads), and nothing is extracted. The logic figures
 come from the logic bench, which runs the RTL in Icarus around the loop
 model's plant at the typical corner table. No row of the loop model itself
@@ -51,11 +53,11 @@ is measured yet. The datasheet holds the figures by corner.
 | highest DCO frequency | at least 5.0 GHz | 7.61 GHz | 5.19 GHz | 10.74 GHz | bench `dco` |
 | least band overlap | at least 25 % | 30.3 % | 30.2 % | 29.4 % | bench `dco` |
 | DCO phase noise at 1 MHz, free running (estimate) | plan: -90 dBc/Hz | -79.5 dBc/Hz | | | bench `dco_noise` |
-| TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.56 | 8.37 | 8.39 | bench `tda` |
-| coarse TDC stage | plan: at most 14 ps at slow | 7.58 ps | 10.54 ps | 5.65 ps | bench `tdc --short` |
-| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.17 LSB | 0.28 LSB | 0.25 LSB | bench `tdc --short` |
-| TDC trim reading at gain code 8 | plan: about 8 steps a stage | 8.0 | 7.5 | 7.5 | bench `tdc --short` |
-| fine step, boundary DNL | 2 ps, 1 LSB | not measured | see below | not measured | `make tdc-full`, outside CI |
+| TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.09 | 7.84 | 8.06 | bench `tda`, signoff sim at 7611948 |
+| coarse TDC stage | plan: at most 14 ps at slow | 8.09 ps | 11.20 ps | 6.04 ps | bench `tdc`, signoff sim at fd61c90 |
+| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.03 LSB | 0.14 LSB | 0.98 LSB | bench `tdc`, signoff sim at fd61c90 |
+| TDC trim, nominal, steps a stage at code 8 | plan: about 8 | 8.00 | 8.00 | 7.75 | bench `tdc`, signoff sim at fd61c90 |
+| fine step, boundary DNL | 2 ps, 1 LSB | | no figure: seed 1 not trimmed | | bench `tdc`, signoff sim at fd61c90 |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
 | settling run, lock | locked | locked | locked | locked | bench `loop` |
 | static phase error | at most 5 ps | 3.02 ps | 3.67 ps | 2.23 ps | bench `loop` |
@@ -70,11 +72,12 @@ is measured yet. The datasheet holds the figures by corner.
 The settling run holds the transistor TDC, bias, reference buffer and the
 co-simulated logic, with the oscillator and dividers behavioural and fitted
 at each corner. The whole transistor run starts in lock and lasts 12 cycles.
-The TDC's trim and transfer under mismatch cost about an hour of CPU a
-converter, so CI runs the short TDC bench. Run once outside CI at the slow
-corner, the trim could not bracket 8 steps for 3 of 5 mismatch seeds, the
-nominal converter read a code a whole stage low beside a coarse boundary,
-and the two rows stay open (datasheet, Time-to-digital converter).
+The TDC bench runs the nominal converter and one mismatch seed at every
+corner in CI, trimming each as the logic does and taking the fine step and
+boundary DNL from the crossing times of a few conversions. Before the CI run
+of commit b3f21c0, the slow corner's seed could not be trimmed (every
+one-stage reading at the fine line's top at gain code 9), so the two rows
+stay open (datasheet, Time-to-digital converter).
 
 The logic starts up, searches every band, trims the amplifier, sets the
 gains of every ratio and locks in 667 reference cycles with the typical
