@@ -43,16 +43,16 @@ Blocks and ports
      - 13
    * - tdc_coarse
      - vdd vss start stop cal q[11:0] res_lead res_lag
-     - 390 with its 12 flops
+     - 422 with its 12 flops
    * - tda
      - vdd vss in_lead in_lag g[3:0] out_lead out_lag
-     - 124
+     - 86
    * - tdc_fine
-     - vdd vss start stop q[9:0]
-     - 198 with its 10 flops
+     - vdd vss start stop q[10:0]
+     - 206 with its 11 flops
    * - tdc
-     - vdd vss start stop cal g[3:0] qc[11:0] qf[9:0]
-     - 725 (assembly)
+     - vdd vss start stop cal g[3:0] qc[11:0] qf[10:0]
+     - 714 (assembly)
    * - clk_mux
      - vdd vss clk_dco clk_ref sel lor rst_n out
      - 148
@@ -73,8 +73,8 @@ A high DCO port connects its capacitor, so a high port lowers the
 frequency. Every logic output reaches the core through a ``code_inv``
 inverter inside ``pll_core``, so the logic's coarse and fine words rise with
 frequency. Ratio, gain and control bits pass two inverters and keep their
-polarity. The TDA gain code is a thermometer of four one-fin legs on top of
-six fixed fins (codes 6 to 10).
+polarity. The TDA gain word is binary (g2..g0 = code - 6, g3 unused), with
+legs of 3, 6 and 12 fins.
 
 ``pll_core`` has ports for the logic that the plan's table does not list
 (en, sel, lor, the two resets, clk_div and the divider state). The logic now
@@ -490,7 +490,7 @@ Ports
    * - clk_ref, clk_div, rst_n
      - in
      - reference, divider output, asynchronous reset
-   * - qc[11:0], qf[9:0]
+   * - qc[11:0], qf[10:0]
      - in
      - coarse and fine thermometers of the TDC
    * - s[4:0]
@@ -504,7 +504,7 @@ Ports
      - DCO codes, frequency rising with each
    * - m[3:0], g[3:0], cal
      - out
-     - divider modulus M = N/2, TDA gain fins (6 = 0000 to 10 = 1111), TDC
+     - divider modulus M = N/2, TDA gain word (code 6 = 0000 to 10 = 0100), TDC
        cal mode
    * - bias_en, bias_byp, dco_en, div_rst_n
      - out
@@ -547,8 +547,8 @@ Registers
      - 16/27, 14/23, 12/20, 11/18, 10/16 for N = 12 to 20
    * - 12
      - TRIM
-     - [3:0] TDA gain fins
-     - 0011 (code 8)
+     - [3:0] TDA gain word
+     - 0010 (code 8)
    * - 13
      - PHASE (read only)
      - [11:0] last phase at the filter input, sign-extended
@@ -741,7 +741,7 @@ bench prints ``tracking_steps_late = 42`` and fails 5 cases, against 0 and
 3 on the clean tree; start-up still locks in 667 cycles, because tracking
 steps are rare while acquiring.
 
-The Icarus benches (``make -C tb test``) cover the decoder over all 143
+The Icarus benches (``make -C tb test``) cover the decoder over all 156
 codes, the filter's arithmetic, gear, clamps and delta-sigma average over
 all 16 fractions, the reset test, and a behavioural closed loop in preset
 mode at N = 16 from a 20 ps error. The start-up bench ``tb_sequence`` with
