@@ -722,15 +722,17 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
        lock in 700 and 728 cycles, 1.25 times in 684
    * - gain_trim
      - amplifier gains at code 8 of 8.19, 7.2 and 9.0 fine steps a stage
-       with mid-bin cal readings: the trim keeps codes 8, 9 and 7, and the
-       converter runs at the kept code
-     - pass
+       with mid-bin cal readings: the trim must keep the code whose gain
+       lies nearest 8, and the converter must run at the kept code
+     - passed with the first amplifier; in the CI run of b3f21c0, with the
+       binary-leg amplifier's gain shape, gain 7.2 gives 7.75 at code 9 and
+       8.23 at code 10, the case expects 10 and the trim keeps 9
 
-The three misses stand on the pending list. Each ends in cal_fail because
-one ratio's acquisition does not lock within its 96 cycles (design
-failures, Start-up across the fine unit's spread). The trim finds no usable
-pair with the typical table, whose zero-stage readings sit at the fine
-line's floor, and keeps the reset code 8. The bench prints
+The four misses stand on the pending list. Three end in cal_fail because
+one ratio's acquisition does not lock within its 96 cycles (attempt records,
+Logic bench cases across the oscillator's spread). In gain_trim the two
+codes nearest 8 lie 0.23 and 0.25 step from it, and the trim, which reads
+whole fine codes, keeps the other one. The bench prints
 ``start_up_cycles``, ``relock_cycles_max`` and ``tracking_steps_late`` for
 the project rows logic_start_up (at most 750), logic_relock (at most 125)
 and logic_tracking (none). The last counts the tracking steps of
