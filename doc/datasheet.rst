@@ -732,7 +732,9 @@ The four misses stand on the pending list. Three end in cal_fail because
 one ratio's acquisition does not lock within its 96 cycles (attempt records,
 Logic bench cases across the oscillator's spread). In gain_trim the two
 codes nearest 8 lie 0.23 and 0.25 step from it, and the trim, which reads
-whole fine codes, keeps the other one. The bench prints
+whole fine codes, keeps the other one. The corner tables still hold the
+first converter's cal readings, whose zero stage sits at the fine line's
+floor, so with them the trim finds no usable pair and keeps the reset code 8. The bench prints
 ``start_up_cycles``, ``relock_cycles_max`` and ``tracking_steps_late`` for
 the project rows logic_start_up (at most 750), logic_relock (at most 125)
 and logic_tracking (none). The last counts the tracking steps of
