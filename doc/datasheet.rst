@@ -413,6 +413,36 @@ it is not in the design. At slow seed 1 cannot be trimmed, because at gain
 code 9 every one-stage reading reaches the fine line's top, so the rows
 fine step and boundary DNL have no figure at slow.
 
+In the CI run of commit b3f21c0 (schematic) the bench printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - fine step, ps, worst converter (at most 2)
+     - 1.027
+     - none: seed 1 not trimmed
+     - 0.766
+   * - boundary DNL, LSB, worst converter (at most 1)
+     - 2.0
+     - none
+     - 2.0
+   * - code jump at 0.05 ps, LSB, nominal (at most 1)
+     - 2
+     - 2
+     - 2
+   * - CPU, minutes a run
+     - 85.8
+     - 87.5
+     - 105.1
+
+At the boundary 5|6 the code falls back by one step, and above 6|7 the fine
+line takes about 6.5 codes for a stage, so a code is skipped. The rows stand
+on the pending list.
+
 The bench runs with trap, ``chgtol=1e-17``, ``trtol=1`` and a 20 ps maximum
 step, with 2 ps corners only during a 100 ps supply ramp and no grid source.
 Against a 1 ps reference at typical, on the first converter, the codes were
