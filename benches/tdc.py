@@ -924,7 +924,7 @@ def locate_thresholds(converter, label, flops, guesses, gain, width, rounds, ste
     def readings():
         return [(result.dt, result.n) for result in converter.history if not result.calibrate]
 
-    for _ in range(rounds + 1):
+    for attempt in range(rounds + 1):
         probes = {}
         for flop in flops:
             if flop in problems:
@@ -938,7 +938,7 @@ def locate_thresholds(converter, label, flops, guesses, gain, width, rounds, ste
                 probes[flop] = probe
         if not probes:
             break
-        if _ == rounds:
+        if attempt == rounds:
             for flop in probes:
                 problems[flop] = f"its bracket is still wider than {width * 1e12:.3f} ps after {rounds} conversions"
             break
