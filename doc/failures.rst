@@ -671,6 +671,16 @@ Converter over its device count
    the cal select 4, taken from the edge detector, and the fine line's weak
    start stage 4. The converter has 714 devices against the plan's 700.
 
+Boundary thresholds placed from crossing times alone
+   The first crossing-time bench placed each coarse threshold from the tap
+   and clock crossings with the flop's aperture taken from the codes read.
+   The codes bound the aperture only to 1.6 ps for the nominal converter and
+   several ps for a seed, so the threshold was 0.3 to 0.7 ps off for the
+   nominal and over 1 ps off for seed 1, and the conversions 0.05 ps or half
+   an LSB either side read one coarse code. Fix: single conversions halve
+   each threshold's bracket (to one LSB for the DNL, to 0.1 ps for the jump)
+   before those conversions. It costs about 10 decks for the nominal.
+
 Run lost to a time-out
    A 60-minute time-out ended a typical settling run after 52 CPU minutes of
    its loop deck with the old converter. The configuration allows 90.
