@@ -660,16 +660,27 @@ module sequencer (
   // A cal reading's own coarse code tells which residue it took, odd codes
   // one stage and even codes zero, so a reading counts even when the loop
   // has not yet settled at the pass's target. Readings at the fine line's
-  // floor or top are dropped, because they may be clipped.
+  // floor are dropped, and so are zero-stage readings at its top, because
+  // they may be clipped.
   logic       cal_usable, cal_one_stage;
   logic [1:0] cal_pair;
   logic [4:0] trim_slot;
+  logic [3:0] trim_partner, pair_one, pair_zero;
+  logic       pair_kept;
 
   assign cal_usable    = coarse_count >= 4'd3 && coarse_count <= 4'd10 &&
-                         fine_count != 4'd0 && fine_count < 4'd11;
+                         fine_count != 4'd0 && (fine_count < 4'd11 || cal_one_stage);
   assign cal_one_stage = coarse_count[0];
   assign cal_pair      = 2'((coarse_count - 4'd3) >> 1);
   assign trim_slot     = {trim_code, 2'd0} + {3'd0, cal_pair};
+
+  // A one-stage reading at the top gives only a lower bound, top minus zero.
+  // It is kept while that bound lies above 8, so the code counts as reading
+  // high rather than going unread.
+  assign trim_partner  = cal_one_stage ? trim_zero[trim_slot] : trim_one[trim_slot];
+  assign pair_one      = cal_one_stage ? fine_count : trim_one[trim_slot];
+  assign pair_zero     = cal_one_stage ? trim_zero[trim_slot] : fine_count;
+  assign pair_kept     = pair_one != 4'd11 || pair_zero < 4'd3;
 
   // UNIT SCALE FROM THE SETTLED CODES
 
@@ -1098,22 +1109,20 @@ module sequencer (
             g   <= trim;
           end
           if (timer >= 8'(TRIM_SETTLE + 1) && timer <= 8'(TRIM_LAST)) begin
-            if (cal_usable && cal_one_stage) begin
-              if (trim_zero[trim_slot] != 4'd0 && trim_valid[trim_code] != 3'd7) begin
-                trim_sum[trim_code]             <= trim_sum[trim_code] + 7'(fine_count) -
-                                                   7'(trim_zero[trim_slot]);
-                trim_valid[trim_code]           <= trim_valid[trim_code] + 3'd1;
-                trim_zero[trim_slot]  <= '0;
-              end else
-                trim_one[trim_slot]   <= fine_count;
-            end else if (cal_usable) begin
-              if (trim_one[trim_slot] != 4'd0 && trim_valid[trim_code] != 3'd7) begin
-                trim_sum[trim_code]             <= trim_sum[trim_code] + 7'(trim_one[trim_slot]) -
-                                                   7'(fine_count);
-                trim_valid[trim_code]           <= trim_valid[trim_code] + 3'd1;
-                trim_one[trim_slot]   <= '0;
-              end else
-                trim_zero[trim_slot]  <= fine_count;
+            if (cal_usable) begin
+              if (trim_partner != 4'd0 && trim_valid[trim_code] != 3'd7) begin
+                if (pair_kept) begin
+                  trim_sum[trim_code]   <= trim_sum[trim_code] + 7'(pair_one) - 7'(pair_zero);
+                  trim_valid[trim_code] <= trim_valid[trim_code] + 3'd1;
+                end
+                if (cal_one_stage)
+                  trim_zero[trim_slot] <= '0;
+                else
+                  trim_one[trim_slot]  <= '0;
+              end else if (cal_one_stage)
+                trim_one[trim_slot]  <= fine_count;
+              else
+                trim_zero[trim_slot] <= fine_count;
             end
           end
           if (timer == 8'(TRIM_LAST)) begin

@@ -21,6 +21,7 @@ CASES = (
     "lock_in_noise",
     "start_up_across_plants",
     "gain_trim",
+    "gain_trim_clipped",
 )
 
 # Johnson sequences of the divider, s0 first in each string

@@ -647,25 +647,41 @@ def nearest_code(params):
     return min(range(6, 11), key=lambda code: abs(tdc.amplifier_gain(params, code) - 8))
 
 
+# With the cal zero near fine code 1, a one-stage reading at the fine line's
+# top still shows that its code reads above 8. In this plant the last pair
+# spans a long stage and clips from code 8 up, and a trim that dropped the
+# clipped readings would keep code 9 instead of 8.
+CLIPPED_TRIM_PLANT = (7.72, 1, (8, 8, 9, 11))   # gain at code 8, zero and one-stage readings
+
+
+async def trim_plant(dut, case, gain, zero, ones):
+    plant = make_plant(tdc_gain=gain, cal_zero_stage=[zero] * 4, cal_one_stage=list(ones))
+    label = f"amplifier gain {gain} at code 8, one-stage readings {'/'.join(map(str, ones))}"
+    expected = nearest_code(plant.params)
+    bench = await begin(dut, plant)
+    write = await bench.write(CTRL, ctrl_word(select=SELECT))
+    started = await bench.until(lambda record: record["state"] == TRIM_STATE, 300)
+    ended = None
+    if started is not None:
+        ended = await bench.until(lambda record: record["state"] != TRIM_STATE, 120)
+    case.detail(f"{label} steps: {step_table(bench.records[write['index']:])}")
+    if case.check(ended is not None, f"{label}: the trim did not run"):
+        await bench.cycles(2)             # the register takes trim_write on the next edge
+        trim = await bench.read(TRIM)
+        word = int(dut.g.value)
+        code = tdc.gain_code(trim)
+        case.detail(f"{label}: trim kept code {code} (TRIM {trim:04b}, g {word:04b}), nearest 8 steps is {expected}")
+        case.check(code == expected, f"{label}: trim kept code {code}, not {expected}")
+        case.check(word == trim, f"{label}: the converter runs at g {word:04b}, not the trimmed {trim:04b}")
+    await bench.close()
+
+
 @bench_case
 async def gain_trim(dut, case):
     for gain, zero, one in TRIM_PLANTS:
-        plant = make_plant(tdc_gain=gain, cal_zero_stage=[zero] * 4, cal_one_stage=[one] * 4)
-        label = f"amplifier gain {gain} at code 8"
-        expected = nearest_code(plant.params)
-        bench = await begin(dut, plant)
-        write = await bench.write(CTRL, ctrl_word(select=SELECT))
-        started = await bench.until(lambda record: record["state"] == TRIM_STATE, 300)
-        ended = None
-        if started is not None:
-            ended = await bench.until(lambda record: record["state"] != TRIM_STATE, 120)
-        case.detail(f"{label} steps: {step_table(bench.records[write['index']:])}")
-        if case.check(ended is not None, f"{label}: the trim did not run"):
-            await bench.cycles(2)             # the register takes trim_write on the next edge
-            trim = await bench.read(TRIM)
-            word = int(dut.g.value)
-            code = tdc.gain_code(trim)
-            case.detail(f"{label}: trim kept code {code} (TRIM {trim:04b}, g {word:04b}), nearest 8 steps is {expected}")
-            case.check(code == expected, f"{label}: trim kept code {code}, not {expected}")
-            case.check(word == trim, f"{label}: the converter runs at g {word:04b}, not the trimmed {trim:04b}")
-        await bench.close()
+        await trim_plant(dut, case, gain, zero, [one] * 4)
+
+
+@bench_case
+async def gain_trim_clipped(dut, case):
+    await trim_plant(dut, case, *CLIPPED_TRIM_PLANT)
