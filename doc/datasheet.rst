@@ -757,8 +757,17 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
      - passed with the first amplifier; in the CI run of b3f21c0, with the
        binary-leg amplifier's gain shape, gain 7.2 gives 7.75 at code 9 and
        8.23 at code 10, the case expects 10 and the trim keeps 9
+   * - gain_trim_clipped
+     - a plant at gain 7.72 whose last cal pair spans a long stage, so its
+       one-stage reading sits at the fine line's top from code 8 up, with
+       the zero stage at code 1: the trim must keep code 8
+     - pass; the trim with the rule before it also passed, on a copy of the
+       tree, so the case does not tell the two rules apart
 
-The four misses stand on the pending list. Three end in cal_fail because
+The four misses stand on the pending list. A one-stage cal reading at the
+fine line's top counts as top minus zero when its zero-stage partner is
+inside the range and that bound is above 8, so a code whose pairs clip
+still reads as above 8 steps (design review H3). Three end in cal_fail because
 one ratio's acquisition does not lock within its 96 cycles (attempt records,
 Logic bench cases across the oscillator's spread). In gain_trim the two
 codes nearest 8 lie 0.23 and 0.25 step from it, and the trim, which reads
@@ -780,7 +789,7 @@ codes, the filter's arithmetic, gear, clamps and delta-sigma average over
 all 16 fractions, the reset test, and a behavioural closed loop in preset
 mode at N = 16 from a 20 ps error. The start-up bench ``tb_sequence`` with
 behavioural models still ends in cal_fail at N = 18 and is a listed miss.
-Yosys synthesises ``pll_ctrl`` to 26,549 generic cells with 1,417 flops and
+Yosys synthesises ``pll_ctrl`` to 26,362 generic cells with 1,417 flops and
 no warning. The growth since the first sequencer (16,175 cells) is the
 search's least-squares slope, the check window's secant and the two serial
 dividers.

@@ -681,6 +681,41 @@ Boundary thresholds placed from crossing times alone
    each threshold's bracket (to one LSB for the DNL, to 0.1 ps for the jump)
    before those conversions. It costs about 10 decks for the nominal.
 
+Lead late on the taps with a cal branch
+   The design review read the 2-LSB jump at 6|7 and the fall-back at 5|6 as
+   a lead that leaves late after a close decision. Probing the lead node,
+   the branch nodes and the selects of the landed converter at typical
+   (nominal devices, inputs from -3.47 to +5.24 ps, each after the bench's
+   warm conversion) did not bear that out. Every select was at full rail
+   (0.70 V) when its tap fired, and the tap-to-lead time moved by only
+   0.15 ps between 0.025 and 0.25 ps above a boundary. The lead through
+   branch 6 (tap t12, which carries a cal branch device) left 24.49 to
+   24.67 ps after its tap, against 23.38 to 23.53 ps through branches 5 and
+   7 (taps t11 and t13, which carry 6-fin dummies with drain and source on
+   ground). A gate-only dummy does not load a tap as the cal device does.
+   In a scratch converter whose dummies are the cal device itself (4 fins,
+   drain and source on calb), codes 5, 6 and 7 left within 0.10 to 0.11 ps
+   of each other at typical, and the odd and even stages no longer
+   alternated. That converter is not in the design: the lighter dummies made
+   the mean stage 8.21 ps against 8.52 ps, the lead taps arrive 3 to 4 ps
+   early against the lag, and its zero points missed by 4.1, 2.9 and 5.0 LSB
+   at typical, slow and fast. The residue zero, the stop path and the fine
+   line's mirror load must be re-centred for it.
+
+Even tap loads moved the residue zero
+   Gate-only dummies on t1 to t5 (10 fins), t13 to t18 and m13 to m18 in a
+   scratch converter brought every stage of the start line within +2.7 and
+   -2.4 % of the mean at typical, +2.4 and -1.9 % at slow and +3.0 and
+   -3.1 % at fast (nominal devices, one conversion each). They also slowed
+   the first five stages by about 1 ps each, so tap t6 and every lead tap
+   fired about 5 ps later against the stop path and the lag line, and 0 ps
+   read the fine line's top at every corner (zero points 1.19, 2.03 and
+   2.24 LSB off). Any change of the tap loads must re-centre the stop path
+   (Nsm4) and the residue zero (Nl9, Cl9) in the same step. The cal lag of
+   that converter, the lead's own two-device stack footed on calb, read
+   fine code 2 for the zero stage and 9 to 10 for the one stage at gain
+   codes 8 and 9 at every corner, not code 1. It had 727 devices.
+
 Run lost to a time-out
    A 60-minute time-out ended a typical settling run after 52 CPU minutes of
    its loop deck with the old converter. The configuration allows 90.

@@ -92,3 +92,35 @@ The rows stay open: neither has a figure at slow. The next step is room at
 the fine line's top (a twelfth tap, or the one-stage reading of a pair taken
 half a stage earlier), and the CI run's boundary figures decide whether the
 DNL itself is within 1 LSB.
+
+Attempt 5: even taps, a cal lag on the lead's stack, saved settled states (not landed)
+-----------------------------------------------------------------------------------------
+
+Change, in scratch copies only: gate-only dummies so that every tap of the
+start line carries the same load (design review H1), then dummies that are
+the cal device itself biased as in normal mode; the cal lag built from the
+lead's own two-device stack footed on calb (H3); and a bench that starts
+each conversion from saved settled node voltages (H5).
+
+Runs, schematic, nominal devices, one deck of zero-point conversions and one
+of cal conversions at gain codes 8 and 9 a corner:
+
+- The stage spread reached +2.7 / -2.4 %, +2.4 / -1.9 % and +3.0 / -3.1 % at
+  typical, slow and fast with gate-only dummies, and +1.7 / -2.5 %,
+  +1.5 / -2.4 % and +2.0 / -3.2 % with cal-device dummies, against 3 %.
+- The zero points missed by 1.19, 2.03 and 2.24 LSB with gate-only dummies and
+  by 4.06, 2.88 and 5.0 LSB with cal-device dummies, because the stop path
+  and the residue zero were not re-centred for the changed line.
+- The cal zero read fine code 2 and the one stage 9 to 10 at every corner
+  with the new cal lag.
+- With cal-device dummies the lead through codes 5, 6 and 7 left within
+  0.11 ps of each other at typical, against 1.1 ps on the landed converter.
+- One conversion from a saved settled state took 33.0 CPU s at typical, and
+  its crossing times were within 27 fs of the same conversion run after a
+  warm conversion in one deck.
+- The converters had 727 and 736 devices.
+
+Neither converter was merged, because their zero points are outside 1 LSB,
+and the saved-state bench was not built into the tdc bench. The rows
+tdc_fine_step and tdc_boundary_dnl keep their figures from the CI run of
+b3f21c0 (1.027 ps and 2.0 LSB at typical, none at slow).
