@@ -6,7 +6,7 @@ TDC_SEEDS ?= 20
 TDC_JOBS ?= 4
 LOOP_RUN := build/signoff/ellteeay.sim.loop/spec/loop/typical
 
-.PHONY: all build rtl synth test logic loop agreement loop-full tdc-full plots dco-plots behavioural-plot clean
+.PHONY: all build rtl synth test logic loop agreement loop-full tdc-full tdc-check plots dco-plots behavioural-plot clean
 
 all: build loop plots
 
@@ -40,6 +40,10 @@ loop-full:
 
 tdc-full:
 	TDC_SEEDS=$(TDC_SEEDS) TDC_JOBS=$(TDC_JOBS) signoff sim $(LONG) tdc_full --corner slow
+
+# Conversions from saved states against the same ones in one running deck
+tdc-check:
+	signoff sim $(LONG) tdc_check --corner typical
 
 plots:
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png \

@@ -4,6 +4,7 @@ import math
 import re
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DRIVERS = Path(__file__).resolve().parent / "tdc_drivers.sp"
 
 SEEDS = tuple(range(1, 21))
+DRIVEN = {"0", "vdd", "start_src", "stop_src", "cal_logic", "g3_logic", "g2_logic", "g1_logic", "g0_logic"}
+DECK_SLOTS = threading.Semaphore(1)  # decks at once, set by --jobs
 CI_SEEDS = 1  # one seed costs about 16 conversions, so CI cannot afford a second
 SIGMA_ONE_FIN = 0.015  # V, delvtrand of a one-fin device
 
@@ -33,6 +36,13 @@ RAMP_STEP = 2e-12
 # and the residues within 8 fs. A 50 ps cap left one residue 34 fs off, and trtol
 # 7 or 3 stalls at the end of a slow ramp in the amplifier.
 MAX_STEP = 20e-12
+EARLIEST = 10e-12  # the earliest stop edge after a saved state
+SETTLE_FIRST = 0.4e-9  # warm conversion of a settle deck, after the supply ramp
+SETTLE_AHEAD = 80e-12  # the state is taken this long before the next start, ahead of any earlier stop
+WORD_AT = 5e-12  # a new logic word arrives this long after a word deck's start
+WORD_SETTLE = 1.6e-9  # and settles until the end of the deck, as 0.4 period before a start
+SAVED_SPAN = 50e-12  # the settle deck keeps its last points over this span, to show it has settled
+SETTLED = 5e-3  # V, largest change of a saved node over SAVED_SPAN
 CHGTOL = 1e-17
 TRTOL = 1
 
@@ -42,18 +52,28 @@ NOMINAL_GAIN = 8
 GAIN_WORDS = {6: "0000", 7: "0001", 8: "0010", 9: "0011", 10: "0100"}  # g3..g0, binary legs
 TRIM_PAIRS = ((3, 4), (5, 6), (7, 8), (9, 10))  # odd n gives one stage, even n zero
 ZERO_POINTS = (-3e-12, 0.0, 3e-12)
-JUMP_OFFSET = 0.05e-12  # either side of a boundary for the code jump, nominal devices
-LOCATE_ROUNDS = 6  # single conversions a threshold may take before its DNL conversions
-JUMP_ROUNDS = 5  # further halvings of a threshold bracket before the jump conversions
+JUMP_OFFSET = 0.05e-12  # between neighbouring inputs for the code jump, nominal devices
+JUMP_COUNT = 4
 DNL_OFFSET = 0.5  # LSB either side of a boundary for its code edges
 MID_BOUNDARY = 3  # above the stage that holds zero, so about +2.5 stages
 RESOLUTION = 1 / 8  # LSB, width of a code edge's final bracket
 SIDE_WINDOW = 4  # LSB either side of a coarse boundary searched for its neighbour edges
-SEARCH_ROUNDS = 7  # a grid round, three halvings to RESOLUTION and three to spare
-STAGE_TAPS = ("xtdc.xcoarse.t1", "xtdc.xcoarse.t13")
-STAGE_TAP_SPAN = 12
+SEARCH_ROUNDS = 7
+BOUNDARY_ROUNDS = 3  # conversion rounds a boundary may take to be straddled
+IMBALANCE_LEVELS = (0.3, 0.2)  # of the supply, where the latch imbalance places a threshold; the last counts  # a grid round, three halvings to RESOLUTION and three to spare
+STAGE_SPAN = (1, 13)  # stages t1 to t13, whose taps feed the coarse flops and t13
 RESIDUE_PORTS = ("tdc_coarse", "res_lead", "res_lag")
 AMPLIFIED_PORTS = ("tda", "out_lead", "out_lag")
+
+
+_output = threading.Lock()
+
+
+def say(*parts):
+    """One whole line on stdout, since converters print from their own threads."""
+    with _output:
+        sys.stdout.write(" ".join(str(part) for part in parts) + "\n")
+        sys.stdout.flush()
 
 
 class BenchError(RuntimeError):
@@ -218,6 +238,48 @@ def line_nodes(cells, bits):
     return deck_node(clocks.pop(), ports), [deck_node(found[bit][1], ports) for bit in bits]
 
 
+def line_taps(cells):
+    """Deck nodes t0, t1, ... of the coarse start line, in order, as far as they go."""
+    coarse = instance_path(cells, "tdc", "tdc_coarse")
+    nets = {net for words in cells["tdc_coarse"]["body"] for net in words[1:]}
+    taps, index = [], 0
+    while f"t{index}" in nets:
+        taps.append(f"xtdc.{coarse}.t{index}")
+        index += 1
+    if len(taps) < 2:
+        raise BenchError("tdc_coarse has no start line taps t0, t1, ...")
+    return tuple(taps)
+
+
+def instance_path(cells, parent, child):
+    """Lower-case instance name of parent's one instance of child."""
+    for words in cells[parent]["body"]:
+        pins = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and pins[-1].lower() == child:
+            return words[0].lower()
+    raise BenchError(f"{parent} holds no instance of {child}")
+
+
+def coarse_flops(cells, bits):
+    """(output port, instance path) of the coarse flop behind each coarse bit, in bit order."""
+    coarse = instance_path(cells, "tdc", "tdc_coarse")
+    ports = cells["tdc"]["ports"]
+    for words in cells["tdc"]["body"]:
+        if words[0].lower() == coarse:
+            outer = dict(zip(cells["tdc_coarse"]["ports"], [pin.lower() for pin in words[1:]]))
+    found = {}
+    for words in cells["tdc_coarse"]["body"]:
+        pins = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and "q" in cells.get(pins[-1].lower(), {}).get("ports", []):
+            q = pins[cells[pins[-1].lower()]["ports"].index("q")].lower()
+            if outer.get(q) in bits:
+                found[outer[q]] = f"{coarse}.{words[0].lower()}"
+    missing = [bit for bit in bits if bit not in found]
+    if missing or any(bit not in ports for bit in bits):
+        raise BenchError(f"no coarse flop found for {', '.join(missing)}")
+    return [(bit, found[bit]) for bit in bits]
+
+
 # DECK
 
 def pwl(points):
@@ -228,10 +290,13 @@ def pwl(points):
     return "\n".join(chunks)
 
 
-def pulse_points(times, level):
+def pulse_points(times, level, high=HIGH):
+    """Pulses high for high from each time; with high None they stay high."""
     points = [(0.0, 0.0)]
     for time in times:
-        points += [(time, 0.0), (time + EDGE, level), (time + HIGH, level), (time + HIGH + EDGE, 0.0)]
+        points += [(time, 0.0), (time + EDGE, level)]
+        if high is not None:
+            points += [(time + high, level), (time + high + EDGE, 0.0)]
     return points
 
 
@@ -269,39 +334,157 @@ def converter_lines(ports):
     return lines
 
 
-def deck_text(header, netlist, flat, ports, conversions, data_name, vdd, probes=()):
-    """Conversions are (dt, cal, gain) with dt = stop minus start, one a period.
+def common_lines(header, netlist, flat, ports, title):
+    return [f"* {title}", f".include {header}", f".include {netlist}", flat,
+            f".include {DRIVERS}", *converter_lines(ports),
+            f".options chgtol={CHGTOL:g} trtol={TRTOL:g} rshunt=1e11"]
 
+
+def source_lines(starts, stops, words, change, vdd, supply, high=HIGH):
+    """Supply, start and stop pulses and the logic words, each word from its change time."""
+    sources = {name: level_points([(time, word[name]) for time, word in zip(change, words)], words[0][name])
+               for name in words[0]}
+    lines = ["", "* SOURCES", supply]
+    for name, times in (("start", starts), ("stop", stops)):
+        lines.append(f"V{name} {name}_src 0 pwl(\n+ " + pwl(pulse_points(times, vdd, high)) + " )")
+    for name, points in sources.items():
+        lines.append(f"V{name} {name}_logic 0 pwl(\n+ " + pwl(points) + " )")
+    return lines
+
+
+def ramped_supply(vdd):
+    # the operating point with the supply on does not converge (latches and
+    # floating stack nodes), so a deck without saved voltages ramps it up from zero
+    return "Vdd vdd 0 pwl(\n+ " + pwl(ramp_points(vdd)) + " )"
+
+
+def running_deck_text(header, netlist, flat, ports, conversions, data_name, vdd, probes=()):
+    """Conversions one a period in one deck from a supply ramp; (dt, cal, gain), dt = stop minus start.
+
+    This is the bench's former method, kept to check the saved-state one.
     Returns the deck and the (start, stop) edge times of each conversion.
     """
     starts = [FIRST + index * PERIOD for index in range(len(conversions))]
     stops = [start + dt for start, (dt, _, _) in zip(starts, conversions)]
-    # the deck ends once the last result is read, so its reset is never simulated
     end = max(starts[-1], stops[-1]) + VALID_AFTER + 0.1e-9
-
     change = [start - 0.4 * PERIOD for start in starts]
     words = [logic_word(calibrate, gain, vdd) for _, calibrate, gain in conversions]
-    sources = {name: level_points([(time, word[name]) for time, word in zip(change, words)], words[0][name])
-               for name in words[0]}
-
     outputs = [port for port in ports if re.fullmatch(r"q[cf]\d+", port)]
-    lines = ["* tdc conversions", f".include {header}", f".include {netlist}", flat,
-             f".include {DRIVERS}", *converter_lines(ports),
-             f".options chgtol={CHGTOL:g} trtol={TRTOL:g} rshunt=1e11"]
-
-    # the operating point with the supply on does not converge (latches and
-    # floating stack nodes), so the supply ramps up from zero
-    lines += ["", "* SOURCES", "Vdd vdd 0 pwl(\n+ " + pwl(ramp_points(vdd)) + " )"]
-    for name, times in (("start", starts), ("stop", stops)):
-        lines.append(f"V{name} {name}_src 0 pwl(\n+ " + pwl(pulse_points(times, vdd)) + " )")
-    for name, points in sources.items():
-        lines.append(f"V{name} {name}_logic 0 pwl(\n+ " + pwl(points) + " )")
-
+    lines = common_lines(header, netlist, flat, ports, "tdc conversions in one running deck")
+    lines += source_lines(starts, stops, words, change, vdd, ramped_supply(vdd))
     vectors = " ".join(f"v({name})" for name in outputs + list(probes))
     lines += ["", f".tran 1p {end:.6e} 0 {MAX_STEP:.3e}", ".control", "run",
               "rusage traniter tranpoints", f"wrdata {data_name} {vectors}", "echo deck done",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", list(zip(starts, stops))
+
+
+def settle_deck_text(header, netlist, flat, ports, previous, raw_name, vdd):
+    """The supply ramp, one conversion of previous and the reset, ending before the
+    next conversion's edges would come in a run of conversions one a period.
+
+    Its last point is the settled state that conversions after previous start from.
+    """
+    dt, calibrate, gain = previous
+    start, stop = SETTLE_FIRST, SETTLE_FIRST + dt
+    end = start + PERIOD - SETTLE_AHEAD
+    lines = common_lines(header, netlist, flat, ports, "tdc settled state after one conversion")
+    lines += source_lines([start], [stop], [logic_word(calibrate, gain, vdd)], [0.0], vdd, ramped_supply(vdd))
+    lines += ["", f".tran 1p {end:.6e} {end - SAVED_SPAN:.6e} {MAX_STEP:.3e}", ".control", "run",
+              "rusage traniter tranpoints", "set filetype=ascii", f"write {raw_name}", "echo deck done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def word_deck_text(header, netlist, flat, ports, old, new, ic, raw_name, vdd):
+    """From a settled state, the logic word changes from old to new (cal, gain) and
+    settles; its last point is the state for conversions on the new word."""
+    lines = common_lines(header, netlist, flat, ports, "tdc settled state on a new logic word")
+    lines += source_lines([WORD_SETTLE], [WORD_SETTLE], [logic_word(*old, vdd), logic_word(*new, vdd)],
+                          [0.0, WORD_AT], vdd, f"Vdd vdd 0 {vdd:.6g}")
+    lines += ["", "* SAVED STATE", *ic]
+    lines += ["", f".tran 1p {WORD_SETTLE:.6e} {WORD_SETTLE - SAVED_SPAN:.6e} {MAX_STEP:.3e}", ".control", "run",
+              "rusage traniter tranpoints", "set filetype=ascii", f"write {raw_name}", "echo deck done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def conversion_deck_text(header, netlist, flat, ports, conversion, ic, data_name, vdd, vectors):
+    """One conversion from saved node voltages: the start edge SETTLE_AHEAD after the
+    deck's start, as in the settle deck, and the deck stopping 0.1 ns after the
+    result is read, with no falling edge.
+
+    Without uic the operating point is solved with the saved voltages held and then
+    released, so every node starts consistent with its neighbours.
+    """
+    dt, calibrate, gain = conversion
+    start = SETTLE_AHEAD
+    stop = start + dt
+    if stop < EARLIEST:
+        raise BenchError(f"an input of {dt * 1e12:+.2f} ps puts the stop before the saved state's end")
+    end = max(start, stop) + VALID_AFTER + 0.1e-9
+    lines = common_lines(header, netlist, flat, ports, "tdc conversion from a settled state")
+    lines += source_lines([start], [stop], [logic_word(calibrate, gain, vdd)], [0.0], vdd,
+                          f"Vdd vdd 0 {vdd:.6g}", None)
+    lines += ["", "* SAVED STATE", *ic]
+    lines += ["", f".tran 1p {end:.6e} 0 {MAX_STEP:.3e}", ".control", "run",
+              "rusage traniter tranpoints", f"wrdata {data_name} " + " ".join(f"v({name})" for name in vectors),
+              "echo deck done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", (start, stop)
+
+
+def raw_points(path):
+    """Vector names and values of an ascii raw file, one row a time point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if line.startswith("Variables:"))
+        values = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
+    except StopIteration:
+        raise BenchError(f"{path} is not an ascii raw file") from None
+    names = []
+    for line in lines[first + 1:values]:
+        words = line.split()
+        if len(words) < 3:
+            raise BenchError(f"{path}: unread variable line '{line}'")
+        names.append((words[1], words[2]))
+    numbers = " ".join(lines[values + 1:]).split()
+    width = len(names) + 1
+    if not names or len(numbers) % width:
+        raise BenchError(f"{path}: {len(numbers)} values do not fill rows of {len(names)} vectors")
+    rows = np.array(numbers, dtype=float).reshape(-1, width)[:, 1:]
+    return names, rows
+
+
+def saved_voltages(path, driven):
+    """Node voltages at the last point of a settle deck, and their largest change over it.
+
+    Device-internal nodes (named with '#'), branch currents and the nodes that
+    sources drive are left out; the rest are every node of the deck.
+    """
+    names, rows = raw_points(path)
+    if rows.shape[0] < 2:
+        raise BenchError(f"{path} holds fewer than two time points")
+    saved, change = {}, 0.0
+    for index, (name, kind) in enumerate(names):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if node.lower() in driven:
+            continue
+        saved[node.lower()] = rows[-1, index]
+        change = max(change, abs(rows[-1, index] - rows[0, index]))
+    if not saved:
+        raise BenchError(f"{path} holds no node voltage")
+    return saved, change
+
+
+def ic_lines(saved):
+    names = sorted(saved)
+    return [".ic " + " ".join(f"v({name})={saved[name]:.6e}" for name in names[index:index + 6])
+            for index in range(0, len(names), 6)]
 
 
 # CROSSING TIMES
@@ -484,7 +667,10 @@ class Converter:
                              for net in instance_nets(cells, "tdc", RESIDUE_PORTS[0], RESIDUE_PORTS[1:])),
             "amplified": tuple(deck_node(net, self.ports)
                                for net in instance_nets(cells, "tdc", AMPLIFIED_PORTS[0], AMPLIFIED_PORTS[1:])),
+            "line": line_taps(cells),
         }
+        self.flop_halves = {flop: (bit, f"xtdc.{prefix}.zero")
+                            for flop, (bit, prefix) in enumerate(coarse_flops(cells, self.coarse_bits))}
         self.header, self.netlist = header, netlist
         self.vdd = spicerun.supply_voltage(header)
         self.folder = Path(folder)
@@ -492,8 +678,10 @@ class Converter:
         self.conversions = 0
         self.simulated = 0
         self.points = 0
-        self.last = None
-        self.warm = None
+        self.lock = threading.Lock()
+        self.states, self.saved = {}, {}  # settled states by (previous conversion, logic word)
+        self.settle_change = 0.0
+        self.settle_decks = 0
         self.history = []  # every counted conversion, for the flop apertures
         self.stage = None
 
@@ -503,63 +691,116 @@ class Converter:
 
     def timed_nodes(self):
         names = [self.nodes["coarse"][0], *self.nodes["coarse"][1], self.nodes["fine"][0],
-                 *self.nodes["fine"][1], *self.nodes["residue"], *self.nodes["amplified"]]
+                 *self.nodes["fine"][1], *self.nodes["residue"], *self.nodes["amplified"], *self.nodes["line"]]
         return list(dict.fromkeys(names))
 
-    def convert(self, conversions, warm=None, probes=(), timed=True):
+    def deck_name(self, kind):
+        with self.lock:
+            self.decks += 1
+            return f"{kind}{self.decks:03d}"
+
+    def run(self, text, name):
+        with DECK_SLOTS:
+            log = spicerun.run(text, self.folder, name)
+        points = re.search(r"timepoints\s*=\s*(\d+)", log, re.IGNORECASE)
+        with self.lock:
+            self.points += int(points.group(1)) if points else 0
+        return log
+
+    def state(self, key, make):
+        """.ic lines of a settled state, made once by make(name) -> (deck text, ic source)."""
+        with self.lock:
+            mine = key not in self.states
+            if mine:
+                self.states[key] = threading.Event()
+            event = self.states[key]
+        if mine:
+            try:
+                name = self.deck_name("settle")
+                self.run(make(name), name)
+                saved, change = saved_voltages(self.folder / f"{name}.raw", DRIVEN)
+                if change > SETTLED:
+                    raise BenchError(f"{name}: a node still moved {change * 1e3:.1f} mV over its last "
+                                     f"{SAVED_SPAN * 1e12:.0f} ps")
+                self.saved[key] = ic_lines(saved)
+                with self.lock:
+                    self.settle_decks += 1
+                    self.settle_change = max(self.settle_change, change)
+            except Exception as error:
+                self.saved[key] = error
+            event.set()
+        event.wait()
+        if isinstance(self.saved[key], Exception):
+            raise self.saved[key]
+        return self.saved[key]
+
+    def settled(self, previous, word):
+        """.ic lines of the state after a conversion of previous, with the logic word set."""
+        previous, word = tuple(previous), tuple(word)
+        base = self.state(previous, lambda name: settle_deck_text(
+            self.header, self.netlist, self.flat, self.ports, previous, f"{name}.raw", self.vdd))
+        if word == previous[1:]:
+            return base
+        return self.state((previous, word), lambda name: word_deck_text(
+            self.header, self.netlist, self.flat, self.ports, previous[1:], word, base, f"{name}.raw", self.vdd))
+
+    def convert_one(self, conversion, previous, names):
+        ic = self.settled(previous, conversion[1:])
+        name = self.deck_name("conversion")
+        bits = self.coarse_bits + self.fine_bits
+        vectors = list(dict.fromkeys(bits + names))
+        text, edge = conversion_deck_text(self.header, self.netlist, self.flat, self.ports, conversion, ic,
+                                          f"{name}.txt", self.vdd, vectors)
+        self.run(text, name)
+        data = spicerun.read_wrdata(self.folder / f"{name}.txt", vectors)
+        when = max(edge) + VALID_AFTER
+        if when > data["time"][-1]:
+            raise BenchError(f"{name} ended before {when:g} s")
+        high = {}
+        for bit in bits:
+            value = np.interp(when, data["time"], data[bit])
+            if 0.2 * self.vdd < value < 0.8 * self.vdd:
+                raise BenchError(f"{name}: {bit} at {value:.3f} V when read at {when:g} s")
+            high[bit] = value > self.vdd / 2
+        code = (thermometer(high[bit] for bit in self.coarse_bits),
+                thermometer(high[bit] for bit in self.fine_bits))
+        return code, edge, when, data
+
+    def convert(self, conversions, after, probes=(), timed=True):
         """Code and crossing times of each conversion, read VALID_AFTER after its later edge.
 
-        One leading conversion, warm or else a copy of the first, sets the
-        flops' latches, so the first counted one sees a conversion before it as
-        every later one does.
+        Each conversion runs in a deck of its own from the settled state after a
+        conversion of after, (dt, cal, gain), so every one sees the same history
+        (the branch that after took). The waveforms of probes are kept with each.
         """
         if not conversions:
             return []
-        name = f"deck{self.decks:02d}"
-        self.decks += 1
-        data_name = f"{name}.txt"
-        warm = [tuple(warm or conversions[0])]
-        bits = self.coarse_bits + self.fine_bits
         names = self.timed_nodes() if timed else []
-        extra = [probe for probe in dict.fromkeys(probes) if probe not in names + bits]
-        text, edge_times = deck_text(self.header, self.netlist, self.flat, self.ports, warm + list(conversions),
-                                     data_name, self.vdd, names + extra)
-        log = spicerun.run(text, self.folder, name)
-        points = re.search(r"timepoints\s*=\s*(\d+)", log, re.IGNORECASE)
-        if points:
-            self.points += int(points.group(1))
-        data = spicerun.read_wrdata(self.folder / data_name, bits + names + extra)
-        later = [max(edge) for edge in edge_times]
-        self.last = (data, later)
+        extra = [probe for probe in dict.fromkeys(probes) if probe not in names]
+        with ThreadPoolExecutor(max_workers=len(conversions)) as pool:
+            done = list(pool.map(lambda conversion: self.convert_one(tuple(conversion), tuple(after),
+                                                                    names + extra), conversions))
         results = []
-        for conversion, edge in zip(warm + list(conversions), edge_times):
-            when = max(edge) + VALID_AFTER
-            if when > data["time"][-1]:
-                raise BenchError(f"{name} ended before {when:g} s")
-            high = {}
-            for bit in bits:
-                value = np.interp(when, data["time"], data[bit])
-                if 0.2 * self.vdd < value < 0.8 * self.vdd:
-                    raise BenchError(f"{name}: {bit} at {value:.3f} V when read at {when:g} s")
-                high[bit] = value > self.vdd / 2
-            code = (thermometer(high[bit] for bit in self.coarse_bits),
-                    thermometer(high[bit] for bit in self.fine_bits))
+        for conversion, (code, edge, when, data) in zip(conversions, done):
             if not timed:
-                results.append(Conversion(*conversion, *code, *edge, (), None, (), None, (), ()))
-                continue
-            times = crossing_times(data["time"], {node: data[node] for node in names},
-                                   self.vdd / 2, min(edge), when)
-            results.append(timed_conversion(conversion, code, times, edge, self.nodes))
-        self.conversions += len(conversions)
-        self.simulated += len(conversions) + 1
-        self.warm = (results[0].n, results[0].m)
-        if timed:
-            self.history += results[1:]
-        return results[1:]
+                result = Conversion(*conversion, *code, *edge, (), None, (), None, (), ())
+            else:
+                times = crossing_times(data["time"], {node: data[node] for node in names},
+                                       self.vdd / 2, min(edge), when)
+                result = timed_conversion(conversion, code, times, edge, self.nodes)
+                result.line = tuple(times[node] for node in self.nodes["line"])
+            result.waves = {name: data[name] for name in ["time", *extra]}
+            results.append(result)
+        with self.lock:
+            self.conversions += len(conversions)
+            self.simulated += len(conversions)
+            if timed:
+                self.history += results
+        return results
 
-    def codes(self, conversions, probes=()):
+    def codes(self, conversions, after, probes=()):
         """(n, m) for each conversion, without crossing times, for the bisection."""
-        return [(result.n, result.m) for result in self.convert(conversions, probes=probes, timed=False)]
+        return [(result.n, result.m) for result in self.convert(conversions, after, probes=probes, timed=False)]
 
     def apertures(self):
         """Coarse and fine flop apertures from every code read so far, with their brackets."""
@@ -573,16 +814,32 @@ class Converter:
                                                          fine_aperture) - ZERO_OFFSET
 
 
-def tap_stage(data, later, vdd):
-    """Coarse stage from two start-line taps in the last conversion of a deck."""
-    crossings = []
-    for tap in STAGE_TAPS:
-        found = edges(data["time"], data[tap], vdd / 2, "rise")
-        found = found[(found > later[-1] - HIGH) & (found < later[-1] + HIGH)]
-        if found.size == 0:
-            raise BenchError(f"{tap} has no rising edge in the last conversion")
-        crossings.append(found[0])
-    return (crossings[1] - crossings[0]) / STAGE_TAP_SPAN
+def line_stages(results):
+    """Mean time of each start-line stage, t0 to t1 onwards, over conversions."""
+    lines = np.array([result.line for result in results], dtype=float)
+    if lines.ndim != 2 or lines.shape[0] == 0 or lines.shape[1] < 2:
+        raise BenchError("line stages need the start-line taps of one conversion or more")
+    stages = np.diff(lines, axis=1).mean(axis=0)
+    if np.any(stages <= 0):
+        raise BenchError("start-line taps do not cross in order")
+    return stages
+
+
+def tap_stage(stages):
+    """Coarse stage, the mean over the stages that the coarse taps t1 to t13 span."""
+    first, last = STAGE_SPAN
+    return float(np.mean(stages[first:last]))
+
+
+def stage_spread(stages):
+    """Largest distance of a stage from the mean, over t1 to t18, as a fraction."""
+    inner = np.asarray(stages[1:], dtype=float)
+    return float(np.max(np.abs(inner / inner.mean() - 1.0)))
+
+
+def pair_stages(stages):
+    """The stage that each cal pair's one-stage reading spans: tap 2j+6 to 2j+7 for codes 2j-1 and 2j."""
+    return [stages[one + 6] for one, _ in TRIM_PAIRS]
 
 
 # GAIN TRIM
@@ -613,13 +870,24 @@ def trim_reading(codes):
 
 
 def pair_rejection(one, zero, top):
-    """Why a cal pair cannot be used, or None: a fine code at the line's floor or top clips."""
+    """Why a cal pair cannot be used, or None: a fine code at the line's floor or top clips.
+
+    A one-stage reading at the top over a zero-stage reading in range gives a
+    lower bound, top minus zero; as in the logic, the pair is kept while that
+    bound lies above 8 steps, since it then reads the code as too high.
+    """
     for label, (_, m) in (("one-stage", one), ("zero-stage", zero)):
         if m <= 0:
             return f"{label} reading at the floor (fine code {m})"
-        if m >= top:
+        if m >= top and not (label == "one-stage" and 0 < zero[1] < top and top - zero[1] > FINE_PER_STAGE):
             return f"{label} reading at the top (fine code {m})"
     return None
+
+
+def clipped_pairs(codes, top):
+    """Indices of the kept pairs whose one-stage reading sits at the top, a bound only."""
+    used, _ = usable_pairs(codes, top)
+    return [index for index in used if codes[2 * index][1] >= top]
 
 
 def usable_pairs(codes, top):
@@ -882,76 +1150,10 @@ def boundary_inputs(threshold, lsb):
     return sorted(threshold + offset for offset in (-DNL_OFFSET * lsb, 0.0, DNL_OFFSET * lsb))
 
 
-def threshold_bracket(readings, flop):
-    """(below, above) around the input where coarse flop turns over; readings are (dt, n).
-
-    below is the greatest input read under code flop + 1 and above the least
-    input read at it or over. Either is None when no reading shows it. Codes
-    that disagree, an input under below that reads high, leave above <= below.
-    """
-    low = [dt for dt, n in readings if n <= flop]
-    high = [dt for dt, n in readings if n > flop]
-    return (max(low) if low else None), (min(high) if high else None)
-
-
-def next_threshold_probe(bracket, width, guess=None, step=None):
-    """Input to convert next to narrow a threshold bracket to width, or None once it is.
-
-    With one side missing the guess is tried if it lies on the open side, and
-    otherwise a step beyond the side that is known.
-    """
-    below, above = bracket
-    if below is None or above is None:
-        if guess is None or step is None:
-            raise BenchError("the threshold is not bracketed by the conversions around it")
-        if below is None and above is None:
-            return guess
-        if below is None:
-            return guess if guess < above else above - step
-        return guess if guess > below else below + step
-    if above <= below:
-        raise BenchError(f"the coarse code falls between {below * 1e12:+.3f} and {above * 1e12:+.3f} ps")
-    if above - below <= width * (1 + 1e-9):
-        return None
-    return 0.5 * (below + above)
-
-
-def locate_thresholds(converter, label, flops, guesses, gain, width, rounds, step):
-    """Brackets of the flops' thresholds narrowed to width by single conversions,
-    with the reason for each flop whose bracket could not be narrowed."""
-    problems = {}
-
-    def readings():
-        return [(result.dt, result.n) for result in converter.history if not result.calibrate]
-
-    for attempt in range(rounds + 1):
-        probes = {}
-        for flop in flops:
-            if flop in problems:
-                continue
-            try:
-                probe = next_threshold_probe(threshold_bracket(readings(), flop), width, guesses[flop], step)
-            except BenchError as error:
-                problems[flop] = str(error)
-                continue
-            if probe is not None:
-                probes[flop] = probe
-        if not probes:
-            break
-        if attempt == rounds:
-            for flop in probes:
-                problems[flop] = f"its bracket is still wider than {width * 1e12:.3f} ps after {rounds} conversions"
-            break
-        found = converter.convert([(dt, False, gain) for dt in probes.values()])
-        for flop, result in zip(probes, found):
-            print(f"{label}: boundary {flop}|{flop + 1} probe {result.dt * 1e12:+.4f} ps reads coarse {result.n}")
-    return {flop: threshold_bracket(readings(), flop) for flop in flops}, problems
-
-
-def jump_inputs(bracket):
-    """The threshold, placed mid-bracket, and JUMP_OFFSET either side of it."""
-    middle = 0.5 * (bracket[0] + bracket[1])
-    return [middle - JUMP_OFFSET, middle, middle + JUMP_OFFSET]
+def jump_inputs(estimate):
+    """JUMP_COUNT inputs JUMP_OFFSET apart centred on a threshold's estimate, so that
+    two neighbours straddle it while the estimate is within 1.5 JUMP_OFFSET."""
+    return [estimate + (index - (JUMP_COUNT - 1) / 2) * JUMP_OFFSET for index in range(JUMP_COUNT)]
 
 
 def largest_jump(readings):
@@ -1021,32 +1223,39 @@ def lsb_text(value):
     return f"{value:+.3f}"
 
 
+def lock_point(gain):
+    """The conversion before every counted one: zero input, cal low, at gain."""
+    return (0.0, False, gain)
+
+
 def trim_converter(converter, label, inputs, history_probe):
     """Cal readings from gain code 8 towards the pair of codes that bracket 8 steps.
 
-    The warm-up converts the last cal input, so every reading follows a
-    conversion through another lead branch. With history_probe the last
-    input is converted once more, after its own branch. Returns the chosen
-    code, or None and the reason when the trim cannot choose.
+    Every reading starts from the state after a conversion at the lock point on
+    the gain code that the logic holds from reset, whose lead branch no cal pair
+    uses, with the cal word set since. With history_probe the last input is also
+    converted after its own branch. Returns the chosen code, or None and the
+    reason when the trim cannot choose.
     """
     readings, decks, gain = {}, {}, NOMINAL_GAIN
     while gain is not None:
         conversions = [(dt, True, gain) for dt in inputs]
-        repeat = [conversions[-1]] if history_probe and gain == NOMINAL_GAIN else []
-        results = converter.convert(conversions + repeat, warm=conversions[-1], probes=STAGE_TAPS)
+        cal = converter.convert(conversions, lock_point(NOMINAL_GAIN))
+        again = []
+        if history_probe and gain == NOMINAL_GAIN:
+            again = converter.convert(conversions[-1:], conversions[-1])
         if gain == NOMINAL_GAIN and converter.stage is None:
-            converter.stage = tap_stage(*converter.last, converter.vdd)
-        cal, again = results[:len(inputs)], results[len(inputs):]
+            converter.stage = tap_stage(line_stages(cal))
         codes = [(result.n, result.m) for result in cal]
         used, rejected = usable_pairs(codes, converter.top)
         decks[gain] = (cal, used, again)
         for index, reason in rejected.items():
             pair = TRIM_PAIRS[index]
-            print(f"{label}: gain code {gain}, cal pair {pair[0]}/{pair[1]} rejected, {reason}")
+            say(f"{label}: gain code {gain}, cal pair {pair[0]}/{pair[1]} rejected, {reason}")
         if not used:
             return None, readings, decks, f"every cal pair at gain code {gain} reads the fine floor or top"
         readings[gain] = pair_reading(codes, converter.top)
-        print(f"{label}: gain code {gain} reads {readings[gain]:.3f} fine steps a stage from {len(used)} pairs")
+        say(f"{label}: gain code {gain} reads {readings[gain]:.3f} fine steps a stage from {len(used)} pairs")
         sys.stdout.flush()
         gain = next_trim_code(readings)
     try:
@@ -1061,144 +1270,246 @@ def converter_thresholds(converter, label):
     rows = [(result.dt, result.coarse_taps, result.coarse_clock, result.start, result.stop)
             for result in converter.history]
     thresholds = coarse_thresholds(rows, aperture)
-    print(f"{label}: coarse aperture {aperture * 1e12:+.3f} ps from codes "
+    say(f"{label}: coarse aperture {aperture * 1e12:+.3f} ps from codes "
           f"({bracket[0] * 1e12:+.3f} to {bracket[1] * 1e12:+.3f} ps)")
-    print(f"{label}: coarse thresholds " + " ".join(f"{value * 1e12:+.3f}" for value in thresholds) + " ps")
+    say(f"{label}: coarse thresholds " + " ".join(f"{value * 1e12:+.3f}" for value in thresholds) + " ps")
     return thresholds
 
 
 def print_conversion(label, tag, result, position):
-    print(f"{label}: {tag} {result.dt * 1e12:+.3f} ps gain {result.gain}: coarse {result.n} fine {result.m} "
+    say(f"{label}: {tag} {result.dt * 1e12:+.3f} ps gain {result.gain}: coarse {result.n} fine {result.m} "
           f"code {result.code}, position {position:+.3f}, residue {result.residue * 1e12:.3f} ps, "
           f"amplified {result.amplified * 1e12:.3f} ps")
 
 
-def measure_converter(converter, label, stage, zero_code, nominal):
-    """Trim, fine step and boundary figures of one converter from crossing times."""
-    # a seed takes its own stage from its first cal deck
+def imbalance(result, flop, halves, clock_node_time):
+    """The flop's latch imbalance, q minus its other half, against time from its clock edge."""
+    q, other = halves[flop]
+    return result.waves["time"] - clock_node_time, result.waves[q] - result.waves[other]
+
+
+def imbalance_threshold(readings, level):
+    """Input at which a coarse flop's latch imbalance is zero, from conversions near it.
+
+    readings are (dt, time from the clock, imbalance). While the latch is still
+    linear its imbalance grows as exp(t/tau) times the input's distance from
+    threshold, so at one time after the clock it is a line in dt. The time is
+    where the largest imbalance first reaches level; the line through the
+    readings there gives the threshold.
+    """
+    if len(readings) < 2 or len({dt for dt, _, _ in readings}) < 2:
+        raise BenchError("a threshold from the latch imbalance needs two inputs")
+    grid = np.arange(0.0, 150e-12, 0.02e-12)
+    curves = np.array([np.interp(grid, time, value) for _, time, value in readings])
+    reached = np.nonzero(np.max(np.abs(curves), axis=0) >= level)[0]
+    if reached.size == 0:
+        raise BenchError(f"no latch imbalance reached {level * 1e3:.0f} mV within 150 ps of the clock")
+    at = reached[0]
+    slope, offset = np.polyfit([dt for dt, _, _ in readings], curves[:, at], 1)
+    if not slope > 0:
+        raise BenchError("the latch imbalance does not grow with the input")
+    return -offset / slope, grid[at]
+
+
+def next_guess(estimate, readings, flop, lsb):
+    """The threshold estimate, moved at least one LSB past a pair that read one side only.
+
+    readings are (dt, n). Extrapolated from one side the latch imbalance
+    falls short, so without this a pair could land on the same side again.
+    """
+    inputs = [dt for dt, _ in readings]
+    if all(n <= flop for _, n in readings):
+        return max(estimate, max(inputs) + DNL_OFFSET * lsb)
+    if all(n > flop for _, n in readings):
+        return min(estimate, min(inputs) - DNL_OFFSET * lsb)
+    return estimate
+
+
+def boundary_threshold(converter, label, flop, results, tag):
+    """Threshold of flop from the latch imbalance of results, printed at two levels."""
+    readings = [(result.dt, *imbalance(result, flop, converter.flop_halves, result.coarse_clock))
+                for result in results]
+    found = []
+    for level in IMBALANCE_LEVELS:
+        threshold, when = imbalance_threshold(readings, level * converter.vdd)
+        found.append(threshold)
+        say(f"{label}: boundary {flop}|{flop + 1} threshold {threshold * 1e12:+.4f} ps from the latch "
+              f"imbalance of the {tag} conversions, {when * 1e12:.1f} ps after the clock "
+              f"({level:.2f} of the supply)")
+    return found[-1]
+
+
+def measure_converter(converter, label, stage, zero_code, nominal, located):
+    """Trim, fine step and boundary figures of one converter from crossing times.
+
+    located holds the nominal's thresholds once it has placed them (an event and
+    a dict); a seed starts its boundary conversions from them.
+    """
+    # a seed takes its own stage from its first cal conversions
     converter.stage = stage if nominal else None
     inputs = trim_inputs(stage, zero_code)
     chosen, readings, decks, problem = trim_converter(converter, label, inputs, nominal)
     if chosen is None:
         # the boundaries are still converted for their codes, at gain code 8
-        print(f"{label}: trim failed, {problem}")
+        say(f"{label}: trim failed, {problem}")
         gain = NOMINAL_GAIN
     else:
         gain = chosen
-        print(f"{label}_trim_code = {gain}")
+        say(f"{label}_trim_code = {gain}")
 
     # BOUNDARY CONVERSIONS
-    # Crossing times place a threshold only to a few tenths of a ps, more for
-    # a seed, because the flop's aperture is known only from the codes read.
-    # Single conversions halve each threshold's bracket until the conversions
-    # half an LSB either side of its middle straddle it.
+    # Crossing times place each threshold to within about an LSB, because the
+    # flop's aperture is known only from the codes read. Two conversions half an
+    # LSB either side of that place it again from the latch imbalance, to a few
+    # tens of fs; a seed whose two conversions read one coarse code gets a
+    # second pair. The nominal then converts four inputs 0.05 ps apart around
+    # it, and again around a new estimate from those if they read one coarse code.
     thresholds = converter_thresholds(converter, label)
     flops = nearest_boundaries(thresholds)
+    if not nominal:
+        located["done"].wait()
+        for flop, value in located["thresholds"].items():
+            if flop in flops:
+                thresholds[flop] = value
+                say(f"{label}: boundary {flop}|{flop + 1} first tried at the nominal's threshold "
+                      f"{value * 1e12:+.3f} ps")
     design_lsb = converter.stage / FINE_PER_STAGE
-    outward = 0.5 * converter.stage
-    brackets, problems = locate_thresholds(converter, label, flops, thresholds, gain,
-                                           2 * DNL_OFFSET * design_lsb, LOCATE_ROUNDS, outward)
-    ready = [flop for flop in flops if flop not in problems]
-    middles = {flop: 0.5 * (brackets[flop][0] + brackets[flop][1]) for flop in ready}
-    planned = {flop: boundary_inputs(middles[flop], design_lsb) for flop in ready}
-    results = converter.convert([(dt, False, gain) for flop in ready for dt in planned[flop]])
-    by_flop, index = {flop: [] for flop in flops}, 0
-    for flop in ready:
-        by_flop[flop] = results[index:index + len(planned[flop])]
-        index += len(planned[flop])
+    probes = [node for flop in flops for node in converter.flop_halves[flop]]
+    after = lock_point(gain)
+    by_flop, middles, problems = {flop: [] for flop in flops}, {}, {}
+    guesses = {flop: thresholds[flop] for flop in flops}
+    for attempt in range(BOUNDARY_ROUNDS):
+        wanted = [flop for flop in flops if flop not in middles and flop not in problems]
+        if not wanted:
+            break
+        planned = [(flop, dt) for flop in wanted
+                   for dt in (guesses[flop] - DNL_OFFSET * design_lsb, guesses[flop] + DNL_OFFSET * design_lsb)]
+        found = converter.convert([(dt, False, gain) for _, dt in planned], after, probes)
+        for (flop, _), result in zip(planned, found):
+            by_flop[flop].append(result)
+        for flop in wanted:
+            pair = by_flop[flop][-2:]
+            try:
+                estimate = boundary_threshold(converter, label, flop, pair, "half-LSB")
+            except BenchError as error:
+                problems[flop] = str(error)
+                continue
+            guesses[flop] = next_guess(estimate, [(result.dt, result.n) for result in pair], flop, design_lsb)
+            if nominal or straddles([(result.dt, result.n) for result in by_flop[flop]]):
+                middles[flop] = guesses[flop]
+    for flop in flops:
+        if flop not in middles and flop not in problems:
+            problems[flop] = f"no two conversions half an LSB apart straddle it after {BOUNDARY_ROUNDS} pairs"
 
     # JUMP CONVERSIONS
-    # The nominal's brackets are halved on to 0.1 ps, then the threshold and
-    # 0.05 ps either side are converted.
     jump_results, jump_problems = {}, dict(problems)
-    if nominal and ready:
-        narrow, more = locate_thresholds(converter, label, ready, middles, gain,
-                                         2 * JUMP_OFFSET, JUMP_ROUNDS, outward)
-        jump_problems.update(more)
-        close = [flop for flop in ready if flop not in more]
-        if close:
-            found = converter.convert([(dt, False, gain) for flop in close for dt in jump_inputs(narrow[flop])])
+    if nominal:
+        for attempt in range(BOUNDARY_ROUNDS):
+            close = [flop for flop in middles if flop not in jump_results and flop not in jump_problems]
+            if not close:
+                break
+            planned = [(flop, dt) for flop in close for dt in jump_inputs(middles[flop])]
+            found = converter.convert([(dt, False, gain) for _, dt in planned], after, probes)
             for index, flop in enumerate(close):
-                jump_results[flop] = found[3 * index:3 * index + 3]
+                near = found[JUMP_COUNT * index:JUMP_COUNT * (index + 1)]
+                by_flop[flop] += near
+                if straddles([(result.dt, result.n) for result in near]):
+                    jump_results[flop] = near
+                    continue
+                try:
+                    middles[flop] = boundary_threshold(converter, label, flop, near, "jump")
+                except BenchError as error:
+                    jump_problems[flop] = str(error)
+        for flop in middles:
+            if flop not in jump_results and flop not in jump_problems:
+                jump_problems[flop] = f"the conversions 0.05 ps apart read one coarse code after {BOUNDARY_ROUNDS} rounds"
+        located["thresholds"].update({flop: middles[flop] for flop in jump_results})
+        located["done"].set()
 
     # FINE STEP FROM THE CAL PAIRS
+    stages = line_stages(converter.history)
+    say(f"{label}: line stages t0 to t{len(stages)} " + " ".join(f"{value * 1e12:.3f}" for value in stages) + " ps")
+    say(f"{label}: stage spread {100 * stage_spread(stages):.2f} % of the mean over t1 to t{len(stages)}")
+    if nominal:
+        say(f"tap_stage_spread_pct = {100 * stage_spread(stages):.3f}")
     _, (fine_aperture, fine_bracket) = converter.apertures()
-    print(f"{label}: fine aperture {fine_aperture * 1e12:+.3f} ps from codes "
+    say(f"{label}: fine aperture {fine_aperture * 1e12:+.3f} ps from codes "
           f"({fine_bracket[0] * 1e12:+.3f} to {fine_bracket[1] * 1e12:+.3f} ps)")
     for code, (cal, used, _) in sorted(decks.items()):
         for index, pair in enumerate(TRIM_PAIRS):
             one, zero = cal[2 * index], cal[2 * index + 1]
             state = "used" if index in used else "rejected"
-            print(f"{label}: gain code {code}, cal pair {pair[0]}/{pair[1]} {state}: "
+            say(f"{label}: gain code {code}, cal pair {pair[0]}/{pair[1]} {state}: "
                   f"one stage {one.n}/{one.m} at {converter.position(one, fine_aperture):+.3f}, "
                   f"zero stage {zero.n}/{zero.m} at {converter.position(zero, fine_aperture):+.3f}, "
                   f"residues {one.residue * 1e12:.3f} and {zero.residue * 1e12:.3f} ps")
     cal, used, _ = decks[gain]
+    spans = pair_stages(stages)
     positions = [line_position(result.fine_taps, result.fine_clock, fine_aperture) for result in cal]
     every = fine_steps_a_stage(positions, range(len(TRIM_PAIRS)))
-    every_step = converter.stage / every
-    print(f"{label}: stage {converter.stage * 1e12:.4f} ps, {every:.3f} fine steps a stage at gain code {gain} "
-          f"over every pair, rejected ones included, {every_step * 1e12:.4f} ps a step")
+    every_step = float(np.mean(spans)) / every
+    say(f"{label}: {every:.3f} fine steps a stage at gain code {gain} over every pair, rejected ones "
+          f"included, over their stages of {np.mean(spans) * 1e12:.4f} ps on average, "
+          f"{every_step * 1e12:.4f} ps a step")
     step = None
-    if chosen is not None:
-        steps = fine_steps_a_stage(positions, used)
-        step = converter.stage / steps
-        print(f"{label}: {steps:.3f} fine steps a stage over the pairs used, fine step {step * 1e12:.4f} ps")
-        print(f"{label}_gain = {steps:.3f}")
+    clipped = clipped_pairs([(result.n, result.m) for result in cal], converter.top)
+    inside = [index for index in used if index not in clipped]
+    if chosen is not None and inside:
+        steps = fine_steps_a_stage(positions, inside)
+        step = float(np.mean([spans[index] for index in inside])) / steps
+        say(f"{label}: {steps:.3f} fine steps a stage over the {len(inside)} pairs used inside the range, "
+              f"fine step {step * 1e12:.4f} ps")
+        say(f"{label}_gain = {steps:.3f}")
+    elif chosen is not None:
+        say(f"{label}: every pair kept at gain code {gain} has its one-stage reading at the top, so no fine step")
 
     # BRANCH HISTORY
     first = decks[NOMINAL_GAIN][0][-1]
     for repeat in decks[NOMINAL_GAIN][2]:
-        print(f"{label}: residue at {repeat.dt * 1e12:+.3f} ps (cal) {first.residue * 1e12:.3f} ps after "
-              f"another branch, {repeat.residue * 1e12:.3f} ps after its own, "
+        say(f"{label}: residue at {repeat.dt * 1e12:+.3f} ps (cal) {first.residue * 1e12:.3f} ps after "
+              f"the lock point's branch, {repeat.residue * 1e12:.3f} ps after its own, "
               f"difference {(repeat.residue - first.residue) * 1e12:+.3f} ps")
 
     # BOUNDARY FIGURES
     dnl, jumps, missed, missed_jump = [], [], [], []
     for flop in flops:
         name = f"{flop}|{flop + 1}"
-        for result in by_flop[flop]:
+        for result in sorted(by_flop[flop], key=lambda result: result.dt):
             print_conversion(label, f"boundary {name}", result, converter.position(result, fine_aperture))
-        around = [(result.dt, result.n) for result in by_flop[flop]]
         if nominal:
             near = jump_results.get(flop, [])
-            print(f"{label}: boundary {name} codes 0.05 ps apart: "
+            say(f"{label}: boundary {name} codes 0.05 ps apart: "
                   + ", ".join(f"{result.dt * 1e12:+.3f} ps reads {result.code}" for result in near))
-            if near and straddles([(result.dt, result.n) for result in near]):
+            if near:
                 jumps.append(largest_jump([(result.dt, result.code) for result in near]))
             else:
                 missed_jump.append(name)
-                print(f"{label}: boundary {name}, {jump_problems.get(flop, 'the conversions 0.05 ps apart read one coarse code')}, "
-                      "so the jump there is not measured")
+                say(f"{label}: boundary {name}, {jump_problems.get(flop)}, so the jump there is not measured")
         if flop in problems:
             missed.append(name)
-            print(f"{label}: boundary {name}, {problems[flop]}, so it has no DNL")
-            continue
-        if not straddles(around):
-            missed.append(name)
-            print(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps not straddled for its DNL, "
-                  f"every conversion around it reads coarse {around[0][1]}")
+            say(f"{label}: boundary {name}, {problems[flop]}, so it has no DNL")
             continue
         values = boundary_readings_dnl([(result.dt, result.n, result.code,
                                          line_position(result.fine_taps, result.fine_clock, fine_aperture))
                                         for result in by_flop[flop]], middles[flop], step or every_step,
                                        converter.top)
         if step is None:
-            print(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps, DNL with the fine step "
+            say(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps, DNL with the fine step "
                   "over every pair, not a figure: " + " ".join(lsb_text(value) for value in values))
             continue
         dnl.append(largest_magnitude(values))
-        print(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps, DNL "
+        say(f"{label}: boundary {name} at {middles[flop] * 1e12:+.3f} ps, DNL "
               + " ".join(lsb_text(value) for value in values))
     summary = [f"trim code {chosen}", "fine step " + (f"{step * 1e12:.4f} ps" if step else "none"),
                "boundary DNL " + (f"{max(dnl):.3f} LSB" if dnl and not missed and step else "none")]
     if nominal:
         summary.append("boundary jump " + (f"{max(jumps)} LSB" if jumps and not missed_jump else "not measured"))
-    print(f"{label}: " + ", ".join(summary))
+    say(f"{label}: " + ", ".join(summary))
     used_cpu = spicerun.cpu_seconds(converter.folder)
-    print(f"{label}: {converter.conversions} conversions and {converter.simulated - converter.conversions} "
-          f"warm-ups in {converter.decks} decks, {converter.points} time points, {used_cpu / 60:.2f} CPU minutes, "
-          f"{used_cpu / converter.simulated:.1f} CPU s a simulated conversion")
+    say(f"{label}: {converter.conversions} conversions and {converter.settle_decks} "
+          f"settle decks, {converter.points} time points, {used_cpu / 60:.2f} CPU minutes, "
+          f"largest change of a saved node over its last {SAVED_SPAN * 1e12:.0f} ps "
+          f"{converter.settle_change * 1e3:.2f} mV")
     sys.stdout.flush()
     return {"step": step, "dnl": None if missed or step is None else max(dnl),
             "jump": max(jumps) if nominal and not missed_jump else None}
@@ -1217,10 +1528,10 @@ def bisect_trim(converter, transfer, label):
     while gain is not None:
         conversions = [(dt, True, gain) for dt in inputs]
         conversions += [(dt, False, gain) for dt in transfer.boundary_probes()]
-        codes = converter.codes(conversions)
+        codes = converter.codes(conversions, lock_point(gain))
         transfer.add(conversions, codes)
         readings[gain] = trim_reading(codes[:len(inputs)])
-        print(f"{label}: gain code {gain} reads {readings[gain]:.2f} fine steps a stage")
+        say(f"{label}: gain code {gain} reads {readings[gain]:.2f} fine steps a stage")
         sys.stdout.flush()
         gain = next_trim_code(readings)
     gain = chosen_trim_code(readings)
@@ -1235,7 +1546,7 @@ def search(converter, transfer):
         if not probes:
             return transfer.figures()
         conversions = [(dt, False, transfer.gain) for dt in probes]
-        transfer.add(conversions, converter.codes(conversions))
+        transfer.add(conversions, converter.codes(conversions, lock_point(transfer.gain)))
     if transfer.transfer_probes():
         raise BenchError(f"code edges not within {RESOLUTION:g} LSB after {SEARCH_ROUNDS} rounds")
     return transfer.figures()
@@ -1243,17 +1554,58 @@ def search(converter, transfer):
 
 def bisect_converter(converter, transfer, label, results):
     gain = bisect_trim(converter, transfer, label)
-    print(f"{label}_trim_code = {gain}")
+    say(f"{label}_trim_code = {gain}")
     sys.stdout.flush()
     converter_stage, lsb, dnl, found = search(converter, transfer)
     results["step"].append(lsb)
     results["dnl"].append(largest_magnitude(dnl))
-    print(f"{label}_gain = {converter_stage / lsb:.3f}")
-    print(f"{label}: bisected stage {converter_stage * 1e12:.3f} ps, fine step {lsb * 1e12:.4f} ps, "
+    say(f"{label}_gain = {converter_stage / lsb:.3f}")
+    say(f"{label}: bisected stage {converter_stage * 1e12:.3f} ps, fine step {lsb * 1e12:.4f} ps, "
           "boundary DNL " + " ".join(f"{value:+.3f}" for value in dnl))
     for threshold, (boundary, start, end, (before, after)) in found.items():
-        print(f"{label}: boundary {threshold - 1}|{threshold} at {boundary * 1e12:.3f} ps, "
+        say(f"{label}: boundary {threshold - 1}|{threshold} at {boundary * 1e12:.3f} ps, "
               f"code {before} from {start * 1e12:.3f} ps, code {after} to {end * 1e12:.3f} ps")
+
+
+# CHECK OF THE SAVED STATES
+
+CHECK_INPUTS = ((0.0, False, NOMINAL_GAIN), (-3e-12, False, NOMINAL_GAIN), (3e-12, False, NOMINAL_GAIN),
+                (20e-12, True, NOMINAL_GAIN))
+
+
+def check_saved_states(header, netlist):
+    """The same conversions in one running deck and each from the saved state after
+    the one before it; prints the largest difference of their crossing times."""
+    converter = Converter(header, netlist, None, spicerun.run_folder("check"))
+    names = converter.timed_nodes()
+    bits = converter.coarse_bits + converter.fine_bits
+    text, edge_times = running_deck_text(header, netlist, converter.flat, converter.ports, CHECK_INPUTS,
+                                         "running.txt", converter.vdd, names)
+    converter.run(text, "running")
+    data = spicerun.read_wrdata(converter.folder / "running.txt", bits + names)
+    worst = {"residue": 0.0, "amplified": 0.0, "taps": 0.0}
+    for index in range(1, len(CHECK_INPUTS)):
+        start, stop = edge_times[index]
+        running = timed_conversion(CHECK_INPUTS[index], (0, 0), crossing_times(
+            data["time"], {node: data[node] for node in names}, converter.vdd / 2, min(start, stop),
+            max(start, stop) + VALID_AFTER), (start, stop), converter.nodes)
+        saved, = converter.convert([CHECK_INPUTS[index]], CHECK_INPUTS[index - 1])
+        differences = {
+            "residue": abs(saved.residue - running.residue),
+            "amplified": abs(saved.amplified - running.amplified),
+            "taps": max(abs((a - saved.start) - (b - running.start)) for a, b in
+                        zip(saved.coarse_taps + saved.residue_edges, running.coarse_taps + running.residue_edges)),
+        }
+        for key, value in differences.items():
+            worst[key] = max(worst[key], value)
+        say(f"check {CHECK_INPUTS[index]}: saved state reads {saved.n}/{saved.m}; residue "
+              f"{saved.residue * 1e12:.4f} against {running.residue * 1e12:.4f} ps, amplified "
+              f"{saved.amplified * 1e12:.4f} against {running.amplified * 1e12:.4f} ps, taps and residue "
+              f"edges within {differences['taps'] * 1e15:.1f} fs")
+    for key, value in worst.items():
+        say(f"saved_state_{key}_difference_fs = {value * 1e15:.2f}")
+    say(f"largest change of a saved node over its last {SAVED_SPAN * 1e12:.0f} ps "
+          f"{converter.settle_change * 1e3:.3f} mV")
 
 
 # MAIN
@@ -1264,7 +1616,9 @@ def main():
     parser.add_argument("--short", action="store_true", help="the CI run, with CI_SEEDS seeds")
     # one converter's bisection costs about 1.5 CPU hours at typical; kept to check the crossing-time method
     parser.add_argument("--bisect", action="store_true", help="trim and bisect the code edges instead")
-    parser.add_argument("--jobs", type=int, default=1, help="converters simulated at once")
+    parser.add_argument("--jobs", type=int, default=1, help="decks simulated at once")
+    parser.add_argument("--check", action="store_true",
+                        help="compare conversions from saved states with the same ones in one running deck")
     arguments = parser.parse_args()
     count = CI_SEEDS if arguments.short else arguments.seeds
     if not 0 <= count <= len(SEEDS) or (arguments.short and arguments.seeds != CI_SEEDS):
@@ -1272,21 +1626,26 @@ def main():
     if arguments.jobs < 1:
         raise BenchError("--jobs takes 1 or more")
     header, netlist = spicerun.corner_files()
+    global DECK_SLOTS
+    DECK_SLOTS = threading.Semaphore(arguments.jobs)
+    if arguments.check:
+        check_saved_states(header, netlist)
+        return
 
     # ZERO POINTS AND STAGE
     nominal = Converter(header, netlist, None, spicerun.run_folder("nominal"))
-    print(f"converter devices: {nominal.devices}")
-    print(f"fine codes 0 to {nominal.top}, coarse codes 0 to {len(nominal.coarse_bits)}")
-    zero_results = nominal.convert([(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS], probes=STAGE_TAPS)
+    say(f"converter devices: {nominal.devices}")
+    say(f"fine codes 0 to {nominal.top}, coarse codes 0 to {len(nominal.coarse_bits)}")
+    zero_results = nominal.convert([(dt, False, NOMINAL_GAIN) for dt in ZERO_POINTS], lock_point(NOMINAL_GAIN))
     codes = [(result.n, result.m) for result in zero_results]
-    stage = tap_stage(*nominal.last, nominal.vdd)
+    stage = tap_stage(line_stages(zero_results))
     zero_code = codes[ZERO_POINTS.index(0.0)][0]
     for dt, (n, m) in zip(ZERO_POINTS, codes):
-        print(f"zero point {dt * 1e12:+.1f} ps: coarse {n}, fine {m}, code {phase(n, m)}")
+        say(f"zero point {dt * 1e12:+.1f} ps: coarse {n}, fine {m}, code {phase(n, m)}")
     error = zero_point_error(ZERO_POINTS, [phase(*code) for code in codes], stage / FINE_PER_STAGE)
-    print(f"line stage from taps {stage * 1e12:.3f} ps, coarse code {zero_code} at zero")
-    print(f"zero_points_max_code_error_lsb = {error:.3f}")
-    print(f"stage_ps = {stage * 1e12:.4f}")
+    say(f"line stage from taps {stage * 1e12:.3f} ps, coarse code {zero_code} at zero")
+    say(f"zero_points_max_code_error_lsb = {error:.3f}")
+    say(f"stage_ps = {stage * 1e12:.4f}")
     sys.stdout.flush()
 
     if arguments.bisect:
@@ -1297,44 +1656,48 @@ def main():
     # Converters run side by side, one ngspice each; each starts from the nominal
     # stage and zero code alone, so its codes do not depend on the number of jobs.
     figures, failures, converters = {}, [], [nominal]
+    located = {"done": threading.Event(), "thresholds": {}}
 
     def converter_run(seed):
         label = "nominal" if seed is None else f"seed_{seed}"
         try:
             converter = nominal if seed is None else Converter(header, netlist, seed, spicerun.run_folder(label))
             converters.append(converter) if seed is not None else None
-            figures[label] = measure_converter(converter, label, stage, zero_code, seed is None)
+            figures[label] = measure_converter(converter, label, stage, zero_code, seed is None, located)
         except (BenchError, spicerun.SimulationError) as error:
+            if seed is None:
+                located["done"].set()
             failures.append(f"{label}: {error}")
-            print(f"{label} failed: {error}")
+            say(f"{label} failed: {error}")
         sys.stdout.flush()
 
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+    # the converters share the deck slots, so all of them start at once
+    with ThreadPoolExecutor(max_workers=count + 1) as pool:
         list(pool.map(converter_run, (None,) + SEEDS[:count]))
 
     if "nominal" in figures:
         cal = nominal.history[len(ZERO_POINTS):len(ZERO_POINTS) + 2 * len(TRIM_PAIRS)]
         zero, one = cal_readings([(result.n, result.m) for result in cal])
-        print(f"cal_zero_lsb = {zero:.3f}")
-        print(f"cal_one_lsb = {one:.3f}")
-        print(f"trim_reading_code_{NOMINAL_GAIN} = {one - zero:.3f}")
+        say(f"cal_zero_lsb = {zero:.3f}")
+        say(f"cal_one_lsb = {one:.3f}")
+        say(f"trim_reading_code_{NOMINAL_GAIN} = {one - zero:.3f}")
         if figures["nominal"]["jump"] is None:
-            print("boundary_jump_lsb not printed: a boundary's conversions 0.05 ps either side read one coarse code")
+            say("boundary_jump_lsb not printed: a boundary's conversions 0.05 ps either side read one coarse code")
         else:
-            print(f"boundary_jump_lsb = {figures['nominal']['jump']:.0f}")
+            say(f"boundary_jump_lsb = {figures['nominal']['jump']:.0f}")
     # a figure is printed only when every converter gave it, so a converter that
     # could not be measured fails the row rather than dropping out of it
     if len(figures) == count + 1 and all(values["step"] is not None for values in figures.values()):
-        print(f"fine_step_ps = {max(values['step'] for values in figures.values()) * 1e12:.4f}")
+        say(f"fine_step_ps = {max(values['step'] for values in figures.values()) * 1e12:.4f}")
     else:
-        print("fine_step_ps not printed: a converter has no fine step")
+        say("fine_step_ps not printed: a converter has no fine step")
     if len(figures) == count + 1 and all(values["dnl"] is not None for values in figures.values()):
-        print(f"boundary_dnl_lsb = {max(values['dnl'] for values in figures.values()):.4f}")
+        say(f"boundary_dnl_lsb = {max(values['dnl'] for values in figures.values()):.4f}")
     else:
-        print("boundary_dnl_lsb not printed: a converter has no boundary DNL")
+        say("boundary_dnl_lsb not printed: a converter has no boundary DNL")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu_seconds_a_conversion = {cpu / max(sum(converter.simulated for converter in converters), 1):.1f}")
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    say(f"cpu_seconds_a_conversion = {cpu / max(sum(converter.simulated for converter in converters), 1):.1f}")
+    say(f"cpu_minutes = {cpu / 60:.2f}")
     if failures:
         raise BenchError("; ".join(failures))
 
@@ -1353,18 +1716,18 @@ def bisect_main(nominal, header, netlist, stage, zero_code, codes, count, jobs):
             bisect_converter(converter, transfer, label, results)
         except (BenchError, spicerun.SimulationError) as error:
             failures.append(f"{label}: {error}")
-            print(f"{label} failed: {error}")
+            say(f"{label} failed: {error}")
         used = spicerun.cpu_seconds(converter.folder)
-        print(f"{label}: {converter.conversions} conversions in {converter.decks} decks, "
+        say(f"{label}: {converter.conversions} conversions in {converter.decks} decks, "
               f"{used / 60:.2f} CPU minutes, {used / max(converter.conversions, 1):.1f} CPU s a conversion")
         sys.stdout.flush()
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(converter_run, (None,) + SEEDS[:count]))
     if results["step"]:
-        print(f"bisected_fine_step_ps = {max(results['step']) * 1e12:.4f}")
-        print(f"bisected_boundary_dnl_lsb = {max(results['dnl']):.4f}")
-    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+        say(f"bisected_fine_step_ps = {max(results['step']) * 1e12:.4f}")
+        say(f"bisected_boundary_dnl_lsb = {max(results['dnl']):.4f}")
+    say(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     if failures:
         raise BenchError("; ".join(failures))
 

@@ -4,7 +4,7 @@ Nmip mi start vdd vdd pmos_rvt nfin=7 $ same input buffer as the stop side
 Nmin mi start vss vss nmos_rvt nfin=7 $ same input buffer as the stop side
 Ntip t0 mi vdd vdd pmos_rvt nfin=7 $ same input buffer as the stop side
 Ntin t0 mi vss vss nmos_rvt nfin=7 $ same input buffer as the stop side
-Ct0 t0 vss {0.385f*cspread} $ 7 fins of gate in place of the cal branch precharges, so the line keeps its timing
+Ct0 t0 vss {0.165f*cspread} $ with the 4 cal precharges, 7 fins of gate as before
 Nm1p m1 t0 vdd vdd pmos_rvt nfin=7 $ line stage, 12 ps or less at slow
 Nm1n m1 t0 vss vss nmos_rvt nfin=7 $ line stage, 12 ps or less at slow
 Nt1p t1 m1 vdd vdd pmos_rvt nfin=7 $ second half of the line stage
@@ -78,6 +78,31 @@ Nm18n m18 t17 vss vss nmos_rvt nfin=7 $ line stage
 Nt18p t18 m18 vdd vdd pmos_rvt nfin=7 $ second half of the line stage
 Nt18n t18 m18 vss vss nmos_rvt nfin=7 $ second half of the line stage
 
+* TAP LOADS
+* Every tap carries a flop input, a lead branch and a cal branch or its dummy.
+* Where one is missing it is stood in for by an n-type gate with drain and source
+* on ground, 9 fins for a lead and cal branch, 2 fins for a flop input.
+Nbt1 vss t1 vss vss nmos_rvt nfin=9 $ a 4-fin lead branch and a cal branch's gate with its branch node
+Nbt2 vss t2 vss vss nmos_rvt nfin=9 $ a 4-fin lead branch and a cal branch's gate with its branch node
+Nbt3 vss t3 vss vss nmos_rvt nfin=9 $ a 4-fin lead branch and a cal branch's gate with its branch node
+Nbt4 vss t4 vss vss nmos_rvt nfin=9 $ a 4-fin lead branch and a cal branch's gate with its branch node
+Nbt5 vss t5 vss vss nmos_rvt nfin=9 $ a 4-fin lead branch and a cal branch's gate with its branch node
+Nft13 vss t13 vss vss nmos_rvt nfin=2 $ a flop input
+Nft14 vss t14 vss vss nmos_rvt nfin=2 $ a flop input
+Nft15 vss t15 vss vss nmos_rvt nfin=2 $ a flop input
+Nft16 vss t16 vss vss nmos_rvt nfin=2 $ a flop input
+Nft17 vss t17 vss vss nmos_rvt nfin=2 $ a flop input
+Nfm13 vss m13 vss vss nmos_rvt nfin=2 $ a flop's other input
+Nfm14 vss m14 vss vss nmos_rvt nfin=2 $ a flop's other input
+Nfm15 vss m15 vss vss nmos_rvt nfin=2 $ a flop's other input
+Nfm16 vss m16 vss vss nmos_rvt nfin=2 $ a flop's other input
+Nfm17 vss m17 vss vss nmos_rvt nfin=2 $ a flop's other input
+Nfm18 vss m18 vss vss nmos_rvt nfin=2 $ a flop's other input
+* A capacitor in place of the next stage's input made the last stage 4 % slow at
+* the slow corner and 4 % fast at the fast corner, so an inverter stands in for it.
+Nm19p m19 t18 vdd vdd pmos_rvt nfin=7 $ the next line stage's input
+Nm19n m19 t18 vss vss nmos_rvt nfin=7 $ the next line stage's input
+
 * SAMPLING FLOPS
 * The flops sit on the line nodes without buffers. Their 2-fin inputs change load
 * little when the clock fires, so the residue keeps the input's slope.
@@ -97,23 +122,22 @@ Xf11 vdd vss clk ckd t12 m12 q11 sa_flop_regen
 * STOP PATH AND FLOP CLOCK
 Nsmip smi stop vdd vdd pmos_rvt nfin=7 $ same input buffer as the start side
 Nsmin smi stop vss vss nmos_rvt nfin=7 $ same input buffer as the start side
-Csmi smi vss {0.220f*cspread} $ 4 fins of gate like the cal precharges on mi, so both input buffers match
 Nsip s0 smi vdd vdd pmos_rvt nfin=7 $ same input buffer as the start side
 Nsin s0 smi vss vss nmos_rvt nfin=7 $ same input buffer as the start side
 Nsm1p sm1 s0 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Nsm1n sm1 s0 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns1p s1 sm1 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns1n s1 sm1 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
-Nsm2p sm2 s1 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
-Nsm2n sm2 s1 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
+Nsm2p sm2 s1 vdd vdd pmos_rvt nfin=4 $ narrow, with Nsm3 and Nsm4 puts the clock at the loaded line's code 6
+Nsm2n sm2 s1 vss vss nmos_rvt nfin=4 $ narrow, with Nsm3 and Nsm4 puts the clock at the loaded line's code 6
 Ns2p s2 sm2 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns2n s2 sm2 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
-Nsm3p sm3 s2 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
-Nsm3n sm3 s2 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
+Nsm3p sm3 s2 vdd vdd pmos_rvt nfin=4 $ narrow, see Nsm2
+Nsm3n sm3 s2 vss vss nmos_rvt nfin=4 $ narrow, see Nsm2
 Ns3p s3 sm3 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns3n s3 sm3 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
-Nsm4p sm4 s3 vdd vdd pmos_rvt nfin=5 $ narrow, 1.2 ps later than 11 fins at typical, for the earlier aperture of the collapsing flops
-Nsm4n sm4 s3 vss vss nmos_rvt nfin=5 $ narrow, 1.2 ps later than 11 fins at typical, for the earlier aperture of the collapsing flops
+Nsm4p sm4 s3 vdd vdd pmos_rvt nfin=3 $ narrow, see Nsm2
+Nsm4n sm4 s3 vss vss nmos_rvt nfin=3 $ narrow, see Nsm2
 Ns4p s4 sm4 vdd vdd pmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 Ns4n s4 sm4 vss vss nmos_rvt nfin=11 $ stop stage, wider than the line because it carries no taps
 * The clock also rises with tap 18, so it stays high until the start line has
@@ -159,17 +183,13 @@ Nl6p l6 lm6 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
 Nl6n l6 lm6 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
 Nlm7p lm7 l6 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
 Nlm7n lm7 l6 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
-Nl7p l7 lm7 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
-Nl7n l7 lm7 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
+Nl7p l7 lm7 vdd vdd pmos_rvt nfin=3 $ with Nl8 sets the residue zero
+Nl7n l7 lm7 vss vss nmos_rvt nfin=3 $ with Nl8 sets the residue zero
 Nlm8p lm8 l7 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
 Nlm8n lm8 l7 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
-Nl8p l8 lm8 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
-Nl8n l8 lm8 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
-Nlm9p lm9 l8 vdd vdd pmos_rvt nfin=7 $ residue delay stage, same as the line
-Nlm9n lm9 l8 vss vss nmos_rvt nfin=7 $ residue delay stage, same as the line
-Nl9p l9 lm9 vdd vdd pmos_rvt nfin=7 $ sets the residue zero
-Nl9n l9 lm9 vss vss nmos_rvt nfin=7 $ sets the residue zero
-Cl9 l9 vss {0.200f*cspread} $ next-stage load, and with Nl9 sets the residue zero
+Nl8p l8 lm8 vdd vdd pmos_rvt nfin=2 $ with Nl7 sets the residue zero
+Nl8n l8 lm8 vss vss nmos_rvt nfin=2 $ with Nl7 sets the residue zero
+Cl8 l8 vss {0.200f*cspread} $ next-stage load
 
 * EDGE DETECTOR
 * h(k) = q(k-1) and not q(k). A p-device passes q(k-1) while q(k) is low, so h is
@@ -258,48 +278,46 @@ Nrln res_lead ld vss vss nmos_rvt nfin=6 $ drives the amplifier input, 24 fins o
 * no lag edge in cal mode.
 
 * LAG MUX
-* Each cal branch node is precharged while the start is low. Left floating, the
-* selected branch node took charge from calnode when lg precharged at the clock's
-* fall, before its select had reset, so a zero-stage reading depended on whether
-* the conversion before had used the same branch. The n-type precharge stops a
-* threshold below the supply, near the calnode level, so the select's rise does
-* not lift the node above calnode and the tap has less charge to remove.
-Ncbp calb cal vdd vdd pmos_rvt nfin=1 $ static
-Ncbn calb cal vss vss nmos_rvt nfin=1 $ static
+* The cal branches pull their own node lgc, footed on calb. With cal low calb is
+* high, so no cal branch conducts and lgc stays precharged. A select on lg itself
+* let the high-tap branch pull lg up against the residue lag.
+Ncbp calb cal vdd vdd pmos_rvt nfin=2 $ static
+Ncbn calb cal vss vss nmos_rvt nfin=9 $ foot of the selected cal branch, with the 3-fin selects puts the cal zero at the lead's timing
 Nlgp lg clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
 Nlgs lg calb lgb vss nmos_rvt nfin=2 $ series select, sets the residue zero
-Nlgt lgb l9 vss vss nmos_rvt nfin=2 $ with the select, sets the residue zero
-Nlgc lg cal calnode vss nmos_rvt nfin=4 $ with the 4-fin cal selects, puts the cal zero at the lead's timing
-Ncs2a calnode h3 cb2 vss nmos_rvt nfin=4 $ code 3, wider than a lead select for the three-device stack
-Ncs2b calnode h4 cb2 vss nmos_rvt nfin=4 $ code 4, wider than a lead select for the three-device stack
-Nct2 cb2 t10 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
-Ncp2 cb2 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs3a calnode h5 cb3 vss nmos_rvt nfin=4 $ code 5, wider than a lead select for the three-device stack
-Ncs3b calnode h6 cb3 vss nmos_rvt nfin=4 $ code 6, wider than a lead select for the three-device stack
-Nct3 cb3 t12 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
-Ncp3 cb3 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs4a calnode h7 cb4 vss nmos_rvt nfin=4 $ code 7, wider than a lead select for the three-device stack
-Ncs4b calnode h8 cb4 vss nmos_rvt nfin=4 $ code 8, wider than a lead select for the three-device stack
-Nct4 cb4 t14 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
-Ncp4 cb4 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs5a calnode h9 cb5 vss nmos_rvt nfin=4 $ code 9, wider than a lead select for the three-device stack
-Ncs5b calnode h10 cb5 vss nmos_rvt nfin=4 $ code 10, wider than a lead select for the three-device stack
-Nct5 cb5 t16 vss vss nmos_rvt nfin=4 $ cal branch like a lead branch
-Ncp5 cb5 mi vdd vss nmos_rvt nfin=1 $ precharges its branch node, minimum
-* Taps without a cal branch carry a dummy gate in its place, drain and source on
-* ground, so odd and even stages match. Capacitors here would scale with the wire
-* spread and move the residue zero at slow.
-Nbt6 vss t6 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Nbt7 vss t7 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Nbt8 vss t8 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Nbt9 vss t9 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Nbt11 vss t11 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Nbt13 vss t13 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Nbt15 vss t15 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Nbt17 vss t17 vss vss nmos_rvt nfin=6 $ a cal branch's gate and the pull of its branch node
-Ct18 t18 vss {0.385f*cspread} $ in place of a cal branch, last tap only
+Nlgt lgb l8 vss vss nmos_rvt nfin=2 $ with the select, sets the residue zero
+Nlcp lgc clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
+Ncs2a lgc h3 cb2 vss nmos_rvt nfin=3 $ code 3
+Ncs2b lgc h4 cb2 vss nmos_rvt nfin=3 $ code 4
+Nct2 cb2 t10 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
+Ncp2 cb2 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
+Ncs3a lgc h5 cb3 vss nmos_rvt nfin=3 $ code 5
+Ncs3b lgc h6 cb3 vss nmos_rvt nfin=3 $ code 6
+Nct3 cb3 t12 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
+Ncp3 cb3 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
+Ncs4a lgc h7 cb4 vss nmos_rvt nfin=3 $ code 7
+Ncs4b lgc h8 cb4 vss nmos_rvt nfin=3 $ code 8
+Nct4 cb4 t14 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
+Ncp4 cb4 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
+Ncs5a lgc h9 cb5 vss nmos_rvt nfin=3 $ code 9
+Ncs5b lgc h10 cb5 vss nmos_rvt nfin=3 $ code 10
+Nct5 cb5 t16 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
+Ncp5 cb5 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
+* Taps without a cal branch carry the same tap device with drain and source on calb,
+* so every tap sees the cal branch's gate load in both modes.
+Nbt6 calb t6 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Nbt7 calb t7 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Nbt8 calb t8 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Nbt9 calb t9 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Nbt11 calb t11 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Nbt13 calb t13 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Nbt15 calb t15 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Nbt17 calb t17 calb vss nmos_rvt nfin=4 $ the cal branch's tap device, as biased with cal low
+Ct18 t18 vss {0.05f*cspread} $ trims the last stage to the others
 Nrgp res_lag lg vdd vdd pmos_rvt nfin=8 $ drives the amplifier input, as the lead side
-Nrgn res_lag lg vss vss nmos_rvt nfin=6 $ drives the amplifier input, as the lead side
+Nrgn res_lag lg rgn vss nmos_rvt nfin=6 $ falls between conversions, not timed
+Nrcp res_lag lgc vdd vdd pmos_rvt nfin=8 $ drives the amplifier input in cal mode
+Nrcn rgn lgc vss vss nmos_rvt nfin=6 $ falls between conversions, not timed
 
 * WIRE LOADS
 Cwmi mi vss {cwire*cspread}
@@ -340,6 +358,7 @@ Cwm17 m17 vss {cwire*cspread}
 Cwt17 t17 vss {cwire*cspread}
 Cwm18 m18 vss {cwire*cspread}
 Cwt18 t18 vss {cwire*cspread}
+Cwm19 m19 vss {cwire*cspread}
 Cwsmi smi vss {cwire*cspread}
 Cws0 s0 vss {cwire*cspread}
 Cwsm1 sm1 vss {cwire*cspread}
@@ -371,8 +390,6 @@ Cwlm7 lm7 vss {cwire*cspread}
 Cwl7 l7 vss {cwire*cspread}
 Cwlm8 lm8 vss {cwire*cspread}
 Cwl8 l8 vss {cwire*cspread}
-Cwlm9 lm9 vss {cwire*cspread}
-Cwl9 l9 vss {cwire*cspread}
 Cwh0 h0 vss {cwire*cspread}
 Cwh0s h0s vss {cwire*cspread}
 Cwh1 h1 vss {cwire*cspread}
@@ -405,7 +422,8 @@ Cwcb3 cb3 vss {cwire*cspread}
 Cwcb4 cb4 vss {cwire*cspread}
 Cwcb5 cb5 vss {cwire*cspread}
 Cwlg lg vss {cwire*cspread}
-Cwcalnode calnode vss {cwire*cspread}
+Cwlgc lgc vss {cwire*cspread}
+Cwrgn rgn vss {cwire*cspread}
 Cwcalb calb vss {cwire*cspread}
 Cwlgb lgb vss {cwire*cspread}
 Cwq0 q0 vss {cwire*cspread}

@@ -65,17 +65,17 @@ Xf10 vdd vss clk t11 m11 q10 sa_flop
 * LOAD BALANCE
 * Each tap carries n-type gates like the coarse line's mux taps, so the two stages
 * keep together over the corners. Drain and source sit on the ground rail.
-Nbt1 vss t1 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt2 vss t2 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt3 vss t3 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt4 vss t4 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt5 vss t5 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt6 vss t6 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt7 vss t7 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt8 vss t8 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt9 vss t9 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt10 vss t10 vss vss nmos_rvt nfin=10 $ the coarse line's tap load, a lead branch and a cal branch or its dummy
-Nbt11 vss t11 vss vss nmos_rvt nfin=22 $ end load, the next stage and a tap
+Nbt1 vss t1 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt2 vss t2 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt3 vss t3 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt4 vss t4 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt5 vss t5 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt6 vss t6 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt7 vss t7 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt8 vss t8 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt9 vss t9 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt10 vss t10 vss vss nmos_rvt nfin=9 $ the coarse line's tap load, a lead branch and a cal branch or its stand-in
+Nbt11 vss t11 vss vss nmos_rvt nfin=21 $ end load, the next stage and a tap
 
 * STOP PATH AND FLOP CLOCK
 Nsmip smi stop vdd vdd pmos_rvt nfin=3 $ 3-fin load on the amplifier output, as its testbench assumes

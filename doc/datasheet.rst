@@ -338,48 +338,86 @@ amplifier, every gain agreed within 0.006 and every offset within 0.05 ps.
 Time-to-digital converter
 -------------------------
 
-The converter has 714 devices: the coarse line, edge detector, residue
-multiplexer, stop and lag paths (242), the fine line (63), 12 coarse flops
-of 15 devices, 11 fine flops of 13 and the amplifier (86). The plan's aim is
-700, and the failure notes give what was paid and what was not. The flop is
-a double-tail sense amplifier with a NOR latch on the line nodes directly,
-and it has no output latch. The coarse flops (``sa_flop_regen``) also pull
-both input nodes low two inverters after their clock, so a decision near
-threshold regenerates from full rail and settles before the tap that times
-the lead fires, 6 stages after the decided tap (design review G1). Their
-clock is a NOR of the stop path and tap 18, so a decision holds until the
-start line has fallen. The lag line is 9 line-type stages from the flop
-clock. In cal mode the lag takes the same tap as the lead for even codes and
-the next tap for odd codes, and each cal branch is selected by the edge
-detector's two outputs of its tap pair. The fine line has 11 taps (codes 0
-to 11), so the cal readings sit above its floor and below its top at
-nominal devices, and gate-load dummies balance both lines' taps.
+The converter has 730 devices: the coarse line, edge detector, residue
+multiplexer, stop and lag paths (258), the fine line (63), 12 coarse flops
+of 15 devices, 11 fine flops of 13 and the amplifier (86). The plan allows
+700, so the count stands on the pending list, and the failure notes give
+what was paid and what was not. The flop is a double-tail sense amplifier
+with a NOR latch on the line nodes directly, and it has no output latch.
+The coarse flops (``sa_flop_regen``) also pull both input nodes low two
+inverters after their clock, so a decision near threshold regenerates from
+full rail and settles before the tap that times the lead fires, 6 stages
+after the decided tap (design review G1). Their clock is a NOR of the stop
+path and tap 18, so a decision holds until the start line has fallen. The
+lag line is 8 line-type stages from the flop clock, its last two narrowed
+to set the residue zero.
+
+Every tap of the start line carries the same gate load (design review H1):
+a flop input pair, a 4-fin lead branch, and a cal branch's tap device or a
+copy of it. The copies are the cal device itself with drain and source on
+calb, so with cal low they load their tap exactly as the cal branches do
+(H2). Taps 1 to 5 carry 9-fin stand-ins for both branches, taps 13 to 18
+2-fin stand-ins for the flop inputs, and tap 18 drives a line-stage
+inverter as the next stage would. In cal mode the lag takes the same tap as
+the lead for even codes and the next tap for odd codes. The cal branches
+are the lead branch's stack, a 3-fin select over the 4-fin tap device,
+footed on calb and pulling their own node, which a NAND merges with the lag
+into the residue's lag edge (H3). The fine line has 11 taps (codes 0 to
+11), and its tap loads mirror the coarse line's.
 
 Bench ``tdc`` (CI, ``--short --jobs 2``) converts -3, 0 and +3 ps untrimmed at
 gain code 8 with nominal devices, then runs the nominal converter and
-mismatch seed 1 side by side. Every conversion records its crossing times
-(coarse taps and clock, residue pair, amplifier outputs, fine taps and
-clock), so each gives a continuous fine position besides its code. For each
-converter the bench:
+mismatch seed 1 side by side. Each conversion runs in a deck of its own. It
+starts from node voltages saved at the end of a settle deck, which ramps the
+supply, converts one chosen input, lets the lines and flops reset, and stops
+80 ps before the next start edge would come in a run of conversions one
+period apart. A short deck from that state then sets the logic word for the
+conversions that follow. The conversion deck holds the saved voltages as
+``.ic`` lines without ``uic`` and stops 1.3 ns after its later edge, so it
+pays no supply ramp, idle time or falling edge. The chosen input is the
+lock point (0 ps, cal low) at gain code 8, so every conversion sees the
+history of a conversion through branch 6, as in lock. Every conversion
+records its crossing times (start-line taps, coarse taps and clock, residue
+pair, amplifier outputs, fine taps and clock), so each gives a continuous
+fine position besides its code. For each converter the bench:
 
 - trims as the logic does, reading the four cal tap pairs at gain code 8 and
   then toward 8 fine steps a stage, a pair that reads the fine line's floor
-  or top being rejected, and takes the fine step from the continuous
-  positions of the kept code's pairs;
-- locates the thresholds of the two coarse boundaries beside zero, first
-  from the crossing times and then by single conversions that halve each
-  bracket to one LSB, and converts half an LSB either side of each for its
-  DNL;
-- for the nominal only, halves the brackets on to 0.1 ps and converts the
-  threshold and 0.05 ps either side of it (``boundary_jump_lsb``).
+  or top being rejected unless its one-stage reading is at the top over a
+  zero-stage reading in range with top minus zero above 8, and takes the
+  fine step from the continuous positions of the kept code's pairs over the
+  stages those pairs span;
+- places the thresholds of the two coarse boundaries beside zero, first from
+  the crossing times, then from the coarse flop's latch imbalance (q against
+  its other half) in two conversions half an LSB either side, taken where
+  the larger imbalance first reaches 0.2 of the supply; a seed starts from
+  the nominal's thresholds and takes up to three such pairs until one
+  straddles the boundary, and the DNL comes from the conversions around it;
+- for the nominal only, converts four inputs 0.05 ps apart centred on that
+  estimate, and again around a new estimate from them if they read one
+  coarse code (``boundary_jump_lsb``).
 
-Every cal reading follows a conversion through another lead branch, and one
-residue is read after its own branch as well, with the difference printed
-(review G5). ``--bisect`` runs the earlier search by bisection.
+It also prints every stage of the start line and their largest distance
+from the mean (``tap_stage_spread_pct``), and one residue read after its own
+branch as well as after the lock point's, with the difference (review G5).
+``--bisect`` runs the earlier search by bisection.
 
-Before the CI run, ``signoff sim`` of this command at commit fd61c90 (the
-circuits of the CI commit) printed the zero points and trims below; the run
-was stopped before its boundary figures.
+The saved-state method was checked once, outside CI, by
+``benches/tdc.py --check`` (what ``make tdc-check`` runs) at typical on the
+schematic netlist that signoff writes, nominal devices: three conversions, each started from the state after the
+one before it, against the same conversions in one running deck from a
+supply ramp. The codes were the same, and the residue differed by at most
+22.6 fs, the tap and residue edges by 21.1 fs and the amplified residue by
+169 fs (21 fs referred to the input). No saved node moved more than 0.74 mV
+over the last 50 ps of its settle deck. In the bench runs at typical and
+slow, the latch imbalance of two conversions half an LSB apart placed a
+threshold 0.02 to 0.24 ps from where the four conversions 0.05 ps apart
+found it, and estimates from those four at two levels agreed within 41 fs
+(failure notes, Thresholds from the latch imbalance of a wide pair).
+
+The bench's own command (``--short --jobs 2``, nominal and seed 1) was run
+at each corner on the schematic netlist that signoff writes, outside CI,
+on the circuits of this commit, and printed:
 
 .. list-table::
    :header-rows: 1
@@ -388,68 +426,61 @@ was stopped before its boundary figures.
      - typical
      - slow
      - fast
-   * - coarse stage, ps (plan: at most 14 at slow)
-     - 8.087
-     - 11.204
-     - 6.037
+   * - converter devices (plan: at most 700)
+     - 730
+     - 730
+     - 730
+   * - coarse stage over t1 to t13, ps (plan: at most 14 at slow)
+     - 8.303
+     - 11.494
+     - 6.199
+   * - stage spread over t1 to t18, % (at most 3)
+     - 1.45
+     - 1.32
+     - 1.50
    * - largest code error at -3, 0, +3 ps, LSB (at most 1)
-     - 0.032
-     - 0.142
-     - 0.975
-   * - nominal trim, steps a stage at gain code 8
-     - 8.00
-     - 8.00
-     - 7.75 (8.50 at code 9, keeps 8)
-   * - seed 1 trim, steps a stage at gain code 8
-     - 8.00
-     - 7.75, and every pair at the top at code 9
-     - 8.00 from 3 pairs
-
-At fast the zero points sit 0.025 LSB inside the limit. A re-centred variant
-(stop path and lag select one fin each, the collapse taken from the residue
-delay line, 710 devices) gave 0.000, 0.140 and 0.000 LSB outside the
-bench, but each zero point was within a fraction of a code of flipping, and
-it is not in the design. At slow seed 1 cannot be trimmed, because at gain
-code 9 every one-stage reading reaches the fine line's top, so the rows
-fine step and boundary DNL have no figure at slow.
-
-In the CI run of commit b3f21c0 (schematic) the bench printed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typical
-     - slow
-     - fast
+     - 0.000
+     - 0.088
+     - 0.128
+   * - nominal cal zero and one-stage codes at gain code 8
+     - 1.75 and 10.0
+     - 2.0 and 10.0
+     - 1.5 and 9.75
+   * - trim code, nominal and seed 1
+     - 8 and 8
+     - 8 and 8
+     - 8 and 7
    * - fine step, ps, worst converter (at most 2)
-     - 1.027
-     - none: seed 1 not trimmed
-     - 0.766
+     - 1.225
+     - 1.725
+     - 0.833
    * - boundary DNL, LSB, worst converter (at most 1)
-     - 2.0
-     - none
-     - 2.0
+     - 1.000
+     - 1.000
+     - 1.000
    * - code jump at 0.05 ps, LSB, nominal (at most 1)
-     - 2
-     - 2
-     - 2
-   * - CPU, minutes a run
-     - 85.8
-     - 87.5
-     - 105.1
+     - 1
+     - 1
+     - 1
+   * - CPU, minutes a run (budget 20)
+     - 17.8
+     - 15.4
+     - 25.2
 
-At the boundary 5|6 the code falls back by one step, and above 6|7 the fine
-line takes about 6.5 codes for a stage, so a code is skipped. The rows stand
-on the pending list.
+The worst fine step and DNL are seed 1's at every corner; the nominal gives
+1.033, 1.431 and 0.763 ps and 0.712, 0.396 and 0.881 LSB. The nominal's
+one-stage cal readings sit at 10 of the fine line's 11 at typical and slow,
+so seed 1's reach the top in one pair of four at typical and three at slow
+at gain code 8. Its trim still brackets 8 steps, at slow by the top rule on
+one pair at code 9, but its fine step then rests on one or two pairs. At
+fast seed 1 reads three gain codes, so the run takes 25.2 CPU minutes
+against 20. Both stand on the pending list.
 
 The bench runs with trap, ``chgtol=1e-17``, ``trtol=1`` and a 20 ps maximum
-step, with 2 ps corners only during a 100 ps supply ramp and no grid source.
-Against a 1 ps reference at typical, on the first converter, the codes were
-the same and the stage and residue times within 0.2 and 7.5 fs. On that
-converter a conversion cost about 2,300 time points and 60 to 70 CPU
-seconds, 38 % of the points in the 0.5 ns after the start edge and 47 % in
-the falling edge and the 0.4 ns after it, which the next conversion needs.
+step, with 2 ps corners only during the settle deck's 100 ps supply ramp
+and no grid source. A conversion from a saved state costs about 1,500 time
+points and 17 to 22 CPU seconds, against about 2,300 points and 60 to 70 s
+for a conversion in a running deck with its falling edge.
 
 ``make tdc-full`` runs the same method with 20 seeds at the slow corner. It
 has not been run on this converter. Its last run, on the converter of commit

@@ -405,3 +405,68 @@ stand on the pending list until then.
        after each restart and relock, with the integrator carried across.
      - logic bench cases lock_from_reset and relock_all_ratio_changes;
        model relock time from the largest first-edge error (not built)
+
+Review of the logic, the converter and the model's inputs
+---------------------------------------------------------
+
+The landed logic, converter and model were read again with copies of the
+landed decks and the logic bench's plant, and the cases are numbered H1 to
+H15. Those of the converter are below. H6 to H15 (calibration, the locked
+flag, the sequencer's size and the model bench's cost) are carried by the
+calibration and model work and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The first five stages of the start line run about 14 % faster than
+       the middle ones, because their taps carry fewer gate fins, so each
+       code's fine window moves along the line by up to 4 LSB and an input
+       inside one code's stage reads the fine line's top.
+     - major
+     - Every tap carries the same gate load, with dummies where a tap has no
+       flop or branch, and the fine step is taken over the stages that the
+       cal pairs span.
+     - tdc bench: every stage of the start line and their spread
+       (tap_stage_spread_pct) at three corners
+   * - H2
+     - The lead of a code just above its lower boundary leaves late, which
+       gives the 2-LSB jump at 6|7 and the fall-back at 5|6.
+     - major
+     - Dummies that load a tap exactly as the cal device does in normal
+       mode (failure notes, Lead late on the taps with a cal branch).
+     - tdc bench: boundary_jump_lsb from four inputs 0.05 ps apart at the two
+       boundaries beside zero, three corners
+   * - H3
+     - At slow the cal zero sits about 0.24 stage up, so a seed's one-stage
+       readings reach the fine line's top at gain code 9.
+     - major
+     - The cal lag built from the lead's own stack, footed on calb, on its
+       own node merged with the lag by a NAND (failure notes, Cal lag on
+       the lag node itself). The trim keeps a pair whose one-stage reading is at the top over a zero-stage
+       reading in range while top minus zero is above 8 (logic and bench).
+     - tdc bench: every pair's readings for the nominal and seed 1, three
+       corners; make tdc-full; logic bench case gain_trim_clipped
+   * - H4
+     - The converter has 714 devices against 700.
+     - major
+     - The count paid inside the converter. Not met: the even tap loads and
+       the cal lag's own node bring it to 730 (failure notes, Converter
+       over its device count, again).
+     - tdc bench: converter devices (pending)
+   * - H5
+     - The tdc bench cost 85 to 105 CPU minutes a corner against 20, and its
+       wall time was CI's longest path.
+     - critical
+     - Each conversion runs in a deck of its own from node voltages saved
+       after a chosen previous conversion, and stops 1.3 ns after its
+       later edge. Thresholds are placed from the coarse flop's latch
+       imbalance instead of bisection.
+     - tdc bench: CPU minutes a corner (datasheet); the saved states
+       checked once against one running deck (``make tdc-check``)

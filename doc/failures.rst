@@ -700,7 +700,9 @@ Lead late on the taps with a cal branch
    the mean stage 8.21 ps against 8.52 ps, the lead taps arrive 3 to 4 ps
    early against the lag, and its zero points missed by 4.1, 2.9 and 5.0 LSB
    at typical, slow and fast. The residue zero, the stop path and the fine
-   line's mirror load must be re-centred for it.
+   line's mirror load must be re-centred for it. The converter now carries
+   such copies, with both zeros re-centred (Narrow cal selects and lighter
+   dummies, below).
 
 Even tap loads moved the residue zero
    Gate-only dummies on t1 to t5 (10 fins), t13 to t18 and m13 to m18 in a
@@ -725,3 +727,56 @@ Floating divider clock in the fitted loop
    output net kept only its wire load and the matrix was singular. Fix: the
    model ties the nets that only the replaced blocks drove to ground through
    1 Mohm.
+
+Thresholds from the latch imbalance of a wide pair
+   The tdc bench places a coarse threshold from the flop's latch imbalance
+   (q minus its other half) in conversions near it, fitted as a line in the
+   input at one time after the clock. From two conversions half an LSB
+   either side, taken where the imbalance reaches 0.05 or 0.1 of the supply
+   (11 to 18 ps after the clock), the estimate was up to 0.4 ps off at
+   typical, because the latch's early imbalance carries a part that does not
+   depend on the input and does not regenerate. At 0.2 and 0.3 of the supply
+   it was 0.02 to 0.24 ps off at typical and slow, and from four conversions
+   0.05 ps apart the two levels agreed within 41 fs. Fix: the nominal
+   converts four inputs 0.05 ps apart around the pair's estimate and a
+   second four around the estimate from those when the first read one
+   coarse code, and a seed moves each new pair at least half an LSB past a
+   pair that read one side only.
+
+Cal lag on the lag node itself
+   The first build of the cal lag from the lead's own stack put the cal
+   selects on the lag node lg and footed the tap devices on calb. In normal
+   mode calb is high, and the selected cal branch, whose tap was already
+   high, fed current from calb into lg against the lag's pull-down: 0 ps
+   read fine code 11 (7 LSB off) and every one-stage cal reading clipped at
+   the top, at three corners. Fix: the cal branches pull their own node,
+   precharged like lg, and a NAND merges it with lg into the lag edge.
+
+Narrow cal selects and lighter dummies
+   With 2-fin cal selects and Ncbn of 8 fins the cal path ran 2.15 ps slower
+   than the lead at typical (cal zero 3.75, one-stage readings at the top,
+   no trim), and the cal-device dummies, lighter than the old 6-fin gates,
+   sped up the taps and moved the residue about 3.4 ps, so the zero points
+   missed by 2.05 to 2.2 LSB. The boundary jump was already 0 at typical.
+   Fix: 3-fin selects with Ncbn of 9 fins, and the stop path (Nsm2 to Nsm4)
+   and the lag line's last two stages narrowed, one lag stage removed, to
+   re-centre both zeros.
+
+Capacitor in place of the last tap's next stage
+   A 0.6 fF capacitor on tap 18 in place of a next stage made that stage
+   4 % slow at slow and 4 % fast at fast (stage spread 4.1 and 3.8 %),
+   because a capacitor does not follow gate load over the corners. Fix: a
+   line-stage inverter on tap 18.
+
+Converter over its device count, again
+   Even tap loads cost 16 stand-in devices and the last-stage inverter 2,
+   and the cal lag's own node 3 (precharge and NAND), against 4 saved in
+   the lag line and 1 in the cal select: 730 devices against 700. Cuts tried
+   on single conversions from copies of the bench's decks all moved a zero
+   by more than a code at some corner: the lag line as 5 narrow and wide
+   pairs (residue -4.8 ps at slow, +2.5 at fast), 5 pairs of 7 fins with
+   0.8 fF on every node (+5.9 and -3.6 ps), flop stand-ins as 0.085 fF
+   capacitors (stages 13 to 17 2.3 % slow at slow), and the stop path one
+   pair shorter (clock 1.6 ps early at slow against 0.1 ps at fast).
+   Narrowed stages of the same inverter type follow the start line over the
+   corners, while capacitors and mixed widths do not.

@@ -205,7 +205,7 @@ class ModelConverter:
         m = int((position - n * self.stage) // self.lsb) + 1
         return n, m
 
-    def codes(self, conversions):
+    def codes(self, conversions, after=None):
         self.decks += 1
         return [self.code(dt) for dt, _, _ in conversions]
 
@@ -390,73 +390,31 @@ def test_boundary_inputs_and_jump():
         tdc.largest_jump([(0.0, 3)])
 
 
-def test_threshold_bracket_halves_to_the_jump_inputs():
-    true = -3.37 * PS
-    readings = [(dt * PS, 5 if dt * PS < true else 6) for dt in (-3.0, -3.8, -3.3, -2.8)]
-    bracket = tdc.threshold_bracket(readings, 5)
-    assert bracket == (-3.8 * PS, -3.3 * PS)
-    width = 2 * tdc.JUMP_OFFSET
-    for _ in range(tdc.JUMP_ROUNDS):
-        probe = tdc.next_threshold_probe(bracket, width)
-        if probe is None:
-            break
-        readings.append((probe, 5 if probe < true else 6))
-        bracket = tdc.threshold_bracket(readings, 5)
-    assert tdc.next_threshold_probe(bracket, width) is None
-    low, middle, high = tdc.jump_inputs(bracket)
-    assert low <= bracket[0] < true < bracket[1] <= high
-    assert middle == pytest.approx(0.5 * (bracket[0] + bracket[1]))
+def test_jump_inputs_straddle_an_estimate_off_by_less_than_one_and_a_half_steps():
+    inputs = tdc.jump_inputs(-3.2 * PS)
+    assert len(inputs) == tdc.JUMP_COUNT
+    assert np.diff(inputs) == pytest.approx([tdc.JUMP_OFFSET] * (tdc.JUMP_COUNT - 1))
+    assert np.mean(inputs) == pytest.approx(-3.2 * PS)
+    for true in (-3.27 * PS, -3.2 * PS, -3.13 * PS):
+        assert tdc.straddles([(dt, 5 if dt < true else 6) for dt in inputs])
 
 
-def test_threshold_probe_with_one_side_missing():
-    # the guess when it lies on the open side, else a step past the known side
-    assert tdc.next_threshold_probe((None, None), 1 * PS, -4 * PS, 4 * PS) == -4 * PS
-    assert tdc.next_threshold_probe((None, -3 * PS), 1 * PS, -4 * PS, 4 * PS) == -4 * PS
-    assert tdc.next_threshold_probe((None, -3 * PS), 1 * PS, -2 * PS, 4 * PS) == -7 * PS
-    assert tdc.next_threshold_probe((3 * PS, None), 1 * PS, 2 * PS, 4 * PS) == 7 * PS
+def latch(dt, threshold, common=0.0):
+    """Imbalance of a linear latch: grows as exp(t/5 ps) times the distance from threshold,
+    with an input-independent part that does not grow."""
+    time = np.arange(0.0, 60e-12, 0.1e-12)
+    return dt, time, 0.01 * (dt - threshold) / PS * np.exp(time / 5e-12) + common * np.sin(time / 3e-12)
+
+
+def test_imbalance_threshold_of_a_linear_latch():
+    readings = [latch(dt * PS, -3.23 * PS, 0.002) for dt in (-3.7, -2.7)]
+    threshold, when = tdc.imbalance_threshold(readings, 0.14)
+    assert threshold == pytest.approx(-3.23 * PS, abs=0.01 * PS)
+    assert 0.0 < when < 60e-12
     with pytest.raises(tdc.BenchError):
-        tdc.next_threshold_probe((0.0, None), 1 * PS)
-
-
-def test_threshold_bracket_refuses_what_it_cannot_halve():
-    assert tdc.threshold_bracket([(0.0, 5)], 5) == (0.0, None)
-    # a code that falls back, as the slow flop read before its fix
-    readings = [(-3.4 * PS, 5), (-3.35 * PS, 6), (-3.3 * PS, 5)]
+        tdc.imbalance_threshold(readings[:1], 0.14)
     with pytest.raises(tdc.BenchError):
-        tdc.next_threshold_probe(tdc.threshold_bracket(readings, 5), 1 * PS)
-
-
-class ThresholdConverter:
-    """Stand-in converter whose coarse code steps at fixed thresholds, for locate_thresholds."""
-
-    def __init__(self, thresholds):
-        self.thresholds = thresholds
-        self.history = []
-        self.decks = 0
-
-    def convert(self, conversions):
-        self.decks += 1
-        results = [SimpleNamespace(dt=dt, calibrate=calibrate, n=sum(dt >= value for value in self.thresholds))
-                   for dt, calibrate, _ in conversions]
-        self.history += results
-        return results
-
-
-def test_locate_thresholds_brackets_each_flop(capsys):
-    true = [-3.7 * PS + 8.1 * PS * (index - 5) for index in range(12)]
-    converter = ThresholdConverter(true)
-    converter.convert([(dt * PS, False, 8) for dt in (-3.0, 0.0, 3.0)])
-    guesses = {5: -4.4 * PS, 6: 3.0 * PS}
-    brackets, problems = tdc.locate_thresholds(converter, "test", (5, 6), guesses, 8, 1 * PS, 6, 4 * PS)
-    assert problems == {}
-    for flop in (5, 6):
-        below, above = brackets[flop]
-        assert below < true[flop] <= above and above - below <= 1 * PS
-    # a flop that cannot be narrowed in the rounds allowed is named, not guessed
-    converter = ThresholdConverter(true)
-    brackets, problems = tdc.locate_thresholds(converter, "test", (5,), {5: 20 * PS}, 8, 0.01 * PS, 2, 1 * PS)
-    assert 5 in problems
-    assert "probe" in capsys.readouterr().out
+        tdc.imbalance_threshold(readings, 1e6)
 
 
 def model_readings(inputs_ps, boundary_ps, lsb_ps, before, after):
@@ -547,3 +505,87 @@ def test_converter_lines_follow_the_ports():
     lines = tdc.converter_lines(["vdd", "vss", "start", "stop", "qc0", "qf1", "qf0"])
     assert lines[1] == "Xtdc vdd 0 start stop qc0 qf1 qf0 tdc_mismatch"
     assert "Xload_qf1 vdd 0 qf1 qf1_in code_inv" in lines
+
+
+# SAVED STATES
+
+RAW = """Title: tdc settled state after one conversion
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(xtdc.xcoarse.t1)	voltage
+	2	v(vdd)	voltage
+	3	v(xtdc.nxcoarse_xf0_ntail#dnode)	voltage
+	4	i(vdd)	current
+Values:
+ 0	4.3e-09
+	0.7000
+	0.7
+	0.1
+	1e-6
+ 1	4.32e-09
+	0.7002
+	0.7
+	0.1
+	1e-6
+"""
+
+
+def test_saved_voltages_keep_every_plain_node(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW)
+    names, rows = tdc.raw_points(path)
+    assert [name for name, _ in names] == ["time", "v(xtdc.xcoarse.t1)", "v(vdd)",
+                                           "v(xtdc.nxcoarse_xf0_ntail#dnode)", "i(vdd)"]
+    assert rows.shape == (2, 5)
+    saved, change = tdc.saved_voltages(path, tdc.DRIVEN)
+    assert saved == {"xtdc.xcoarse.t1": pytest.approx(0.7002)}
+    assert change == pytest.approx(0.0002)
+    assert tdc.ic_lines(saved) == [".ic v(xtdc.xcoarse.t1)=7.002000e-01"]
+
+
+def test_a_raw_file_that_cannot_be_read_fails(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW.replace("\t1e-6\n 1", "\n 1"))
+    with pytest.raises(tdc.BenchError):
+        tdc.raw_points(path)
+    with pytest.raises(tdc.BenchError):
+        tdc.raw_points(tmp_path / "missing.raw")
+
+
+# TRIM TOP RULE AND LINE STAGES
+
+def test_a_one_stage_reading_at_the_top_is_kept_above_eight():
+    # zero-stage 2 under a top of 11: the bound 9 reads the code as too high
+    codes = [(3, 11), (4, 2), (5, 9), (6, 1), (7, 11), (8, 3), (9, 9), (10, 1)]
+    used, rejected = tdc.usable_pairs(codes, 11)
+    assert used == [0, 1, 3] and "top" in rejected[2]
+    assert tdc.clipped_pairs(codes, 11) == [0]
+    assert tdc.pair_reading(codes, 11) == pytest.approx((9 + 8 + 8) / 3)
+
+
+def test_line_stages_and_their_spread():
+    line = np.cumsum([8.0] * 19) * PS
+    results = [SimpleNamespace(line=tuple(line)), SimpleNamespace(line=tuple(line + 1 * PS))]
+    stages = tdc.line_stages(results)
+    assert stages == pytest.approx([8.0 * PS] * 18)
+    assert tdc.tap_stage(stages) == pytest.approx(8.0 * PS)
+    uneven = stages.copy()
+    uneven[3] = 8.8 * PS
+    assert tdc.stage_spread(uneven) == pytest.approx(8.8 / (8.0 + 0.8 / 17) - 1)
+    assert tdc.pair_stages(uneven) == [stages[9], stages[11], stages[13], stages[15]]
+
+
+def test_next_guess_moves_past_a_pair_on_one_side():
+    lsb = 1.0 * PS
+    # both below flop 5's threshold: at least half an LSB above the upper input
+    assert tdc.next_guess(-4.6 * PS, [(-5.9 * PS, 5), (-5.3 * PS, 5)], 5, lsb) == pytest.approx(-4.8 * PS)
+    assert tdc.next_guess(-4.0 * PS, [(-5.9 * PS, 5), (-5.3 * PS, 5)], 5, lsb) == pytest.approx(-4.0 * PS)
+    # both above: at least half an LSB below the lower input
+    assert tdc.next_guess(7.9 * PS, [(7.3 * PS, 7), (8.3 * PS, 7)], 6, lsb) == pytest.approx(6.8 * PS)
+    # a pair that straddles keeps the estimate
+    assert tdc.next_guess(7.6 * PS, [(7.3 * PS, 6), (8.3 * PS, 7)], 6, lsb) == pytest.approx(7.6 * PS)

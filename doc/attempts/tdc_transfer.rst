@@ -124,3 +124,29 @@ Neither converter was merged, because their zero points are outside 1 LSB,
 and the saved-state bench was not built into the tdc bench. The rows
 tdc_fine_step and tdc_boundary_dnl keep their figures from the CI run of
 b3f21c0 (1.027 ps and 2.0 LSB at typical, none at slow).
+
+Attempt 6: even taps, cal-device dummies, the cal lag on its own node, saved states
+-----------------------------------------------------------------------------------
+
+Change: every tap of the start line loaded alike, with copies of the cal
+branch's tap device as dummies (design review H1, H2); the cal branches as
+the lead's stack footed on calb, pulling their own node, merged with the
+lag by a NAND (H3); the stop path and the lag line re-centred; the tdc
+bench from saved settled states with thresholds from the latch imbalance
+(H5).
+
+Runs: the bench's CI command at typical, slow and fast on the schematic,
+outside CI, before the commit of this converter (Time-to-digital converter
+in the datasheet):
+
+- fine step 1.225, 1.725 and 0.833 ps, worst of the nominal and seed 1,
+  against 2 ps;
+- boundary DNL 1.000 LSB at every corner, against 1;
+- code jump 1 LSB at every corner, and stage spread 1.32 to 1.50 %;
+- seed 1's one-stage cal readings reach the fine line's top in one pair of
+  four at typical and three at slow at gain code 8;
+- 730 devices against 700.
+
+The three rows are met on nominal devices and seed 1. The cal window and
+the device count stay open, and ``make tdc-full`` has not been run on this
+converter.
