@@ -415,9 +415,9 @@ threshold 0.02 to 0.24 ps from where the four conversions 0.05 ps apart
 found it, and estimates from those four at two levels agreed within 41 fs
 (failure notes, Thresholds from the latch imbalance of a wide pair).
 
-The bench's own command (``--short --jobs 2``, nominal and seed 1) was run
-at each corner on the schematic netlist that signoff writes, outside CI,
-on the circuits of this commit, and printed:
+In the CI run of commit 8567ff2 (schematic, nominal and seed 1) the bench
+printed the figures below; runs of the same command outside CI on the same
+circuits gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -463,9 +463,9 @@ on the circuits of this commit, and printed:
      - 1
      - 1
    * - CPU, minutes a run (budget 20)
-     - 17.8
-     - 15.4
-     - 25.2
+     - 20.0
+     - 16.2
+     - 27.2
 
 The worst fine step and DNL are seed 1's at every corner; the nominal gives
 1.033, 1.431 and 0.763 ps and 0.712, 0.396 and 0.881 LSB. The nominal's
@@ -473,7 +473,7 @@ one-stage cal readings sit at 10 of the fine line's 11 at typical and slow,
 so seed 1's reach the top in one pair of four at typical and three at slow
 at gain code 8. Its trim still brackets 8 steps, at slow by the top rule on
 one pair at code 9, but its fine step then rests on one or two pairs. At
-fast seed 1 reads three gain codes, so the run takes 25.2 CPU minutes
+fast seed 1 reads three gain codes, so the run took 27.2 CPU minutes
 against 20. Both stand on the pending list.
 
 The bench runs with trap, ``chgtol=1e-17``, ``trtol=1`` and a 20 ps maximum
@@ -864,9 +864,10 @@ preset integrator offset against the coming correction so that only the
 loop's fast mode is excited, and lasts 40 cycles. ``locked`` and the static
 phase error come from the last 16.
 
-Figures from the CI run of commit 981f28f, with the whole ``pll_ctrl``
-co-simulated in preset mode (the CI run of commit 0929ebe gave the same
-figures, with 61.1, 54.1 and 66.5 CPU minutes):
+Figures from the CI run of commit 8567ff2, on the converter with even tap
+loads, with the whole ``pll_ctrl`` co-simulated in preset mode (the CI run
+of commit 981f28f, on the earlier converter, gave 3.02, 3.67 and 2.23 ps of
+static phase error in 45.8, 41.3 and 44.7 CPU minutes):
 
 .. list-table::
    :header-rows: 1
@@ -876,87 +877,84 @@ figures, with 61.1, 54.1 and 66.5 CPU minutes):
      - slow
      - fast
    * - coarse stage, ps
-     - 7.5984
-     - 10.5578
-     - 5.6602
+     - 8.3100
+     - 11.5068
+     - 6.2033
    * - amplifier gain at code 8
-     - 8.1895
-     - 8.3180
-     - 8.2361
+     - 8.0582
+     - 8.3381
+     - 7.9674
    * - fine LSB, ps
-     - 0.9278
-     - 1.2693
-     - 0.6873
+     - 1.0312
+     - 1.3800
+     - 0.7786
    * - fine gain, MHz a unit
      - 1.7365
      - 2.8812
      - 1.0874
    * - loop gain, LSB a unit a cycle
-     - 1.8716
-     - 2.2700
-     - 1.5823
+     - 1.6839
+     - 2.0878
+     - 1.3967
    * - alpha code (1/64)
-     - 6
-     - 5
      - 7
-   * - rho code (1/4096)
-     - 10
+     - 5
      - 8
-     - 12
-   * - bandwidth in the sampled loop, MHz
-     - 11.517
-     - 11.629
-     - 11.342
-   * - peaking in the sampled loop, dB
-     - 0.968
-     - 0.927
-     - 1.002
-   * - start error at the TDC inputs, ps
-     - 16.4401
-     - 15.9350
-     - 15.6065
-   * - preset integrator offset, fine units
-     - -0.3497
-     - -0.1595
-     - -0.5145
-   * - window mean the sampled loop predicts, ps
-     - 0.3681
-     - 0.0328
-     - 0.2503
-   * - settled from cycle
-     - 12
+   * - rho code (1/4096)
      - 11
-     - 14
+     - 9
+     - 13
+   * - bandwidth in the sampled loop, MHz
+     - 12.234
+     - 10.553
+     - 11.401
+   * - peaking in the sampled loop, dB
+     - 0.888
+     - 1.090
+     - 0.950
+   * - skew between the input paths, ps
+     - -2.2780
+     - -3.6399
+     - -1.4808
+   * - start error at the TDC inputs, ps
+     - 13.7516
+     - 13.4443
+     - 14.0446
+   * - preset integrator offset, fine units
+     - -0.2247
+     - -0.1595
+     - -0.3895
+   * - window mean the sampled loop predicts, ps
+     - 0.0186
+     - 0.0732
+     - 0.0355
    * - locked
      - 1
      - 1
      - 1
    * - static phase error, ps (at most 5)
-     - 3.0163
-     - 3.6673
-     - 2.2250
+     - 2.1402
+     - 1.5814
+     - 1.8092
    * - CPU, minutes
-     - 45.832
-     - 41.319
-     - 44.715
+     - 23.735
+     - 20.946
+     - 26.697
 
 The preset is rounded down to an eighth of a fine unit, the resolution of
-the BAND register, and the sampled loop puts that at +0.33 ps (typical) and
-+0.22 ps (fast) on the window mean, where the slow corner's preset fell on
-an eighth. In the CI run of commit e0ae37a, with sixteenths, the static
-phase error was 2.69, 3.67 and 2.02 ps.
+the BAND register. In the CI run of commit e0ae37a, with sixteenths and the
+first converter, the static phase error was 2.69, 3.67 and 2.02 ps.
 
-The loop settles to where the TDC reads zero, and that point sits 2.7 ps
-(typical), 3.7 ps (slow) and 2.0 ps (fast) late at the TDC inputs, so the
+The loop settles to where the TDC reads zero, and that point sits 2.1 ps
+(typical), 1.6 ps (slow) and 1.8 ps (fast) late at the TDC inputs, so the
 static phase error is the converter's zero offset as the loop sees it,
 untrimmed. The tdc bench puts the same converter's zero within one LSB of
 0 ps with its own drivers, and the settling run's LSB deck measures a skew of
 -2.3, -3.6 and -1.5 ps between the two input paths, which is the likely
 difference. The
-offset also slows the settling: the phase took 10 to 11 cycles, not 5, to
-enter the lock band, so the window still holds part of the slow mode. The
-settling run costs 41 to 46 CPU minutes a corner against 35 in the CI run
-of commit 981f28f, most of it in the loop deck.
+offset also slows the settling, so the window still holds part of the slow
+mode. The settling run cost 20.9 to 26.7 CPU minutes a corner in the CI
+run of commit 8567ff2, against 41 to 46 in that of commit 981f28f.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1048,14 +1046,13 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
-the bench printed it in the CI run of commit 981f28f (``signoff run -j 8`` on
-8 cores with nothing else running), against the plan's budget. The dco_noise
-bench, whose row is set at typical, took 5.7 minutes there. The CI run of
-commit 0929ebe gave more for every bench (loop 54.1 to 66.5, agreement 39.9
-to 51.3, dco 16.3 to 19.6), so these times move by about a third from run to
-run. In this CI run the dco bench is over its 15-minute budget at every
-corner, the tdc bench over 20 at fast, and the settling run over 35 at
-every corner.
+the bench printed it in the CI run of commit 8567ff2 (``signoff run -j 8`` on
+8 cores with nothing else running), against the plan's budget. Earlier CI
+runs moved by about a third from run to run. In this run the tdc bench is
+over its 20-minute budget at typical (20.02) and at fast (27.2), where seed 1
+reads three gain codes in its trim. The logic bench was not timed on its own
+in this run; a run of ``benches/logic.py`` alone took 3.1 minutes against 3
+on an earlier landing.
 
 .. list-table::
    :header-rows: 1
@@ -1067,54 +1064,53 @@ every corner.
      - fast
      - what it runs
    * - dco
-     - 15
-     - 18.3
-     - 16.3
-     - 19.8
+     - 18
+     - 6.9
+     - 6.1
+     - 7.4
      - 256 tuning points and the 4 GHz band
+   * - dco_noise
+     - 7
+     - 2.9
+     - no corner
+     - no corner
+     - noise decks, typical only
    * - tdc (``--short``)
      - 20
-     - 18.8
-     - 16.6
-     - 20.4
-     - stage, three conversions and the cal readings, nominal devices
+     - 20.0
+     - 16.2
+     - 27.2
+     - zero points, trim, boundaries and jumps, nominal and seed 1, each conversion from a saved state
    * - tda
      - 10
-     - 1.3
-     - 1.1
-     - 1.5
+     - 0.6
+     - 0.5
+     - 0.7
      - 5 codes
    * - divider
      - 10
-     - 7.2
-     - 5.7
-     - 8.4
+     - 3.8
+     - 2.6
+     - 3.8
      - counts, reloads, speed sweep
    * - clock_path
      - 10
-     - 4.7
-     - 3.5
-     - 4.3
+     - 2.1
+     - 1.8
+     - 2.3
      - switches, stopped reference, power
    * - loop
-     - 35
-     - 45.8
-     - 41.3
-     - 44.7
+     - 50
+     - 23.7
+     - 20.9
+     - 26.7
      - fit, LSB deck, 40 settling cycles
    * - agreement
-     - 40
-     - 30.0
-     - 29.1
-     - 33.2
+     - 45
+     - 16.4
+     - 15.9
+     - 20.0
      - fit, bias, line-up, ring deck, 12 whole transistor cycles
-   * - logic
-     - 3
-     - 3.1
-     - no corner
-     - no corner
-     - Icarus reset test and 14 cocotb cases (a run of ``benches/logic.py``
-       alone on this landing's logic, over its budget)
 
 Each deck's step settings were chosen against a reference run at a much
 smaller step:
@@ -1161,11 +1157,11 @@ smaller step:
      - 1 ps
      - oscillator 0.014 %, first feedback edge 0.2 ps
 
-The CI run of commit 981f28f took 4,285 s (71 minutes) on 8 cores with
-nothing else running, inside the 80 minutes the plan allows. The CI run of
-commit 0929ebe took 5,185 s (86 minutes) the same way. The settling run is
-still the longest bench and over its budget at every corner, so its deck's
-cost is the first thing to cut. The earlier CI run of commit e0ae37a took 4,570 s
+The CI run of commit 8567ff2 took 2,466 s (41 minutes) on 8 cores with
+nothing else running, a fresh clone and an empty HOME, inside the 80 minutes
+the plan aims at. The CI runs of commits 981f28f and 0929ebe took 4,285 s
+(71 minutes) and 5,185 s (86 minutes) the same way, with the tdc bench at
+86 to 105 CPU minutes a corner. The earlier CI run of commit e0ae37a took 4,570 s
 (76 minutes) on 8 cores, with ``make tdc-full``
 and ``make loop-full`` running beside it at the lowest priority. ``make
 loop-full`` locked at typical in 94.6 CPU minutes (Whole transistor loop,
