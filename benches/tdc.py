@@ -58,9 +58,9 @@ DNL_OFFSET = 0.5  # LSB either side of a boundary for its code edges
 MID_BOUNDARY = 3  # above the stage that holds zero, so about +2.5 stages
 RESOLUTION = 1 / 8  # LSB, width of a code edge's final bracket
 SIDE_WINDOW = 4  # LSB either side of a coarse boundary searched for its neighbour edges
-SEARCH_ROUNDS = 7
+SEARCH_ROUNDS = 7  # a grid round, three halvings to RESOLUTION and three to spare
 BOUNDARY_ROUNDS = 3  # conversion rounds a boundary may take to be straddled
-IMBALANCE_LEVELS = (0.3, 0.2)  # of the supply, where the latch imbalance places a threshold; the last counts  # a grid round, three halvings to RESOLUTION and three to spare
+IMBALANCE_LEVELS = (0.3, 0.2)  # of the supply, where the latch imbalance places a threshold; the last counts
 STAGE_SPAN = (1, 13)  # stages t1 to t13, whose taps feed the coarse flops and t13
 RESIDUE_PORTS = ("tdc_coarse", "res_lead", "res_lag")
 AMPLIFIED_PORTS = ("tda", "out_lead", "out_lag")
@@ -210,14 +210,20 @@ def flop_nets(cells, cell, nets, prefix, found):
     return found
 
 
-def instance_nets(cells, parent, child, names):
-    """Nets of parent that connect the named ports of its one instance of child."""
+def instance_words(cells, parent, child):
+    """Words of parent's one instance of child: its name, its pins and the cell."""
     for words in cells[parent]["body"]:
         pins = [word for word in words[1:] if "=" not in word]
         if words[0][0].lower() == "x" and pins[-1].lower() == child:
-            connected = dict(zip(cells[child]["ports"], [pin.lower() for pin in pins[:-1]]))
-            return tuple(connected[name] for name in names)
+            return [words[0], *pins]
     raise BenchError(f"{parent} holds no instance of {child}")
+
+
+def instance_nets(cells, parent, child, names):
+    """Nets of parent that connect the named ports of its one instance of child."""
+    pins = instance_words(cells, parent, child)[1:-1]
+    connected = dict(zip(cells[child]["ports"], [pin.lower() for pin in pins]))
+    return tuple(connected[name] for name in names)
 
 
 def deck_node(net, ports):
@@ -253,20 +259,15 @@ def line_taps(cells):
 
 def instance_path(cells, parent, child):
     """Lower-case instance name of parent's one instance of child."""
-    for words in cells[parent]["body"]:
-        pins = [word for word in words[1:] if "=" not in word]
-        if words[0][0].lower() == "x" and pins[-1].lower() == child:
-            return words[0].lower()
-    raise BenchError(f"{parent} holds no instance of {child}")
+    return instance_words(cells, parent, child)[0].lower()
 
 
 def coarse_flops(cells, bits):
     """(output port, instance path) of the coarse flop behind each coarse bit, in bit order."""
-    coarse = instance_path(cells, "tdc", "tdc_coarse")
+    instance = instance_words(cells, "tdc", "tdc_coarse")
+    coarse = instance[0].lower()
     ports = cells["tdc"]["ports"]
-    for words in cells["tdc"]["body"]:
-        if words[0].lower() == coarse:
-            outer = dict(zip(cells["tdc_coarse"]["ports"], [pin.lower() for pin in words[1:]]))
+    outer = dict(zip(cells["tdc_coarse"]["ports"], [pin.lower() for pin in instance[1:-1]]))
     found = {}
     for words in cells["tdc_coarse"]["body"]:
         pins = [word for word in words[1:] if "=" not in word]
@@ -390,10 +391,14 @@ def settle_deck_text(header, netlist, flat, ports, previous, raw_name, vdd):
     end = start + PERIOD - SETTLE_AHEAD
     lines = common_lines(header, netlist, flat, ports, "tdc settled state after one conversion")
     lines += source_lines([start], [stop], [logic_word(calibrate, gain, vdd)], [0.0], vdd, ramped_supply(vdd))
-    lines += ["", f".tran 1p {end:.6e} {end - SAVED_SPAN:.6e} {MAX_STEP:.3e}", ".control", "run",
-              "rusage traniter tranpoints", "set filetype=ascii", f"write {raw_name}", "echo deck done",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + saving_lines(end, raw_name)) + "\n"
+
+
+def saving_lines(end, raw_name):
+    """Transient to end that keeps only its last SAVED_SPAN, written as an ascii raw file."""
+    return ["", f".tran 1p {end:.6e} {end - SAVED_SPAN:.6e} {MAX_STEP:.3e}", ".control", "run",
+            "rusage traniter tranpoints", "set filetype=ascii", f"write {raw_name}", "echo deck done",
+            ".endc", ".end"]
 
 
 def word_deck_text(header, netlist, flat, ports, old, new, ic, raw_name, vdd):
@@ -403,10 +408,7 @@ def word_deck_text(header, netlist, flat, ports, old, new, ic, raw_name, vdd):
     lines += source_lines([WORD_SETTLE], [WORD_SETTLE], [logic_word(*old, vdd), logic_word(*new, vdd)],
                           [0.0, WORD_AT], vdd, f"Vdd vdd 0 {vdd:.6g}")
     lines += ["", "* SAVED STATE", *ic]
-    lines += ["", f".tran 1p {WORD_SETTLE:.6e} {WORD_SETTLE - SAVED_SPAN:.6e} {MAX_STEP:.3e}", ".control", "run",
-              "rusage traniter tranpoints", "set filetype=ascii", f"write {raw_name}", "echo deck done",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + saving_lines(WORD_SETTLE, raw_name)) + "\n"
 
 
 def conversion_deck_text(header, netlist, flat, ports, conversion, ic, data_name, vdd, vectors):
@@ -676,7 +678,6 @@ class Converter:
         self.folder = Path(folder)
         self.decks = 0
         self.conversions = 0
-        self.simulated = 0
         self.points = 0
         self.lock = threading.Lock()
         self.states, self.saved = {}, {}  # settled states by (previous conversion, logic word)
@@ -708,7 +709,7 @@ class Converter:
         return log
 
     def state(self, key, make):
-        """.ic lines of a settled state, made once by make(name) -> (deck text, ic source)."""
+        """.ic lines of a settled state, simulated once from the deck text that make(name) gives."""
         with self.lock:
             mine = key not in self.states
             if mine:
@@ -793,7 +794,6 @@ class Converter:
             results.append(result)
         with self.lock:
             self.conversions += len(conversions)
-            self.simulated += len(conversions)
             if timed:
                 self.history += results
         return results
@@ -1144,11 +1144,6 @@ class Transfer:
 
 
 # BOUNDARIES
-
-def boundary_inputs(threshold, lsb):
-    """Inputs around one coarse threshold, half an LSB either side for its code edges."""
-    return sorted(threshold + offset for offset in (-DNL_OFFSET * lsb, 0.0, DNL_OFFSET * lsb))
-
 
 def jump_inputs(estimate):
     """JUMP_COUNT inputs JUMP_OFFSET apart centred on a threshold's estimate, so that
@@ -1696,7 +1691,7 @@ def main():
     else:
         say("boundary_dnl_lsb not printed: a converter has no boundary DNL")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    say(f"cpu_seconds_a_conversion = {cpu / max(sum(converter.simulated for converter in converters), 1):.1f}")
+    say(f"cpu_seconds_a_conversion = {cpu / max(sum(converter.conversions for converter in converters), 1):.1f}")
     say(f"cpu_minutes = {cpu / 60:.2f}")
     if failures:
         raise BenchError("; ".join(failures))

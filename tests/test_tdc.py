@@ -378,9 +378,7 @@ def test_fine_steps_from_continuous_positions():
 
 # BOUNDARIES
 
-def test_boundary_inputs_and_jump():
-    inputs = tdc.boundary_inputs(-3.3 * PS, 1.0 * PS)
-    assert inputs == pytest.approx([-3.8 * PS, -3.3 * PS, -2.8 * PS])
+def test_jump_and_straddle():
     # the review's typical case: -5, -8, -4 at -3.40, -3.35, -3.30 ps
     assert tdc.largest_jump([(-3.35 * PS, -8), (-3.40 * PS, -5), (-3.30 * PS, -4)]) == 4
     assert tdc.largest_jump([(0.0, 3), (0.05 * PS, 4)]) == 1
