@@ -755,17 +755,20 @@ class Converter:
         self.run(text, name)
         data = spicerun.read_wrdata(self.folder / f"{name}.txt", vectors)
         when = max(edge) + VALID_AFTER
+        return self.read_code(data, when, name), edge, when, data
+
+    def read_code(self, data, when, name):
+        """(coarse, fine) from the output bits at when, none of them part way."""
         if when > data["time"][-1]:
             raise BenchError(f"{name} ended before {when:g} s")
         high = {}
-        for bit in bits:
+        for bit in self.coarse_bits + self.fine_bits:
             value = np.interp(when, data["time"], data[bit])
             if 0.2 * self.vdd < value < 0.8 * self.vdd:
                 raise BenchError(f"{name}: {bit} at {value:.3f} V when read at {when:g} s")
             high[bit] = value > self.vdd / 2
-        code = (thermometer(high[bit] for bit in self.coarse_bits),
+        return (thermometer(high[bit] for bit in self.coarse_bits),
                 thermometer(high[bit] for bit in self.fine_bits))
-        return code, edge, when, data
 
     def convert(self, conversions, after, probes=(), timed=True):
         """Code and crossing times of each conversion, read VALID_AFTER after its later edge.
@@ -1579,9 +1582,11 @@ def check_saved_states(header, netlist):
     converter.run(text, "running")
     data = spicerun.read_wrdata(converter.folder / "running.txt", bits + names)
     worst = {"residue": 0.0, "amplified": 0.0, "taps": 0.0}
+    differing = 0
     for index in range(1, len(CHECK_INPUTS)):
         start, stop = edge_times[index]
-        running = timed_conversion(CHECK_INPUTS[index], (0, 0), crossing_times(
+        code = converter.read_code(data, max(start, stop) + VALID_AFTER, "running")
+        running = timed_conversion(CHECK_INPUTS[index], code, crossing_times(
             data["time"], {node: data[node] for node in names}, converter.vdd / 2, min(start, stop),
             max(start, stop) + VALID_AFTER), (start, stop), converter.nodes)
         saved, = converter.convert([CHECK_INPUTS[index]], CHECK_INPUTS[index - 1])
@@ -1593,12 +1598,14 @@ def check_saved_states(header, netlist):
         }
         for key, value in differences.items():
             worst[key] = max(worst[key], value)
-        say(f"check {CHECK_INPUTS[index]}: saved state reads {saved.n}/{saved.m}; residue "
+        differing += (saved.n, saved.m) != code
+        say(f"check {CHECK_INPUTS[index]}: saved state reads {saved.n}/{saved.m}, running deck {code[0]}/{code[1]}; residue "
               f"{saved.residue * 1e12:.4f} against {running.residue * 1e12:.4f} ps, amplified "
               f"{saved.amplified * 1e12:.4f} against {running.amplified * 1e12:.4f} ps, taps and residue "
               f"edges within {differences['taps'] * 1e15:.1f} fs")
     for key, value in worst.items():
         say(f"saved_state_{key}_difference_fs = {value * 1e15:.2f}")
+    say(f"saved_state_codes_differing = {differing}")
     say(f"largest change of a saved node over its last {SAVED_SPAN * 1e12:.0f} ps "
           f"{converter.settle_change * 1e3:.3f} mV")
 

@@ -404,13 +404,16 @@ branch as well as after the lock point's, with the difference (review G5).
 
 The saved-state method was checked once, outside CI, by
 ``benches/tdc.py --check`` (what ``make tdc-check`` runs) at typical on the
-schematic netlist that signoff writes, nominal devices: three conversions, each started from the state after the
-one before it, against the same conversions in one running deck from a
-supply ramp. The codes were the same, and the residue differed by at most
-22.6 fs, the tap and residue edges by 21.1 fs and the amplified residue by
-169 fs (21 fs referred to the input). No saved node moved more than 0.74 mV
-over the last 50 ps of its settle deck. In the bench runs at typical and
-slow, the latch imbalance of two conversions half an LSB apart placed a
+schematic netlist that signoff writes for this converter, nominal devices:
+three conversions (-3 and +3 ps, and +20 ps in cal mode), each started from
+the state after the one before it, against the same conversions in one
+running deck from a supply ramp. The three codes were the same, and the
+residue differed by at most 13.1 fs, the tap and residue edges by 29.6 fs
+(the cal conversion; 1.7 fs for the other two) and the amplified residue by
+102 fs (13 fs referred to the input). No saved node moved more than 0.56 mV
+over the last 50 ps of its settle deck. In runs of this bench outside CI on
+the converter before commit 8567ff2 (schematic, nominal, typical and slow),
+the latch imbalance of two conversions half an LSB apart placed a
 threshold 0.02 to 0.24 ps from where the four conversions 0.05 ps apart
 found it, and estimates from those four at two levels agreed within 41 fs
 (failure notes, Thresholds from the latch imbalance of a wide pair).
