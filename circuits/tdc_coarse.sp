@@ -287,20 +287,20 @@ Nlgp lg clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
 Nlgs lg calb lgb vss nmos_rvt nfin=2 $ series select, sets the residue zero
 Nlgt lgb l8 vss vss nmos_rvt nfin=2 $ with the select, sets the residue zero
 Nlcp lgc clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
-Ncs2a lgc h3 cb2 vss nmos_rvt nfin=3 $ code 3
-Ncs2b lgc h4 cb2 vss nmos_rvt nfin=3 $ code 4
+Ncs2a lgc h3 cb2 vss nmos_rvt nfin=3 $ code 3, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
+Ncs2b lgc h4 cb2 vss nmos_rvt nfin=3 $ code 4, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
 Nct2 cb2 t10 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
 Ncp2 cb2 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs3a lgc h5 cb3 vss nmos_rvt nfin=3 $ code 5
-Ncs3b lgc h6 cb3 vss nmos_rvt nfin=3 $ code 6
+Ncs3a lgc h5 cb3 vss nmos_rvt nfin=3 $ code 5, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
+Ncs3b lgc h6 cb3 vss nmos_rvt nfin=3 $ code 6, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
 Nct3 cb3 t12 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
 Ncp3 cb3 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs4a lgc h7 cb4 vss nmos_rvt nfin=3 $ code 7
-Ncs4b lgc h8 cb4 vss nmos_rvt nfin=3 $ code 8
+Ncs4a lgc h7 cb4 vss nmos_rvt nfin=3 $ code 7, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
+Ncs4b lgc h8 cb4 vss nmos_rvt nfin=3 $ code 8, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
 Nct4 cb4 t14 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
 Ncp4 cb4 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
-Ncs5a lgc h9 cb5 vss nmos_rvt nfin=3 $ code 9
-Ncs5b lgc h10 cb5 vss nmos_rvt nfin=3 $ code 10
+Ncs5a lgc h9 cb5 vss nmos_rvt nfin=3 $ code 9, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
+Ncs5b lgc h10 cb5 vss nmos_rvt nfin=3 $ code 10, 3 fins so the cal path keeps pace with the lead (2 ran 2.15 ps slow)
 Nct5 cb5 t16 calb vss nmos_rvt nfin=4 $ as a lead branch's tap device
 Ncp5 cb5 t0 vdd vdd pmos_rvt nfin=1 $ precharges its branch node, minimum
 * Taps without a cal branch carry the same tap device with drain and source on calb,

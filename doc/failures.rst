@@ -731,8 +731,9 @@ Floating divider clock in the fitted loop
 Thresholds from the latch imbalance of a wide pair
    The tdc bench places a coarse threshold from the flop's latch imbalance
    (q minus its other half) in conversions near it, fitted as a line in the
-   input at one time after the clock. From two conversions half an LSB
-   either side, taken where the imbalance reaches 0.05 or 0.1 of the supply
+   input at one time after the clock. In runs of the bench outside CI on the
+   converter before commit 8567ff2 (schematic, nominal devices), from two
+   conversions half an LSB either side, taken where the imbalance reaches 0.05 or 0.1 of the supply
    (11 to 18 ps after the clock), the estimate was up to 0.4 ps off at
    typical, because the latch's early imbalance carries a part that does not
    depend on the input and does not regenerate. At 0.2 and 0.3 of the supply
@@ -747,13 +748,15 @@ Cal lag on the lag node itself
    The first build of the cal lag from the lead's own stack put the cal
    selects on the lag node lg and footed the tap devices on calb. In normal
    mode calb is high, and the selected cal branch, whose tap was already
-   high, fed current from calb into lg against the lag's pull-down: 0 ps
+   high, fed current from calb into lg against the lag's pull-down. In the
+   tdc bench on a scratch copy (outside CI, schematic, nominal devices) 0 ps
    read fine code 11 (7 LSB off) and every one-stage cal reading clipped at
    the top, at three corners. Fix: the cal branches pull their own node,
    precharged like lg, and a NAND merges it with lg into the lag edge.
 
 Narrow cal selects and lighter dummies
-   With 2-fin cal selects and Ncbn of 8 fins the cal path ran 2.15 ps slower
+   With 2-fin cal selects and Ncbn of 8 fins (tdc bench on a scratch copy,
+   outside CI, schematic, nominal devices) the cal path ran 2.15 ps slower
    than the lead at typical (cal zero 3.75, one-stage readings at the top,
    no trim), and the cal-device dummies, lighter than the old 6-fin gates,
    sped up the taps and moved the residue about 3.4 ps, so the zero points
@@ -763,7 +766,8 @@ Narrow cal selects and lighter dummies
    re-centre both zeros.
 
 Capacitor in place of the last tap's next stage
-   A 0.6 fF capacitor on tap 18 in place of a next stage made that stage
+   A 0.6 fF capacitor on tap 18 in place of a next stage (tdc bench on a
+   scratch copy, outside CI, schematic, nominal devices) made that stage
    4 % slow at slow and 4 % fast at fast (stage spread 4.1 and 3.8 %),
    because a capacitor does not follow gate load over the corners. Fix: a
    line-stage inverter on tap 18.
@@ -772,7 +776,8 @@ Converter over its device count, again
    Even tap loads cost 16 stand-in devices and the last-stage inverter 2,
    and the cal lag's own node 3 (precharge and NAND), against 4 saved in
    the lag line and 1 in the cal select: 730 devices against 700. Cuts tried
-   on single conversions from copies of the bench's decks all moved a zero
+   on single conversions from copies of the bench's decks (outside CI,
+   schematic, nominal devices) all moved a zero
    by more than a code at some corner: the lag line as 5 narrow and wide
    pairs (residue -4.8 ps at slow, +2.5 at fast), 5 pairs of 7 fins with
    0.8 fF on every node (+5.9 and -3.6 ps), flop stand-ins as 0.085 fF
