@@ -54,13 +54,14 @@ is measured yet. The datasheet holds the figures by corner.
 | least band overlap | at least 25 % | 30.3 % | 30.2 % | 29.4 % | bench `dco` |
 | DCO phase noise at 1 MHz, free running (estimate) | plan: -90 dBc/Hz | -79.5 dBc/Hz | | | bench `dco_noise` |
 | TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.09 | 7.84 | 8.06 | bench `tda`, signoff sim at 7611948 |
-| coarse TDC stage | plan: at most 14 ps at slow | 8.09 ps | 11.20 ps | 6.04 ps | bench `tdc`, signoff sim at fd61c90 |
-| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.03 LSB | 0.14 LSB | 0.98 LSB | bench `tdc`, signoff sim at fd61c90 |
-| TDC trim, nominal, steps a stage at code 8 | plan: about 8 | 8.00 | 8.00 | 7.75 | bench `tdc`, signoff sim at fd61c90 |
-| fine step, boundary DNL | 2 ps, 1 LSB | | no figure: seed 1 not trimmed | | bench `tdc`, signoff sim at fd61c90 |
+| coarse TDC stage | plan: at most 14 ps at slow | 8.30 ps | 11.49 ps | 6.20 ps | bench `tdc`, CI run of 8567ff2, schematic |
+| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.00 LSB | 0.09 LSB | 0.13 LSB | bench `tdc`, CI run of 8567ff2, schematic |
+| TDC trim, nominal, steps a stage at code 8 | plan: about 8 | 8.25 | 8.00 | 8.25 | bench `tdc`, CI run of 8567ff2, schematic |
+| fine step, boundary DNL, nominal and seed 1 | 2 ps, 1 LSB | 1.225 ps, 1.000 LSB | 1.725 ps, 1.000 LSB | 0.833 ps, 1.000 LSB | bench `tdc`, CI run of 8567ff2, schematic |
+| code jump at 0.05 ps, nominal | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | bench `tdc`, CI run of 8567ff2, schematic |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
 | settling run, lock | locked | locked | locked | locked | bench `loop` |
-| static phase error | at most 5 ps | 3.02 ps | 3.67 ps | 2.23 ps | bench `loop` |
+| static phase error | at most 5 ps | 2.14 ps | 1.58 ps | 1.81 ps | bench `loop`, CI run of 8567ff2, schematic |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
 | power at 4 GHz | at most 32 mW | 0.66 mW | | | bench `agreement` |
 | lock from reset, five ratios | at most 750 cycles (3 us) | 667 cycles | | | bench `logic` |
