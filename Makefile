@@ -5,6 +5,7 @@ LONG := runs/long.toml
 TDC_SEEDS ?= 20
 TDC_JOBS ?= 4
 LOOP_RUN := build/signoff/ellteeay.sim.loop/spec/loop/typical
+LOOP_CORNER ?= slow
 
 .PHONY: all build rtl synth test logic loop agreement loop-full tdc-full tdc-check plots dco-plots behavioural-plot clean
 
@@ -36,7 +37,7 @@ agreement:
 
 # Runs too long for CI (runs/long.toml), see the datasheet
 loop-full:
-	signoff sim $(LONG) loop_full --corner typical
+	signoff sim $(LONG) loop_full --corner $(LOOP_CORNER)
 
 tdc-full:
 	TDC_SEEDS=$(TDC_SEEDS) TDC_JOBS=$(TDC_JOBS) signoff sim $(LONG) tdc_full --corner slow

@@ -52,14 +52,14 @@ NOMINAL_GAIN = 8
 GAIN_WORDS = {6: "0000", 7: "0001", 8: "0010", 9: "0011", 10: "0100"}  # g3..g0, binary legs
 TRIM_PAIRS = ((3, 4), (5, 6), (7, 8), (9, 10))  # odd n gives one stage, even n zero
 ZERO_POINTS = (-3e-12, 0.0, 3e-12)
-JUMP_OFFSET = 0.05e-12  # between neighbouring inputs for the code jump, nominal devices
-JUMP_COUNT = 4
+JUMP_OFFSET = 0.05e-12  # largest gap between the two conversions either side of a boundary for its code jump
+JUMP_ROUNDS = 8  # single conversions a boundary's jump search may take
 DNL_OFFSET = 0.5  # LSB either side of a boundary for its code edges
 MID_BOUNDARY = 3  # above the stage that holds zero, so about +2.5 stages
 RESOLUTION = 1 / 8  # LSB, width of a code edge's final bracket
 SIDE_WINDOW = 4  # LSB either side of a coarse boundary searched for its neighbour edges
 SEARCH_ROUNDS = 7  # a grid round, three halvings to RESOLUTION and three to spare
-BOUNDARY_ROUNDS = 3  # conversion rounds a boundary may take to be straddled
+BOUNDARY_ROUNDS = 3  # pairs of conversions a boundary may take to be straddled
 IMBALANCE_LEVELS = (0.3, 0.2)  # of the supply, where the latch imbalance places a threshold; the last counts
 STAGE_SPAN = (1, 13)  # stages t1 to t13, whose taps feed the coarse flops and t13
 RESIDUE_PORTS = ("tdc_coarse", "res_lead", "res_lag")
@@ -684,6 +684,7 @@ class Converter:
         self.settle_change = 0.0
         self.settle_decks = 0
         self.history = []  # every counted conversion, for the flop apertures
+        self.done = {}  # every conversion by (conversion, previous, timed), so none is simulated twice
         self.stage = None
 
     @property
@@ -781,11 +782,15 @@ class Converter:
             return []
         names = self.timed_nodes() if timed else []
         extra = [probe for probe in dict.fromkeys(probes) if probe not in names]
-        with ThreadPoolExecutor(max_workers=len(conversions)) as pool:
-            done = list(pool.map(lambda conversion: self.convert_one(tuple(conversion), tuple(after),
-                                                                    names + extra), conversions))
+        keys = [(tuple(conversion), tuple(after), timed) for conversion in conversions]
+        with self.lock:
+            known = {key: self.done[key] for key in keys
+                     if key in self.done and all(probe in self.done[key].waves for probe in extra)}
+        new = list(dict.fromkeys(key for key in keys if key not in known))
+        with ThreadPoolExecutor(max_workers=max(len(new), 1)) as pool:
+            done = list(pool.map(lambda key: self.convert_one(key[0], key[1], names + extra), new))
         results = []
-        for conversion, (code, edge, when, data) in zip(conversions, done):
+        for (conversion, _, _), (code, edge, when, data) in zip(new, done):
             if not timed:
                 result = Conversion(*conversion, *code, *edge, (), None, (), None, (), ())
             else:
@@ -796,10 +801,12 @@ class Converter:
             result.waves = {name: data[name] for name in ["time", *extra]}
             results.append(result)
         with self.lock:
-            self.conversions += len(conversions)
+            self.conversions += len(results)
             if timed:
                 self.history += results
-        return results
+            self.done.update(zip(new, results))
+            known.update(zip(new, results))
+        return [known[key] for key in keys]
 
     def codes(self, conversions, after, probes=()):
         """(n, m) for each conversion, without crossing times, for the bisection."""
@@ -1148,10 +1155,45 @@ class Transfer:
 
 # BOUNDARIES
 
-def jump_inputs(estimate):
-    """JUMP_COUNT inputs JUMP_OFFSET apart centred on a threshold's estimate, so that
-    two neighbours straddle it while the estimate is within 1.5 JUMP_OFFSET."""
-    return [estimate + (index - (JUMP_COUNT - 1) / 2) * JUMP_OFFSET for index in range(JUMP_COUNT)]
+def jump_bracket(readings, flop):
+    """The nearest conversions below and above a coarse boundary, or None for a
+    side that none reads; readings are (dt, n, ...)."""
+    below = [reading for reading in readings if reading[1] <= flop]
+    above = [reading for reading in readings if reading[1] > flop]
+    return (max(below) if below else None), (min(above) if above else None)
+
+
+def next_jump_input(readings, flop, estimate, lsb, searched):
+    """The next single conversion of a boundary's jump search, or None once a
+    conversion on each side lies within JUMP_OFFSET of the other.
+
+    readings are (dt, n) of every conversion near the boundary so far, and
+    searched those of the search itself. The search converts the estimate,
+    then the input JUMP_OFFSET from it towards the other side, and so on in
+    turn with the caller's new estimate, which must come from conversions that
+    close together. An estimate outside the bracket halves it instead, and a
+    side that no conversion reads is then looked for half an LSB past the
+    nearest one.
+    """
+    low, high = jump_bracket(readings, flop)
+    if low is not None and high is not None and high[0] - low[0] <= JUMP_OFFSET + 1e-18:
+        return None
+    inside = (low is None or estimate > low[0]) and (high is None or estimate < high[0])
+    if len(searched) % 2 == 0 and inside:
+        margin = JUMP_OFFSET if low is None or high is None else min(JUMP_OFFSET, (high[0] - low[0]) / 4)
+        floor = -math.inf if low is None else low[0] + margin
+        ceiling = math.inf if high is None else high[0] - margin
+        return min(max(estimate, floor), ceiling)
+    if len(searched) % 2 == 1:
+        last, side = searched[-1]
+        towards = last + JUMP_OFFSET if side <= flop else last - JUMP_OFFSET
+        if (low is None or towards > low[0]) and (high is None or towards < high[0]):
+            return towards
+    if low is None:
+        return high[0] - DNL_OFFSET * lsb
+    if high is None:
+        return low[0] + DNL_OFFSET * lsb
+    return 0.5 * (low[0] + high[0])
 
 
 def largest_jump(readings):
@@ -1226,27 +1268,23 @@ def lock_point(gain):
     return (0.0, False, gain)
 
 
-def trim_converter(converter, label, inputs, history_probe):
+def trim_converter(converter, label, inputs):
     """Cal readings from gain code 8 towards the pair of codes that bracket 8 steps.
 
     Every reading starts from the state after a conversion at the lock point on
     the gain code that the logic holds from reset, whose lead branch no cal pair
-    uses, with the cal word set since. With history_probe the last input is also
-    converted after its own branch. Returns the chosen code, or None and the
+    uses, with the cal word set since. Returns the chosen code, or None and the
     reason when the trim cannot choose.
     """
     readings, decks, gain = {}, {}, NOMINAL_GAIN
     while gain is not None:
         conversions = [(dt, True, gain) for dt in inputs]
         cal = converter.convert(conversions, lock_point(NOMINAL_GAIN))
-        again = []
-        if history_probe and gain == NOMINAL_GAIN:
-            again = converter.convert(conversions[-1:], conversions[-1])
         if gain == NOMINAL_GAIN and converter.stage is None:
             converter.stage = tap_stage(line_stages(cal))
         codes = [(result.n, result.m) for result in cal]
         used, rejected = usable_pairs(codes, converter.top)
-        decks[gain] = (cal, used, again)
+        decks[gain] = (cal, used)
         for index, reason in rejected.items():
             pair = TRIM_PAIRS[index]
             say(f"{label}: gain code {gain}, cal pair {pair[0]}/{pair[1]} rejected, {reason}")
@@ -1346,7 +1384,7 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
     # a seed takes its own stage from its first cal conversions
     converter.stage = stage if nominal else None
     inputs = trim_inputs(stage, zero_code)
-    chosen, readings, decks, problem = trim_converter(converter, label, inputs, nominal)
+    chosen, readings, decks, problem = trim_converter(converter, label, inputs)
     if chosen is None:
         # the boundaries are still converted for their codes, at gain code 8
         say(f"{label}: trim failed, {problem}")
@@ -1400,27 +1438,49 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
             problems[flop] = f"no two conversions half an LSB apart straddle it after {BOUNDARY_ROUNDS} pairs"
 
     # JUMP CONVERSIONS
+    # The nominal converts single inputs around each threshold, the estimate
+    # first, until a conversion on each side lies within 0.05 ps of the other.
     jump_results, jump_problems = {}, dict(problems)
     if nominal:
-        for attempt in range(BOUNDARY_ROUNDS):
-            close = [flop for flop in middles if flop not in jump_results and flop not in jump_problems]
-            if not close:
-                break
-            planned = [(flop, dt) for flop in close for dt in jump_inputs(middles[flop])]
-            found = converter.convert([(dt, False, gain) for _, dt in planned], after, probes)
-            for index, flop in enumerate(close):
-                near = found[JUMP_COUNT * index:JUMP_COUNT * (index + 1)]
-                by_flop[flop] += near
-                if straddles([(result.dt, result.n) for result in near]):
-                    jump_results[flop] = near
+        searched = {flop: [] for flop in middles}
+        for attempt in range(JUMP_ROUNDS):
+            planned = []
+            for flop in middles:
+                if flop in jump_results or flop in jump_problems:
                     continue
-                try:
-                    middles[flop] = boundary_threshold(converter, label, flop, near, "jump")
-                except BenchError as error:
-                    jump_problems[flop] = str(error)
+                readings = [(result.dt, result.n) for result in by_flop[flop]]
+                if len(searched[flop]) >= 2 and len(searched[flop]) % 2 == 0:
+                    # the search's last two conversions, JUMP_OFFSET apart unless it halved the
+                    # bracket, are close enough for the latch to be linear between them
+                    try:
+                        middles[flop] = boundary_threshold(converter, label, flop, by_flop[flop][-2:], "jump")
+                    except BenchError:
+                        pass
+                dt = next_jump_input(readings, flop, middles[flop], design_lsb, searched[flop])
+                if dt is None:
+                    low, high = jump_bracket([(result.dt, result.n, index) for index, result
+                                              in enumerate(by_flop[flop])], flop)
+                    jump_results[flop] = [by_flop[flop][low[2]], by_flop[flop][high[2]]]
+                    middles[flop] = 0.5 * (low[0] + high[0])
+                else:
+                    planned.append((flop, dt))
+            if not planned:
+                break
+            found = converter.convert([(dt, False, gain) for _, dt in planned], after, probes)
+            for (flop, dt), result in zip(planned, found):
+                by_flop[flop].append(result)
+                searched[flop].append((dt, result.n))
         for flop in middles:
             if flop not in jump_results and flop not in jump_problems:
-                jump_problems[flop] = f"the conversions 0.05 ps apart read one coarse code after {BOUNDARY_ROUNDS} rounds"
+                readings = [(result.dt, result.n) for result in by_flop[flop]]
+                if next_jump_input(readings, flop, middles[flop], design_lsb, searched[flop]) is None:
+                    low, high = jump_bracket([(result.dt, result.n, index) for index, result
+                                              in enumerate(by_flop[flop])], flop)
+                    jump_results[flop] = [by_flop[flop][low[2]], by_flop[flop][high[2]]]
+                    middles[flop] = 0.5 * (low[0] + high[0])
+                else:
+                    jump_problems[flop] = (f"no conversions within {JUMP_OFFSET * 1e12:.2f} ps either side of it "
+                                           f"after {JUMP_ROUNDS} single conversions")
         located["thresholds"].update({flop: middles[flop] for flop in jump_results})
         located["done"].set()
 
@@ -1433,7 +1493,7 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
     _, (fine_aperture, fine_bracket) = converter.apertures()
     say(f"{label}: fine aperture {fine_aperture * 1e12:+.3f} ps from codes "
           f"({fine_bracket[0] * 1e12:+.3f} to {fine_bracket[1] * 1e12:+.3f} ps)")
-    for code, (cal, used, _) in sorted(decks.items()):
+    for code, (cal, used) in sorted(decks.items()):
         for index, pair in enumerate(TRIM_PAIRS):
             one, zero = cal[2 * index], cal[2 * index + 1]
             state = "used" if index in used else "rejected"
@@ -1441,7 +1501,7 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
                   f"one stage {one.n}/{one.m} at {converter.position(one, fine_aperture):+.3f}, "
                   f"zero stage {zero.n}/{zero.m} at {converter.position(zero, fine_aperture):+.3f}, "
                   f"residues {one.residue * 1e12:.3f} and {zero.residue * 1e12:.3f} ps")
-    cal, used, _ = decks[gain]
+    cal, used = decks[gain]
     spans = pair_stages(stages)
     positions = [line_position(result.fine_taps, result.fine_clock, fine_aperture) for result in cal]
     every = fine_steps_a_stage(positions, range(len(TRIM_PAIRS)))
@@ -1461,13 +1521,6 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
     elif chosen is not None:
         say(f"{label}: every pair kept at gain code {gain} has its one-stage reading at the top, so no fine step")
 
-    # BRANCH HISTORY
-    first = decks[NOMINAL_GAIN][0][-1]
-    for repeat in decks[NOMINAL_GAIN][2]:
-        say(f"{label}: residue at {repeat.dt * 1e12:+.3f} ps (cal) {first.residue * 1e12:.3f} ps after "
-              f"the lock point's branch, {repeat.residue * 1e12:.3f} ps after its own, "
-              f"difference {(repeat.residue - first.residue) * 1e12:+.3f} ps")
-
     # BOUNDARY FIGURES
     dnl, jumps, missed, missed_jump = [], [], [], []
     for flop in flops:
@@ -1476,7 +1529,7 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
             print_conversion(label, f"boundary {name}", result, converter.position(result, fine_aperture))
         if nominal:
             near = jump_results.get(flop, [])
-            say(f"{label}: boundary {name} codes 0.05 ps apart: "
+            say(f"{label}: boundary {name} codes within {JUMP_OFFSET * 1e12:.2f} ps either side: "
                   + ", ".join(f"{result.dt * 1e12:+.3f} ps reads {result.code}" for result in near))
             if near:
                 jumps.append(largest_jump([(result.dt, result.code) for result in near]))
@@ -1608,6 +1661,14 @@ def check_saved_states(header, netlist):
     say(f"saved_state_codes_differing = {differing}")
     say(f"largest change of a saved node over its last {SAVED_SPAN * 1e12:.0f} ps "
           f"{converter.settle_change * 1e3:.3f} mV")
+    # BRANCH HISTORY
+    # The bench converts every input after the lock point's branch (G5); the
+    # last check input, a cal conversion, is also converted after its own.
+    last = CHECK_INPUTS[-1]
+    (first,), (repeat,) = converter.convert([last], lock_point(NOMINAL_GAIN)), converter.convert([last], last)
+    say(f"residue at {last[0] * 1e12:+.3f} ps (cal) {first.residue * 1e12:.3f} ps after the lock point's "
+        f"branch, {repeat.residue * 1e12:.3f} ps after its own")
+    say(f"branch_history_residue_difference_fs = {(repeat.residue - first.residue) * 1e15:+.1f}")
 
 
 # MAIN

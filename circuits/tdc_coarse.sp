@@ -282,7 +282,7 @@ Nrln res_lead ld vss vss nmos_rvt nfin=6 $ drives the amplifier input, 24 fins o
 * high, so no cal branch conducts and lgc stays precharged. A select on lg itself
 * let the high-tap branch pull lg up against the residue lag.
 Ncbp calb cal vdd vdd pmos_rvt nfin=2 $ static
-Ncbn calb cal vss vss nmos_rvt nfin=9 $ foot of the selected cal branch, with the 3-fin selects puts the cal zero at the lead's timing
+Ncbn calb cal vss vss nmos_rvt nfin=12 $ foot of the selected cal branch: with the 3-fin selects the zero-stage reading is fine code 1 at every corner (9 fins read 1.5 to 2)
 Nlgp lg clk vdd vdd pmos_rvt nfin=2 $ precharges like the lead node
 Nlgs lg calb lgb vss nmos_rvt nfin=2 $ series select, sets the residue zero
 Nlgt lgb l8 vss vss nmos_rvt nfin=2 $ with the select, sets the residue zero

@@ -393,14 +393,20 @@ fine position besides its code. For each converter the bench:
   the larger imbalance first reaches 0.2 of the supply; a seed starts from
   the nominal's thresholds and takes up to three such pairs until one
   straddles the boundary, and the DNL comes from the conversions around it;
-- for the nominal only, converts four inputs 0.05 ps apart centred on that
-  estimate, and again around a new estimate from them if they read one
-  coarse code (``boundary_jump_lsb``).
+- for the nominal only, converts single inputs around each threshold until
+  two conversions at most 0.05 ps apart read the two coarse codes: the
+  estimate first, then the input 0.05 ps from it towards the other side,
+  then a new estimate from the latch imbalance of those two, and so on,
+  halving the bracket where an estimate falls outside it; the code step
+  between the last two is ``boundary_jump_lsb``, and their midpoint is the
+  threshold that the DNL uses and that the seeds start from. A conversion
+  already made from the same state is not simulated again.
 
 It also prints every stage of the start line and their largest distance
-from the mean (``tap_stage_spread_pct``), and one residue read after its own
-branch as well as after the lock point's, with the difference (review G5).
-``--bisect`` runs the earlier search by bisection.
+from the mean (``tap_stage_spread_pct``). ``--bisect`` runs the earlier
+search by bisection. The check mode below also converts its cal input
+after its own branch as well as after the lock point's and prints the
+difference (review G5); the CI bench no longer does.
 
 The saved-state method was checked once, outside CI, by
 ``benches/tdc.py --check`` (what ``make tdc-check`` runs) at typical on the

@@ -785,3 +785,28 @@ Converter over its device count, again
    pair shorter (clock 1.6 ps early at slow against 0.1 ps at fast).
    Narrowed stages of the same inverter type follow the start line over the
    corners, while capacitors and mixed widths do not.
+
+Trim readings at the fine line's top under mismatch
+   Seed 1's one-stage cal readings reach the top (code 11) at gain code 8
+   in three pairs of four at typical and at slow, and seed 2's in three at
+   typical and in every pair at slow. Each pair's span, the one-stage
+   minus the zero-stage residue, was split at slow (the bench's eight cal
+   conversions at gain code 8 run from copies of its decks on a scratch
+   copy, outside CI, schematic, nominal and seeds 1 and 2) into the line
+   stage between the two lead taps, the difference of the two lead
+   branches' delays from tap to res_lead, and the difference of the cal
+   lag's delay from its tap to res_lag, since the two readings share one
+   cal tap but not one select. For the nominal the span is the stage plus
+   0.2 to 0.6 ps. For the seeds the stage moved by at most 0.3 ps, while
+   the lead branches differed by -0.3 to +2.2 ps and the cal selects by
+   -2.0 to +0.6 ps, so the spans ran from 10.1 to 14.2 ps over stages of
+   11.4 to 12.0 ps, 7.0 to 9.9 fine steps. With the zero-stage readings at
+   2 to 4 (a seed's amplifier offset adds a code or two), a 9.9-step pair
+   reaches 11 wherever the cal zero sits, and a lower cal zero puts the
+   nominal's zero-stage readings at fast (1 and 2) on the floor. The fine
+   line reads 0 to 11, so a pair fits only while its zero-stage reading is
+   at least 1 and its span plus that reading at most 10. Under mismatch an
+   8-step window then needs about 13 codes, or lead branches and cal
+   selects about four times as wide to halve the spread of the spans. Not
+   fixed: either moves every zero of the converter and its device count
+   (H4), and a wider fine line also widens the logic's fine port.

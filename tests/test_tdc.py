@@ -388,13 +388,61 @@ def test_jump_and_straddle():
         tdc.largest_jump([(0.0, 3)])
 
 
-def test_jump_inputs_straddle_an_estimate_off_by_less_than_one_and_a_half_steps():
-    inputs = tdc.jump_inputs(-3.2 * PS)
-    assert len(inputs) == tdc.JUMP_COUNT
-    assert np.diff(inputs) == pytest.approx([tdc.JUMP_OFFSET] * (tdc.JUMP_COUNT - 1))
-    assert np.mean(inputs) == pytest.approx(-3.2 * PS)
-    for true in (-3.27 * PS, -3.2 * PS, -3.13 * PS):
-        assert tdc.straddles([(dt, 5 if dt < true else 6) for dt in inputs])
+def search_jump(true, estimate, readings, lsb=0.8 * PS, flop=5, better=None):
+    """Runs the jump search against a boundary at true; returns the conversions it made.
+    better, if given, is the estimate that a pair of the search's conversions gives."""
+    readings, searched = list(readings), []
+    for _ in range(tdc.JUMP_ROUNDS):
+        if better is not None and searched and len(searched) % 2 == 0:
+            estimate = better
+        dt = tdc.next_jump_input(readings, flop, estimate, lsb, searched)
+        if dt is None:
+            return searched
+        reading = (dt, flop if dt < true else flop + 1)
+        readings.append(reading)
+        searched.append(reading)
+    raise AssertionError("the search did not end")
+
+
+def test_jump_search_takes_two_conversions_from_a_close_estimate():
+    pair = [(-3.6 * PS, 5), (-2.8 * PS, 6)]
+    searched = search_jump(-3.18 * PS, -3.20 * PS, pair)
+    assert len(searched) == 2
+    low, high = tdc.jump_bracket(pair + searched, 5)
+    assert 0 < high[0] - low[0] <= tdc.JUMP_OFFSET + 1e-18
+    assert low[0] < -3.18 * PS < high[0]
+
+
+def test_jump_search_ends_within_the_offset_from_a_far_estimate():
+    # the fast corner's case: the estimate 0.46 ps from the boundary
+    pair = [(-3.9 * PS, 5), (-3.1 * PS, 5)]
+    searched = search_jump(-3.08 * PS, -3.54 * PS, pair)
+    low, high = tdc.jump_bracket(pair + searched, 5)
+    assert high[0] - low[0] <= tdc.JUMP_OFFSET + 1e-18
+    assert low[0] < -3.08 * PS < high[0]
+    assert len(searched) <= 6
+
+
+def test_jump_search_takes_four_conversions_with_a_close_second_estimate():
+    pair = [(-3.9 * PS, 5), (-2.7 * PS, 6)]
+    searched = search_jump(-3.08 * PS, -3.54 * PS, pair, better=-3.06 * PS)
+    assert len(searched) == 4
+    low, high = tdc.jump_bracket(pair + searched, 5)
+    assert low[0] < -3.08 * PS < high[0] and high[0] - low[0] <= tdc.JUMP_OFFSET + 1e-18
+
+
+def test_jump_search_from_a_pair_on_one_side_follows_the_new_estimate():
+    # the fast corner's boundary 5|6: the half-LSB pair read coarse 5 twice
+    pair = [(-4.770 * PS, 5), (-3.995 * PS, 5)]
+    searched = search_jump(-3.087 * PS, -3.549 * PS, pair, lsb=0.764 * PS, better=-3.083 * PS)
+    assert len(searched) == 4
+    low, high = tdc.jump_bracket(pair + searched, 5)
+    assert low[0] < -3.087 * PS < high[0] and high[0] - low[0] <= tdc.JUMP_OFFSET + 1e-18
+
+
+def test_jump_search_needs_nothing_once_the_sides_are_close():
+    assert tdc.next_jump_input([(0.0, 5), (0.04 * PS, 6)], 5, 0.02 * PS, 0.8 * PS, []) is None
+    assert tdc.jump_bracket([(0.0, 5), (0.1 * PS, 5)], 5) == ((0.1 * PS, 5), None)
 
 
 def latch(dt, threshold, common=0.0):
