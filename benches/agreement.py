@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop at N = 16, started in lock with a reference step, or its settling run."""
 import argparse
+import math
 import os
 import re
 import resource
@@ -464,6 +465,24 @@ def record(folder, vdd, first_edge, cycles):
     return reference, errors, decoded, fine_counts
 
 
+def codes_off_trend(errors, decoded, window):
+    """Largest distance, in LSB, of a decoded code in the last window cycles from
+    the least-squares line of code against phase over those cycles, and its cycle.
+
+    The phase moves in a sawtooth in lock, so neighbours in time are no trend;
+    neighbours in phase are. A code that the converter misreads near a
+    boundary sits off that line by a coarse step's worth.
+    """
+    phase = np.asarray(errors, dtype=float)[-window:]
+    codes = np.asarray(decoded, dtype=float)[-window:]
+    if codes.size < window or np.ptp(phase) <= 0:
+        raise measure.MeasurementError(f"no trend of code against phase over the last {window} cycles")
+    slope, offset = np.polyfit(phase, codes, 1)
+    distance = np.abs(codes - (offset + slope * phase))
+    worst = int(np.argmax(distance))
+    return float(distance[worst]), len(decoded) - window + worst, 1.0 / slope if slope else math.inf
+
+
 def write_table(folder, reference, errors, decoded, fine_counts):
     print("cycle  phase (ps)  decoded (LSB)  fine count")
     with open(Path(folder) / "cycles.csv", "w") as out:
@@ -577,6 +596,9 @@ def main():
         locked, static = measure.settling(errors, decoded, WINDOW, LOCK_BAND)
         print(f"locked = {int(locked and errors_counted == 0)}")
         print(f"static_phase_error_ps = {abs(static) * 1e12:.4f}")
+        off, cycle, lsb = codes_off_trend(errors, decoded, WINDOW)
+        print(f"largest distance of a code from the line of code against phase over the last {WINDOW} cycles: "
+              f"{off:.2f} LSB at cycle {cycle}, the line's slope {lsb * 1e12:.3f} ps a code")
     else:
         sign_ok, shrink_ok = step_response(errors, decoded, fine_counts, STEP_CYCLE, STEP)
         print(f"step read as {decoded[STEP_CYCLE]} LSB, phase {errors[STEP_CYCLE] * 1e12:.2f} ps at the step "

@@ -41,9 +41,12 @@ Blocks and ports
    * - sa_flop
      - vdd vss clk d db q
      - 13
+   * - sa_flop_regen
+     - vdd vss clk ckd d db q
+     - 15
    * - tdc_coarse
      - vdd vss start stop cal q[11:0] res_lead res_lag
-     - 422 with its 12 flops
+     - 438 with its 12 flops
    * - tda
      - vdd vss in_lead in_lag g[3:0] out_lead out_lag
      - 86
@@ -52,7 +55,7 @@ Blocks and ports
      - 206 with its 11 flops
    * - tdc
      - vdd vss start stop cal g[3:0] qc[11:0] qf[10:0]
-     - 714 (assembly)
+     - 730 (assembly)
    * - clk_mux
      - vdd vss clk_dco clk_ref sel lor rst_n out
      - 148
@@ -408,25 +411,29 @@ search by bisection. The check mode below also converts its cal input
 after its own branch as well as after the lock point's and prints the
 difference (review G5); the CI bench no longer does.
 
-The saved-state method was checked once, outside CI, by
-``benches/tdc.py --check`` (what ``make tdc-check`` runs) at typical on the
-schematic netlist that signoff writes for this converter, nominal devices:
+The saved-state method was checked, outside CI, by ``benches/tdc.py
+--check`` (what ``make tdc-check`` runs) at typical on the schematic netlist
+that signoff writes for the circuits of commit be475dc, nominal devices:
 three conversions (-3 and +3 ps, and +20 ps in cal mode), each started from
 the state after the one before it, against the same conversions in one
 running deck from a supply ramp. The three codes were the same, and the
-residue differed by at most 13.1 fs, the tap and residue edges by 29.6 fs
-(the cal conversion; 1.7 fs for the other two) and the amplified residue by
-102 fs (13 fs referred to the input). No saved node moved more than 0.56 mV
-over the last 50 ps of its settle deck. In runs of this bench outside CI on
+residue differed by at most 14.0 fs, the tap and residue edges by 28.0 fs
+(the cal conversion; 1.5 fs for the other two) and the amplified residue by
+89 fs (11 fs referred to the input). No saved node moved more than 0.57 mV
+over the last 50 ps of its settle deck. The same run converted the cal
+input again after its own branch: its residue read -0.350 ps against
+-0.504 ps after the lock point's branch, 154 fs apart, about 0.15 of a fine
+step (review G5). In runs of this bench outside CI on
 the converter before commit 8567ff2 (schematic, nominal, typical and slow),
 the latch imbalance of two conversions half an LSB apart placed a
 threshold 0.02 to 0.24 ps from where the four conversions 0.05 ps apart
 found it, and estimates from those four at two levels agreed within 41 fs
 (failure notes, Thresholds from the latch imbalance of a wide pair).
 
-In the CI run of commit 8567ff2 (schematic, nominal and seed 1) the bench
-printed the figures below; runs of the same command outside CI on the same
-circuits gave the same figures.
+The figures below are from the bench's CI command (``--short --jobs 2``)
+run outside CI at typical, slow and fast on the circuits and bench of
+commit be475dc (schematic, nominal and seed 1, three corners side by side
+with the settling run of ``make loop-full`` beside them).
 
 .. list-table::
    :header-rows: 1
@@ -443,60 +450,86 @@ circuits gave the same figures.
      - 8.303
      - 11.494
      - 6.199
-   * - stage spread over t1 to t18, % (at most 3)
-     - 1.45
-     - 1.32
-     - 1.50
+   * - stage spread over t1 to t18, nominal, % (at most 3)
+     - 1.38
+     - 1.33
+     - 1.54
    * - largest code error at -3, 0, +3 ps, LSB (at most 1)
      - 0.000
      - 0.088
      - 0.128
    * - nominal cal zero and one-stage codes at gain code 8
-     - 1.75 and 10.0
-     - 2.0 and 10.0
-     - 1.5 and 9.75
+     - 1.0 and 9.0
+     - 1.0 and 9.0
+     - 1.0 and 9.0
    * - trim code, nominal and seed 1
-     - 8 and 8
-     - 8 and 8
      - 8 and 7
+     - 8 and 8
+     - 8 and 8
    * - fine step, ps, worst converter (at most 2)
-     - 1.225
-     - 1.725
-     - 0.833
+     - 1.135
+     - 1.633
+     - 0.776
    * - boundary DNL, LSB, worst converter (at most 1)
      - 1.000
      - 1.000
      - 1.000
-   * - code jump at 0.05 ps, LSB, nominal (at most 1)
+   * - code jump within 0.05 ps, LSB, nominal (at most 1)
+     - 0
      - 1
      - 1
-     - 1
+   * - conversions and settle decks, nominal and seed 1
+     - 19 + 2, 21 + 4
+     - 24 + 2, 13 + 2
+     - 23 + 2, 13 + 2
    * - CPU, minutes a run (budget 20)
-     - 20.0
-     - 16.2
-     - 27.2
+     - 13.7
+     - 10.2
+     - 13.7
 
 The worst fine step and DNL are seed 1's at every corner; the nominal gives
-1.033, 1.431 and 0.763 ps and 0.712, 0.396 and 0.881 LSB. The nominal's
-one-stage cal readings sit at 10 of the fine line's 11 at typical and slow,
-so seed 1's reach the top in one pair of four at typical and three at slow
-at gain code 8. Its trim still brackets 8 steps, at slow by the top rule on
-one pair at code 9, but its fine step then rests on one or two pairs. At
-fast seed 1 reads three gain codes, so the run took 27.2 CPU minutes
-against 20. Both stand on the pending list.
+1.048, 1.453 and 0.776 ps and 0.767, 0.511 and 0.884 LSB. With the cal foot
+at 12 fins the nominal's zero-stage readings are fine code 1 and its
+one-stage readings 9 in every pair at every corner, so its first reading at
+gain code 8 is 8.000 steps a stage and the trim ends there; this and the
+jump search took the bench from 20.0, 16.2 and 27.2 CPU minutes (CI run of
+commit 8567ff2) to the figures above. Seed 1's one-stage readings still
+reach the fine line's top: at slow in pairs 3/4 and 9/10 at its trim code
+8, kept by the top rule, so its fine step rests on two pairs; at typical in
+pair 3/4 at gain code 8, read before the trim moved to code 7, where no
+reading is clipped; at fast in none. The failure notes (Trim readings at
+the fine line's top under mismatch) give the cause: the lead branches and
+cal selects of a pair differ by up to 2 ps under mismatch, and the fine
+line's 12 codes leave no room for it. Seed 1's stage spread, with its
+mismatch, is 3.50, 3.63 and 3.15 %.
 
 The bench runs with trap, ``chgtol=1e-17``, ``trtol=1`` and a 20 ps maximum
 step, with 2 ps corners only during the settle deck's 100 ps supply ramp
 and no grid source. A conversion from a saved state costs about 1,500 time
-points and 17 to 22 CPU seconds, against about 2,300 points and 60 to 70 s
-for a conversion in a running deck with its falling edge.
+points and 17 to 23 CPU seconds, against about 2,300 points and 60 to 70 s
+for a conversion in a running deck with its falling edge. Looser steps were
+tried on copies of three conversion decks of the CI run of 8567ff2 (fast
+and slow, nominal): ``trtol=2`` or ``reltol=2e-3`` saved about 20 % and
+``trtol=3`` 30 % of the CPU time, but moved the fine clock against the fine
+taps by up to 68, 90 and 168 fs, past the 30 fs that the saved-state
+method is held to, so the settings stay.
 
-``make tdc-full`` runs the same method with 20 seeds at the slow corner. It
-has not been run on this converter. Its last run, on the converter of commit
-870e799, could not trim 3 of 5 seeds and found the transfer a whole stage
-low within 0.3 ps of the boundary 6|7 (the failure G1 removes), so it gave
-no fine step or boundary DNL (attempt records, TDC fine step and boundary
-DNL after trim).
+``make tdc-full`` runs the same method with 20 seeds at the slow corner.
+Run once on the circuits and bench of commit be475dc (``TDC_JOBS=6``, 21
+minutes on 8 cores beside the settling run, 120.9 CPU minutes, schematic),
+it trimmed the nominal and 15 of the 20 seeds (13 at gain code 8, one at 7,
+one at 10). Seeds 7 and 14 read the fine line's top in every pair at code
+8, seed 2 in three pairs at codes 8 and 9 and in all four at 10, and seeds
+18 and 20 the floor in every pair at code 8, so those five have no trim,
+fine step or DNL, and the bench printed neither row. Over the nominal and
+the 15 trimmed seeds the worst fine step is 1.740 ps (seed 16) and the worst
+boundary DNL 3.0 LSB (seed 8 at gain code 10, whose code falls from -2 to
+-3 across the boundary 5|6); seeds 5 and 15 give 2.0 LSB at 6|7 and the
+other 13 converters 1.0 or less. A seed's lead branches and cal selects
+move its zero-stage readings by one to two codes (failure notes, Trim
+readings at the fine line's top under mismatch). Both rows are therefore met
+on the nominal and seed 1 in CI but not over 20 seeds (attempt records, TDC
+fine step and boundary DNL after trim, attempt 7).
 
 Logic
 -----
@@ -1051,17 +1084,35 @@ and locked, with a window mean of -2.31 ps (static phase error 2.31 ps),
 0.656 mW and 94.6 CPU minutes, most of it taken while CI ran beside it at
 the lowest priority.
 
+Run at slow (``make loop-full``, ``LOOP_CORNER=slow``, 40 cycles, on the
+circuits of commit 8770c38, whose normal-mode converter is that of be475dc:
+the wider cal foot conducts only in cal mode), it started 13.6 ps late,
+crossed zero at cycle 5, counted 16 oscillator and output edges in every
+cycle and locked, with a window mean of -2.37 ps (static phase error
+2.37 ps), 0.477 mW and 41.6 CPU minutes. Over its last 16 cycles the phase
+ran in a sawtooth from -3.69 to -1.05 ps and the decoded codes from 1 to 3;
+every code lies within 0.41 LSB of the least-squares line of code against
+phase over those cycles (1.40 ps a code), so none sits more than 1 LSB off
+its neighbours' trend. That figure was computed from the run's
+``cycles.csv`` with ``codes_off_trend`` of ``benches/agreement.py``, which
+the settling mode now prints and which was added after the run. The run of
+37a039b at slow, on the converter before the regenerating flops, read -4,
+-2 and 0 among readings of 2 and 4 (design review G1).
+
 Runs and CPU time
 -----------------
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
 the bench printed it in the CI run of commit 8567ff2 (``signoff run -j 8`` on
 8 cores with nothing else running), against the plan's budget. Earlier CI
-runs moved by about a third from run to run. In this run the tdc bench is
-over its 20-minute budget at typical (20.02) and at fast (27.2), where seed 1
-reads three gain codes in its trim. The logic bench was not timed on its own
-in this run; a run of ``benches/logic.py`` alone took 3.1 minutes against 3
-on an earlier landing.
+runs moved by about a third from run to run. The tdc row is from the runs
+of the bench's CI command outside CI on commit be475dc, three corners side
+by side; in the CI run of 8567ff2 it took 20.0, 16.2 and 27.2 minutes, over
+its budget at typical and fast, where the nominal's jump needed a second
+round of four conversions at each boundary and both converters read two
+gain codes. The logic bench was not timed on its own in this run; a run of
+``benches/logic.py`` alone took 3.1 minutes against 3 on an earlier
+landing.
 
 .. list-table::
    :header-rows: 1
@@ -1086,10 +1137,11 @@ on an earlier landing.
      - noise decks, typical only
    * - tdc (``--short``)
      - 20
-     - 20.0
-     - 16.2
-     - 27.2
-     - zero points, trim, boundaries and jumps, nominal and seed 1, each conversion from a saved state
+     - 13.7
+     - 10.2
+     - 13.7
+     - zero points, trim, boundaries and jumps, nominal and seed 1, each conversion from a saved state;
+       run outside CI on commit be475dc (Time-to-digital converter)
    * - tda
      - 10
      - 0.6
@@ -1175,8 +1227,9 @@ the plan aims at. The CI runs of commits 981f28f and 0929ebe took 4,285 s
 and ``make loop-full`` running beside it at the lowest priority. ``make
 loop-full`` locked at typical in 94.6 CPU minutes (Whole transistor loop,
 above).
-``make tdc-full`` was run once with nominal devices and 5 seeds at the slow
-corner, not with 20 (Time-to-digital converter, above).
+``make tdc-full`` was run once with 20 seeds at the slow corner on the
+circuits of commit be475dc; five seeds could not be trimmed
+(Time-to-digital converter, above).
 
 Not measured yet
 ----------------
@@ -1189,6 +1242,7 @@ Not measured yet
   jitter is not.
 - The four logic bench cases that fail (Logic, Logic bench).
 - The mux bench with the co-simulated loss-of-reference detector.
-- Mismatch on any block but the TDC bench's seeds, which have not run.
+- Mismatch on any block but the TDC, whose seeds run in the tdc bench and
+  in ``make tdc-full``.
 - The crossings (slow and cold, fast and hot at 0.665 V, passives against
   transistors) and the margin table with doubled wire loads.

@@ -441,16 +441,23 @@ calibration and model work and stand on the pending list until then.
      - major
      - Dummies that load a tap exactly as the cal device does in normal
        mode (failure notes, Lead late on the taps with a cal branch).
-     - tdc bench: boundary_jump_lsb from four inputs 0.05 ps apart at the two
-       boundaries beside zero, three corners
+     - tdc bench: boundary_jump_lsb from the two conversions at most 0.05 ps
+       apart either side of each of the two boundaries beside zero, three
+       corners
    * - H3
      - At slow the cal zero sits about 0.24 stage up, so a seed's one-stage
        readings reach the fine line's top at gain code 9.
      - major
      - The cal lag built from the lead's own stack, footed on calb, on its
        own node merged with the lag by a NAND (failure notes, Cal lag on
-       the lag node itself). The trim keeps a pair whose one-stage reading is at the top over a zero-stage
-       reading in range while top minus zero is above 8 (logic and bench).
+       the lag node itself), with a 12-fin foot that puts the nominal's
+       zero-stage readings at fine code 1 at every corner. The trim keeps a
+       pair whose one-stage reading is at the top over a zero-stage reading
+       in range while top minus zero is above 8 (logic and bench). Not met
+       for every seed: a pair's lead branches and cal selects differ by up
+       to 2 ps under mismatch, so seed 1 still reads the top in two pairs at
+       slow (failure notes, Trim readings at the fine line's top under
+       mismatch).
      - tdc bench: every pair's readings for the nominal and seed 1, three
        corners; make tdc-full; logic bench case gain_trim_clipped
    * - H4
@@ -467,6 +474,7 @@ calibration and model work and stand on the pending list until then.
      - Each conversion runs in a deck of its own from node voltages saved
        after a chosen previous conversion, and stops 1.3 ns after its
        later edge. Thresholds are placed from the coarse flop's latch
-       imbalance instead of bisection.
+       imbalance instead of bisection, and each jump by single conversions
+       from that estimate.
      - tdc bench: CPU minutes a corner (datasheet); the saved states
        checked once against one running deck (``make tdc-check``)

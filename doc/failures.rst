@@ -801,12 +801,17 @@ Trim readings at the fine line's top under mismatch
    the lead branches differed by -0.3 to +2.2 ps and the cal selects by
    -2.0 to +0.6 ps, so the spans ran from 10.1 to 14.2 ps over stages of
    11.4 to 12.0 ps, 7.0 to 9.9 fine steps. With the zero-stage readings at
-   2 to 4 (a seed's amplifier offset adds a code or two), a 9.9-step pair
-   reaches 11 wherever the cal zero sits, and a lower cal zero puts the
-   nominal's zero-stage readings at fast (1 and 2) on the floor. The fine
-   line reads 0 to 11, so a pair fits only while its zero-stage reading is
-   at least 1 and its span plus that reading at most 10. Under mismatch an
-   8-step window then needs about 13 codes, or lead branches and cal
-   selects about four times as wide to halve the spread of the spans. Not
-   fixed: either moves every zero of the converter and its device count
-   (H4), and a wider fine line also widens the logic's fine port.
+   2 to 4 (the same branches and the amplifier's offset move a seed by a
+   code or two), a 9.9-step pair reaches 11 wherever the cal zero sits.
+   The fine line reads 0 to 11, so a pair fits only while its zero-stage
+   reading is at least 1 and its span plus that reading at most 10.
+   Fixed in part: a cal foot of 12 fins in place of 9 puts the nominal's
+   readings at 1 and 9 in every pair at every corner, and seed 1 then reads
+   the top in two pairs at slow and in none at fast. Over 20 seeds at slow
+   (``make tdc-full`` on commit be475dc) five seeds still could not be
+   trimmed: three read the top in every pair at their last gain code and
+   two the floor in every pair at code 8. Under mismatch an 8-step window needs about 14 codes, or lead
+   branches and cal selects about four times as wide to halve the spread.
+   Either moves every zero of the converter and its device count (H4), and
+   a wider fine line also widens the logic's fine port, so neither was done
+   here.

@@ -338,3 +338,17 @@ def test_record_of_a_short_run_fails(tmp_path):
     record_files(tmp_path, [0.0, 0.0], [0, 0], [28, 28])
     with pytest.raises(measure.MeasurementError):
         agreement.record(tmp_path, 0.7, 5.5e-9, 4)
+
+
+def test_codes_off_trend_finds_a_code_off_the_phase_line():
+    # a sawtooth in lock: 1.4 ps a code, one code read a coarse step low
+    phase = np.array([-1.5, -2.1, -2.7, -3.2, -1.1, -1.6, -2.1, -2.7, -3.2, -3.7, -1.5, -2.1, -2.6, -3.1, -3.6, -1.4,
+                      -1.9, -2.4]) * 1e-12
+    codes = np.round(4 + phase / 1.4e-12)
+    off, cycle, lsb = agreement.codes_off_trend(phase, codes, 16)
+    assert off < 0.6 and lsb == pytest.approx(1.4e-12, rel=0.2)
+    codes[12] -= 8
+    off, cycle, _ = agreement.codes_off_trend(phase, codes, 16)
+    assert cycle == 12 and off > 6
+    with pytest.raises(measure.MeasurementError):
+        agreement.codes_off_trend(np.zeros(16), codes[:16], 16)

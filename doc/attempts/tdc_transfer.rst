@@ -150,3 +150,41 @@ in the datasheet):
 The three rows are met on nominal devices and seed 1. The cal window and
 the device count stay open, and ``make tdc-full`` has not been run on this
 converter.
+
+Attempt 7: the cal zero at one code, and make tdc-full on this converter
+------------------------------------------------------------------------
+
+Change (commit be475dc): the cal branches' foot widened from 9 to 12 fins,
+which puts the nominal's zero-stage readings at fine code 1 and its
+one-stage readings at 9 in every pair at every corner (design review H3);
+the bench finds each boundary's jump by single conversions from the latch
+imbalance estimate and converts no input twice.
+
+Runs, schematic, on the circuits and bench of be475dc:
+
+- The bench's CI command at typical, slow and fast, outside CI: fine step
+  1.135, 1.633 and 0.776 ps and boundary DNL 1.000 LSB at every corner,
+  worst of the nominal and seed 1; seed 1's one-stage readings at the top
+  in two pairs of four at slow (kept by the top rule), none at fast, and at
+  typical one at gain code 8 before its trim moved to code 7; 13.7, 10.2
+  and 13.7 CPU minutes.
+- ``make tdc-full`` (20 seeds at slow, ``TDC_JOBS=6``, 21 minutes on 8
+  cores beside the settling run, 120.9 CPU minutes): 15 of 20 seeds
+  trimmed, 13 of them at code 8, one at 7 and one at 10. Five could not be
+  trimmed: every pair of seeds 7 and 14 read the fine line's top at gain
+  code 8, seed 2 three pairs at codes 8 and 9 and all four at 10, and every
+  pair of seeds 18 and 20 read the floor at code 8.
+  Over the nominal and the 15 trimmed seeds the worst fine step is 1.740 ps
+  (seed 16) and the worst boundary DNL 3.0 LSB (seed 8, at gain code 10,
+  whose code falls from -2 to -3 across the boundary 5|6), with 2.0 LSB for
+  seeds 5 and 15 at 6|7 and 1.0 or less for the other 13 converters.
+
+The failure notes (Trim readings at the fine line's top under mismatch)
+split the pair spans of seeds 1 and 2 at slow: the lead branches and cal
+selects of a pair differ by up to 2 ps, and the same branches set each
+seed's zero-stage reading, which here moves the whole seed by one to two
+codes, to the floor or to the top. The rows stay open: both are met on the
+nominal and seed 1 in CI, but not over 20 seeds. The next step is lead
+branches and cal selects wide enough to match (about four times the fins
+to halve the spread), with the stop path and lag re-centred, or a fine line
+of about 14 codes.

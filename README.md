@@ -56,9 +56,9 @@ is measured yet. The datasheet holds the figures by corner.
 | TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.09 | 7.84 | 8.06 | bench `tda`, signoff sim at 7611948 |
 | coarse TDC stage | plan: at most 14 ps at slow | 8.30 ps | 11.49 ps | 6.20 ps | bench `tdc`, CI run of 8567ff2, schematic |
 | TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.00 LSB | 0.09 LSB | 0.13 LSB | bench `tdc`, CI run of 8567ff2, schematic |
-| TDC trim, nominal, steps a stage at code 8 | plan: about 8 | 8.25 | 8.00 | 8.25 | bench `tdc`, CI run of 8567ff2, schematic |
-| fine step, boundary DNL, nominal and seed 1 | 2 ps, 1 LSB | 1.225 ps, 1.000 LSB | 1.725 ps, 1.000 LSB | 0.833 ps, 1.000 LSB | bench `tdc`, CI run of 8567ff2, schematic |
-| code jump at 0.05 ps, nominal | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | bench `tdc`, CI run of 8567ff2, schematic |
+| TDC trim, nominal, steps a stage at code 8 | plan: about 8 | 8.00 | 8.00 | 8.00 | bench `tdc`, its CI command run outside CI at be475dc, schematic |
+| fine step, boundary DNL, nominal and seed 1 | 2 ps, 1 LSB | 1.135 ps, 1.000 LSB | 1.633 ps, 1.000 LSB | 0.776 ps, 1.000 LSB | bench `tdc`, its CI command run outside CI at be475dc, schematic |
+| code jump within 0.05 ps, nominal | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | bench `tdc`, its CI command run outside CI at be475dc, schematic |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
 | settling run, lock | locked | locked | locked | locked | bench `loop` |
 | static phase error | at most 5 ps | 2.14 ps | 1.58 ps | 1.81 ps | bench `loop`, CI run of 8567ff2, schematic |
@@ -75,10 +75,12 @@ co-simulated logic, with the oscillator and dividers behavioural and fitted
 at each corner. The whole transistor run starts in lock and lasts 12 cycles.
 The TDC bench runs the nominal converter and one mismatch seed at every
 corner in CI, trimming each as the logic does and taking the fine step and
-boundary DNL from the crossing times of a few conversions. Before the CI run
-of commit b3f21c0, the slow corner's seed could not be trimmed (every
-one-stage reading at the fine line's top at gain code 9), so the two rows
-stay open (datasheet, Time-to-digital converter).
+boundary DNL from the crossing times of a few conversions. Both rows are met
+on those two converters, but `make tdc-full` (20 seeds at slow, commit
+be475dc) could not trim five seeds, whose cal readings reached the fine
+line's top or floor in every pair, and found a boundary DNL of up to 3 LSB
+on three others, so the converter's mismatch stands in `signoff/pending`
+(datasheet, Time-to-digital converter).
 
 The logic starts up, searches every band, trims the amplifier, sets the
 gains of every ratio and locks in 667 reference cycles with the typical
@@ -110,9 +112,11 @@ close the loop around the plant model, about 2.5 CPU minutes.
 sign-off, `signoff run -j $(nproc) signoff/ellteeay.toml`.
 
 `make agreement` runs the whole transistor loop started in lock at typical.
-`make loop-full` runs the whole transistor settling run and `make tdc-full`
-the TDC trim and transfer over 20 mismatch seeds at the slow corner. The last
-two take from over an hour to about 20 CPU hours, and neither is part of CI.
+`make loop-full` runs the whole transistor settling run at the slow corner
+(`LOOP_CORNER=typical` or `fast` for the others) and `make tdc-full` the TDC
+trim and transfer over 20 mismatch seeds at the slow corner; `make
+tdc-check` checks the TDC bench's saved states against one running deck.
+Each takes from about 40 minutes to two CPU hours, and none is part of CI.
 `make dco-plots` writes the oscillator's tuning curve and phase noise by
 source at typical into `doc/img/`.
 
