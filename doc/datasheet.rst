@@ -433,7 +433,8 @@ found it, and estimates from those four at two levels agreed within 41 fs
 The figures below are from the bench's CI command (``--short --jobs 2``)
 run outside CI at typical, slow and fast on the circuits and bench of
 commit be475dc (schematic, nominal and seed 1, three corners side by side
-with the settling run of ``make loop-full`` beside them).
+with the settling run of ``make loop-full`` beside them). The CI run of
+commit 23a7b94 printed the same figures at 16.9, 12.6 and 16.7 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1103,11 +1104,12 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's CPU time a corner, single-threaded ngspice, as
-the bench printed it in the CI run of commit 8567ff2 (``signoff run -j 8`` on
+the bench printed it in the CI run of commit 23a7b94 (``signoff run -j 8`` on
 8 cores with nothing else running), against the plan's budget. Earlier CI
-runs moved by about a third from run to run. The tdc row is from the runs
-of the bench's CI command outside CI on commit be475dc, three corners side
-by side; in the CI run of 8567ff2 it took 20.0, 16.2 and 27.2 minutes, over
+runs moved by about a third from run to run, and a bench run beside seven
+others costs more CPU than alone: the tdc bench's 16.9, 12.6 and 16.7
+minutes here were 13.7, 10.2 and 13.7 outside CI with three corners side by
+side. In the CI run of 8567ff2 it took 20.0, 16.2 and 27.2 minutes, over
 its budget at typical and fast, where the nominal's jump needed a second
 round of four conversions at each boundary and both converters read two
 gain codes. The logic bench was not timed on its own in this run; a run of
@@ -1125,52 +1127,51 @@ landing.
      - what it runs
    * - dco
      - 18
-     - 6.9
-     - 6.1
-     - 7.4
+     - 7.5
+     - 6.4
+     - 8.1
      - 256 tuning points and the 4 GHz band
    * - dco_noise
      - 7
-     - 2.9
+     - 3.7
      - no corner
      - no corner
      - noise decks, typical only
    * - tdc (``--short``)
      - 20
-     - 13.7
-     - 10.2
-     - 13.7
-     - zero points, trim, boundaries and jumps, nominal and seed 1, each conversion from a saved state;
-       run outside CI on commit be475dc (Time-to-digital converter)
+     - 16.9
+     - 12.6
+     - 16.7
+     - zero points, trim, boundaries and jumps, nominal and seed 1, each conversion from a saved state
    * - tda
      - 10
-     - 0.6
+     - 0.8
      - 0.5
      - 0.7
      - 5 codes
    * - divider
      - 10
-     - 3.8
-     - 2.6
-     - 3.8
+     - 3.4
+     - 2.5
+     - 4.4
      - counts, reloads, speed sweep
    * - clock_path
      - 10
-     - 2.1
-     - 1.8
      - 2.3
+     - 2.4
+     - 3.0
      - switches, stopped reference, power
    * - loop
      - 50
-     - 23.7
-     - 20.9
-     - 26.7
+     - 26.4
+     - 23.3
+     - 30.8
      - fit, LSB deck, 40 settling cycles
    * - agreement
      - 45
-     - 16.4
-     - 15.9
-     - 20.0
+     - 17.9
+     - 17.6
+     - 22.8
      - fit, bias, line-up, ring deck, 12 whole transistor cycles
 
 Each deck's step settings were chosen against a reference run at a much
@@ -1218,9 +1219,10 @@ smaller step:
      - 1 ps
      - oscillator 0.014 %, first feedback edge 0.2 ps
 
-The CI run of commit 8567ff2 took 2,466 s (41 minutes) on 8 cores with
+The CI run of commit 23a7b94 took 2,668 s (44 minutes) on 8 cores with
 nothing else running, a fresh clone and an empty HOME, inside the 80 minutes
-the plan aims at. The CI runs of commits 981f28f and 0929ebe took 4,285 s
+the plan aims at; that of commit 8567ff2 took 2,466 s (41 minutes) the same
+way. The CI runs of commits 981f28f and 0929ebe took 4,285 s
 (71 minutes) and 5,185 s (86 minutes) the same way, with the tdc bench at
 86 to 105 CPU minutes a corner. The earlier CI run of commit e0ae37a took 4,570 s
 (76 minutes) on 8 cores, with ``make tdc-full``

@@ -39,9 +39,9 @@ started in a preset mode written through its registers.
 ## Results
 
 Every figure below comes from the CI run of commit 981f28f, by the bench
-named beside it, except the amplifier and converter rows, which name their
-own run. The loop and whole transistor rows are therefore of the converter
-before commit b3f21c0. The circuit figures are schematic simulations (ngspice,
+named beside it, except the rows that name their own run. The loop and
+whole transistor rows without a run of their own are therefore of the
+converter before commit b3f21c0. The circuit figures are schematic simulations (ngspice,
 BSIM-CMG, single wire loads), and nothing is extracted. The logic figures
 come from the logic bench, which runs the RTL in Icarus around the loop
 model's plant at the typical corner table. No row of the loop model itself
@@ -54,14 +54,14 @@ is measured yet. The datasheet holds the figures by corner.
 | least band overlap | at least 25 % | 30.3 % | 30.2 % | 29.4 % | bench `dco` |
 | DCO phase noise at 1 MHz, free running (estimate) | plan: -90 dBc/Hz | -79.5 dBc/Hz | | | bench `dco_noise` |
 | TDA gain at code 8 | plan: codes 6 to 10 bracket 8 | 8.09 | 7.84 | 8.06 | bench `tda`, signoff sim at 7611948 |
-| coarse TDC stage | plan: at most 14 ps at slow | 8.30 ps | 11.49 ps | 6.20 ps | bench `tdc`, CI run of 8567ff2, schematic |
-| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.00 LSB | 0.09 LSB | 0.13 LSB | bench `tdc`, CI run of 8567ff2, schematic |
-| TDC trim, nominal, steps a stage at code 8 | plan: about 8 | 8.00 | 8.00 | 8.00 | bench `tdc`, its CI command run outside CI at be475dc, schematic |
-| fine step, boundary DNL, nominal and seed 1 | 2 ps, 1 LSB | 1.135 ps, 1.000 LSB | 1.633 ps, 1.000 LSB | 0.776 ps, 1.000 LSB | bench `tdc`, its CI command run outside CI at be475dc, schematic |
-| code jump within 0.05 ps, nominal | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | bench `tdc`, its CI command run outside CI at be475dc, schematic |
+| coarse TDC stage | plan: at most 14 ps at slow | 8.30 ps | 11.49 ps | 6.20 ps | bench `tdc`, CI run of 23a7b94, schematic |
+| TDC code error at -3, 0, +3 ps | at most 1 LSB | 0.00 LSB | 0.09 LSB | 0.13 LSB | bench `tdc`, CI run of 23a7b94, schematic |
+| TDC trim, nominal, steps a stage at code 8 | plan: about 8 | 8.00 | 8.00 | 8.00 | bench `tdc`, CI run of 23a7b94, schematic |
+| fine step, boundary DNL, nominal and seed 1 | 2 ps, 1 LSB | 1.135 ps, 1.000 LSB | 1.633 ps, 1.000 LSB | 0.776 ps, 1.000 LSB | bench `tdc`, CI run of 23a7b94, schematic |
+| code jump within 0.05 ps, nominal | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | bench `tdc`, CI run of 23a7b94, schematic |
 | shortest clock phase, mux and driver alone | 80 ps (the mux row) | 94.9 ps | 94.4 ps | 95.1 ps | bench `clock_path` |
 | settling run, lock | locked | locked | locked | locked | bench `loop` |
-| static phase error | at most 5 ps | 2.14 ps | 1.58 ps | 1.81 ps | bench `loop`, CI run of 8567ff2, schematic |
+| static phase error | at most 5 ps | 2.14 ps | 1.58 ps | 1.81 ps | bench `loop`, CI run of 23a7b94, schematic |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
 | power at 4 GHz | at most 32 mW | 0.66 mW | | | bench `agreement` |
 | lock from reset, five ratios | at most 750 cycles (3 us) | 667 cycles | | | bench `logic` |
