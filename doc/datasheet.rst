@@ -1109,7 +1109,12 @@ the bench printed it in the CI run of commit 23a7b94 (``signoff run -j 8`` on
 runs moved by about a third from run to run, and a bench run beside seven
 others costs more CPU than alone: the tdc bench's 16.9, 12.6 and 16.7
 minutes here were 13.7, 10.2 and 13.7 outside CI with three corners side by
-side. In the CI run of 8567ff2 it took 20.0, 16.2 and 27.2 minutes, over
+side, and 20.8, 15.4 and 20.7 in the CI run of commit 673522b, which ran
+the same decks (same codes and figures) and took 2,992 s. There the dco,
+dco_noise, tdc, loop and agreement benches cost 9 to 24 % more than in the
+table and the short divider, clock_path and tda benches from 16 % less to
+55 % more, and the tdc bench passed its 20 minutes at typical and fast by
+0.8 and 0.7. In the CI run of 8567ff2 it took 20.0, 16.2 and 27.2 minutes, over
 its budget at typical and fast, where the nominal's jump needed a second
 round of four conversions at each boundary and both converters read two
 gain codes. The logic bench was not timed on its own in this run; a run of
