@@ -1163,15 +1163,6 @@ def jump_bracket(readings, flop):
     return (max(below) if below else None), (min(above) if above else None)
 
 
-def closed_bracket(results, flop):
-    """The conversions either side of a coarse boundary once they lie within
-    JUMP_OFFSET of each other, or None; results are Conversions."""
-    low, high = jump_bracket([(result.dt, result.n, index) for index, result in enumerate(results)], flop)
-    if low is None or high is None or high[0] - low[0] > JUMP_OFFSET + 1e-18:
-        return None
-    return results[low[2]], results[high[2]]
-
-
 def next_jump_input(readings, flop, estimate, lsb, searched):
     """The next single conversion of a boundary's jump search, or None once a
     conversion on each side lies within JUMP_OFFSET of the other.
@@ -1455,7 +1446,7 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
         for attempt in range(JUMP_ROUNDS):
             planned = []
             for flop in middles:
-                if flop in jump_problems or closed_bracket(by_flop[flop], flop) is not None:
+                if flop in jump_results or flop in jump_problems:
                     continue
                 readings = [(result.dt, result.n) for result in by_flop[flop]]
                 if len(searched[flop]) >= 2 and len(searched[flop]) % 2 == 0:
@@ -1466,7 +1457,12 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
                     except BenchError:
                         pass
                 dt = next_jump_input(readings, flop, middles[flop], design_lsb, searched[flop])
-                if dt is not None:
+                if dt is None:
+                    low, high = jump_bracket([(result.dt, result.n, index) for index, result
+                                              in enumerate(by_flop[flop])], flop)
+                    jump_results[flop] = [by_flop[flop][low[2]], by_flop[flop][high[2]]]
+                    middles[flop] = 0.5 * (low[0] + high[0])
+                else:
                     planned.append((flop, dt))
             if not planned:
                 break
@@ -1475,15 +1471,16 @@ def measure_converter(converter, label, stage, zero_code, nominal, located):
                 by_flop[flop].append(result)
                 searched[flop].append((dt, result.n))
         for flop in middles:
-            if flop in jump_problems:
-                continue
-            pair = closed_bracket(by_flop[flop], flop)
-            if pair is None:
-                jump_problems[flop] = (f"no conversions within {JUMP_OFFSET * 1e12:.2f} ps either side of it "
-                                       f"after {JUMP_ROUNDS} single conversions")
-                continue
-            jump_results[flop] = list(pair)
-            middles[flop] = 0.5 * (pair[0].dt + pair[1].dt)
+            if flop not in jump_results and flop not in jump_problems:
+                readings = [(result.dt, result.n) for result in by_flop[flop]]
+                if next_jump_input(readings, flop, middles[flop], design_lsb, searched[flop]) is None:
+                    low, high = jump_bracket([(result.dt, result.n, index) for index, result
+                                              in enumerate(by_flop[flop])], flop)
+                    jump_results[flop] = [by_flop[flop][low[2]], by_flop[flop][high[2]]]
+                    middles[flop] = 0.5 * (low[0] + high[0])
+                else:
+                    jump_problems[flop] = (f"no conversions within {JUMP_OFFSET * 1e12:.2f} ps either side of it "
+                                           f"after {JUMP_ROUNDS} single conversions")
         located["thresholds"].update({flop: middles[flop] for flop in jump_results})
         located["done"].set()
 
