@@ -700,6 +700,9 @@ plant model, not a transistor run).
    * - ACQUIRE (3)
      - the restart leaves the feedback a divider start delay late, so the
        first two cycles run one band up (at code 127, the word a band up);
+       the 21 to 24 cycles hold with the divider restart fixed at 100 ps,
+       and with the restart delay that the running ring gives, start-up
+       fails in cal_fail at every corner table;
        then the geared PI loop on the wide-range phase until lock_detect
        locks; where the phase gives only its side, the proportional path
        gives a fixed 10 units and the integrator holds for 6 cycles and then

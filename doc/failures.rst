@@ -212,6 +212,21 @@ fmax readout
    GHz wide (6.24 against 8.45 GHz for the same divider). Fix: the divider is
    judged clock by clock from its state bits.
 
+Divider restart on the running ring (open)
+   At the end of each ratio's band search the sequencer restarts the
+   divider alone, with the ring running and div2 free. The counter's first
+   clock waits for div2's next edge, so the first feedback edge comes 150
+   to 736 ps after the release at typical (197 to 774 at slow, 91 to 673 at
+   fast), two DCO periods of spread at 3 GHz (divider, div2 and pll_core's
+   reset and ratio inverters, the running ring at about 3 GHz, M = 6,
+   releases at 8 phases over two periods, schematic runs on copies). With
+   the one enable of pll_core, each ring restart also restarts the bias,
+   and the first ring edge comes 12.7 ns after the enable at typical (8.8
+   ns at slow, coarse 64). The loop model had assumed a fixed 100 ps for
+   both. With the measured delays in the plant, start-up ends in cal_fail
+   at all eight ring phases at every corner table (logic bench case
+   start_up_ring_phases).
+
 Sources on gates
    A source wired straight to a gate stalled runs. Fix: every bench source
    has 100 ohm (clocks) or 1 kohm (controls) and pad capacitance.

@@ -16,7 +16,7 @@ NUMBERS = {
     "least_fine_range_steps", "largest_coarse_step_pct", "supply_sensitivity",
     "temperature_up_ppm", "temperature_down_ppm", "bias_settle_ns", "bias_start_error_pct",
     "phase_noise_dbc", "ring_thermal_dbc", "ring_flicker_dbc", "bias_noise_dbc", "flicker_corner_khz",
-    "divider_delay_ps", "divider_start_delay_ps",
+    "divider_delay_ps", "restart_delay_ps", "restart_periods", "release_delay_ps", "ring_start_bias_ns",
     "stage_ps", "tdc_gain", "fine_lsb_ps", "zero_stages", "tdc_offset_ps", "tdc_valid_ps", "tdc_window_ps",
 }
 LISTS = {
@@ -27,7 +27,8 @@ LISTS = {
 POSITIVE = {
     "supply_v", "lowest_frequency_ghz", "highest_frequency_ghz", "fine_unit_mhz", "fine_unit_fit_mhz",
     "least_fine_range_steps", "largest_coarse_step_pct", "bias_settle_ns", "flicker_corner_khz",
-    "divider_delay_ps", "stage_ps", "tdc_gain", "fine_lsb_ps", "zero_stages", "tdc_valid_ps",
+    "divider_delay_ps", "restart_delay_ps", "release_delay_ps", "ring_start_bias_ns",
+    "stage_ps", "tdc_gain", "fine_lsb_ps", "zero_stages", "tdc_valid_ps",
     "tdc_window_ps", "band_at_4ghz", "coarse_taps", "fine_taps",
 }
 

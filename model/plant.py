@@ -51,7 +51,10 @@ class Segment:
     codes: dict
     multiplier: float                   # supply and temperature
     bias_from: float                    # bias_en rise, inf while low
-    run_from: float                     # enable plus start delay, inf while stopped
+    run_from: float                     # first counter clock, inf while stopped
+    ring_phase: float                   # DCO periods, whole at each rising edge into div2
+    ring_time: float                    # the ring phase holds until then
+    ring_hz: float                      # 0 while the ring is parked
 
 
 class Plant:
@@ -64,11 +67,23 @@ class Plant:
     conversion may look past the last edge the bench has advanced to.
     """
 
-    def __init__(self, params, seed=1, noise=1.0, tdc_jitter_s=0.0, law=None):
+    def __init__(self, params, seed=1, noise=1.0, tdc_jitter_s=0.0, law=None, ring_phase=0.0,
+                 div2_reset=False, shared_enable=True):
         self.params = params
         self.law = law or dco.FrequencyLaw(params)
         self.divider_delay = params["divider_delay_ps"] * 1e-12
-        self.start_delay = params["divider_start_delay_ps"] * 1e-12
+        self.restart_delay = params["restart_delay_ps"] * 1e-12
+        self.restart_periods = params["restart_periods"]
+        self.release_delay = params["release_delay_ps"] * 1e-12
+        self.ring_start_bias = params["ring_start_bias_ns"] * 1e-9
+
+        # pll_core as built: whether div2 takes the divider reset and whether
+        # one enable serves the bias and the ring. ring_phase (0 to 1 of a div2
+        # cycle) stands for the ring's phase at a divider release, which no
+        # model of the search holds to a fraction of a period.
+        self.div2_reset = div2_reset
+        self.shared_enable = shared_enable
+        self.ring_offset = 2 * ring_phase
         self.bias_settle = params["bias_settle_ns"] * 1e-9
         self.bias_error = params["bias_start_error_pct"] / 100
         self.wrap_skew_s = 0.0
@@ -83,7 +98,7 @@ class Plant:
         self.multiplier = 1.0
         codes = dict(RESET_CODES)
         self.segments = [Segment(0.0, RESET_PHASE, 0.0, 0.0, math.inf, 0, codes["m"], codes["m"], True, codes,
-                                 1.0, math.inf, math.inf)]
+                                 1.0, math.inf, math.inf, 0.0, 0.0, 0.0)]
         self.starts = [0.0]
 
     # INPUTS
@@ -106,16 +121,29 @@ class Plant:
         phase = self._phase(before, time_s)
         cycle_start, cycle_modulus = self._cycle(before, phase)
 
+        bias_on = merged["dco_en"] if self.shared_enable else merged["bias_en"]
+        bias_was_on = before.codes["dco_en"] if self.shared_enable else before.codes["bias_en"]
         bias_from = before.bias_from
-        if merged["bias_en"] and not before.codes["bias_en"]:
+        if bias_on and not bias_was_on:
             bias_from = time_s
-        elif not merged["bias_en"]:
+        elif not bias_on:
             bias_from = math.inf
         reset = not merged["div_rst_n"]
-        dco_on = bool(merged["dco_en"] and merged["bias_en"])
+        dco_on = bool(merged["dco_en"] and bias_on)
         running = dco_on and not reset
-        run_from = before.run_from if math.isfinite(before.run_from) else time_s + self.start_delay
-        if not running:
+        frequency = self._frequency(merged, 1.0) if dco_on else 0.0
+        ring_phase, ring_time = self._ring(before, time_s), time_s
+        if dco_on and (before.ring_hz == 0 or time_s < before.ring_time):
+            if before.ring_hz == 0:
+                ring_phase, ring_time = math.floor(ring_phase) + 1, self._first_edge(time_s, bias_from, frequency)
+            else:
+                ring_phase, ring_time = before.ring_phase, before.ring_time
+        ring_hz = frequency
+        if math.isfinite(before.run_from) and running:
+            run_from = before.run_from
+        elif running:
+            run_from = self._first_clock(time_s, ring_phase, ring_time, frequency, before.ring_hz == 0)
+        else:
             run_from = math.inf
         if reset:
             phase, cycle_start, cycle_modulus = RESET_PHASE, 0, merged["m"]
@@ -126,20 +154,19 @@ class Plant:
         # restart from the phase in hand, split where the bias settles
         self._truncate(time_s)
         base = Segment(time_s, phase, 0.0, 0.0, max(time_s, run_from), cycle_start, cycle_modulus, merged["m"], reset,
-                       merged, self.multiplier, bias_from, run_from)
+                       merged, self.multiplier, bias_from, run_from, ring_phase, ring_time, ring_hz)
         settled = bias_from + self.bias_settle
         if dco_on and time_s < settled:
-            frequency = self._frequency(merged, 1 + self.bias_error)
-            first = replace(base, dco_hz=frequency, rate=frequency / 2 if running else 0.0)
+            slow = self._frequency(merged, 1 + self.bias_error)
+            first = replace(base, dco_hz=slow, rate=slow / 2 if running else 0.0, ring_hz=slow)
             self._append(first)
             settled_phase = self._phase(first, settled)
             start, modulus = self._cycle(first, settled_phase)
-            frequency = self._frequency(merged, 1.0)
             self._append(replace(first, start=settled, phase=settled_phase, dco_hz=frequency,
                                  rate=frequency / 2 if running else 0.0, running_from=max(settled, run_from),
-                                 cycle_start=start, cycle_modulus=modulus))
+                                 cycle_start=start, cycle_modulus=modulus, ring_phase=self._ring(first, settled),
+                                 ring_time=max(settled, ring_time), ring_hz=frequency))
         else:
-            frequency = self._frequency(merged, 1.0) if dco_on else 0.0
             self._append(replace(base, dco_hz=frequency, rate=frequency / 2 if running else 0.0))
 
     def drift(self, supply_frac, temp_c=None, time_s=None):
@@ -228,6 +255,42 @@ class Plant:
     def frequency(self, time_s):
         """DCO frequency in Hz at time_s, noise aside."""
         return self._segment(time_s).dco_hz
+
+    # RESTARTS
+
+    def _ring(self, segment, time_s):
+        """Ring phase in DCO periods at time_s."""
+        if segment.ring_hz == 0 or time_s <= segment.ring_time:
+            return segment.ring_phase
+        return segment.ring_phase + segment.ring_hz * (time_s - segment.ring_time)
+
+    def _first_edge(self, time_s, bias_from, frequency):
+        """First rising edge into div2 after the ring leaves its parked state at time_s.
+
+        The restart delay is measured from the enable to clk_div, so the
+        divider's own delay comes off. A bias that started less than its own
+        start time ago holds the ring until then.
+        """
+        edge = time_s + self.restart_delay + self.restart_periods / frequency - self.divider_delay
+        return max(edge, bias_from + self.ring_start_bias)
+
+    def _first_clock(self, time_s, ring_phase, ring_time, frequency, restarted):
+        """First counter clock once the divider and the ring both run from time_s.
+
+        A div2 that takes the divider reset passes the first ring edge after
+        its release; one that runs free passes every second edge, on the side
+        that its own state gives.
+        """
+        step = 1 if self.div2_reset else 2
+        if restarted:
+            ready = ring_time
+            offset = 0.0 if self.div2_reset else math.floor(self.ring_offset)
+        else:
+            ready = time_s + self.release_delay - self.divider_delay
+            offset = self.ring_offset
+        phase = ring_phase + frequency * max(ready - ring_time, 0.0) + offset
+        whole = math.ceil(phase / step - 1e-9) * step
+        return ring_time + (whole - offset - ring_phase) / frequency
 
     # SEGMENTS
 

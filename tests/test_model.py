@@ -197,11 +197,56 @@ def test_plant_period_at_the_4ghz_codes(typical):
     assert np.allclose(np.diff(edges), 12 / 4e9, atol=1e-15)
 
 
-def test_first_feedback_edge_after_a_restart(typical):
-    model = running_plant(typical, 91, 24, 8, restart=400e-9)
-    first = rising(model.advance(400e-9, 410e-9))[0]
-    expected = 400e-9 + 100e-12 + 41.4e-12         # the first counter clock takes 10000
-    assert first == pytest.approx(expected, abs=1e-15)
+def restarted_plant(params, ring_phase=0.0, div2_reset=True, shared_enable=False):
+    """Ring and divider stopped at 400 ns and released together at 404 ns, bias left on."""
+    model = plant.Plant(params, seed=1, noise=0.0, ring_phase=ring_phase, div2_reset=div2_reset,
+                        shared_enable=shared_enable)
+    model.apply(0.0, {"bias_en": 1, "dco_en": 1, "div_rst_n": 1, "coarse": 91, "fine_count": 24, "m": 8})
+    model.apply(400e-9, {"dco_en": 0, "div_rst_n": 0})
+    model.apply(404e-9, {"dco_en": 1, "div_rst_n": 1})
+    return model
+
+
+def first_rise_after(model, time_s):
+    return rising(model.advance(time_s, time_s + 20e-9))[0] - time_s
+
+
+def test_restart_of_ring_and_divider_takes_the_measured_delay(typical):
+    model = restarted_plant(typical)
+    expected = typical["restart_delay_ps"] * 1e-12 + typical["restart_periods"] / 4e9
+    assert first_rise_after(model, 404e-9) == pytest.approx(expected, abs=1e-15)
+    later = rising(model.advance(404e-9, 420e-9))
+    assert np.allclose(np.diff(later), 16 / 4e9, atol=1e-15)
+
+
+def test_restart_of_a_parked_ring_ignores_the_ring_phase(typical):
+    delays = {first_rise_after(restarted_plant(typical, phase / 8), 404e-9) for phase in range(8)}
+    assert max(delays) - min(delays) < 1e-15
+
+
+@pytest.mark.parametrize("div2_reset, span", [(True, 1), (False, 2)])
+def test_divider_release_on_a_running_ring_waits_for_a_clock(typical, div2_reset, span):
+    period = 1 / 4e9
+    delays = []
+    for phase in range(8):
+        model = plant.Plant(typical, seed=1, noise=0.0, ring_phase=phase / 8, div2_reset=div2_reset,
+                            shared_enable=False)
+        model.apply(0.0, {"bias_en": 1, "dco_en": 1, "div_rst_n": 1, "coarse": 91, "fine_count": 24, "m": 8})
+        model.apply(400e-9, {"div_rst_n": 0})
+        model.apply(404e-9, {"div_rst_n": 1})
+        delays.append(first_rise_after(model, 404e-9))
+    least = typical["release_delay_ps"] * 1e-12
+    assert min(delays) >= least - 1e-15
+    assert max(delays) < least + span * period
+    assert max(delays) - min(delays) > 0.6 * span * period       # the phases spread over the clock's period
+
+
+def test_shared_enable_holds_the_ring_for_the_bias(typical):
+    params = dict(typical, restart_delay_ps=400.0, ring_start_bias_ns=12.0)
+    model = restarted_plant(params, shared_enable=True)
+    assert first_rise_after(model, 404e-9) >= 12e-9
+    separate = restarted_plant(params)
+    assert first_rise_after(separate, 404e-9) < 1e-9
 
 
 def test_bias_settling_slows_the_oscillator(typical):

@@ -22,6 +22,7 @@ CASES = (
     "start_up_across_plants",
     "gain_trim",
     "gain_trim_clipped",
+    "start_up_ring_phases",
 )
 
 # Johnson sequences of the divider, s0 first in each string

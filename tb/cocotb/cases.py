@@ -27,12 +27,12 @@ STATE_NAMES = ("idle", "bias", "search", "acquire", "trim", "ramp", "handover", 
 
 # PLANT
 
-def make_plant(seed=1, noise=0.0, fine_unit_scale=1.0, corner="typical", **figures):
+def make_plant(seed=1, noise=0.0, fine_unit_scale=1.0, corner="typical", ring_phase=0.0, **figures):
     """Plant from a corner table, with the fine unit scaled and any table figure replaced."""
     params = parameters.load(corner)
     params.update(figures)
     params["fine_unit_mhz"] *= fine_unit_scale
-    return plant_model.Plant(params, seed=seed, noise=noise)
+    return plant_model.Plant(params, seed=seed, noise=noise, ring_phase=ring_phase)
 
 
 def target_hz(select):
@@ -685,3 +685,26 @@ async def gain_trim(dut, case):
 @bench_case
 async def gain_trim_clipped(dut, case):
     await trim_plant(dut, case, *CLIPPED_TRIM_PLANT)
+
+
+# 15 START-UP AT EVERY RING PHASE
+
+# A divider that restarts on a running ring takes its first clock from
+# wherever the ring happens to be, so each corner table starts up at eight
+# ring phases spread over one div2 cycle.
+RING_PHASES = 8
+
+
+@bench_case
+async def start_up_ring_phases(dut, case):
+    for corner in ("typical", "slow", "fast"):
+        results = []
+        for index in range(RING_PHASES):
+            label = f"{corner} table, ring phase {index}/{RING_PHASES}"
+            bench = await begin(dut, make_plant(corner=corner, ring_phase=index / RING_PHASES))
+            cycles = await start_up(bench, case, label=label)
+            failed = any(record["cal_fail"] for record in bench.records)
+            case.check(not failed, f"{label}: cal_fail raised")
+            results.append("cal_fail" if failed else str(cycles))
+            await bench.close()
+        case.detail(f"{corner} table, start-up cycles at each ring phase: {', '.join(results)}")

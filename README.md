@@ -84,7 +84,9 @@ on three others, so the converter's mismatch stands in `signoff/pending`
 
 The logic starts up, searches every band, trims the amplifier, sets the
 gains of every ratio and locks in 667 reference cycles with the typical
-plant, and with the slow and fast corner tables in 700 and 728, and relocks
+plant, and with the slow and fast corner tables in 700 and 728, with the
+divider restart fixed at 100 ps; with the restart delay that the running ring
+gives, start-up fails in cal_fail at every corner table. It relocks
 after every change of N. Three of its fourteen cases fail and are listed in
 `signoff/pending`: a plant with N = 12 at band 0, one with the fine unit 0.8
 times typical, and one with it 5.5 times typical each end start-up in
