@@ -249,14 +249,15 @@ def initial_conditions(vdd, bias, vbp_start=None):
     given, replaces the bias point's vbp (see start_vbp).
     """
     high, low = f"{vdd:.4g}", "0"
-    nodes = {"vdd": high, "en": high, "sel": high, "lor": low, "mux_rst_n": high, "div_rst_n": high,
-             "rst_n": low, "freeze": high}
+    nodes = {"vdd": high, "bias_en": high, "dco_en": high, "sel": high, "lor": low, "mux_rst_n": high,
+             "div_rst_n": high, "rst_n": low, "freeze": high}
 
     # CONTROL AND CODE BUFFERS
-    for name, level in (("en", 1), ("sel", 1), ("lor", 0), ("mux_rst_n", 1), ("div_rst_n", 1), ("cal", 0)):
+    for name, level in (("bias_en", 1), ("dco_en", 1), ("sel", 1), ("lor", 0), ("mux_rst_n", 1), ("div_rst_n", 1),
+                        ("cal", 0)):
         nodes[f"xcore.{name}_b"] = low if level else high
-    nodes.update({"xcore.en_core": high, "xcore.sel_core": high, "xcore.lor_core": low,
-                  "xcore.mux_rst": high, "xcore.div_rst": high, "xcore.cal_core": low})
+    nodes.update({"xcore.bias_en_core": high, "xcore.dco_en_core": high, "xcore.sel_core": high,
+                  "xcore.lor_core": low, "xcore.mux_rst": high, "xcore.div_rst": high, "xcore.cal_core": low})
     for bit in range(4):
         nodes[f"xcore.ratio{bit}_b"] = high
         nodes[f"xcore.m{bit}"] = low

@@ -9,8 +9,8 @@ Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
 * CORE
-xcore vdd vss ref_in clk_out en coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine47
-+ fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33
+xcore vdd vss ref_in clk_out bias_en dco_en coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33
 + fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19
 + fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4
 + fine3 fine2 fine1 fine0 ratio3 ratio2 ratio1 ratio0 gain3 gain2 gain1 gain0 cal sel lor mux_rst_n
@@ -20,8 +20,10 @@ Cload clk_out vss 20f
 
 * CONTROL
 * The divider reset stays released, so the count runs from its initial state.
-Ven en_src 0 {vdd}
-Ren en_src en {1k*rspread}
+Vbias_en bias_en_src 0 {vdd}
+Rbias_en bias_en_src bias_en {1k*rspread}
+Vdco_en dco_en_src 0 {vdd}
+Rdco_en dco_en_src dco_en {1k*rspread}
 Vsel sel_src 0 {vdd}
 Rsel sel_src sel {1k*rspread}
 Vlor lor_src 0 0

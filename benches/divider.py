@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
 """div2 and divider bench: counts, reload of M, speed, delay and power."""
+import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import divider_restart  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
-CELLS = ("ref_buf", "code_inv", "div2", "divider")
+CELLS = ("ref_buf", "code_inv", "div2", "divider", "dco", "bias")
 STATE = ("s0", "s1", "s2", "s3", "s4")
 RESET_RELEASE = 1.0e-9
-RESET_PATH = 25e-12  # source to rst_n through the two inverters
+GRID_RELEASE = 0.6e-9
+RESET_TO_RST_B = 30e-12  # source to rst_b through the pad and the first inverter
 EDGE = 10e-12
 RAMP = 100e-12
 
@@ -123,7 +126,7 @@ xrsta vdd 0 rst_pad rst_b code_inv
 xrstb vdd 0 rst_b rst_n code_inv
 
 * DEVICE UNDER TEST
-xdiv2 vdut 0 clk_dco half div2
+xdiv2 vdut 0 clk_dco rst_b half div2
 xdivider vdut 0 half m3 m2 m1 m0 rst_n out s4 s3 s2 s1 s0 divider
 
 * LOADS
@@ -279,23 +282,30 @@ class Run:
                             [(steady, self.frequency, self.frequency), *extra])
 
     def grid(self):
-        """Divider clock edges from a short run with the count held in reset."""
+        """Last DCO edge and div2's delay from a short run released at GRID_RELEASE."""
         stop = 1.6e-9
         wave = simulate(f"{self.name}_phase", self.header, self.netlist,
-                        self.steady_clock(stop), [], 8, stop, self.max_step, release=None)
+                        self.steady_clock(stop), [], 8, stop, self.max_step, release=GRID_RELEASE)
+        dco = rising(wave, "clk_dco", self.vdd)
         half = rising(wave, "half", self.vdd)
-        half = half[half > 0.5e-9]
+        half = half[half > GRID_RELEASE]
         if half.size < 2:
             raise BenchError(f"div2 did not toggle in {self.name}_phase")
-        return half[-1]
+        return dco[-1], half[-1] - dco[dco < half[-1]][-1]
 
-    def first_count(self, last_edge):
-        """Reset release half a divider clock before the clock that starts counting."""
+    def first_count(self, last_edge, delay):
+        """Reset release and the divider clock that starts counting.
+
+        div2 leaves reset with the divider, on the first DCO edge after rst_b
+        falls. rst_b falls a quarter of a DCO period after an edge, well clear
+        of the next one, so the count starts one DCO period after that edge.
+        """
+        dco_period = self.period / 2
         edge = last_edge
         while edge < RESET_RELEASE:
-            edge += self.period
-        release = edge - self.period / 2 - RESET_PATH
-        return release, edge
+            edge += dco_period
+        release = edge + dco_period / 4 - RESET_TO_RST_B
+        return release, edge + dco_period + delay
 
 
 def report_counts(found, label):
@@ -318,7 +328,7 @@ def missing(found, expected, label):
 def run_count(header, netlist, vdd):
     """N = 16 at 4 GHz: counts, clock-to-out delay and power."""
     run = Run("count", header, netlist, vdd, 4e9, 3e-12)
-    release, first = run.first_count(run.grid())
+    release, first = run.first_count(*run.grid())
     schedule, expected, end = plan(first, run.period, 8, [], tail=2)
     stop = end + 0.3e-9
     wave = simulate("count", header, netlist, run.steady_clock(stop), schedule, 8,
@@ -345,7 +355,7 @@ def run_count(header, netlist, vdd):
 def run_reload(header, netlist, vdd):
     """Counts of 7, 9 and 8, then m moved between 6 and 10 at every phase, all at 10.6 GHz."""
     run = Run("reload", header, netlist, vdd, 10.6e9, 3e-12)
-    release, first = run.first_count(run.grid())
+    release, first = run.first_count(*run.grid())
     fixed = [(9, 1, 1), (8, 1, 1), (6, 1, 0)]
     moves = fixed + reload_moves()
     schedule, expected, end = plan(first, run.period, 7, moves, tail=1)
@@ -450,12 +460,67 @@ def run_sweep(header, netlist, vdd):
     return {"div2_fmax_ghz": div2_top / 1e9, "divider_fmax_ghz": divider_top / 1e9}
 
 
+# RESTART
+
+def run_restarts(header, netlist, vdd):
+    """Restarts at the three codes and divider resets alone, in turn.
+
+    The mid code's period sets the other codes' stop times and the release phases.
+    """
+    figures, period = restart_mid(header, netlist, vdd)
+    for label in ("low", "high"):
+        stop_at = divider_restart.stop_time(label, period)
+        result = divider_restart.restart(header, netlist, vdd, label, stop_at)
+        figures[f"restart_delay_ps_{label}"] = 1e12 * result["delay"]
+        figures[f"restart_lag_ps_{label}"] = 1e12 * result["lag"]
+        figures[f"dco_period_ps_{label}"] = 1e12 * result["period"]
+    fixed, periods = divider_restart.lag_line([figures[f"dco_period_ps_{label}"] for label in ("low", "mid", "high")],
+                                              [figures[f"restart_lag_ps_{label}"] for label in ("low", "mid", "high")])
+    figures.update({"restart_lag_fixed_ps": fixed, "restart_lag_periods": periods})
+    return figures
+
+
+def run_releases(header, netlist, vdd):
+    """Divider resets alone on the running ring at mid code, at eight ring phases."""
+    _, period = restart_mid(header, netlist, vdd)
+    delays, phases = divider_restart.divider_releases(header, netlist, vdd, period)
+    print("releases: ring phases " + " ".join(f"{value:.3f}" for value in phases)
+          + ", delays (ps) " + " ".join(f"{1e12 * value:.1f}" for value in delays))
+    return {"release_delay_ps_min": 1e12 * min(delays), "release_delay_ps_max": 1e12 * max(delays)}
+
+
+def restart_mid(header, netlist, vdd):
+    """Two stops half a DCO period apart at mid code, and the running period."""
+    first = divider_restart.restart(header, netlist, vdd, "mid")
+    period = first["period"]
+    stop_at = divider_restart.earlier_stop(divider_restart.FIRST_STOP, period)
+    second = divider_restart.restart(header, netlist, vdd, "mid", stop_at, period, settle=False)
+    print(f"restart: stops at {first['phase']:.3f} and {second['phase']:.3f} of a DCO period")
+    spread = divider_restart.spread([first["delay"], second["delay"]])
+    return {"restart_delay_ps_mid": 1e12 * first["delay"], "restart_lag_ps_mid": 1e12 * first["lag"],
+            "dco_period_ps_mid": 1e12 * period, "restart_spread_ps": 1e12 * spread}, period
+
+
+def run_ring_start(header, netlist, vdd):
+    return {"ring_start_with_bias_ns": 1e9 * divider_restart.ring_start(header, netlist, vdd)}
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ring-start", action="store_true",
+                        help="also restart the bias with the ring, which costs about 2 CPU minutes at fast")
+    parser.add_argument("--releases", action="store_true",
+                        help="also release the divider alone on the running ring at eight phases")
+    args = parser.parse_args()
     header, netlist = spicerun.corner_files()
     spicerun.require_cells(netlist, CELLS)
     vdd = spicerun.supply_voltage(header)
     # the longest deck first, so the two threads finish together
-    jobs = (run_reload, run_count, run_sweep)
+    jobs = (run_reload, run_restarts, run_count, run_sweep)
+    if args.ring_start:
+        jobs += (run_ring_start,)
+    if args.releases:
+        jobs += (run_releases,)
     results = spicerun.side_by_side(jobs, header, netlist, vdd)
 
     figures = {}
@@ -470,6 +535,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spicerun.SimulationError, measure.MeasurementError) as error:
+    except (BenchError, divider_restart.RestartError, spicerun.SimulationError, measure.MeasurementError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

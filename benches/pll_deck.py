@@ -18,7 +18,7 @@ def core_instance():
 
 # BENCH NETS
 
-CONTROL_LEVELS = {"en": 1, "sel": 1, "lor": 0, "mux_rst_n": 1}
+CONTROL_LEVELS = {"bias_en": 1, "dco_en": 1, "sel": 1, "lor": 0, "mux_rst_n": 1}
 LOGIC_CODES = ([f"fine{i}" for i in range(47, -1, -1)] + [f"coarse{i}" for i in range(6, -1, -1)]
                + [f"m{i}" for i in range(3, -1, -1)] + [f"g{i}" for i in range(3, -1, -1)] + ["cal"])
 PHASE_BITS = [f"phase{i}" for i in range(8)]

@@ -3,13 +3,15 @@
 * ENABLE
 * Only the first stage's pull-down is cut, and ring1 is held high, so the parked ring settles to
 * ring1 = 1, ring2 = 0, ring3 = 1 with the other two stages still biased and drawing no current.
-Nenbp enb en vdd vdd pmos_rvt nfin=1 $ static control, minimum
-Nenbn enb en vss vss nmos_rvt nfin=1 $ static control, minimum
-Npassn vbn en gate1 vss nmos_rvt nfin=4 $ charges the decap in under 1 ns at enable
-Npassp vbn enb gate1 vdd pmos_rvt nfin=4 $ pairs with Npassn
+* The decap sits on vbn, not on gate1, so a restart charges only gate1 from the bias line. With
+* it on gate1, a restart pulled vbn from 0.47 to 0.30 V and the ring ran slow for several ns.
+Nenbp enb en vdd vdd pmos_rvt nfin=4 $ drives the wide pass gate at restart
+Nenbn enb en vss vss nmos_rvt nfin=4 $ drives the wide pass gate at restart
+Npassn vbn en gate1 vss nmos_rvt nfin=16 $ charges gate1 within the first ring period
+Npassp vbn enb gate1 vdd pmos_rvt nfin=16 $ pairs with Npassn
 Npark gate1 enb vss vss nmos_rvt nfin=2 $ only holds a static gate
 Nhold ring1 en vdd vdd pmos_rvt nfin=2 $ fights leakage only, small drain load
-Cdecap gate1 vss {0.1p*cspread} $ holds the first stage's starving gate against ring kickback
+Cdecap vbn vss {0.1p*cspread} $ holds vbn against ring kickback through the pass gate
 Cwenb enb vss {cwire*cspread}
 Cwgate1 gate1 vss {cwire*cspread}
 

@@ -1,4 +1,4 @@
-.subckt pll_core vdd vss ref_in clk_out en coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
+.subckt pll_core vdd vss ref_in clk_out bias_en dco_en coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34
 + fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20
 + fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6
@@ -8,9 +8,9 @@
 
 * REFERENCE AND BIAS
 xrefbuf vdd vss ref_in clk_ref ref_buf
-xenbuf0 vdd vss en en_b code_inv
-xenbuf1 vdd vss en_b en_core code_inv
-xbias vdd vss en_core vbn vbp bias
+xbias_en_a vdd vss bias_en bias_en_b code_inv
+xbias_en_b vdd vss bias_en_b bias_en_core code_inv
+xbias vdd vss bias_en_core vbn vbp bias
 
 * CODE DRIVERS
 * The driver inverts, so a logic zero connects a bank capacitor and the
@@ -72,10 +72,14 @@ xfdrv1 vdd vss fine1 f1 code_inv
 xfdrv0 vdd vss fine0 f0 code_inv
 
 * OSCILLATOR AND DIVIDERS
-xdco vdd vss en_core vbn vbp c6 c5 c4 c3 c2 c1 c0 f47 f46 f45 f44 f43 f42 f41 f40 f39 f38 f37 f36
+xdco_en_a vdd vss dco_en dco_en_b code_inv
+xdco_en_b vdd vss dco_en_b dco_en_core code_inv
+xdco vdd vss dco_en_core vbn vbp c6 c5 c4 c3 c2 c1 c0 f47 f46 f45 f44 f43 f42 f41 f40 f39 f38 f37 f36
 + f35 f34 f33 f32 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12
 + f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 clk_dco dco
-xdiv2 vdd vss clk_dco clk_half div2
+* div2 takes the divider reset after one inverter, where it is active high, so
+* div2 and the counter are held and released together.
+xdiv2 vdd vss clk_dco div_rst_n_b clk_half div2
 xdivider vdd vss clk_half m3 m2 m1 m0 div_rst clk_div s4 s3 s2 s1 s0 divider
 
 * LOGIC BUFFERS
@@ -142,8 +146,10 @@ xmux vdd vss clk_dco clk_ref sel_core lor_core mux_rst clk_mux_out clk_mux
 xdriver vdd vss clk_mux_out clk_out clk_driver
 
 * WIRE LOADS
-Cwen_b en_b vss {cwire*cspread}
-Cwen_core en_core vss {cwire*cspread}
+Cwbias_en_b bias_en_b vss {cwire*cspread}
+Cwbias_en_core bias_en_core vss {cwire*cspread}
+Cwdco_en_b dco_en_b vss {cwire*cspread}
+Cwdco_en_core dco_en_core vss {cwire*cspread}
 Cwvbn vbn vss {cwire*cspread}
 Cwvbp vbp vss {cwire*cspread}
 Cwclk_dco clk_dco vss {cwire*cspread}

@@ -33,8 +33,8 @@ Blocks and ports
      - vdd vss en vbn vbp c[6:0] f[47:0] out
      - 97
    * - div2
-     - vdd vss clk q
-     - 11
+     - vdd vss clk rst q
+     - 12
    * - divider
      - vdd vss clk m[3:0] rst_n out s[4:0]
      - 294
@@ -69,7 +69,7 @@ Blocks and ports
      - vdd vss in out
      - 2
    * - pll_core
-     - vdd vss ref_in clk_out en, logic codes, logic controls, clk_ref clk_div qc qf s
+     - vdd vss ref_in clk_out bias_en dco_en, logic codes, logic controls, clk_ref clk_div qc qf s
      - assembly
 
 A high DCO port connects its capacitor, so a high port lowers the
@@ -80,13 +80,34 @@ polarity. The TDA gain word is binary (g2..g0 = code - 6, g3 unused), with
 legs of 3, 6 and 12 fins.
 
 ``pll_core`` has ports for the logic that the plan's table does not list
-(en, sel, lor, the two resets, clk_div and the divider state). The logic now
-drives each of them, but the agreement deck keeps its own sources on en,
-sel, lor and the two resets, because the logic holds them low until its
-preset loads while the ring starts from initial conditions at t = 0
-(Logic, Co-simulation). ``pll_core`` has one enable for the bias and the
-DCO, where the logic has bias_en, dco_en and bias_byp, and the bias filter
-with its bypass is not built yet.
+(bias_en, dco_en, sel, lor, the two resets, clk_div and the divider state).
+The logic drives each of them, but the agreement deck keeps its own sources
+on the enables, sel, lor and the two resets, because the logic holds them low
+until its preset loads while the ring starts from initial conditions at t = 0
+(Logic, Co-simulation).
+
+The logic's enables connect to ``pll_core`` as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - logic output
+     - ``pll_core``
+   * - bias_en
+     - port bias_en, two ``code_inv`` to the bias's en
+   * - dco_en
+     - port dco_en, two ``code_inv`` of its own to the DCO's en
+   * - div_rst_n
+     - port div_rst_n, two ``code_inv`` to the counter's rst_n; div2's rst
+       is taken from the node between them, so div2 and the counter are held
+       and released together
+   * - bias_byp
+     - not connected, because the bias has no filter to bypass yet
+
+Every restart in calibration stops the ring with the divider (dco_en and
+div_rst_n low together) and lets both go on one reference edge while the
+bias keeps running, so the first feedback edge comes a fixed delay after
+that edge (Dividers, Restart).
 
 Oscillator and bias
 -------------------
@@ -240,12 +261,12 @@ Benches ``divider`` and ``clock_path``.
      - 0
      - 0
    * - div2 highest input tried, GHz
-     - 23.69
+     - 23.72
      - 23.67
-     - 23.69
+     - 23.67
    * - counter highest input, GHz
      - 11.72 (sweep end)
-     - 8.62 (failure point)
+     - 8.42 (failure point; 8.62 before div2 took the reset)
      - 11.71 (sweep end)
    * - DCO edge to divider output, ps
      - 41.4
@@ -274,6 +295,65 @@ decode (second review case S6). The oscillator reaches 10.74 GHz at the
 fast corner, so div2 must toggle at 12.9 GHz and the counter at 6.45 GHz,
 and both do. The shortest phase is set by the 5 GHz clock itself. No sel
 switch and no stopped reference, low or high, gave a shorter one.
+
+Restart
+~~~~~~~
+
+Every restart in calibration (each ratio's search, the start of its
+acquisition, a re-anchor and a relock after holdover) stops the ring with
+the divider and lets both go on one reference edge, with the bias left
+running. div2 is held in reset with the counter, and the parked ring holds
+its clock high, so the counter's first clock is the ring's first rising
+edge. The figures are from bench ``divider`` (``signoff sim`` at each
+corner, schematic, three corners run side by side outside CI at this
+landing), at coarse codes 66, 91 and 106 with M = 6, 8 and 10. The lag is
+that of the third clk_div rise behind the release, less two counts at the
+period between the second and third rises, which is what the loop sees once
+the bias line has recovered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - release to first clk_div rise, codes 66 / 91 / 106, ps
+     - 462.6 / 381.2 / 332.3
+     - 685.9 / 552.7 / 473.0
+     - 322.9 / 272.7 / 242.5
+   * - lag of the third rise, ps
+     - 494.3 / 412.0 / 361.5
+     - 708.2 / 572.4 / 490.9
+     - 365.5 / 314.8 / 285.1
+   * - DCO period at the three codes, ps
+     - 334.5 / 250.0 / 199.9
+     - 530.4 / 389.5 / 305.6
+     - 212.3 / 162.9 / 133.4
+   * - lag as fixed part plus periods
+     - 164.9 ps + 0.986 T
+     - 195.8 ps + 0.966 T
+     - 149.1 ps + 1.019 T
+   * - spread over two stops half a period apart, ps
+     - 0.26
+     - 0.59
+     - 0.03
+   * - CPU, whole bench, minutes
+     - 8.1
+     - 7.0
+     - 9.2
+
+The loop model's corner tables hold the fitted line, so the plant's first
+feedback edge after a restart moves with the band as the ring's does. The
+lag is longer than the converter's range, so each restart runs one band up
+until the converter reads in range (Sequences). The bench's ``--releases``
+option also releases the divider alone on the running ring at eight phases
+(least delay 105.5, 155.6 and 74.2 ps, spread 450, 733 and 305 ps, run at
+this landing before the option took them out of the default run), and
+``--ring-start`` restarts the bias with the ring. The logic never does
+either in calibration. The tables take the ring's start with the bias
+(12.68, 8.77 and 11.42 ns) from a run on the circuits of commit 1f7ec4c,
+whose bias is unchanged.
 
 Time amplifier
 --------------
@@ -688,7 +768,7 @@ plant model, not a transistor run).
        hand-over
      - 84
    * - SEARCH (2)
-     - one restart of the DCO, div2 and counter on a reference edge, then
+     - one restart of the ring, div2 and counter on a reference edge, then
        successive approximation on the coarse code, each bit decided from
        the change of the count error across a window of 2, 2, 2, 3, 3 and 4
        cycles and the last from a least-squares slope over 12 to 20 cycles;
@@ -698,20 +778,19 @@ plant model, not a transistor run).
        of 10 cycles at its codes, and the line through both slopes sets them
      - 43 to 55 a ratio
    * - ACQUIRE (3)
-     - the restart leaves the feedback a divider start delay late, so the
-       first two cycles run one band up (at code 127, the word a band up);
-       the 21 to 24 cycles hold with the divider restart fixed at 100 ps,
-       and with the restart delay that the running ring gives, start-up
-       fails in cal_fail at every corner table;
-       then the geared PI loop on the wide-range phase until lock_detect
+     - the ring and divider restart together on a reference edge, which
+       leaves the feedback 0.4 to 0.7 ns late, so the cycles from the
+       restart run one band up (at code 127, the word a band up) until the
+       converter reads inside its range, checked from the first fresh
+       reading on; then the geared PI loop on the wide-range phase until lock_detect
        locks; where the phase gives only its side, the proportional path
        gives a fixed 10 units and the integrator holds for 6 cycles and then
-       walks 4 units a cycle; the first two readings in range set the
-       integrator from the phase change; coarse tracking at the fine ends,
+       walks 4 units a cycle; the first two readings in range after the
+       jump set the integrator from the phase change; coarse tracking at the fine ends,
        never against the phase; cal_fail at 96 cycles from the ratio's
        start, or after 16 clamped cycles with the phase slipping one way at
        code 0 or 127
-     - 21 to 24 a ratio
+     - 25 to 39 a ratio
    * - TRIM (4)
      - first ratio only, loop locked: the phase target is moved across the
        stages of the cal tap pairs (codes 3 to 10), and each pass takes one
@@ -735,7 +814,7 @@ plant model, not a transistor run).
      - 2
    * - total
      -
-     - 667 (2.67 us)
+     - 697 (2.79 us)
 
 In LOCKED (7) the integrator is watched, and when it stays within 4 units
 of an end for 8 cycles the coarse code steps by one toward the middle and
@@ -751,8 +830,9 @@ phase, tracks while its word is clamped, and falls back to a search of that
 ratio alone after 125 cycles. On loss of reference (HOLDOVER, 9) the filter
 freezes and the DCO keeps its codes. The mux is held in reset, so the output
 is low, while lor is high and the selected ratio has no settled codes. When
-the reference has been back for 16 cycles, the divider restarts on a
-reference edge and the loop relocks from the held codes. FAIL (10) holds the
+the reference has been back for 16 cycles, the ring and divider restart on
+a reference edge, the ring runs one band up until the converter reads in
+range, and the loop relocks from the held codes. FAIL (10) holds the
 output on bypass until a recalibration or a reset. PRESET (11) is the
 co-simulation's start.
 
@@ -780,29 +860,31 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
      - start-up with band search for all five ratios within 750 cycles, no
        cal_fail, each stored band holding its target, settled after
        hand-over
-     - pass, 667 cycles, stored words within 0.12 units
+     - pass, 697 cycles, stored words within 0.25 units
    * - relock_all_ratio_changes
      - all 20 changes of N: bypass first, M on a falling edge, codes on the
        next rising edge, locked dropped at the write, lock within 125 cycles
-     - pass, 18 to 62 cycles
+     - pass, 18 to 84 cycles
    * - unreachable_band
      - a ratio that no code reaches ends in cal_fail within its limit
-     - pass, cal_fail 71 cycles after N20 came into work
+     - pass, cal_fail 96 cycles after N20 came into work
    * - bands_at_range_ends
      - N20 at band 127 and N12 at band 0 do not end in cal_fail
-     - fails for N12 at band 0 (N20 at band 127 locks in 736 cycles)
+     - fails for both (N20 at band 127 locked in 736 cycles before the
+       restart stopped the ring)
    * - reference_loss
      - lor within 3 periods in lock, on bypass and during a recalibration;
        codes held in lock, output low without settled codes, relock after
        the reference returns
-     - pass, lor after 1.0 to 2.0 periods
+     - pass, lor after 2.0 to 2.4 periods
    * - slow_feedback_clock
      - clk_div at 167, 143, 125, 111, 100 and 55 MHz raises no lor
      - pass
    * - gain_ramp
      - measured loop gain within 10 % at every ratio with N16's word 9.5
        units from an end, and a ramp that saturates the converter
-     - fails on the saturating start-up
+     - fails on the saturating start-up; gains within 8.4 % with the word
+       9.2 units from an end
    * - half_changed_divider_states
      - 10010 and 00000 (M = 7), 10001 and 00000 (M = 9) decode as a
        neighbouring count
@@ -821,12 +903,13 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
      - pass
    * - lock_in_noise
      - start-up locks with the plant's phase noise at -79.5 dBc/Hz at 1 MHz
-     - pass, 664 cycles
+     - pass, 715 cycles
    * - start_up_across_plants
      - start-up from reset with the slow and fast corner tables and with
        the fine unit 0.8 and 1.25 times typical
-     - fails with the fine unit 0.8 times typical; slow and fast tables
-       lock in 700 and 728 cycles, 1.25 times in 684
+     - fails with the fast table, whose N20 acquisition lands early of the
+       converter's range after its jump and misses its 96 cycles; the slow
+       table locks in 728 cycles, the fine unit 0.8 times typical in 743
    * - gain_trim
      - amplifier gains at code 8 of 8.19, 7.2 and 9.0 fine steps a stage
        with mid-bin cal readings: the trim must keep the code whose gain
@@ -840,11 +923,16 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
        the zero stage at code 1: the trim must keep code 8
      - pass; the trim with the rule before it also passed, on a copy of the
        tree, so the case does not tell the two rules apart
+   * - start_up_ring_phases
+     - start-up from reset at each corner table, with the ring at eight
+       phases over a div2 cycle when a divider is released on it
+     - typical 697 and slow 728 cycles at all eight phases; the fast table
+       ends in cal_fail at all eight, as in start_up_across_plants
 
-The four misses stand on the pending list. A one-stage cal reading at the
+The five misses stand on the pending list. A one-stage cal reading at the
 fine line's top counts as top minus zero when its zero-stage partner is
 inside the range and that bound is above 8, so a code whose pairs clip
-still reads as above 8 steps (design review H3). Three end in cal_fail because
+still reads as above 8 steps (design review H3). Four end in cal_fail because
 one ratio's acquisition does not lock within its 96 cycles (attempt records,
 Logic bench cases across the oscillator's spread). In gain_trim the two
 codes nearest 8 lie 0.23 and 0.25 step from it, and the trim, which reads
@@ -857,9 +945,9 @@ and logic_tracking (none). The last counts the tracking steps of
 drift_ramps whose integrator move does not land on the coarse code's edge.
 The logic fault, ``tests/faults/logic_tracking_late.patch``, moves the
 integrator one edge after the coarse code at a tracking step. With it the
-bench prints ``tracking_steps_late = 42`` and fails 5 cases, against 0 and
-3 on the clean tree; start-up still locks in 667 cycles, because tracking
-steps are rare while acquiring.
+bench printed ``tracking_steps_late = 42`` and failed 5 cases, against 0 and
+3 on the clean tree, at the landing that added it; at this landing the
+patched copy's drift_ramps case was run alone and again printed 42.
 
 The Icarus benches (``make -C tb test``) cover the decoder over all 156
 codes, the filter's arithmetic, gear, clamps and delta-sigma average over
@@ -1159,10 +1247,10 @@ landing.
      - 5 codes
    * - divider
      - 10
-     - 3.4
-     - 2.5
-     - 4.4
-     - counts, reloads, speed sweep
+     - 8.1
+     - 7.0
+     - 9.2
+     - counts, reloads, speed sweep, and the ring and divider restarted at three codes (outside CI at this landing, three corners side by side)
    * - clock_path
      - 10
      - 2.3

@@ -158,6 +158,14 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
        the extender's latency, which cancels the start delay in the same
        way, and the last window's change seeds the integrator.
      - logic bench case lock_from_reset
+   * - S3r
+     - The divider restarted alone on the running ring, and the bias with
+       the ring, so the first feedback edge moved over two DCO periods and
+       start-up ended in cal_fail.
+     - critical
+     - Ring, div2 and counter restart together, bias running; the jump
+       lasts until the converter reads in range.
+     - logic bench case start_up_ring_phases
    * - S4
      - With clk_div between about 100 and 167 MHz the one-bit reference
        toggle is sampled at the same value twice, so lor fires on a healthy

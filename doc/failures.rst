@@ -212,20 +212,37 @@ fmax readout
    GHz wide (6.24 against 8.45 GHz for the same divider). Fix: the divider is
    judged clock by clock from its state bits.
 
-Divider restart on the running ring (open)
-   At the end of each ratio's band search the sequencer restarts the
+Divider restart on the running ring
+   At the end of each ratio's band search the sequencer restarted the
    divider alone, with the ring running and div2 free. The counter's first
-   clock waits for div2's next edge, so the first feedback edge comes 150
+   clock waited for div2's next edge, so the first feedback edge came 150
    to 736 ps after the release at typical (197 to 774 at slow, 91 to 673 at
    fast), two DCO periods of spread at 3 GHz (divider, div2 and pll_core's
    reset and ratio inverters, the running ring at about 3 GHz, M = 6,
    releases at 8 phases over two periods, schematic runs on copies). With
-   the one enable of pll_core, each ring restart also restarts the bias,
-   and the first ring edge comes 12.7 ns after the enable at typical (8.8
-   ns at slow, coarse 64). The loop model had assumed a fixed 100 ps for
-   both. With the measured delays in the plant, start-up ends in cal_fail
-   at all eight ring phases at every corner table (logic bench case
-   start_up_ring_phases).
+   the one enable of pll_core, each ring restart also restarted the bias,
+   and the first ring edge came 12.7 ns after the enable at typical (8.8
+   ns at slow, 11.4 at fast, coarse 64). The loop model had assumed a fixed
+   100 ps for both, and with the measured delays start-up ended in cal_fail
+   at all eight ring phases at every corner table. Fix: div2 takes the
+   divider reset, pll_core has separate enables for the bias and the ring,
+   and every restart stops the ring with the divider and lets both go on
+   one reference edge with the bias running. The first feedback edge then
+   comes a fixed delay after that edge, 0.4 to 0.7 ns, which is longer than
+   the converter's range, so the restart's jump one band up now goes on
+   until the converter reads in range (and a relock after holdover jumps
+   the same way).
+
+Ring restart that drained the bias line
+   The first restarts of the ring alone, with the bias running, put the
+   first feedback edge 1.5 ns after the enable and its lag still growing
+   to 2.4 ns three cycles later (typical, 4 GHz). Enable joined the bias
+   line to the 0.1 pF decap on the first stage's starving gate, which sat at
+   0 V while the ring was parked, so vbn fell from 0.47 to 0.30 V and
+   recovered over several ns. Fix: the decap moved to vbn, ahead of the pass
+   gate, and the enable inverter and pass gate were widened to 4 and 16
+   fins, so only the gate itself is charged. vbn now dips to 0.44 V and the
+   lag settles within two feedback cycles (schematic runs on copies).
 
 Sources on gates
    A source wired straight to a gate stalled runs. Fix: every bench source

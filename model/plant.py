@@ -68,7 +68,7 @@ class Plant:
     """
 
     def __init__(self, params, seed=1, noise=1.0, tdc_jitter_s=0.0, law=None, ring_phase=0.0,
-                 div2_reset=False, shared_enable=True):
+                 div2_reset=True, shared_enable=False):
         self.params = params
         self.law = law or dco.FrequencyLaw(params)
         self.divider_delay = params["divider_delay_ps"] * 1e-12

@@ -92,6 +92,7 @@ module sequencer (
   localparam logic [2:0] ZONE_WAIT = 3'd6;             // zone cycles on one side before the walk
   localparam int GEAR_CYCLES     = 48;
   localparam int STALL_CYCLES    = 4;
+  localparam logic [5:0] JUMP_LIMIT = 6'd40;           // jump cycles after the first two
   localparam int TRIM_SETTLE     = 4;
   localparam int TRIM_LAST       = TRIM_SETTLE + 5;    // last cycle of one tap position
   localparam int RAMP_HALF       = 6;                  // cycles at each word of the ramp
@@ -244,6 +245,10 @@ module sequencer (
   logic [17:0]      acquire_word;            // integrator at the start of the acquisition
   logic             jumped;                  // one band up after a restart
   logic             word_jumped;             // the same by the word, at the top code
+  logic [5:0]       jump_count;
+  logic [1:0]       jump_age;                // cycles since the jump ended, to 3
+  logic             jump_more;
+  logic [6:0]       coarse_held;             // the band without a restart's jump
   logic [2:0]       zone_cycles;
   logic             zone_late;
   logic [2:0]       pass;
@@ -333,7 +338,7 @@ module sequencer (
   assign near_low       = integral < LOW_EDGE;
   assign near_high      = integral > HIGH_EDGE;
   assign tracking       = (state == ACQUIRE && timer > 8'd1 && !jumped && !word_jumped) ||
-                          (state == RELOCK && timer >= 8'd4) ||
+                          (state == RELOCK && timer >= 8'd4 && !jumped) ||
                           ((state == LOCKED || state == HANDOVER) && !hold);
   assign track_up       = tracking && near_high && end_high && end_count == end_limit &&
                           coarse != 7'd127 && !against_phase;
@@ -358,7 +363,11 @@ module sequencer (
   logic [6:0]         capture_coarse;
 
   assign phase_change = 9'(tdc_phase) - 9'(phase_previous);
-  assign capture      = state == ACQUIRE && timer >= 8'd3 && !tdc_sat && !sat_previous && sat_before;
+  // The pair must not span a jump cycle. The first pair after a jump
+  // counts even when the reading before it was in range, because a long jump
+  // ends on the first reading inside the converter's range.
+  assign capture      = state == ACQUIRE && timer >= 8'd3 && !tdc_sat && !sat_previous &&
+                        jump_age >= 2'd2 && (sat_before || jump_age == 2'd2);
   assign capture_sum  = 22'(word_previous) +
                         22'(phase_change) * 22'(signed'({1'b0, capture_gain(modulus(work))}));
 
@@ -519,7 +528,7 @@ module sequencer (
       ACQUIRE: begin
         // The phase read on timer 1 and 2 still comes from before the
         // restart, so the filter waits for the first fresh reading.
-        filter_load      = (timer == 8'd0 && !reanchor) || (word_jumped && timer == 8'd2);
+        filter_load      = (timer == 8'd0 && !reanchor) || (word_jumped && timer == 8'd2 && !jump_more);
         filter_load_word = acquire_word;
         if (timer == 8'd0 && !reanchor && coarse == 7'd127)
           filter_load_word = (acquire_word > TOP_WORD - 18'(BAND_WORD)) ? TOP_WORD : acquire_word + 18'(BAND_WORD);
@@ -723,6 +732,8 @@ module sequencer (
       acquire_word   <= MID_WORD;
       jumped         <= 1'b0;
       word_jumped    <= 1'b0;
+      jump_count     <= '0;
+      jump_age       <= 2'd3;
       zone_cycles    <= '0;
       zone_late      <= 1'b0;
       pass           <= '0;
@@ -799,6 +810,10 @@ module sequencer (
       sat_before     <= sat_previous;
 
       zone_late <= tdc_phase > 0;
+      if (jumped || word_jumped)
+        jump_age <= '0;
+      else if (jump_age != 2'd3)
+        jump_age <= jump_age + 2'd1;
       if (!(use_wide && edge_zone) || (tdc_phase > 0) != zone_late)
         zone_cycles <= '0;
       else if (zone_cycles != ZONE_WAIT)
@@ -990,8 +1005,8 @@ module sequencer (
 
         // BAND SEARCH
 
-        // The DCO and divider restart once, on the edge after timer 0, and
-        // then run through every bit. A window's count error is read two
+        // The ring and divider restart once, together on the edge after
+        // timer 0, and then run through every bit. A window's count error is read two
         // edges after its samples (timer 2 and window + 2). Taking the
         // difference cancels the divider's start delay, which a single
         // reading would add to every decision as a bias towards fast.
@@ -1028,6 +1043,7 @@ module sequencer (
               acquire_word <= estimate_word;
               lock_clear   <= 1'b1;
               reanchor     <= 1'b0;
+              dco_en       <= 1'b0;
               div_rst_n    <= 1'b0;
             end else begin
               bit_index <= bit_index - 3'd1;
@@ -1040,29 +1056,39 @@ module sequencer (
 
         // Once the count error stops moving while it is still wide, the
         // frequency is found and only whole divider cycles of phase are
-        // left. The divider alone restarts then, because the fine range
-        // would take about 12 cycles to unwind each one.
+        // left. The ring and divider restart then, because the fine range
+        // would take about 12 cycles to unwind each one. Every restart stops
+        // the ring with the divider and lets both go on one reference edge,
+        // so the first feedback edge comes a fixed delay later whatever the
+        // ring's phase was.
         //
-        // A restart leaves the feedback a divider start delay late, outside
-        // the converter's range. Two cycles one band up (at code 127 the
-        // word a band up) take that delay out, so the loop starts in range.
+        // That delay, 0.4 to 0.6 ns, lies outside the converter's range.
+        // The first two cycles run one band up (at code 127 the word a band
+        // up), and the jump goes on while the converter still reads
+        // saturated late, so the loop starts in range.
         ACQUIRE:
           if (timer == 8'd0) begin
             dco_en      <= 1'b1;
             div_rst_n   <= 1'b1;
             gear_timer  <= 6'(GEAR_CYCLES);
             stall_timer <= '0;
+            jump_count  <= '0;
             if (coarse != 7'd127) begin
               coarse <= coarse + 7'd1;
               jumped <= 1'b1;
             end else
               word_jumped <= !reanchor;
           end else if ((jumped || word_jumped) && timer == 8'd2) begin
-            if (jumped)
-              coarse <= coarse - 7'd1;
-            jumped      <= 1'b0;
-            word_jumped <= 1'b0;
-          end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || ratio_timer == 7'(ACQUIRE_LIMIT - 1)) begin
+            if (jump_more) begin
+              timer      <= 8'd2;
+              jump_count <= jump_count + 6'd1;
+            end else begin
+              if (jumped)
+                coarse <= coarse - 7'd1;
+              jumped      <= 1'b0;
+              word_jumped <= 1'b0;
+            end
+          end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || ratio_timer >= 7'(ACQUIRE_LIMIT - 1)) begin
             state     <= FAIL;
             cal_fail  <= 1'b1;
             sel_state <= 1'b0;
@@ -1090,6 +1116,7 @@ module sequencer (
                   !track_up && !track_down) begin
                 timer     <= '0;
                 reanchor  <= 1'b1;
+                dco_en    <= 1'b0;
                 div_rst_n <= 1'b0;
               end
             end
@@ -1263,17 +1290,28 @@ module sequencer (
 
         // The output goes to bypass and two cycles pass for the mux. M is
         // launched on the falling edge after timer 2, and the stored codes
-        // follow on the next rising edge.
+        // follow on the next rising edge. A relock after holdover restarts
+        // the ring and divider instead, and jumps one band up as the
+        // acquisition does until the first fresh reading (timer 5) is in
+        // range.
         RELOCK: begin
           if (timer == 8'd2) begin
             if (relock_new)
               m_next <= modulus(ratio);
-            else
+            else begin
+              dco_en    <= 1'b0;
               div_rst_n <= 1'b0;
+            end
           end
           if (timer == 8'd3) begin
+            dco_en     <= 1'b1;
             div_rst_n  <= 1'b1;
             gear_timer <= 6'(GEAR_CYCLES);
+            jump_count <= '0;
+            if (!relock_new && coarse != 7'd127) begin
+              coarse <= coarse + 7'd1;
+              jumped <= 1'b1;
+            end
             if (relock_new) begin
               work   <= ratio;
               coarse <= coarse_selected;
@@ -1290,7 +1328,16 @@ module sequencer (
               end
             end
           end
-          if (timer >= 8'd4 && locked) begin
+          if (jumped && timer == 8'd5) begin
+            if (jump_more) begin
+              timer      <= 8'd5;
+              jump_count <= jump_count + 6'd1;
+            end else begin
+              coarse <= coarse - 7'd1;
+              jumped <= 1'b0;
+            end
+          end
+          if (timer >= 8'd4 && locked && !jumped) begin
             state <= HANDOVER;
             timer <= '0;
           end else if (timer == 8'(RELOCK_LIMIT + 3)) begin
@@ -1359,8 +1406,10 @@ module sequencer (
         lock_clear <= 1'b1;
         band_write <= 1'b1;
         band_index <= work;
-        band_data  <= {coarse, integral[17:9]};
+        band_data  <= {coarse_held, integral[17:9]};
         shift_active <= 1'b0;
+        coarse     <= coarse_held;
+        jumped     <= 1'b0;
       end
 
       if (lor && state != IDLE && state != FAIL && state != HOLDOVER) begin
@@ -1369,8 +1418,17 @@ module sequencer (
         from_preset <= state == PRESET;
         cal         <= 1'b0;
         g           <= trim;
+        coarse      <= coarse_held;
+        jumped      <= 1'b0;
+        word_jumped <= 1'b0;
         if (state != LOCKED && state != HANDOVER && state != RELOCK && state != PRESET)
           settled <= 1'b0;
+        // A holdover must keep the oscillator and divider running, so a
+        // relock caught in its restart lets both go at once.
+        if (state == RELOCK) begin
+          dco_en    <= 1'b1;
+          div_rst_n <= 1'b1;
+        end
       end
 
       if (enable && recalibrate && state != IDLE) begin
@@ -1409,6 +1467,13 @@ module sequencer (
   end
 
   assign restart = !div_rst_n;
+  assign coarse_held = jumped ? coarse - 7'd1 : coarse;
+
+  // The jump goes on while the converter still reads the restart's lag as
+  // saturated late, so a start delay of any length inside one count is
+  // taken out. Its reading is one cycle old, so the phase lands one jump
+  // cycle past the converter's late end.
+  assign jump_more = tdc_sat && tdc_phase > 0 && jump_count != JUMP_LIMIT;
   assign gear    = gear_timer != '0;
 
   // Inside counts 0 and 1 with the TDC saturated the phase is known only to
