@@ -482,7 +482,7 @@ def run_restarts(header, netlist, vdd):
 
 def run_releases(header, netlist, vdd):
     """Divider resets alone on the running ring at mid code, at eight ring phases."""
-    _, period = restart_mid(header, netlist, vdd)
+    period = divider_restart.restart(header, netlist, vdd, "mid", settle=False)["period"]
     delays, phases = divider_restart.divider_releases(header, netlist, vdd, period)
     print("releases: ring phases " + " ".join(f"{value:.3f}" for value in phases)
           + ", delays (ps) " + " ".join(f"{1e12 * value:.1f}" for value in delays))

@@ -779,7 +779,7 @@ plant model, not a transistor run).
      - 43 to 55 a ratio
    * - ACQUIRE (3)
      - the ring and divider restart together on a reference edge, which
-       leaves the feedback 0.4 to 0.7 ns late, so the cycles from the
+       leaves the feedback 0.3 to 0.7 ns late, so the cycles from the
        restart run one band up (at code 127, the word a band up) until the
        converter reads inside its range, checked from the first fresh
        reading on; then the geared PI loop on the wide-range phase until lock_detect

@@ -228,7 +228,7 @@ Divider restart on the running ring
    divider reset, pll_core has separate enables for the bias and the ring,
    and every restart stops the ring with the divider and lets both go on
    one reference edge with the bias running. The first feedback edge then
-   comes a fixed delay after that edge, 0.4 to 0.7 ns, which is longer than
+   comes a fixed delay after that edge, 0.3 to 0.7 ns, which is longer than
    the converter's range, so the restart's jump one band up now goes on
    until the converter reads in range (and a relock after holdover jumps
    the same way).

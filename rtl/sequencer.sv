@@ -1062,7 +1062,7 @@ module sequencer (
         // so the first feedback edge comes a fixed delay later whatever the
         // ring's phase was.
         //
-        // That delay, 0.4 to 0.6 ns, lies outside the converter's range.
+        // That delay, 0.3 to 0.7 ns, lies outside the converter's range.
         // The first two cycles run one band up (at code 127 the word a band
         // up), and the jump goes on while the converter still reads
         // saturated late, so the loop starts in range.
