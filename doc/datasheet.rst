@@ -345,8 +345,9 @@ the bias line has recovered.
 
 The loop model's corner tables hold the fitted line, so the plant's first
 feedback edge after a restart moves with the band as the ring's does. The
-lag is longer than the converter's range, so each restart runs one band up
-until the converter reads in range (Sequences). The bench's ``--releases``
+lag is longer than the converter's range, so after each restart the ring
+jumps up to three bands up until the converter reads in range, and the
+jump's last cycle is then undone (Sequences). The bench's ``--releases``
 option also releases the divider alone on the running ring at eight phases
 (least delay 105.5, 155.6 and 74.2 ps, spread 450, 733 and 305 ps, run at
 this landing before the option took them out of the default run), and
@@ -776,21 +777,25 @@ plant model, not a transistor run).
        settled, sets the starting codes, folded into 8 to 40 units; until a
        ratio has settled, a move over 40 units is checked by a second window
        of 10 cycles at its codes, and the line through both slopes sets them
-     - 43 to 55 a ratio
+     - 43 to 51 a ratio
    * - ACQUIRE (3)
-     - the ring and divider restart together on a reference edge, which
-       leaves the feedback 0.3 to 0.7 ns late, so the cycles from the
-       restart run one band up (at code 127, the word a band up) until the
-       converter reads inside its range, checked from the first fresh
-       reading on; then the geared PI loop on the wide-range phase until lock_detect
-       locks; where the phase gives only its side, the proportional path
-       gives a fixed 10 units and the integrator holds for 6 cycles and then
-       walks 4 units a cycle; the first two readings in range after the
-       jump set the integrator from the phase change; coarse tracking at the fine ends,
-       never against the phase; cal_fail at 96 cycles from the ratio's
-       start, or after 16 clamped cycles with the phase slipping one way at
-       code 0 or 127
-     - 25 to 39 a ratio
+     - The ring and divider restart together on a reference edge, which
+       leaves the feedback 0.3 to 0.7 ns late. The cycles from the restart
+       run three bands up (fewer above code 124, the word a band up at code
+       127) until the converter no longer reads saturated late. That
+       reading is one cycle old, so one cycle as many bands below the band
+       (the mirror) undoes the jump's last cycle, and the loop starts from
+       that reading. A jump that passed the whole range in one cycle is
+       taken in by one band down from the early side. Then the geared PI
+       loop runs on the wide-range phase until lock_detect locks. Where the
+       phase gives only its side, the proportional path gives a fixed 10
+       units and the integrator holds for 6 cycles and then walks 4 units a
+       cycle. The first two readings in range after the jump set the
+       integrator from the phase change. Coarse tracking acts at the fine
+       ends, never against the phase. cal_fail comes at 96 cycles from the
+       ratio's start, or after 16 clamped cycles with the phase slipping
+       one way at code 0 or 127
+     - 22 to 32 a ratio
    * - TRIM (4)
      - first ratio only, loop locked: the phase target is moved across the
        stages of the cal tap pairs (codes 3 to 10), and each pass takes one
@@ -799,7 +804,7 @@ plant model, not a transistor run).
        tap pair, a reading at the fine line's floor or top is dropped, and
        the code nearest 8 steps a stage is kept and applied; the ratio then
        acquires again
-     - 80, then 25
+     - 80, then 24
    * - RAMP (5)
      - integrator word held, delta-sigma running, proportional path off;
        +D then -D (D = 2 fine units) for 6 cycles each, slopes by least
@@ -814,7 +819,7 @@ plant model, not a transistor run).
      - 2
    * - total
      -
-     - 697 (2.79 us)
+     - 673 (2.69 us)
 
 In LOCKED (7) the integrator is watched, and when it stays within 4 units
 of an end for 8 cycles the coarse code steps by one toward the middle and
@@ -831,8 +836,8 @@ ratio alone after 125 cycles. On loss of reference (HOLDOVER, 9) the filter
 freezes and the DCO keeps its codes. The mux is held in reset, so the output
 is low, while lor is high and the selected ratio has no settled codes. When
 the reference has been back for 16 cycles, the ring and divider restart on
-a reference edge, the ring runs one band up until the converter reads in
-range, and the loop relocks from the held codes. FAIL (10) holds the
+a reference edge, below code 127 the ring jumps as in acquisition until the
+converter reads in range, and the loop relocks from the held codes. FAIL (10) holds the
 output on bypass until a recalibration or a reset. PRESET (11) is the
 co-simulation's start.
 
@@ -841,14 +846,14 @@ Logic bench
 
 Bench ``logic`` runs the reset test (``tb/tb_reset.sv``, Icarus, any
 unknown output bit after reset from idle, from calibration at six depths,
-from preset mode and from holdover) and fourteen cocotb cases. The cases drive
+from preset mode and from holdover) and sixteen cocotb cases. The cases drive
 ``pll_ctrl`` in Icarus and close its loops around ``model/plant.py`` at the
 typical corner table (other tables where a case says so), cycle by cycle: the plant integrates the oscillator's
 phase in DCO/2 periods from the codes, puts out clk_div edges and the
 divider state, and converts each reference edge with the converter's
 transfer and cal mode. The plant is noiseless, except in lock_in_noise. The
 results below are from ``python3 benches/logic.py`` at this landing's
-commit (Icarus, not a transistor run), 3.1 CPU minutes.
+commit (Icarus, not a transistor run), 1.1 CPU minutes in that run.
 
 .. list-table::
    :header-rows: 1
@@ -860,11 +865,11 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
      - start-up with band search for all five ratios within 750 cycles, no
        cal_fail, each stored band holding its target, settled after
        hand-over
-     - pass, 697 cycles, stored words within 0.25 units
+     - pass, 673 cycles, stored words within 0.25 units
    * - relock_all_ratio_changes
      - all 20 changes of N: bypass first, M on a falling edge, codes on the
        next rising edge, locked dropped at the write, lock within 125 cycles
-     - pass, 18 to 84 cycles
+     - pass, 18 to 62 cycles
    * - unreachable_band
      - a ratio that no code reaches ends in cal_fail within its limit
      - pass, cal_fail 96 cycles after N20 came into work
@@ -876,14 +881,14 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
      - lor within 3 periods in lock, on bypass and during a recalibration;
        codes held in lock, output low without settled codes, relock after
        the reference returns
-     - pass, lor after 2.0 to 2.4 periods
+     - pass, lor after 1.5 to 2.4 periods
    * - slow_feedback_clock
      - clk_div at 167, 143, 125, 111, 100 and 55 MHz raises no lor
      - pass
    * - gain_ramp
      - measured loop gain within 10 % at every ratio with N16's word 9.5
        units from an end, and a ramp that saturates the converter
-     - fails on the saturating start-up; gains within 8.4 % with the word
+     - fails on the saturating start-up; gains within 4.6 % with the word
        9.2 units from an end
    * - half_changed_divider_states
      - 10010 and 00000 (M = 7), 10001 and 00000 (M = 9) decode as a
@@ -896,20 +901,20 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
      - pass, 28 and 14 tracking steps
    * - ratio_change_after_drift
      - a write of N after a 40 C ramp relocks within 125 cycles
-     - pass, stored bands 3 to 5 units off after the ramp
+     - pass, the other ratios' stored words 5.6 to 6.7 units off after the
+       ramp, relock in 34 and 36 cycles
    * - register_port
      - every register written and read back, unmapped 14 and 15 read 0 and
        change nothing
      - pass
    * - lock_in_noise
      - start-up locks with the plant's phase noise at -79.5 dBc/Hz at 1 MHz
-     - pass, 715 cycles
+     - pass, 674 cycles
    * - start_up_across_plants
      - start-up from reset with the slow and fast corner tables and with
        the fine unit 0.8 and 1.25 times typical
-     - fails with the fast table, whose N20 acquisition lands early of the
-       converter's range after its jump and misses its 96 cycles; the slow
-       table locks in 728 cycles, the fine unit 0.8 times typical in 743
+     - pass: the slow table locks in 699 cycles, the fast table in 690,
+       the fine unit 0.8 times typical in 730 and 1.25 times in 687
    * - gain_trim
      - amplifier gains at code 8 of 8.19, 7.2 and 9.0 fine steps a stage
        with mid-bin cal readings: the trim must keep the code whose gain
@@ -926,13 +931,12 @@ commit (Icarus, not a transistor run), 3.1 CPU minutes.
    * - start_up_ring_phases
      - start-up from reset at each corner table, with the ring at eight
        phases over a div2 cycle when a divider is released on it
-     - typical 697 and slow 728 cycles at all eight phases; the fast table
-       ends in cal_fail at all eight, as in start_up_across_plants
+     - pass: typical 673, slow 699 and fast 690 cycles at all eight phases
 
-The five misses stand on the pending list. A one-stage cal reading at the
+The three misses stand on the pending list. A one-stage cal reading at the
 fine line's top counts as top minus zero when its zero-stage partner is
 inside the range and that bound is above 8, so a code whose pairs clip
-still reads as above 8 steps (design review H3). Four end in cal_fail because
+still reads as above 8 steps (design review H3). Two end in cal_fail because
 one ratio's acquisition does not lock within its 96 cycles (attempt records,
 Logic bench cases across the oscillator's spread). In gain_trim the two
 codes nearest 8 lie 0.23 and 0.25 step from it, and the trim, which reads
@@ -946,15 +950,15 @@ drift_ramps whose integrator move does not land on the coarse code's edge.
 The logic fault, ``tests/faults/logic_tracking_late.patch``, moves the
 integrator one edge after the coarse code at a tracking step. With it the
 bench printed ``tracking_steps_late = 42`` and failed 5 cases, against 0 and
-3 on the clean tree, at the landing that added it; at this landing the
-patched copy's drift_ramps case was run alone and again printed 42.
+3 on the clean tree, at the landing that added it and again on a patched
+copy of this landing's tree, whole bench.
 
 The Icarus benches (``make -C tb test``) cover the decoder over all 156
 codes, the filter's arithmetic, gear, clamps and delta-sigma average over
 all 16 fractions, the reset test, and a behavioural closed loop in preset
 mode at N = 16 from a 20 ps error. The start-up bench ``tb_sequence`` with
 behavioural models still ends in cal_fail at N = 18 and is a listed miss.
-Yosys synthesises ``pll_ctrl`` to 26,362 generic cells with 1,417 flops and
+Yosys synthesises ``pll_ctrl`` to 26,732 generic cells with 1,436 flops and
 no warning. The growth since the first sequencer (16,175 cells) is the
 search's least-squares slope, the check window's secant and the two serial
 dividers.
@@ -1338,7 +1342,7 @@ Not measured yet
   the logic bench at the typical corner table. The oscillator's
   free-running phase noise is estimated (Oscillator and bias), the loop's
   jitter is not.
-- The four logic bench cases that fail (Logic, Logic bench).
+- The three logic bench cases that fail (Logic, Logic bench).
 - The mux bench with the co-simulated loss-of-reference detector.
 - Mismatch on any block but the TDC, whose seeds run in the tdc bench and
   in ``make tdc-full``.

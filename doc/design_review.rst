@@ -166,6 +166,12 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - Ring, div2 and counter restart together, bias running; the jump
        lasts until the converter reads in range.
      - logic bench case start_up_ring_phases
+   * - S3f
+     - At fast, one-band jumps took up to 23 cycles to remove the restart
+       lag and stopped a cycle late, past the range, ending in cal_fail.
+     - critical
+     - A three-band jump, its last cycle undone by a mirror cycle.
+     - logic bench case start_up_across_plants
    * - S4
      - With clk_div between about 100 and 167 MHz the one-bit reference
        toggle is sampled at the same value twice, so lor fires on a healthy

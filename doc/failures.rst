@@ -244,6 +244,23 @@ Ring restart that drained the bias line
    fins, so only the gate itself is charged. vbn now dips to 0.44 V and the
    lag settles within two feedback cycles (schematic runs on copies).
 
+Restart lag at the fast corner
+   With the fast corner table start-up ended in cal_fail at N = 18 (logic
+   bench, Icarus around the plant). Each restart leaves the first feedback
+   edge 353 to 489 ps late at fast (the divider bench's line), and the
+   sequencer took the lag out by running one band up until the converter
+   read in range. One band moves the phase only 24 to 39 ps a cycle at
+   fast, so the jump took up to 23 cycles of the ratio's 96. It also
+   stopped on a reading one cycle old. At N = 18 the first reading in range
+   was -15 LSB, the last jumped cycle carried the phase past the early end,
+   and the walk from there used up the ratio. Fix: the jump runs three
+   bands up, and one cycle three bands below the band (the mirror) undoes
+   its last cycle, so the loop starts from the reading that stopped it. A
+   jump that passes the whole range in one cycle is taken in by one band
+   down, and the frequency capture takes the first pair of readings after
+   the jump. Start-up now takes 673, 699 and 690 cycles at typical, slow
+   and fast (attempt records, Start-up at the fast corner table).
+
 Sources on gates
    A source wired straight to a gate stalled runs. Fix: every bench source
    has 100 ohm (clocks) or 1 kohm (controls) and pad capacitance.

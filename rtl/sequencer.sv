@@ -93,6 +93,7 @@ module sequencer (
   localparam int GEAR_CYCLES     = 48;
   localparam int STALL_CYCLES    = 4;
   localparam logic [5:0] JUMP_LIMIT = 6'd40;           // jump cycles after the first two
+  localparam logic [1:0] JUMP_BANDS = 2'd3;            // bands of a restart's first jump
   localparam int TRIM_SETTLE     = 4;
   localparam int TRIM_LAST       = TRIM_SETTLE + 5;    // last cycle of one tap position
   localparam int RAMP_HALF       = 6;                  // cycles at each word of the ramp
@@ -243,11 +244,21 @@ module sequencer (
   logic [1:0]       stall_timer;
   logic             reanchor;                // restart of the divider alone, integrator kept
   logic [17:0]      acquire_word;            // integrator at the start of the acquisition
-  logic             jumped;                  // one band up after a restart
-  logic             word_jumped;             // the same by the word, at the top code
+  logic             jumped;                  // coarse code off its band after a restart
+  logic             word_jumped;             // the word a band up instead, at the top code
+  logic [6:0]       jump_base;               // the band the jump returns to
+  logic [1:0]       jump_bands;              // bands between the jump's code and jump_base
+  logic             jump_down;               // the jump's code lies below jump_base
+  logic             jump_skipped;            // a wide jump's last cycle passed the whole range
   logic [5:0]       jump_count;
   logic [1:0]       jump_age;                // cycles since the jump ended, to 3
-  logic             jump_more;
+  logic             mirror;                  // as many bands below, undoing the last jump cycle
+  logic [17:0]      jump_word, mirror_word;  // the word a band up and down, at the top code
+  logic             jump_more, overshot;
+  logic [1:0]       jump_start_bands;
+  logic [6:0]       next_coarse;             // the jump's next step, taken in ACQUIRE and RELOCK
+  logic             jump_continues, next_mirror, next_down, next_skipped;
+  logic [1:0]       next_bands;
   logic [6:0]       coarse_held;             // the band without a restart's jump
   logic [2:0]       zone_cycles;
   logic             zone_late;
@@ -363,11 +374,13 @@ module sequencer (
   logic [6:0]         capture_coarse;
 
   assign phase_change = 9'(tdc_phase) - 9'(phase_previous);
-  // The pair must not span a jump cycle. The first pair after a jump
-  // counts even when the reading before it was in range, because a long jump
-  // ends on the first reading inside the converter's range.
+  // The pair must not span a jump cycle. The edge that ends a jump (or its
+  // mirror) reads the last jumped cycle, so that reading and the next one
+  // are the first pair without one, taken while jump_age is 1. It counts
+  // even when the reading before it was in range, because a jump ends on
+  // the first reading inside the converter's range.
   assign capture      = state == ACQUIRE && timer >= 8'd3 && !tdc_sat && !sat_previous &&
-                        jump_age >= 2'd2 && (sat_before || jump_age == 2'd2);
+                        jump_age >= 2'd1 && (sat_before || jump_age == 2'd1);
   assign capture_sum  = 22'(word_previous) +
                         22'(phase_change) * 22'(signed'({1'b0, capture_gain(modulus(work))}));
 
@@ -528,10 +541,11 @@ module sequencer (
       ACQUIRE: begin
         // The phase read on timer 1 and 2 still comes from before the
         // restart, so the filter waits for the first fresh reading.
-        filter_load      = (timer == 8'd0 && !reanchor) || (word_jumped && timer == 8'd2 && !jump_more);
-        filter_load_word = acquire_word;
+        filter_load      = (timer == 8'd0 && !reanchor) || (word_jumped && timer == 8'd2 && (mirror || !jump_more));
+        filter_load_word = (word_jumped && timer == 8'd2 && !mirror && !jump_more && overshot) ?
+                           mirror_word : acquire_word;
         if (timer == 8'd0 && !reanchor && coarse == 7'd127)
-          filter_load_word = (acquire_word > TOP_WORD - 18'(BAND_WORD)) ? TOP_WORD : acquire_word + 18'(BAND_WORD);
+          filter_load_word = jump_word;
         filter_hold      = (timer <= 8'd2) && (reanchor || timer != 8'd0);
         if (capture) begin
           filter_load      = 1'b1;
@@ -732,8 +746,13 @@ module sequencer (
       acquire_word   <= MID_WORD;
       jumped         <= 1'b0;
       word_jumped    <= 1'b0;
+      jump_base      <= '0;
+      jump_bands     <= '0;
+      jump_down      <= 1'b0;
+      jump_skipped   <= 1'b0;
       jump_count     <= '0;
       jump_age       <= 2'd3;
+      mirror         <= 1'b0;
       zone_cycles    <= '0;
       zone_late      <= 1'b0;
       pass           <= '0;
@@ -1062,32 +1081,51 @@ module sequencer (
         // so the first feedback edge comes a fixed delay later whatever the
         // ring's phase was.
         //
-        // That delay, 0.3 to 0.7 ns, lies outside the converter's range.
-        // The first two cycles run one band up (at code 127 the word a band
-        // up), and the jump goes on while the converter still reads
-        // saturated late, so the loop starts in range.
+        // That delay, 0.3 to 0.7 ns, lies outside the converter's range and
+        // is taken out by a jump (JUMP AFTER A RESTART). At code 127 the
+        // jump is the word a band up.
         ACQUIRE:
           if (timer == 8'd0) begin
             dco_en      <= 1'b1;
             div_rst_n   <= 1'b1;
             gear_timer  <= 6'(GEAR_CYCLES);
             stall_timer <= '0;
-            jump_count  <= '0;
+            jump_count   <= '0;
+            jump_down    <= 1'b0;
+            jump_skipped <= 1'b0;
+            mirror       <= 1'b0;
             if (coarse != 7'd127) begin
-              coarse <= coarse + 7'd1;
-              jumped <= 1'b1;
-            end else
+              jump_base   <= coarse;
+              jump_bands  <= jump_start_bands;
+              coarse      <= coarse + 7'(jump_start_bands);
+              jumped      <= 1'b1;
+              word_jumped <= 1'b0;
+            end else begin
+              jumped      <= 1'b0;
               word_jumped <= !reanchor;
-          end else if ((jumped || word_jumped) && timer == 8'd2) begin
-            if (jump_more) begin
+            end
+          end else if (jumped && timer == 8'd2) begin
+            if (jump_continues)
+              timer <= 8'd2;
+            coarse       <= next_coarse;
+            jumped       <= jump_continues;
+            mirror       <= next_mirror;
+            jump_bands   <= next_bands;
+            jump_down    <= next_down;
+            jump_skipped <= next_skipped;
+            jump_count   <= jump_count + 6'(jump_more);
+          end else if (word_jumped && timer == 8'd2) begin
+            if (mirror) begin
+              word_jumped <= 1'b0;
+              mirror      <= 1'b0;
+            end else if (jump_more) begin
               timer      <= 8'd2;
               jump_count <= jump_count + 6'd1;
-            end else begin
-              if (jumped)
-                coarse <= coarse - 7'd1;
-              jumped      <= 1'b0;
+            end else if (overshot) begin
+              timer  <= 8'd2;
+              mirror <= 1'b1;
+            end else
               word_jumped <= 1'b0;
-            end
           end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || ratio_timer >= 7'(ACQUIRE_LIMIT - 1)) begin
             state     <= FAIL;
             cal_fail  <= 1'b1;
@@ -1291,9 +1329,8 @@ module sequencer (
         // The output goes to bypass and two cycles pass for the mux. M is
         // launched on the falling edge after timer 2, and the stored codes
         // follow on the next rising edge. A relock after holdover restarts
-        // the ring and divider instead, and jumps one band up as the
-        // acquisition does until the first fresh reading (timer 5) is in
-        // range.
+        // the ring and divider instead, and below code 127 jumps as the
+        // acquisition does (JUMP AFTER A RESTART), deciding from timer 5.
         RELOCK: begin
           if (timer == 8'd2) begin
             if (relock_new)
@@ -1307,10 +1344,15 @@ module sequencer (
             dco_en     <= 1'b1;
             div_rst_n  <= 1'b1;
             gear_timer <= 6'(GEAR_CYCLES);
-            jump_count <= '0;
+            jump_count   <= '0;
+            jump_down    <= 1'b0;
+            jump_skipped <= 1'b0;
+            mirror       <= 1'b0;
             if (!relock_new && coarse != 7'd127) begin
-              coarse <= coarse + 7'd1;
-              jumped <= 1'b1;
+              jump_base  <= coarse;
+              jump_bands <= jump_start_bands;
+              coarse     <= coarse + 7'(jump_start_bands);
+              jumped     <= 1'b1;
             end
             if (relock_new) begin
               work   <= ratio;
@@ -1329,13 +1371,15 @@ module sequencer (
             end
           end
           if (jumped && timer == 8'd5) begin
-            if (jump_more) begin
-              timer      <= 8'd5;
-              jump_count <= jump_count + 6'd1;
-            end else begin
-              coarse <= coarse - 7'd1;
-              jumped <= 1'b0;
-            end
+            if (jump_continues)
+              timer <= 8'd5;
+            coarse       <= next_coarse;
+            jumped       <= jump_continues;
+            mirror       <= next_mirror;
+            jump_bands   <= next_bands;
+            jump_down    <= next_down;
+            jump_skipped <= next_skipped;
+            jump_count   <= jump_count + 6'(jump_more);
           end
           if (timer >= 8'd4 && locked && !jumped) begin
             state <= HANDOVER;
@@ -1410,6 +1454,7 @@ module sequencer (
         shift_active <= 1'b0;
         coarse     <= coarse_held;
         jumped     <= 1'b0;
+        mirror     <= 1'b0;
       end
 
       if (lor && state != IDLE && state != FAIL && state != HOLDOVER) begin
@@ -1421,6 +1466,7 @@ module sequencer (
         coarse      <= coarse_held;
         jumped      <= 1'b0;
         word_jumped <= 1'b0;
+        mirror      <= 1'b0;
         if (state != LOCKED && state != HANDOVER && state != RELOCK && state != PRESET)
           settled <= 1'b0;
         // A holdover must keep the oscillator and divider running, so a
@@ -1440,6 +1486,9 @@ module sequencer (
         work       <= ratio_order(3'd0, ratio);
         m_next     <= modulus(ratio_order(3'd0, ratio));
         cal        <= 1'b0;
+        jumped     <= 1'b0;
+        word_jumped <= 1'b0;
+        mirror     <= 1'b0;
         cal_done   <= 1'b0;
         cal_fail   <= 1'b0;
         settled    <= 1'b0;
@@ -1462,19 +1511,78 @@ module sequencer (
         sel        <= 1'b0;
         settled    <= 1'b0;
         cal        <= 1'b0;
+        jumped     <= 1'b0;
+        word_jumped <= 1'b0;
+        mirror     <= 1'b0;
       end
     end
   end
 
   assign restart = !div_rst_n;
-  assign coarse_held = jumped ? coarse - 7'd1 : coarse;
 
-  // The jump goes on while the converter still reads the restart's lag as
-  // saturated late, so a start delay of any length inside one count is
-  // taken out. Its reading is one cycle old, so the phase lands one jump
-  // cycle past the converter's late end.
-  assign jump_more = tdc_sat && tdc_phase > 0 && jump_count != JUMP_LIMIT;
-  assign gear    = gear_timer != '0;
+  // At the top code the jump is the word a band up, clamped at the fine
+  // bank's top, and its mirror the same move down.
+  assign jump_word   = (acquire_word > TOP_WORD - 18'(BAND_WORD)) ? TOP_WORD : acquire_word + 18'(BAND_WORD);
+  assign mirror_word = (acquire_word > jump_word - acquire_word) ? acquire_word - (jump_word - acquire_word) : '0;
+  assign coarse_held = jumped ? jump_base : coarse;
+
+  // JUMP AFTER A RESTART
+
+  // A restart leaves the first feedback edge 0.3 to 0.7 ns late, several
+  // times the converter's range, and the jump runs JUMP_BANDS bands up
+  // until the converter no longer reads saturated late. Three bands are
+  // used because one band moves the phase as little as 24 ps a cycle (fast,
+  // N = 12), which would take 20 of the ratio's 96 cycles.
+  //
+  // The jump's reading is one cycle old, so when the jump stops the phase
+  // has already moved one jump cycle past that reading. One cycle as many
+  // bands below the band (the mirror) undoes that cycle, and the loop
+  // starts from the reading that stopped the jump. A wide jump can pass the
+  // whole range in one cycle. Its mirror then leaves the phase early, and a
+  // one-band jump down takes it in from there. A one-band jump is mirrored
+  // only when its last reading lies past the middle, because only then has
+  // its last cycle certainly taken the phase out of range.
+  logic far_side, mirror_room, approach_room;
+  logic [6:0] mirror_coarse, approach_coarse;
+
+  assign jump_start_bands = (coarse > 7'd127 - 7'(JUMP_BANDS)) ? 2'(7'd127 - coarse) : JUMP_BANDS;
+  assign far_side         = tdc_sat && (jump_down ? tdc_phase < 0 : tdc_phase > 0);
+  assign jump_more        = far_side && jump_count != JUMP_LIMIT;
+  assign overshot         = jump_down ? tdc_phase > 0 : tdc_phase < 0;
+  assign mirror_room      = jump_down ? jump_base <= 7'd127 - 7'(jump_bands) : jump_base >= 7'(jump_bands);
+  assign mirror_coarse    = jump_down ? jump_base + 7'(jump_bands) : jump_base - 7'(jump_bands);
+  assign approach_room    = jump_down ? jump_base != 7'd127 : jump_base != 7'd0;
+  assign approach_coarse  = jump_down ? jump_base + 7'd1 : jump_base - 7'd1;
+
+  always_comb begin
+    next_coarse    = coarse;
+    jump_continues = 1'b1;
+    next_mirror    = 1'b0;
+    next_bands     = jump_bands;
+    next_down      = jump_down;
+    next_skipped   = 1'b0;
+    if (mirror) begin
+      if (jump_skipped && approach_room) begin
+        next_coarse = approach_coarse;
+        next_bands  = 2'd1;
+        next_down   = !jump_down;
+      end else begin
+        next_coarse    = jump_base;
+        jump_continues = 1'b0;
+      end
+    end else if (jump_more) begin
+      next_coarse = coarse;
+    end else if ((jump_bands > 2'd1 || overshot) && mirror_room) begin
+      next_coarse  = mirror_coarse;
+      next_mirror  = 1'b1;
+      next_skipped = jump_bands > 2'd1 && tdc_sat && !far_side;
+    end else begin
+      next_coarse    = jump_base;
+      jump_continues = 1'b0;
+    end
+  end
+
+  assign gear = gear_timer != '0;
 
   // Inside counts 0 and 1 with the TDC saturated the phase is known only to
   // one side. The proportional kick alone moves the phase for the first

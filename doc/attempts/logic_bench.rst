@@ -3,18 +3,17 @@ Logic bench cases across the oscillator's spread
 
 Row logic_bench is met when every case of the logic bench passes. The bench
 runs pll_ctrl in Icarus around the loop model's event-based plant, at the
-typical corner table unless a case places its own plant. Three cases still
-end in cal_fail, each because one ratio's acquisition misses its 96-cycle
-limit:
-
-- start_up_across_plants, with the fine unit 0.8 times typical: the N = 18
-  acquisition misses its limit after a 55-cycle search with its check window.
-- bands_at_range_ends, with the plant placed for N = 12 at band 0: the N = 14
-  search ends 7 codes off, the estimate has a learned scale and so no check
-  window, and the acquisition starts a band away.
-- gain_ramp, its saturating part, with the fine unit 5.5 times typical: one
-  band moves the phase about six times the start delay that the restart's
-  one-band jump is sized for.
+typical corner table unless a case places its own plant. When the attempts
+below were made, three cases ended in cal_fail, each because one ratio's
+acquisition missed its 96-cycle limit: start_up_across_plants (the fine unit
+0.8 times typical, N = 18), bands_at_range_ends (the plant placed for N = 12
+at band 0) and gain_ramp's saturating plant (the fine unit 5.5 times
+typical). Since the restart's jump was reworked (attempt records, Start-up
+at the fast corner table) start_up_across_plants locks; the other two still
+end in cal_fail, bands_at_range_ends at N = 20 for its band-0 plant and at
+N = 16 for its band-127 plant, and
+gain_ramp at N = 20, where the fixed 10-unit kick of the acquisition's zone
+moves the phase past the converter's range each way.
 
 Each attempt below was run from reset on the same plants (the corner tables
 and the placed plants of the bench's cases), in the logic bench's plant under
