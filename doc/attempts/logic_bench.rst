@@ -11,9 +11,9 @@ at band 0) and gain_ramp's saturating plant (the fine unit 5.5 times
 typical). Since the restart's jump was reworked (attempt records, Start-up
 at the fast corner table) start_up_across_plants locks; the other two still
 end in cal_fail, bands_at_range_ends at N = 20 for its band-0 plant and at
-N = 16 for its band-127 plant, and
-gain_ramp at N = 20, where the fixed 10-unit kick of the acquisition's zone
-moves the phase past the converter's range each way.
+N = 16 for its band-127 plant, and gain_ramp at N = 20, where the fixed
+10-unit kick of the acquisition's zone moves the phase past the converter's
+range each way.
 
 Each attempt below was run from reset on the same plants (the corner tables
 and the placed plants of the bench's cases), in the logic bench's plant under
