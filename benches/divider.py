@@ -462,47 +462,62 @@ def run_sweep(header, netlist, vdd):
 
 # RESTART
 
-def run_restarts(header, netlist, vdd):
-    """Restarts at the three codes and divider resets alone, in turn.
+def run_restart(label, header, netlist, vdd):
+    corner = divider_restart.corner(header)
+    code, ratio = divider_restart.CODES[corner][label]
+    result = divider_restart.restart(header, netlist, vdd, code, ratio, divider_restart.SETTLE[corner])
+    print(f"restart {label}: coarse {code}, M {ratio}, period {1e12 * result['period']:.3f} ps, "
+          f"{100 * result['change']:+.4f} % from the count before, stop at {result['phase']:.3f} "
+          f"of a period, {result['cpu']:.0f} CPU s")
+    lags = [result["lags"][which] for which in divider_restart.RISES]
+    return {f"restart_delay_ps_{label}": 1e12 * result["delay"],
+            f"restart_lag_third_ps_{label}": 1e12 * result["lags"][3],
+            f"restart_lag_fourth_ps_{label}": 1e12 * result["lags"][4],
+            f"restart_lag_ps_{label}": 1e12 * float(np.mean(lags)),
+            f"dco_period_ps_{label}": 1e12 * result["period"]}
 
-    The mid code's period sets the other codes' stop times and the release phases.
-    """
-    figures, period = restart_mid(header, netlist, vdd)
-    for label in ("low", "high"):
-        stop_at = divider_restart.stop_time(label, period)
-        result = divider_restart.restart(header, netlist, vdd, label, stop_at)
-        figures[f"restart_delay_ps_{label}"] = 1e12 * result["delay"]
-        figures[f"restart_lag_ps_{label}"] = 1e12 * result["lag"]
-        figures[f"dco_period_ps_{label}"] = 1e12 * result["period"]
-    fixed, periods = divider_restart.lag_line([figures[f"dco_period_ps_{label}"] for label in ("low", "mid", "high")],
-                                              [figures[f"restart_lag_ps_{label}"] for label in ("low", "mid", "high")])
-    figures.update({"restart_lag_fixed_ps": fixed, "restart_lag_periods": periods})
-    return figures
+
+def run_restart_low(header, netlist, vdd):
+    return run_restart("low", header, netlist, vdd)
+
+
+def run_restart_mid(header, netlist, vdd):
+    return run_restart("mid", header, netlist, vdd)
+
+
+def run_restart_high(header, netlist, vdd):
+    return run_restart("high", header, netlist, vdd)
+
+
+def run_spread(header, netlist, vdd):
+    """Two restarts at mid code with their stops half a DCO period apart."""
+    code, ratio = divider_restart.CODES[divider_restart.corner(header)]["mid"]
+    delays, phases, cpu = divider_restart.spread_restarts(header, netlist, vdd, code, ratio)
+    print(f"restart spread: stops at {phases[0]:.3f} and {phases[1]:.3f} of a period, delays "
+          f"{1e12 * delays[0]:.2f} and {1e12 * delays[1]:.2f} ps, {cpu:.0f} CPU s")
+    return {"restart_spread_ps": 1e12 * divider_restart.spread(delays)}
+
+
+def restart_line(figures):
+    labels = ("low", "mid", "high")
+    fixed, periods = divider_restart.lag_line([figures[f"dco_period_ps_{label}"] for label in labels],
+                                              [figures[f"restart_lag_ps_{label}"] for label in labels])
+    return {"restart_lag_fixed_ps": fixed, "restart_lag_periods": periods}
 
 
 def run_releases(header, netlist, vdd):
     """Divider resets alone on the running ring at mid code, at eight ring phases."""
-    period = divider_restart.restart(header, netlist, vdd, "mid", settle=False)["period"]
-    delays, phases = divider_restart.divider_releases(header, netlist, vdd, period)
+    code, ratio = divider_restart.CODES[divider_restart.corner(header)]["mid"]
+    period = divider_restart.release_period(header, netlist, vdd, code, ratio)
+    delays, phases = divider_restart.divider_releases(header, netlist, vdd, code, ratio, period)
     print("releases: ring phases " + " ".join(f"{value:.3f}" for value in phases)
           + ", delays (ps) " + " ".join(f"{1e12 * value:.1f}" for value in delays))
     return {"release_delay_ps_min": 1e12 * min(delays), "release_delay_ps_max": 1e12 * max(delays)}
 
 
-def restart_mid(header, netlist, vdd):
-    """Two stops half a DCO period apart at mid code, and the running period."""
-    first = divider_restart.restart(header, netlist, vdd, "mid")
-    period = first["period"]
-    stop_at = divider_restart.earlier_stop(divider_restart.FIRST_STOP, period)
-    second = divider_restart.restart(header, netlist, vdd, "mid", stop_at, period, settle=False)
-    print(f"restart: stops at {first['phase']:.3f} and {second['phase']:.3f} of a DCO period")
-    spread = divider_restart.spread([first["delay"], second["delay"]])
-    return {"restart_delay_ps_mid": 1e12 * first["delay"], "restart_lag_ps_mid": 1e12 * first["lag"],
-            "dco_period_ps_mid": 1e12 * period, "restart_spread_ps": 1e12 * spread}, period
-
-
 def run_ring_start(header, netlist, vdd):
-    return {"ring_start_with_bias_ns": 1e9 * divider_restart.ring_start(header, netlist, vdd)}
+    code, ratio = divider_restart.CODES[divider_restart.corner(header)]["mid"]
+    return {"ring_start_with_bias_ns": 1e9 * divider_restart.ring_start(header, netlist, vdd, code, ratio)}
 
 
 def main():
@@ -515,8 +530,8 @@ def main():
     header, netlist = spicerun.corner_files()
     spicerun.require_cells(netlist, CELLS)
     vdd = spicerun.supply_voltage(header)
-    # the longest deck first, so the two threads finish together
-    jobs = (run_reload, run_restarts, run_count, run_sweep)
+    # the longest decks first, so the two threads finish together
+    jobs = (run_restart_mid, run_reload, run_restart_low, run_restart_high, run_spread, run_count, run_sweep)
     if args.ring_start:
         jobs += (run_ring_start,)
     if args.releases:
@@ -528,6 +543,7 @@ def main():
     for result in results:
         count_errors += result.pop("count_errors", 0)
         figures.update(result)
+    figures.update(restart_line(figures))
     figures["divider_count_errors"] = count_errors
     spicerun.print_figures(figures)
 

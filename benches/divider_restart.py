@@ -8,29 +8,51 @@ import spicerun
 
 DECK = Path(__file__).resolve().parent / "divider_restart.sp"
 
-# Coarse codes near 3.0, 4.0 and 5.0 GHz at typical with 24 fine units, each with its M.
-CODES = {"low": (66, 6), "mid": (91, 8), "high": (106, 10)}
+# Coarse codes near 3.0, 4.0 and 5.0 GHz with 24 fine units, each with its M, by corner.
+CODES = {
+    "typical": {"low": (66, 6), "mid": (91, 8), "high": (106, 10)},
+    "slow": {"low": (101, 6), "mid": (117, 8), "high": (126, 10)},
+    "fast": {"low": (5, 6), "mid": (47, 8), "high": (72, 10)},
+}
+# Ring run before the stop, so the bias line and its decap have settled. Against a ring
+# run 30 ns the lags moved under 0.4 ps at typical and fast, and 0.6 to 1.0 ps at slow,
+# whose 20 ns is what the CPU budget allows there.
+SETTLE = {"typical": 14e-9, "slow": 20e-9, "fast": 12e-9}
+SETTLED_FRACTION = 2e-4        # the last two counts of DCO periods before a stop agree this closely
+# div2 and the counter stay in reset until two counts before the stop, which saves a fifth
+# of the CPU while they wait. They load the ring only through clk_dco.
+DIVIDER_LEAD = 8.5e-9
 REFERENCE = 4e-9               # the ring and the count stay stopped for one reference period
-DIVIDER_RUN = 0.1e-9           # divider reset released after the start, so div2 runs before the stop
-SETTLED = 0.5e-9               # the ring's first two periods after its start run 0.5 % short
-FIRST_STOP = 1.8e-9            # three periods after SETTLED at 2.6 GHz, the mid code at slow
-# The other codes stop after this many mid-code periods. The low code's period is 1.30 to
-# 1.35 times the mid code's at every corner, and the high code's 0.8 times, so each
-# leaves three of its own periods.
-STOP_PERIODS = {"low": 4.5, "high": 3.0}
-RESTART_LIMIT = 4e-9           # the first clk_div came 0.24 to 0.69 ns after a release
-SLOWEST_PERIOD = 0.6e-9        # the low code's DCO period at slow is 0.53 ns
+RISES = (3, 4)                 # clk_div rises whose lag is taken, after the ring has recovered
+RESTART_LIMIT = 4e-9           # the first clk_div came 0.31 to 0.50 ns after a release
+SLOWEST_PERIOD = 0.4e-9        # the low code's DCO period is near 335 ps at every corner
 BIAS_LIMIT = 20e-9
 EDGE = 20e-12
 PIN_SKEW = 2e-12               # the pins of one instant have identical sources and loads
 PHASES = 8
 HOLD_PERIODS = 1               # divider reset held this long before each release of the chain
-MAX_STEP = 3e-12
+RELEASE_RUN = 0.1e-9           # divider reset released after the start in the shorter decks
+SPREAD_STOP = 1.25e-9          # five DCO periods after the start at mid code
+RELEASE_SETTLED = 0.5e-9       # the ring's first two periods after its start run 0.5 % short
+RELEASE_PERIOD_RUN = 1.8e-9
+# Compared once at fast, mid code, ring run 20 ns, against a 0.5 ps cap: the third and
+# fourth rises lagged +0.31 and +0.39 ps at 2 ps, +0.69 and +0.87 at 2.5 ps and +0.98 and
+# +1.15 at 3 ps, and 4, 5 and 6 ps stopped on 'timestep too small'.
+MAX_STEP = 2e-12
 NAMES = ["bias_en", "dco_en", "div_rst_n", "clk_dco", "clk_half", "clk_div"]
 
 
 class RestartError(RuntimeError):
     pass
+
+
+def corner(header):
+    """The corner that signoff names on the header's first line."""
+    words = Path(header).read_text().split("\n", 1)[0].split()
+    name = words[1] if len(words) > 1 and words[0] == "*" else ""
+    if name not in CODES:
+        raise RestartError(f"no restart codes for corner '{name}'")
+    return name
 
 
 # DECK
@@ -69,14 +91,15 @@ def fill(header, netlist, vdd, code, ratio, pins, stop, data, conditions=()):
     return text
 
 
-def simulate(name, header, netlist, vdd, label, pins, stop, conditions=()):
-    code, ratio = CODES[label]
+def simulate(name, header, netlist, vdd, code, ratio, pins, stop, conditions=()):
     folder = spicerun.run_folder(name)
     text = fill(header, netlist, vdd, code, ratio, pins, stop, f"{name}.dat", conditions)
     spicerun.run(text, folder, name)
     wave = spicerun.read_wrdata(folder / f"{name}.dat", NAMES)
     keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
-    return {key: column[keep] for key, column in wave.items()}
+    wave = {key: column[keep] for key, column in wave.items()}
+    wave["cpu"] = spicerun.cpu_seconds(folder)
+    return wave
 
 
 # MEASUREMENTS
@@ -113,6 +136,25 @@ def running_period(edges, start, end):
     return float(np.mean(np.diff(inside)))
 
 
+def settled_period(edges, moment, count, since):
+    """Mean period over the last count DCO periods before moment, and its change from the count before.
+
+    Both counts must lie after since and agree within SETTLED_FRACTION, or the
+    ring's bias line has not settled.
+    """
+    edges = np.asarray(edges, dtype=float)
+    before = edges[edges < moment]
+    if before.size < 2 * count + 1 or before[-2 * count - 1] <= since:
+        raise measure.MeasurementError(f"fewer than two counts of {count} DCO periods before {moment:g} s")
+    last = (before[-1] - before[-count - 1]) / count
+    earlier = (before[-count - 1] - before[-2 * count - 1]) / count
+    change = last / earlier - 1
+    if abs(change) > SETTLED_FRACTION:
+        raise measure.MeasurementError(f"the DCO period moved {100 * change:+.4f} % between the last two counts "
+                                       f"before the stop at {moment:g} s, more than {100 * SETTLED_FRACTION:g} %")
+    return float(last), float(change)
+
+
 def phase(edges, moment, period):
     """Fraction of a period from the last edge before moment."""
     edges = np.asarray(edges, dtype=float)
@@ -120,6 +162,15 @@ def phase(edges, moment, period):
     if before.size == 0:
         raise measure.MeasurementError(f"no edge before {moment:g} s")
     return float((moment - before[-1]) / period)
+
+
+def grid_lag(rises, moment, which, count, period):
+    """Lag of the which-th clk_div rise after moment behind moment plus which - 1 counts of the period."""
+    rises = np.asarray(rises, dtype=float)
+    later = rises[rises > moment]
+    if which < 1 or later.size < which:
+        raise measure.MeasurementError(f"only {later.size} clk_div rises after the restart, {which} needed")
+    return float(later[which - 1] - moment - (which - 1) * count * period)
 
 
 def lag_line(periods, lags):
@@ -146,68 +197,65 @@ def release_times(first, period, hold, wait, count=PHASES):
 
 # RUNS
 
-def stop_time(label, mid_period):
-    return SETTLED + STOP_PERIODS[label] * mid_period
-
-
-def earlier_stop(stop_at, period):
-    """A stop half a period out of phase with stop_at, as early as SETTLED allows."""
-    shift = period / 2 + period * np.floor((stop_at - SETTLED - period / 2) / period)
-    if shift <= 0:
-        raise measure.MeasurementError(f"no whole period between {SETTLED:g} s and the stop at {stop_at:g} s")
-    return stop_at - shift
-
-
-def restart(header, netlist, vdd, label, stop_at=FIRST_STOP, period=None, settle=True):
-    """Ring and count stopped together for a reference period, then released on one instant.
-
-    The running period is measured before the stop unless a period is given.
-    With settle, the run goes on to the third clk_div rise, whose lag behind
-    the instant, less two counts of the running period, is what the loop
-    sees once the bias line has recovered from the restart.
-    """
+def stop_and_release(header, netlist, vdd, code, ratio, stop_at, divider_run, rises):
+    """Ring and count stopped together at stop_at for a reference period, then released
+    on one instant, up to the given clk_div rise after the release."""
     release = stop_at + REFERENCE
-    ratio = CODES[label][1]
     pins = {"bias_en": ([], 1), "dco_en": ([(stop_at, 0), (release, 1)], 1),
-            "div_rst_n": ([(DIVIDER_RUN, 1), (stop_at, 0), (release, 1)], 0)}
+            "div_rst_n": ([(divider_run, 1), (stop_at, 0), (release, 1)], 0)}
     high, low = f"v(clk_div) > {0.8 * vdd:.4g}", f"v(clk_div) < {0.2 * vdd:.4g}"
-    halt = [f"time > {release:.6e} when {high}"]
-    end = release + RESTART_LIMIT
-    if settle:
-        halt += [low, high, low, high]
-        end += 2 * 2 * ratio * SLOWEST_PERIOD
-    wave = simulate(f"restart_{label}_{round(stop_at * 1e15)}", header, netlist, vdd, label, pins, end, halt)
+    halt = [f"time > {release:.6e} when {high}"] + [low, high] * (rises - 1)
+    end = release + RESTART_LIMIT + (rises - 1) * 2 * ratio * SLOWEST_PERIOD
+    wave = simulate(f"restart_{code}_{round(stop_at * 1e15)}", header, netlist, vdd, code, ratio, pins, end, halt)
     time = wave["time"]
-    dco = measure.edges(time, wave["clk_dco"], vdd / 2, "rise")
-    period = running_period(dco, SETTLED, stop_at) if period is None else period
-    stopped = instant(time, [wave["dco_en"], wave["div_rst_n"]], vdd, DIVIDER_RUN + EDGE, "fall")
-    moment = instant(time, [wave["dco_en"], wave["div_rst_n"]], vdd, stopped + EDGE)
-    rises = measure.edges(time, wave["clk_div"], vdd / 2, "rise")
-    result = {"delay": first_after(rises, moment, RESTART_LIMIT), "period": period,
-              "phase": phase(dco, stopped, period)}
-    if settle:
-        result["lag"] = settled_lag(rises, dco, moment, 2 * ratio, 3)
-    return result
+    stopped = instant(time, [wave["dco_en"], wave["div_rst_n"]], vdd, divider_run + EDGE, "fall")
+    return {"dco": measure.edges(time, wave["clk_dco"], vdd / 2, "rise"),
+            "clk_div": measure.edges(time, wave["clk_div"], vdd / 2, "rise"), "stopped": stopped,
+            "moment": instant(time, [wave["dco_en"], wave["div_rst_n"]], vdd, stopped + EDGE), "cpu": wave["cpu"]}
 
 
-def settled_lag(rises, dco, moment, ratio, which):
-    """Lag of the which-th clk_div rise after moment behind moment plus which - 1 counts.
+def restart(header, netlist, vdd, code, ratio, settle):
+    """Restart after the ring has run settle, with the lags of the RISES behind counts of
+    the DCO period over the last count before the stop."""
+    count = 2 * ratio
+    divider_run = settle - DIVIDER_LEAD
+    run = stop_and_release(header, netlist, vdd, code, ratio, settle, divider_run, max(RISES))
+    period, change = settled_period(run["dco"], run["stopped"], count, divider_run + EDGE)
+    return {"delay": first_after(run["clk_div"], run["moment"], RESTART_LIMIT), "period": period,
+            "change": change, "phase": phase(run["dco"], run["stopped"], period), "cpu": run["cpu"],
+            "lags": {which: grid_lag(run["clk_div"], run["moment"], which, count, period) for which in RISES}}
 
-    A count is ratio DCO periods at the running period between the last two
-    of those rises, where the ring has settled after its restart. The ring's
-    period before the stop is not used, because a ring started from initial
-    conditions is still about 0.4 % short there.
+
+def spread_restarts(header, netlist, vdd, code, ratio):
+    """Delays to the first clk_div rise of two restarts half a DCO period apart, the ring
+    phases of their stops, and their CPU.
+
+    Both decks run the same ring up to the earlier stop, so the two phases are
+    exactly half a period apart. A stop on the settled ring would cost a fourth
+    settled run, because the ring's phase after a restart is known only once
+    the run is over. This ring has run SPREAD_STOP, the same for both stops.
     """
-    rises = np.asarray(rises, dtype=float)
-    later = rises[rises > moment]
-    if later.size < which or which < 2:
-        raise measure.MeasurementError(f"only {later.size} clk_div rises after the restart, {which} needed")
-    period = running_period(dco, later[which - 2], later[which - 1])
-    return float(later[which - 1] - moment - (which - 1) * ratio * period)
+    first = stop_and_release(header, netlist, vdd, code, ratio, SPREAD_STOP, RELEASE_RUN, 1)
+    before = first["dco"][first["dco"] < first["stopped"]]
+    if before.size < 2:
+        raise measure.MeasurementError(f"fewer than two DCO rises before {SPREAD_STOP:g} s")
+    period = float(before[-1] - before[-2])
+    second = stop_and_release(header, netlist, vdd, code, ratio, SPREAD_STOP - period / 2, RELEASE_RUN, 1)
+    runs = (first, second)
+    return ([first_after(run["clk_div"], run["moment"], RESTART_LIMIT) for run in runs],
+            [phase(run["dco"], run["stopped"], period) for run in runs], sum(run["cpu"] for run in runs))
 
 
-def divider_releases(header, netlist, vdd, period):
-    """div_rst_n alone released with the ring running at mid code, at PHASES ring phases.
+def release_period(header, netlist, vdd, code, ratio):
+    """Running period of the ring started as in the releases deck, before RELEASE_PERIOD_RUN."""
+    pins = {"bias_en": ([], 1), "dco_en": ([], 1), "div_rst_n": ([(RELEASE_RUN, 1)], 0)}
+    wave = simulate("release_period", header, netlist, vdd, code, ratio, pins, RELEASE_PERIOD_RUN)
+    dco = measure.edges(wave["time"], wave["clk_dco"], vdd / 2, "rise")
+    return running_period(dco, RELEASE_SETTLED, RELEASE_PERIOD_RUN)
+
+
+def divider_releases(header, netlist, vdd, code, ratio, period):
+    """div_rst_n alone released with the ring running, at PHASES ring phases.
 
     Each release follows HOLD_PERIODS of reset. A count that misses div2's first
     clock starts two DCO periods late, so the first clk_div rise can come up to
@@ -215,12 +263,12 @@ def divider_releases(header, netlist, vdd, period):
     75 ps are left for it.
     """
     hold, wait = HOLD_PERIODS * period, 2.5 * period + 75e-12
-    releases = release_times(SETTLED + hold, period, hold, wait)
-    changes = [(DIVIDER_RUN, 1)]
+    releases = release_times(RELEASE_SETTLED + hold, period, hold, wait)
+    changes = [(RELEASE_RUN, 1)]
     for release in releases:
         changes += [(release - hold, 0), (release, 1)]
     pins = {"bias_en": ([], 1), "dco_en": ([], 1), "div_rst_n": (changes, 0)}
-    wave = simulate("releases", header, netlist, vdd, "mid", pins, releases[-1] + wait)
+    wave = simulate("releases", header, netlist, vdd, code, ratio, pins, releases[-1] + wait)
     time = wave["time"]
     dco = measure.edges(time, wave["clk_dco"], vdd / 2, "rise")
     div = measure.edges(time, wave["clk_div"], vdd / 2, "rise")
@@ -232,14 +280,14 @@ def divider_releases(header, netlist, vdd, period):
     return delays, phases
 
 
-def ring_start(header, netlist, vdd, stop_at=SETTLED):
+def ring_start(header, netlist, vdd, code, ratio, stop_at=RELEASE_SETTLED):
     """bias_en and dco_en low together for a reference period: time to the first clk_dco rise."""
     release = stop_at + REFERENCE
     pins = {"bias_en": ([(stop_at, 0), (release, 1)], 1), "dco_en": ([(stop_at, 0), (release, 1)], 1),
             "div_rst_n": ([], 0)}
     # The parked clock is high, so the run pauses at its first fall and ends at the rise after it.
     halt = [f"time > {release:.6e} when v(clk_dco) < {0.2 * vdd:.4g}", f"v(clk_dco) > {0.8 * vdd:.4g}"]
-    wave = simulate("ring_start", header, netlist, vdd, "mid", pins, release + BIAS_LIMIT, halt)
+    wave = simulate("ring_start", header, netlist, vdd, code, ratio, pins, release + BIAS_LIMIT, halt)
     time = wave["time"]
     stopped = instant(time, [wave["bias_en"], wave["dco_en"]], vdd, EDGE, "fall")
     moment = instant(time, [wave["bias_en"], wave["dco_en"]], vdd, stopped + EDGE)

@@ -31,14 +31,6 @@ xdco_en_a vdd 0 dco_en dco_en_b code_inv
 xdco_en_b vdd 0 dco_en_b dco_en_core code_inv
 xdiv_rst_n_a vdd 0 div_rst_n div_rst_n_b code_inv
 xdiv_rst_n_b vdd 0 div_rst_n_b div_rst code_inv
-xratio3_a vdd 0 @M3@ ratio3_b code_inv
-xratio3_b vdd 0 ratio3_b m3 code_inv
-xratio2_a vdd 0 @M2@ ratio2_b code_inv
-xratio2_b vdd 0 ratio2_b m2 code_inv
-xratio1_a vdd 0 @M1@ ratio1_b code_inv
-xratio1_b vdd 0 ratio1_b m1 code_inv
-xratio0_a vdd 0 @M0@ ratio0_b code_inv
-xratio0_b vdd 0 ratio0_b m0 code_inv
 
 * CODE DRIVERS
 * Ports of one level share a driver, as in the dco bench, since the codes are static.
@@ -53,7 +45,8 @@ xbias vdd 0 bias_en_core vbn vbp bias
 xdco vdd 0 dco_en_core vbn vbp @C6@ @C5@ @C4@ @C3@ @C2@ @C1@ @C0@
 + fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off clk_dco dco
 xdiv2 vdd 0 clk_dco div_rst_n_b clk_half div2
-xdivider vdd 0 clk_half m3 m2 m1 m0 div_rst clk_div s4 s3 s2 s1 s0 divider
+* M is static, so its ports take the logic pins without the two inverters.
+xdivider vdd 0 clk_half @M3@ @M2@ @M1@ @M0@ div_rst clk_div s4 s3 s2 s1 s0 divider
 
 * LOADS
 * Clock mux input as its first DCO-side inverter
@@ -67,11 +60,8 @@ Nstop2n stop2 stop1 0 0 nmos_rvt nfin=2
 Cstop1 stop1 0 {cwire*cspread}
 Cstop2 stop2 0 {cwire*cspread}
 Croute clk_div 0 {1f*cspread}
-xs0l vdd 0 s0 s0_l code_inv
-xs1l vdd 0 s1 s1_l code_inv
-xs2l vdd 0 s2 s2_l code_inv
-xs3l vdd 0 s3 s3_l code_inv
-xs4l vdd 0 s4 s4_l code_inv
+* The state outputs go without the phase extender's load. clk_div comes from its own flop,
+* and the lags moved under 0.1 ps without that load at fast.
 
 * WIRE LOADS
 Cwbias_en_b bias_en_b 0 {cwire*cspread}
@@ -89,14 +79,6 @@ Cwcoarse_off coarse_off 0 {cwire*cspread}
 Cwcoarse_on coarse_on 0 {cwire*cspread}
 Cwfine_off fine_off 0 {cwire*cspread}
 Cwfine_on fine_on 0 {cwire*cspread}
-Cwratio3_b ratio3_b 0 {cwire*cspread}
-Cwratio2_b ratio2_b 0 {cwire*cspread}
-Cwratio1_b ratio1_b 0 {cwire*cspread}
-Cwratio0_b ratio0_b 0 {cwire*cspread}
-Cwm3 m3 0 {cwire*cspread}
-Cwm2 m2 0 {cwire*cspread}
-Cwm1 m1 0 {cwire*cspread}
-Cwm0 m0 0 {cwire*cspread}
 
 * START
 * The ring starts from its parked state at the operating point. The divider's operating
@@ -109,6 +91,7 @@ Cwm0 m0 0 {cwire*cspread}
 @HALT@
 tran 1p @STOP@ 0 @STEP@
 @RESUME@
+rusage traniter tranpoints
 wrdata @DATA@ v(bias_en) v(dco_en) v(div_rst_n) v(clk_dco) v(clk_half) v(clk_div)
 echo deck done
 .endc

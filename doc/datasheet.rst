@@ -305,11 +305,20 @@ the divider and lets both go on one reference edge, with the bias left
 running. div2 is held in reset with the counter, and the parked ring holds
 its clock high, so the counter's first clock is the ring's first rising
 edge. The figures are from bench ``divider`` (``signoff sim`` at each
-corner, schematic, three corners run side by side outside CI at this
-landing), at coarse codes 66, 91 and 106 with M = 6, 8 and 10. The lag is
-that of the third clk_div rise behind the release, less two counts at the
-period between the second and third rises, which is what the loop sees once
-the bias line has recovered.
+corner, schematic, one corner at a time outside CI at this landing), at the
+coarse codes nearest 3, 4 and 5 GHz at each corner with M = 6, 8 and 10.
+Before each stop the ring runs long enough for the bias line and its decap
+to settle, and the bench fails unless the DCO period over the last count
+before the stop is within 0.02 % of the count before. The lag is taken
+behind counts of that period from the release, for the third clk_div rise
+less two counts and for the fourth less three, and the line is fitted to
+their mean. The ring runs slow for several counts after a restart (2.3 %
+over the first count at fast, 0.6 % at slow), so the fourth rise lags 2.7
+to 5.2 ps more than the third. A ring run 30 ns moved the lags by under
+0.4 ps at typical and fast, and shortened them by 0.6 to 1.0 ps at slow.
+The restart decks run at a 2 ps step, which put the lags within 0.4 ps of a
+0.5 ps run at fast. The spread comes from two shorter runs of one ring,
+stopped half a DCO period apart 1.25 ns after its start.
 
 .. list-table::
    :header-rows: 1
@@ -318,30 +327,42 @@ the bias line has recovered.
      - typical
      - slow
      - fast
-   * - release to first clk_div rise, codes 66 / 91 / 106, ps
-     - 462.6 / 381.2 / 332.3
-     - 685.9 / 552.7 / 473.0
-     - 322.9 / 272.7 / 242.5
+   * - coarse codes, M = 6 / 8 / 10
+     - 66 / 91 / 106
+     - 101 / 117 / 126
+     - 5 / 47 / 72
+   * - ring run before the stop, ns
+     - 14
+     - 20
+     - 12
+   * - DCO period before the stop, ps
+     - 335.0 / 250.7 / 200.6
+     - 335.6 / 248.3 / 201.5
+     - 334.6 / 250.5 / 200.6
+   * - release to first clk_div rise, ps
+     - 462.6 / 381.4 / 332.5
+     - 499.9 / 416.5 / 370.9
+     - 444.8 / 361.1 / 311.0
    * - lag of the third rise, ps
-     - 494.3 / 412.0 / 361.5
-     - 708.2 / 572.4 / 490.9
-     - 365.5 / 314.8 / 285.1
-   * - DCO period at the three codes, ps
-     - 334.5 / 250.0 / 199.9
-     - 530.4 / 389.5 / 305.6
-     - 212.3 / 162.9 / 133.4
-   * - lag as fixed part plus periods
-     - 164.9 ps + 0.986 T
-     - 195.8 ps + 0.966 T
-     - 149.1 ps + 1.019 T
+     - 527.9 / 447.3 / 399.0
+     - 534.0 / 450.6 / 405.0
+     - 553.5 / 471.5 / 422.8
+   * - lag of the fourth rise, ps
+     - 532.7 / 452.4 / 404.1
+     - 538.0 / 454.9 / 409.2
+     - 556.2 / 474.5 / 426.0
+   * - lag as fixed part plus periods, fitted to the mean of both rises
+     - 209.5 ps + 0.958 T
+     - 213.7 ps + 0.961 T
+     - 229.1 ps + 0.974 T
    * - spread over two stops half a period apart, ps
-     - 0.26
-     - 0.59
-     - 0.03
+     - 0.09
+     - 0.12
+     - 0.20
    * - CPU, whole bench, minutes
-     - 8.1
-     - 7.0
-     - 9.2
+     - 8.5
+     - 9.0
+     - 9.3
 
 The loop model's corner tables hold the fitted line, so the plant's first
 feedback edge after a restart moves with the band as the ring's does. The
@@ -350,7 +371,8 @@ jumps up to three bands up until the converter reads in range, and the
 jump's last cycle is then undone (Sequences). The bench's ``--releases``
 option also releases the divider alone on the running ring at eight phases
 (least delay 105.5, 155.6 and 74.2 ps, spread 450, 733 and 305 ps, run at
-this landing before the option took them out of the default run), and
+coarse code 91 on commit 5953721, before the option took them out of the
+default run), and
 ``--ring-start`` restarts the bias with the ring. The logic never does
 either in calibration. The tables take the ring's start with the bias
 (12.68, 8.77 and 11.42 ns) from a run on the circuits of commit 1f7ec4c,
@@ -780,22 +802,26 @@ plant model, not a transistor run).
      - 43 to 51 a ratio
    * - ACQUIRE (3)
      - The ring and divider restart together on a reference edge, which
-       leaves the feedback 0.3 to 0.7 ns late. The cycles from the restart
+       leaves the feedback 0.40 to 0.56 ns late. The cycles from the restart
        run three bands up (fewer above code 124, the word a band up at code
        127) until the converter no longer reads saturated late. That
        reading is one cycle old, so one cycle as many bands below the band
        (the mirror) undoes the jump's last cycle, and the loop starts from
        that reading. A jump that passed the whole range in one cycle is
-       taken in by one band down from the early side. Then the geared PI
+       taken in by one band down from the early side. The reading that
+       stopped the jump and the first one after it set the integrator
+       (half their difference across a mirror). A landing still saturated
+       is tried once more, by one cycle a band the other way after a
+       one-band stop and by a one-band jump after a mirror. Then the geared PI
        loop runs on the wide-range phase until lock_detect locks. Where the
        phase gives only its side, the proportional path gives a fixed 10
        units and the integrator holds for 6 cycles and then walks 4 units a
-       cycle. The first two readings in range after the jump set the
-       integrator from the phase change. Coarse tracking acts at the fine
+       cycle. Otherwise the first two readings in range after the jump set
+       the integrator from the phase change. Coarse tracking acts at the fine
        ends, never against the phase. cal_fail comes at 96 cycles from the
        ratio's start, or after 16 clamped cycles with the phase slipping
        one way at code 0 or 127
-     - 22 to 32 a ratio
+     - 25 to 34 a ratio
    * - TRIM (4)
      - first ratio only, loop locked: the phase target is moved across the
        stages of the cal tap pairs (codes 3 to 10), and each pass takes one
@@ -819,7 +845,7 @@ plant model, not a transistor run).
      - 2
    * - total
      -
-     - 673 (2.69 us)
+     - 689 (2.76 us)
 
 In LOCKED (7) the integrator is watched, and when it stays within 4 units
 of an end for 8 cycles the coarse code steps by one toward the middle and
@@ -865,7 +891,7 @@ commit (Icarus, not a transistor run), 1.1 CPU minutes in that run.
      - start-up with band search for all five ratios within 750 cycles, no
        cal_fail, each stored band holding its target, settled after
        hand-over
-     - pass, 673 cycles, stored words within 0.25 units
+     - pass, 689 cycles, stored words within 0.25 units
    * - relock_all_ratio_changes
      - all 20 changes of N: bypass first, M on a falling edge, codes on the
        next rising edge, locked dropped at the write, lock within 125 cycles
@@ -909,12 +935,13 @@ commit (Icarus, not a transistor run), 1.1 CPU minutes in that run.
      - pass
    * - lock_in_noise
      - start-up locks with the plant's phase noise at -79.5 dBc/Hz at 1 MHz
-     - pass, 674 cycles
+     - pass, 697 cycles
    * - start_up_across_plants
      - start-up from reset with the slow and fast corner tables and with
        the fine unit 0.8 and 1.25 times typical
-     - pass: the slow table locks in 699 cycles, the fast table in 690,
-       the fine unit 0.8 times typical in 730 and 1.25 times in 687
+     - fails on the fine unit 0.8 times typical, whose N = 14 acquisition
+       misses its 96 cycles; the slow table locks in 712 cycles, the fast
+       table in 717 and the fine unit 1.25 times typical in 702
    * - gain_trim
      - amplifier gains at code 8 of 8.19, 7.2 and 9.0 fine steps a stage
        with mid-bin cal readings: the trim must keep the code whose gain
@@ -926,19 +953,26 @@ commit (Icarus, not a transistor run), 1.1 CPU minutes in that run.
      - a plant at gain 7.72 whose last cal pair spans a long stage, so its
        one-stage reading sits at the fine line's top from code 8 up, with
        the zero stage at code 1: the trim must keep code 8
-     - pass; the trim with the rule before it also passed, on a copy of the
-       tree, so the case does not tell the two rules apart
+     - fails with this landing's restart lines, keeping code 7; with the
+       sequencer before this landing and the same lines it keeps code 10,
+       and with the earlier lines it passed
    * - start_up_ring_phases
      - start-up from reset at each corner table, with the ring at eight
        phases over a div2 cycle when a divider is released on it
-     - pass: typical 673, slow 699 and fast 690 cycles at all eight phases
+     - pass: typical 689, slow 712 and fast 717 cycles at all eight phases
+   * - start_up_restart_lag
+     - start-up from reset with the fast corner table's restart lag 50 ps
+       shorter and 50 ps longer than its line
+     - pass, 712 and 720 cycles
 
-The three misses stand on the pending list. A one-stage cal reading at the
+The five misses stand on the pending list. A one-stage cal reading at the
 fine line's top counts as top minus zero when its zero-stage partner is
 inside the range and that bound is above 8, so a code whose pairs clip
-still reads as above 8 steps (design review H3). Two end in cal_fail because
+still reads as above 8 steps (design review H3). Three end in cal_fail because
 one ratio's acquisition does not lock within its 96 cycles (attempt records,
-Logic bench cases across the oscillator's spread). In gain_trim the two
+Logic bench cases across the oscillator's spread, and Start-up at the fast
+corner table). Why gain_trim_clipped keeps another code with the new restart
+lines was not traced. In gain_trim the two
 codes nearest 8 lie 0.23 and 0.25 step from it, and the trim, which reads
 whole fine codes, keeps the other one. The corner tables still hold the
 first converter's cal readings, whose zero stage sits at the fine line's
@@ -949,16 +983,16 @@ and logic_tracking (none). The last counts the tracking steps of
 drift_ramps whose integrator move does not land on the coarse code's edge.
 The logic fault, ``tests/faults/logic_tracking_late.patch``, moves the
 integrator one edge after the coarse code at a tracking step. With it the
-bench printed ``tracking_steps_late = 42`` and failed 5 cases, against 0 and
-3 on the clean tree, at the landing that added it and again on a patched
-copy of this landing's tree, whole bench.
+bench printed ``tracking_steps_late = 42`` on a patched copy of this
+landing's tree (whole bench) and failed 7 cases, against 0 and 5 on the
+clean tree.
 
 The Icarus benches (``make -C tb test``) cover the decoder over all 156
 codes, the filter's arithmetic, gear, clamps and delta-sigma average over
 all 16 fractions, the reset test, and a behavioural closed loop in preset
 mode at N = 16 from a 20 ps error. The start-up bench ``tb_sequence`` with
 behavioural models still ends in cal_fail at N = 18 and is a listed miss.
-Yosys synthesises ``pll_ctrl`` to 26,732 generic cells with 1,436 flops and
+Yosys synthesises ``pll_ctrl`` to 27,438 generic cells with 1,448 flops and
 no warning. The growth since the first sequencer (16,175 cells) is the
 search's least-squares slope, the check window's secant and the two serial
 dividers.
@@ -1251,10 +1285,10 @@ landing.
      - 5 codes
    * - divider
      - 10
-     - 8.1
-     - 7.0
-     - 9.2
-     - counts, reloads, speed sweep, and the ring and divider restarted at three codes (outside CI at this landing, three corners side by side)
+     - 8.5
+     - 9.0
+     - 9.3
+     - counts, reloads, speed sweep, the ring and divider restarted at three codes on a settled ring, and two short restarts for the spread (outside CI at this landing, one corner at a time)
    * - clock_path
      - 10
      - 2.3
@@ -1293,9 +1327,10 @@ smaller step:
      - 0.5 ps
      - -0.06 % at the top
    * - divider
-     - trap, chgtol 1e-17, 3 ps
+     - trap, chgtol 1e-17, 3 ps (counts), 2 ps (restarts)
      - 0.5 ps (at 5 ps: counts the same, delay +0.02 ps)
-     - 3 ps run against no reference, only at the three corners
+     - restart lag of the third and fourth rises +0.31 and +0.39 ps at fast,
+       mid code (+0.98 and +1.15 ps at 3 ps)
    * - clock path
      - trap, chgtol 1e-17, 3 ps
      - 0.5 ps

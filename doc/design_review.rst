@@ -172,6 +172,14 @@ A second review of the plan followed, and its cases are numbered S1 to S6.
      - critical
      - A three-band jump, its last cycle undone by a mirror cycle.
      - logic bench case start_up_across_plants
+   * - S3s
+     - With a settled ring's lag the jump stopped at a point set by the lag,
+       and the word's drift took the phase out before a capture, ending in
+       cal_fail at fast.
+     - critical
+     - Capture from the readings around the jump's stop; one retried
+       landing.
+     - logic bench case start_up_restart_lag
    * - S4
      - With clk_div between about 100 and 167 MHz the one-bit reference
        toggle is sampled at the same value twice, so lor fires on a healthy

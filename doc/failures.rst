@@ -261,6 +261,20 @@ Restart lag at the fast corner
    the jump. Start-up now takes 673, 699 and 690 cycles at typical, slow
    and fast (attempt records, Start-up at the fast corner table).
 
+Restart lag of a settled ring
+   The divider bench stopped the ring 1.0 to 1.8 ns after its start, before
+   its bias line had settled, and its restart lag came out 70 to 80 ps
+   short at fast. With the lag of a ring that has run 20 ns, start-up with
+   the fast table ended in cal_fail again (logic bench, Icarus around the
+   plant). The jump stopped at a point set by the lag within one jump
+   cycle, and with the starting word some 20 units off the drift carried
+   the phase out of range one or two cycles after the mirror, before two
+   neighbouring readings could set the frequency. Fix: the divider bench
+   restarts a settled ring and the tables hold its lines, the reading that
+   stopped the jump and the first one after it set the integrator, and a
+   landing still saturated is tried once more (attempt records, Start-up
+   with the lag of a settled ring).
+
 Sources on gates
    A source wired straight to a gate stalled runs. Fix: every bench source
    has 100 ohm (clocks) or 1 kohm (controls) and pad capacitance.

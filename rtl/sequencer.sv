@@ -255,6 +255,12 @@ module sequencer (
   logic             mirror;                  // as many bands below, undoing the last jump cycle
   logic [17:0]      jump_word, mirror_word;  // the word a band up and down, at the top code
   logic             jump_more, overshot;
+  logic signed [7:0] stop_phase;             // reading that stopped the jump
+  logic             stop_valid;              // stop_phase was in range
+  logic             stop_mirrored;           // the jump ended with its mirror
+  logic             stop_late;               // a late mirror followed the stop
+  logic             stop_down;               // the stop's last cycle ran a band below
+  logic             landing_retried;         // the jump was tried again after its landing
   logic [1:0]       jump_start_bands;
   logic [6:0]       next_coarse;             // the jump's next step, taken in ACQUIRE and RELOCK
   logic             jump_continues, next_mirror, next_down, next_skipped;
@@ -362,26 +368,44 @@ module sequencer (
 
   // FREQUENCY CAPTURE
 
-  // The first two TDC readings in range after a saturated one give the
-  // frequency error of the word between them. The integrator takes that word
-  // plus the error over a nominal gain, because the wide phase alone pulls in
-  // too slowly. Only the first pair is used, so the proportional path is not
-  // lost to repeated loads.
-  logic               capture;
-  logic signed [8:0]  phase_change;
+  // Two TDC readings in range with known codes between them give the
+  // frequency error of the word. The integrator takes that word plus the
+  // error over a nominal gain, because the wide phase alone pulls in too
+  // slowly. One pair is used after each saturated stretch, so the
+  // proportional path is not lost to repeated loads.
+  logic               capture, stop_capture;
+  logic signed [8:0]  phase_change, stop_change;
+  logic signed [16:0] late_change;
+  logic signed [21:0] stop_band;
   logic signed [21:0] capture_sum, capture_band;
   logic [17:0]        capture_word;
   logic [6:0]         capture_coarse;
 
-  assign phase_change = 9'(tdc_phase) - 9'(phase_previous);
   // The pair must not span a jump cycle. The edge that ends a jump (or its
   // mirror) reads the last jumped cycle, so that reading and the next one
   // are the first pair without one, taken while jump_age is 1. It counts
   // even when the reading before it was in range, because a jump ends on
   // the first reading inside the converter's range.
-  assign capture      = state == ACQUIRE && timer >= 8'd3 && !tdc_sat && !sat_previous &&
-                        jump_age >= 2'd1 && (sat_before || jump_age == 2'd1);
-  assign capture_sum  = 22'(word_previous) +
+  //
+  // A word far off moves the phase out of range before that pair, so the
+  // reading that stopped the jump and the first one after it (jump_age 0)
+  // are used first. Across a mirror they span the last jump cycle and its
+  // mirror, whose band steps cancel to their mismatch, and half the
+  // difference is one cycle's drift. After a one-band stop without a mirror
+  // they span one cycle on the jump's band, a pair step from the band.
+  // After a late mirror they span three cycles whose band steps cancel.
+  assign late_change  = (17'(tdc_phase) - 17'(stop_phase)) * 17'sd85;      // 85 / 256, a third
+  assign stop_change  = stop_late     ? 9'(late_change >>> 8) :
+                        stop_mirrored ? (9'(tdc_phase) - 9'(stop_phase)) >>> 1 :
+                                        9'(tdc_phase) - 9'(stop_phase);
+  assign stop_capture = state == ACQUIRE && timer >= 8'd3 && !jumped && !word_jumped && jump_age == 2'd0 &&
+                        stop_valid && !tdc_sat;
+  assign stop_band    = (!stop_capture || stop_mirrored || stop_late) ? 22'sd0 :
+                        stop_down ? -BAND_WORD : BAND_WORD;
+  assign phase_change = stop_capture ? stop_change : 9'(tdc_phase) - 9'(phase_previous);
+  assign capture      = stop_capture || (state == ACQUIRE && timer >= 8'd3 && !tdc_sat && !sat_previous &&
+                                         jump_age >= 2'd1 && (sat_before || jump_age == 2'd1));
+  assign capture_sum  = 22'(word_previous) + stop_band +
                         22'(phase_change) * 22'(signed'({1'b0, capture_gain(modulus(work))}));
 
   // A result outside 4..44 units moves the coarse code at once.
@@ -752,6 +776,12 @@ module sequencer (
       jump_skipped   <= 1'b0;
       jump_count     <= '0;
       jump_age       <= 2'd3;
+      stop_phase     <= '0;
+      stop_valid     <= 1'b0;
+      stop_mirrored  <= 1'b0;
+      stop_late      <= 1'b0;
+      stop_down      <= 1'b0;
+      landing_retried <= 1'b0;
       mirror         <= 1'b0;
       zone_cycles    <= '0;
       zone_late      <= 1'b0;
@@ -1081,7 +1111,7 @@ module sequencer (
         // so the first feedback edge comes a fixed delay later whatever the
         // ring's phase was.
         //
-        // That delay, 0.3 to 0.7 ns, lies outside the converter's range and
+        // That delay, 0.4 to 0.56 ns, lies outside the converter's range and
         // is taken out by a jump (JUMP AFTER A RESTART). At code 127 the
         // jump is the word a band up.
         ACQUIRE:
@@ -1094,6 +1124,9 @@ module sequencer (
             jump_down    <= 1'b0;
             jump_skipped <= 1'b0;
             mirror       <= 1'b0;
+            stop_valid   <= 1'b0;
+            stop_late    <= 1'b0;
+            landing_retried <= 1'b0;
             if (coarse != 7'd127) begin
               jump_base   <= coarse;
               jump_bands  <= jump_start_bands;
@@ -1107,6 +1140,13 @@ module sequencer (
           end else if (jumped && timer == 8'd2) begin
             if (jump_continues)
               timer <= 8'd2;
+            if (!mirror) begin
+              stop_phase    <= tdc_phase;
+              stop_valid    <= (next_mirror || (!jump_continues && jump_bands == 2'd1)) && !tdc_sat;
+              stop_mirrored <= next_mirror;
+              stop_late     <= 1'b0;
+              stop_down     <= jump_down;
+            end
             coarse       <= next_coarse;
             jumped       <= jump_continues;
             mirror       <= next_mirror;
@@ -1126,6 +1166,23 @@ module sequencer (
               mirror <= 1'b1;
             end else
               word_jumped <= 1'b0;
+          end else if (!jumped && !word_jumped && jump_age == 2'd0 && timer >= 8'd3 && tdc_sat && stop_valid &&
+                       !landing_retried && coarse != 7'd0 && coarse != 7'd127) begin
+            timer           <= 8'd2;
+            landing_retried <= 1'b1;
+            jumped          <= 1'b1;
+            jump_base       <= coarse;
+            jump_bands      <= 2'd1;
+            jump_skipped    <= 1'b0;
+            if (!stop_mirrored) begin
+              mirror    <= 1'b1;
+              stop_late <= 1'b1;
+              coarse    <= stop_down ? coarse + 7'd1 : coarse - 7'd1;
+            end else begin
+              mirror    <= 1'b0;
+              jump_down <= tdc_phase < 0;
+              coarse    <= (tdc_phase < 0) ? coarse - 7'd1 : coarse + 7'd1;
+            end
           end else if (clamp_count == 5'(CLAMP_LIMIT - 1) || ratio_timer >= 7'(ACQUIRE_LIMIT - 1)) begin
             state     <= FAIL;
             cal_fail  <= 1'b1;
@@ -1528,11 +1585,11 @@ module sequencer (
 
   // JUMP AFTER A RESTART
 
-  // A restart leaves the first feedback edge 0.3 to 0.7 ns late, several
+  // A restart leaves the first feedback edge 0.4 to 0.56 ns late, several
   // times the converter's range, and the jump runs JUMP_BANDS bands up
   // until the converter no longer reads saturated late. Three bands are
   // used because one band moves the phase as little as 24 ps a cycle (fast,
-  // N = 12), which would take 20 of the ratio's 96 cycles.
+  // N = 12), which would take 23 of the ratio's 96 cycles.
   //
   // The jump's reading is one cycle old, so when the jump stops the phase
   // has already moved one jump cycle past that reading. One cycle as many
@@ -1542,6 +1599,13 @@ module sequencer (
   // one-band jump down takes it in from there. A one-band jump is mirrored
   // only when its last reading lies past the middle, because only then has
   // its last cycle certainly taken the phase out of range.
+  //
+  // In ACQUIRE a jump whose first reading after it is still saturated is
+  // tried once more. After a one-band stop without a mirror, the stale cycle
+  // carried the phase out, and one cycle a band the other way (a late
+  // mirror) brings it back. After a mirror, the word's drift carried it
+  // out, and a one-band jump takes it in from that side. Either way the
+  // stop reading stays the capture's first reading.
   logic far_side, mirror_room, approach_room;
   logic [6:0] mirror_coarse, approach_coarse;
 

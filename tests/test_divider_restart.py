@@ -94,7 +94,8 @@ def test_fill_leaves_no_field_and_sets_the_codes():
     assert "@" not in text
     ports = next(line for line in text.splitlines() if line.startswith("xdco ")).split()
     assert ports[6:13] == ["coarse_off", "coarse_on", "coarse_off", "coarse_off", "coarse_on", "coarse_off", "coarse_off"]
-    assert "xratio3_a vdd 0 code_hi" in text and "xratio0_a vdd 0 code_lo" in text
+    divider = next(line for line in text.splitlines() if line.startswith("xdivider ")).split()
+    assert divider[4:8] == ["code_hi", "code_lo", "code_lo", "code_lo"]
     with pytest.raises(divider_restart.RestartError):
         divider_restart.fill("h.sp", "n.sp", VDD, 91, 8, {**pins, "en": ([], 1)}, 2e-9, "x.dat")
 
@@ -115,35 +116,53 @@ def test_halts_pause_in_order_and_end_on_the_last():
     assert divider_restart.halts([]) == ("", "")
 
 
-def test_earlier_stop_is_half_a_period_out_of_phase():
+def test_corner_follows_the_header_title(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow temp=-40\n.temp -40\n")
+    assert divider_restart.corner(header) == "slow"
+    header.write_text("* nominal\n")
+    with pytest.raises(divider_restart.RestartError):
+        divider_restart.corner(header)
+
+
+def test_every_corner_has_three_codes_and_a_settling_time():
+    assert set(divider_restart.SETTLE) == set(divider_restart.CODES)
+    for corner, codes in divider_restart.CODES.items():
+        assert [codes[label][1] for label in ("low", "mid", "high")] == [6, 8, 10]
+        assert codes["low"][0] < codes["mid"][0] < codes["high"][0]
+        assert divider_restart.SETTLE[corner] >= divider_restart.DIVIDER_LEAD
+
+
+def test_settled_period_takes_the_last_count_before_the_stop():
+    edges = np.concatenate([np.arange(0.0, 10e-9, 250.1e-12), 10e-9 + np.arange(0.0, 10e-9, 250e-12)])
+    period, change = divider_restart.settled_period(edges, 19.9e-9, 16, 1e-9)
+    assert period == pytest.approx(250e-12, rel=1e-9)
+    assert change == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settled_period_fails_while_the_period_still_moves():
+    periods = 250e-12 * (1 + 1e-2 * np.exp(-np.arange(80) / 20))
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    with pytest.raises(measure.MeasurementError):
+        divider_restart.settled_period(edges, edges[-1] + 1e-12, 16, 0.0)
+    settled = np.arange(0.0, 20e-9, 250e-12)
+    with pytest.raises(measure.MeasurementError):
+        divider_restart.settled_period(settled, 19.9e-9, 16, 12e-9)
+
+
+def test_grid_lag_counts_with_the_period_before_the_stop():
+    rises = [1.4e-9, 5.45e-9, 9.5e-9, 13.56e-9]
     period = 250e-12
-    stop = divider_restart.earlier_stop(1.8e-9, period)
-    assert divider_restart.SETTLED <= stop < 1.8e-9
-    assert ((1.8e-9 - stop) / period) % 1.0 == pytest.approx(0.5)
+    assert divider_restart.grid_lag(rises, 1.0e-9, 3, 16, period) == pytest.approx(0.5e-9, abs=1e-15)
+    assert divider_restart.grid_lag(rises, 1.0e-9, 4, 16, period) == pytest.approx(0.56e-9, abs=1e-15)
+    assert divider_restart.grid_lag(rises, 1.0e-9, 1, 16, period) == pytest.approx(0.4e-9, abs=1e-15)
+
+
+def test_grid_lag_needs_enough_rises():
     with pytest.raises(measure.MeasurementError):
-        divider_restart.earlier_stop(divider_restart.SETTLED + 0.1e-9, period)
-
-
-def test_settled_lag_takes_the_third_rise_less_two_counts():
-    dco = np.arange(0.0, 20e-9, 250e-12)
-    rises = [1.4e-9, 5.45e-9, 9.5e-9, 13.5e-9]
-    lag = divider_restart.settled_lag(rises, dco, 1.0e-9, 16, 3)
-    assert lag == pytest.approx(0.5e-9, abs=1e-15)
-    assert divider_restart.settled_lag(rises, dco, 1.0e-9, 16, 2) == pytest.approx(0.45e-9, abs=1e-15)
-
-
-def test_settled_lag_counts_with_the_period_after_the_restart():
-    dco = np.concatenate([np.arange(0.0, 5e-9, 200e-12), np.arange(5e-9, 20e-9, 250e-12)])
-    lag = divider_restart.settled_lag([1.4e-9, 5.45e-9, 9.5e-9], dco, 1.0e-9, 16, 3)
-    assert lag == pytest.approx(0.5e-9, abs=1e-15)
-
-
-def test_settled_lag_needs_enough_rises():
-    dco = np.arange(0.0, 20e-9, 250e-12)
+        divider_restart.grid_lag([1.4e-9, 5.4e-9], 1.0e-9, 3, 16, 250e-12)
     with pytest.raises(measure.MeasurementError):
-        divider_restart.settled_lag([1.4e-9, 5.4e-9], dco, 1.0e-9, 16, 3)
-    with pytest.raises(measure.MeasurementError):
-        divider_restart.settled_lag([0.5e-9, 0.9e-9], dco, 1.0e-9, 16, 2)
+        divider_restart.grid_lag([0.5e-9, 0.9e-9], 1.0e-9, 1, 16, 250e-12)
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])

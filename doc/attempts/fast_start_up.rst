@@ -121,3 +121,63 @@ the jump, not from the jump's length. The plant carries a fixed lag. The
 slower ring for a few cycles after the third feedback rise while the bias
 line recovers (5.0 to 7.4 ps more over 16 ns at typical, coarse 91, in the
 same outside run) is not in it.
+
+Start-up with the lag of a settled ring
+---------------------------------------
+
+The divider bench now lets the ring run 20 ns before it stops it, so the
+bias line has settled as it has in the chip before every restart. At fast
+the restart lag then lies 70 to 80 ps above the line that attempt 3 was
+tuned on (Dividers, Restart in the datasheet). With it, attempt 3 ended in
+cal_fail with the fast table at all eight ring phases. The jump took the
+lag out as before, but where it stopped depended on the lag within one
+jump cycle, and with the starting word 20 units off the phase left the
+range again one or two cycles after the mirror. The walk by the phase's
+sign then used up the ratio's 96 cycles.
+
+We compared each attempt on copies of the tree over one sweep of start-ups
+from reset, logic in Icarus around the loop model's plant, with restart
+lines from a schematic run outside this project (fast 237.5 ps + 0.974 T,
+typical 215.6 ps + 0.957 T, slow 215.9 ps + 0.958 T). The sweep holds 124
+start-ups: at fast the line's fixed part from 187.5 to 285.5 ps in 7 ps
+steps, at typical and slow from 50 ps below to 50 ps above the line in
+10 ps steps, 25 seeds of each corner's phase noise on the line, and the
+fine unit 0.8, 0.9, 1.1 and 1.25 times each corner's. Attempt 3 locked 89
+of them, 16 of 44 at fast, 39 of 40 at typical and 34 of 40 at slow.
+
+Attempt 4: a longer ratio limit, narrower jumps, a longer gear
+---------------------------------------------------------------
+
+Change: each alone, on attempt 3: two-band jumps, a ratio limit of 112
+cycles in place of 96, and that limit with the acquisition gear restarted
+at the jump's end. On 13 start-ups of the sweep (each table's line and
+lines 50 ps either side, at fast 20 ps either side as well, and the fine
+unit 0.8 and 1.25 times typical) they locked 8, 9 and 9, against 8 for attempt 3,
+and none locked the fast line itself. The longer limit also brought a
+fast start-up to 729 cycles of the 750. Not kept.
+
+Attempt 5: captures from the jump's stop and a retried landing
+--------------------------------------------------------------
+
+Change: the reading that stopped the jump and the first reading after the
+jump set the integrator before the first pair of neighbouring readings
+can. Across a mirror half their difference is one cycle's drift, after a
+one-band stop without a mirror their difference is the drift on the
+jump's band, a pair step from the band. A landing still saturated is
+tried once more, by a late mirror after an unmirrored stop and by a
+one-band jump after a mirror. The sweep locked 113 of 124, 35 of 44 at
+fast (13 of the 15 lines, 18 of the 25 noise seeds, all four fine units),
+40 of 40 at typical and 38 of 40 at slow, with start-up at most 741
+cycles. Kept.
+
+Attempt 6: the measured gain in the capture, a learned first step, a kick
+-------------------------------------------------------------------------
+
+Change: each on attempt 5: the capture's gain scaled by the loop gain that
+the ramp at N = 20 measures, since at fast the nominal gain leaves 24 % of
+the drift; a first jump cycle of 0.6 times the lag learned at the ratio
+before, scaled to the ratio; and a one-cycle word kick after the capture
+that also takes out the phase. The sweep locked 109 (measured gain), 108
+(learned step) and 106 (both) of 124, and with the kick a shorter sweep
+of 27 start-ups locked 21 where attempt 5 locked 25. Each moves where the
+jump ends as much as it shortens it. Not kept.

@@ -23,6 +23,7 @@ CASES = (
     "gain_trim",
     "gain_trim_clipped",
     "start_up_ring_phases",
+    "start_up_restart_lag",
 )
 
 # Johnson sequences of the divider, s0 first in each string

@@ -708,3 +708,24 @@ async def start_up_ring_phases(dut, case):
             results.append("cal_fail" if failed else str(cycles))
             await bench.close()
         case.detail(f"{corner} table, start-up cycles at each ring phase: {', '.join(results)}")
+
+
+# 16 START-UP WITH THE RESTART LAG OFF ITS LINE
+
+# The fast corner table's restart lag moved 50 ps either way from the line
+# that the divider bench fits.
+LAG_OFFSETS_PS = (-50.0, 50.0)
+
+
+@bench_case
+async def start_up_restart_lag(dut, case):
+    line = parameters.load("fast")["restart_delay_ps"]
+    for offset in LAG_OFFSETS_PS:
+        label = f"fast table, restart lag {offset:+.0f} ps"
+        bench = await begin(dut, make_plant(corner="fast", restart_delay_ps=line + offset))
+        cycles = await start_up(bench, case, label=label)
+        case.check(not any(record["cal_fail"] for record in bench.records), f"{label}: cal_fail raised")
+        if cycles is not None:
+            await bench.cycles(24)
+            check_settled(bench, case, label)
+        await bench.close()

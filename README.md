@@ -64,10 +64,10 @@ is measured yet. The datasheet holds the figures by corner.
 | static phase error | at most 5 ps | 2.14 ps | 1.58 ps | 1.81 ps | bench `loop`, CI run of 23a7b94, schematic |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
 | power at 4 GHz | at most 32 mW | 0.66 mW | | | bench `agreement` |
-| lock from reset, five ratios | at most 750 cycles (3 us) | 673 cycles | | | bench `logic`, CI run of 41025b2, logic in Icarus around the plant model |
-| longest relock, 20 changes of N | at most 125 cycles | 62 cycles | | | bench `logic`, CI run of 41025b2, logic in Icarus around the plant model |
+| lock from reset, five ratios | at most 750 cycles (3 us) | 689 cycles | | | bench `logic`, run of this landing before its CI, logic in Icarus around the plant model |
+| longest relock, 20 changes of N | at most 125 cycles | 62 cycles | | | bench `logic`, run of this landing before its CI, logic in Icarus around the plant model |
 | coarse tracking steps late, supply and temperature ramps | none | none | | | bench `logic` |
-| logic bench cases | none failed | 3 of 16 failed | | | bench `logic`, CI run of 41025b2, logic in Icarus around the plant model |
+| logic bench cases | none failed | 5 of 17 failed | | | bench `logic`, run of this landing before its CI, logic in Icarus around the plant model |
 | reset test, unknown outputs | none | none | | | bench `logic` |
 
 The settling run holds the transistor TDC, bias, reference buffer and the
@@ -83,18 +83,18 @@ on three others, so the converter's mismatch stands in `signoff/pending`
 (datasheet, Time-to-digital converter).
 
 The logic starts up, searches every band, trims the amplifier, sets the
-gains of every ratio and locks in 673 reference cycles with the typical
-plant, 699 with the slow corner table and 690 with the fast one, and
+gains of every ratio and locks in 689 reference cycles with the typical
+plant, 712 with the slow corner table and 717 with the fast one, and
 relocks after every change of N. Every restart in calibration stops the
 ring with the divider and lets both go on one reference edge, so start-up
 takes the same cycles at every ring phase. The plant takes that restart's
 delay from the divider bench at each corner, and the sequencer takes the
 delay out with a three-band jump ended by its mirror (datasheet, Sequences).
-Three of the sixteen cases fail and are listed in `signoff/pending`. With a
-plant with N = 20 at band 127 or N = 12 at band 0, and a plant whose first
-ramp saturates, one ratio's acquisition misses its 96 cycles and start-up
-ends in cal_fail, and the gain trim keeps the other of two nearly tied codes
-for one plant (design failures, Start-up across the fine unit's spread). The co-simulated settling and whole transistor runs start in
+Five of the seventeen cases fail and are listed in `signoff/pending`. With a
+plant with N = 20 at band 127 or N = 12 at band 0, a plant whose first ramp
+saturates and a fine unit 0.8 times typical, one ratio's acquisition misses
+its 96 cycles and start-up ends in cal_fail, and the gain trim keeps another
+code than the case expects for two plants (design failures, Start-up across the fine unit's spread). The co-simulated settling and whole transistor runs start in
 the logic's preset mode, written through its registers.
 
 The oscillator's phase noise, its fine range in coarse steps and its range
