@@ -359,10 +359,10 @@ stopped half a DCO period apart 1.25 ns after its start.
      - 0.09
      - 0.12
      - 0.20
-   * - CPU, whole bench, minutes
-     - 8.5
-     - 9.0
-     - 9.3
+   * - CPU, whole bench, minutes (one corner at a time / CI run of 7dda373)
+     - 8.5 / 12.7
+     - 9.0 / 12.1
+     - 9.3 / 15.6
 
 The loop model's corner tables hold the fitted line, so the plant's first
 feedback edge after a restart moves with the band as the ring's does. The
@@ -1288,7 +1288,7 @@ landing.
      - 8.5
      - 9.0
      - 9.3
-     - counts, reloads, speed sweep, the ring and divider restarted at three codes on a settled ring, and two short restarts for the spread (outside CI at this landing, one corner at a time)
+     - counts, reloads, speed sweep, the ring and divider restarted at three codes on a settled ring, and two short restarts for the spread (outside CI at this landing, one corner at a time); 12.7, 12.1 and 15.6 in the CI run of 7dda373, over the budget
    * - clock_path
      - 10
      - 2.3

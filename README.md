@@ -64,10 +64,10 @@ is measured yet. The datasheet holds the figures by corner.
 | static phase error | at most 5 ps | 2.14 ps | 1.58 ps | 1.81 ps | bench `loop`, CI run of 23a7b94, schematic |
 | whole transistor loop, count and correction | right | right | right | right | bench `agreement` |
 | power at 4 GHz | at most 32 mW | 0.66 mW | | | bench `agreement` |
-| lock from reset, five ratios | at most 750 cycles (3 us) | 689 cycles | | | bench `logic`, run of this landing before its CI, logic in Icarus around the plant model |
-| longest relock, 20 changes of N | at most 125 cycles | 62 cycles | | | bench `logic`, run of this landing before its CI, logic in Icarus around the plant model |
+| lock from reset, five ratios | at most 750 cycles (3 us) | 689 cycles | | | bench `logic`, CI run of 7dda373, logic in Icarus around the plant model |
+| longest relock, 20 changes of N | at most 125 cycles | 62 cycles | | | bench `logic`, CI run of 7dda373, logic in Icarus around the plant model |
 | coarse tracking steps late, supply and temperature ramps | none | none | | | bench `logic` |
-| logic bench cases | none failed | 5 of 17 failed | | | bench `logic`, run of this landing before its CI, logic in Icarus around the plant model |
+| logic bench cases | none failed | 5 of 17 failed | | | bench `logic`, CI run of 7dda373, logic in Icarus around the plant model |
 | reset test, unknown outputs | none | none | | | bench `logic` |
 
 The settling run holds the transistor TDC, bias, reference buffer and the
