@@ -1276,7 +1276,7 @@ landing.
      - 16.9
      - 12.6
      - 16.7
-     - zero points, trim, boundaries and jumps, nominal and seed 1, each conversion from a saved state
+     - zero points, trim, boundaries and jumps, nominal and seed 1, each conversion from a saved state; 21.5, 15.8 and 21.6 in the CI run of 7dda373, over the budget at typical and fast
    * - tda
      - 10
      - 0.8
