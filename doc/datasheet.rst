@@ -934,8 +934,10 @@ commit (Icarus, not a transistor run), 1.1 CPU minutes in that run.
        change nothing
      - pass
    * - lock_in_noise
-     - start-up locks with the plant's phase noise at -79.5 dBc/Hz at 1 MHz
-     - pass, 697 cycles
+     - start-up at the typical table, one seed, locks with the plant's
+       phase noise at -79.5 dBc/Hz at 1 MHz
+     - pass, 697 cycles; with the fast corner's phase noise 7 of 25 seeds
+       end in cal_fail (attempt records)
    * - start_up_across_plants
      - start-up from reset with the slow and fast corner tables and with
        the fine unit 0.8 and 1.25 times typical
@@ -963,7 +965,8 @@ commit (Icarus, not a transistor run), 1.1 CPU minutes in that run.
    * - start_up_restart_lag
      - start-up from reset with the fast corner table's restart lag 50 ps
        shorter and 50 ps longer than its line
-     - pass, 712 and 720 cycles
+     - pass, 712 and 720 cycles; the line 20 ps longer ends in cal_fail at
+       N = 12 (attempt records)
 
 The five misses stand on the pending list. A one-stage cal reading at the
 fine line's top counts as top minus zero when its zero-stage partner is
@@ -1377,7 +1380,6 @@ Not measured yet
   the logic bench at the typical corner table. The oscillator's
   free-running phase noise is estimated (Oscillator and bias), the loop's
   jitter is not.
-- The three logic bench cases that fail (Logic, Logic bench).
 - The mux bench with the co-simulated loss-of-reference detector.
 - Mismatch on any block but the TDC, whose seeds run in the tdc bench and
   in ``make tdc-full``.

@@ -85,7 +85,11 @@ on three others, so the converter's mismatch stands in `signoff/pending`
 The logic starts up, searches every band, trims the amplifier, sets the
 gains of every ratio and locks in 689 reference cycles with the typical
 plant, 712 with the slow corner table and 717 with the fast one, and
-relocks after every change of N. Every restart in calibration stops the
+relocks after every change of N. At the fast corner start-up ends in
+cal_fail with the restart lag 20 ps longer than the table's line (at
+N = 12), and in 7 of 25 start-ups with the corner's phase noise on a line
+8 ps longer, so the fast corner's lag margin is listed as unmet in
+`signoff/pending`. Every restart in calibration stops the
 ring with the divider and lets both go on one reference edge, so start-up
 takes the same cycles at every ring phase. The plant takes that restart's
 delay from the divider bench at each corner, and the sequencer takes the
