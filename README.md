@@ -89,9 +89,11 @@ relocks after every change of N. At the fast corner start-up ends in
 cal_fail with the restart lag 20 ps longer than the table's line (at
 N = 12), and in 7 of 25 start-ups with the corner's phase noise on a line
 8 ps longer, so the fast corner's lag margin is listed as unmet in
-`signoff/pending`. Every restart in calibration stops the
-ring with the divider and lets both go on one reference edge, so start-up
-takes the same cycles at every ring phase. The plant takes that restart's
+`signoff/pending` (sweeps of the logic in Icarus around the plant model,
+run outside the project; attempt records, Start-up with the lag of a
+settled ring). Every restart in calibration stops the ring with the
+divider and lets both go on one reference edge, so start-up takes the
+same cycles at every ring phase. The plant takes that restart's
 delay from the divider bench at each corner, and the sequencer takes the
 delay out with a three-band jump ended by its mirror (datasheet, Sequences).
 Five of the seventeen cases fail and are listed in `signoff/pending`. With a
